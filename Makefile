@@ -1,0 +1,143 @@
+# quorumcells: the qc12t library pipeline.
+#
+#   stick file + Hdl21 module -> GDS, .mag, CDL -> DRC, LVS, extraction
+#   -> Vmin, characterisation -> views (LEF, Liberty, Verilog, CDL) -> datasheet
+#
+# `make` builds every cell through every step and writes lib/ and
+# docs/datasheet.md; `make test` runs the tests (and builds first).
+# One cell, one step: `make drc CELL=c2_vanberkel_1`,
+# `make lvs CELL=inv_1 SCHEMATIC=path/to.cdl`. `make help` lists the targets.
+
+SHELL       := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+.DELETE_ON_ERROR:
+
+include mk/paths.mk
+
+.DEFAULT_GOAL := all
+
+CELLS  ?= $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.stick))))
+CHARCELLS ?= $(filter-out tap_1,$(CELLS))
+VMINCELLS ?= inv_1 c2_vanberkel_1
+CORNER ?= tt_025C_0v50
+CELL   ?=
+SCHEMATIC ?=
+
+.PHONY: all help venvs layout cdl drc lvs pex vmin char views datasheet kit unmet test \
+        bench clean
+
+help:
+	@echo "make                 build every cell, lib/ views and docs/datasheet.md"
+	@echo "make test            run the tests (builds first)"
+	@echo "make venvs           create $(VENV_HDL) and $(VENV_PY)"
+	@echo "make layout CELL=c   stick file -> GDS -> .mag"
+	@echo "make cdl CELL=c      Hdl21 module -> CDL"
+	@echo "make drc CELL=c      Magic drc(full) and KLayout sky130A_mr.drc on abutment contexts"
+	@echo "make lvs CELL=c [SCHEMATIC=path]  Magic extraction + netgen LVS"
+	@echo "make pex CELL=c      extraction with parasitic capacitance"
+	@echo "make vmin CELL=c     stepped and bisected Vmin at $(CORNER)"
+	@echo "make char CELL=c     Liberty tables and datasheet figures at CORNER=$(CORNER)"
+	@echo "make kit             the kit's inv_1 and maj3_1 through the same extraction and benches"
+	@echo "make views           lib/: LEF, Liberty, Verilog, CDL"
+	@echo "make datasheet       docs/datasheet.md"
+	@echo "make unmet           print the list of unmet figures"
+
+# ---------------------------------------------------------------- venvs
+$(VENV_HDL)/.done: requirements/hdl.txt
+	rm -rf $(VENV_HDL)
+	$(PYTHON_BASE) -m venv $(VENV_HDL)
+	$(VENV_HDL)/bin/pip install -q --disable-pip-version-check -r $<
+	touch $@
+
+$(VENV_PY)/.done: requirements/py.txt
+	rm -rf $(VENV_PY)
+	$(PYTHON_BASE) -m venv $(VENV_PY)
+	$(VENV_PY)/bin/pip install -q --disable-pip-version-check -r $<
+	touch $@
+
+venvs: $(VENV_HDL)/.done $(VENV_PY)/.done
+
+# ------------------------------------------------------- per-cell steps
+# Each step writes a stamp in the cell's run folder, build/cells/<cell>/.
+# 1. stick file -> GDS (gdstk PCells), GDS -> .mag (Magic)
+$(B)/%/layout.done: cells/%/%.stick $(PYSRC) $(TECHSRC) | venvs
+	$(PY) -m quorumcells.stick $*
+	$(PY) -m quorumcells.signoff.gds2mag $*
+	touch $@
+
+# 2. Hdl21 module -> CDL
+$(B)/%/cdl.done: cells/%/%.py quorumcells/cdl.py | venvs
+	mkdir -p $(@D)
+	$(HDLPY) quorumcells/cdl.py $* $(B)/$*/qc12t__$*.cdl
+	touch $@
+
+# 3. sign-off
+$(B)/%/drc.done: $(B)/%/layout.done $(B)/tap_1/layout.done
+	$(PY) -m quorumcells.signoff.drc $*
+	touch $@
+
+$(B)/%/lvs.done: $(B)/%/layout.done $(B)/%/cdl.done
+	$(PY) -m quorumcells.signoff.lvs $*
+	touch $@
+
+$(B)/%/pex.done: $(B)/%/lvs.done
+	$(PY) -m quorumcells.signoff.pex $*
+	touch $@
+
+# 4. Vmin and characterisation on the extracted netlist
+$(B)/%/vmin.done: $(B)/%/pex.done $(B)/inv_1/pex.done
+	$(PY) -m quorumcells.char.vmin $*
+	touch $@
+
+$(B)/%/char.$(CORNER).done: $(B)/%/pex.done $(B)/inv_1/pex.done
+	$(PY) -m quorumcells.char.characterise $* --corner $(CORNER)
+	touch $@
+
+# one cell, one step
+define need_cell
+	@test -n "$(CELL)" || { echo "give CELL=<cell>"; exit 2; }
+endef
+layout: ; $(need_cell) ; $(MAKE) $(B)/$(CELL)/layout.done
+cdl:    ; $(need_cell) ; $(MAKE) $(B)/$(CELL)/cdl.done
+drc:    ; $(need_cell) ; $(MAKE) $(B)/$(CELL)/layout.done $(B)/tap_1/layout.done ; $(PY) -m quorumcells.signoff.drc $(CELL)
+lvs:    ; $(need_cell) ; $(MAKE) $(B)/$(CELL)/layout.done $(B)/$(CELL)/cdl.done ; \
+	$(PY) -m quorumcells.signoff.lvs $(CELL) $(if $(SCHEMATIC),--schematic $(abspath $(SCHEMATIC)))
+pex:    ; $(need_cell) ; $(MAKE) $(B)/$(CELL)/pex.done
+vmin:   ; $(need_cell) ; $(MAKE) $(B)/$(CELL)/vmin.done
+char:   ; $(need_cell) ; $(MAKE) $(B)/$(CELL)/char.$(CORNER).done
+
+# ------------------------------------------------------------ the library
+SIGNOFF_DONE := $(foreach c,$(CELLS),$(B)/$(c)/drc.done $(B)/$(c)/lvs.done)
+VMIN_DONE    := $(foreach c,$(VMINCELLS),$(B)/$(c)/vmin.done)
+CHAR_DONE    := $(foreach c,$(CHARCELLS),$(B)/$(c)/char.$(CORNER).done)
+
+$(B)/kit.done: $(B)/inv_1/pex.done | venvs
+	$(PY) -m quorumcells.char.kit
+	touch $@
+kit: $(B)/kit.done
+
+$(B)/views.done: $(SIGNOFF_DONE) $(CHAR_DONE) $(foreach c,$(CELLS),$(B)/$(c)/cdl.done)
+	$(PY) -m quorumcells.views all
+	touch $@
+views: $(B)/views.done
+
+docs/datasheet.md: $(B)/views.done $(VMIN_DONE) $(B)/kit.done
+	$(PY) -m quorumcells.datasheet
+
+datasheet: docs/datasheet.md
+
+all: docs/datasheet.md
+	$(PY) -m quorumcells.unmet
+
+unmet: | venvs
+	$(PY) -m quorumcells.unmet
+
+# ----------------------------------------------------------------- tests
+test: all
+	$(PY) -m pytest -q tests
+
+bench: | venvs
+	$(PY) -m quorumcells.char.bench
+
+clean:
+	rm -rf $(B) build

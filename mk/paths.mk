@@ -1,0 +1,11 @@
+# Paths and tools, in one place; each can be overridden on the command line.
+PYTHON_BASE ?= python3
+VENV_HDL    ?= .venv/hdl
+VENV_PY     ?= .venv/py
+PY          ?= $(VENV_PY)/bin/python
+HDLPY       ?= $(VENV_HDL)/bin/python
+B           ?= build/cells
+PYSRC       := $(wildcard quorumcells/*.py quorumcells/pcells/*.py quorumcells/stick/*.py)
+TECHSRC     := tech/template.yaml tech/sky130a.yaml
+export PDK_ROOT ?= /opt/pdk
+export OMP_NUM_THREADS := 1

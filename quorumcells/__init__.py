@@ -1,0 +1,1 @@
+"""quorumcells: Python device PCells and the qc12t SKY130 standard-cell library."""

@@ -1,0 +1,157 @@
+"""Paths, the spec's numbers, the template and the rule values: one place.
+
+Site paths come from PDK_ROOT (the kit) and from the repository's own
+folders. Nothing here runs a tool or writes a file at import time.
+"""
+from __future__ import annotations
+
+import functools
+import os
+from pathlib import Path
+
+import yaml
+
+REPO = Path(__file__).resolve().parents[1]
+CELLS_DIR = REPO / "cells"
+TECH_DIR = REPO / "tech"
+LIB_DIR = REPO / "lib"
+DOCS_DIR = REPO / "docs"
+
+
+class ConfigError(RuntimeError):
+    """A file, folder or setting the project needs is missing."""
+
+
+def build_dir() -> Path:
+    """Root of all run folders (never committed)."""
+    return Path(os.environ.get("QC_BUILD", REPO / "build")).resolve()
+
+
+def shared_dir() -> Path:
+    """../shared beside the clone: the spec, the papers, the notes."""
+    d = Path(os.environ.get("QC_SHARED", REPO.parent / "shared")).resolve()
+    if not (d / "spec" / "library-spec.yaml").is_file():
+        raise ConfigError(f"spec numbers not found under {d} (set QC_SHARED)")
+    return d
+
+
+@functools.lru_cache(maxsize=None)
+def _load_yaml(path: str) -> dict:
+    p = Path(path)
+    if not p.is_file():
+        raise ConfigError(f"missing file: {p}")
+    with open(p) as f:
+        data = yaml.safe_load(f)
+    if not isinstance(data, dict):
+        raise ConfigError(f"not a YAML mapping: {p}")
+    return data
+
+
+def spec() -> dict:
+    """The numbers of the quorumcells library specification."""
+    return _load_yaml(str(shared_dir() / "spec" / "library-spec.yaml"))
+
+
+def template() -> dict:
+    """The project's template file (spec §3 values plus the fixed y values)."""
+    return _load_yaml(str(TECH_DIR / "template.yaml"))
+
+
+def tech() -> dict:
+    """Layers and rule values (with the kit's rule names)."""
+    return _load_yaml(str(TECH_DIR / "sky130a.yaml"))
+
+
+def rule(name: str) -> float:
+    return float(tech()["rules"][name]["value"])
+
+
+def layer(name: str) -> tuple[int, int]:
+    ld = tech()["layers"][name]
+    return int(ld[0]), int(ld[1])
+
+
+# --- the kit ------------------------------------------------------------------
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise ConfigError("PDK_ROOT is not set")
+    return Path(root)
+
+
+def pdk_name() -> str:
+    return os.environ.get("QC_PDK", spec()["process"]["pdk"])
+
+
+def pdk_dir() -> Path:
+    d = pdk_root() / pdk_name()
+    if not d.is_dir():
+        raise ConfigError(f"process kit not found: {d}")
+    return d
+
+
+def pdk_file(*parts: str) -> Path:
+    p = pdk_dir().joinpath(*parts)
+    if not p.exists():
+        raise ConfigError(f"kit file not found: {p}")
+    return p
+
+
+def magicrc() -> Path:
+    return pdk_file("libs.tech", "magic", f"{pdk_name()}.magicrc")
+
+
+def netgen_setup() -> Path:
+    return pdk_file("libs.tech", "netgen", f"{pdk_name()}_setup.tcl")
+
+
+def klayout_drc_deck() -> Path:
+    return pdk_file("libs.tech", "klayout", "drc", f"{pdk_name()}_mr.drc")
+
+
+def models_lib() -> Path:
+    return pdk_file(*spec()["process"]["models"].split("/"))
+
+
+def kit_sc_hd(*parts: str) -> Path:
+    return pdk_file("libs.ref", "sky130_fd_sc_hd", *parts)
+
+
+# --- cells --------------------------------------------------------------------
+
+def prefix() -> str:
+    return spec()["naming"]["cell_prefix"]
+
+
+def full_name(cell: str) -> str:
+    """qc12t__<cell>: the name in every view."""
+    return prefix() + cell
+
+
+def cells() -> list[str]:
+    """The registry: every folder under cells/ with a stick file is a cell."""
+    return sorted(p.name for p in CELLS_DIR.iterdir()
+                  if p.is_dir() and (p / f"{p.name}.stick").is_file())
+
+
+def cell_src(cell: str) -> Path:
+    d = CELLS_DIR / cell
+    if not d.is_dir():
+        raise ConfigError(f"no such cell: {cell}")
+    return d
+
+
+def run_dir(cell: str, *parts: str) -> Path:
+    """The cell's own run folder under build/cells/<cell>/..."""
+    d = build_dir() / "cells" / cell
+    d = d.joinpath(*parts)
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
+def corner(name: str) -> dict:
+    for c in spec()["corners"]:
+        if c["name"] == name:
+            return c
+    raise ConfigError(f"no corner {name!r} in the spec")
