@@ -10,7 +10,7 @@ are off, so the state is never held against the switching path.
 import hdl21 as h
 from sky130_hdl21 import primitives as P
 
-WN, WP, L = 0.42, 1.0, 0.15
+WN, WP, L = 0.42, 0.84, 0.15
 
 
 def _n(**kw):

@@ -1,0 +1,216 @@
+"""One ngspice process per cell and corner, driven over a pipe.
+
+`ngspice -p` reads commands on its standard input; each command is followed
+by `echo <marker>` and the answer is read up to that marker line (stderr is
+merged into stdout, so an error message arrives in order, before the
+marker). The deck, with the kit's model library, is sourced once; later
+runs change parameters with `alterparam` + `reset`, which does not reload
+the models (toolchain notes, ngspice section).
+
+Every answer is scanned for ngspice's error messages; any of them, a missing
+model bin, a "timestep too small", an analysis that writes no data, or an
+ngspice that dies raises SimError naming the cell, the corner and the arc
+being measured. Nothing is turned into a zero.
+"""
+from __future__ import annotations
+
+import itertools
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from quorumcells import tools
+
+from .rawfile import read_raw
+
+# Transient and operating-point options (toolchain notes, ngspice section):
+# gmin 1e-15 S in transients, 1e-18 S for leakage operating points; abstol
+# and chgtol as measured to avoid "timestep too small" on long windows.
+GMIN_TRAN = 1e-15
+GMIN_LEAK = 1e-18
+ABSTOL = 1e-14
+CHGTOL = 1e-18
+
+# .spiceinit of every run folder: the kit's own ngspice settings (its
+# libs.tech/ngspice/spinit: BSIM nf/W compatibility, no model check) and one
+# thread per run.
+SPICEINIT = """* written by quorumcells.char.ngspice
+set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+"""
+
+# Lines of ngspice output that mean the run cannot be trusted.
+_FATAL = re.compile(
+    r"(error|timestep too small|could not find a valid modelname|"
+    r"no such command|unknown (subckt|model|parameter)|"
+    r"singular matrix|gmin stepping failed|source stepping failed|"
+    r"simulation\(s\) aborted|aborted|not found|no convergence|"
+    r"iteration limit reached|cannot|can't|undefined|"
+    r"could not|unrecognized|not a valid|fatal|failed)",
+    re.IGNORECASE)
+# Lines that match the pattern above but are not errors.
+_BENIGN = re.compile(r"^\s*(ngspice \d+ -> echo|binary raw file)", re.IGNORECASE)
+
+_COUNTER = itertools.count(1)
+_started = 0
+
+
+def processes_started() -> int:
+    """ngspice processes started by this Python process so far."""
+    return _started
+
+
+class SimError(RuntimeError):
+    """A simulation or measurement that did not give a result."""
+
+    def __init__(self, cell: str, corner: str, arc: str, what: str):
+        self.cell, self.corner, self.arc, self.what = cell, corner, arc, what
+        super().__init__(f"{cell} @ {corner}, arc {arc}: {what}")
+
+
+class Session:
+    """One ngspice process. Use as a context manager.
+
+    run_dir: the run folder (its .spiceinit is written there; ngspice's cwd).
+    cell, corner: named in every error.
+    """
+
+    def __init__(self, run_dir: Path, cell: str, corner: str, log_name: str = "ngspice.log"):
+        self.run_dir = Path(run_dir)
+        self.cell, self.corner = cell, corner
+        self.arc = "(session start)"
+        self.run_dir.mkdir(parents=True, exist_ok=True)
+        (self.run_dir / ".spiceinit").write_text(SPICEINIT)
+        self.log_path = self.run_dir / log_name
+        self._log = None
+        self._proc = None
+        self._n = 0
+
+    # -- process ------------------------------------------------------------
+    def __enter__(self) -> "Session":
+        global _started
+        try:
+            exe = tools.which("ngspice")
+        except tools.ToolMissing as e:
+            raise SimError(self.cell, self.corner, self.arc, str(e)) from e
+        env = dict(os.environ, OMP_NUM_THREADS="1")
+        self._log = open(self.log_path, "w")
+        try:
+            self._proc = subprocess.Popen(
+                [exe, "-p"], cwd=self.run_dir, stdin=subprocess.PIPE,
+                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                bufsize=1, env=env)
+        except OSError as e:
+            raise SimError(self.cell, self.corner, self.arc, f"ngspice did not start: {e}") from e
+        _started += 1
+        return self
+
+    def __exit__(self, *exc) -> None:
+        self.close()
+
+    def close(self) -> None:
+        p, self._proc = self._proc, None
+        if p is not None:
+            try:
+                if p.poll() is None:
+                    p.stdin.write("quit\n")
+                    p.stdin.flush()
+                    p.stdin.close()
+            except (BrokenPipeError, OSError):
+                pass
+            rest = p.stdout.read() if p.stdout else ""
+            p.wait()
+            if self._log:
+                self._log.write(rest)
+        if self._log:
+            self._log.close()
+            self._log = None
+
+    # -- commands -----------------------------------------------------------
+    def fail(self, what: str) -> SimError:
+        return SimError(self.cell, self.corner, self.arc, what)
+
+    def cmd(self, line: str) -> str:
+        """Send one command; return its answer. Raise on any error line."""
+        if self._proc is None:
+            raise self.fail("ngspice session not open")
+        self._n += 1
+        marker = f"@@qc_done_{next(_COUNTER)}@@"
+        self._log.write(f"### {line}\n")
+        try:
+            self._proc.stdin.write(f"{line}\necho {marker}\n")
+            self._proc.stdin.flush()
+        except (BrokenPipeError, OSError) as e:
+            raise self.fail(f"ngspice died before {line!r}: {e}") from e
+        out = []
+        while True:
+            ln = self._proc.stdout.readline()
+            if not ln:
+                self._log.write("".join(out))
+                raise self.fail(f"ngspice ended while running {line!r}; see {self.log_path}")
+            if ln.strip() == marker:
+                break
+            out.append(ln)
+        text = "".join(out)
+        self._log.write(text)
+        self._log.flush()
+        bad = [ln.strip() for ln in text.splitlines()
+               if _FATAL.search(ln) and not _BENIGN.search(ln)]
+        if bad:
+            raise self.fail(f"ngspice: {bad[0]} (after {line!r}; see {self.log_path})")
+        return text
+
+    def source(self, deck: Path) -> None:
+        self.arc = "(load deck)"
+        text = self.cmd(f"source {Path(deck).resolve()}")
+        if "Circuit:" not in text:
+            raise self.fail(f"deck {deck} did not load; see {self.log_path}")
+
+    def alterparam(self, **params: float) -> None:
+        for k, v in params.items():
+            self.cmd(f"alterparam {k.lower()}={v!r}")
+        self.cmd("reset")
+
+    def option(self, **opts: float) -> None:
+        self.cmd("option " + " ".join(f"{k}={v!r}" for k, v in opts.items()))
+
+    def tran(self, tstep: float, tstop: float, tmax: float, vectors: list[str],
+             name: str = "tran") -> dict:
+        """Run a transient; return {vector: numpy array} incl. 'time'."""
+        text = self.cmd(f"tran {tstep!r} {tstop!r} 0 {tmax!r}")
+        if "No. of Data Rows" not in text:
+            raise self.fail(f"transient wrote no data; see {self.log_path}")
+        data = self._write(vectors, name)
+        t = data["time"]
+        if len(t) < 2 or abs(t[-1] - tstop) > 1e-6 * tstop:
+            raise self.fail(f"transient stopped at {t[-1] if len(t) else 0:g} s, not {tstop:g} s")
+        return data
+
+    def op(self, vectors: list[str], name: str = "op") -> dict:
+        text = self.cmd("op")
+        if "No. of Data Rows" not in text:
+            raise self.fail(f"operating point wrote no data; see {self.log_path}")
+        return self._write(vectors, name)
+
+    def _write(self, vectors: list[str], name: str) -> dict:
+        raw = self.run_dir / f"{name}.raw"
+        if raw.exists():
+            raw.unlink()
+        self.cmd("set filetype=binary")
+        self.cmd(f"write {raw} {' '.join(vectors)}")
+        try:
+            data = read_raw(raw)
+        except (OSError, ValueError) as e:
+            raise self.fail(f"raw file {raw} unreadable: {e}") from e
+        out = {}
+        for v in vectors:
+            # an instance current @x[i] is named i(@x[i]) in the raw file
+            for key in (v.lower(), f"i({v.lower()})"):
+                if key in data:
+                    out[v] = data[key]
+                    break
+            else:
+                raise self.fail(f"vector {v} missing from {raw}")
+        return out

@@ -1,0 +1,228 @@
+"""DRC of a cell in its abutment contexts: Magic drc(full) and KLayout.
+
+    python -m quorumcells.signoff.drc <cell>
+    python -m quorumcells.signoff.drc --library
+
+The context GDS (see contexts.py) goes through both tools; both counts must
+be zero (quorumcells library specification, §8):
+- Magic, style drc(full): `select top cell; drc check; drc catchup;
+  drc list count total; drc listall why` (boxes in top-cell coordinates).
+- KLayout with the kit's sky130A_mr.drc, feol=1 beol=1 offgrid=1, absolute
+  report path; the <item> elements of the lyrdb counted by category. The
+  deck runs hierarchically: an error inside a cell is one item in that
+  cell's coordinates however often the cell is placed.
+Verdict: build/cells/<cell>/drc/drc.json (library: build/library/drc/drc.json)
+  {magic: {count, by_rule, seconds}, klayout: {count, by_rule, seconds}, pass}.
+The raw reports stay beside it: magic.log (with the error list), klayout.lyrdb.
+"""
+from __future__ import annotations
+
+import re
+import sys
+import xml.etree.ElementTree as ET
+from collections import Counter
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from quorumcells import config, tools
+from quorumcells.signoff import contexts
+from quorumcells.signoff.common import (CheckFailed, SignoffError, clear, cli,
+                                        require_file, run_magic, run_tool)
+
+STEP = "drc"
+MAGIC_STYLE = "drc(full)"
+# a report from a deck run with feol, beol and offgrid on has these categories
+KLAYOUT_NEEDS = ("poly.1a", "difftap.1", "m1.1", "li.1", "poly_OFFGRID")
+
+
+@dataclass
+class Error:
+    rule: str
+    message: str
+    cell: str                       # cell whose coordinates `box` is in
+    box: tuple[float, float, float, float]   # um
+
+
+@dataclass
+class DrcResult:
+    tool: str
+    count: int
+    errors: list[Error] = field(default_factory=list)
+    seconds: float = 0.0
+    report: str = ""
+
+    def by_rule(self) -> dict[str, int]:
+        return dict(sorted(Counter(e.rule for e in self.errors).items()))
+
+    def summary(self, first: int = 20) -> dict:
+        return {"count": self.count, "by_rule": self.by_rule(),
+                "seconds": round(self.seconds, 2), "report": self.report,
+                "first_errors": [{"rule": e.rule, "cell": e.cell, "box_um": list(e.box)}
+                                 for e in self.errors[:first]]}
+
+
+def _rule_of(message: str) -> str:
+    m = re.search(r"\(([^()]*)\)\s*$", message)
+    return m.group(1).strip() if m else message.strip()
+
+
+# ---------------------------------------------------------------- Magic
+
+def parse_magic(text: str, top: str) -> DrcResult:
+    """Parse the QC_ lines drc.tcl prints. Anything missing is an error."""
+    style = re.search(r"^QC_STYLE (.*)$", text, re.M)
+    if not style or style.group(1).strip() != MAGIC_STYLE:
+        raise SignoffError(f"Magic DRC style is {style.group(1) if style else 'unknown'!r}, "
+                           f"not {MAGIC_STYLE}")
+    scale = re.search(r"^QC_SCALE ([0-9.eE+-]+)\s*$", text, re.M)
+    if not scale or not (0 < float(scale.group(1)) < 1):
+        raise SignoffError("Magic DRC: no unit scale in the report")
+    um = float(scale.group(1))
+    count = re.findall(r"^QC_COUNT (.*)$", text, re.M)
+    if len(count) != 1 or not re.fullmatch(r"\d+", count[0].strip()):
+        raise SignoffError(f"Magic DRC: no count in the report ({count!r})")
+    if not re.search(r"^QC_DONE\s*$", text, re.M):
+        raise SignoffError("Magic DRC: report cut short (no QC_DONE)")
+    errors = []
+    for line in text.splitlines():
+        if not line.startswith("QC_ERR"):
+            continue
+        m = re.match(r"^QC_ERR (-?\d+) (-?\d+) (-?\d+) (-?\d+) (.+)$", line)
+        if not m:
+            raise SignoffError(f"Magic DRC: unparsed error line {line!r}")
+        x1, y1, x2, y2 = (int(v) * um for v in m.groups()[:4])
+        msg = m.group(5).strip()
+        errors.append(Error(_rule_of(msg), msg, top,
+                            (round(x1, 4), round(y1, 4), round(x2, 4), round(y2, 4))))
+    n = int(count[0])
+    if (n == 0) != (not errors):
+        raise SignoffError(f"Magic DRC: count {n} but {len(errors)} error boxes listed")
+    return DrcResult("magic", n, errors)
+
+
+def run_magic_drc(gds: Path, top: str, rundir: Path) -> DrcResult:
+    gds = require_file(Path(gds).resolve(), "context GDS")
+    r = run_magic("drc", {"gds": gds, "top": top}, Path(rundir).resolve(), "magic")
+    res = parse_magic(r.stdout, top)
+    res.seconds = r.seconds
+    res.report = str(r.log)
+    return res
+
+
+# -------------------------------------------------------------- KLayout
+
+def _bbox_of_value(v: str) -> tuple[float, float, float, float] | None:
+    nums = [float(x) for x in re.findall(r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?", v.split(":", 1)[-1])]
+    if len(nums) < 2:
+        return None
+    xs, ys = nums[0::2], nums[1::2]
+    return (min(xs), min(ys), max(xs), max(ys))
+
+
+def parse_lyrdb(path: Path, top: str | None = None) -> DrcResult:
+    """Count the <item> elements of a KLayout report database, by category."""
+    p = require_file(path, "KLayout report")
+    try:
+        root = ET.parse(p).getroot()
+    except ET.ParseError as exc:
+        raise SignoffError(f"KLayout report not readable: {p}: {exc}") from exc
+    if root.tag != "report-database":
+        raise SignoffError(f"{p}: not a KLayout report database")
+    cats = root.find("categories")
+    items = root.find("items")
+    if cats is None or items is None:
+        raise SignoffError(f"{p}: report has no categories or no items section")
+    names = {c.findtext("name") for c in cats.findall("category")}
+    missing = [c for c in KLAYOUT_NEEDS if c not in names]
+    if missing:
+        raise SignoffError(f"{p}: rule categories {missing} absent: the deck did not run "
+                           f"its feol/beol/offgrid checks")
+    if top is not None and root.findtext("top-cell") != top:
+        raise SignoffError(f"{p}: top cell {root.findtext('top-cell')!r}, not {top!r}")
+    errors = []
+    for it in items.findall("item"):
+        cat = (it.findtext("category") or "").strip().strip("'")
+        cell = (it.findtext("cell") or "").strip()
+        if not cat:
+            raise SignoffError(f"{p}: item without category")
+        vals = [v.text or "" for v in it.iter("value")]
+        box = None
+        for v in vals:
+            box = _bbox_of_value(v)
+            if box:
+                break
+        errors.append(Error(cat, vals[0] if vals else "", cell, box or (0, 0, 0, 0)))
+    return DrcResult("klayout", len(errors), errors)
+
+
+def run_klayout_drc(gds: Path, top: str, rundir: Path, threads: int = 2) -> DrcResult:
+    klayout = tools.which("klayout")
+    deck = config.klayout_drc_deck()
+    gds = require_file(Path(gds).resolve(), "context GDS")
+    rundir = Path(rundir).resolve()
+    report = rundir / "klayout.lyrdb"        # absolute: a relative one lands beside the GDS
+    clear([report])
+    r = run_tool([klayout, "-b", "-r", deck, "-rd", f"input={gds}", "-rd", f"top_cell={top}",
+                  "-rd", f"report={report}", "-rd", "feol=1", "-rd", "beol=1",
+                  "-rd", "offgrid=1", "-rd", f"thr={threads}"],
+                 rundir, rundir / "klayout.log")
+    if r.returncode != 0:
+        raise SignoffError(f"KLayout DRC exited {r.returncode} (log {r.log})")
+    res = parse_lyrdb(report, top)
+    res.seconds = r.seconds
+    res.report = str(report)
+    return res
+
+
+# ----------------------------------------------------------------- gate
+
+def check(gds: Path, top: str, rundir: Path) -> dict:
+    rundir = Path(rundir)
+    mg = run_magic_drc(gds, top, rundir)
+    kl = run_klayout_drc(gds, top, rundir)
+    ok = mg.count == 0 and kl.count == 0 and not mg.errors and not kl.errors
+    return {"magic": mg.summary(), "klayout": kl.summary(), "pass": ok,
+            "summary": f"magic {mg.count} {mg.by_rule()}, klayout {kl.count} {kl.by_rule()}"}
+
+
+def drc_cell(cell: str) -> dict:
+    rundir = config.run_dir(cell, STEP)
+    top = f"{config.full_name(cell)}__ctx"
+    gds = rundir / f"{top}.gds"
+    clear([gds, rundir / "klayout.lyrdb"])
+    ctx = contexts.cell_context(cell, gds)
+    v = {"cell": cell, "context": ctx, **check(gds, top, rundir)}
+    if not v["pass"]:
+        raise CheckFailed(v)
+    return v
+
+
+def drc_library() -> dict:
+    rundir = contexts.library_dir(STEP)
+    top = f"{config.prefix()}ctx__library"
+    gds = rundir / f"{top}.gds"
+    clear([gds, rundir / "klayout.lyrdb"])
+    ctx = contexts.library_context(gds)
+    if len(ctx.get("row", [])) > 200:        # keep the verdict short
+        ctx["row"] = ctx["row"][:200] + [f"... {len(ctx['row']) - 200} more"]
+    v = {"cell": "library", "context": ctx, **check(gds, top, rundir)}
+    if not v["pass"]:
+        raise CheckFailed(v)
+    return v
+
+
+def main(argv: list[str] | None = None) -> int:
+    argv = list(sys.argv[1:] if argv is None else argv)
+    if argv == ["--library"]:
+        return cli(STEP, lambda: contexts.library_dir(STEP) / "drc.json", drc_library,
+                   ["quorumcells.signoff.drc", "--library"])
+    if len(argv) != 1 or argv[0].startswith("-"):
+        print("usage: python -m quorumcells.signoff.drc <cell> | --library", file=sys.stderr)
+        return 2
+    cell = argv[0]
+    return cli(STEP, lambda: config.run_dir(cell, STEP) / "drc.json", lambda: drc_cell(cell),
+               ["quorumcells.signoff.drc", cell])
+
+
+if __name__ == "__main__":
+    sys.exit(main())

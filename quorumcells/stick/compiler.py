@@ -1,0 +1,420 @@
+"""Compile a stick file into the cell's GDS and its pins sidecar.
+
+The grid: column c at x = 0.23 c (poly columns on site centres when c is
+odd); rows are named: VPWR/VGND (rails), t<j> (route rows on the met1
+tracks, y = 0.17 + 0.34 j), N/P (diffusion rows; N grows up from the
+template's ndiff edge, P down from its pdiff edge), PTAP/NTAP (the tap
+cell's taps). Three planes share the grid:
+
+  device  diffusion rows: c contact, | gate, - diffusion without contact
+          route rows:     | - + poly wires, o poly contact (pad, licon, li1)
+          tap rows:       c tap contact
+  li1     | - + li1 wires (' faces up only, , down only); contacts are li1 nodes
+          (a rail row's | joins the rail)
+  met1    | - + met1 wires, x mcon (needs li1 under it); rail row | joins the rail
+
+Nodes in neighbouring columns of a row, or in the same column of two
+neighbouring rows, join on a layer when both face each other on it: |
+faces up and down, - left and right, + and x all four ways. A contact (c,
+o) has li1 but joins li1 wires only through the li1 plane's symbol at its
+node; a poly contact o faces all four ways on poly, a gate up and down.
+The template (rails, wells, implants, lvtn, areaid.standardc, labels) is
+drawn around the PCells from tech/template.yaml.
+"""
+from __future__ import annotations
+
+import json
+import os
+from pathlib import Path
+
+import gdstk
+
+from .. import config
+from ..pcells import PCellError, Shapes, mcon_stack, mos_strip, poly_contact, tap, to_cell
+from ..pcells.shapes import snap
+from .parser import Row, Stick, StickError, parse
+
+UP, DOWN, LEFT, RIGHT = "u", "d", "l", "r"
+ALL = {UP, DOWN, LEFT, RIGHT}
+VERT, HORZ = {UP, DOWN}, {LEFT, RIGHT}
+WIRE_PORTS = {"|": VERT, "-": HORZ, "+": ALL, "x": ALL, "'": {UP}, ",": {DOWN}, ".": set()}
+
+
+class Grid:
+    def __init__(self, st: Stick):
+        self.st = st
+        self.t = config.template()
+        self.pitch = self.t["stick"]["column_pitch_um"]
+        self.width = snap(st.sites * self.t["site"]["width_um"])
+        self.height = self.t["height_um"]
+
+    def x(self, c: int) -> float:
+        return snap(c * self.pitch)
+
+    def diff_span(self, row: Row) -> tuple[float, float]:
+        d = self.t["diffusion"]
+        if row.name == "N":
+            y0 = d["ndiff_bottom_y_um"]
+            return y0, snap(y0 + row.w)
+        y1 = d["pdiff_top_y_um"]
+        return snap(y1 - row.w), y1
+
+    def tap_span(self, row: Row) -> tuple[float, float]:
+        tc = self.t["tap_cell"]["ptap" if row.name == "PTAP" else "ntap"]
+        return tc["bottom_y_um"], tc["top_y_um"]
+
+    def y(self, row: Row) -> float:
+        if row.name == "VPWR":
+            return self.t["rail"]["vpwr_y_um"]
+        if row.name == "VGND":
+            return self.t["rail"]["vgnd_y_um"]
+        if row.kind == "diff":
+            a, b = self.diff_span(row)
+            return snap((a + b) / 2)
+        if row.kind == "tap":
+            a, b = self.tap_span(row)
+            return snap((a + b) / 2)
+        j = int(row.name[1:])
+        return snap(self.t["stick"]["track_y0_um"] + j * self.t["stick"]["track_pitch_um"])
+
+    def extent(self, row: Row) -> tuple[float, float]:
+        if row.kind == "diff":
+            return self.diff_span(row)
+        if row.kind == "tap":
+            return self.tap_span(row)
+        v = self.y(row)
+        return v, v
+
+
+def _err(st: Stick, row: Row, plane: str, col: int | None, msg: str) -> StickError:
+    c = (row.col0.get(plane, 1) + col) if col is not None else 1
+    return StickError(st.path, row.lines.get(plane, row.line), c, msg)
+
+
+def compile_stick(st: Stick) -> tuple[Shapes, dict]:
+    g = Grid(st)
+    r = config.rule
+    t = g.t
+    s = Shapes()
+    rows = st.rows
+    n = st.ncols
+    # rows in y order, none inside a diffusion row
+    ys = [g.y(row) for row in rows]
+    for i in range(1, len(rows)):
+        if ys[i] >= ys[i - 1]:
+            raise _err(st, rows[i], "device", None,
+                       f"row {rows[i].name} (y={ys[i]}) must lie below row {rows[i - 1].name} (y={ys[i - 1]})")
+    for row in rows:
+        if row.kind in ("diff", "tap"):
+            lo, hi = g.extent(row)
+            for other in rows:
+                if other.kind == "route" and lo - 0.085 < g.y(other) < hi + 0.085:
+                    raise _err(st, other, "device", None,
+                               f"row {other.name} lies on diffusion row {row.name} ({lo}..{hi})")
+    if sum(1 for row in rows if row.name == "N") > 1 or sum(1 for row in rows if row.name == "P") > 1:
+        raise StickError(st.path, 1, 1, "one N row and one P row at most")
+
+    # ---- device plane ----------------------------------------------------
+    poly_ports: dict[tuple[int, int], set] = {}
+    li_ports: dict[tuple[int, int], set] = {}
+    contact_li: dict[tuple[int, int], tuple] = {}   # li1 strap of a diffusion/tap contact
+    gate_poly: dict[tuple[int, int], tuple] = {}
+    devices = []
+    for ri, row in enumerate(rows):
+        syms = row.cols["device"]
+        if row.kind == "diff":
+            kind = "nfet" if row.name == "N" else "pfet"
+            y0, _ = g.diff_span(row)
+            c = 0
+            while c < n:
+                if syms[c] == ".":
+                    c += 1
+                    continue
+                e = c
+                while e < n and syms[e] != ".":
+                    e += 1
+                pattern = syms[c:e]
+                try:
+                    strip = mos_strip(kind, row.w, config.spec()["devices"][kind]["l_um"], pattern,
+                                      x0=g.x(c), y0=y0, pitch=g.pitch)
+                except PCellError as exc:
+                    raise _err(st, row, "device", c, f"diffusion run {pattern!r}: {exc}") from None
+                s.merge(strip)
+                for i, rect in strip.meta["contact_li"].items():
+                    contact_li[(ri, c + i)] = rect
+                for i, rect in strip.meta["gate_poly"].items():
+                    gate_poly[(ri, c + i)] = rect
+                    poly_ports[(ri, c + i)] = set(VERT)
+                devices.append({"model": strip.meta["model"], "w": row.w, "nf": strip.meta["nf"],
+                                "row": row.name, "columns": [c, e - 1]})
+                c = e
+        elif row.kind == "tap":
+            lo, hi = g.tap_span(row)
+            for c, ch in enumerate(syms):
+                if ch == "c":
+                    tp = tap("ptap" if row.name == "PTAP" else "ntap", g.x(c), lo, hi)
+                    s.merge(tp)
+                    contact_li[(ri, c)] = tp.meta["li1"]
+        elif row.kind == "route":
+            for c, ch in enumerate(syms):
+                if ch == "c":
+                    raise _err(st, row, "device", c, "contact on no diffusion or poly "
+                               "('c' stands only in a diffusion or tap row; a poly contact is 'o')")
+                if ch == "o":
+                    pc = poly_contact(g.x(c), g.y(row))
+                    s.merge(pc)
+                    poly_ports[(ri, c)] = set(ALL)
+                elif ch in "|-+":
+                    poly_ports[(ri, c)] = set(WIRE_PORTS[ch])
+                    hw = r("poly_width") / 2
+                    s.add("poly", g.x(c) - hw, g.y(row) - hw, g.x(c) + hw, g.y(row) + hw)
+
+    # poly wires
+    hw = r("poly_width") / 2
+    pad_h = r("licon_size") / 2 + r("poly_encl_licon")
+    for ri, row in enumerate(rows):
+        for c in range(n - 1):
+            a, b = poly_ports.get((ri, c), set()), poly_ports.get((ri, c + 1), set())
+            if RIGHT in a and LEFT in b:
+                # beside a poly contact the wire takes the pad's height: no notch (poly.2)
+                h = pad_h if "o" in (row.cols["device"][c], row.cols["device"][c + 1]) else hw
+                s.add("poly", g.x(c), g.y(row) - h, g.x(c + 1), g.y(row) + h)
+    for c in range(n):
+        for up in range(len(rows) - 1):
+            lo = up + 1
+            if DOWN in poly_ports.get((up, c), ()) and UP in poly_ports.get((lo, c), ()):
+                y_hi = gate_poly[(up, c)][1] if (up, c) in gate_poly else g.y(rows[up])
+                y_lo = gate_poly[(lo, c)][3] if (lo, c) in gate_poly else g.y(rows[lo])
+                s.add("poly", g.x(c) - hw, y_lo, g.x(c) + hw, y_hi)
+
+    # poly contacts must reach a gate through poly
+    adj: dict = {}
+    for (ri, c), ports in poly_ports.items():
+        adj.setdefault((ri, c), set())
+        if RIGHT in ports and LEFT in poly_ports.get((ri, c + 1), set()):
+            adj[(ri, c)].add((ri, c + 1)); adj.setdefault((ri, c + 1), set()).add((ri, c))
+    for c in range(n):
+        for up in range(len(rows) - 1):
+            lo = up + 1
+            if DOWN in poly_ports.get((up, c), ()) and UP in poly_ports.get((lo, c), ()):
+                adj[(up, c)].add((lo, c)); adj[(lo, c)].add((up, c))
+    for (ri, c) in poly_ports:
+        if rows[ri].cols["device"][c] != "o":
+            continue
+        seen, todo = {(ri, c)}, [(ri, c)]
+        while todo:
+            k = todo.pop()
+            for m in adj.get(k, ()):
+                if m not in seen:
+                    seen.add(m); todo.append(m)
+        if not any(k in gate_poly for k in seen):
+            raise _err(st, rows[ri], "device", c, "contact on no diffusion or poly: "
+                       "this poly contact reaches no gate")
+
+    # ---- li1 plane --------------------------------------------------------
+    lw = r("li1_width") / 2
+    rail_y = {"VPWR": t["rail"]["vpwr_y_um"], "VGND": t["rail"]["vgnd_y_um"]}
+    for ri, row in enumerate(rows):
+        for c, ch in enumerate(row.cols["li1"]):
+            if ch == ".":
+                continue
+            ports = WIRE_PORTS[ch]
+            if row.kind == "rail":
+                if ch != "|":
+                    raise _err(st, row, "li1", c, "a rail row takes only '|' (join the rail)")
+                li_ports[(ri, c)] = {DOWN} if row.name == "VPWR" else {UP}
+                continue
+            li_ports[(ri, c)] = li_ports.get((ri, c), set()) | ports
+            if (ri, c) not in contact_li:
+                s.add("li1", g.x(c) - lw, g.y(row) - lw, g.x(c) + lw, g.y(row) + lw)
+    for ri, row in enumerate(rows):
+        for c in range(n - 1):
+            a, b = li_ports.get((ri, c), set()), li_ports.get((ri, c + 1), set())
+            if RIGHT in a and LEFT in b:
+                s.add("li1", g.x(c), g.y(row) - lw, g.x(c + 1), g.y(row) + lw)
+    for c in range(n):
+        for up in range(len(rows) - 1):
+            lo = up + 1
+            if DOWN in li_ports.get((up, c), ()) and UP in li_ports.get((lo, c), ()):
+                y_hi = contact_li[(up, c)][1] if (up, c) in contact_li else g.y(rows[up])
+                y_lo = contact_li[(lo, c)][3] if (lo, c) in contact_li else g.y(rows[lo])
+                if y_hi > y_lo:
+                    s.add("li1", g.x(c) - lw, y_lo, g.x(c) + lw, y_hi)
+
+    # ---- template: rails, wells, implants ----------------------------------
+    W, H = g.width, g.height
+    rw = t["rail"]["width_um"] / 2
+    lr = t["li1_rail"]["width_um"] / 2
+    for name, yr in rail_y.items():
+        s.add("met1", 0, yr - rw, W, yr + rw)
+        s.add("li1", 0, yr - lr, W, yr + lr)
+        i = 0
+        while t["rail_mcon_x0_um"] + i * t["site"]["width_um"] < W:
+            xm = t["rail_mcon_x0_um"] + i * t["site"]["width_um"]
+            h = r("mcon_size") / 2
+            s.add("mcon", xm - h, yr - h, xm + h, yr + h)
+            i += 1
+
+    # ---- met1 plane ---------------------------------------------------------
+    li_rects = [rc for rc in s.rects.get("li1", [])]
+    mw = r("met1_width") / 2
+    m_ports: dict[tuple[int, int], set] = {}
+    for ri, row in enumerate(rows):
+        for c, ch in enumerate(row.cols["met1"]):
+            if ch == ".":
+                continue
+            if row.kind == "rail":
+                if ch != "|":
+                    raise _err(st, row, "met1", c, "a rail row takes only '|' (join the rail)")
+                m_ports[(ri, c)] = {DOWN} if row.name == "VPWR" else {UP}
+                continue
+            m_ports[(ri, c)] = set(WIRE_PORTS[ch])
+    for ri, row in enumerate(rows):
+        for c, ch in enumerate(row.cols["met1"]):
+            if row.kind == "rail" or ch == ".":
+                continue
+            xc, yc = g.x(c), g.y(row)
+            if ch == "x":
+                h = r("mcon_size") / 2
+                if not any(a <= xc - h + 1e-9 and b <= yc - h + 1e-9 and xc + h <= cc + 1e-9
+                           and yc + h <= d + 1e-9 for (a, b, cc, d) in li_rects):
+                    raise _err(st, row, "met1", c, "contact on no li1: mcon 'x' needs li1 under it")
+                horiz = (RIGHT in m_ports.get((ri, c + 1), set()) or LEFT in m_ports.get((ri, c + 1), set())
+                         or RIGHT in m_ports.get((ri, c - 1), set()))
+                vert_only = not horiz and any(
+                    (k, c) in m_ports for k in (ri - 1, ri + 1))
+                s.merge(mcon_stack(xc, yc, "v" if vert_only else "h"))
+            else:
+                s.add("met1", xc - mw, yc - mw, xc + mw, yc + mw)
+    for ri, row in enumerate(rows):
+        for c in range(n - 1):
+            a, b = m_ports.get((ri, c), set()), m_ports.get((ri, c + 1), set())
+            if RIGHT in a and LEFT in b:
+                s.add("met1", g.x(c), g.y(row) - mw, g.x(c + 1), g.y(row) + mw)
+    for c in range(n):
+        for up in range(len(rows) - 1):
+            lo = up + 1
+            if DOWN in m_ports.get((up, c), ()) and UP in m_ports.get((lo, c), ()):
+                s.add("met1", g.x(c) - mw, g.y(rows[lo]), g.x(c) + mw, g.y(rows[up]))
+
+    # wells, implants, lvtn, standard-cell area
+    nw, im = t["nwell"], t["implant"]
+    s.add("nwell", -nw["overhang_um"], nw["lower_y_um"], W + nw["overhang_um"], H + nw["overhang_um"])
+    is_tap = any(row.kind == "tap" for row in rows)
+    if is_tap and any(row.kind == "diff" for row in rows):
+        raise StickError(st.path, 1, 1, "a tap cell has no diffusion rows; a logic cell no tap rows")
+    o = im["overhang_um"]
+    if is_tap:
+        tc = t["tap_cell"]
+        s.add("nsdm", 0, -o, W, o)
+        s.add("psdm", 0, o, W, tc["psdm_top_y_um"])
+        s.add("nsdm", 0, tc["nsdm_bottom_y_um"], W, H - o)
+        s.add("psdm", 0, H - o, W, H + o)
+    else:
+        s.add("nsdm", 0, -o, W, im["boundary_y_um"])
+        s.add("psdm", 0, im["boundary_y_um"], W, H + o)
+    if any(row.name == "N" for row in rows):
+        lv = t["lvtn"]
+        s.add("lvtn", 0, lv["bottom_y_um"], W, lv["top_y_um"])
+    s.add("areaid.standardc", 0, 0, W, H)
+    # npc: one rectangle per row of poly contacts, over all its contacts
+    pc_rows: dict[float, list] = {}
+    for ri, row in enumerate(rows):
+        xs = [g.x(c) for c, ch in enumerate(row.cols["device"]) if ch == "o"]
+        if xs:
+            pc_rows[g.y(row)] = xs
+    if "npc" in s.rects:
+        del s.rects["npc"]
+    e = r("licon_size") / 2 + r("npc_encl_poly_licon")
+    for yv, xs in pc_rows.items():
+        s.add("npc", min(xs) - e, yv - e, max(xs) + e, yv + e)
+
+    # ---- pins and labels ---------------------------------------------------
+    pins = {}
+    comps = _components(s.rects.get("li1", []))
+    for name, (rname, c, direction, ln) in st.pins.items():
+        ri = [i for i, row in enumerate(rows) if row.name == rname][0]
+        px, py = g.x(c), g.y(rows[ri])
+        comp = next((cp for cp in comps if any(_inside(px, py, rc) for rc in cp)), None)
+        if comp is None:
+            raise StickError(st.path, ln, 1, f"pin {name}: no li1 at row {rname}, column {c}")
+        for rc in comp:
+            s.add("li1.pin", *rc)
+        s.label("li1.label", name, px, py)
+        pins[name] = {"direction": direction, "use": "signal", "layer": "li1",
+                      "access_um": [px, py], "rects_um": [list(rc) for rc in comp]}
+    x0 = t["rail_mcon_x0_um"]
+    for name, yr, use in (("VPWR", rail_y["VPWR"], "power"), ("VGND", rail_y["VGND"], "ground")):
+        s.add("met1.pin", 0, yr - rw, W, yr + rw)
+        s.label("met1.label", name, x0, yr)
+        pins[name] = {"direction": "inout", "use": use, "layer": "met1",
+                      "rects_um": [[0, snap(yr - rw), W, snap(yr + rw)]]}
+    h = r("mcon_size") / 2
+    s.add("nwell.pin", x0 - h, H - h, x0 + h, H + h)
+    s.label("nwell.label", "VPB", x0, H)
+    pins["VPB"] = {"direction": "inout", "use": "power", "layer": "nwell",
+                   "rects_um": [[-nw["overhang_um"], nw["lower_y_um"], snap(W + nw["overhang_um"]),
+                                 snap(H + nw["overhang_um"])]]}
+    s.add("pwell.pin", x0 - h, -h, x0 + h, h)
+    s.label("pwell.label", "VNB", x0, 0)
+    pins["VNB"] = {"direction": "inout", "use": "ground", "layer": "pwell", "rects_um": []}
+    missing = [p for p in st.ports if p not in pins]
+    extra = [p for p in pins if p not in st.ports]
+    if missing or extra:
+        raise StickError(st.path, 1, 1, f"ports line and pins disagree: missing {missing}, not in ports {extra}")
+    side = {"cell": st.cell, "name": config.full_name(st.cell), "width_um": W, "height_um": H,
+            "sites": st.sites, "ports": st.ports, "pins": {p: pins[p] for p in st.ports},
+            "devices": devices, "stick": str(st.path.relative_to(config.REPO))
+            if st.path.is_relative_to(config.REPO) else str(st.path)}
+    return s, side
+
+
+def _inside(x, y, rc):
+    return rc[0] - 1e-9 <= x <= rc[2] + 1e-9 and rc[1] - 1e-9 <= y <= rc[3] + 1e-9
+
+
+def _touch(a, b):
+    return a[0] <= b[2] + 1e-9 and b[0] <= a[2] + 1e-9 and a[1] <= b[3] + 1e-9 and b[1] <= a[3] + 1e-9
+
+
+def _components(rects):
+    parent = list(range(len(rects)))
+
+    def find(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+    for i in range(len(rects)):
+        for j in range(i + 1, len(rects)):
+            if _touch(rects[i], rects[j]):
+                parent[find(i)] = find(j)
+    groups: dict[int, list] = {}
+    for i, rc in enumerate(rects):
+        groups.setdefault(find(i), []).append(rc)
+    return list(groups.values())
+
+
+def build(cell: str, stick_path: Path | None = None, out_dir: Path | None = None) -> Path:
+    """stick file -> <out_dir>/qc12t__<cell>.gds and .pins.json, written whole
+    or not at all: on any error the old outputs are removed too."""
+    stick_path = Path(stick_path or config.cell_src(cell) / f"{cell}.stick")
+    out_dir = Path(out_dir or config.run_dir(cell))
+    name = config.full_name(cell)
+    gds, side_p = out_dir / f"{name}.gds", out_dir / f"{name}.pins.json"
+    for p in (gds, side_p):
+        if p.exists():
+            p.unlink()
+    st = parse(stick_path)
+    if st.cell != cell:
+        raise StickError(stick_path, 1, 1, f"stick file is for cell {st.cell}, not {cell}")
+    shapes, side = compile_stick(st)
+    lib = gdstk.Library(name="qc12t", unit=1e-6, precision=1e-9)
+    lib.add(to_cell(shapes, name))
+    out_dir.mkdir(parents=True, exist_ok=True)
+    tmp_g, tmp_s = gds.with_suffix(".gds.tmp"), side_p.with_suffix(".json.tmp")
+    lib.write_gds(str(tmp_g))
+    tmp_s.write_text(json.dumps(side, indent=1) + "\n")
+    os.replace(tmp_g, gds)
+    os.replace(tmp_s, side_p)
+    return gds

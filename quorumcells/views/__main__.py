@@ -1,0 +1,136 @@
+"""python -m quorumcells.views <command>
+
+  all [--corner C]          write lib/ (LEF, Liberty at C, Verilog, CDL), then run the
+                            LEF and Liberty gates and every read-back
+  lef | verilog | cdl       write one view
+  liberty --corner C        write the Liberty of corner C
+  check-lef [FILE]          the LEF gate (default lib/qc12t.lef, cells of the registry)
+  check-liberty [FILE]      the Liberty structural gate (default lib/qc12t__<corner>.lib)
+  readback [--corner C]     OpenSTA, Yosys, OpenROAD and Icarus read lib/ back
+
+--cells a,b,c picks cells (default: the registry, cells/<cell>/<cell>.stick);
+--out names the output file (one view) or folder (all). Exit status 0: written
+and every check passed; 1: a gate or read-back found a problem; 2: an input,
+a tool or a setting is missing.
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from .. import config, tools
+from . import ViewError, cdllib, lef, lefcheck, libcheck, liberty, readback, verilog
+
+DEFAULT_CORNER = "tt_025C_0v50"
+
+
+def _cells(arg: str | None) -> list[str]:
+    cells = [c for c in arg.split(",") if c] if arg else config.cells()
+    if not cells:
+        raise ViewError("no cells: the registry (cells/<cell>/<cell>.stick) is empty")
+    return cells
+
+
+def _gate(name: str, problems: list[str]) -> bool:
+    if problems:
+        print(f"{name}: FAIL, {len(problems)} problem(s)")
+        for p in problems:
+            print(f"  {p}")
+        return False
+    print(f"{name}: pass")
+    return True
+
+
+def run_readbacks(lib_dir: Path, corner: str, work: Path) -> bool:
+    site = config.template()["site"]["name"]
+    ok = True
+    steps = [
+        ("OpenSTA read_liberty + C-element paths", lambda: readback.sta_liberty(
+            lib_dir / f"{site}__{corner}.lib", work / "sta")),
+        ("Yosys read_liberty -lib", lambda: readback.yosys_liberty(
+            lib_dir / f"{site}__{corner}.lib", work / "yosys")),
+        ("OpenROAD read_lef", lambda: readback.openroad_lef(lib_dir / f"{site}.lef", work / "openroad")),
+        ("Icarus Verilog compile + simulate", lambda: readback.icarus_verilog(
+            lib_dir / f"{site}.v", work / "iverilog")),
+        ("Yosys read_verilog", lambda: readback.yosys_verilog(lib_dir / f"{site}.v", work / "yosys")),
+    ]
+    for name, fn in steps:
+        try:
+            res = fn()
+        except (ViewError, tools.ToolMissing, config.ConfigError) as e:
+            print(f"{name}: FAIL: {e}")
+            ok = False
+            continue
+        if name.startswith("OpenSTA"):
+            for cel, recs in res.items():
+                if cel == "lib_cells":
+                    continue
+                for r in recs:
+                    if r["path_delay"] == "max":
+                        print(f"  {cel} {r['pin']}->Q {r['edge']}: delay {r['delay']} ns at slew "
+                              f"{r['slew_in']} ns, load {r['cap']} pF (table {r['want_delay']:.7g})")
+        print(f"{name}: pass")
+    return ok
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m quorumcells.views", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("command", choices=["all", "lef", "liberty", "verilog", "cdl",
+                                        "check-lef", "check-liberty", "readback"])
+    ap.add_argument("file", nargs="?", help="file to check (check-lef, check-liberty)")
+    ap.add_argument("--corner", default=DEFAULT_CORNER)
+    ap.add_argument("--cells", default=None)
+    ap.add_argument("--out", default=None)
+    a = ap.parse_args(argv)
+    try:
+        if a.command == "lef":
+            p, notes = lef.write(_cells(a.cells), Path(a.out) if a.out else None)
+            for n in notes:
+                print(f"note: {n}")
+            print(f"wrote {p}")
+            return 0
+        if a.command == "liberty":
+            print(f"wrote {liberty.write(a.corner, _cells(a.cells), Path(a.out) if a.out else None)}")
+            return 0
+        if a.command == "verilog":
+            print(f"wrote {verilog.write(_cells(a.cells), Path(a.out) if a.out else None)}")
+            return 0
+        if a.command == "cdl":
+            print(f"wrote {cdllib.write(_cells(a.cells), Path(a.out) if a.out else None)}")
+            return 0
+        if a.command == "check-lef":
+            path = Path(a.file) if a.file else lef.default_path()
+            expect = None if a.file else [config.full_name(c) for c in _cells(a.cells)]
+            return 0 if _gate(f"LEF gate {path}", lefcheck.check(path, expect)) else 1
+        if a.command == "check-liberty":
+            path = Path(a.file) if a.file else liberty.default_path(a.corner)
+            expect = None if a.file else [config.full_name(c) for c in _cells(a.cells)]
+            return 0 if _gate(f"Liberty gate {path}", libcheck.check(path, expect)) else 1
+        if a.command == "readback":
+            work = config.build_dir() / "views" / "readback"
+            return 0 if run_readbacks(config.LIB_DIR, a.corner, work) else 1
+        # all
+        cells = _cells(a.cells)
+        out = Path(a.out) if a.out else config.LIB_DIR
+        site = config.template()["site"]["name"]
+        p, notes = lef.write(cells, out / f"{site}.lef")
+        for n in notes:
+            print(f"note: {n}")
+        print(f"wrote {p}")
+        print(f"wrote {liberty.write(a.corner, cells, out / f'{site}__{a.corner}.lib')}")
+        print(f"wrote {verilog.write(cells, out / f'{site}.v')}")
+        print(f"wrote {cdllib.write(cells, out / f'{site}.cdl')}")
+        names = [config.full_name(c) for c in cells]
+        ok = _gate("LEF gate", lefcheck.check(out / f"{site}.lef", names))
+        ok &= _gate("Liberty gate", libcheck.check(out / f"{site}__{a.corner}.lib", names))
+        ok &= run_readbacks(out, a.corner, config.build_dir() / "views" / "readback")
+        return 0 if ok else 1
+    except (ViewError, config.ConfigError, tools.ToolMissing) as e:
+        print(f"views {a.command}: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())
