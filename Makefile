@@ -14,6 +14,9 @@ SHELL       := /bin/bash
 
 include mk/paths.mk
 
+# one job per core: independent cells run side by side, each ngspice on one thread
+MAKEFLAGS += -j$(NPROC) --output-sync=target
+
 .DEFAULT_GOAL := all
 
 CELLS  ?= $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.stick))))

@@ -9,3 +9,4 @@ PYSRC       := $(wildcard quorumcells/*.py quorumcells/pcells/*.py quorumcells/s
 TECHSRC     := tech/template.yaml tech/sky130a.yaml
 export PDK_ROOT ?= /opt/pdk
 export OMP_NUM_THREADS := 1
+NPROC       ?= $(shell nproc)

@@ -13,9 +13,13 @@ around it, centred at (x, y). The pads are long along `orient` (default
 
 mcon_stack(x, y, orient): mcon on an li1 square (enclosure 0, ct.4) under a
 met1 pad, 0.03 on two sides (m1.4) and 0.06 on the other two (m1.5), long
-along `orient` ("h" or "v").
+along `orient` ("h" or "v"); with min_area (the default, for a pad standing
+alone) lengthened to m1.6's area. The stick compiler joins its pads to wires
+and asks min_area=False.
 """
 from __future__ import annotations
+
+import math
 
 from .. import config
 from .shapes import PCellError, Shapes
@@ -42,7 +46,7 @@ def poly_contact(x: float = 0.0, y: float = 0.0, orient: str = "h", npc: bool = 
     return s
 
 
-def mcon_stack(x: float = 0.0, y: float = 0.0, orient: str = "h") -> Shapes:
+def mcon_stack(x: float = 0.0, y: float = 0.0, orient: str = "h", min_area: bool = True) -> Shapes:
     if orient not in ("h", "v"):
         raise PCellError(f"orient {orient!r}: 'h' or 'v'")
     r = config.rule
@@ -51,6 +55,10 @@ def mcon_stack(x: float = 0.0, y: float = 0.0, orient: str = "h") -> Shapes:
     s.add("mcon", x - h, y - h, x + h, y + h)
     s.add("li1", x - h, y - h, x + h, y + h)
     a, b = h + r("met1_encl_mcon_one"), h + r("met1_encl_mcon")
+    if min_area:
+        # a pad standing alone meets m1.6 by itself: lengthen it along `orient`
+        need = r("met1_min_area") / (2 * b) / 2
+        a = max(a, math.ceil(need / config.tech()["grid_um"] - 1e-9) * config.tech()["grid_um"])
     ex, ey = (a, b) if orient == "h" else (b, a)
     s.add("met1", x - ex, y - ey, x + ex, y + ey)
     s.meta.update(met1=(x - ex, y - ey, x + ex, y + ey))

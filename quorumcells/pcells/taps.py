@@ -25,6 +25,8 @@ def tap(kind: str = "ptap", x: float = 0.0, y1: float = 0.0, y2: float = 0.41,
     h = y2 - y1
     if h < size + 2 * encl - 1e-9:
         raise PCellError(f"tap height {h:.3f} < {size + 2 * encl:.3f} (licon.7)")
+    if size * h < r("tap_min_area") - 1e-9:
+        raise PCellError(f"tap area {size * h:.5f} < {r('tap_min_area')} um^2 (nsd.10b, psd.10b)")
     n = int(math.floor((h - 2 * encl - size) / (size + space) + 1e-9)) + 1
     span = (n - 1) * (size + space)
     c0 = y1 + h / 2 - span / 2

@@ -283,7 +283,12 @@ def compile_stick(st: Stick) -> tuple[Shapes, dict]:
                          or RIGHT in m_ports.get((ri, c - 1), set()))
                 vert_only = not horiz and any(
                     (k, c) in m_ports for k in (ri - 1, ri + 1))
-                s.merge(mcon_stack(xc, yc, "v" if vert_only else "h"))
+                wired = bool(m_ports.get((ri, c), set()) & (
+                    ({LEFT} if RIGHT in m_ports.get((ri, c - 1), set()) else set())
+                    | ({RIGHT} if LEFT in m_ports.get((ri, c + 1), set()) else set())
+                    | ({UP} if (ri - 1, c) in m_ports and DOWN in m_ports[(ri - 1, c)] else set())
+                    | ({DOWN} if (ri + 1, c) in m_ports and UP in m_ports[(ri + 1, c)] else set())))
+                s.merge(mcon_stack(xc, yc, "v" if vert_only else "h", min_area=not wired))
             else:
                 s.add("met1", xc - mw, yc - mw, xc + mw, yc + mw)
     for ri, row in enumerate(rows):

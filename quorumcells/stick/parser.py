@@ -138,7 +138,7 @@ def parse(path: str | Path) -> Stick:
         elif len(toks) != 1:
             raise StickError(path, ln, raw.index(toks[1]) + 1, f"row {name} takes no value")
         syms = right.strip()
-        c0 = raw.index("|") + 1 + (len(right) - len(right.lstrip()))
+        c0 = raw.index("|") + 2 + (len(right) - len(right.lstrip()))  # 1-based column of symbol 0
         r = Row(name, w, ln)
         r.cols[plane], r.col0[plane], r.lines[plane] = syms, c0, ln
         planes[plane].append(r)

@@ -1,0 +1,116 @@
+"""Write docs/datasheet.md from the run folders (quorumcells library
+specification, §4): per cell and corner, area, Vmin (§5), delay and energy
+per transition averaged over arcs, leakage averaged over static states; and
+the same figures of the kit's sky130_fd_sc_hd__inv_1 and of its
+sky130_fd_sc_hd__maj3_1 wired as a C-element, extracted by the same
+extraction and simulated by the same benches at the same corner.
+
+Every figure names the run that made it (command, corner, commit). A missing
+result is an error: nothing is written as a blank or a zero.
+"""
+from __future__ import annotations
+
+import json
+import sys
+from pathlib import Path
+
+from . import config
+
+KIT = {"sky130_fd_sc_hd__inv_1": "the kit's inv_1",
+       "sky130_fd_sc_hd__maj3_1": "the kit's maj3_1, X wired to C (a C-element)"}
+HEADER = "| cell | corner | area (um^2) | Vmin (V) | delay (ns) | energy (fJ) | leakage (pW) | run |"
+
+
+class DatasheetError(RuntimeError):
+    pass
+
+
+def _load(p: Path) -> dict:
+    if not p.is_file():
+        raise DatasheetError(f"missing result {p}")
+    try:
+        return json.loads(p.read_text())
+    except ValueError as exc:
+        raise DatasheetError(f"unreadable result {p}: {exc}") from exc
+
+
+def _num(d: dict, key: str, where: Path) -> float:
+    v = d.get(key)
+    if not isinstance(v, (int, float)) or v != v:
+        raise DatasheetError(f"{where}: no number for {key!r}")
+    return float(v)
+
+
+def row(name: str, folder: Path, corner: str, vmin_cells: set[str], runs: list[str]) -> str:
+    ch_p = folder / "char" / f"{corner}.json"
+    ch = _load(ch_p)
+    ds = ch.get("datasheet")
+    if not isinstance(ds, dict):
+        raise DatasheetError(f"{ch_p}: no datasheet part")
+    vmin = "not measured"
+    vrun = ""
+    if name in vmin_cells:
+        vp = folder / "vmin" / "vmin.json"
+        v = _load(vp)
+        if not v.get("agree"):
+            raise DatasheetError(f"{vp}: stepped and bisection Vmin disagree")
+        vmin = f"{v['stepped']['vmin_v']:.2f}"
+        vrun = _run_text(v.get("run", {}), v.get("corner", corner))
+    run = _run_text(ch.get("run", {}), corner)
+    runs.append(f"- R{len(runs) + 1}: {name} figures: {run}" + (f"; Vmin: {vrun}" if vrun else ""))
+    return (f"| {name} | {corner} | {_num(ds, 'area_um2', ch_p):.3f} | {vmin} | "
+            f"{_num(ds, 'delay_s', ch_p) * 1e9:.3f} | {_num(ds, 'energy_j', ch_p) * 1e15:.3f} | "
+            f"{_num(ds, 'leakage_w', ch_p) * 1e12:.3f} | R{len(runs)} |")
+
+
+def _run_text(run: dict, corner: str) -> str:
+    cmd = run.get("command") or "?"
+    commit = run.get("commit") or "uncommitted"
+    return f"`{cmd}` at {corner}, commit {commit}"
+
+
+def write(out: Path | None = None) -> Path:
+    spec = config.spec()
+    B = config.build_dir()
+    corner = spec["vmin"]["target_corner"]
+    vmin_cells = set(spec["vmin"]["central_cells"]) | {"inv_1"}
+    cells = [c for c in config.cells() if c != spec["template"]["tap"]["cell"]]
+    runs: list[str] = []
+    lines = ["# qc12t datasheet", "",
+             "Written by `make` (quorumcells/datasheet.py) from the run folders; do not edit.",
+             "Figures of the quorumcells library specification, §4: delay and energy per",
+             "transition averaged over the output-switching arcs, with an inv_1 driver and a",
+             "load of four inv_1 inputs (FO4); leakage averaged over the static states; Vmin",
+             "by §5.1 (stepped from 1.80 V by 0.01 V, confirmed by bisection). All on Magic's",
+             "extracted netlists with parasitic capacitance, ngspice 45, the kit's models.", "",
+             "## qc12t cells", "", HEADER, "|---|---|---|---|---|---|---|---|"]
+    for c in cells:
+        lines.append(row(c, B / "cells" / c, corner, vmin_cells, runs))
+    lines += ["", "## The kit's cells, for comparison", "",
+              "Read where they lie in the kit, extracted by the same Magic extraction and",
+              "simulated by the same benches at the same corner.", "",
+              HEADER, "|---|---|---|---|---|---|---|---|"]
+    for k in KIT:
+        lines.append(row(k, B / "kit" / k, corner, set(KIT), runs))
+    lines += ["", "Kit rows: " + "; ".join(f"{k}: {v}" for k, v in KIT.items()) + ".",
+              "", "## Runs", ""] + runs + [""]
+    out = Path(out or config.DOCS_DIR / "datasheet.md")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_suffix(".md.tmp")
+    tmp.write_text("\n".join(lines))
+    tmp.replace(out)
+    return out
+
+
+def main() -> int:
+    try:
+        p = write()
+    except DatasheetError as exc:
+        print(f"datasheet: {exc}", file=sys.stderr)
+        return 1
+    print(f"datasheet: wrote {p}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,175 @@
+"""The list of unmet figures: every figure of the quorumcells library
+specification not yet met, and every row, cell, corner, view and fault of it
+not yet built. Printed by every CI run (`make test` ends with it); empty only
+when all are met and built.
+
+    python -m quorumcells.unmet [--json FILE]
+
+It reads the spec's numbers, cells/, lib/, docs/datasheet.md and the run
+folders under build/ (verdicts, Vmin results) and build/test-results.json
+(which faults the tests planted and caught, and the listed misses). A row
+whose evidence is missing is listed as not shown: nothing counts as met
+without its evidence.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from . import config
+
+# gates whose input can go missing or garbled; those that run a tool can
+# also lose it (the stick compiler and the template check run no tool)
+GATES = {
+    "stick": False, "template": False, "gds2mag": True, "drc": True, "lvs": True,
+    "pex": True, "vmin": True, "char": True, "liberty": True, "lef": True,
+    "verilog": True, "bench": True,
+}
+# layers the PCells and the template draw (§12: one width and one spacing
+# fault per layer, for Magic and for KLayout)
+DRC_LAYERS = ("nwell", "diff", "tap", "poly", "licon1", "npc", "li1", "mcon", "met1",
+              "nsdm", "psdm", "lvtn")
+VMIN_FAULTS = ("settle_low_plus_step", "settle_high_minus_step", "settle_low_minus_step_passes",
+               "hold_leaves_band_one_sample", "bisection_one_step_passes",
+               "bisection_two_steps_fails")
+
+
+def expected_faults(spec: dict) -> list[tuple[str, str]]:
+    f = spec["faults"]
+    out = []
+    for tool in ("magic", "klayout"):
+        for layer in DRC_LAYERS:
+            out += [(f"drc.{tool}", f"{layer}.width"), (f"drc.{tool}", f"{layer}.spacing")]
+        out += [(f"drc.{tool}", "licon1.enclosure"), (f"drc.{tool}", "mcon.enclosure"),
+                (f"drc.{tool}", "edge_abutment")]
+    out += [("lvs", x) for x in f["lvs"]]
+    out += [("vmin", x) for x in VMIN_FAULTS]
+    out += [("liberty", x) for x in f["liberty"]]
+    out += [("lef", x) for x in f["lef"]]
+    out += [("stick", x) for x in f["stick"]]
+    for gate, has_tool in GATES.items():
+        for x in f["every_gate"]:
+            if x == "tool_missing" and not has_tool:
+                continue
+            out.append((gate, x))
+    return out
+
+
+def _json(p: Path):
+    try:
+        return json.loads(p.read_text())
+    except (OSError, ValueError):
+        return None
+
+
+def collect() -> list[dict]:
+    spec = config.spec()
+    rows: list[dict] = []
+
+    def add(section, item, reason):
+        rows.append({"section": section, "item": item, "reason": reason})
+
+    built = set(config.cells())
+    B = config.build_dir() / "cells"
+    # --- cells (§9, §10) and their sign-off
+    for sec, key in (("§9", "first_release"), ("§10", "phase2")):
+        for c in spec[key]["cells"]:
+            if c not in built:
+                add(sec, f"cell {c}", "not built (no stick file and Hdl21 module under cells/)")
+    for c in sorted(built):
+        for step in ("drc", "lvs"):
+            v = _json(B / c / step / f"{step}.json")
+            if not v or v.get("pass") is not True:
+                add("§8", f"{c} {step}", "no passing verdict in this build")
+    # --- Vmin (§5.2)
+    vm = spec["vmin"]
+    for c in vm["central_cells"]:
+        if c not in built:
+            add("§5.2", f"Vmin {c} at {vm['target_corner']}", "cell not built")
+            continue
+        v = _json(B / c / "vmin" / "vmin.json")
+        if not v or "stepped" not in v:
+            add("§5.2", f"Vmin {c} at {vm['target_corner']}", "not measured in this build")
+        elif not v.get("agree"):
+            add("§5.2", f"Vmin {c} at {vm['target_corner']}", "stepped and bisection results disagree")
+        elif v["stepped"]["vmin_v"] > vm["target_v"] + 1e-9:
+            add("§5.2", f"Vmin {c} at {vm['target_corner']}",
+                f"Vmin {v['stepped']['vmin_v']:.2f} V > target {vm['target_v']:.2f} V")
+    for corner in vm["listed_corners"]:
+        for c in sorted(built - {"tap_1"}):
+            p = B / c / "vmin" / f"vmin.{corner}.json"
+            v = _json(p)
+            if not v:
+                add("§5.2", f"Vmin {c} at {corner}", "not measured")
+            elif v["stepped"]["vmin_v"] > vm["target_v"] + 1e-9:
+                add("§5.2", f"Vmin {c} at {corner}", f"Vmin {v['stepped']['vmin_v']:.2f} V > 0.50 V")
+    # --- corners, Liberty, datasheet (§4, §6)
+    ds = config.DOCS_DIR / "datasheet.md"
+    ds_text = ds.read_text() if ds.is_file() else ""
+    for cn in spec["corners"]:
+        name = cn["name"]
+        if "liberty" in cn["use"]:
+            lib = config.LIB_DIR / f"qc12t__{name}.lib"
+            if not lib.is_file():
+                add("§6", f"Liberty {lib.name}", "corner not characterised")
+            if f"| {name} |" not in ds_text:
+                add("§4", f"datasheet at {name}", "no datasheet rows for this corner")
+    for view in ("qc12t.lef", "qc12t.v", "qc12t.cdl"):
+        if not (config.LIB_DIR / view).is_file():
+            add("§4", f"view lib/{view}", "not written")
+    if not ds.is_file():
+        add("§4", "docs/datasheet.md", "not written")
+    # --- §7, §9 block, §11
+    if "dff_tspc_1" not in built:
+        add("§7", "TSPC flip-flop retention at " + ", ".join(
+            c["name"] for c in spec["corners"] if "retention" in c["use"]), "dff_tspc_1 not built")
+    add_pl = not {"pulsegen_1", "plat_1"} <= built
+    if add_pl:
+        add("§7", "pulsed latch pulse-width margin at " + ", ".join(spec["pulsed_latch"]["corners"]),
+            "pulsegen_1 and plat_1 not built")
+    blk = spec["first_release"]["block"]
+    if not (config.REPO / "blocks" / blk["name"]).is_dir():
+        add("§9", f"block {blk['name']} ({blk['stages']}-stage micropipeline, routed, DRC/LVS, "
+            f"extracted simulation at {blk['check_corner']})", "not built")
+    if not {"c2_martin_1", "c2_sutherland_1", "c2_vanberkel_1"} <= built:
+        add("§11", "three 2-input C-element topologies side by side", "c2_martin_1, c2_sutherland_1 not built")
+    # --- faults (§12) and listed misses
+    res = _json(config.build_dir() / "test-results.json")
+    caught: set[tuple[str, str]] = set()
+    if res is None:
+        add("§12", "fault tests", "no build/test-results.json: the tests have not run in this build")
+    else:
+        for nodeid, r in res.items():
+            if r.get("outcome") == "passed":
+                for m in r.get("faults", []):
+                    if len(m) >= 2:
+                        caught.add((m[0], m[1]))
+        for nodeid, r in sorted(res.items()):
+            if r.get("outcome") == "listed_miss":
+                add("miss", nodeid, r.get("reason", ""))
+    if res is not None:
+        for gate, fid in expected_faults(spec):
+            if (gate, fid) not in caught:
+                add("§12", f"fault {gate}: {fid}", "not planted, or not caught, in this run")
+    return rows
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m quorumcells.unmet")
+    ap.add_argument("--json")
+    a = ap.parse_args(argv)
+    rows = collect()
+    print(f"== list of unmet figures ({len(rows)} rows) ==")
+    for r in rows:
+        print(f"[{r['section']}] {r['item']}: {r['reason']}")
+    if not rows:
+        print("(empty: every figure of the spec met, every row, cell and fault built)")
+    if a.json:
+        Path(a.json).write_text(json.dumps(rows, indent=1) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
