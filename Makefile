@@ -63,13 +63,14 @@ venvs: $(VENV_HDL)/.done $(VENV_PY)/.done
 # ------------------------------------------------------- per-cell steps
 # Each step writes a stamp in the cell's run folder, build/cells/<cell>/.
 # 1. stick file -> GDS (gdstk PCells), GDS -> .mag (Magic)
-$(B)/%/layout.done: cells/%/%.stick $(PYSRC) $(TECHSRC) | venvs
+.SECONDEXPANSION:
+$(B)/%/layout.done: cells/$$*/$$*.stick $(PYSRC) $(TECHSRC) | venvs
 	$(PY) -m quorumcells.stick $*
 	$(PY) -m quorumcells.signoff.gds2mag $*
 	touch $@
 
 # 2. Hdl21 module -> CDL
-$(B)/%/cdl.done: cells/%/%.py quorumcells/cdl.py | venvs
+$(B)/%/cdl.done: cells/$$*/$$*.py quorumcells/cdl.py | venvs
 	mkdir -p $(@D)
 	$(HDLPY) quorumcells/cdl.py $* $(B)/$*/qc12t__$*.cdl
 	touch $@
@@ -77,6 +78,11 @@ $(B)/%/cdl.done: cells/%/%.py quorumcells/cdl.py | venvs
 # 3. sign-off
 $(B)/%/drc.done: $(B)/%/layout.done $(B)/tap_1/layout.done
 	$(PY) -m quorumcells.signoff.drc $*
+	touch $@
+
+# every cell beside every other, R0 and MY, with tap_1, and the MX row on top
+$(B)/library-drc.done: $(foreach c,$(CELLS),$(B)/$(c)/layout.done)
+	$(PY) -m quorumcells.signoff.drc --library
 	touch $@
 
 $(B)/%/lvs.done: $(B)/%/layout.done $(B)/%/cdl.done
@@ -110,7 +116,7 @@ vmin:   ; $(need_cell) ; $(MAKE) $(B)/$(CELL)/vmin.done
 char:   ; $(need_cell) ; $(MAKE) $(B)/$(CELL)/char.$(CORNER).done
 
 # ------------------------------------------------------------ the library
-SIGNOFF_DONE := $(foreach c,$(CELLS),$(B)/$(c)/drc.done $(B)/$(c)/lvs.done)
+SIGNOFF_DONE := $(foreach c,$(CELLS),$(B)/$(c)/drc.done $(B)/$(c)/lvs.done) $(B)/library-drc.done
 VMIN_DONE    := $(foreach c,$(VMINCELLS),$(B)/$(c)/vmin.done)
 CHAR_DONE    := $(foreach c,$(CHARCELLS),$(B)/$(c)/char.$(CORNER).done)
 
@@ -119,7 +125,7 @@ $(B)/kit.done: $(B)/inv_1/pex.done | venvs
 	touch $@
 kit: $(B)/kit.done
 
-$(B)/views.done: $(SIGNOFF_DONE) $(CHAR_DONE) $(foreach c,$(CELLS),$(B)/$(c)/cdl.done)
+$(B)/views.done: $(SIGNOFF_DONE) $(CHAR_DONE) $(foreach c,$(CELLS),$(B)/$(c)/cdl.done) $(VIEWSRC)
 	$(PY) -m quorumcells.views all
 	touch $@
 views: $(B)/views.done

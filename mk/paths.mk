@@ -7,6 +7,7 @@ HDLPY       ?= $(VENV_HDL)/bin/python
 B           ?= build/cells
 PYSRC       := $(wildcard quorumcells/*.py quorumcells/pcells/*.py quorumcells/stick/*.py)
 TECHSRC     := tech/template.yaml tech/sky130a.yaml
+VIEWSRC     := $(wildcard quorumcells/views/*.py quorumcells/views/templates/*)
 export PDK_ROOT ?= /opt/pdk
 export OMP_NUM_THREADS := 1
 NPROC       ?= $(shell nproc)

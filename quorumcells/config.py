@@ -24,12 +24,12 @@ class ConfigError(RuntimeError):
 
 def build_dir() -> Path:
     """Root of all run folders (never committed)."""
-    return Path(os.environ.get("QC_BUILD", REPO / "build")).resolve()
+    return Path(os.environ.get("QC_BUILD") or REPO / "build").resolve()
 
 
 def shared_dir() -> Path:
     """../shared beside the clone: the spec, the papers, the notes."""
-    d = Path(os.environ.get("QC_SHARED", REPO.parent / "shared")).resolve()
+    d = Path(os.environ.get("QC_SHARED") or REPO.parent / "shared").resolve()
     if not (d / "spec" / "library-spec.yaml").is_file():
         raise ConfigError(f"spec numbers not found under {d} (set QC_SHARED)")
     return d

@@ -68,7 +68,7 @@ def pytest_runtest_makereport(item, call):
 
 
 def pytest_sessionfinish(session, exitstatus):
-    out = Path(os.environ.get("QC_BUILD", REPO / "build")) / "test-results.json"
+    out = Path(os.environ.get("QC_BUILD") or REPO / "build") / "test-results.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     old = {}
     if out.is_file() and os.environ.get("QC_RESULTS_MERGE"):

@@ -15,7 +15,7 @@ import subprocess
 import sys
 import time
 import traceback
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
@@ -140,6 +140,21 @@ def require_file(path: Path, what: str) -> Path:
     return p
 
 
+def check_mag(path: Path) -> Path:
+    """A whole Magic .mag file: first line `magic`, last line `<< end >>`.
+    Magic loads a file cut short without complaint and extracts what it got."""
+    p = require_file(path, ".mag")
+    try:
+        lines = [ln.strip() for ln in p.read_text().splitlines() if ln.strip()]
+    except UnicodeDecodeError as exc:
+        raise SignoffError(f"{p}: not a text file: {exc}") from exc
+    if not lines or lines[0] != "magic":
+        raise SignoffError(f"{p}: not a Magic .mag file")
+    if lines[-1] != "<< end >>":
+        raise SignoffError(f"{p}: no '<< end >>' at its end: file cut short")
+    return p
+
+
 def clear(paths) -> None:
     """Remove a previous run's outputs so that a stale report is never read."""
     for p in paths:
@@ -249,7 +264,7 @@ def cli(step: str, verdict_path: Callable[[], Path], body: Callable[[], dict],
         out = verdict_path()
         write_json(out, verdict)
         where = f" -> {out}"
-    except (OSError, config.ConfigError) as exc:
+    except (OSError, config.ConfigError, SignoffError) as exc:
         ok = False
         where = f" (verdict not written: {exc})"
     msg = verdict.get("error") or verdict.get("summary") or ""

@@ -29,8 +29,7 @@ from pathlib import Path
 import gdstk
 
 from quorumcells import config
-from quorumcells.signoff.common import (SignoffError, cell_gds, cli, require_file,
-                                        write_json)
+from quorumcells.signoff.common import SignoffError, cell_gds, cli, require_file
 
 STEP = "contexts"
 R0, MY = "R0", "MY"
@@ -67,6 +66,10 @@ def read_cell(gds: Path, top: str) -> tuple[gdstk.Library, gdstk.Cell]:
     cells = {c.name: c for c in lib.cells}
     if top not in cells:
         raise SignoffError(f"{p}: no cell {top} (has {sorted(cells)[:8]})")
+    for c in lib.cells:
+        for r in c.references:
+            if not isinstance(r.cell, gdstk.Cell):
+                raise SignoffError(f"{p}: {c.name} references a cell not in the file: {r.cell!r}")
     return lib, cells[top]
 
 

@@ -13,7 +13,14 @@ be zero (quorumcells library specification, §8):
   cell's coordinates however often the cell is placed.
 Verdict: build/cells/<cell>/drc/drc.json (library: build/library/drc/drc.json)
   {magic: {count, by_rule, seconds}, klayout: {count, by_rule, seconds}, pass}.
-The raw reports stay beside it: magic.log (with the error list), klayout.lyrdb.
+The raw reports stay beside it: magic.magic.log (with the error list),
+klayout.lyrdb, klayout.log.
+
+A third count, `boundary`, is measured on each cell's own GDS: shapes beyond
+the cell box by more than the template lets a layer reach (the n-well and
+implant overhangs, half a rail, half an li1 strap). A shape 5 nm over the
+boundary breaks abutment whatever stands next to it; Magic and KLayout see
+it only where a neighbour in the context has something there.
 """
 from __future__ import annotations
 
@@ -26,8 +33,9 @@ from pathlib import Path
 
 from quorumcells import config, tools
 from quorumcells.signoff import contexts
-from quorumcells.signoff.common import (CheckFailed, SignoffError, clear, cli,
-                                        require_file, run_magic, run_tool)
+from quorumcells.signoff.common import CheckFailed, SignoffError
+from quorumcells.signoff.common import cell_gds as cell_gds_path
+from quorumcells.signoff.common import clear, cli, require_file, run_magic, run_tool
 
 STEP = "drc"
 MAGIC_STYLE = "drc(full)"
@@ -174,15 +182,80 @@ def run_klayout_drc(gds: Path, top: str, rundir: Path, threads: int = 2) -> DrcR
     return res
 
 
+# ------------------------------------------------------------- boundary
+
+def overhangs() -> dict[tuple[int, int], tuple[float, float, float, float]]:
+    """How far each layer may reach beyond the cell box (left, bottom, right,
+    top), in um, from the template: the n-well overhang, the implant
+    overhang below (nsdm) and above (psdm), the lvtn band's lower edge, half
+    the met1 rail and half the li1 strap above and below. Any other layer must
+    stay inside the box."""
+    t = config.template()
+    nw = float(t["nwell"]["overhang_um"])
+    imp = float(t["implant"]["overhang_um"])
+    rail = float(t["rail"]["width_um"]) / 2
+    strap = float(t["li1_rail"]["width_um"]) / 2
+    lv = max(0.0, -float(t["lvtn"]["bottom_y_um"]))
+    by_name = {
+        "nwell": (nw, 0, nw, nw), "nwell.pin": (nw, 0, nw, nw), "nwell.label": (nw, 0, nw, nw),
+        "nsdm": (0, imp, 0, 0), "psdm": (0, 0, 0, imp), "lvtn": (0, lv, 0, 0),
+        "met1": (0, rail, 0, rail), "met1.pin": (0, rail, 0, rail), "met1.label": (0, rail, 0, rail),
+        "li1": (0, strap, 0, strap), "li1.pin": (0, strap, 0, strap),
+        "li1.label": (0, strap, 0, strap), "mcon": (0, strap, 0, strap),
+        "pwell.pin": (0, strap, 0, strap), "pwell.label": (0, strap, 0, strap),
+    }
+    return {config.layer(n): v for n, v in by_name.items()}
+
+
+def boundary_check(gds: Path, top: str) -> DrcResult:
+    """Shapes and labels of a cell beyond its box (areaid.standardc) by more
+    than the template allows: a cell edge that breaks abutment. Measured on
+    the cell alone, so the count does not depend on its neighbours."""
+    lib, cell = contexts.read_cell(gds, top)
+    w, h = contexts.cell_box(cell)
+    allow = overhangs()
+    names = {tuple(v): k for k, v in config.tech()["layers"].items()}
+    eps = 1e-6
+    errors = []
+
+    def judge(key, x1, y1, x2, y2, what):
+        l, b, r, t = allow.get(key, (0, 0, 0, 0))
+        over = max(-l - x1, -b - y1, x2 - (w + r), y2 - (h + t))
+        if over > eps:
+            name = names.get(key, f"{key[0]}/{key[1]}")
+            errors.append(Error(f"{name}.boundary",
+                                f"{what} on {name} {over * 1000:.1f} nm beyond the cell box "
+                                f"0 .. {w} x 0 .. {h} (allowed {l}, {b}, {r}, {t})",
+                                top, (round(x1, 4), round(y1, 4), round(x2, 4), round(y2, 4))))
+
+    for p in cell.get_polygons():
+        (x1, y1), (x2, y2) = p.bounding_box()
+        judge((p.layer, p.datatype), x1, y1, x2, y2, "shape")
+    for lb in cell.get_labels():
+        x, y = lb.origin
+        judge((lb.layer, lb.texttype), x, y, x, y, f"label {lb.text!r}")
+    return DrcResult("boundary", len(errors), errors)
+
+
 # ----------------------------------------------------------------- gate
 
-def check(gds: Path, top: str, rundir: Path) -> dict:
+def check(gds: Path, top: str, rundir: Path, cell_gds: dict[str, tuple[Path, str]]) -> dict:
+    """Magic and KLayout on the context `gds`; the boundary check on each
+    cell of `cell_gds` (name -> (its own GDS, its top cell))."""
     rundir = Path(rundir)
     mg = run_magic_drc(gds, top, rundir)
     kl = run_klayout_drc(gds, top, rundir)
-    ok = mg.count == 0 and kl.count == 0 and not mg.errors and not kl.errors
-    return {"magic": mg.summary(), "klayout": kl.summary(), "pass": ok,
-            "summary": f"magic {mg.count} {mg.by_rule()}, klayout {kl.count} {kl.by_rule()}"}
+    bd = DrcResult("boundary", 0)
+    for _, (g, t) in sorted(cell_gds.items()):
+        r = boundary_check(g, t)
+        bd.count += r.count
+        bd.errors += r.errors
+    ok = (mg.count == 0 and kl.count == 0 and bd.count == 0
+          and not mg.errors and not kl.errors and not bd.errors)
+    return {"magic": mg.summary(), "klayout": kl.summary(), "boundary": bd.summary(),
+            "pass": ok,
+            "summary": (f"magic {mg.count} {mg.by_rule()}, klayout {kl.count} {kl.by_rule()}, "
+                        f"boundary {bd.count} {bd.by_rule()}")}
 
 
 def drc_cell(cell: str) -> dict:
@@ -191,7 +264,8 @@ def drc_cell(cell: str) -> dict:
     gds = rundir / f"{top}.gds"
     clear([gds, rundir / "klayout.lyrdb"])
     ctx = contexts.cell_context(cell, gds)
-    v = {"cell": cell, "context": ctx, **check(gds, top, rundir)}
+    v = {"cell": cell, "context": ctx,
+         **check(gds, top, rundir, {cell: (cell_gds_path(cell), config.full_name(cell))})}
     if not v["pass"]:
         raise CheckFailed(v)
     return v
@@ -205,7 +279,8 @@ def drc_library() -> dict:
     ctx = contexts.library_context(gds)
     if len(ctx.get("row", [])) > 200:        # keep the verdict short
         ctx["row"] = ctx["row"][:200] + [f"... {len(ctx['row']) - 200} more"]
-    v = {"cell": "library", "context": ctx, **check(gds, top, rundir)}
+    cells = {c: (cell_gds_path(c), config.full_name(c)) for c in ctx["cells"]}
+    v = {"cell": "library", "context": ctx, **check(gds, top, rundir, cells)}
     if not v["pass"]:
         raise CheckFailed(v)
     return v

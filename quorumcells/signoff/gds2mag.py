@@ -23,20 +23,17 @@ from pathlib import Path
 
 from quorumcells import config
 from quorumcells.signoff import netlist
-from quorumcells.signoff.common import (CheckFailed, SignoffError, cell_gds, cell_mag, cell_pins, clear,
-                                        cli, read_pins, require_file, run_magic)
+from quorumcells.signoff.common import (CheckFailed, SignoffError, cell_gds, cell_mag, cell_pins,
+                                        check_mag, clear, cli, read_pins, require_file,
+                                        run_magic)
 
 STEP = "gds2mag"
 
 
 def mag_ports(mag: Path) -> dict[str, set[int]]:
     """Port name -> the set of indices its labels carry in a .mag file."""
-    p = require_file(mag, ".mag")
+    p = check_mag(mag)
     lines = p.read_text().splitlines()
-    if not lines or lines[0].strip() != "magic":
-        raise SignoffError(f"{p}: not a Magic .mag file")
-    if not any(ln.strip() == "<< end >>" for ln in lines):
-        raise SignoffError(f"{p}: no '<< end >>': file cut short")
     out: dict[str, set[int]] = {}
     for a, b in zip(lines, lines[1:]):
         if b.startswith("port ") and (a.startswith("flabel ") or a.startswith("rlabel ")):

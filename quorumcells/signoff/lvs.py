@@ -23,14 +23,13 @@ netgen.log and the extracted netlist beside it.
 from __future__ import annotations
 
 import json
-import re
 import sys
 from pathlib import Path
 
 from quorumcells import config, tools
 from quorumcells.signoff import netlist
-from quorumcells.signoff.common import (CheckFailed, SignoffError, cell_cdl, cell_mag, clear,
-                                        cli, require_file, run_magic, run_tool)
+from quorumcells.signoff.common import (CheckFailed, SignoffError, cell_cdl, cell_mag, check_mag,
+                                        clear, cli, require_file, run_magic, run_tool)
 
 STEP = "lvs"
 MATCH = "Circuits match uniquely."
@@ -39,7 +38,7 @@ PROPERTY_ERRORS = "Property errors were found."
 
 def extract_lvs(mag: Path, top: str, rundir: Path) -> tuple[Path, Path, float]:
     """Magic extraction for LVS; returns (netlist, .ext, seconds)."""
-    mag = require_file(Path(mag).resolve(), ".mag")
+    mag = check_mag(Path(mag).resolve())
     rundir = Path(rundir).resolve()
     out = rundir / f"{top}.spice"
     ext = rundir / f"{top}.ext"

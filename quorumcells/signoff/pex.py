@@ -33,8 +33,8 @@ from pathlib import Path
 
 from quorumcells import config, tools
 from quorumcells.signoff import netlist
-from quorumcells.signoff.common import (CheckFailed, SignoffError, cell_cdl, cell_mag, clear,
-                                        cli, require_file, run_magic, run_tool, write_json)
+from quorumcells.signoff.common import (CheckFailed, SignoffError, cell_cdl, cell_mag, check_mag,
+                                        clear, cli, require_file, run_magic, run_tool)
 
 STEP = "pex"
 RAIL_SLACK_V = 0.05          # a port voltage beyond a rail by more than this is a failure
@@ -44,7 +44,8 @@ def _extract(mag: Path, top: str, rundir: Path, out: Path) -> float:
     rundir = Path(rundir).resolve()
     rundir.mkdir(parents=True, exist_ok=True)
     clear([out, rundir / f"{top}.ext"])
-    r = run_magic("extract", {"mag": Path(mag).resolve(), "top": top, "dir": rundir,
+    mag = check_mag(Path(mag).resolve())
+    r = run_magic("extract", {"mag": mag, "top": top, "dir": rundir,
                               "mode": "pex", "out": Path(out).resolve()}, rundir, "extract")
     require_file(out, "extracted netlist")
     return r.seconds

@@ -1,0 +1,169 @@
+"""pex gate: extraction with parasitic capacitance, its port order, the
+ngspice check, the kit's own cells read where they lie, and the gate's
+failure modes (quorumcells library specification, §12, every gate)."""
+from __future__ import annotations
+
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE / "fixtures" / "signoff"))
+
+import signoff_layouts as LY    # noqa: E402
+from quorumcells import config  # noqa: E402
+from quorumcells.signoff import gds2mag, lvs, netlist, pex  # noqa: E402
+from quorumcells.signoff.common import CheckFailed  # noqa: E402
+
+CELL = "tst_inv"
+TOP = config.full_name(CELL)
+KIT = "sky130_fd_sc_hd__inv_1"
+
+
+@pytest.fixture
+def build(tmp_path, monkeypatch):
+    monkeypatch.setenv("QC_BUILD", str(tmp_path))
+    return tmp_path
+
+
+@pytest.fixture
+def cell(build):
+    p = LY.write_cell(build, CELL, "inv")
+    gds2mag.convert(CELL)
+    return p
+
+
+def verdict(build: Path) -> dict:
+    return json.loads((build / "cells" / CELL / "pex" / "pex.json").read_text())
+
+
+def test_pex_of_fixture(build, cell):
+    assert pex.main([CELL]) == 0
+    v = verdict(build)
+    out = build / "cells" / CELL / "pex" / f"{TOP}.pex.spice"
+    sc = netlist.read_subckt(out, TOP)
+    assert sc.ports == LY.PORTS["inv"] == v["ports"]
+    assert v["devices"] == 2 and v["capacitors"] > 0
+    assert any(e.startswith("C") for e in sc.elements)
+    assert any("sky130_fd_pr__nfet_01v8_lvt" in e and "w=0.42" in e for e in sc.elements)
+    op = v["ngspice_op"]
+    vdd = op["vdd_v"]
+    # A is held at 0 V: the inverter's output sits at the supply
+    assert op["volts"]["A"] < 0.1 * vdd and op["volts"]["Y"] > 0.9 * vdd
+
+
+def test_pex_of_tap_keeps_every_port(build):
+    LY.write_cell(build, "tap_1", "tap")
+    gds2mag.convert("tap_1")
+    v = pex.pex("tap_1")
+    assert v["ports"] == LY.PORTS["tap"]
+    assert sorted(map(sorted, v["joined_ports"])) == [["VGND", "VNB"], ["VPB", "VPWR"]]
+
+
+def test_port_order_must_follow_cdl(build, cell):
+    # deliberate test bug: a CDL copy with A and Y swapped in its .SUBCKT line
+    t = cell["cdl"].read_text().replace(f".SUBCKT {TOP} A Y", f".SUBCKT {TOP} Y A")
+    cell["cdl"].write_text(t)
+    with pytest.raises(CheckFailed) as ei:
+        pex.pex(CELL)
+    assert any("port order" in x for x in ei.value.verdict["problems"])
+
+
+@pytest.mark.fault("pex", "input_missing")
+@pytest.mark.parametrize("what", ["mag", "cdl"])
+def test_input_missing(build, cell, what):
+    (cell["dir"] / f"{TOP}.{what}").unlink()
+    assert pex.main([CELL]) == 1
+    assert not (build / "cells" / CELL / "pex" / f"{TOP}.pex.spice").exists()
+
+
+@pytest.mark.fault("pex", "input_garbled")
+@pytest.mark.parametrize("what", ["mag", "cdl"])
+def test_input_garbled(build, cell, what):
+    f = cell["dir"] / f"{TOP}.{what}"
+    t = f.read_text()
+    f.write_text(t[: len(t) // 2])               # deliberate test bug: the file cut in half
+    assert pex.main([CELL]) == 1
+
+
+@pytest.mark.fault("pex", "tool_missing")
+@pytest.mark.parametrize("var", ["MAGIC", "NGSPICE"])
+def test_tool_missing(build, cell, monkeypatch, var):
+    monkeypatch.setenv(var, str(build / "no" / "such" / "tool"))
+    assert pex.main([CELL]) == 1
+    assert "ToolMissing" in verdict(build)["error"]
+
+
+def _fake(build: Path, name: str, body: str) -> Path:
+    # deliberate test bug: a stand-in for a tool that exits 0 with a broken report
+    f = build / name
+    f.write_text("#!/bin/sh\n" + body + "\nexit 0\n")
+    f.chmod(0o755)
+    return f
+
+
+def test_ngspice_report_garbled(build, cell, monkeypatch):
+    monkeypatch.setenv("NGSPICE", str(_fake(build, "ngspice", "echo 'v(a) = 0.0'")))
+    assert pex.main([CELL]) == 1
+    assert "no operating point printed" in verdict(build)["summary"]
+
+
+def test_ngspice_errors_fail(build, cell, monkeypatch):
+    body = "echo 'Error: could not find a valid modelname'; " + " ".join(
+        f"echo 'v({p.lower()}) = 0.0';" for p in LY.PORTS["inv"])
+    monkeypatch.setenv("NGSPICE", str(_fake(build, "ngspice", body)))
+    assert pex.main([CELL]) == 1
+
+
+def test_ngspice_value_outside_rails_fails(build, cell, monkeypatch):
+    body = " ".join(f"echo 'v({p.lower()}) = 7.0';" for p in LY.PORTS["inv"])
+    monkeypatch.setenv("NGSPICE", str(_fake(build, "ngspice", body)))
+    assert pex.main([CELL]) == 1
+    assert "outside the rails" in verdict(build)["summary"]
+
+
+# ------------------------------------------------------------- kit
+
+def _tree(d: Path) -> dict:
+    return {p.name: p.stat().st_mtime_ns for p in d.iterdir()} | {".": d.stat().st_mtime_ns}
+
+
+def test_kit_cell_extracted_where_it_lies(build):
+    mag_dir = config.kit_sc_hd("mag")
+    before = _tree(mag_dir)
+    assert pex.main(["--kit", KIT]) == 0
+    assert _tree(mag_dir) == before                    # nothing written under $PDK_ROOT
+    out = build / "kit" / KIT / f"{KIT}.pex.spice"
+    sc = netlist.read_subckt(out, KIT)
+    kit_cdl = netlist.read_subckt(config.kit_sc_hd("cdl", "sky130_fd_sc_hd.cdl"), KIT)
+    assert sc.ports == kit_cdl.ports
+    assert any("sky130_fd_pr__nfet_01v8 " in e and "w=0.65" in e for e in sc.elements)
+    v = json.loads((build / "kit" / KIT / "pex.json").read_text())
+    assert v["pass"] and v["ngspice_op"]["volts"]["Y"] > 0.9 * v["ngspice_op"]["vdd_v"]
+    assert not any(p.suffix in (".gds", ".mag") for p in (build / "kit" / KIT).iterdir())
+
+
+def test_kit_cell_lvs_against_small_cdl(build):
+    """The kit's inv_1, extracted for LVS, against a CDL written here with X
+    lines and full model names."""
+    d = build / "kitlvs"
+    d.mkdir()
+    layout, ext, _ = lvs.extract_lvs(config.kit_sc_hd("mag", f"{KIT}.mag"), KIT, d)
+    ports = netlist.read_subckt(layout, KIT).ports
+    cdl = d / "ref.cdl"
+    cdl.write_text(f"* {KIT}: test CDL\n.SUBCKT {KIT} {' '.join(ports)}\n"
+                   "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+                   "X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n.ENDS\n")
+    r = lvs.run_netgen(layout, cdl, KIT, d)
+    assert r["unique_match"] and not r["property_errors"] and r["json"]["match"]
+    # deliberate test bug: the pfet's W one step past the tolerance in a CDL copy
+    cdl.write_text(cdl.read_text().replace("w=1 l", "w=1.0102 l"))
+    r = lvs.run_netgen(layout, cdl, KIT, d)
+    assert r["property_errors"]
+
+
+@pytest.mark.parametrize("name", ["sky130_fd_sc_hd__no_such_cell_1", "../etc", ""])
+def test_kit_cell_unknown(build, name):
+    assert pex.main(["--kit", name]) == 1
