@@ -98,6 +98,11 @@ $(B)/%/vmin.done: $(B)/%/pex.done $(B)/inv_1/pex.done
 	$(PY) -m quorumcells.char.vmin $*
 	touch $@
 
+# Vmin at the corners §5.2 lists (a Vmin above 0.50 V there goes on the list of unmet figures)
+$(B)/%/vmin.ss.done: $(B)/%/pex.done $(B)/inv_1/pex.done
+	$(PY) -m quorumcells.char.vmin $* --listed
+	touch $@
+
 $(B)/%/char.$(CORNER).done: $(B)/%/pex.done $(B)/inv_1/pex.done
 	$(PY) -m quorumcells.char.characterise $* --corner $(CORNER)
 	touch $@
@@ -117,7 +122,7 @@ char:   ; $(need_cell) ; $(MAKE) $(B)/$(CELL)/char.$(CORNER).done
 
 # ------------------------------------------------------------ the library
 SIGNOFF_DONE := $(foreach c,$(CELLS),$(B)/$(c)/drc.done $(B)/$(c)/lvs.done) $(B)/library-drc.done
-VMIN_DONE    := $(foreach c,$(VMINCELLS),$(B)/$(c)/vmin.done)
+VMIN_DONE    := $(foreach c,$(VMINCELLS),$(B)/$(c)/vmin.done $(B)/$(c)/vmin.ss.done)
 CHAR_DONE    := $(foreach c,$(CHARCELLS),$(B)/$(c)/char.$(CORNER).done)
 
 $(B)/kit.done: $(B)/inv_1/pex.done | venvs
@@ -136,14 +141,15 @@ docs/datasheet.md: $(B)/views.done $(VMIN_DONE) $(B)/kit.done
 datasheet: docs/datasheet.md
 
 all: docs/datasheet.md
-	$(PY) -m quorumcells.unmet
 
 unmet: | venvs
 	$(PY) -m quorumcells.unmet
 
 # ----------------------------------------------------------------- tests
+# the tests, then the list of unmet figures (printed whatever the tests said)
 test: all
-	$(PY) -m pytest -q tests
+	rc=0; $(PY) -m pytest -q -p no:cacheprovider tests || rc=$$?; \
+	$(PY) -m quorumcells.unmet; exit $$rc
 
 bench: | venvs
 	$(PY) -m quorumcells.char.bench

@@ -35,18 +35,23 @@ from . import decks
 from . import measure as M
 from .ngspice import GMIN_LEAK, GMIN_TRAN, Session, SimError, processes_started
 
-# Table indices at 0.5 V (quorumcells library specification, §4, §6).
-# index_1 (input transition, 10-90 %): at 0.5 V, tt, an inv_1 driving one
-# inv_1 input makes edges of about 20 ns, and a _1 cell at the largest load
-# below makes edges of about 1 us; the table spans 5 ns to 1.2 us in steps
-# of about 2.5x, so that the slews of a design fall inside it rather than
-# beyond it (at 1.80 V the same cells are some 50 times faster: a 1.80 V
-# corner needs its own indices, and asks for them by raising KeyError).
-# index_2 (output load): from 1 fF (below one inv_1 input, about 1.2 fF)
-# to 64 fF (some 50 inv_1 inputs, or a long route), doubling; the FO4 load
-# of the datasheet bench lies inside.
-INDEX_1_S = {0.5: [5e-9, 1.2e-8, 3e-8, 8e-8, 2e-7, 5e-7, 1.2e-6]}
-INDEX_2_F = {0.5: [1e-15, 2e-15, 4e-15, 8e-15, 1.6e-14, 3.2e-14, 6.4e-14]}
+# Table indices (quorumcells library specification, §4, §6), by supply.
+# 0.5 V, index_1 (input transition, 10-90 %): at tt the extracted inv_1
+# with a 1 fF load makes edges of about 30-35 ns, and a _1 cell at the
+# largest load below makes edges of about 1 us (measured on the extracted
+# inv_1 and c2_vanberkel_1); the table spans 5 ns (a stronger cell, lightly
+# loaded) to 1.2 us in steps of about 2.5x, so that the slews of a design
+# fall inside it rather than beyond it.
+# index_2 (output load): from 1 fF (below one inv_1 input, 1.7 fF
+# extracted) to 64 fF (some 35 inv_1 inputs, or a long route), doubling;
+# the datasheet's FO4 load (about 7 fF) lies inside.
+# 1.80 V: the same loads; the same cells' edges measured at tt, 25 C, run
+# 30 ps (1 fF) to 0.8-1 ns (64 fF), so index_1 is the 0.5 V one scaled by
+# 1/1000: 5 ps to 1.2 ns.
+INDEX_1_S = {0.5: [5e-9, 1.2e-8, 3e-8, 8e-8, 2e-7, 5e-7, 1.2e-6],
+             1.8: [5e-12, 1.2e-11, 3e-11, 8e-11, 2e-10, 5e-10, 1.2e-9]}
+_LOADS = [1e-15, 2e-15, 4e-15, 8e-15, 1.6e-14, 3.2e-14, 6.4e-14]
+INDEX_2_F = {0.5: _LOADS, 1.8: _LOADS}
 # A window is settled when the output ends within this fraction of the
 # supply from its rail (0.1 %: the static draw is read over the window's
 # last tenth, so the output must have stopped moving there); an unsettled
@@ -64,19 +69,29 @@ TABLE_TW0_RAMPS = 20
 def indices(vdd: float) -> tuple[list[float], list[float]]:
     key = min(INDEX_1_S, key=lambda v: abs(v - vdd))
     if abs(key - vdd) > 0.05:
-        raise KeyError(f"no table indices chosen for {vdd} V")
+        raise KeyError(f"no table indices chosen for {vdd} V (chosen for "
+                       f"{', '.join(f'{k} V' for k in INDEX_1_S)})")
     return INDEX_1_S[key], INDEX_2_F[key]
 
 
 class Characteriser:
-    def __init__(self, s: Session, dut: decks.Dut, corner: dict, walk: list[C.Arc]):
+    def __init__(self, s: Session, dut: decks.Dut, corner: dict, walk: list[C.Arc],
+                 benches: list[str]):
         self.s, self.dut, self.corner, self.walk = s, dut, corner, walk
+        self.benches = benches
         self.f = dut.func
         self.vdd = float(corner["vdd_v"])
         lib = config.spec()["liberty"]
         lo, hi = lib["slew_threshold_frac"]
         self.thr = (float(lib["delay_threshold_frac"]), float(lo), float(hi))
         self.slew_span = float(hi) - float(lo)
+
+    def set(self, **params: float) -> None:
+        """alterparam + reset, for the parameters of the benches in the deck
+        (w_: walk, t_: table, l_: leak)."""
+        bench = {"w": "walk", "t": "table", "l": "leak"}
+        self.s.alterparam(**{k: v for k, v in params.items()
+                             if bench[k.split("_", 1)[0]] in self.benches})
 
     def fail(self, arc: str, what: str) -> SimError:
         return SimError(self.dut.cell, self.corner["name"], arc, what)
@@ -89,8 +104,8 @@ class Characteriser:
             state = dict(zip(f.inputs + f.outputs, ins + outs))
             when = "&".join(p if v else f"!{p}" for p, v in state.items())
             self.s.arc = f"leakage {when}"
-            self.s.alterparam(l_vdd=self.vdd, w_vdd=0.0, t_vdd=0.0,
-                              **{f"l_{p}": float(v) for p, v in state.items()})
+            self.set(l_vdd=self.vdd, w_vdd=0.0, t_vdd=0.0,
+                     **{f"l_{p}": float(v) for p, v in state.items()})
             self.s.option(gmin=GMIN_LEAK)
             vec = [f"v(l_{p})" for p in f.outputs] + ["i(vl_sup)"]
             d = self.s.op(vec, name="leak")
@@ -103,7 +118,7 @@ class Characteriser:
             if not i > 0:
                 raise self.fail(self.s.arc, f"supply current {i:.3g} A is not positive")
             out.append({"when": when, "state": state, "power_w": self.vdd * i})
-        self.s.alterparam(l_vdd=0.0)
+        self.set(l_vdd=0.0)
         self.s.option(gmin=GMIN_TRAN)
         return out
 
@@ -111,8 +126,8 @@ class Characteriser:
     def table_run(self, slew: float, cl: float, tw: float) -> dict:
         f = self.f
         self.s.arc = f"table slew {slew:.3g} s load {cl:.3g} F"
-        self.s.alterparam(t_vdd=self.vdd, t_tw=tw, t_slew=slew, t_cl=cl, w_vdd=0.0,
-                          w_tw=decks.IDLE_TW_S, l_vdd=0.0)
+        self.set(t_vdd=self.vdd, t_tw=tw, t_slew=slew, t_cl=cl, w_vdd=0.0,
+                 w_tw=decks.IDLE_TW_S, l_vdd=0.0)
         vec = (["time"] + [f"v(t_{p})" for p in f.inputs + f.outputs]
                + [f"i(vt_{p})" for p in f.inputs] + ["i(vt_sup)"]
                + [f"@ct_{p}[i]" for p in f.outputs])
@@ -120,9 +135,10 @@ class Characteriser:
         return self.s.tran(min(ramp, tw) / 10, (len(self.walk) + 1) * tw, tw / 20, vec,
                            name="table")
 
-    def unsettled(self, d: dict, prefix: str, tw: float) -> list[str]:
-        """Steps whose outputs do not end within SETTLE_FRAC of their rail,
-        or whose last output edge lies in the second half of the window."""
+    def unsettled(self, d: dict, prefix: str, tw: float) -> list[tuple[str, str]]:
+        """(arc, why) of the steps whose outputs do not end within SETTLE_FRAC
+        of their rail, or whose output edge is missing or lies in the second
+        half of the window."""
         t = d["time"]
         bad = []
         for n, a in enumerate(self.walk):
@@ -130,20 +146,29 @@ class Characteriser:
             for k, o in enumerate(self.f.outputs):
                 v = d[f"v({prefix}_{o})"]
                 lvl = a.dst[1][k]
-                if not M.settled(float(np.interp(t1, t, v)), lvl, self.vdd, SETTLE_FRAC):
-                    bad.append(a.name(self.f))
+                v_end = float(np.interp(t1, t, v))
+                if not M.settled(v_end, lvl, self.vdd, SETTLE_FRAC):
+                    bad.append((a.name(self.f), f"{o} ends at {v_end:.4g} V, not within "
+                                                f"{SETTLE_FRAC:g} of the supply from its "
+                                                f"{'high' if lvl else 'low'} rail"))
                     continue
                 if a.src[1][k] != lvl:
                     e = M.edge_times(t, v, self.vdd, bool(lvl), t0, t1, self.thr)
-                    if e is None or max(e["lo"], e["hi"]) > t0 + 0.5 * (t1 - t0):
-                        bad.append(a.name(self.f))
+                    if e is None:
+                        bad.append((a.name(self.f), f"{o} has no {'rising' if lvl else 'falling'}"
+                                                    f" edge through the thresholds"))
+                    elif max(e["lo"], e["hi"]) > t0 + 0.5 * (t1 - t0):
+                        bad.append((a.name(self.f), f"{o}'s edge ends in the window's "
+                                                    f"second half"))
         return bad
 
     def measure_steps(self, d: dict, prefix: str, tw: float, cl: float | None,
                       what: str) -> list[dict]:
         """Per walk step: input edge, output edges (delay, transition,
-        energy), input charge. cl: the ideal load (table bench) whose C*V^2
-        is taken out of a rising output's energy; None on the walk bench."""
+        energy), input charge. cl: the ideal load of the table bench, whose
+        share of the supply's energy is taken out of a rising output's
+        energy (internal energy); None on the walk bench, where the energy
+        is the cell's whole supply energy, its FO4 load's share included."""
         t = d["time"]
         vdd = self.vdd
         i_sup = -d[f"i(v{prefix}_sup)"]
@@ -194,12 +219,16 @@ class Characteriser:
             if not bad:
                 return d, tw
             tw *= 2
-        raise self.fail(f"{bad[0]} ({what})", f"output not settled within a window of "
-                                              f"{tw / 2:.3g} s after {MAX_DOUBLINGS} doublings")
+        arc, why = bad[0]
+        raise self.fail(f"{arc} ({what})", f"{why}, with a window of {tw / 2:.3g} s after "
+                                           f"{MAX_DOUBLINGS} doublings")
 
     def tables(self, idx1: list[float], idx2: list[float]) -> tuple[list[dict], dict, float]:
         f = self.f
-        tarcs = C.timing_arcs(f)
+        try:
+            tarcs = C.timing_arcs(f)
+        except C.UnknownCell as e:
+            raise self.fail("(timing arcs)", str(e)) from e
         # the window: found at the slowest point, then kept for all
         ramp_max = max(idx1) / self.slew_span
         _, tw = self.settle_tw(lambda tw: self.table_run(max(idx1), max(idx2), tw), "t",
@@ -236,7 +265,11 @@ class Characteriser:
                 entry[f"{edge}_energy_j"] = tab["energy"]
             arcs.append(entry)
         mid = grid[len(idx1) // 2, len(idx2) // 2]
-        return arcs, input_figures(f, mid), tw
+        try:
+            inputs = input_figures(f, mid)
+        except ValueError as e:
+            raise self.fail("input capacitance", str(e)) from e
+        return arcs, inputs, tw
 
     # -- the walk bench: datasheet ------------------------------------------
     def datasheet_walk(self) -> dict:
@@ -244,20 +277,28 @@ class Characteriser:
 
         def run(tw):
             self.s.arc = f"datasheet walk, window {tw:.3g} s"
-            self.s.alterparam(w_vdd=self.vdd, w_tw=tw, t_vdd=0.0, t_tw=decks.IDLE_TW_S,
-                              l_vdd=0.0)
+            self.set(w_vdd=self.vdd, w_tw=tw, t_vdd=0.0, t_tw=decks.IDLE_TW_S, l_vdd=0.0)
             vec = (["time"] + [f"v(w_{p})" for p in f.inputs + f.outputs] + ["i(vw_sup)"])
             return self.s.tran(decks.WALK_EDGE_S, (len(self.walk) + 1) * tw, tw / 20, vec,
                                name="datasheet")
         d, tw = self.settle_tw(run, "w", WALK_TW0_S, "datasheet walk")
         steps = self.measure_steps(d, "w", tw, None, "datasheet walk")
-        sw = [o for r in steps for o in r["out"].values()]
-        if not sw:
-            raise self.fail("datasheet walk", "no arc moves an output")
-        self.s.alterparam(w_vdd=0.0, w_tw=decks.IDLE_TW_S)
-        return {"delay_s": M.mean([o["delay"] for o in sw]),
-                "energy_j": M.mean([o["energy"] for o in sw]),
-                "arcs": len(sw), "window_s": tw}
+        self.set(w_vdd=0.0, w_tw=decks.IDLE_TW_S)
+        try:
+            fig = datasheet_figures(steps)
+        except ValueError as e:
+            raise self.fail("datasheet walk", str(e)) from e
+        return {**fig, "window_s": tw}
+
+
+def datasheet_figures(steps: list[dict]) -> dict:
+    """Delay and energy per transition: the means over every output edge of
+    the walk's output-switching arcs (not their extremes)."""
+    sw = [o for r in steps for o in r["out"].values()]
+    if not sw:
+        raise ValueError("no arc of the walk moves an output")
+    return {"delay_s": M.mean([o["delay"] for o in sw]),
+            "energy_j": M.mean([o["energy"] for o in sw]), "arcs": len(sw)}
 
 
 def input_figures(f: C.Function, steps: list[dict]) -> dict:
@@ -310,14 +351,18 @@ def characterise(dut: decks.Dut, driver, corner_name: str, out_dir: Path, area_u
     t_start = time.time()
     tables = extra is None or extra.get("tables", True)
     benches = ["walk", "leak"] + (["table"] if tables else [])
+    if tables:
+        try:
+            idx1, idx2 = indices(vdd)
+        except KeyError as e:
+            raise SimError(dut.cell, corner_name, "(table indices)", str(e)) from e
     deck = decks.render(out_dir / corner_name, dut, driver, corner, benches, walk, vdd)
     with Session(out_dir / corner_name, dut.cell, corner_name) as s:
         s.source(deck)
-        ch = Characteriser(s, dut, corner, walk)
-        leak = ch.leakage()
+        ch = Characteriser(s, dut, corner, walk, benches)
         ds = ch.datasheet_walk()
+        leak = ch.leakage()
         if tables:
-            idx1, idx2 = indices(vdd)
             arcs, inputs, table_tw = ch.tables(idx1, idx2)
     lib = config.spec()["liberty"]
     res = {"cell": dut.cell, "name": dut.sub.name, "corner": corner_name,

@@ -77,6 +77,28 @@ def walk_pwl(dut: Dut, walk: list[C.Arc], tw: str, edge: str, high: str,
     return out
 
 
+def dut_copy(sub: N.Subckt, prefix: str = "dut__") -> N.Subckt:
+    """The DUT's subcircuits renamed <prefix><name> (the .subckt lines and
+    the calls between them), so that a DUT netlist never clashes with the
+    driver's, even when both are an inv_1 (e.g. a test's planted copy)."""
+    names = set()
+    for ln in sub.text.splitlines():
+        if ln.lower().startswith(".subckt"):
+            names.add(ln.split()[1])
+    out = []
+    for ln in sub.text.splitlines():
+        f = ln.split()
+        if ln.lower().startswith(".subckt"):
+            f[1] = prefix + f[1]
+        elif f and f[0][0] in "xX":
+            nodes = [k for k, t in enumerate(f) if "=" not in t]
+            if f[nodes[-1]] in names:
+                f[nodes[-1]] = prefix + f[nodes[-1]]
+        out.append(" ".join(f))
+    return N.Subckt(name=prefix + sub.name, ports=sub.ports, text="\n".join(out) + "\n",
+                    path=sub.path, devices=sub.devices)
+
+
 def cells_text(subs: list[N.Subckt]) -> str:
     """Every subcircuit once; two different texts under one name is an error."""
     seen: dict[str, str] = {}
@@ -100,15 +122,24 @@ def cells_text(subs: list[N.Subckt]) -> str:
 def render(run_dir: Path, dut: Dut, driver: N.Subckt, corner: dict, benches: list[str],
            walk: list[C.Arc], vdd: float) -> Path:
     """Write cells.sp and bench.cir into run_dir; return the deck's path.
-    Every bench starts idle (supply 0 V, time unit IDLE_TW_S)."""
+    Every bench starts idle (supply 0 V, time unit IDLE_TW_S). A port
+    left without a connection, or a clash of subcircuits, raises SimError."""
+    try:
+        return _render(run_dir, dut, driver, corner, benches, walk, vdd)
+    except N.NetlistError as e:
+        raise S.SimError(dut.cell, corner["name"], "(deck)", str(e)) from e
+
+
+def _render(run_dir: Path, dut: Dut, driver: N.Subckt, corner: dict, benches: list[str],
+            walk: list[C.Arc], vdd: float) -> Path:
     sp = config.spec()
     run_dir.mkdir(parents=True, exist_ok=True)
     cells_file = run_dir / "cells.sp"
-    subs = [dut.sub] if dut.sub.path == driver.path and dut.sub.name == driver.name \
-        else [dut.sub, driver]
-    cells_file.write_text("* subcircuits copied from:\n"
-                          + "".join(f"*   {s.path}\n" for s in subs)
-                          + cells_text(subs))
+    dsub = dut_copy(dut.sub)
+    dut = Dut(cell=dut.cell, sub=dsub, func=dut.func, pin_ports=dut.pin_ports)
+    text = cells_text([dsub, driver])
+    cells_file.write_text("* subcircuits copied from (the cell under test's renamed dut__*):\n"
+                          + f"*   {dsub.path}\n*   {driver.path}\n" + text)
     f = dut.func
     lib = sp["liberty"]
     lo, hi = lib["slew_threshold_frac"]

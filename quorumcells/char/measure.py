@@ -12,8 +12,11 @@ import numpy as np
 def last_crossing(t: np.ndarray, v: np.ndarray, level: float, rising: bool,
                   t0: float, t1: float) -> float | None:
     """The last time in [t0, t1] at which v crosses `level` in the given
-    direction (rising: from below to at-or-above)."""
+    direction (rising: from below to at-or-above). The segment that
+    straddles t0 counts (a breakpoint may sit a rounding error before t0)."""
     sel = np.nonzero((t >= t0) & (t <= t1))[0]
+    if len(sel) and sel[0] > 0:
+        sel = np.concatenate(([sel[0] - 1], sel))
     if len(sel) < 2:
         return None
     ts, vs = t[sel], v[sel]

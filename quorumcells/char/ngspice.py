@@ -50,8 +50,9 @@ _FATAL = re.compile(
     r"iteration limit reached|cannot|can't|undefined|"
     r"could not|unrecognized|not a valid|fatal|failed)",
     re.IGNORECASE)
-# Lines that match the pattern above but are not errors.
-_BENIGN = re.compile(r"^\s*(ngspice \d+ -> echo|binary raw file)", re.IGNORECASE)
+# Lines that match the pattern above but are not errors: the prompt's echo of
+# a command, the echo of `source <deck>`, the note of a written raw file.
+_BENIGN = re.compile(r"^\s*(ngspice \d+ ->|source \S+$|binary raw file)", re.IGNORECASE)
 
 _COUNTER = itertools.count(1)
 _started = 0
@@ -156,10 +157,18 @@ class Session:
         text = "".join(out)
         self._log.write(text)
         self._log.flush()
-        bad = [ln.strip() for ln in text.splitlines()
-               if _FATAL.search(ln) and not _BENIGN.search(ln)]
+        # paths (the run folder's name may hold any word) are not messages
+        lines = text.replace(str(self.run_dir.resolve()), "<run>")
+        lines = lines.replace(str(self.run_dir), "<run>").splitlines()
+        bad = []
+        for k, ln in enumerate(lines):
+            if _FATAL.search(ln) and not _BENIGN.search(ln):
+                # ngspice often puts the reason on the next line
+                nxt = lines[k + 1].strip() if k + 1 < len(lines) else ""
+                msg = ln.strip() + (f" {nxt}" if nxt and not _FATAL.search(nxt) else "")
+                bad.append(msg if len(msg) <= 160 else msg[:157] + "...")
         if bad:
-            raise self.fail(f"ngspice: {bad[0]} (after {line!r}; see {self.log_path})")
+            raise self.fail(f"ngspice: {' | '.join(bad[:3])} (after {line!r}; see {self.log_path})")
         return text
 
     def source(self, deck: Path) -> None:

@@ -1,7 +1,7 @@
 """Vmin of a static cell (quorumcells library specification, §5.1).
 
-    python -m quorumcells.char.vmin <cell> [--corner C] [--netlist P] [--driver P]
-    python -m quorumcells.char.vmin --kit <kit_cell>
+    python -m quorumcells.char.vmin <cell> [--corner C] [--netlist P] [--driver P] [--out D]
+    python -m quorumcells.char.vmin --kit <kit_cell> [--corner C]
 
 Bench: the extracted netlist of the cell; each input driven through the
 library's inv_1 from an ideal source; each output loaded by four inv_1
@@ -14,7 +14,9 @@ separate session, on the same grid, between one step above 0 V (which
 must fail) and vmin.start_v (which must pass). The two must agree within
 vmin.bisection_agreement_steps steps; a disagreement or a search that
 cannot decide exits non-zero. Writes <cell run folder>/vmin/vmin.json
-(vmin_<corner>.json for a corner other than vmin.target_corner).
+(vmin.<corner>.json for a corner other than vmin.target_corner); the
+sessions' decks, logs and waveforms stay in vmin/<corner>/stepped/ and
+vmin/<corner>/bisection/.
 """
 from __future__ import annotations
 
@@ -23,8 +25,6 @@ import math
 import sys
 import time
 from pathlib import Path
-
-import numpy as np
 
 from quorumcells import config
 
@@ -148,14 +148,17 @@ def bisection(run_dir: Path, dut: decks.Dut, driver, corner: dict, vp: dict) -> 
             "hi_v": J.supply(vk, step_v), "points": tried}
 
 
-def run(dut: decks.Dut, driver, corner_name: str, out_dir: Path, netlist_note: str) -> tuple[dict, bool]:
+def run(dut: decks.Dut, driver, corner_name: str, out_dir: Path,
+        netlist_note: str) -> tuple[dict, bool]:
+    """Stepped scan, then bisection, each in its own ngspice session; write
+    the result; return it and whether the two agree."""
     vp = vmin_params()
     corner = config.corner(corner_name)
     t0 = time.time()
     n0 = processes_started()
-    st = stepped(out_dir, dut, driver, corner, vp)
+    st = stepped(out_dir / corner_name, dut, driver, corner, vp)
     t1 = time.time()
-    bi = bisection(out_dir, dut, driver, corner, vp)
+    bi = bisection(out_dir / corner_name, dut, driver, corner, vp)
     t2 = time.time()
     apart, agree = J.agreement(st["vmin_v"], bi["vmin_v"], float(vp["step_v"]),
                                int(vp["bisection_agreement_steps"]))
@@ -174,7 +177,7 @@ def run(dut: decks.Dut, driver, corner_name: str, out_dir: Path, netlist_note: s
                                   "stepped_s": round(t1 - t0, 2),
                                   "bisection_s": round(t2 - t1, 2)}),
     }
-    name = "vmin.json" if corner_name == vp["target_corner"] else f"vmin_{corner_name}.json"
+    name = "vmin.json" if corner_name == vp["target_corner"] else f"vmin.{corner_name}.json"
     common.write_json(out_dir / name, result)
     return result, agree
 
@@ -185,14 +188,27 @@ def main(argv=None) -> int:
     ap.add_argument("cell", nargs="?")
     ap.add_argument("--kit", metavar="KIT_CELL", help="a kit cell of quorumcells.char.kit")
     ap.add_argument("--corner", default=None, help="default: vmin.target_corner")
+    ap.add_argument("--listed", action="store_true",
+                    help="every corner of vmin.listed_corners (§5.2), one after the other")
     ap.add_argument("--netlist", type=Path, help="DUT netlist (default: the extracted one)")
     ap.add_argument("--driver", type=Path, help="inv_1 netlist (default: the extracted one)")
     ap.add_argument("--out", type=Path, help="output folder (default: the cell's vmin/)")
     a = ap.parse_args(argv)
     vp = vmin_params()
-    corner = a.corner or vp["target_corner"]
     if bool(a.cell) == bool(a.kit):
         ap.error("give a cell or --kit KIT_CELL")
+    if a.listed:
+        if a.corner:
+            ap.error("--listed and --corner exclude each other")
+        rc = 0
+        for k in vp["listed_corners"]:
+            rc |= _one(a, vp, k)
+        return rc
+    return _one(a, vp, a.corner or vp["target_corner"])
+
+
+def _one(a, vp, corner) -> int:
+    """One Vmin measurement (stepped and bisection) of a cell at a corner."""
     label = a.kit or a.cell
     try:
         if a.kit:

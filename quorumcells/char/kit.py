@@ -1,0 +1,140 @@
+"""The kit's cells through the same extraction and benches, for comparison.
+
+    python -m quorumcells.char.kit [--corner C] [--cell KIT_CELL] [--driver P]
+
+sky130_fd_sc_hd__inv_1 (A -> Y) stands beside the library's inv_1;
+sky130_fd_sc_hd__maj3_1 with its output X wired to its input C is a
+2-input C-element (A, B -> Q = X: the majority of A, B and the output
+holds the output while A and B differ) and stands beside c2_vanberkel_1.
+Each is extracted by the sign-off's extract_kit (the same Magic extraction
+with parasitic capacitance as the library's cells) and run on the same
+benches: the same drivers and FO4 load (the library's own inv_1), the same
+corner. Results: build/kit/<kit_cell>/vmin/vmin.json (stepped and
+bisection, as for the library's cells) and build/kit/<kit_cell>/char/
+<corner>.json with the datasheet part only (delay, energy, leakage, area;
+no Liberty tables: the kit's cells are not put into the library).
+The area is the kit's cell size, read from the MACRO's SIZE in the kit's
+LEF.
+"""
+from __future__ import annotations
+
+import argparse
+import re
+import sys
+import time
+from pathlib import Path
+
+from quorumcells import config
+
+from . import cells as C
+from . import common
+from . import vmin as V
+from .characterise import characterise
+from .decks import Dut
+from .ngspice import SimError, processes_started
+
+KIT_CELLS = {
+    "sky130_fd_sc_hd__inv_1": {"func": C.INVERTER, "pin_ports": {},
+                               "compare": "inv_1", "wiring": "A -> Y as it is"},
+    "sky130_fd_sc_hd__maj3_1": {"func": C.C2, "pin_ports": {"Q": ["X", "C"]},
+                                "compare": "c2_vanberkel_1",
+                                "wiring": "output X wired to input C; A, B the inputs; Q = X"},
+}
+
+
+def kit_netlist(kit_cell: str, corner: str) -> Path:
+    """The kit cell's extracted netlist, from the sign-off's extract_kit."""
+    try:
+        from quorumcells.signoff.pex import extract_kit
+    except ImportError as e:
+        raise SimError(kit_cell, corner, "(netlist)",
+                       f"quorumcells.signoff.pex.extract_kit not available: {e}") from e
+    try:
+        verdict = extract_kit(kit_cell)
+    except Exception as e:          # the extraction's own failure, reported as ours
+        raise SimError(kit_cell, corner, "(netlist)", f"extract_kit failed: {e}") from e
+    p = verdict.get("netlist") if isinstance(verdict, dict) else None
+    if not p or not Path(p).is_file():
+        raise SimError(kit_cell, corner, "(netlist)", f"extract_kit gave no netlist file: {p!r}")
+    return Path(p)
+
+
+def kit_dut(kit_cell: str, corner: str, netlist: Path | None = None) -> Dut:
+    if kit_cell not in KIT_CELLS:
+        raise SimError(kit_cell, corner, "(kit cell)",
+                       f"not a compared kit cell (known: {', '.join(KIT_CELLS)})")
+    k = KIT_CELLS[kit_cell]
+    path = Path(netlist) if netlist else kit_netlist(kit_cell, corner)
+    sub = common.load_subckt(kit_cell, corner, path, kit_cell)
+    return Dut(cell=kit_cell, sub=sub, func=k["func"], pin_ports=k["pin_ports"])
+
+
+def lef_area(kit_cell: str, corner: str, lef: Path | None = None) -> float:
+    """SIZE w BY h of the cell's MACRO in the kit's LEF, in um^2."""
+    try:
+        lef = lef or config.kit_sc_hd("lef", "sky130_fd_sc_hd.lef")
+    except config.ConfigError as e:
+        raise SimError(kit_cell, corner, "(area)", str(e)) from e
+    text = Path(lef).read_text()
+    m = re.search(rf"^MACRO {re.escape(kit_cell)}\s*$(.*?)^END {re.escape(kit_cell)}\s*$",
+                  text, re.S | re.M)
+    if not m:
+        raise SimError(kit_cell, corner, "(area)", f"no MACRO {kit_cell} in {lef}")
+    s = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", m.group(1), re.M)
+    if not s:
+        raise SimError(kit_cell, corner, "(area)", f"MACRO {kit_cell} has no SIZE in {lef}")
+    return float(s.group(1)) * float(s.group(2))
+
+
+def run_kit_cell(kit_cell: str, corner: str, netlist: Path | None, driver_path: Path | None,
+                 out: Path | None = None) -> tuple[dict, dict, bool]:
+    dut = kit_dut(kit_cell, corner, netlist)
+    driver = common.driver_subckt(kit_cell, corner, driver_path)
+    base = out or common.kit_dir(kit_cell)
+    vres, agree = V.run(dut, driver, corner, base / "vmin", str(dut.sub.path))
+    k = KIT_CELLS[kit_cell]
+    cres = characterise(dut, driver, corner, base / "char", lef_area(kit_cell, corner),
+                        extra={"tables": False,
+                               "kit": {"compared_with": k["compare"], "wiring": k["wiring"],
+                                       "note": "kit cell: datasheet figures only, no Liberty "
+                                               "tables (not part of the library)"}})
+    return vres, cres, agree
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m quorumcells.char.kit", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--corner", default=None, help="default: vmin.target_corner")
+    ap.add_argument("--cell", action="append", help="one kit cell (default: all)")
+    ap.add_argument("--netlist", type=Path, help="with one --cell: its netlist")
+    ap.add_argument("--driver", type=Path, help="inv_1 netlist (default: the extracted one)")
+    a = ap.parse_args(argv)
+    corner = a.corner or config.spec()["vmin"]["target_corner"]
+    todo = a.cell or list(KIT_CELLS)
+    if a.netlist and len(todo) != 1:
+        ap.error("--netlist needs exactly one --cell")
+    rc = 0
+    for kc in todo:
+        t0, n0 = time.time(), processes_started()
+        try:
+            v, c, agree = run_kit_cell(kc, corner, a.netlist, a.driver)
+        except SimError as e:
+            print(f"kit: FAILED: {e}", file=sys.stderr)
+            rc = 1
+            continue
+        ds = c["datasheet"]
+        print(f"kit {kc} @ {corner}: Vmin stepped {v['stepped']['vmin_v']:.2f} V, bisection "
+              f"{v['bisection']['vmin_v']:.2f} V ({v['steps_apart']} step(s) apart); delay "
+              f"{ds['delay_s'] * 1e9:.2f} ns, energy {ds['energy_j'] * 1e15:.3f} fJ, leakage "
+              f"{ds['leakage_w'] * 1e12:.2f} pW, area {ds['area_um2']:.3f} um2; "
+              f"{time.time() - t0:.1f} s, {processes_started() - n0} ngspice processes "
+              f"(and the extraction's own check)")
+        if not agree:
+            print(f"kit: FAILED: {kc}: stepped and bisection {v['steps_apart']} steps apart",
+                  file=sys.stderr)
+            rc = 1
+    return rc
+
+
+if __name__ == "__main__":
+    sys.exit(main())

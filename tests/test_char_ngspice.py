@@ -1,0 +1,239 @@
+"""The benches' failures: every one names the cell, the corner and the arc,
+exits non-zero and writes no result. Few of these start the real ngspice
+(each costs a model load of a few seconds); the rest stop before it, or use
+a stand-in ngspice written into the test's tmp folder.
+
+Planted bugs live in copies of tests/fixtures/char/qc12t__inv_1.spice in
+tmp folders; each planting function says so in its first lines.
+"""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from quorumcells import config
+from quorumcells.char import ngspice as S
+from quorumcells.char import vmin as V
+
+REPO = Path(__file__).resolve().parents[1]
+FIX = Path(__file__).parent / "fixtures" / "char"
+INV = FIX / "qc12t__inv_1.spice"
+CORNER = config.spec()["vmin"]["target_corner"]
+
+
+def run_cli(module, args, tmp_path, env=None):
+    e = dict(os.environ, PYTHONPATH=str(REPO), QC_BUILD=str(tmp_path / "build"))
+    e.update(env or {})
+    return subprocess.run([sys.executable, "-m", module, *args], cwd=REPO, env=e,
+                          capture_output=True, text=True)
+
+
+def pins(tmp_path):
+    p = tmp_path / "pins.json"
+    p.write_text('{"width_um": 1.38, "height_um": 4.08}')
+    return p
+
+
+def vmin_args(netlist, out):
+    return ["inv_1", "--netlist", str(netlist), "--driver", str(INV), "--out", str(out)]
+
+
+def char_args(netlist, out, tmp_path):
+    return ["inv_1", "--corner", CORNER, "--netlist", str(netlist), "--driver", str(INV),
+            "--pins", str(pins(tmp_path)), "--out", str(out)]
+
+
+def assert_named_failure(cp, arc):
+    assert cp.returncode != 0
+    assert f"inv_1 @ {CORNER}, arc " in cp.stderr, cp.stderr
+    assert arc in cp.stderr, cp.stderr
+
+
+# -- plantings (deliberate test bugs, each in a copy) ---------------------------------
+
+def cut_pullup(dst: Path) -> Path:
+    """Deliberate test bug: a copy of the inv_1 netlist whose pull-up drain
+    is moved off the output Y onto a net of its own, so Y cannot rise."""
+    dst.write_text(INV.read_text().replace("xmp Y A VPWR", "xmp Y_cut A VPWR"))
+    assert "xmp Y_cut" in dst.read_text()
+    return dst
+
+
+def below_bin(dst: Path) -> Path:
+    """Deliberate test bug: a copy of the inv_1 netlist whose nfet is 0.30 um
+    wide, below the kit's smallest nfet_01v8_lvt bin (0.42 um)."""
+    dst.write_text(INV.read_text().replace("nfet_01v8_lvt w=0.42", "nfet_01v8_lvt w=0.30"))
+    assert "w=0.30" in dst.read_text()
+    return dst
+
+
+def garble(dst: Path) -> Path:
+    """Deliberate test bug: a copy of the inv_1 netlist with its .ENDS line
+    replaced by text that is no netlist line."""
+    dst.write_text(INV.read_text().replace(".ENDS", "<<< garbled >>>"))
+    return dst
+
+
+# -- no ngspice started ----------------------------------------------------------------
+
+@pytest.mark.fault("vmin", "tool_missing")
+def test_vmin_without_ngspice_fails(tmp_path):
+    out = tmp_path / "v"
+    cp = run_cli("quorumcells.char.vmin", vmin_args(INV, out), tmp_path,
+                 {"NGSPICE": "/nonexistent/ngspice"})
+    assert_named_failure(cp, "(session start)")
+    assert "tool not found: ngspice" in cp.stderr
+    assert not (out / "vmin.json").exists()
+
+
+@pytest.mark.fault("char", "tool_missing")
+def test_characterise_without_ngspice_fails(tmp_path):
+    out = tmp_path / "c"
+    cp = run_cli("quorumcells.char.characterise", char_args(INV, out, tmp_path), tmp_path,
+                 {"NGSPICE": "/nonexistent/ngspice"})
+    assert_named_failure(cp, "(session start)")
+    assert not (out / f"{CORNER}.json").exists()
+
+
+@pytest.mark.fault("vmin", "input_missing")
+def test_vmin_without_netlist_fails(tmp_path):
+    cp = run_cli("quorumcells.char.vmin", vmin_args(tmp_path / "none.spice", tmp_path / "v"),
+                 tmp_path)
+    assert_named_failure(cp, "(netlist)")
+    assert "netlist missing" in cp.stderr
+
+
+def test_vmin_default_netlist_missing_fails(tmp_path):
+    """Without --netlist the extracted netlist under the build folder is
+    read; an empty build folder has none."""
+    cp = run_cli("quorumcells.char.vmin", ["inv_1"], tmp_path)
+    assert_named_failure(cp, "(netlist)")
+    assert "qc12t__inv_1.pex.spice" in cp.stderr
+
+
+@pytest.mark.fault("char", "input_missing")
+def test_characterise_without_netlist_fails(tmp_path):
+    cp = run_cli("quorumcells.char.characterise",
+                 char_args(tmp_path / "none.spice", tmp_path / "c", tmp_path), tmp_path)
+    assert_named_failure(cp, "(netlist)")
+
+
+@pytest.mark.fault("vmin", "input_garbled")
+def test_vmin_garbled_netlist_fails(tmp_path):
+    cp = run_cli("quorumcells.char.vmin",
+                 vmin_args(garble(tmp_path / "g.spice"), tmp_path / "v"), tmp_path)
+    assert_named_failure(cp, "(netlist)")
+
+
+@pytest.mark.fault("char", "input_garbled")
+def test_characterise_garbled_netlist_fails(tmp_path):
+    cp = run_cli("quorumcells.char.characterise",
+                 char_args(garble(tmp_path / "g.spice"), tmp_path / "c", tmp_path), tmp_path)
+    assert_named_failure(cp, "(netlist)")
+
+
+def test_characterise_unknown_corner_fails(tmp_path):
+    args = char_args(INV, tmp_path / "c", tmp_path)
+    args[args.index(CORNER)] = "nokit_corner"
+    cp = run_cli("quorumcells.char.characterise", args, tmp_path)
+    assert cp.returncode != 0 and "nokit_corner" in cp.stderr
+
+
+def test_vmin_exits_nonzero_when_searches_disagree(tmp_path, monkeypatch, capsys):
+    """The agreement gate at the command line: a stepped result two steps
+    from the bisection's exits non-zero, one step away exits 0."""
+    step = float(config.spec()["vmin"]["step_v"])
+
+    def fake_run(apart):
+        def run(dut, driver, corner, out, note):
+            agree = apart <= int(config.spec()["vmin"]["bisection_agreement_steps"])
+            return ({"stepped": {"vmin_v": 0.21, "first_fail_v": 0.2, "failed_arc": "x"},
+                     "bisection": {"vmin_v": 0.21 + apart * step, "iterations": 9},
+                     "steps_apart": apart, "agree": agree, "target_v": 0.5,
+                     "meets_target": True, "run": {"ngspice_sessions": 2}}, agree)
+        return run
+    monkeypatch.setattr(V, "run", fake_run(2))
+    assert V.main(vmin_args(INV, tmp_path / "v")) == 1
+    monkeypatch.setattr(V, "run", fake_run(1))
+    assert V.main(vmin_args(INV, tmp_path / "v")) == 0
+
+
+# -- a stand-in ngspice (no models) -------------------------------------------------------
+
+STAND_IN = r'''
+import sys
+mode = sys.argv[0].rsplit("_", 1)[-1].split(".")[0]
+for line in sys.stdin:
+    line = line.strip()
+    if line.startswith("echo "):
+        print(line[5:], flush=True)
+    elif line.startswith("source"):
+        print("Circuit: * stand-in", flush=True)
+    elif line.startswith("tran") and mode == "timestep":
+        print("doAnalyses: TRAN:  Timestep too small; time = 1e-09, timestep = 1.25e-21: "
+              "trouble with node \"w_y\"", flush=True)
+        print("tran simulation(s) aborted", flush=True)
+    elif line.startswith("tran") and mode == "dies":
+        sys.exit(3)
+    elif line == "quit":
+        break
+'''
+
+
+def stand_in(tmp_path, mode):
+    """A test double for ngspice that speaks its pipe protocol and fails in
+    the given way; it simulates nothing."""
+    p = tmp_path / f"ngspice_{mode}"
+    p.write_text(f"#!{sys.executable}\n" + STAND_IN)
+    p.chmod(0o755)
+    return p
+
+
+@pytest.mark.parametrize("mode,text", [("timestep", "Timestep too small"),
+                                       ("dies", "ngspice ended")])
+def test_simulator_failure_names_cell_corner_arc(tmp_path, monkeypatch, mode, text):
+    monkeypatch.setenv("NGSPICE", str(stand_in(tmp_path, mode)))
+    deck = tmp_path / "d.cir"
+    deck.write_text("* d\n.end\n")
+    n0 = S.processes_started()
+    with pytest.raises(S.SimError) as ei:
+        with S.Session(tmp_path / "run", "inv_1", CORNER) as s:
+            s.source(deck)
+            s.arc = "A rise, AY 01->10"
+            s.tran(1e-9, 1e-6, 1e-8, ["time", "v(w_Y)"])
+    e = ei.value
+    assert (e.cell, e.corner, e.arc) == ("inv_1", CORNER, "A rise, AY 01->10")
+    assert text in str(e)
+    assert S.processes_started() == n0 + 1
+    assert (tmp_path / "run" / ".spiceinit").read_text().count("set num_threads=1") == 1
+
+
+# -- the real ngspice -----------------------------------------------------------------------
+
+def test_unmeasurable_arc_fails_naming_it(tmp_path):
+    """Characterisation of a copy whose output cannot rise: the arc that
+    cannot be measured is named, and nothing is written."""
+    bad = cut_pullup(tmp_path / "cut.spice")
+    out = tmp_path / "c"
+    cp = run_cli("quorumcells.char.characterise", char_args(bad, out, tmp_path), tmp_path)
+    assert_named_failure(cp, "A rise, AY 01->10")
+    assert "Y has no falling edge" in cp.stderr
+    assert not (out / f"{CORNER}.json").exists()
+
+
+def test_vmin_of_a_cell_failing_at_the_first_supply_is_undecided(tmp_path):
+    bad = cut_pullup(tmp_path / "cut.spice")
+    out = tmp_path / "v"
+    cp = run_cli("quorumcells.char.vmin", vmin_args(bad, out), tmp_path)
+    assert_named_failure(cp, "(stepped scan)")
+    assert "initial state AY 01" in cp.stderr
+    assert not (out / "vmin.json").exists()
+
+
+def test_missing_model_bin_fails(tmp_path):
+    bad = below_bin(tmp_path / "bin.spice")
+    cp = run_cli("quorumcells.char.vmin", vmin_args(bad, tmp_path / "v"), tmp_path)
+    assert_named_failure(cp, "(load deck)")
+    assert "could not find a valid modelname" in cp.stderr

@@ -1,0 +1,119 @@
+"""The built results against the shared formats (briefs' schema: Vmin result
+and characterisation result): every characterised cell, every central cell
+with a Vmin, and the kit's two cells. `make test` builds them first; a
+missing result fails here."""
+import json
+import math
+
+import pytest
+
+from quorumcells import config
+from quorumcells.char import common
+from quorumcells.char import kit as K
+
+SPEC = config.spec()
+VP = SPEC["vmin"]
+CORNER = VP["target_corner"]
+ROWS, COLS = SPEC["liberty"]["table_size"]
+BUILT = [c for c in config.cells() if c != "tap_1"]
+VMIN_CELLS = [c for c in VP["central_cells"] if c in BUILT]
+KIT = list(K.KIT_CELLS)
+
+
+def load(p):
+    assert p.is_file(), f"missing result {p}"
+    return json.loads(p.read_text())
+
+
+def finite(x):
+    return isinstance(x, (int, float)) and math.isfinite(x)
+
+
+def check_vmin(d, name):
+    assert set(d) >= {"cell", "corner", "netlist", "stepped", "bisection", "steps_apart",
+                      "agree", "target_v", "meets_target", "arcs", "run"}
+    assert d["cell"] == name and d["corner"] == CORNER
+    st, bi = d["stepped"], d["bisection"]
+    assert set(st) >= {"vmin_v", "first_fail_v", "failed_arc", "points"}
+    assert set(bi) >= {"vmin_v", "iterations", "lo_v", "hi_v"}
+    step = float(VP["step_v"])
+    assert st["first_fail_v"] == pytest.approx(st["vmin_v"] - step)
+    pts = st["points"]
+    assert pts[0]["vdd_v"] == pytest.approx(float(VP["start_v"]))
+    assert all(p["pass"] for p in pts[:-1]) and not pts[-1]["pass"]
+    assert pts[-1]["failed_arc"] == st["failed_arc"] and st["failed_arc"] in d["arcs"]
+    assert [p["vdd_v"] for p in pts] == sorted((p["vdd_v"] for p in pts), reverse=True)
+    assert bi["hi_v"] == bi["vmin_v"] and bi["lo_v"] == pytest.approx(bi["hi_v"] - step)
+    apart = round(abs(st["vmin_v"] - bi["vmin_v"]) / step)
+    assert d["steps_apart"] == apart
+    assert d["agree"] is (apart <= int(VP["bisection_agreement_steps"]))
+    assert d["agree"], "stepped and bisection disagree"
+    assert d["meets_target"] is (st["vmin_v"] <= float(VP["target_v"]) + 1e-9)
+    assert d["run"]["ngspice_sessions"] == 2          # one stepped, one bisection
+    assert d["run"]["commit"] and d["run"]["date"] and d["run"]["command"]
+
+
+def check_datasheet(d):
+    ds = d["datasheet"]
+    for k in ("delay_s", "energy_j", "leakage_w", "area_um2"):
+        assert finite(ds[k]) and ds[k] > 0, k
+    assert ds["bench"] == "inv_1 driver, FO4 inv_1 load"
+    leak = [x["power_w"] for x in d["leakage"]]
+    assert ds["leakage_w"] == pytest.approx(sum(leak) / len(leak))
+    assert d["run"]["ngspice_sessions"] == 1
+
+
+def check_char(d, cell):
+    crn = config.corner(CORNER)
+    assert d["cell"] == cell and d["name"] == config.full_name(cell)
+    assert (d["corner"], d["section"], d["temp_c"], d["vdd_v"]) == \
+        (CORNER, crn["section"], crn["temp_c"], crn["vdd_v"])
+    assert d["thresholds"] == {"delay": SPEC["liberty"]["delay_threshold_frac"],
+                               "slew": SPEC["liberty"]["slew_threshold_frac"]}
+    i1, i2 = d["index_1_s"], d["index_2_f"]
+    assert len(i1) == ROWS and len(i2) == COLS
+    assert all(a < b for a, b in zip(i1, i1[1:])) and all(a < b for a, b in zip(i2, i2[1:]))
+    for pin, p in d["inputs"].items():
+        for edge in ("rise", "fall"):
+            lo, hi = p[f"{edge}_capacitance_range_f"]
+            assert 0 < lo <= p[f"{edge}_capacitance_f"] <= hi
+        assert p["capacitance_f"] == pytest.approx(
+            (p["rise_capacitance_f"] + p["fall_capacitance_f"]) / 2)
+    for o in d["outputs"].values():
+        assert o["max_capacitance_f"] == i2[-1]
+    for a in d["arcs"]:
+        for k in ("cell_rise_s", "cell_fall_s", "rise_transition_s", "fall_transition_s",
+                  "rise_energy_j", "fall_energy_j"):
+            t = a[k]
+            assert len(t) == ROWS and all(len(r) == COLS and all(finite(v) for v in r)
+                                          for r in t), k
+        for k in ("rise_transition_s", "fall_transition_s"):
+            assert all(v > 0 for r in a[k] for v in r)
+            # rows follow index_1 (input transition), columns index_2 (load):
+            # a larger load makes a slower output edge in every row
+            assert all(r[-1] > r[0] for r in a[k]), f"{k} not growing with the load"
+        assert a["timing_type"] == "combinational"
+    check_datasheet(d)
+
+
+@pytest.mark.parametrize("cell", VMIN_CELLS)
+def test_vmin_result(cell):
+    check_vmin(load(common.cell_dir(cell) / "vmin" / "vmin.json"), cell)
+
+
+@pytest.mark.parametrize("cell", BUILT)
+def test_char_result(cell):
+    d = load(common.cell_dir(cell) / "char" / f"{CORNER}.json")
+    check_char(d, cell)
+    side = load(common.cell_dir(cell) / f"{config.full_name(cell)}.pins.json")
+    assert d["datasheet"]["area_um2"] == pytest.approx(side["width_um"] * side["height_um"])
+
+
+@pytest.mark.parametrize("kit_cell", KIT)
+def test_kit_results(kit_cell):
+    check_vmin(load(common.kit_dir(kit_cell) / "vmin" / "vmin.json"), kit_cell)
+    d = load(common.kit_dir(kit_cell) / "char" / f"{CORNER}.json")
+    assert d["cell"] == kit_cell and d["corner"] == CORNER
+    assert "arcs" not in d and "datasheet figures only" in d["kit"]["note"]
+    check_datasheet(d)
+    assert d["datasheet"]["area_um2"] == pytest.approx(K.lef_area(kit_cell, CORNER))
