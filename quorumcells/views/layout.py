@@ -1,12 +1,19 @@
 """Read a cell's GDS and pins sidecar into pin and obstruction rectangles (nm).
 
-Pins: each pin shape of a pin layer (li1 67/16, met1 68/16, nwell 64/16 or
-the n-well drawing 64/20, pwell 122/16) is named by the text label on that
-layer's label layer (67/5, 68/5, 64/5, 64/59) that lies on it. The sidecar
-(build/cells/<cell>/qc12t__<cell>.pins.json, see the shared formats) gives
-each pin's direction, use and layer; where it lists rectangles they must
-cover the same region as the GDS shapes. Obstructions: the li1 and met1
-drawing less the pin shapes of that layer.
+Pins, as the kit's sky130_fd_sc_hd LEF gives them:
+- signal pins: the li1 pin shapes (67/16) named by the li1 text label (67/5)
+  that lies on them; VPWR and VGND: the met1 pin shapes (68/16) named by the
+  met1 labels (68/5);
+- VPB: the n-well drawing (64/20) that holds the VPB label (64/5) or its
+  nwell pin shape (64/16);
+- VNB on pwell: the cell's p-substrate region (its boundary, 81/4, less the
+  n-well) with the pwell pin shapes (122/16) that the pwell label (64/59)
+  names.
+The sidecar (build/cells/<cell>/qc12t__<cell>.pins.json, see the shared
+formats) gives each pin's direction, use and layer; where it lists
+rectangles for a signal, rail or n-well pin they must cover the same region
+as the GDS shapes. Obstructions: the li1 and met1 drawing less the pin
+shapes of that layer.
 """
 from __future__ import annotations
 
@@ -186,16 +193,26 @@ def read_layout(cell: str) -> CellLayout:
         labels = g.labels(label_l)
         named, probs = _named_shapes(g.region(pin_l), labels, ports, strict=True)
         problems += [f"{name} {pin_l}: {p}" for p in probs]
-        if lname == "nwell" and draw_l:
-            # the kit's LEF gives VPB as the n-well drawing; used where no nwell pin shape is drawn
-            dnamed, _ = _named_shapes(g.region(draw_l), labels, ports, strict=False)
-            for k, v in dnamed.items():
-                named.setdefault(k, v)
-        for t, x, y in labels:
-            if lname == "pwell":
-                continue          # a pwell label without a pwell pin shape: VNB is then derived below
-            if t in ports and side["pins"][t]["layer"] == lname and t not in named:
-                problems.append(f"{name}: label {t} on {label_l} lies on no {pin_l} shape")
+        if lname == "nwell":
+            # as the kit's LEF: VPB is the n-well drawing that holds its label or pin shape
+            pin_named = named
+            named = {}
+            for comp in components(g.region(draw_l).rects()):
+                creg = Region.from_rects(comp)
+                on = {t for t, x, y in labels if t in ports and creg.contains_point(x, y)}
+                on |= {t for t, rs in pin_named.items()
+                       if not creg.intersect(Region.from_rects(rs)).is_empty()}
+                if len(on) > 1:
+                    problems.append(f"{name}: one n-well carries pins {sorted(on)}")
+                for t in on:
+                    named.setdefault(t, []).extend(comp)
+            for t, rs in pin_named.items():
+                if not Region.from_rects(rs).minus(g.region(draw_l)).is_empty():
+                    problems.append(f"{name}: {pin_l} shape of {t} reaches beyond the n-well")
+        if lname != "pwell":
+            for t, x, y in labels:
+                if t in ports and side["pins"][t]["layer"] == lname and t not in named:
+                    problems.append(f"{name}: label {t} on {label_l} lies on no {pin_l} shape")
         by_layer[lname] = named
 
     pins: dict[str, Pin] = {}
@@ -204,25 +221,23 @@ def read_layout(cell: str) -> CellLayout:
         lname = sp["layer"]
         srects = [tuple(um_to_nm(v) for v in r) for r in sp["rects_um"]]
         grects = by_layer[lname].get(pname, [])
-        if grects:
+        if lname == "pwell":
+            # as the kit's LEF: VNB on pwell, here the cell's p-substrate region (its
+            # boundary less the n-well) with the pwell pin shapes the GDS labels
+            sub = Region.from_rects(bnd).minus(g.region("nwell"))
+            reg = sub.union(Region.from_rects(grects)).union(Region.from_rects(srects))
+            rects, source = reg.rects(), "derived"
+            notes.append(f"{name}: {pname} on pwell: the boundary less the n-well"
+                         f" and {len(grects)} pwell pin shape(s) of the GDS")
+            if not rects:
+                problems.append(f"{name}: pin {pname}: no p-substrate region and no pwell pin shape")
+        elif grects:
             rects, source = Region.from_rects(grects).rects(), "gds"
             if srects and not Region.from_rects(srects).same_as(Region.from_rects(grects)):
                 problems.append(f"{name}: pin {pname}: sidecar rectangles and GDS {lname} pin shapes differ")
-        elif srects:
-            if lname != "pwell":
-                problems.append(f"{name}: pin {pname}: no {lname} pin shape labelled in the GDS "
-                                f"(the sidecar lists {len(srects)})")
-            rects, source = Region.from_rects(srects).rects(), "sidecar"
-        elif lname == "pwell":
-            # no pwell pin drawn: the cell's p-substrate region, its boundary less the n-well
-            rects = Region.from_rects(bnd).minus(g.region("nwell")).rects()
-            source = "derived"
-            notes.append(f"{name}: {pname} on pwell from the boundary less the n-well "
-                         f"(no pwell pin shape in the GDS or the sidecar)")
-            if not rects:
-                problems.append(f"{name}: pin {pname}: no p-substrate region in the cell")
         else:
-            problems.append(f"{name}: pin {pname}: no {lname} pin shape in the GDS or the sidecar")
+            problems.append(f"{name}: pin {pname}: no {lname} pin shape labelled {pname} in the GDS"
+                            + (f" (the sidecar lists {len(srects)})" if srects else ""))
             rects, source = [], "none"
         pins[pname] = Pin(pname, DIRECTIONS[sp["direction"]], USES[sp["use"]], lname, rects, source)
 

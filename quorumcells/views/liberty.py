@@ -222,8 +222,11 @@ def cell_entry(cell: str, corner: str, data: dict) -> dict:
             raise ViewError(f"{w}: leakage states {sorted(seen)}, the model's static states "
                             f"are {sorted(want_states)} over {sig}")
         area = _finite(data["datasheet"]["area_um2"], f"{w}: area")
-        if area <= 0:
-            raise ViewError(f"{w}: area {area} not positive")
+        side = read_sidecar(pins_path(cell))
+        lay_area = _finite(side["width_um"], f"{w} width") * _finite(side["height_um"], f"{w} height")
+        if area <= 0 or abs(area - lay_area) > 1e-6 * max(1.0, lay_area):
+            raise ViewError(f"{w}: area {area} um2 in the characterisation, the layout's "
+                            f"(pins sidecar) {lay_area:.6g} um2")
     except (KeyError, TypeError) as e:
         raise ViewError(f"{w}: characterisation JSON lacks or garbles {e}") from e
     except logic.LogicError as e:

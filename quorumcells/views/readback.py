@@ -85,6 +85,13 @@ def _vals(g, key) -> list[list[float]]:
 
 def _lib_cells(lib) -> dict:
     """cell name -> {inputs: {pin: caps}, arcs: {(rel, out): {table: (idx1, idx2, values)}}}."""
+    try:
+        return _lib_cells_unchecked(lib)
+    except (IndexError, KeyError, ValueError, TypeError, AttributeError) as e:
+        raise ReadbackError(f"Liberty lacks what the read-back reads: {type(e).__name__}: {e}") from e
+
+
+def _lib_cells_unchecked(lib) -> dict:
     out = {}
     for c in lib.get_groups("cell"):
         cd = {"inputs": {}, "arcs": {}, "outputs": []}
@@ -173,9 +180,13 @@ def sta_liberty(lib_path: Path, workdir: Path) -> dict:
                 raise ReadbackError(f"OpenSTA shows no arc {rel} -> {o} in {n}")
     results["lib_cells"] = sorted(cells)
 
-    ic = cells[inv]["inputs"]["A"]
+    ic = cells[inv]["inputs"].get("A", {})
+    if set(ic) != {"rise_capacitance_range", "fall_capacitance_range"}:
+        raise ReadbackError(f"{inv} pin A: no rise/fall capacitance ranges in the Liberty")
     for cel in cels:
         cd = cells[cel]
+        if set(cd["arcs"]) != {("A", "Q"), ("B", "Q")}:
+            raise ReadbackError(f"{cel}: Liberty arcs {sorted(cd['arcs'])}, expected A->Q and B->Q")
         tabs_a = cd["arcs"][("A", "Q")]
         idx1, idx2, _ = tabs_a["cell_rise"]
         k = len(idx1) // 2

@@ -39,7 +39,7 @@ def cell_entry(cell: str) -> dict:
         if any(f != m.node for f in m.state_functions.values()):
             raise ViewError(f"{name}: state functions other than the node itself")
         e["node"] = m.node
-        e["agree"] = " && ".join(f"({m.inputs[0]} == {i})" for i in m.inputs[1:])
+        e["agree"] = " && ".join(f"{m.inputs[0]} == {i}" for i in m.inputs[1:])
     return e
 
 

@@ -1,0 +1,272 @@
+"""The library's own views under lib/ (written by `make`, i.e.
+`python -m quorumcells.views all`): they match what the writers make from
+build/ now, pass their gates and every read-back, and the faults of the
+quorumcells library specification, §12 planted in copies of them are caught.
+
+These tests read lib/ and build/ as `make` left them; a view that is not
+there fails its tests (`make test` builds first).
+"""
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "fixtures" / "views"))
+import viewfix  # noqa: E402
+
+from quorumcells import config, tools  # noqa: E402
+from quorumcells.views import cdllib, lef, lefcheck, libcheck, liberty, readback, verilog  # noqa: E402
+from quorumcells.views.cellmodel import model  # noqa: E402
+
+CORNER = "tt_025C_0v50"
+CELLS = config.cells()
+NAMES = [config.full_name(c) for c in CELLS]
+LEF = config.LIB_DIR / "qc12t.lef"
+LIB = config.LIB_DIR / f"qc12t__{CORNER}.lib"
+V = config.LIB_DIR / "qc12t.v"
+CDL = config.LIB_DIR / "qc12t.cdl"
+SIGNAL_CELLS = [c for c in CELLS if model(c).kind != "tap"]
+
+
+def text_of(p: Path) -> str:
+    assert p.is_file(), f"{p} not written (run make)"
+    return p.read_text()
+
+
+def copy_with(tmp_path, src: Path, fn, name=None) -> Path:
+    """Deliberate test bug: `fn` changes a copy of the view in the tmp folder."""
+    dst = tmp_path / (name or src.name)
+    dst.write_text(fn(text_of(src)))
+    return dst
+
+
+# ------------------------------------------------------------- the views as built
+
+def test_cells_registered():
+    assert {"inv_1", "tap_1", "c2_vanberkel_1"} <= set(CELLS)
+
+
+@pytest.mark.parametrize("view", ["lef", "liberty", "verilog", "cdl"])
+def test_lib_view_is_what_the_writer_makes_now(view, tmp_path):
+    out = tmp_path / "v"
+    if view == "lef":
+        p, _ = lef.write(CELLS, out)
+        src = LEF
+    elif view == "liberty":
+        p, src = liberty.write(CORNER, CELLS, out), LIB
+    elif view == "verilog":
+        p, src = verilog.write(CELLS, out), V
+    else:
+        p, src = cdllib.write(CELLS, out), CDL
+    assert p.read_text() == text_of(src), f"{src} is stale: rerun python -m quorumcells.views all"
+
+
+def test_lef_gate_passes():
+    text_of(LEF)
+    assert lefcheck.check(LEF, NAMES) == []
+
+
+def test_liberty_gate_passes():
+    text_of(LIB)
+    assert libcheck.check(LIB, NAMES) == []
+
+
+def test_opensta_reads_the_liberty(tmp_path):
+    res = readback.sta_liberty(LIB, tmp_path / "sta")
+    assert res["lib_cells"] == sorted(NAMES)
+    assert config.full_name("c2_vanberkel_1") in res
+
+
+def test_yosys_reads_the_liberty(tmp_path):
+    assert sorted(readback.yosys_liberty(LIB, tmp_path / "ys")) == sorted(NAMES)
+
+
+def test_openroad_reads_the_lef(tmp_path):
+    assert sorted(readback.openroad_lef(LEF, tmp_path / "or")["masters"]) == sorted(NAMES)
+
+
+def test_icarus_simulates_the_models(tmp_path):
+    assert readback.icarus_verilog(V, tmp_path / "iv")["cells"] == sorted(CELLS)
+
+
+def test_yosys_reads_the_models(tmp_path):
+    assert readback.yosys_verilog(V, tmp_path / "ys")["plain"] == sorted(NAMES)
+
+
+# ------------------------------------------------------------- LEF faults (§12)
+
+def _grid_square(macro_text: str, pin: str, dx_nm=0, dy_nm=0):
+    """A 0.17 um square on the grid point nearest the pin's first rectangle, moved by dx, dy."""
+    x1, y1, x2, y2 = viewfix.lef_pin_rects(macro_text, pin)[0]
+    i = max(0, round(((x1 + x2) / 2 - 0.23) / 0.46))
+    j = max(0, round(((y1 + y2) / 2 - 0.17) / 0.34))
+    x, y = 0.23 + 0.46 * i + dx_nm / 1000, 0.17 + 0.34 * j + dy_nm / 1000
+    return [(x - 0.085, y - 0.085, x + 0.085, y + 0.085)]
+
+
+@pytest.mark.fault("lef", "pin_off_grid")
+@pytest.mark.parametrize("cell", SIGNAL_CELLS)
+def test_fault_pin_off_grid(cell, tmp_path):
+    name = config.full_name(cell)
+    pin = model(cell).inputs[0]
+
+    def put(dx, dy):
+        return lambda t: viewfix.lef_edit_macro(t, name, lambda m: viewfix.lef_set_pin_rects(
+            m, pin, "li1", _grid_square(m, pin, dx, dy)))
+    assert lefcheck.check(copy_with(tmp_path, LEF, put(0, 0), "on.lef"), NAMES) == []
+    for dx, dy in ((5, 0), (-5, 0), (0, 5), (0, -5)):
+        probs = lefcheck.check(copy_with(tmp_path, LEF, put(dx, dy), "off.lef"), NAMES)
+        assert len(probs) == 1 and f"{name}: pin {pin}" in probs[0], (dx, dy, probs)
+
+
+@pytest.mark.fault("lef", "size_not_sites")
+@pytest.mark.parametrize("cell", CELLS)
+def test_fault_size_not_sites(cell, tmp_path):
+    name = config.full_name(cell)
+    m = re.search(rf"MACRO {name}\n(?:.*\n)*?  SIZE ([\d.]+) BY", text_of(LEF))
+    w = float(m[1])
+    for dw, ok in ((0.0, True), (0.005, False), (-0.005, False)):
+        p = copy_with(tmp_path, LEF, lambda t: viewfix.lef_edit_macro(
+            t, name, lambda mm: mm.replace(f"SIZE {w:.3f} BY", f"SIZE {w + dw:.3f} BY")))
+        probs = lefcheck.check(p, NAMES)
+        assert (not any("whole number" in x for x in probs)) == ok, (dw, probs)
+
+
+@pytest.mark.fault("lef", "wrong_site")
+def test_fault_wrong_site(tmp_path):
+    p = copy_with(tmp_path, LEF, lambda t: t.replace("  SITE qc12t ;", "  SITE unithd ;", 1))
+    probs = lefcheck.check(p, NAMES)
+    assert len(probs) == 1 and "SITE 'unithd'" in probs[0]
+
+
+@pytest.mark.fault("lef", "rail_width")
+@pytest.mark.parametrize("rail", ["VPWR", "VGND"])
+def test_fault_rail_width(rail, tmp_path):
+    name = NAMES[0]
+
+    def widen(dy1, dy2):
+        def fn(t):
+            def mac(m):
+                x1, y1, x2, y2 = viewfix.lef_pin_rects(m, rail)[0]
+                return viewfix.lef_set_pin_rects(m, rail, "met1", [(x1, y1 + dy1, x2, y2 + dy2)])
+            return viewfix.lef_edit_macro(t, name, mac)
+        return fn
+    assert lefcheck.check(copy_with(tmp_path, LEF, widen(0, 0)), NAMES) == []
+    for dy1, dy2 in ((-0.005, 0), (0.005, 0), (0, 0.005), (0, -0.005)):
+        probs = lefcheck.check(copy_with(tmp_path, LEF, widen(dy1, dy2)), NAMES)
+        assert len(probs) == 1 and f"{rail}: no met1 rail" in probs[0], (dy1, dy2, probs)
+
+
+@pytest.mark.fault("lef", "input_missing")
+def test_fault_lef_missing(tmp_path):
+    assert lefcheck.check(tmp_path / "qc12t.lef", NAMES)[0].startswith("LEF missing")
+    with pytest.raises(readback.ReadbackError, match="missing"):
+        readback.openroad_lef(tmp_path / "qc12t.lef", tmp_path / "or")
+
+
+@pytest.mark.fault("lef", "input_garbled")
+def test_fault_lef_garbled(tmp_path):
+    p = copy_with(tmp_path, LEF, lambda t: t[: len(t) // 2])
+    assert "does not parse" in lefcheck.check(p, NAMES)[0]
+    with pytest.raises(readback.ReadbackError):
+        readback.openroad_lef(p, tmp_path / "or")
+    q = copy_with(tmp_path, LEF, lambda t: t.replace("LAYER li1 ;", "LAYER li9 ;", 1), "q.lef")
+    with pytest.raises(readback.ReadbackError, match="OpenROAD"):
+        readback.openroad_lef(q, tmp_path / "or")
+
+
+@pytest.mark.fault("lef", "tool_missing")
+def test_fault_lef_tool_missing(tmp_path, monkeypatch):
+    monkeypatch.setenv("OPENROAD", str(tmp_path / "no" / "openroad"))
+    with pytest.raises(tools.ToolMissing):
+        readback.openroad_lef(LEF, tmp_path / "or")
+
+
+# ------------------------------------------------------------- Liberty faults (§12)
+
+@pytest.mark.fault("liberty", "table_missing")
+@pytest.mark.parametrize("table", ["cell_rise (", "cell_fall (", "rise_transition (", "fall_transition (",
+                                   'rise_power ("qc12t_pwr_7x7")', 'fall_power ("qc12t_pwr_7x7")'])
+def test_fault_table_missing(table, tmp_path):
+    p = copy_with(tmp_path, LIB, lambda t: viewfix.drop_group(t, table, nth=0))
+    probs = libcheck.check(p, NAMES)
+    assert len(probs) == 1 and table.split(" (")[0] in probs[0], probs
+
+
+@pytest.mark.fault("liberty", "index_not_increasing")
+@pytest.mark.parametrize("key", ["index_1", "index_2"])
+def test_fault_index_not_increasing(key, tmp_path):
+    def edit(group):
+        m = re.search(rf'{key} \("([^"]*)"\)', group)
+        v = m[1].split(", ")
+        v[4], v[5] = v[5], v[4]
+        return group[:m.start(1)] + ", ".join(v) + group[m.end(1):]
+    p = copy_with(tmp_path, LIB, lambda t: viewfix.edit_group(t, "cell_fall (", edit, nth=0))
+    probs = libcheck.check(p, NAMES)
+    assert len(probs) == 1 and f"{key} not strictly increasing" in probs[0], probs
+
+
+@pytest.mark.fault("liberty", "nan")
+def test_fault_nan(tmp_path):
+    def edit(group):
+        m = re.search(r'values \("([^,"]*),', group)
+        return group[:m.start(1)] + "nan" + group[m.end(1):]
+    p = copy_with(tmp_path, LIB, lambda t: viewfix.edit_group(t, "fall_transition (", edit, nth=0))
+    probs = libcheck.check(p, NAMES)
+    assert len(probs) == 1 and "NaN" in probs[0], probs
+
+
+@pytest.mark.fault("liberty", "input_missing")
+def test_fault_liberty_missing(tmp_path):
+    assert libcheck.check(tmp_path / LIB.name, NAMES)[0].startswith("Liberty missing")
+    with pytest.raises(readback.ReadbackError, match="missing"):
+        readback.sta_liberty(tmp_path / LIB.name, tmp_path / "sta")
+
+
+@pytest.mark.fault("liberty", "input_garbled")
+def test_fault_liberty_garbled(tmp_path):
+    p = copy_with(tmp_path, LIB, lambda t: t[: len(t) // 2])
+    assert "does not parse" in libcheck.check(p, NAMES)[0]
+    with pytest.raises(readback.ReadbackError):
+        readback.sta_liberty(p, tmp_path / "sta")
+    with pytest.raises(readback.ReadbackError):
+        readback.yosys_liberty(p, tmp_path / "ys")
+
+
+@pytest.mark.fault("liberty", "tool_missing")
+@pytest.mark.parametrize("var", ["STA", "YOSYS"])
+def test_fault_liberty_tool_missing(var, tmp_path, monkeypatch):
+    monkeypatch.setenv(var, str(tmp_path / "no" / var.lower()))
+    with pytest.raises(tools.ToolMissing):
+        (readback.sta_liberty if var == "STA" else readback.yosys_liberty)(LIB, tmp_path / "rb")
+
+
+def test_liberty_parser_missing(monkeypatch):
+    monkeypatch.setitem(sys.modules, "liberty.parser", None)
+    assert "cannot be loaded" in libcheck.check(LIB, NAMES)[0]
+
+
+# ------------------------------------------------------------- Verilog faults
+
+@pytest.mark.fault("verilog", "input_missing")
+def test_fault_verilog_missing(tmp_path):
+    for fn in (readback.icarus_verilog, readback.yosys_verilog):
+        with pytest.raises(readback.ReadbackError, match="missing"):
+            fn(tmp_path / "qc12t.v", tmp_path / "rb")
+
+
+@pytest.mark.fault("verilog", "input_garbled")
+def test_fault_verilog_garbled(tmp_path):
+    p = copy_with(tmp_path, V, lambda t: t.replace("endmodule", "endmodle", 1))
+    for fn in (readback.icarus_verilog, readback.yosys_verilog):
+        with pytest.raises(readback.ReadbackError):
+            fn(p, tmp_path / "rb")
+
+
+@pytest.mark.fault("verilog", "tool_missing")
+@pytest.mark.parametrize("var", ["IVERILOG", "VVP", "YOSYS"])
+def test_fault_verilog_tool_missing(var, tmp_path, monkeypatch):
+    monkeypatch.setenv(var, str(tmp_path / "no" / var.lower()))
+    with pytest.raises(tools.ToolMissing):
+        (readback.yosys_verilog if var == "YOSYS" else readback.icarus_verilog)(V, tmp_path / "rb")
