@@ -11,6 +11,8 @@
 SHELL       := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 .DELETE_ON_ERROR:
+# the stamps of each step stay: none is an intermediate file to be removed
+.SECONDARY:
 
 include mk/paths.mk
 

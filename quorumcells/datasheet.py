@@ -86,6 +86,26 @@ def write(out: Path | None = None) -> Path:
              "## qc12t cells", "", HEADER, "|---|---|---|---|---|---|---|---|"]
     for c in cells:
         lines.append(row(c, B / "cells" / c, corner, vmin_cells, runs))
+    vm = spec["vmin"]
+    vcorners = [vm["target_corner"]] + list(vm["listed_corners"])
+    lines += ["", "## Vmin by corner (§5.2)", "",
+              f"Target {vm['target_v']:.2f} V at {vm['target_corner']}; at the other corners a Vmin above",
+              f"{vm['target_v']:.2f} V goes on the list of unmet figures.", "",
+              "| cell | " + " | ".join(f"{k} (V)" for k in vcorners) + " | run |",
+              "|---|" + "---|" * len(vcorners) + "---|"]
+    for c in cells:
+        if c not in vmin_cells:
+            continue
+        vals, texts = [], []
+        for k in vcorners:
+            vp = B / "cells" / c / "vmin" / ("vmin.json" if k == vm["target_corner"] else f"vmin.{k}.json")
+            v = _load(vp)
+            if v.get("corner", k) != k or not v.get("agree"):
+                raise DatasheetError(f"{vp}: not an agreed Vmin at {k}")
+            vals.append(f"{v['stepped']['vmin_v']:.2f}")
+            texts.append(_run_text(v.get("run", {}), k))
+        runs.append(f"- R{len(runs) + 1}: {c} Vmin: " + "; ".join(texts))
+        lines.append(f"| {c} | " + " | ".join(vals) + f" | R{len(runs)} |")
     lines += ["", "## The kit's cells, for comparison", "",
               "Read where they lie in the kit, extracted by the same Magic extraction and",
               "simulated by the same benches at the same corner.", "",

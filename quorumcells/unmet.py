@@ -138,20 +138,27 @@ def collect() -> list[dict]:
     # --- faults (§12) and listed misses
     res = _json(config.build_dir() / "test-results.json")
     caught: set[tuple[str, str]] = set()
+    missed: dict[tuple[str, str], list[str]] = {}
     if res is None:
         add("§12", "fault tests", "no build/test-results.json: the tests have not run in this build")
     else:
-        for nodeid, r in res.items():
-            if r.get("outcome") == "passed":
-                for m in r.get("faults", []):
-                    if len(m) >= 2:
-                        caught.add((m[0], m[1]))
         for nodeid, r in sorted(res.items()):
-            if r.get("outcome") == "listed_miss":
-                add("miss", nodeid, r.get("reason", ""))
-    if res is not None:
+            marks = [(m[0], m[1]) for m in r.get("faults", []) if len(m) >= 2]
+            if r.get("outcome") == "passed":
+                caught.update(marks)
+            elif r.get("outcome") == "listed_miss":
+                for m in marks:
+                    missed.setdefault(m, []).append(r.get("reason", ""))
+                if not marks:
+                    add("miss", nodeid, r.get("reason", ""))
+            elif r.get("outcome") == "failed":
+                add("failed", nodeid, "test failed in this run")
         for gate, fid in expected_faults(spec):
-            if (gate, fid) not in caught:
+            if (gate, fid) in caught:
+                continue
+            if (gate, fid) in missed:
+                add("§12", f"fault {gate}: {fid}", "planted, not caught: " + "; ".join(missed[(gate, fid)]))
+            else:
                 add("§12", f"fault {gate}: {fid}", "not planted, or not caught, in this run")
     return rows
 

@@ -186,6 +186,24 @@ def test_fault_flagged_and_twin_clean(faults, i, tool):
         f"{tool}: the twin at the rule ({f.rule}) is flagged: {region_errors(faults, tool, twin)}"
 
 
+# (fault, tool) pairs whose tool has no rule for the fault and no other row
+# of the same fault id that it catches: planted all the same, they fail today
+# and stand in tests/listed_misses.yaml with the tool's reason.
+UNCAUGHT = [(i, tool) for i, f in enumerate(FAULTS) for tool in TOOLS
+            if getattr(f, tool) is None and f.boundary is None
+            and not any(g.fid == f.fid and getattr(g, tool) for g in FAULTS)]
+
+
+@pytest.mark.parametrize(
+    "i,tool",
+    [pytest.param(i, t, id=f"{t}-{DF.fault_key(i, FAULTS[i])}",
+                  marks=pytest.mark.fault(f"drc.{t}", FAULTS[i].fid)) for i, t in UNCAUGHT])
+def test_fault_flagged_by_tool_without_rule(faults, i, tool):
+    """The tool itself flags the planted fault (a tool without the rule cannot)."""
+    bad, _ = pair(faults, i)
+    assert region_errors(faults, tool, bad), f"{tool}: {FAULTS[i].why_none}"
+
+
 @pytest.mark.parametrize("i", [i for i, f in enumerate(FAULTS) if f.boundary],
                          ids=lambda i: DF.fault_key(i, FAULTS[i]))
 def test_boundary_fault_flagged_and_twin_clean(faults, i):

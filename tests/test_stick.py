@@ -57,6 +57,7 @@ def _fails(cell, tmp_path, edit, message, line_needle=None):
     return err
 
 
+@pytest.mark.fault("stick", "ragged_row")
 def test_ragged_row(tmp_path):
     # deliberate test bug: one grid row one column short
     err = _fails("inv_1", tmp_path, lambda s: s.replace("t4     | .--.+-.", "t4     | .--.+-", 1),
@@ -64,6 +65,7 @@ def test_ragged_row(tmp_path):
     assert err.col == len("t4     | .--.+-") + 1
 
 
+@pytest.mark.fault("stick", "unknown_symbol")
 def test_unknown_symbol(tmp_path):
     # deliberate test bug: a symbol the device plane does not know
     err = _fails("inv_1", tmp_path, lambda s: s.replace("P 1.00 | ..c|c..", "P 1.00 | ..c?c..", 1),
@@ -71,18 +73,21 @@ def test_unknown_symbol(tmp_path):
     assert err.col == len("P 1.00 | ..c") + 1
 
 
+@pytest.mark.fault("stick", "floating_contact")
 def test_contact_on_no_diffusion(tmp_path):
     # deliberate test bug: a diffusion contact in a route row
     _fails("inv_1", tmp_path, lambda s: s.replace("t4     | ..o+...", "t4     | ..o+c..", 1),
            r"contact on no diffusion or poly", "t4     | ..o+c..")
 
 
+@pytest.mark.fault("stick", "floating_contact")
 def test_poly_contact_on_no_gate(tmp_path):
     # deliberate test bug: the poly contact cut off from the gate column
     _fails("inv_1", tmp_path, lambda s: s.replace("t4     | ..o+...", "t4     | o..|...", 1),
            r"reaches no gate", "t4     | o..|...")
 
 
+@pytest.mark.fault("stick", "floating_contact")
 def test_mcon_on_no_li1(tmp_path):
     # deliberate test bug: an mcon where no li1 lies
     def edit(s):
@@ -90,11 +95,13 @@ def test_mcon_on_no_li1(tmp_path):
     _fails("c2_vanberkel_1", tmp_path, edit, r"contact on no li1", "t5       | ....+----------x-....")
 
 
+@pytest.mark.fault("stick", "empty_file")
 def test_empty_file(tmp_path):
     # deliberate test bug: the stick file emptied
     _fails("inv_1", tmp_path, lambda s: "", r"empty stick file")
 
 
+@pytest.mark.fault("stick", "input_missing")
 def test_missing_file(tmp_path):
     out = tmp_path / "out"
     out.mkdir()
@@ -103,6 +110,7 @@ def test_missing_file(tmp_path):
     assert list(out.iterdir()) == []
 
 
+@pytest.mark.fault("stick", "input_garbled")
 def test_garbled_header(tmp_path):
     # deliberate test bug: a keyword the format does not have
     _fails("inv_1", tmp_path, lambda s: s.replace("sites 3", "sitez 3", 1), r"unknown keyword 'sitez'", "sitez 3")

@@ -39,6 +39,7 @@ def test_template_key_missing():
     assert compare(t, config.spec()) == ["pin_grid: missing in the template"]
 
 
+@pytest.mark.fault("template", "input_missing")
 def test_template_file_missing(tmp_path, monkeypatch):
     monkeypatch.setattr(config, "TECH_DIR", tmp_path)
     config._load_yaml.cache_clear()
@@ -47,6 +48,7 @@ def test_template_file_missing(tmp_path, monkeypatch):
     config._load_yaml.cache_clear()
 
 
+@pytest.mark.fault("template", "input_garbled")
 def test_template_file_garbled(tmp_path, monkeypatch):
     (tmp_path / "template.yaml").write_text("height_um: [4.08\n")
     monkeypatch.setattr(config, "TECH_DIR", tmp_path)

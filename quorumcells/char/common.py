@@ -5,11 +5,10 @@ import datetime
 import json
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
-from quorumcells import config
+from quorumcells import config, runinfo
 
 from . import cells as C
 from . import netlist as N
@@ -62,12 +61,7 @@ def driver_subckt(cell: str, corner: str, netlist: Path | None = None) -> N.Subc
 
 
 def commit() -> str:
-    try:
-        cp = subprocess.run(["git", "-C", str(config.REPO), "rev-parse", "HEAD"],
-                            capture_output=True, text=True)
-        return cp.stdout.strip() if cp.returncode == 0 else "unknown"
-    except OSError:
-        return "unknown"
+    return runinfo.commit()
 
 
 def run_record(extra: dict | None = None) -> dict:

@@ -19,7 +19,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
-from quorumcells import config, tools
+from quorumcells import config, runinfo, tools
 
 HERE = Path(__file__).resolve().parent
 TCL_DIR = HERE / "tcl"
@@ -224,13 +224,8 @@ def now() -> str:
     return _dt.datetime.now(_dt.timezone.utc).replace(microsecond=0).isoformat()
 
 
-def commit() -> str | None:
-    try:
-        cp = subprocess.run(["git", "-C", str(config.REPO), "rev-parse", "HEAD"],
-                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    except OSError:
-        return None
-    return cp.stdout.strip() or None
+def commit() -> str:
+    return runinfo.commit()
 
 
 def run_record(argv: list[str]) -> dict:
