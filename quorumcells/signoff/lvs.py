@@ -225,8 +225,11 @@ def main(argv: list[str] | None = None) -> int:
               file=sys.stderr)
         return 2
     cell = argv_cell
-    return cli(STEP, lambda: config.run_dir(cell, STEP) / "lvs.json",
-               lambda: lvs(cell, schematic), ["quorumcells.signoff.lvs"] + argv)
+    # LVS against another schematic runs in a folder of its own: the cell's
+    # own verdict (lvs/lvs.json, against its CDL) is left as it stands
+    rundir = config.run_dir(cell, STEP, "schematic") if schematic else config.run_dir(cell, STEP)
+    return cli(STEP, lambda: rundir / "lvs.json",
+               lambda: lvs(cell, schematic, rundir=rundir), ["quorumcells.signoff.lvs"] + argv)
 
 
 if __name__ == "__main__":
