@@ -127,7 +127,7 @@ SIGNOFF_DONE := $(foreach c,$(CELLS),$(B)/$(c)/drc.done $(B)/$(c)/lvs.done) $(B)
 VMIN_DONE    := $(foreach c,$(VMINCELLS),$(B)/$(c)/vmin.done $(B)/$(c)/vmin.ss.done)
 CHAR_DONE    := $(foreach c,$(CHARCELLS),$(B)/$(c)/char.$(CORNER).done)
 
-$(B)/kit.done: $(B)/inv_1/pex.done | venvs
+$(B)/kit.done: $(B)/inv_1/pex.done compare/kit_cells.yaml | venvs
 	$(PY) -m quorumcells.char.kit
 	touch $@
 kit: $(B)/kit.done

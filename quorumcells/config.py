@@ -114,6 +114,11 @@ def models_lib() -> Path:
     return pdk_file(*spec()["process"]["models"].split("/"))
 
 
+def kit_compare() -> dict:
+    """The kit's cells the datasheet compares with (compare/kit_cells.yaml)."""
+    return _load_yaml(str(REPO / "compare" / "kit_cells.yaml"))
+
+
 def kit_sc_hd(*parts: str) -> Path:
     return pdk_file("libs.ref", "sky130_fd_sc_hd", *parts)
 

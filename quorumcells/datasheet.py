@@ -1,8 +1,8 @@
 """Write docs/datasheet.md from the run folders (quorumcells library
 specification, §4): per cell and corner, area, Vmin (§5), delay and energy
 per transition averaged over arcs, leakage averaged over static states; and
-the same figures of the kit's sky130_fd_sc_hd__inv_1 and of its
-sky130_fd_sc_hd__maj3_1 wired as a C-element, extracted by the same
+the same figures of the kit's cells listed in compare/kit_cells.yaml (its
+inv_1, and its maj3_1 wired as a C-element), extracted by the same
 extraction and simulated by the same benches at the same corner.
 
 Every figure names the run that made it (command, corner, commit). A missing
@@ -16,8 +16,6 @@ from pathlib import Path
 
 from . import config
 
-KIT = {"sky130_fd_sc_hd__inv_1": "the kit's inv_1",
-       "sky130_fd_sc_hd__maj3_1": "the kit's maj3_1, X wired to C (a C-element)"}
 HEADER = "| cell | corner | area (um^2) | Vmin (V) | delay (ns) | energy (fJ) | leakage (pW) | run |"
 
 
@@ -110,9 +108,10 @@ def write(out: Path | None = None) -> Path:
               "Read where they lie in the kit, extracted by the same Magic extraction and",
               "simulated by the same benches at the same corner.", "",
               HEADER, "|---|---|---|---|---|---|---|---|"]
-    for k in KIT:
-        lines.append(row(k, B / "kit" / k, corner, set(KIT), runs))
-    lines += ["", "Kit rows: " + "; ".join(f"{k}: {v}" for k, v in KIT.items()) + ".",
+    kit = {k: v["note"] for k, v in config.kit_compare().items()}
+    for k in kit:
+        lines.append(row(k, B / "kit" / k, corner, set(kit), runs))
+    lines += ["", "Kit rows: " + "; ".join(f"{k}: {v}" for k, v in kit.items()) + ".",
               "", "## Runs", ""] + runs + [""]
     out = Path(out or config.DOCS_DIR / "datasheet.md")
     out.parent.mkdir(parents=True, exist_ok=True)

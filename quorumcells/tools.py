@@ -1,6 +1,6 @@
 """External tools: found on PATH or named by an environment variable.
 
-A missing tool is an error (ToolMissing), never a skip: every gate that calls
+A missing tool is an error (ToolMissing), never passed over: every gate that calls
 one fails when it cannot run. Tests point a variable (MAGIC, NETGEN,
 KLAYOUT, NGSPICE, ...) at a path that does not exist to plant that fault.
 """

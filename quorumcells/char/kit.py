@@ -2,10 +2,11 @@
 
     python -m quorumcells.char.kit [--corner C] [--cell KIT_CELL] [--driver P]
 
-sky130_fd_sc_hd__inv_1 (A -> Y) stands beside the library's inv_1;
-sky130_fd_sc_hd__maj3_1 with its output X wired to its input C is a
-2-input C-element (A, B -> Q = X: the majority of A, B and the output
-holds the output while A and B differ) and stands beside c2_vanberkel_1.
+The cells and their wiring are listed in compare/kit_cells.yaml: the kit's
+inv_1 (A -> Y) stands beside the library's inv_1; the kit's maj3_1 with its
+output X wired to its input C is a 2-input C-element (A, B -> Q = X: the
+majority of A, B and the output holds the output while A and B differ) and
+stands beside c2_vanberkel_1.
 Each is extracted by the sign-off's extract_kit (the same Magic extraction
 with parasitic capacitance as the library's cells) and run on the same
 benches: the same drivers and FO4 load (the library's own inv_1), the same
@@ -33,12 +34,11 @@ from .characterise import characterise
 from .decks import Dut
 from .ngspice import SimError, processes_started
 
+FUNCTIONS = {"inverter": C.INVERTER, "c2": C.C2}
 KIT_CELLS = {
-    "sky130_fd_sc_hd__inv_1": {"func": C.INVERTER, "pin_ports": {},
-                               "compare": "inv_1", "wiring": "A -> Y as it is"},
-    "sky130_fd_sc_hd__maj3_1": {"func": C.C2, "pin_ports": {"Q": ["X", "C"]},
-                                "compare": "c2_vanberkel_1",
-                                "wiring": "output X wired to input C; A, B the inputs; Q = X"},
+    name: {"func": FUNCTIONS[k["function"]], "pin_ports": k["pin_ports"],
+           "compare": k["compare"], "wiring": k["wiring"]}
+    for name, k in config.kit_compare().items()
 }
 
 

@@ -1,7 +1,7 @@
 """Extraction with parasitic capacitance: the netlist all characterisation uses.
 
     python -m quorumcells.signoff.pex <cell>
-    python -m quorumcells.signoff.pex --kit <kit_cell>     (e.g. sky130_fd_sc_hd__inv_1)
+    python -m quorumcells.signoff.pex --kit <kit_cell>     (a cell of compare/kit_cells.yaml)
 
 Magic, not in LVS mode: `extract all; ext2spice format ngspice;
 ext2spice subcircuits top on; ext2spice cthresh 0; ext2spice short resistor;
