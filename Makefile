@@ -24,12 +24,11 @@ MAKEFLAGS += -j$(NPROC) --output-sync=target
 CELLS  ?= $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.stick))))
 CHARCELLS ?= $(filter-out tap_1,$(CELLS))
 VMINCELLS ?= inv_1 c2_vanberkel_1
-CORNER ?= tt_025C_0v50
 CELL   ?=
 SCHEMATIC ?=
 
 .PHONY: all help venvs layout cdl drc lvs pex vmin char views datasheet kit unmet test \
-        bench clean
+        bench benchmark clean
 
 help:
 	@echo "make                 build every cell, lib/ views and docs/datasheet.md"
@@ -45,6 +44,8 @@ help:
 	@echo "make kit             the kit's inv_1 and maj3_1 through the same extraction and benches"
 	@echo "make views           lib/: LEF, Liberty, Verilog, CDL"
 	@echo "make datasheet       docs/datasheet.md"
+	@echo "make bench           the independent SPICE bench against the Liberty and the datasheet"
+	@echo "make benchmark       wall time and ngspice processes per cell and corner"
 	@echo "make unmet           print the list of unmet figures"
 
 # ---------------------------------------------------------------- venvs
@@ -66,7 +67,7 @@ venvs: $(VENV_HDL)/.done $(VENV_PY)/.done
 # Each step writes a stamp in the cell's run folder, build/cells/<cell>/.
 # 1. stick file -> GDS (gdstk PCells), GDS -> .mag (Magic)
 .SECONDEXPANSION:
-$(B)/%/layout.done: cells/$$*/$$*.stick $(PYSRC) $(TECHSRC) | venvs
+$(B)/%/layout.done: cells/$$*/$$*.stick $(PYSRC) $(TECHSRC) $(SIGNOFFSRC) | venvs
 	$(PY) -m quorumcells.stick $*
 	$(PY) -m quorumcells.signoff.gds2mag $*
 	touch $@
@@ -78,7 +79,7 @@ $(B)/%/cdl.done: cells/$$*/$$*.py quorumcells/cdl.py | venvs
 	touch $@
 
 # 3. sign-off
-$(B)/%/drc.done: $(B)/%/layout.done $(B)/tap_1/layout.done
+$(B)/%/drc.done: $(B)/%/layout.done $(B)/tap_1/layout.done $(SIGNOFFSRC)
 	$(PY) -m quorumcells.signoff.drc $*
 	touch $@
 
@@ -87,7 +88,7 @@ $(B)/library-drc.done: $(foreach c,$(CELLS),$(B)/$(c)/layout.done)
 	$(PY) -m quorumcells.signoff.drc --library
 	touch $@
 
-$(B)/%/lvs.done: $(B)/%/layout.done $(B)/%/cdl.done
+$(B)/%/lvs.done: $(B)/%/layout.done $(B)/%/cdl.done $(SIGNOFFSRC)
 	$(PY) -m quorumcells.signoff.lvs $*
 	touch $@
 
@@ -96,16 +97,20 @@ $(B)/%/pex.done: $(B)/%/lvs.done
 	touch $@
 
 # 4. Vmin and characterisation on the extracted netlist
-$(B)/%/vmin.done: $(B)/%/pex.done $(B)/inv_1/pex.done
+$(B)/%/vmin.done: $(B)/%/pex.done $(B)/inv_1/pex.done $(CHARSRC)
 	$(PY) -m quorumcells.char.vmin $*
 	touch $@
 
-# Vmin at the corners §5.2 lists (a Vmin above 0.50 V there goes on the list of unmet figures)
-$(B)/%/vmin.ss.done: $(B)/%/pex.done $(B)/inv_1/pex.done
-	$(PY) -m quorumcells.char.vmin $* --listed
-	touch $@
+# Vmin at the corners §5.2 lists (a Vmin above 0.50 V there goes on the list
+# of unmet figures), one target per corner
+define vmin_listed
+$$(B)/%/vmin.$(1).done: $$(B)/%/pex.done $$(B)/inv_1/pex.done $$(CHARSRC)
+	$$(PY) -m quorumcells.char.vmin $$* --corner $(1)
+	touch $$@
+endef
+$(foreach k,$(VMIN_LISTED),$(eval $(call vmin_listed,$(k))))
 
-$(B)/%/char.$(CORNER).done: $(B)/%/pex.done $(B)/inv_1/pex.done
+$(B)/%/char.$(CORNER).done: $(B)/%/pex.done $(B)/inv_1/pex.done $(CHARSRC)
 	$(PY) -m quorumcells.char.characterise $* --corner $(CORNER)
 	touch $@
 
@@ -124,10 +129,10 @@ char:   ; $(need_cell) ; $(MAKE) $(B)/$(CELL)/char.$(CORNER).done
 
 # ------------------------------------------------------------ the library
 SIGNOFF_DONE := $(foreach c,$(CELLS),$(B)/$(c)/drc.done $(B)/$(c)/lvs.done) $(B)/library-drc.done
-VMIN_DONE    := $(foreach c,$(VMINCELLS),$(B)/$(c)/vmin.done $(B)/$(c)/vmin.ss.done)
+VMIN_DONE    := $(foreach c,$(VMINCELLS),$(B)/$(c)/vmin.done $(foreach k,$(VMIN_LISTED),$(B)/$(c)/vmin.$(k).done))
 CHAR_DONE    := $(foreach c,$(CHARCELLS),$(B)/$(c)/char.$(CORNER).done)
 
-$(B)/kit.done: $(B)/inv_1/pex.done compare/kit_cells.yaml | venvs
+$(B)/kit.done: $(B)/inv_1/pex.done compare/kit_cells.yaml $(CHARSRC) $(SIGNOFFSRC) | venvs
 	$(PY) -m quorumcells.char.kit
 	touch $@
 kit: $(B)/kit.done
@@ -137,12 +142,18 @@ $(B)/views.done: $(SIGNOFF_DONE) $(CHAR_DONE) $(foreach c,$(CELLS),$(B)/$(c)/cdl
 	touch $@
 views: $(B)/views.done
 
-docs/datasheet.md: $(B)/views.done $(VMIN_DONE) $(B)/kit.done
+docs/datasheet.md: $(B)/views.done $(VMIN_DONE) $(B)/kit.done quorumcells/datasheet.py
 	$(PY) -m quorumcells.datasheet
 
 datasheet: docs/datasheet.md
 
-all: docs/datasheet.md
+# the independent SPICE bench re-measures each Liberty entry type and each
+# datasheet figure (bench/): a gate of the build
+$(B)/bench.done: docs/datasheet.md $(wildcard bench/*.py bench/decks/*.sp)
+	$(PY) -m bench lib/qc12t__$(CORNER).lib --datasheet docs/datasheet.md
+	touch $@
+
+all: docs/datasheet.md $(B)/bench.done
 
 unmet: | venvs
 	$(PY) -m quorumcells.unmet
@@ -153,7 +164,10 @@ test: all
 	rc=0; $(PY) -m pytest -q -p no:cacheprovider tests || rc=$$?; \
 	$(PY) -m quorumcells.unmet; exit $$rc
 
-bench: | venvs
+bench: $(B)/bench.done
+
+# a benchmark, not a test: wall time and ngspice processes per cell and corner
+benchmark: | venvs
 	$(PY) -m quorumcells.char.bench
 
 clean:

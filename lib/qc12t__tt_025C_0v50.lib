@@ -52,7 +52,7 @@ library ("qc12t__tt_025C_0v50") {
     }
 
     cell ("qc12t__c2_vanberkel_1") {
-        /* from python -m quorumcells.char.characterise c2_vanberkel_1 --corner tt_025C_0v50; commit dac923bd879028a88d5b7c6aded8079ced969c86 */
+        /* from python -m quorumcells.char.characterise c2_vanberkel_1 --corner tt_025C_0v50; commit 7c4cac04fd9a+uncommitted changes */
         area : 18.768;
         cell_leakage_power : 5.709264;
         leakage_power () {
@@ -103,18 +103,18 @@ library ("qc12t__tt_025C_0v50") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.003031954;
-            rise_capacitance : 0.003046218;
-            fall_capacitance : 0.00301769;
-            rise_capacitance_range (0.002883702, 0.003292586);
-            fall_capacitance_range (0.002895265, 0.003216354);
+            capacitance : 0.003169147;
+            rise_capacitance : 0.003183344;
+            fall_capacitance : 0.003154949;
+            rise_capacitance_range (0.003010261, 0.003451828);
+            fall_capacitance_range (0.003043022, 0.003370522);
             max_transition : 1200;
             internal_power () {
                 rise_power ("scalar") {
-                    values ("-0.0003124496");
+                    values ("-0.0003265");
                 }
                 fall_power ("scalar") {
-                    values ("0.0004223471");
+                    values ("0.0004410947");
                 }
             }
         }
@@ -122,18 +122,18 @@ library ("qc12t__tt_025C_0v50") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.003086754;
-            rise_capacitance : 0.003089799;
-            fall_capacitance : 0.003083708;
-            rise_capacitance_range (0.002974181, 0.003246908);
-            fall_capacitance_range (0.00297577, 0.003244581);
+            capacitance : 0.003217602;
+            rise_capacitance : 0.003211016;
+            fall_capacitance : 0.003224187;
+            rise_capacitance_range (0.003068439, 0.003407605);
+            fall_capacitance_range (0.003129636, 0.003410263);
             max_transition : 1200;
             internal_power () {
                 rise_power ("scalar") {
-                    values ("-0.0002766225");
+                    values ("-0.0002868269");
                 }
                 fall_power ("scalar") {
-                    values ("0.0004860222");
+                    values ("0.0005062168");
                 }
             }
         }
@@ -160,46 +160,46 @@ library ("qc12t__tt_025C_0v50") {
                 cell_rise ("qc12t_del_7x7") {
                     index_1 ("5, 12, 30, 80, 200, 500, 1200");
                     index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("98.43754, 105.8278, 120.6189, 149.8937, 208.5895, 324.4832, 558.2165", \
-                            "101.2107, 108.6379, 123.4287, 152.9589, 210.4534, 327.552, 555.8008", \
-                            "109.7674, 117.2037, 131.9767, 161.4095, 220.0514, 337.7685, 569.4569", \
-                            "133.7019, 141.141, 155.9525, 185.4412, 243.0474, 361.1584, 593.3033", \
-                            "191.5147, 199.0451, 213.656, 243.0699, 300.5982, 416.7184, 650.0931", \
-                            "333.0771, 340.319, 354.9638, 383.8912, 442.3072, 557.6908, 790.0502", \
-                            "616.821, 624.5914, 640.7987, 670.3529, 728.3557, 843.0918, 1076.535");
+                    values ("98.38483, 105.884, 120.691, 149.9468, 208.0517, 324.0037, 555.5107", \
+                            "101.3696, 108.8709, 123.6856, 152.9673, 211.0774, 326.923, 558.954", \
+                            "109.9898, 117.4954, 132.3162, 161.5902, 219.7656, 335.5048, 567.4168", \
+                            "134.2368, 141.7273, 156.5068, 185.7602, 244.0193, 359.9617, 591.9918", \
+                            "192.3025, 199.7631, 214.5223, 243.801, 301.9302, 418.086, 649.8408", \
+                            "334.3854, 341.8145, 356.516, 385.7694, 443.8669, 560.0252, 792.2133", \
+                            "620.7331, 628.9021, 644.14, 673.4031, 731.4336, 847.0518, 1078.93");
                 }
                 cell_fall ("qc12t_del_7x7") {
                     index_1 ("5, 12, 30, 80, 200, 500, 1200");
                     index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("108.3889, 114.8844, 127.7552, 152.7654, 202.4596, 301.4052, 496.3747", \
-                            "110.76, 117.4176, 130.243, 155.2617, 204.9341, 303.9898, 498.4065", \
-                            "117.6937, 124.3432, 137.1234, 162.0505, 211.4858, 311.6439, 508.8315", \
-                            "137.6318, 144.1801, 157.0604, 181.963, 231.2393, 331.487, 529.2437", \
-                            "185.2311, 191.7758, 204.4666, 229.4609, 279.0569, 379.1595, 575.8666", \
-                            "296.3373, 303.0178, 315.6914, 339.8614, 389.8447, 488.2231, 687.9513", \
-                            "461.0671, 470.1089, 485.4262, 511.5591, 562.061, 661.1708, 855.1424");
+                    values ("108.5333, 115.1437, 127.9515, 152.9447, 202.3395, 300.3333, 496.8539", \
+                            "111.2283, 117.8464, 130.6643, 155.6577, 205.0596, 303.4589, 499.7959", \
+                            "118.4647, 125.0853, 137.9171, 162.9696, 212.3822, 310.5425, 506.5593", \
+                            "138.5769, 145.1749, 157.9802, 183.0677, 232.42, 330.8362, 527.0932", \
+                            "186.4451, 193.0293, 205.8315, 230.8844, 280.3114, 378.8407, 575.2229", \
+                            "297.4913, 304.2996, 317.3381, 342.3955, 391.8568, 490.432, 687.055", \
+                            "464.78, 473.4198, 488.6121, 515.59, 566.0724, 665.0676, 861.1397");
                 }
                 rise_transition ("qc12t_del_7x7") {
                     index_1 ("5, 12, 30, 80, 200, 500, 1200");
                     index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("64.03873, 78.9265, 108.308, 170.6578, 292.2339, 520.8843, 1017.124", \
-                            "64.39525, 78.91629, 107.8684, 169.9318, 293.6591, 542.3483, 991.8124", \
-                            "64.3825, 78.82782, 109.2692, 170.4392, 283.7683, 533.4468, 1025.091", \
-                            "64.30856, 78.81774, 109.0959, 169.3649, 287.4222, 534.6905, 1030.149", \
-                            "63.63461, 78.64051, 107.6043, 169.4876, 283.6692, 519.8212, 1000.691", \
-                            "65.95383, 79.99685, 109.8891, 168.3763, 287.0297, 532.6121, 1019.113", \
-                            "89.53209, 101.2757, 125.3233, 176.2026, 292.5926, 532.6029, 1000.248");
+                    values ("62.67788, 76.97952, 105.9443, 164.5088, 282.451, 519.1357, 992.5577", \
+                            "62.65972, 76.96175, 105.9302, 164.495, 282.5009, 519.0642, 992.9575", \
+                            "62.64061, 76.94159, 105.9049, 164.4852, 282.4137, 519.0203, 992.573", \
+                            "62.62741, 76.92752, 105.8978, 164.4697, 282.4101, 518.9729, 992.7347", \
+                            "62.67402, 76.96474, 105.9012, 164.4233, 282.3891, 518.9168, 992.3597", \
+                            "63.83763, 77.83684, 106.3997, 164.5964, 282.4079, 518.9637, 992.5346", \
+                            "83.61323, 95.16698, 120.0218, 173.4294, 286.6357, 520.3338, 992.9572");
                 }
                 fall_transition ("qc12t_del_7x7") {
                     index_1 ("5, 12, 30, 80, 200, 500, 1200");
                     index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("56.30634, 68.21713, 91.8672, 139.508, 236.9192, 433.1461, 840.1416", \
-                            "56.13646, 68.35106, 91.64144, 142.0042, 236.4246, 430.5176, 841.5992", \
-                            "56.1782, 68.3089, 91.62556, 140.9078, 239.2967, 431.5224, 829.6608", \
-                            "56.56125, 68.26535, 92.33137, 141.2726, 237.5178, 433.8966, 839.8243", \
-                            "56.6695, 68.37908, 91.64106, 140.9082, 236.0843, 433.2838, 817.9915", \
-                            "61.6566, 72.67128, 95.18715, 142.1362, 241.0906, 440.9347, 838.1171", \
-                            "95.44116, 104.4968, 122.5827, 165.0313, 253.2238, 434.6261, 826.1491");
+                    values ("55.24285, 66.80519, 90.07838, 137.0276, 231.7281, 421.9516, 802.9913", \
+                            "55.23357, 66.79248, 90.06781, 137.0152, 231.6928, 421.9597, 802.793", \
+                            "55.22397, 66.7793, 90.03646, 136.9944, 231.68, 421.8658, 802.9028", \
+                            "55.22454, 66.78672, 90.05324, 136.9762, 231.6311, 421.9349, 802.8133", \
+                            "55.34064, 66.86771, 90.10019, 137.0042, 231.6191, 421.8399, 802.7698", \
+                            "59.87042, 70.79272, 93.13846, 138.9898, 232.6328, 422.1024, 802.6105", \
+                            "88.93574, 98.16178, 117.3731, 158.406, 246.2577, 429.6337, 806.4811");
                 }
             }
             timing () {
@@ -210,46 +210,46 @@ library ("qc12t__tt_025C_0v50") {
                 cell_rise ("qc12t_del_7x7") {
                     index_1 ("5, 12, 30, 80, 200, 500, 1200");
                     index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("99.01298, 106.3909, 121.1131, 150.1689, 208.7428, 325.4149, 556.7807", \
-                            "102.2404, 109.6349, 124.3959, 153.5592, 212.3834, 327.9202, 563.2408", \
-                            "110.7564, 118.1892, 132.8958, 162.3837, 221.0749, 337.6186, 570.0429", \
-                            "134.9036, 142.3067, 156.9376, 185.9356, 244.6936, 361.6315, 590.0103", \
-                            "192.7348, 200.014, 214.8598, 244.1041, 303.1505, 420.1637, 646.8084", \
-                            "334.5901, 342.0389, 356.5869, 385.6695, 444.0788, 561.0114, 792.6859", \
-                            "620.8013, 630.1361, 645.4846, 674.3335, 731.6919, 847.5493, 1078.863");
+                    values ("98.96628, 106.4461, 121.1838, 150.2225, 208.0437, 323.4819, 555.3514", \
+                            "102.2466, 109.7387, 124.511, 153.6396, 211.4401, 327.0267, 558.7731", \
+                            "111.007, 118.5014, 133.2929, 162.4803, 220.4864, 336.0508, 567.3732", \
+                            "135.3001, 142.7793, 157.5418, 186.7828, 244.7955, 360.6689, 592.33", \
+                            "193.4586, 200.9033, 215.6485, 244.8574, 303.0038, 419.0431, 650.8464", \
+                            "335.9774, 343.3957, 358.108, 387.3089, 445.474, 561.456, 793.4118", \
+                            "624.5596, 632.7021, 647.9046, 677.1262, 735.0841, 850.7254, 1082.163");
                 }
                 cell_fall ("qc12t_del_7x7") {
                     index_1 ("5, 12, 30, 80, 200, 500, 1200");
                     index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("109.8537, 116.3746, 129.115, 153.8903, 203.0969, 302.3405, 500.3072", \
-                            "112.4413, 119.0213, 131.7306, 156.5156, 205.9752, 305.0381, 502.6579", \
-                            "119.4418, 126.0456, 138.7833, 163.6928, 213.1325, 311.9858, 511.0484", \
-                            "139.2596, 145.8257, 158.5163, 183.3944, 233.1055, 332.2735, 526.5879", \
-                            "187.0172, 193.4585, 206.0311, 230.9268, 280.7613, 380.0672, 576.195", \
-                            "299.4396, 305.9969, 318.4571, 343.5818, 392.6951, 491.4362, 687.9076", \
-                            "467.5522, 477.2076, 491.7893, 518.8955, 569.419, 668.0041, 863.8065");
+                    values ("109.9833, 116.57, 129.2871, 154.0934, 203.2158, 301.2591, 497.3939", \
+                            "112.7327, 119.3301, 132.0868, 156.952, 206.1146, 304.1772, 499.7504", \
+                            "120.0045, 126.6036, 139.3829, 164.3421, 213.4563, 311.5851, 507.3326", \
+                            "140.1305, 146.7183, 159.4942, 184.4774, 233.7462, 331.9468, 528.1629", \
+                            "188.2262, 194.7925, 207.5632, 232.5882, 282.0557, 380.4362, 576.7667", \
+                            "300.5625, 307.3496, 320.3401, 345.363, 394.8177, 493.1532, 689.7994", \
+                            "471.7403, 480.3735, 495.5162, 522.4683, 572.9299, 671.8201, 867.6742");
                 }
                 rise_transition ("qc12t_del_7x7") {
                     index_1 ("5, 12, 30, 80, 200, 500, 1200");
                     index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("64.45701, 79.00818, 109.081, 171.8873, 290.6759, 525.2526, 1032.876", \
-                            "64.468, 78.4413, 108.6551, 170.4575, 284.6063, 528.3877, 1016.922", \
-                            "64.06231, 78.90336, 109.3661, 169.8852, 283.3709, 536.1852, 1010.281", \
-                            "64.42667, 78.58333, 108.4292, 169.2724, 284.4459, 522.7237, 992.2357", \
-                            "64.18182, 78.75566, 107.543, 172.2506, 290.4687, 533.3879, 999.0196", \
-                            "65.40683, 80.019, 110.0386, 172.2803, 284.2353, 540.1981, 997.4531", \
-                            "89.20502, 100.1097, 124.4898, 175.3602, 290.6966, 530.8599, 996.3746");
+                    values ("62.75205, 77.0621, 106.0519, 164.6378, 282.6391, 519.255, 993.0396", \
+                            "62.72149, 77.04145, 106.0217, 164.6075, 282.5842, 519.2516, 993.1786", \
+                            "62.69959, 77.01011, 105.9876, 164.5865, 282.5783, 519.1906, 992.3862", \
+                            "62.67939, 77.00535, 105.9579, 164.5433, 282.5101, 519.125, 992.8037", \
+                            "62.74413, 77.04315, 105.9704, 164.5059, 282.4361, 519.0627, 992.6444", \
+                            "63.81886, 77.82659, 106.4421, 164.6344, 282.408, 519.0422, 992.2738", \
+                            "83.08049, 94.63481, 119.5331, 172.9683, 286.3212, 520.2405, 992.653");
                 }
                 fall_transition ("qc12t_del_7x7") {
                     index_1 ("5, 12, 30, 80, 200, 500, 1200");
                     index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("56.56723, 68.04641, 92.27209, 141.2673, 236.3512, 431.9178, 843.1732", \
-                            "56.19364, 68.12765, 92.46464, 141.174, 236.1353, 435.5755, 835.0228", \
-                            "56.20088, 68.22884, 91.62558, 142.0866, 236.0496, 433.0265, 828.3608", \
-                            "56.33458, 68.28887, 91.64551, 141.083, 236.0603, 431.412, 846.3574", \
-                            "56.51366, 67.79087, 91.79164, 141.0538, 236.3205, 430.4759, 828.3456", \
-                            "61.44079, 73.10268, 95.54311, 142.5402, 240.6611, 441.5677, 845.1221", \
-                            "97.94181, 104.4001, 125.0225, 165.2181, 253.1063, 436.0133, 836.9773");
+                    values ("55.1936, 66.75862, 90.04932, 136.9978, 231.661, 421.8596, 802.8551", \
+                            "55.18154, 66.74871, 90.02441, 136.9814, 231.6666, 421.8885, 802.9869", \
+                            "55.1715, 66.73547, 90.01275, 136.9443, 231.6267, 421.8431, 802.8078", \
+                            "55.20313, 66.75794, 90.01234, 136.9511, 231.604, 421.8414, 802.6652", \
+                            "55.35935, 66.881, 90.10249, 136.985, 231.6148, 421.8054, 802.584", \
+                            "59.678, 70.61657, 92.98222, 138.8518, 232.5244, 422.0407, 802.5719", \
+                            "88.88197, 98.04526, 117.179, 158.2509, 246.0718, 429.4735, 806.5675");
                 }
             }
             internal_power () {
@@ -257,24 +257,24 @@ library ("qc12t__tt_025C_0v50") {
                 rise_power ("qc12t_pwr_7x7") {
                     index_1 ("5, 12, 30, 80, 200, 500, 1200");
                     index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.000646182, 0.0006499077, 0.0006544987, 0.0006591889, 0.0006607728, 0.0006595173, 0.0006489526", \
-                            "0.0006432274, 0.0006470202, 0.0006516092, 0.0006560103, 0.0006583463, 0.0006578942, 0.0006554633", \
-                            "0.0006382566, 0.0006419268, 0.0006472865, 0.000652052, 0.00065375, 0.0006539446, 0.0006529338", \
-                            "0.0006276049, 0.0006245901, 0.0006356931, 0.0006394108, 0.0006353403, 0.0006433853, 0.0006338441", \
-                            "0.0005902267, 0.0006018977, 0.0005975129, 0.0006120724, 0.0006017537, 0.0006112523, 0.0006038038", \
-                            "0.0005630609, 0.0005705472, 0.0005759481, 0.0005745368, 0.0005787348, 0.0005831453, 0.000590193", \
-                            "0.0005510575, 0.0005524626, 0.0005564716, 0.0005602801, 0.0005652605, 0.0005698291, 0.0005718007");
+                    values ("0.0006269623, 0.0006309679, 0.0006357832, 0.0006395287, 0.0006428029, 0.0006412787, 0.0006379474", \
+                            "0.0006265799, 0.0006291249, 0.0006350889, 0.0006387145, 0.0006402069, 0.0006403847, 0.0006366902", \
+                            "0.0006209364, 0.0006247821, 0.0006289868, 0.0006338996, 0.0006358505, 0.0006355808, 0.0006343857", \
+                            "0.0006103843, 0.0006136767, 0.0006169959, 0.0006213073, 0.0006250966, 0.0006268169, 0.0006258763", \
+                            "0.0005914882, 0.0005937512, 0.0005967386, 0.0006008818, 0.0006052754, 0.0006087169, 0.0006102133", \
+                            "0.0005692256, 0.000571479, 0.0005743993, 0.0005783226, 0.0005827594, 0.0005872427, 0.0005904838", \
+                            "0.0005577951, 0.0005594909, 0.0005620907, 0.000565227, 0.00056939, 0.0005737863, 0.0005779755");
                 }
                 fall_power ("qc12t_pwr_7x7") {
                     index_1 ("5, 12, 30, 80, 200, 500, 1200");
                     index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.001396965, 0.001400511, 0.001405499, 0.001409276, 0.001411004, 0.001409132, 0.00140704", \
-                            "0.00139497, 0.001399087, 0.001403892, 0.001415894, 0.001409823, 0.001408254, 0.001405926", \
-                            "0.001391199, 0.001395211, 0.001400079, 0.001405331, 0.00140748, 0.001406675, 0.001405029", \
-                            "0.001399275, 0.001386236, 0.001395154, 0.001396557, 0.001399861, 0.001417488, 0.001400308", \
-                            "0.001368207, 0.001371012, 0.001386836, 0.001380112, 0.001382749, 0.001388932, 0.001397717", \
-                            "0.001358408, 0.001366753, 0.001368723, 0.00137351, 0.001378767, 0.001385797, 0.001389661", \
-                            "0.001362106, 0.001363614, 0.001364152, 0.001365823, 0.001372325, 0.001376488, 0.001385999");
+                    values ("0.001410117, 0.00141454, 0.001418362, 0.001422694, 0.001421346, 0.001422202, 0.001418522", \
+                            "0.001413704, 0.001416423, 0.001421285, 0.001426083, 0.001425882, 0.001425531, 0.001421496", \
+                            "0.00141208, 0.001415717, 0.001419868, 0.0014239, 0.001425732, 0.001424622, 0.001422106", \
+                            "0.001404836, 0.001407447, 0.001411829, 0.001416479, 0.001419701, 0.001420204, 0.001418418", \
+                            "0.001389253, 0.001391964, 0.001395513, 0.001400392, 0.001405192, 0.00140883, 0.001409013", \
+                            "0.001370429, 0.001372908, 0.001376815, 0.001381659, 0.001387356, 0.001392585, 0.001396096", \
+                            "0.001364121, 0.001366205, 0.001369633, 0.001373906, 0.001379522, 0.001385333, 0.001390494");
                 }
             }
             internal_power () {
@@ -282,31 +282,31 @@ library ("qc12t__tt_025C_0v50") {
                 rise_power ("qc12t_pwr_7x7") {
                     index_1 ("5, 12, 30, 80, 200, 500, 1200");
                     index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.0006409635, 0.0006443367, 0.000647449, 0.0006483193, 0.0006420156, 0.0006333948, 0.0006274945", \
-                            "0.0006379003, 0.0006411965, 0.0006453529, 0.00064678, 0.0006422645, 0.0006338762, 0.0006252378", \
-                            "0.0006312456, 0.0006350369, 0.0006200033, 0.0006427323, 0.0006404439, 0.0006341693, 0.0006251406", \
-                            "0.0006191395, 0.0006219312, 0.0006254697, 0.0006281039, 0.0006234248, 0.0006216522, 0.0006114671", \
-                            "0.0005754213, 0.0005814098, 0.000586163, 0.0005920604, 0.0006018162, 0.0005942579, 0.0005897412", \
-                            "0.0005513229, 0.0005498184, 0.0005571048, 0.0005545788, 0.0005591513, 0.0005661382, 0.0005687338", \
-                            "0.0005286136, 0.0005329964, 0.0005348193, 0.0005357352, 0.00054143, 0.0005472811, 0.0005480878");
+                    values ("0.0006220797, 0.0006298652, 0.0006294061, 0.0006302949, 0.000622667, 0.0006116037, 0.0006077007", \
+                            "0.0006203865, 0.0006212123, 0.0006242312, 0.0006268407, 0.0006225336, 0.0006152726, 0.0006066734", \
+                            "0.0006134416, 0.0006155373, 0.0006208169, 0.0006224729, 0.0006203053, 0.0006144578, 0.0006057558", \
+                            "0.0006008858, 0.0006030149, 0.0006064255, 0.0006098395, 0.0006106358, 0.0006079694, 0.0006011603", \
+                            "0.0005775979, 0.000579802, 0.000582762, 0.0005856059, 0.0005885435, 0.0005899369, 0.0005874174", \
+                            "0.0005510027, 0.0005526924, 0.0005555235, 0.0005589315, 0.000562856, 0.0005658937, 0.0005669951", \
+                            "0.0005348507, 0.0005363378, 0.0005387458, 0.0005417962, 0.0005456902, 0.0005491357, 0.0005520181");
                 }
                 fall_power ("qc12t_pwr_7x7") {
                     index_1 ("5, 12, 30, 80, 200, 500, 1200");
                     index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.001478179, 0.001481291, 0.001484787, 0.001484826, 0.001479607, 0.00147322, 0.001467521", \
-                            "0.001477125, 0.001480706, 0.001484459, 0.00148516, 0.001480229, 0.001473161, 0.001466994", \
-                            "0.001473717, 0.001477477, 0.001481418, 0.001484389, 0.001480947, 0.001473792, 0.001467159", \
-                            "0.001464883, 0.001467893, 0.001471383, 0.001475484, 0.001495095, 0.001483076, 0.001481105", \
-                            "0.001449357, 0.001451756, 0.001459349, 0.001464434, 0.001462035, 0.001469132, 0.00145576", \
-                            "0.001440581, 0.00144321, 0.001444286, 0.001451657, 0.001459743, 0.001462226, 0.00146057", \
-                            "0.001439246, 0.001442516, 0.00143931, 0.00144289, 0.00144972, 0.001455198, 0.001462269");
+                    values ("0.001495546, 0.001497987, 0.001500354, 0.001499792, 0.001492425, 0.001484821, 0.001478338", \
+                            "0.001496315, 0.001500272, 0.001501578, 0.001501488, 0.001499171, 0.001491834, 0.001483667", \
+                            "0.001495059, 0.001498768, 0.001502185, 0.001504882, 0.00150148, 0.001494037, 0.001485674", \
+                            "0.001489434, 0.001491706, 0.001495105, 0.00149875, 0.001498765, 0.001493967, 0.001486018", \
+                            "0.001472665, 0.001475176, 0.001478175, 0.001481655, 0.001484958, 0.001484756, 0.001480557", \
+                            "0.00145196, 0.001454207, 0.001457576, 0.001461654, 0.001466227, 0.001469661, 0.001470165", \
+                            "0.001443504, 0.001445659, 0.001448629, 0.001452631, 0.001457165, 0.001461928, 0.001465512");
                 }
             }
         }
     }
 
     cell ("qc12t__inv_1") {
-        /* from python -m quorumcells.char.characterise inv_1 --corner tt_025C_0v50; commit dac923bd879028a88d5b7c6aded8079ced969c86 */
+        /* from python -m quorumcells.char.characterise inv_1 --corner tt_025C_0v50; commit 7c4cac04fd9a+uncommitted changes */
         area : 5.6304;
         cell_leakage_power : 2.160781;
         leakage_power () {
@@ -341,11 +341,11 @@ library ("qc12t__tt_025C_0v50") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.001697033;
-            rise_capacitance : 0.00169784;
-            fall_capacitance : 0.001696226;
-            rise_capacitance_range (0.00169784, 0.00169784);
-            fall_capacitance_range (0.001696226, 0.001696226);
+            capacitance : 0.001773183;
+            rise_capacitance : 0.001772684;
+            fall_capacitance : 0.001773682;
+            rise_capacitance_range (0.001772684, 0.001772684);
+            fall_capacitance_range (0.001773682, 0.001773682);
             max_transition : 1200;
         }
         pin ("Y") {
@@ -361,46 +361,46 @@ library ("qc12t__tt_025C_0v50") {
                 cell_rise ("qc12t_del_7x7") {
                     index_1 ("5, 12, 30, 80, 200, 500, 1200");
                     index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("20.73593, 27.31239, 41.13261, 68.43563, 123.2581, 232.0268, 451.7068", \
-                            "23.9168, 30.54641, 44.5596, 71.74462, 126.6414, 236.0324, 448.5729", \
-                            "31.82196, 38.74277, 52.5295, 80.05258, 134.641, 243.4945, 461.3585", \
-                            "53.84539, 60.61679, 74.35192, 100.9061, 155.3541, 264.5656, 483.0789", \
-                            "99.37481, 111.271, 127.0455, 154.0444, 208.7852, 318.5968, 533.044", \
-                            "167.9766, 194.5967, 233.7868, 277.5969, 338.8078, 446.7749, 665.8044", \
-                            "243.3754, 295.5112, 387.0208, 483.96, 616.0641, 754.2759, 970.3789");
+                    values ("20.94086, 27.78168, 41.36504, 68.52216, 122.8406, 231.2026, 447.9001", \
+                            "24.04123, 30.89598, 44.5343, 71.6799, 125.8415, 234.4679, 451.3882", \
+                            "32.08503, 38.94267, 52.58107, 79.76471, 134.003, 242.494, 459.1691", \
+                            "54.52528, 61.35901, 74.98502, 102.1496, 156.4691, 264.8064, 481.7545", \
+                            "101.8213, 113.246, 128.8849, 156.0545, 210.3362, 318.9007, 535.8502", \
+                            "174.0976, 202.1071, 240.2225, 287.2604, 345.2071, 453.6881, 670.4919", \
+                            "249.1371, 310.661, 397.3959, 505.7713, 631.208, 768.0535, 984.8367");
                 }
                 cell_fall ("qc12t_del_7x7") {
                     index_1 ("5, 12, 30, 80, 200, 500, 1200");
                     index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("19.89498, 26.0916, 38.27833, 63.35226, 112.8916, 212.1222, 412.1573", \
-                            "23.43098, 29.59396, 41.86143, 67.2121, 116.7253, 213.8083, 415.9187", \
-                            "31.96902, 38.34286, 50.60131, 75.33193, 126.1124, 225.7993, 420.562", \
-                            "57.31852, 63.80198, 76.06537, 100.8231, 150.9147, 247.2099, 443.1492", \
-                            "116.8678, 124.7974, 136.9451, 161.8149, 210.2952, 310.3118, 507.7758", \
-                            "245.3551, 262.3938, 282.9105, 314.6813, 362.3254, 461.5029, 656.6818", \
-                            "480.995, 519.6837, 572.585, 632.2584, 710.5632, 812.5969, 1003.125");
+                    values ("19.96499, 26.15162, 38.49592, 63.01465, 112.171, 210.3861, 406.4805", \
+                            "23.44235, 29.68434, 42.01026, 66.66264, 115.8029, 214.0079, 410.1477", \
+                            "32.51778, 38.7731, 51.18895, 75.84765, 125.0362, 223.298, 419.0684", \
+                            "58.09436, 64.37802, 76.80878, 101.5141, 150.8213, 248.8658, 445.163", \
+                            "119.2444, 126.2473, 138.652, 163.4117, 212.5708, 311.027, 506.9682", \
+                            "248.9571, 266.2174, 289.5578, 318.4557, 367.6906, 465.99, 662.0544", \
+                            "489.9764, 529.9544, 584.3979, 651.6928, 728.0813, 828.043, 1024.082");
                 }
                 rise_transition ("qc12t_del_7x7") {
                     index_1 ("5, 12, 30, 80, 200, 500, 1200");
                     index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("33.70181, 49.18843, 77.8014, 135.7078, 250.0568, 483.6782, 924.9614", \
-                            "33.91573, 50.29814, 75.2818, 135.3878, 248.4147, 469.5449, 962.0566", \
-                            "33.17185, 48.80746, 77.47424, 131.4449, 246.9886, 481.7292, 946.5056", \
-                            "40.98128, 53.92663, 80.9112, 137.5689, 253.3749, 484.8504, 963.1369", \
-                            "78.00529, 83.92674, 103.8264, 150.5931, 251.888, 478.7908, 955.385", \
-                            "201.1285, 210.2934, 213.7224, 233.9952, 317.3189, 519.7141, 979.2486", \
-                            "435.8221, 461.866, 485.0785, 533.2792, 537.8696, 670.9625, 1029.933");
+                    values ("32.97881, 47.07616, 75.25552, 131.6233, 244.3508, 469.8277, 921.2982", \
+                            "32.98329, 47.07325, 75.25768, 131.6229, 244.3529, 469.9083, 920.9044", \
+                            "32.98221, 47.07412, 75.25748, 131.6303, 244.375, 469.8124, 921.3566", \
+                            "39.3587, 51.22698, 76.93919, 131.6664, 244.3548, 469.8432, 921.0228", \
+                            "76.40458, 82.54692, 100.3468, 145.0575, 247.8365, 469.8779, 921.1416", \
+                            "188.9074, 197.0761, 206.083, 227.0216, 301.1367, 491.6208, 922.0113", \
+                            "417.8787, 443.5776, 473.035, 500.7018, 528.4604, 648.6825, 1001.971");
                 }
                 fall_transition ("qc12t_del_7x7") {
                     index_1 ("5, 12, 30, 80, 200, 500, 1200");
                     index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("28.70569, 41.85128, 66.52212, 117.5466, 218.719, 421.0458, 818.0399", \
-                            "28.98016, 40.72456, 65.33446, 116.067, 217.7879, 404.1921, 809.5159", \
-                            "29.17369, 40.7438, 66.48937, 114.2732, 213.8811, 414.7921, 816.999", \
-                            "30.71247, 41.66978, 66.38476, 114.8204, 216.38, 413.6931, 810.3261", \
-                            "48.32283, 56.04193, 74.64363, 118.4401, 216.3186, 414.1548, 826.933", \
-                            "120.6945, 123.8603, 128.1063, 155.6027, 235.2246, 417.6121, 823.0915", \
-                            "281.0729, 301.2032, 311.5393, 320.078, 352.0602, 480.4225, 835.3008");
+                    values ("27.9606, 39.86993, 63.67729, 111.3097, 206.5741, 397.1034, 778.0156", \
+                            "27.96319, 39.87115, 63.68434, 111.3152, 206.5864, 397.114, 778.1523", \
+                            "27.96283, 39.87075, 63.68381, 111.3102, 206.5781, 397.1137, 778.1518", \
+                            "29.44646, 40.48075, 63.70208, 111.3118, 206.5742, 397.1241, 778.1502", \
+                            "46.0296, 53.45743, 71.76238, 114.0339, 206.5663, 397.1194, 778.2709", \
+                            "112.5543, 116.0902, 122.5343, 149.3177, 224.0315, 399.7101, 778.0303", \
+                            "267.0715, 276.9275, 287.3641, 297.2192, 331.2218, 461.5919, 795.2068");
                 }
             }
             internal_power () {
@@ -408,24 +408,24 @@ library ("qc12t__tt_025C_0v50") {
                 rise_power ("qc12t_pwr_7x7") {
                     index_1 ("5, 12, 30, 80, 200, 500, 1200");
                     index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.0004103123, 0.0004105782, 0.0004111644, 0.0004114275, 0.0004115358, 0.0004115792, 0.00041148", \
-                            "0.0004097963, 0.0004098453, 0.000411077, 0.0004115871, 0.0004241203, 0.0004119082, 0.0004117655", \
-                            "0.0004069887, 0.0004087401, 0.0004100481, 0.0004110497, 0.0004116172, 0.0004120705, 0.0004121439", \
-                            "0.0004034778, 0.0004054575, 0.0004075482, 0.0004093941, 0.0004180276, 0.0004114677, 0.0004218082", \
-                            "0.0004069689, 0.0004072088, 0.0004077172, 0.0004175694, 0.0004189537, 0.0004209865, 0.0004209702", \
-                            "0.0004185899, 0.0004136214, 0.0004120661, 0.0004112909, 0.0004161925, 0.0004175899, 0.0004219318", \
-                            "0.0004377362, 0.0004283528, 0.0004291097, 0.0004260023, 0.0004182003, 0.0004199647, 0.0004213694");
+                    values ("0.0004228456, 0.0004238439, 0.000425157, 0.0004236377, 0.0004239801, 0.0004231901, 0.0004252325", \
+                            "0.0004237017, 0.0004237544, 0.0004247268, 0.0004245282, 0.0004260332, 0.0004248137, 0.0004246352", \
+                            "0.0004197747, 0.0004214068, 0.0004236089, 0.0004245, 0.0004256973, 0.0004255004, 0.0004263173", \
+                            "0.0004156828, 0.0004179317, 0.0004205285, 0.000422607, 0.0004241868, 0.0004252793, 0.0004257759", \
+                            "0.0004121994, 0.0004141393, 0.0004164457, 0.0004194023, 0.0004220852, 0.0004238292, 0.0004252619", \
+                            "0.0004145079, 0.0004146777, 0.0004155479, 0.0004170626, 0.000419251, 0.0004218181, 0.0004237205", \
+                            "0.0004322873, 0.0004295049, 0.000426491, 0.0004237728, 0.00042219, 0.0004220535, 0.0004232454");
                 }
                 fall_power ("qc12t_pwr_7x7") {
                     index_1 ("5, 12, 30, 80, 200, 500, 1200");
                     index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("-5.175232e-06, -5.002877e-06, -4.658557e-06, -4.193116e-06, -4.214842e-06, -4.611491e-06, -4.93031e-06", \
-                            "-8.972953e-06, -7.429624e-06, -5.824046e-06, -4.762334e-06, -4.441557e-06, -4.53898e-06, -5.0529e-06", \
-                            "-1.634849e-05, -1.381134e-05, -1.02415e-05, -7.939206e-06, -5.924694e-06, -5.267044e-06, -6.31446e-06", \
-                            "-2.565784e-05, -2.120235e-05, -1.702195e-05, -1.272014e-05, -9.176727e-06, -7.847385e-06, -7.574197e-06", \
-                            "-4.000417e-05, -3.624839e-05, -3.136242e-05, -2.548848e-05, -2.019633e-05, -1.602378e-05, -1.433606e-05", \
-                            "-3.665533e-05, -4.268087e-05, -4.579392e-05, -4.110271e-05, -3.535424e-05, -2.883275e-05, -2.463377e-05", \
-                            "-2.960907e-05, -2.45894e-05, -3.003628e-05, -4.216734e-05, -4.317404e-05, -3.919665e-05, -3.414239e-05");
+                    values ("-1.233148e-05, -1.157928e-05, -1.095903e-05, -1.060786e-05, -1.055818e-05, -1.088278e-05, -1.175709e-05", \
+                            "-1.811183e-05, -1.633483e-05, -1.472577e-05, -1.359995e-05, -1.305623e-05, -1.309998e-05, -1.382282e-05", \
+                            "-2.556872e-05, -2.251293e-05, -1.93271e-05, -1.677009e-05, -1.520542e-05, -1.46171e-05, -1.500016e-05", \
+                            "-3.470723e-05, -3.115404e-05, -2.665196e-05, -2.210918e-05, -1.860199e-05, -1.66161e-05, -1.615461e-05", \
+                            "-4.241019e-05, -3.962467e-05, -3.557047e-05, -3.041526e-05, -2.51444e-05, -2.108192e-05, -1.901074e-05", \
+                            "-4.590891e-05, -4.464665e-05, -4.24326e-05, -3.891422e-05, -3.41736e-05, -2.89308e-05, -2.479436e-05", \
+                            "-3.799964e-05, -3.968734e-05, -4.112312e-05, -4.153545e-05, -4.043253e-05, -3.76933e-05, -3.365122e-05");
                 }
             }
         }

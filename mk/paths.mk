@@ -5,9 +5,15 @@ VENV_PY     ?= .venv/py
 PY          ?= $(VENV_PY)/bin/python
 HDLPY       ?= $(VENV_HDL)/bin/python
 B           ?= build/cells
-PYSRC       := $(wildcard quorumcells/*.py quorumcells/pcells/*.py quorumcells/stick/*.py)
+# the spec's corners (tests/test_makefile.py compares them with the spec's numbers)
+CORNER      ?= tt_025C_0v50
+VMIN_LISTED := ss_n40C_0v50 ss_125C_0v50
+PYSRC       := quorumcells/config.py quorumcells/tools.py $(wildcard quorumcells/pcells/*.py quorumcells/stick/*.py)
 TECHSRC     := tech/template.yaml tech/sky130a.yaml
 VIEWSRC     := $(wildcard quorumcells/views/*.py quorumcells/views/templates/*)
+SIGNOFFSRC  := $(wildcard quorumcells/signoff/*.py quorumcells/signoff/tcl/*.tcl)
+CHARSRC     := $(wildcard quorumcells/char/*.py quorumcells/char/decks/*)
 export PDK_ROOT ?= /opt/pdk
 export OMP_NUM_THREADS := 1
-NPROC       ?= $(shell nproc)
+# jobs at once: the cores there are (nproc obeys OMP_NUM_THREADS, set to 1 above)
+NPROC       ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)

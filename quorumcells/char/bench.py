@@ -37,7 +37,7 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     corners = a.corner or [config.spec()["vmin"]["target_corner"]]
     cells = a.cell or DEFAULT_CELLS
-    out = config.build_dir() / "bench"
+    out = config.build_dir() / "benchmark"
     rows = []
     rc = 0
 

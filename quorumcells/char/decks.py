@@ -148,7 +148,7 @@ def _render(run_dir: Path, dut: Dut, driver: N.Subckt, corner: dict, benches: li
         "title": f"{dut.cell} @ {corner['name']}: {', '.join(benches)}",
         "benches": benches, "models": str(config.models_lib()),
         "section": corner["section"], "temp_c": corner["temp_c"],
-        "gmin": S.GMIN_TRAN, "abstol": S.ABSTOL, "chgtol": S.CHGTOL,
+        "gmin": S.GMIN_TRAN, "abstol": S.ABSTOL, "chgtol": S.CHGTOL, "reltol": S.RELTOL,
         "cells_file": str(cells_file), "fanout": fanout,
         "slew_lo": lo, "slew_hi": hi,
     }

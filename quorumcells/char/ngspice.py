@@ -27,10 +27,14 @@ from .rawfile import read_raw
 # Transient and operating-point options (toolchain notes, ngspice section):
 # gmin 1e-15 S in transients, 1e-18 S for leakage operating points; abstol
 # and chgtol as measured to avoid "timestep too small" on long windows.
+# reltol 1e-5: at ngspice's default 1e-3 the time step let inv_1's
+# fall_transition come out 5 % high (48.3 ns against 46.0 ns, which holds
+# from 1e-4 to 1e-6), as the independent bench found.
 GMIN_TRAN = 1e-15
 GMIN_LEAK = 1e-18
 ABSTOL = 1e-14
 CHGTOL = 1e-18
+RELTOL = 1e-5
 
 # .spiceinit of every run folder: the kit's own ngspice settings (its
 # libs.tech/ngspice/spinit: BSIM nf/W compatibility, no model check) and one

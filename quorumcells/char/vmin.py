@@ -188,8 +188,6 @@ def main(argv=None) -> int:
     ap.add_argument("cell", nargs="?")
     ap.add_argument("--kit", metavar="KIT_CELL", help="a kit cell of quorumcells.char.kit")
     ap.add_argument("--corner", default=None, help="default: vmin.target_corner")
-    ap.add_argument("--listed", action="store_true",
-                    help="every corner of vmin.listed_corners (§5.2), one after the other")
     ap.add_argument("--netlist", type=Path, help="DUT netlist (default: the extracted one)")
     ap.add_argument("--driver", type=Path, help="inv_1 netlist (default: the extracted one)")
     ap.add_argument("--out", type=Path, help="output folder (default: the cell's vmin/)")
@@ -197,13 +195,6 @@ def main(argv=None) -> int:
     vp = vmin_params()
     if bool(a.cell) == bool(a.kit):
         ap.error("give a cell or --kit KIT_CELL")
-    if a.listed:
-        if a.corner:
-            ap.error("--listed and --corner exclude each other")
-        rc = 0
-        for k in vp["listed_corners"]:
-            rc |= _one(a, vp, k)
-        return rc
     return _one(a, vp, a.corner or vp["target_corner"])
 
 

@@ -1,0 +1,191 @@
+"""Fill a deck of bench/decks/, run it in one ngspice session, read its results.
+
+A deck is plain SPICE with placeholders @NAME@ for the netlist paths, the
+supply, the input transition and the load only. Its header comments say
+which cell and kind it is (`* bench: cell=<cell> kind=<kind>`) and the port
+order its instance lines assume (`* ports: ...`, and `* ports <subckt>: ...`
+for a second subcircuit); the runner checks that order against the
+`.subckt` line of each netlist it fills in, and the deck's corner lines
+(`.lib ... <section>`, `.temp`) and threshold parameters against the
+quorumcells library specification's numbers.
+
+Results are the `name = value` lines ngspice prints for each `.meas` and for
+each `print` of the .control block. A name the caller expects that is
+missing, printed twice, or not a finite number is an error (BenchError),
+never a zero.
+"""
+from __future__ import annotations
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from quorumcells import tools
+
+DECKS = Path(__file__).resolve().parent / "decks"
+_PLACEHOLDER = re.compile(r"@([A-Z0-9_]+)@")
+_RESULT = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)", re.M)
+_NUM = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+
+
+class BenchError(RuntimeError):
+    """Something the bench could not measure, read or parse: a gate failure."""
+
+
+def deck_path(cell: str, kind: str) -> Path:
+    return DECKS / f"{cell}.{kind}.sp"
+
+
+def read_deck(cell: str, kind: str) -> str:
+    p = deck_path(cell, kind)
+    if not p.is_file():
+        raise BenchError(f"no bench deck {p}")
+    text = p.read_text()
+    m = re.search(r"^\* bench: cell=(\S+) kind=(\S+)\s*$", text, re.M)
+    if not m or m.group(1) != cell or m.group(2) != kind:
+        raise BenchError(f"{p}: header line '* bench: cell={cell} kind={kind}' missing or wrong")
+    return text
+
+
+def deck_ports(text: str, subckt: str | None = None) -> list[str]:
+    """The port order a deck's instance lines assume (its '* ports' line)."""
+    pat = r"^\* ports:(.*)$" if subckt is None else rf"^\* ports {re.escape(subckt)}:(.*)$"
+    m = re.findall(pat, text, re.M)
+    if len(m) != 1:
+        raise BenchError(f"deck has {len(m)} '* ports{'' if subckt is None else ' ' + subckt}:' "
+                         f"lines, expected one")
+    return m[0].split()
+
+
+def subckt_ports(netlist: Path, name: str) -> list[str]:
+    """Ports of `.subckt <name>` in a netlist, in the order of its line
+    (continuation lines '+' joined)."""
+    if not netlist.is_file():
+        raise BenchError(f"netlist missing: {netlist}")
+    try:
+        text = netlist.read_text()
+    except UnicodeDecodeError as e:
+        raise BenchError(f"netlist not text: {netlist}: {e}") from e
+    lines = text.splitlines()
+    found = []
+    for i, ln in enumerate(lines):
+        words = ln.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            ports = words[2:]
+            j = i + 1
+            while j < len(lines) and lines[j].startswith("+"):
+                ports += lines[j][1:].split()
+                j += 1
+            found.append([p for p in ports if "=" not in p])
+    if len(found) != 1:
+        raise BenchError(f"{netlist}: {len(found)} '.subckt {name}' lines, expected one")
+    if not any(ln.split()[:1] and ln.split()[0].lower() == ".ends" for ln in lines):
+        raise BenchError(f"{netlist}: no .ends line")
+    return found[0]
+
+
+def check_corner_lines(text: str, where: str, section: str, temp_c: float,
+                       thresholds: tuple[float, float, float]) -> None:
+    """The deck's model section, temperature and threshold parameters against
+    the corner and the spec's Liberty thresholds (delay, slew low, slew high)."""
+    libs = re.findall(r"^\.lib\s+(\S+)\s+(\S+)\s*$", text, re.M | re.I)
+    if len(libs) != 1 or not libs[0][0].endswith("/libs.tech/combined/sky130.lib.spice"):
+        raise BenchError(f"{where}: expected one '.lib .../libs.tech/combined/sky130.lib.spice "
+                         f"<section>' line, found {libs}")
+    if libs[0][1] != section:
+        raise BenchError(f"{where}: model section {libs[0][1]!r}, the corner's is {section!r}")
+    temps = re.findall(r"^\.temp\s+(\S+)\s*$", text, re.M | re.I)
+    if len(temps) != 1 or not _NUM.match(temps[0]) or float(temps[0]) != float(temp_c):
+        raise BenchError(f"{where}: .temp {temps}, the corner's is {temp_c}")
+    m = re.search(r"^\.param\s+dth=(\S+)\s+slo=(\S+)\s+shi=(\S+)\s*$", text, re.M)
+    if m:
+        got = tuple(float(x) for x in m.groups())
+        if got != tuple(float(x) for x in thresholds):
+            raise BenchError(f"{where}: thresholds dth, slo, shi = {got}, the spec's are "
+                             f"{thresholds}")
+    elif re.search(r"\bdth\b|\bslo\b|\bshi\b", text):
+        raise BenchError(f"{where}: threshold parameters not on one '.param dth= slo= shi=' line")
+
+
+def fill(text: str, values: dict[str, str], where: str) -> str:
+    """Replace each @NAME@; every placeholder of the deck must be given and
+    every value given must be used."""
+    # the header's own description line lists the placeholders: not a use
+    body_names = set(_PLACEHOLDER.findall("\n".join(
+        ln for ln in text.splitlines() if not ln.startswith("*"))))
+    if body_names != set(values):
+        raise BenchError(f"{where}: placeholders {sorted(body_names)}, given {sorted(values)}")
+    out = text
+    for k, v in values.items():
+        if re.search(r"\s", str(v)) or not str(v):
+            raise BenchError(f"{where}: value for @{k}@ is empty or has spaces: {v!r}")
+        out = out.replace(f"@{k}@", str(v))
+    left = set(_PLACEHOLDER.findall("\n".join(
+        ln for ln in out.splitlines() if not ln.startswith("*"))))
+    if left:
+        raise BenchError(f"{where}: placeholders left unfilled: {sorted(left)}")
+    return out
+
+
+def spice_num(x: float) -> str:
+    """A number as ngspice reads it exactly (no unit suffix)."""
+    if not math.isfinite(x):
+        raise BenchError(f"not a finite number: {x}")
+    return repr(float(x))
+
+
+def parse_results(stdout: str, names: list[str], where: str) -> dict[str, float]:
+    """The value of each expected name; missing, repeated, 'failed' or
+    non-finite values are errors."""
+    seen: dict[str, list[str]] = {}
+    for k, v in _RESULT.findall(stdout):
+        seen.setdefault(k.lower(), []).append(v)
+    out, bad = {}, []
+    for n in names:
+        vals = seen.get(n.lower(), [])
+        if len(vals) != 1:
+            bad.append(f"{n}: {'not printed' if not vals else f'printed {len(vals)} times'}")
+            continue
+        v = vals[0]
+        if not _NUM.match(v):
+            bad.append(f"{n}: {v!r}")
+            continue
+        x = float(v)
+        if not math.isfinite(x):
+            bad.append(f"{n}: {v!r}")
+            continue
+        out[n] = x
+    if bad:
+        raise BenchError(f"{where}: results not measured: " + "; ".join(bad[:8])
+                         + (f" (+{len(bad) - 8} more)" if len(bad) > 8 else ""))
+    return out
+
+
+def run_deck(deck_text: str, run_dir: Path, names: list[str], where: str) -> dict[str, float]:
+    """Write the filled deck into its own run folder and run it in one
+    ngspice session, one thread. The exit code is not the verdict: the
+    results named are."""
+    exe = tools.which("ngspice")            # ToolMissing when it is not there
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / ".spiceinit").write_text("set num_threads=1\n")
+    deck = run_dir / "deck.sp"
+    deck.write_text(deck_text)
+    env = dict(os.environ)
+    env["OMP_NUM_THREADS"] = "1"
+    cp = subprocess.run([exe, "-b", deck.name], cwd=run_dir, capture_output=True, text=True,
+                        env=env)
+    (run_dir / "ngspice.log").write_text(f"$ {exe} -b {deck.name}\n--- exit {cp.returncode}\n"
+                                         f"--- stdout\n{cp.stdout}\n--- stderr\n{cp.stderr}\n")
+    fatal = re.search(r"^(.*(fatal error|could not find|not found|"
+                      r"simulation\(s\) aborted|Error on line|unknown subckt).*)$",
+                      cp.stdout + "\n" + cp.stderr, re.M | re.I)
+    if cp.returncode != 0 and not fatal:
+        raise BenchError(f"{where}: ngspice exit {cp.returncode} (log {run_dir / 'ngspice.log'})")
+    if fatal:
+        raise BenchError(f"{where}: ngspice: {fatal.group(1).strip()} (log {run_dir / 'ngspice.log'})")
+    try:
+        return parse_results(cp.stdout, names, where)
+    except BenchError as e:
+        raise BenchError(f"{e} (exit {cp.returncode}; log {run_dir / 'ngspice.log'})") from None

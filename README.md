@@ -29,7 +29,8 @@ PyYAML, numpy) for the rest. CI runs `bash .ci/run`, which calls `make test`.
 One cell, one step: `make drc CELL=c2_vanberkel_1`, `make lvs CELL=inv_1
 [SCHEMATIC=path]`, `make pex CELL=...`, `make vmin CELL=...`, `make char
 CELL=...`; `make help` lists them. Run folders are under `build/` (never
-committed).
+committed). `make benchmark` prints wall time and ngspice processes per cell
+and corner (a benchmark, not a test).
 
 ## Where things are
 
@@ -42,7 +43,9 @@ committed).
   (ngspice benches), `views/` (LEF, Liberty via jinja2, Verilog, CDL),
   `unmet.py` (the list of unmet figures), `datasheet.py`.
 - `bench/`: the independent SPICE benches that re-measure the Liberty and
-  datasheet figures.
+  datasheet figures (a gate of `make`: `make bench`).
+- `compare/kit_cells.yaml`: the kit's cells the datasheet sets beside the
+  library's, read where they lie in the kit.
 - `lib/`: the committed views; `docs/datasheet.md`: written by `make`.
 - `tests/`: the tests; `tests/listed_misses.yaml`: test cases that fail today,
   each with its reason (printed on the list of unmet figures).
