@@ -169,23 +169,12 @@ def compile_stick(st: Stick) -> tuple[Shapes, dict]:
                     hw = r("poly_width") / 2
                     s.add("poly", g.x(c) - hw, g.y(row) - hw, g.x(c) + hw, g.y(row) + hw)
 
-    # poly wires
-    hw = r("poly_width") / 2
+    # poly wires; beside a poly contact a wire takes the pad's height: no notch (poly.2)
     pad_h = r("licon_size") / 2 + r("poly_encl_licon")
-    for ri, row in enumerate(rows):
-        for c in range(n - 1):
-            a, b = poly_ports.get((ri, c), set()), poly_ports.get((ri, c + 1), set())
-            if RIGHT in a and LEFT in b:
-                # beside a poly contact the wire takes the pad's height: no notch (poly.2)
-                h = pad_h if "o" in (row.cols["device"][c], row.cols["device"][c + 1]) else hw
-                s.add("poly", g.x(c), g.y(row) - h, g.x(c + 1), g.y(row) + h)
-    for c in range(n):
-        for up in range(len(rows) - 1):
-            lo = up + 1
-            if DOWN in poly_ports.get((up, c), ()) and UP in poly_ports.get((lo, c), ()):
-                y_hi = gate_poly[(up, c)][1] if (up, c) in gate_poly else g.y(rows[up])
-                y_lo = gate_poly[(lo, c)][3] if (lo, c) in gate_poly else g.y(rows[lo])
-                s.add("poly", g.x(c) - hw, y_lo, g.x(c) + hw, y_hi)
+
+    def poly_half(ri, c):
+        return pad_h if "o" in rows[ri].cols["device"][c:c + 2] else r("poly_width") / 2
+    _joins(s, "poly", poly_ports, g, rows, r("poly_width") / 2, ends=gate_poly, hhalf=poly_half)
 
     # poly contacts must reach a gate through poly
     adj: dict = {}
@@ -227,19 +216,7 @@ def compile_stick(st: Stick) -> tuple[Shapes, dict]:
             li_ports[(ri, c)] = li_ports.get((ri, c), set()) | ports
             if (ri, c) not in contact_li:
                 s.add("li1", g.x(c) - lw, g.y(row) - lw, g.x(c) + lw, g.y(row) + lw)
-    for ri, row in enumerate(rows):
-        for c in range(n - 1):
-            a, b = li_ports.get((ri, c), set()), li_ports.get((ri, c + 1), set())
-            if RIGHT in a and LEFT in b:
-                s.add("li1", g.x(c), g.y(row) - lw, g.x(c + 1), g.y(row) + lw)
-    for c in range(n):
-        for up in range(len(rows) - 1):
-            lo = up + 1
-            if DOWN in li_ports.get((up, c), ()) and UP in li_ports.get((lo, c), ()):
-                y_hi = contact_li[(up, c)][1] if (up, c) in contact_li else g.y(rows[up])
-                y_lo = contact_li[(lo, c)][3] if (lo, c) in contact_li else g.y(rows[lo])
-                if y_hi > y_lo:
-                    s.add("li1", g.x(c) - lw, y_lo, g.x(c) + lw, y_hi)
+    _joins(s, "li1", li_ports, g, rows, lw, ends=contact_li)
 
     # ---- template: rails, wells, implants ----------------------------------
     W, H = g.width, g.height
@@ -291,16 +268,7 @@ def compile_stick(st: Stick) -> tuple[Shapes, dict]:
                 s.merge(mcon_stack(xc, yc, "v" if vert_only else "h", min_area=not wired))
             else:
                 s.add("met1", xc - mw, yc - mw, xc + mw, yc + mw)
-    for ri, row in enumerate(rows):
-        for c in range(n - 1):
-            a, b = m_ports.get((ri, c), set()), m_ports.get((ri, c + 1), set())
-            if RIGHT in a and LEFT in b:
-                s.add("met1", g.x(c), g.y(row) - mw, g.x(c + 1), g.y(row) + mw)
-    for c in range(n):
-        for up in range(len(rows) - 1):
-            lo = up + 1
-            if DOWN in m_ports.get((up, c), ()) and UP in m_ports.get((lo, c), ()):
-                s.add("met1", g.x(c) - mw, g.y(rows[lo]), g.x(c) + mw, g.y(rows[up]))
+    _joins(s, "met1", m_ports, g, rows, mw)
 
     # wells, implants, lvtn, standard-cell area
     nw, im = t["nwell"], t["implant"]
@@ -372,6 +340,29 @@ def compile_stick(st: Stick) -> tuple[Shapes, dict]:
             "devices": devices, "stick": str(st.path.relative_to(config.REPO))
             if st.path.is_relative_to(config.REPO) else str(st.path)}
     return s, side
+
+
+def _joins(s: Shapes, layer: str, ports: dict, g: Grid, rows: list[Row], half: float,
+           ends: dict | None = None, hhalf=None) -> None:
+    """Draw `layer` between neighbouring nodes that face each other on it:
+    along a row 2*half tall (hhalf(row, column) may say otherwise), down a
+    column 2*half wide, from the lower node's top to the upper node's bottom
+    (a node's extent is in `ends` where it has one, else its row's y)."""
+    ends = ends or {}
+    n = g.st.ncols
+    for ri, row in enumerate(rows):
+        for c in range(n - 1):
+            if RIGHT in ports.get((ri, c), ()) and LEFT in ports.get((ri, c + 1), ()):
+                h = hhalf(ri, c) if hhalf else half
+                s.add(layer, g.x(c), g.y(row) - h, g.x(c + 1), g.y(row) + h)
+    for c in range(n):
+        for up in range(len(rows) - 1):
+            lo = up + 1
+            if DOWN in ports.get((up, c), ()) and UP in ports.get((lo, c), ()):
+                y_hi = ends[(up, c)][1] if (up, c) in ends else g.y(rows[up])
+                y_lo = ends[(lo, c)][3] if (lo, c) in ends else g.y(rows[lo])
+                if y_hi > y_lo:
+                    s.add(layer, g.x(c) - half, y_lo, g.x(c) + half, y_hi)
 
 
 def _inside(x, y, rc):
