@@ -90,10 +90,16 @@ def test_clean_cell_passes(build):
 
 
 def test_schematic_option(build):
+    """LVS against another schematic writes its verdict to lvs/schematic/,
+    leaving the cell's own verdict (against its CDL) as it stands."""
     p = make(build)
+    assert lvs.main([CELL]) == 0
+    own = verdict(build)
     other = schematic(build, p["cdl"].read_text(), "elsewhere.cdl")
     assert lvs.main([CELL, "--schematic", str(other)]) == 0
-    assert verdict(build)["schematic"] == str(other.resolve())
+    got = json.loads((build / "cells" / CELL / "lvs" / "schematic" / "lvs.json").read_text())
+    assert got["schematic"] == str(other.resolve())
+    assert verdict(build) == own
 
 
 # ------------------------------------------------- W and L at tolerance
