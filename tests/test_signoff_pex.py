@@ -167,3 +167,29 @@ def test_kit_cell_lvs_against_small_cdl(build):
 @pytest.mark.parametrize("name", ["sky130_fd_sc_hd__no_such_cell_1", "../etc", ""])
 def test_kit_cell_unknown(build, name):
     assert pex.main(["--kit", name]) == 1
+
+
+def test_canonical_order_is_one_order(tmp_path):
+    """Two orders of the same extracted elements come out as one netlist."""
+    from quorumcells.signoff.pex import canonical_order
+    head = ["* x", "", ".subckt c A B VPWR VGND"]
+    els = ["X0 A B VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15",
+           "X1 A B VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15",
+           "C0 A VGND 0.1f", "C1 VPWR B 0.2f $ **FLOATING", "R0 VPWR VGND 0"]
+    outs = []
+    for k, order in enumerate((els, list(reversed(els)))):
+        p = tmp_path / f"n{k}.spice"
+        p.write_text("\n".join(head + order + [".ends"]) + "\n")
+        canonical_order(p)
+        outs.append(p.read_text())
+    assert outs[0] == outs[1]
+    assert "C1 B VPWR 0.2f $ **FLOATING" in outs[0]
+
+
+def test_canonical_order_refuses_a_stray_line(tmp_path):
+    from quorumcells.signoff.common import SignoffError
+    from quorumcells.signoff.pex import canonical_order
+    p = tmp_path / "n.spice"
+    p.write_text(".subckt c A\nQ1 A A A npn\n.ends\n")
+    with pytest.raises(SignoffError, match="unexpected line"):
+        canonical_order(p)

@@ -48,7 +48,45 @@ def _extract(mag: Path, top: str, rundir: Path, out: Path) -> float:
     r = run_magic("extract", {"mag": mag, "top": top, "dir": rundir,
                               "mode": "pex", "out": Path(out).resolve()}, rundir, "extract")
     require_file(out, "extracted netlist")
+    canonical_order(Path(out))
     return r.seconds
+
+
+def canonical_order(path: Path) -> None:
+    """Put the subcircuit's elements in one order, whatever order Magic wrote
+    them in (it differs from run to run): devices, then resistors, then
+    capacitors, each sorted by what they connect and their values, and named
+    anew in that order. ngspice's results move by about 0.1 % with the order
+    of the elements; in one order every build simulates the same netlist."""
+    lines: list[str] = []
+    for ln in path.read_text().splitlines():
+        if ln.startswith("+") and lines:
+            lines[-1] += " " + ln[1:].strip()
+        else:
+            lines.append(ln)
+    try:
+        i0 = next(i for i, ln in enumerate(lines) if ln.lower().startswith(".subckt"))
+        i1 = next(i for i, ln in enumerate(lines) if ln.lower().startswith(".ends") and i > i0)
+    except StopIteration:
+        raise SignoffError(f"{path}: no .subckt ... .ends") from None
+    body = [ln for ln in lines[i0 + 1:i1] if ln.strip()]
+    groups: dict[str, list[str]] = {"X": [], "R": [], "C": []}
+    for ln in body:
+        k = ln[:1].upper()
+        if k not in groups:
+            raise SignoffError(f"{path}: unexpected line in the extracted subcircuit: {ln!r}")
+        toks = ln.split()
+        if k in "RC" and len(toks) >= 4:
+            a, b = sorted(toks[1:3])
+            toks = toks[:1] + [a, b] + toks[3:]
+        groups[k].append(" ".join(toks[1:]))
+    out = lines[:i0 + 1]
+    for k in ("X", "R", "C"):
+        out += [f"{k}{n} {rest}" for n, rest in enumerate(sorted(groups[k]))]
+    out += lines[i1:]
+    tmp = path.with_suffix(path.suffix + ".tmp")
+    tmp.write_text("\n".join(out) + "\n")
+    tmp.replace(path)
 
 
 def netlist_facts(path: Path, top: str) -> dict:
