@@ -11,7 +11,7 @@ extracted netlists with parasitic capacitance, ngspice 45, the kit's models.
 
 | cell | corner | area (um^2) | Vmin (V) | delay (ns) | energy (fJ) | leakage (pW) | run |
 |---|---|---|---|---|---|---|---|
-| c2_vanberkel_1 | tt_025C_0v50 | 18.768 | 0.21 | 171.955 | 1.877 | 5.709 | R1 |
+| c2_vanberkel_1 | tt_025C_0v50 | 18.768 | 0.21 | 171.956 | 1.877 | 5.709 | R1 |
 | inv_1 | tt_025C_0v50 | 5.630 | 0.17 | 76.361 | 1.093 | 2.161 | R2 |
 
 ## Vmin by corner (§5.2)
@@ -32,15 +32,15 @@ simulated by the same benches at the same corner.
 | cell | corner | area (um^2) | Vmin (V) | delay (ns) | energy (fJ) | leakage (pW) | run |
 |---|---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__inv_1 | tt_025C_0v50 | 3.754 | 0.28 | 797.049 | 1.120 | 0.007 | R5 |
-| sky130_fd_sc_hd__maj3_1 | tt_025C_0v50 | 10.010 | 0.31 | 4340.770 | 2.186 | 0.010 | R6 |
+| sky130_fd_sc_hd__maj3_1 | tt_025C_0v50 | 10.010 | 0.31 | 4340.747 | 2.186 | 0.010 | R6 |
 
 Kit rows: sky130_fd_sc_hd__inv_1: the kit's inv_1; sky130_fd_sc_hd__maj3_1: the kit's maj3_1, X wired to C (a C-element).
 
 ## Runs
 
-- R1: c2_vanberkel_1 figures: `python -m quorumcells.char.characterise c2_vanberkel_1 --corner tt_025C_0v50` at tt_025C_0v50, commit 7c4cac04fd9a+uncommitted changes; Vmin: `python -m quorumcells.char.vmin c2_vanberkel_1` at tt_025C_0v50, commit 7c4cac04fd9a+uncommitted changes
-- R2: inv_1 figures: `python -m quorumcells.char.characterise inv_1 --corner tt_025C_0v50` at tt_025C_0v50, commit 7c4cac04fd9a+uncommitted changes; Vmin: `python -m quorumcells.char.vmin inv_1` at tt_025C_0v50, commit 7c4cac04fd9a+uncommitted changes
-- R3: c2_vanberkel_1 Vmin: `python -m quorumcells.char.vmin c2_vanberkel_1` at tt_025C_0v50, commit 7c4cac04fd9a+uncommitted changes; `python -m quorumcells.char.vmin c2_vanberkel_1 --listed` at ss_n40C_0v50, commit 7c4cac04fd9a+uncommitted changes; `python -m quorumcells.char.vmin c2_vanberkel_1 --listed` at ss_125C_0v50, commit 7c4cac04fd9a+uncommitted changes
-- R4: inv_1 Vmin: `python -m quorumcells.char.vmin inv_1` at tt_025C_0v50, commit 7c4cac04fd9a+uncommitted changes; `python -m quorumcells.char.vmin inv_1 --listed` at ss_n40C_0v50, commit 7c4cac04fd9a+uncommitted changes; `python -m quorumcells.char.vmin inv_1 --listed` at ss_125C_0v50, commit 7c4cac04fd9a+uncommitted changes
-- R5: sky130_fd_sc_hd__inv_1 figures: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 7c4cac04fd9a+uncommitted changes; Vmin: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 7c4cac04fd9a+uncommitted changes
-- R6: sky130_fd_sc_hd__maj3_1 figures: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 7c4cac04fd9a+uncommitted changes; Vmin: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 7c4cac04fd9a+uncommitted changes
+- R1: c2_vanberkel_1 figures: `python -m quorumcells.char.characterise c2_vanberkel_1 --corner tt_025C_0v50` at tt_025C_0v50, commit 0637aee7e62e; Vmin: `python -m quorumcells.char.vmin c2_vanberkel_1` at tt_025C_0v50, commit 0637aee7e62e
+- R2: inv_1 figures: `python -m quorumcells.char.characterise inv_1 --corner tt_025C_0v50` at tt_025C_0v50, commit 0637aee7e62e; Vmin: `python -m quorumcells.char.vmin inv_1` at tt_025C_0v50, commit 0637aee7e62e
+- R3: c2_vanberkel_1 Vmin: `python -m quorumcells.char.vmin c2_vanberkel_1` at tt_025C_0v50, commit 0637aee7e62e; `python -m quorumcells.char.vmin c2_vanberkel_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit 0637aee7e62e; `python -m quorumcells.char.vmin c2_vanberkel_1 --corner ss_125C_0v50` at ss_125C_0v50, commit 0637aee7e62e
+- R4: inv_1 Vmin: `python -m quorumcells.char.vmin inv_1` at tt_025C_0v50, commit 0637aee7e62e; `python -m quorumcells.char.vmin inv_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit 0637aee7e62e; `python -m quorumcells.char.vmin inv_1 --corner ss_125C_0v50` at ss_125C_0v50, commit 0637aee7e62e
+- R5: sky130_fd_sc_hd__inv_1 figures: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 0637aee7e62e; Vmin: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 0637aee7e62e
+- R6: sky130_fd_sc_hd__maj3_1 figures: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 0637aee7e62e; Vmin: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 0637aee7e62e
