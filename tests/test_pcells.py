@@ -149,6 +149,32 @@ def test_mcon_stack_drc_and_extraction(tmp_path):
 
 
 @pytest.mark.parametrize("kind", ["ptap", "ntap"])
+def test_tap_extraction(kind, tmp_path):
+    """A tap ties the body of a device beside it: the extracted device's body
+    terminal is the tap's labelled li1 net (substrate for a ptap, n-well for
+    an ntap)."""
+    fet = "nfet" if kind == "ptap" else "pfet"
+    dev = (nfet if fet == "nfet" else pfet)(w=0.42, nf=1, implants=True)
+    s = Shapes()
+    s.merge(dev)
+    x1, y1, x2, y2 = dev.bbox(["diff"])
+    t = tap(kind, x=x2 + 0.7, y1=y1, y2=y1 + 0.45, implants=True)
+    s.merge(t)
+    if kind == "ntap":
+        s.add("nwell", x1 - 0.5, y1 - 0.5, x2 + 1.2, y2 + 0.5)
+    gds, side, top = _write(s, f"pcell_{kind}_x", tmp_path, label_at=t.meta["li1"])
+    assert _magic_drc(gds, top, tmp_path)[0] == 0
+    mag = tmp_path / f"{top}.mag"
+    gds2mag.convert(f"pcell_{kind}_x", gds=gds, pins=side, mag=mag, rundir=tmp_path)
+    out = tmp_path / "x.spice"
+    run_magic("extract", {"mag": mag, "top": top, "dir": tmp_path, "mode": "lvs", "out": out},
+              tmp_path, "extract")
+    line = [ln for ln in out.read_text().splitlines() if ln.startswith("X")][0]
+    assert line.split()[4] == "T", line      # body terminal on the tap's net
+    assert MODEL[fet] in line
+
+
+@pytest.mark.parametrize("kind", ["ptap", "ntap"])
 def test_tap_drc(kind, tmp_path):
     s = Shapes()
     t = tap(kind, 0.0, 0.0, 0.6, implants=True)

@@ -13,15 +13,18 @@ def test_template_equals_spec():
     assert compare(config.template(), config.spec()) == []
 
 
+STEP = 0.005   # one manufacturing grid step (quorumcells library specification, §12)
+
+
 @pytest.mark.parametrize("path,value", [
-    (("height_um",), 4.085),
-    (("site", "width_um"), 0.465),
+    (("height_um",), 4.08 + STEP), (("height_um",), 4.08 - STEP),
+    (("site", "width_um"), 0.46 + STEP), (("site", "width_um"), 0.46 - STEP),
     (("site", "name"), "nokit_site"),
-    (("rail", "width_um"), 0.475),
-    (("pin_grid", "x0_um"), 0.235),
-    (("pin_grid", "dy_um"), 0.345),
+    (("rail", "width_um"), 0.48 + STEP), (("rail", "width_um"), 0.48 - STEP),
+    (("pin_grid", "x0_um"), 0.23 + STEP), (("pin_grid", "x0_um"), 0.23 - STEP),
+    (("pin_grid", "dy_um"), 0.34 + STEP), (("pin_grid", "dy_um"), 0.34 - STEP),
     (("boundary_layer", "gds"), [81, 5]),
-    (("tap", "max_distance_um"), 14.005),
+    (("tap", "max_distance_um"), 14.0 + STEP), (("tap", "max_distance_um"), 14.0 - STEP),
 ])
 def test_template_one_value_off(path, value):
     # deliberate test bug: one value of a copy of the template just past the spec's
