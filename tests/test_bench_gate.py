@@ -160,10 +160,8 @@ def test_scalar_times_two_fails(baseline, runner, tmp_path, patch, what):
                                        ("fall_capacitance_range", "min_max_swapped")])
 def test_worst_for_least_fails(baseline, runner, tmp_path, key, slots):
     """The C-element's pin A: the greatest capacitance written in the range's
-    least slot, or the two slots exchanged. (Pin A's rising range spans
-    2.1 tolerances on the bench; its falling range only 1.7, so the greatest
-    value in its least slot alone is not certain to be seen: the report
-    prints each range's span.)"""
+    least slot, or the two slots exchanged (the other ranges: the test
+    below)."""
     text = lib_text()
     lo, hi = libpatch.get_range(text, "qc12t__c2_vanberkel_1", "A", key)
     assert hi > lo
@@ -172,6 +170,24 @@ def test_worst_for_least_fails(baseline, runner, tmp_path, key, slots):
     res, report = evaluate(tmp_path, text, runner=runner)
     assert not res.passed
     assert any(m.startswith(f"c2_vanberkel_1: pin A {key} m") for m in new_misses(res, baseline)), \
+        report
+
+
+@pytest.mark.fault("liberty", "max_for_min")
+@pytest.mark.parametrize("pin,key", [("A", "fall_capacitance_range"), ("B", "rise_capacitance_range"),
+                                     ("B", "fall_capacitance_range")])
+def test_worst_for_least_in_narrow_ranges(baseline, runner, tmp_path, pin, key):
+    """The greatest capacitance written in the least slot of each other range
+    of the C-element's pins. These ranges span fewer than two of the bench's
+    capacitance tolerances (the report prints each span), yet more than one:
+    the greatest value in the least slot lies outside the tolerance."""
+    text = lib_text()
+    lo, hi = libpatch.get_range(text, "qc12t__c2_vanberkel_1", pin, key)
+    assert hi > lo
+    text = libpatch.set_range(text, "qc12t__c2_vanberkel_1", pin, key, (hi, hi))
+    res, report = evaluate(tmp_path, text, runner=runner)
+    assert not res.passed, report
+    assert any(m.startswith(f"c2_vanberkel_1: pin {pin} {key} m") for m in new_misses(res, baseline)), \
         report
 
 
