@@ -23,11 +23,7 @@ CELLS = ["c2_vanberkel_1", "inv_1", "tap_1"]
 NAMES = [f"qc12t__{c}" for c in CELLS]
 
 
-@pytest.fixture
-def build(tmp_path, monkeypatch):
-    b = viewfix.full_build(tmp_path / "build")
-    monkeypatch.setenv("QC_BUILD", str(b))
-    return b
+build = viewfix.build   # the shared fixture of tests/fixtures/views/viewfix.py
 
 
 @pytest.fixture

@@ -21,11 +21,7 @@ CELLS = ["c2_vanberkel_1", "inv_1", "tap_1"]
 C2_BODY = re.compile(r"    reg IQ;\n    always @\(A or B\)\n        if \(A == B\)\n            IQ = A;\n")
 
 
-@pytest.fixture
-def build(tmp_path, monkeypatch):
-    b = viewfix.full_build(tmp_path / "build")
-    monkeypatch.setenv("QC_BUILD", str(b))
-    return b
+build = viewfix.build   # the shared fixture of tests/fixtures/views/viewfix.py
 
 
 @pytest.fixture

@@ -144,9 +144,7 @@ def _pin(tk: _Tokens, name: str, macro: str) -> LefPin:
     while True:
         t, ln = tk.next()
         if t == "END":
-            t2, ln2 = tk.next()
-            if t2 != name:
-                raise LefParseError(f"line {ln2}: END {name} expected, found END {t2}")
+            _end_of(tk, name)
             return p
         if t in ("DIRECTION", "USE", "SHAPE"):
             st, _ = tk.statement()
@@ -161,14 +159,19 @@ def _pin(tk: _Tokens, name: str, macro: str) -> LefPin:
             raise LefParseError(f"line {ln}: {t!r} not understood in {macro} pin {name}")
 
 
+def _end_of(tk: _Tokens, name: str) -> None:
+    """After END: the name of the block it closes."""
+    t2, ln2 = tk.next()
+    if t2 != name:
+        raise LefParseError(f"line {ln2}: END {name} expected, found END {t2}")
+
+
 def _macro(tk: _Tokens, name: str) -> LefMacro:
     m = LefMacro(name)
     while True:
         t, ln = tk.next()
         if t == "END":
-            t2, ln2 = tk.next()
-            if t2 != name:
-                raise LefParseError(f"line {ln2}: END {name} expected, found END {t2}")
+            _end_of(tk, name)
             return m
         if t == "PIN":
             pn, _ = tk.next()
@@ -206,9 +209,7 @@ def _site(tk: _Tokens, name: str) -> LefSite:
     while True:
         t, ln = tk.next()
         if t == "END":
-            t2, ln2 = tk.next()
-            if t2 != name:
-                raise LefParseError(f"line {ln2}: END {name} expected, found END {t2}")
+            _end_of(tk, name)
             return s
         st, _ = tk.statement()
         if t == "CLASS":
