@@ -21,11 +21,21 @@ MAKEFLAGS += -j$(NPROC) --output-sync=target
 
 .DEFAULT_GOAL := all
 
-CELLS  ?= $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.stick))))
-CHARCELLS ?= $(filter-out tap_1,$(CELLS))
-VMINCELLS ?= inv_1 c2_vanberkel_1
 CELL   ?=
 SCHEMATIC ?=
+
+# The cell lists and corners: written from the cells' cards (cells/<cell>/cell.yaml)
+# and the spec's corners by quorumcells.cards, never by hand: CELLS, CHARCELLS,
+# VMINCELLS, LIBERTY_CORNERS, VMIN_TARGET, VMIN_LISTED.
+CELLS_MK := build/cells.mk
+$(CELLS_MK): $(wildcard cells/*/cell.yaml) $(wildcard cells/*) quorumcells/cards.py quorumcells/families.py | venvs
+	mkdir -p $(@D)
+	$(PY) -m quorumcells.cards make > $@.tmp
+	mv $@.tmp $@
+ifeq ($(filter clean help venvs,$(MAKECMDGOALS)),)
+include $(CELLS_MK)
+endif
+VMIN_CORNERS := $(VMIN_TARGET) $(VMIN_LISTED)
 
 .PHONY: all help venvs layout cdl drc lvs pex vmin char views datasheet kit unmet test \
         bench benchmark clean
@@ -39,8 +49,8 @@ help:
 	@echo "make drc CELL=c      Magic drc(full) and KLayout sky130A_mr.drc on abutment contexts"
 	@echo "make lvs CELL=c [SCHEMATIC=path]  Magic extraction + netgen LVS"
 	@echo "make pex CELL=c      extraction with parasitic capacitance"
-	@echo "make vmin CELL=c     stepped and bisected Vmin at $(CORNER)"
-	@echo "make char CELL=c     Liberty tables and datasheet figures at CORNER=$(CORNER)"
+	@echo "make vmin CELL=c [CORNER=k]  stepped and bisected Vmin (CORNER=$(CORNER))"
+	@echo "make char CELL=c [CORNER=k]  Liberty tables and datasheet figures (CORNER=$(CORNER))"
 	@echo "make kit             the kit's inv_1 and maj3_1 through the same extraction and benches"
 	@echo "make views           lib/: LEF, Liberty, Verilog, CDL"
 	@echo "make datasheet       docs/datasheet.md"
@@ -96,13 +106,12 @@ $(B)/%/pex.done: $(B)/%/lvs.done
 	$(PY) -m quorumcells.signoff.pex $*
 	touch $@
 
-# 4. Vmin and characterisation on the extracted netlist
-$(B)/%/vmin.done: $(B)/%/pex.done $(B)/inv_1/pex.done $(CHARSRC)
-	$(PY) -m quorumcells.char.vmin $*
+# 4. Vmin and characterisation on the extracted netlist, at each corner the
+# spec lists for them (a Vmin above 0.50 V at a listed corner goes on the list
+# of unmet figures), one target per cell and corner
+$(B)/%/vmin.$(VMIN_TARGET).done: $(B)/%/pex.done $(B)/inv_1/pex.done $(CHARSRC)
+	$(PY) -m quorumcells.char.vmin $* --corner $(VMIN_TARGET)
 	touch $@
-
-# Vmin at the corners §5.2 lists (a Vmin above 0.50 V there goes on the list
-# of unmet figures), one target per corner
 define vmin_listed
 $$(B)/%/vmin.$(1).done: $$(B)/%/pex.done $$(B)/inv_1/pex.done $$(CHARSRC)
 	$$(PY) -m quorumcells.char.vmin $$* --corner $(1)
@@ -110,9 +119,12 @@ $$(B)/%/vmin.$(1).done: $$(B)/%/pex.done $$(B)/inv_1/pex.done $$(CHARSRC)
 endef
 $(foreach k,$(VMIN_LISTED),$(eval $(call vmin_listed,$(k))))
 
-$(B)/%/char.$(CORNER).done: $(B)/%/pex.done $(B)/inv_1/pex.done $(CHARSRC)
-	$(PY) -m quorumcells.char.characterise $* --corner $(CORNER)
-	touch $@
+define char_corner
+$$(B)/%/char.$(1).done: $$(B)/%/pex.done $$(B)/inv_1/pex.done $$(CHARSRC)
+	$$(PY) -m quorumcells.char.characterise $$* --corner $(1)
+	touch $$@
+endef
+$(foreach k,$(LIBERTY_CORNERS),$(eval $(call char_corner,$(k))))
 
 # one cell, one step
 define need_cell
@@ -124,13 +136,13 @@ drc:    ; $(need_cell) ; $(MAKE) $(B)/$(CELL)/layout.done $(B)/tap_1/layout.done
 lvs:    ; $(need_cell) ; $(MAKE) $(B)/$(CELL)/layout.done $(B)/$(CELL)/cdl.done ; \
 	$(PY) -m quorumcells.signoff.lvs $(CELL) $(if $(SCHEMATIC),--schematic $(abspath $(SCHEMATIC)))
 pex:    ; $(need_cell) ; $(MAKE) $(B)/$(CELL)/pex.done
-vmin:   ; $(need_cell) ; $(MAKE) $(B)/$(CELL)/vmin.done
+vmin:   ; $(need_cell) ; $(MAKE) $(B)/$(CELL)/vmin.$(CORNER).done
 char:   ; $(need_cell) ; $(MAKE) $(B)/$(CELL)/char.$(CORNER).done
 
 # ------------------------------------------------------------ the library
 SIGNOFF_DONE := $(foreach c,$(CELLS),$(B)/$(c)/drc.done $(B)/$(c)/lvs.done) $(B)/library-drc.done
-VMIN_DONE    := $(foreach c,$(VMINCELLS),$(B)/$(c)/vmin.done $(foreach k,$(VMIN_LISTED),$(B)/$(c)/vmin.$(k).done))
-CHAR_DONE    := $(foreach c,$(CHARCELLS),$(B)/$(c)/char.$(CORNER).done)
+VMIN_DONE    := $(foreach c,$(VMINCELLS),$(foreach k,$(VMIN_CORNERS),$(B)/$(c)/vmin.$(k).done))
+CHAR_DONE    := $(foreach c,$(CHARCELLS),$(foreach k,$(LIBERTY_CORNERS),$(B)/$(c)/char.$(k).done))
 
 $(B)/kit.done: $(B)/inv_1/pex.done compare/kit_cells.yaml $(CHARSRC) $(SIGNOFFSRC) | venvs
 	$(PY) -m quorumcells.char.kit
@@ -148,12 +160,18 @@ docs/datasheet.md: $(B)/views.done $(VMIN_DONE) $(B)/kit.done quorumcells/datash
 datasheet: docs/datasheet.md
 
 # the independent SPICE bench re-measures each Liberty entry type and each
-# datasheet figure (bench/): a gate of the build
-$(B)/bench.done: docs/datasheet.md $(wildcard bench/*.py bench/decks/*.sp)
-	$(PY) -m bench lib/qc12t__$(CORNER).lib --datasheet docs/datasheet.md
-	touch $@
+# datasheet figure (bench/) at every Liberty corner: a gate of the build
+BENCHSRC := $(wildcard bench/*.py bench/decks/*)
+define bench_corner
+$$(B)/bench.$(1).done: docs/datasheet.md $$(BENCHSRC)
+	$$(PY) -m bench lib/qc12t__$(1).lib --corner $(1) --datasheet docs/datasheet.md \
+	  --report build/bench/report.$(1).txt
+	touch $$@
+endef
+$(foreach k,$(LIBERTY_CORNERS),$(eval $(call bench_corner,$(k))))
+BENCH_DONE := $(foreach k,$(LIBERTY_CORNERS),$(B)/bench.$(k).done)
 
-all: docs/datasheet.md $(B)/bench.done
+all: docs/datasheet.md $(BENCH_DONE)
 
 unmet: | venvs
 	$(PY) -m quorumcells.unmet
@@ -164,7 +182,7 @@ test: all
 	rc=0; $(PY) -m pytest -q -p no:cacheprovider tests || rc=$$?; \
 	$(PY) -m quorumcells.unmet; exit $$rc
 
-bench: $(B)/bench.done
+bench: $(BENCH_DONE)
 
 # a benchmark, not a test: wall time and ngspice processes per cell and corner
 benchmark: | venvs

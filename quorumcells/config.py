@@ -134,12 +134,6 @@ def full_name(cell: str) -> str:
     return prefix() + cell
 
 
-def cells() -> list[str]:
-    """The registry: every folder under cells/ with a stick file is a cell."""
-    return sorted(p.name for p in CELLS_DIR.iterdir()
-                  if p.is_dir() and (p / f"{p.name}.stick").is_file())
-
-
 def cell_src(cell: str) -> Path:
     d = CELLS_DIR / cell
     if not d.is_dir():

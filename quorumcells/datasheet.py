@@ -14,7 +14,7 @@ import json
 import sys
 from pathlib import Path
 
-from . import config
+from . import cards, config
 
 HEADER = "| cell | corner | area (um^2) | Vmin (V) | delay (ns) | energy (fJ) | leakage (pW) | run |"
 
@@ -72,7 +72,7 @@ def write(out: Path | None = None) -> Path:
     B = config.build_dir()
     corner = spec["vmin"]["target_corner"]
     vmin_cells = set(spec["vmin"]["central_cells"]) | {"inv_1"}
-    cells = [c for c in config.cells() if c != spec["template"]["tap"]["cell"]]
+    cells = [c for c in cards.cells() if c != spec["template"]["tap"]["cell"]]
     runs: list[str] = []
     lines = ["# qc12t datasheet", "",
              "Written by `make` (quorumcells/datasheet.py) from the run folders; do not edit.",

@@ -18,7 +18,7 @@ import json
 import sys
 from pathlib import Path
 
-from . import config
+from . import cards, config
 
 # gates whose input can go missing or garbled; those that run a tool can
 # also lose it (the stick compiler and the template check run no tool)
@@ -71,7 +71,7 @@ def collect() -> list[dict]:
     def add(section, item, reason):
         rows.append({"section": section, "item": item, "reason": reason})
 
-    built = set(config.cells())
+    built = set(cards.cells())
     B = config.build_dir() / "cells"
     # --- cells (§9, §10) and their sign-off
     for sec, key in (("§9", "first_release"), ("§10", "phase2")):

@@ -7,7 +7,7 @@ import math
 
 import pytest
 
-from quorumcells import config
+from quorumcells import cards, config
 from quorumcells.char import common
 from quorumcells.char import kit as K
 
@@ -15,7 +15,7 @@ SPEC = config.spec()
 VP = SPEC["vmin"]
 CORNER = VP["target_corner"]
 ROWS, COLS = SPEC["liberty"]["table_size"]
-BUILT = [c for c in config.cells() if c != "tap_1"]
+BUILT = [c for c in cards.cells() if c != "tap_1"]
 VMIN_CELLS = [c for c in VP["central_cells"] if c in BUILT]
 KIT = list(K.KIT_CELLS)
 

@@ -10,7 +10,10 @@ import numpy as np
 import pytest
 
 from quorumcells import config
-from quorumcells.char import cells as C
+from quorumcells import stategraph as C
+from quorumcells.families import FAMILIES
+
+C2, INVERTER = FAMILIES["c2"], FAMILIES["inv"]
 from quorumcells.char import characterise as CH
 from quorumcells.char import decks
 from quorumcells.char import kit as K
@@ -26,15 +29,15 @@ INV = FIX / "qc12t__inv_1.spice"
 # -- the state graph -------------------------------------------------------------
 
 def test_c2_state_graph_has_six_states_and_twelve_arcs():
-    assert len(C.stable_states(C.C2)) == 6
-    arcs = C.arcs(C.C2)
+    assert len(C.stable_states(C2)) == 6
+    arcs = C.arcs(C2)
     assert len(arcs) == 12
     assert len({(a.src, a.pin) for a in arcs}) == 12
 
 
 def test_c2_walk_covers_every_arc_in_more_than_twelve_steps():
-    walk = C.covering_walk(C.C2)
-    assert set(walk) == set(C.arcs(C.C2))
+    walk = C.covering_walk(C2)
+    assert set(walk) == set(C.arcs(C2))
     assert len(walk) > 12
     assert walk[0].src == ((0, 0), (0,))
     for a, b in zip(walk, walk[1:]):
@@ -44,16 +47,16 @@ def test_c2_walk_covers_every_arc_in_more_than_twelve_steps():
 
 
 def test_inverter_walk_and_arc():
-    walk = C.covering_walk(C.INVERTER)
+    walk = C.covering_walk(INVERTER)
     assert len(walk) == 2
-    (ta,) = C.timing_arcs(C.INVERTER)
+    (ta,) = C.timing_arcs(INVERTER)
     assert (ta.pin, ta.related_pin, ta.sense) == ("Y", "A", "negative_unate")
-    assert ta.when(C.INVERTER, ta.rise) == ""
+    assert ta.when(INVERTER, ta.rise) == ""
 
 
 def test_c2_timing_arcs_side_inputs():
-    got = {(t.related_pin, t.sense, t.when(C.C2, t.rise), t.when(C.C2, t.fall))
-           for t in C.timing_arcs(C.C2)}
+    got = {(t.related_pin, t.sense, t.when(C2, t.rise), t.when(C2, t.fall))
+           for t in C.timing_arcs(C2)}
     assert got == {("A", "positive_unate", "B", "!B"), ("B", "positive_unate", "A", "!A")}
 
 
@@ -117,14 +120,14 @@ def test_mean_and_range_of_nothing_fail():
 
 
 def _step(arc, cap, e_dyn, out):
-    return {"arc": arc, "name": arc.name(C.C2), "cap": cap, "e_dyn": e_dyn, "out": out}
+    return {"arc": arc, "name": arc.name(C2), "cap": cap, "e_dyn": e_dyn, "out": out}
 
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_input_capacitance_range_and_mean_over_states(order):
     """A rises in three states with capacitances 1, 2, 6 fF: range [1, 6],
     rise capacitance their mean 3 fF, whatever the order of the steps."""
-    f = C.C2
+    f = C2
     a_rise = [a for a in C.arcs(f) if a.pin == "A" and a.rise]
     a_fall = [a for a in C.arcs(f) if a.pin == "A" and not a.rise]
     caps = [1e-15, 2e-15, 6e-15]
@@ -149,7 +152,7 @@ def test_input_capacitance_range_and_mean_over_states(order):
 
 
 def test_input_without_quiet_edges_has_null_energy():
-    f = C.INVERTER
+    f = INVERTER
     steps = [{"arc": a, "name": a.name(f), "cap": 1e-15, "e_dyn": 1e-16,
               "out": {"Y": {}}} for a in C.covering_walk(f)]
     fig = CH.input_figures(f, steps)["A"]
@@ -229,9 +232,9 @@ def test_dut_copy_is_renamed_and_keeps_ports():
 
 def test_deck_holds_models_corner_and_benches(tmp_path):
     sub = N.read_subckt(INV, "qc12t__inv_1")
-    dut = decks.Dut("inv_1", sub, C.INVERTER)
+    dut = decks.Dut("inv_1", sub, INVERTER)
     corner = config.corner("tt_025C_0v50")
-    walk = C.covering_walk(C.INVERTER)
+    walk = C.covering_walk(INVERTER)
     deck = decks.render(tmp_path, dut, sub, corner, ["walk", "table", "leak"], walk, 0.5)
     text = deck.read_text()
     assert f".lib {config.models_lib()} tt" in text
@@ -253,7 +256,7 @@ def test_deck_for_kit_maj3_wires_x_to_c(tmp_path):
     k = K.KIT_CELLS["sky130_fd_sc_hd__maj3_1"]
     dut = decks.Dut("sky130_fd_sc_hd__maj3_1", sub, k["func"], k["pin_ports"])
     deck = decks.render(tmp_path, dut, drv, config.corner("tt_025C_0v50"), ["walk"],
-                        C.covering_walk(C.C2), 0.5)
+                        C.covering_walk(C2), 0.5)
     assert "xw_dut w_A w_B w_Q 0 0 w_vpwr w_vpwr w_Q dut__sky130_fd_sc_hd__maj3_1" \
         in deck.read_text()
 

@@ -8,10 +8,10 @@ from pathlib import Path
 
 import pytest
 
-from quorumcells import config
+from quorumcells import cards, config
 from quorumcells.stick import StickError, build, parse
 
-CELLS = config.cells()
+CELLS = cards.cells()
 
 
 @pytest.mark.parametrize("cell", CELLS)

@@ -15,18 +15,18 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent / "fixtures" / "views"))
 import viewfix  # noqa: E402
 
-from quorumcells import config, tools  # noqa: E402
+from quorumcells import cards, config, tools  # noqa: E402
 from quorumcells.views import cdllib, lef, lefcheck, libcheck, liberty, readback, verilog  # noqa: E402
-from quorumcells.views.cellmodel import model  # noqa: E402
+from quorumcells.cards import family_of  # noqa: E402
 
 CORNER = "tt_025C_0v50"
-CELLS = config.cells()
+CELLS = cards.cells()
 NAMES = [config.full_name(c) for c in CELLS]
 LEF = config.LIB_DIR / "qc12t.lef"
 LIB = config.LIB_DIR / f"qc12t__{CORNER}.lib"
 V = config.LIB_DIR / "qc12t.v"
 CDL = config.LIB_DIR / "qc12t.cdl"
-SIGNAL_CELLS = [c for c in CELLS if model(c).kind != "tap"]
+SIGNAL_CELLS = [c for c in CELLS if family_of(c).kind != "tap"]
 
 
 def text_of(p: Path) -> str:
@@ -109,7 +109,7 @@ def _grid_square(macro_text: str, pin: str, dx_nm=0, dy_nm=0):
 @pytest.mark.parametrize("cell", SIGNAL_CELLS)
 def test_fault_pin_off_grid(cell, tmp_path):
     name = config.full_name(cell)
-    pin = model(cell).inputs[0]
+    pin = family_of(cell).inputs[0]
 
     def put(dx, dy):
         return lambda t: viewfix.lef_edit_macro(t, name, lambda m: viewfix.lef_set_pin_rects(

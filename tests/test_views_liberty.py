@@ -14,7 +14,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent / "fixtures" / "views"))
 import viewfix  # noqa: E402
 
-from quorumcells import tools  # noqa: E402
+from quorumcells import config, tools  # noqa: E402
 from quorumcells.views import ViewError, libcheck, liberty, readback  # noqa: E402
 from quorumcells.views.__main__ import main as views_main  # noqa: E402
 
@@ -157,7 +157,7 @@ def test_writer_refuses_a_corner_without_liberty_use(build, tmp_path):
 
 
 def test_writer_refuses_a_cell_without_a_model(build, tmp_path):
-    with pytest.raises(ViewError, match="no functional model"):
+    with pytest.raises(config.ConfigError, match="nocell_1.*no card"):
         liberty.write(CORNER, CELLS + ["nocell_1"], tmp_path / "x.lib")
 
 
@@ -267,7 +267,7 @@ def test_gate_capacitance_not_positive(good_lib, tmp_path, value, ok):
 
 
 def test_logic_expressions_and_statetable():
-    from quorumcells.views import logic
+    from quorumcells import logic
     env = {"A": 1, "B": 0, "Q": 1}
     assert logic.evaluate("!A&!B&!Q", env) == 0
     assert logic.evaluate("A&!B&Q", env) == 1

@@ -97,7 +97,9 @@ def test_cdl_library_refuses_a_subckt_twice(build, tmp_path):
 
 def test_icarus_simulates_every_cell(good_v, tmp_path):
     res = readback.icarus_verilog(good_v, tmp_path / "iv")
-    assert res["checks"] == 9 + 2
+    # the covering walks of the families' state graphs, from the initial state:
+    # the C-element 16 arcs, the inverter 2, each after its initial state
+    assert res["checks"] == (16 + 1) + (2 + 1)
     log = (tmp_path / "iv" / "vvp.log").read_text()
     # follows on A == B, holds on A != B, from both stored values
     for line in ("c2_vanberkel_1 A=1 B=0 Q=0", "c2_vanberkel_1 A=1 B=1 Q=1",

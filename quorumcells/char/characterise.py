@@ -6,7 +6,7 @@
 One ngspice session per cell and corner; its deck (decks/bench.cir.j2)
 holds three benches on the same extracted netlist, each run in turn:
 - table bench: ideal ramps on the inputs, an ideal capacitor on the
-  output; the walk of every arc (cells.covering_walk) at each of the 7x7
+  output; the walk of every arc (stategraph.covering_walk) at each of the 7x7
   (input transition, load) points: delay at the yaml's delay threshold,
   transition between its slew thresholds, internal energy per output
   edge; input capacitance and the energy of input edges that move no
@@ -29,7 +29,7 @@ import numpy as np
 
 from quorumcells import config
 
-from . import cells as C
+from .. import stategraph as C
 from . import common
 from . import decks
 from . import measure as M

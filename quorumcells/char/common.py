@@ -10,7 +10,7 @@ from pathlib import Path
 
 from quorumcells import config, runinfo
 
-from . import cells as C
+from .. import stategraph as C
 from . import netlist as N
 from .decks import Dut
 from .ngspice import SimError

@@ -14,7 +14,7 @@ import jinja2
 
 from quorumcells import config
 
-from . import cells as C
+from .. import stategraph as C
 from . import netlist as N
 from . import ngspice as S
 

@@ -26,17 +26,16 @@ import time
 from pathlib import Path
 
 from quorumcells import config
+from quorumcells.families import family
 
-from . import cells as C
 from . import common
 from . import vmin as V
 from .characterise import characterise
 from .decks import Dut
 from .ngspice import SimError, processes_started
 
-FUNCTIONS = {"inverter": C.INVERTER, "c2": C.C2}
 KIT_CELLS = {
-    name: {"func": FUNCTIONS[k["function"]], "pin_ports": k["pin_ports"],
+    name: {"func": family(k["family"]), "pin_ports": k["pin_ports"],
            "compare": k["compare"], "wiring": k["wiring"]}
     for name, k in config.kit_compare().items()
 }

@@ -28,7 +28,7 @@ from pathlib import Path
 
 from quorumcells import config
 
-from . import cells as C
+from .. import stategraph as C
 from . import common
 from . import decks
 from . import judge as J

@@ -28,7 +28,7 @@ from pathlib import Path
 
 import gdstk
 
-from quorumcells import config
+from quorumcells import cards, config
 from quorumcells.signoff.common import SignoffError, cell_gds, cli, require_file
 
 STEP = "contexts"
@@ -255,7 +255,7 @@ def cell_context(cell: str, out: Path, gds_of=None) -> dict:
 
 
 def library_context(out: Path, lib_cells: list[str] | None = None, gds_of=None) -> dict:
-    lib_cells = sorted(lib_cells if lib_cells is not None else config.cells())
+    lib_cells = sorted(lib_cells if lib_cells is not None else cards.cells())
     if not lib_cells:
         raise SignoffError("the library has no cells (no cells/<cell>/<cell>.stick)")
     names = sorted(set(lib_cells) | {tap_cell()})

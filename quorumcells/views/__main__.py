@@ -1,14 +1,15 @@
 """python -m quorumcells.views <command>
 
-  all [--corner C]          write lib/ (LEF, Liberty at C, Verilog, CDL), then run the
-                            LEF and Liberty gates and every read-back
+  all [--corner C]          write lib/ (LEF, the Liberty of every Liberty corner of the
+                            spec, or of C alone, Verilog, CDL), then run the LEF and
+                            Liberty gates and every read-back
   lef | verilog | cdl       write one view
   liberty --corner C        write the Liberty of corner C
   check-lef [FILE]          the LEF gate (default lib/qc12t.lef, cells of the registry)
   check-liberty [FILE]      the Liberty structural gate (default lib/qc12t__<corner>.lib)
   readback [--corner C]     OpenSTA, Yosys, OpenROAD and Icarus read lib/ back
 
---cells a,b,c picks cells (default: the registry, cells/<cell>/<cell>.stick);
+--cells a,b,c picks cells (default: the registry, cells/<cell>/cell.yaml);
 --out names the output file (one view) or folder (all). Exit status 0: written
 and every check passed; 1: a gate or read-back found a problem; 2: an input,
 a tool or a setting is missing.
@@ -19,16 +20,16 @@ import argparse
 import sys
 from pathlib import Path
 
-from .. import config, tools
+from .. import cards, config, tools
 from . import ViewError, cdllib, lef, lefcheck, libcheck, liberty, readback, verilog
 
 DEFAULT_CORNER = "tt_025C_0v50"
 
 
 def _cells(arg: str | None) -> list[str]:
-    cells = [c for c in arg.split(",") if c] if arg else config.cells()
+    cells = [c for c in arg.split(",") if c] if arg else cards.cells()
     if not cells:
-        raise ViewError("no cells: the registry (cells/<cell>/<cell>.stick) is empty")
+        raise ViewError("no cells: the registry (cells/<cell>/cell.yaml) is empty")
     return cells
 
 
@@ -42,14 +43,19 @@ def _gate(name: str, problems: list[str]) -> bool:
     return True
 
 
-def run_readbacks(lib_dir: Path, corner: str, work: Path) -> bool:
+def run_readbacks(lib_dir: Path, corners: list[str], work: Path) -> bool:
     site = config.template()["site"]["name"]
     ok = True
-    steps = [
-        ("OpenSTA read_liberty + C-element paths", lambda: readback.sta_liberty(
-            lib_dir / f"{site}__{corner}.lib", work / "sta")),
-        ("Yosys read_liberty -lib", lambda: readback.yosys_liberty(
-            lib_dir / f"{site}__{corner}.lib", work / "yosys")),
+    steps = []
+    for corner in corners:
+        lib = lib_dir / f"{site}__{corner}.lib"
+        steps += [
+            (f"OpenSTA read_liberty + C-element paths ({corner})",
+             lambda lib=lib, corner=corner: readback.sta_liberty(lib, work / "sta" / corner)),
+            (f"Yosys read_liberty -lib ({corner})",
+             lambda lib=lib, corner=corner: readback.yosys_liberty(lib, work / "yosys" / corner)),
+        ]
+    steps += [
         ("OpenROAD read_lef", lambda: readback.openroad_lef(lib_dir / f"{site}.lef", work / "openroad")),
         ("Icarus Verilog compile + simulate", lambda: readback.icarus_verilog(
             lib_dir / f"{site}.v", work / "iverilog")),
@@ -80,7 +86,8 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("command", choices=["all", "lef", "liberty", "verilog", "cdl",
                                         "check-lef", "check-liberty", "readback"])
     ap.add_argument("file", nargs="?", help="file to check (check-lef, check-liberty)")
-    ap.add_argument("--corner", default=DEFAULT_CORNER)
+    ap.add_argument("--corner", default=None,
+                    help=f"a Liberty corner (default: all of them for `all`, {DEFAULT_CORNER} else)")
     ap.add_argument("--cells", default=None)
     ap.add_argument("--out", default=None)
     a = ap.parse_args(argv)
@@ -91,8 +98,9 @@ def main(argv: list[str] | None = None) -> int:
                 print(f"note: {n}")
             print(f"wrote {p}")
             return 0
+        corner = a.corner or DEFAULT_CORNER
         if a.command == "liberty":
-            print(f"wrote {liberty.write(a.corner, _cells(a.cells), Path(a.out) if a.out else None)}")
+            print(f"wrote {liberty.write(corner, _cells(a.cells), Path(a.out) if a.out else None)}")
             return 0
         if a.command == "verilog":
             print(f"wrote {verilog.write(_cells(a.cells), Path(a.out) if a.out else None)}")
@@ -105,12 +113,12 @@ def main(argv: list[str] | None = None) -> int:
             expect = None if a.file else [config.full_name(c) for c in _cells(a.cells)]
             return 0 if _gate(f"LEF gate {path}", lefcheck.check(path, expect)) else 1
         if a.command == "check-liberty":
-            path = Path(a.file) if a.file else liberty.default_path(a.corner)
+            path = Path(a.file) if a.file else liberty.default_path(corner)
             expect = None if a.file else [config.full_name(c) for c in _cells(a.cells)]
             return 0 if _gate(f"Liberty gate {path}", libcheck.check(path, expect)) else 1
         if a.command == "readback":
             work = config.build_dir() / "views" / "readback"
-            return 0 if run_readbacks(config.LIB_DIR, a.corner, work) else 1
+            return 0 if run_readbacks(config.LIB_DIR, [corner], work) else 1
         # all
         cells = _cells(a.cells)
         out = Path(a.out) if a.out else config.LIB_DIR
@@ -119,13 +127,16 @@ def main(argv: list[str] | None = None) -> int:
         for n in notes:
             print(f"note: {n}")
         print(f"wrote {p}")
-        print(f"wrote {liberty.write(a.corner, cells, out / f'{site}__{a.corner}.lib')}")
+        corners = [a.corner] if a.corner else cards.liberty_corners()
+        for k in corners:
+            print(f"wrote {liberty.write(k, cells, out / f'{site}__{k}.lib')}")
         print(f"wrote {verilog.write(cells, out / f'{site}.v')}")
         print(f"wrote {cdllib.write(cells, out / f'{site}.cdl')}")
         names = [config.full_name(c) for c in cells]
         ok = _gate("LEF gate", lefcheck.check(out / f"{site}.lef", names))
-        ok &= _gate("Liberty gate", libcheck.check(out / f"{site}__{a.corner}.lib", names))
-        ok &= run_readbacks(out, a.corner, config.build_dir() / "views" / "readback")
+        for k in corners:
+            ok &= _gate(f"Liberty gate ({k})", libcheck.check(out / f"{site}__{k}.lib", names))
+        ok &= run_readbacks(out, corners, config.build_dir() / "views" / "readback")
         return 0 if ok else 1
     except (ViewError, config.ConfigError, tools.ToolMissing) as e:
         print(f"views {a.command}: {e}", file=sys.stderr)

@@ -5,7 +5,7 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from .. import config
+from .. import cards, config
 from . import ViewError
 from .render import write_whole
 
@@ -49,7 +49,7 @@ def read_cell(cell: str) -> tuple[str, list[str]]:
 
 def cdl_text(cells: list[str]) -> str:
     if not cells:
-        raise ViewError("no cells to write (no cells/<cell>/<cell>.stick in the registry)")
+        raise ViewError("no cells to write (no cells/<cell>/cell.yaml in the registry)")
     lib = config.template()["site"]["name"]
     parts = [f"* {lib}: CDL of the qc12t library (quorumcells library specification, §4),\n"
              f"* each cell's CDL from build/cells/<cell>/, written by its Hdl21 module.\n"]
@@ -65,7 +65,7 @@ def cdl_text(cells: list[str]) -> str:
 
 
 def write(cells: list[str] | None = None, out: Path | None = None) -> Path:
-    return write_whole(out or default_path(), cdl_text(config.cells() if cells is None else cells))
+    return write_whole(out or default_path(), cdl_text(cards.cells() if cells is None else cells))
 
 
 def verilog_expr(func: str) -> str:

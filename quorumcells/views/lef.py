@@ -7,7 +7,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from .. import config
+from .. import cards, config
 from . import ViewError
 from .layout import CellLayout, read_layout
 from .render import render, write_whole
@@ -52,7 +52,7 @@ def macro(lay: CellLayout) -> dict:
 
 def lef_text(cells: list[str]) -> tuple[str, list[str]]:
     if not cells:
-        raise ViewError("no cells to write (no cells/<cell>/<cell>.stick in the registry)")
+        raise ViewError("no cells to write (no cells/<cell>/cell.yaml in the registry)")
     macros, notes = [], []
     for c in cells:
         lay = read_layout(c)
@@ -62,5 +62,5 @@ def lef_text(cells: list[str]) -> tuple[str, list[str]]:
 
 
 def write(cells: list[str] | None = None, out: Path | None = None) -> tuple[Path, list[str]]:
-    text, notes = lef_text(config.cells() if cells is None else cells)
+    text, notes = lef_text(cards.cells() if cells is None else cells)
     return write_whole(out or default_path(), text), notes

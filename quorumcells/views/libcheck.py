@@ -24,7 +24,7 @@ import math
 from pathlib import Path
 
 from .. import config
-from . import logic
+from .. import logic
 
 PG = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")

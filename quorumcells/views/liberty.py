@@ -18,10 +18,12 @@ import json
 import math
 from pathlib import Path
 
-from .. import config
+from .. import cards, config
 from . import ViewError
-from . import logic
-from .cellmodel import POWER_PINS, model
+from .. import logic
+from ..cards import family_of
+from ..families import POWER_PINS
+from ..stategraph import liberty_arcs
 from .layout import pins_path, read_sidecar
 from .render import render, write_whole
 
@@ -111,7 +113,7 @@ def _state_key(st: dict, pins) -> tuple:
 
 def cell_entry(cell: str, corner: str, data: dict) -> dict:
     """The template's view of one characterised cell, after the checks."""
-    m = model(cell)
+    m = family_of(cell)
     name = config.full_name(cell)
     crn = config.corner(corner)
     lib = config.spec()["liberty"]
@@ -162,7 +164,7 @@ def cell_entry(cell: str, corner: str, data: dict) -> dict:
 
         if set(data["outputs"]) != set(m.outputs):
             raise ViewError(f"{w}: outputs {sorted(data['outputs'])}, model {list(m.outputs)}")
-        want_arcs = {(o, r): s for o, r, s in m.arcs}
+        want_arcs = {(o, r): s for o, r, s in liberty_arcs(m)}
         got_arcs = {}
         for a in data["arcs"]:
             key = (a["pin"], a["related_pin"])
@@ -269,14 +271,14 @@ def tap_entry(cell: str) -> dict:
 
 def liberty_text(cells: list[str], corner: str) -> str:
     if not cells:
-        raise ViewError("no cells to write (no cells/<cell>/<cell>.stick in the registry)")
+        raise ViewError("no cells to write (no cells/<cell>/cell.yaml in the registry)")
     crn = config.corner(corner)
     if "liberty" not in crn.get("use", []):
         raise ViewError(f"corner {corner} is not a Liberty corner of the spec")
     lib = config.spec()["liberty"]
     entries = []
     for c in cells:
-        m = model(c)
+        m = family_of(c)
         if m.kind == "tap":
             entries.append(tap_entry(c))
         else:
@@ -292,5 +294,5 @@ def liberty_text(cells: list[str], corner: str) -> str:
 
 
 def write(corner: str, cells: list[str] | None = None, out: Path | None = None) -> Path:
-    text = liberty_text(config.cells() if cells is None else cells, corner)
+    text = liberty_text(cards.cells() if cells is None else cells, corner)
     return write_whole(out or default_path(corner), text)

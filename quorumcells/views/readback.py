@@ -7,8 +7,9 @@ specification, §8) and judge their output, not their exit code.
   of the table grid) and Yosys `read_liberty -lib`.
 - LEF: OpenROAD read_lef after the kit's sky130hd tech LEF; the masters,
   sizes, sites and pins it reports must be those of the LEF.
-- Verilog: Icarus Verilog (compile, and simulate every cell's function: the
-  C-element follows when its inputs agree and holds while they differ) and
+- Verilog: Icarus Verilog (compile, and simulate every cell through the
+  covering walk of its family's state graph against the family's next-state
+  function) and
   Yosys (read_verilog -specify, hierarchy, proc, check -assert).
 
 Any error or warning line is a failure, save one named exception: Yosys'
@@ -25,8 +26,9 @@ from pathlib import Path
 
 from .. import config, tools
 from . import ViewError
-from . import lefcheck, logic
-from .cellmodel import model
+from .. import stategraph
+from . import lefcheck
+from ..cards import family_of
 
 BAD = re.compile(r"\b(error|warning)\b", re.IGNORECASE)
 DONE = "QC_READBACK_DONE"
@@ -153,7 +155,7 @@ def sta_liberty(lib_path: Path, workdir: Path) -> dict:
     lib = _parse_lib(lib_path)
     cells = _lib_cells(lib)
     inv = config.full_name("inv_1")
-    cels = sorted(n for n in cells if model(n[len(config.prefix()):]).kind == "celement")
+    cels = sorted(n for n in cells if family_of(n[len(config.prefix()):]).kind == "celement")
     if inv not in cells or not cels:
         raise ReadbackError(f"{lib_path}: the read-back netlist needs {inv} and a C-element; "
                             f"cells are {sorted(cells)}")
@@ -388,7 +390,7 @@ def _testbench(cells: list[str]) -> tuple[str, int]:
     lines = ["`timescale 1ns / 1ps", "module qc_tb;"]
     body, n = [], 0
     for c in cells:
-        m = model(c)
+        m = family_of(c)
         if m.kind == "tap":
             lines.append(f"  {config.full_name(c)} u_{c} ();")
             continue
@@ -398,22 +400,12 @@ def _testbench(cells: list[str]) -> tuple[str, int]:
             lines.append(f"  wire {c}_{p};")
         conns = ", ".join(f".{p}({c}_{p})" for p in m.inputs + m.outputs)
         lines.append(f"  {config.full_name(c)} u_{c} ({conns});")
-        if m.kind == "combinational":
-            steps = []
-            for st in logic.static_states_combinational(list(m.inputs), m.functions):
-                steps.append(({p: st[p] for p in m.inputs}, {o: st[o] for o in m.outputs}))
-        else:
-            # C-element: agree -> follow, disagree -> hold, through every single-input change
-            seq = [(0, 0), (1, 0), (1, 1), (0, 1), (0, 0), (0, 1), (1, 1), (1, 0), (0, 0)]
-            ins, rows = logic.parse_statetable(" ".join(m.inputs), m.table)
-            q, steps = None, []
-            for a, b in seq:
-                env = dict(zip(m.inputs, (a, b)))
-                nxt = logic.statetable_next(ins, rows, env, q if q is not None else 0)
-                if q is None and a != b:
-                    raise ViewError("testbench sequence must start with agreeing inputs")
-                q = nxt
-                steps.append((env, {o: q for o in m.outputs}))
+        # the family's covering walk (every arc of its state graph), from the
+        # initial state: the model must give the next-state function's outputs
+        ins0, outs0 = stategraph.initial_state(m)
+        steps = [(dict(zip(m.inputs, ins0)), dict(zip(m.outputs, outs0)))]
+        for arc in stategraph.covering_walk(m):
+            steps.append((dict(zip(m.inputs, arc.dst[0])), dict(zip(m.outputs, arc.dst[1]))))
         for env, want in steps:
             body.append("    " + " ".join(f"{c}_{p} = 1'b{v};" for p, v in env.items()) + " #10;")
             for o, v in want.items():
@@ -469,7 +461,7 @@ def yosys_verilog(v_path: Path, workdir: Path) -> dict:
     if not cells:
         raise ReadbackError(f"{v_path}: no qc12t module")
     want = sorted(config.full_name(c) for c in cells)
-    latches = {config.full_name(c): model(c).node for c in cells if model(c).kind == "celement"}
+    latches = {config.full_name(c): family_of(c).node for c in cells if family_of(c).kind == "celement"}
     out = {}
     for tag, define in (("plain", ""), ("pp", " -DUSE_POWER_PINS")):
         cp, text = _run("yosys", ["-p", f"read_verilog -noblackbox -specify{define} {v_path}; hierarchy; proc; "

@@ -1,9 +1,8 @@
-"""What each benched cell does: its pins, its next-state function, and the
-state graph the benches walk.
+"""The state graph the benches walk, derived from a cell's family.
 
-A static cell is given by its inputs, its outputs and a function
-next(inputs, outputs) -> outputs (the outputs' previous values make a
-C-element hold). A stable state is an (inputs, outputs) pair that the
+A cell's family (quorumcells.families, named by its card) gives its inputs,
+its outputs and a function next(inputs, outputs) -> outputs (the outputs'
+previous values make a C-element hold). A stable state is an (inputs, outputs) pair that the
 function maps to itself; an arc is one input changing in a stable state
 (quorumcells library specification, §5.1 item 1; "Voltage Scaling on
 C-Elements", section II, figure 1(b) for the 2-input C-element's graph).
@@ -12,7 +11,9 @@ from __future__ import annotations
 
 from collections import deque
 from dataclasses import dataclass
-from typing import Callable
+
+from quorumcells import cards, config
+from quorumcells.families import Family
 
 State = tuple[tuple[int, ...], tuple[int, ...]]     # (input values, output values)
 
@@ -21,35 +22,17 @@ class UnknownCell(RuntimeError):
     pass
 
 
-@dataclass(frozen=True)
-class Function:
-    kind: str
-    inputs: tuple[str, ...]
-    outputs: tuple[str, ...]
-    next: Callable[[tuple[int, ...], tuple[int, ...]], tuple[int, ...]]
-
-
-def _inv(i, o):
-    return (1 - i[0],)
-
-
-def _c2(i, o):
-    a, b = i
-    q = o[0]
-    return (1 if a + b + q >= 2 else 0,)
-
-
-INVERTER = Function("inverter", ("A",), ("Y",), _inv)
-C2 = Function("c2", ("A", "B"), ("Q",), _c2)
+# A cell's function is its family (quorumcells.families): inputs, outputs and
+# next(inputs, outputs) -> outputs.
+Function = Family
 
 
 def function_of(cell: str) -> Function:
-    """The function of a library cell, by its name's family (§4 pin names)."""
-    if cell.startswith("inv_"):
-        return INVERTER
-    if cell.startswith("c2_"):
-        return C2
-    raise UnknownCell(f"no bench function known for cell {cell!r}")
+    """The function of a library cell: the family its card names."""
+    try:
+        return cards.family_of(cell)
+    except config.ConfigError as e:
+        raise UnknownCell(str(e)) from e
 
 
 # -- the state graph --------------------------------------------------------
@@ -94,7 +77,7 @@ def arcs(f: Function) -> list[Arc]:
             new_in = tuple(1 - v if j == k else v for j, v in enumerate(ins))
             new_out = tuple(f.next(new_in, outs))
             if (new_in, new_out) not in stable:
-                raise UnknownCell(f"{f.kind}: arc {pin} from {st} ends in no stable state")
+                raise UnknownCell(f"{f.name}: arc {pin} from {st} ends in no stable state")
             result.append(Arc(pin, bool(new_in[k]), st, (new_in, new_out)))
     return result
 
@@ -109,7 +92,7 @@ def initial_state(f: Function) -> State:
         if nxt == outs:
             return ins, outs
         outs = nxt
-    raise UnknownCell(f"{f.kind}: all-low inputs reach no stable state")
+    raise UnknownCell(f"{f.name}: all-low inputs reach no stable state")
 
 
 def covering_walk(f: Function) -> list[Arc]:
@@ -138,7 +121,7 @@ def covering_walk(f: Function) -> list[Arc]:
             if nxt not in prev:
                 prev[nxt] = (node, a)
                 q.append(nxt)
-    raise UnknownCell(f"{f.kind}: no walk covers every arc")
+    raise UnknownCell(f"{f.name}: no walk covers every arc")
 
 
 @dataclass(frozen=True)
@@ -155,6 +138,13 @@ class TimingArc:
         return "&".join(p if v else f"!{p}" for p, v in side)
 
 
+def liberty_arcs(f: Function) -> tuple[tuple[str, str, str], ...]:
+    """(output, related_pin, timing_sense) of each timing arc."""
+    if not f.inputs:
+        return ()
+    return tuple((ta.pin, ta.related_pin, ta.sense) for ta in timing_arcs(f))
+
+
 def timing_arcs(f: Function) -> list[TimingArc]:
     """For each input and output: the graph arcs on which a change of the
     input moves the output. A cell where one direction has more than one
@@ -166,7 +156,7 @@ def timing_arcs(f: Function) -> list[TimingArc]:
     result = []
     for (pin, out), d in sorted(found.items()):
         if len(d.get(True, [])) != 1 or len(d.get(False, [])) != 1:
-            raise UnknownCell(f"{f.kind}: {pin}->{out} has {len(d.get(True, []))} rising and "
+            raise UnknownCell(f"{f.name}: {pin}->{out} has {len(d.get(True, []))} rising and "
                               f"{len(d.get(False, []))} falling arcs; one of each is handled")
         r, fl = d[True][0], d[False][0]
         if r.rise and not fl.rise:
@@ -174,6 +164,6 @@ def timing_arcs(f: Function) -> list[TimingArc]:
         elif fl.rise and not r.rise:
             sense = "negative_unate"
         else:
-            raise UnknownCell(f"{f.kind}: {pin}->{out} is not unate")
+            raise UnknownCell(f"{f.name}: {pin}->{out} is not unate")
         result.append(TimingArc(out, pin, sense, r, fl))
     return result
