@@ -60,11 +60,17 @@ _BENIGN = re.compile(r"^\s*(ngspice \d+ ->|source \S+$|binary raw file)", re.IGN
 
 _COUNTER = itertools.count(1)
 _started = 0
+_transients = 0
 
 
 def processes_started() -> int:
     """ngspice processes started by this Python process so far."""
     return _started
+
+
+def transients_run() -> int:
+    """Transient analyses run by this Python process so far."""
+    return _transients
 
 
 class SimError(RuntimeError):
@@ -192,6 +198,8 @@ class Session:
     def tran(self, tstep: float, tstop: float, tmax: float, vectors: list[str],
              name: str = "tran") -> dict:
         """Run a transient; return {vector: numpy array} incl. 'time'."""
+        global _transients
+        _transients += 1
         text = self.cmd(f"tran {tstep!r} {tstop!r} 0 {tmax!r}")
         if "No. of Data Rows" not in text:
             raise self.fail(f"transient wrote no data; see {self.log_path}")
