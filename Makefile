@@ -38,7 +38,7 @@ endif
 VMIN_CORNERS := $(VMIN_TARGET) $(VMIN_LISTED)
 
 .PHONY: all help venvs layout cdl drc lvs pex vmin char views datasheet kit unmet test \
-        bench benchmark clean
+        bench correlation benchmark clean
 
 help:
 	@echo "make                 build every cell, lib/ views and docs/datasheet.md"
@@ -54,7 +54,8 @@ help:
 	@echo "make kit             the kit's inv_1 and maj3_1 through the same extraction and benches"
 	@echo "make views           lib/: LEF, Liberty, Verilog, CDL"
 	@echo "make datasheet       docs/datasheet.md"
-	@echo "make bench           the independent SPICE bench against the Liberty and the datasheet"
+	@echo "make bench           the independent SPICE bench against every Liberty and the datasheet"
+	@echo "make correlation     OpenSTA against ngspice on a chain of extracted cells, every Liberty corner"
 	@echo "make benchmark       wall time and ngspice processes per cell and corner"
 	@echo "make unmet           print the list of unmet figures"
 
@@ -119,8 +120,13 @@ $$(B)/%/vmin.$(1).done: $$(B)/%/pex.done $$(B)/inv_1/pex.done $$(CHARSRC)
 endef
 $(foreach k,$(VMIN_LISTED),$(eval $(call vmin_listed,$(k))))
 
+# the input edge of the Liberty tables at each corner: the shape the library's
+# inv_1 makes (quorumcells library specification, §4)
 define char_corner
-$$(B)/%/char.$(1).done: $$(B)/%/pex.done $$(B)/inv_1/pex.done $$(CHARSRC)
+$$(B)/inv_1/edge.$(1).done: $$(B)/inv_1/pex.done $$(CHARSRC)
+	$$(PY) -m quorumcells.char.edges --corner $(1)
+	touch $$@
+$$(B)/%/char.$(1).done: $$(B)/%/pex.done $$(B)/inv_1/pex.done $$(B)/inv_1/edge.$(1).done $$(CHARSRC)
 	$$(PY) -m quorumcells.char.characterise $$* --corner $(1)
 	touch $$@
 endef
@@ -171,7 +177,18 @@ endef
 $(foreach k,$(LIBERTY_CORNERS),$(eval $(call bench_corner,$(k))))
 BENCH_DONE := $(foreach k,$(LIBERTY_CORNERS),$(B)/bench.$(k).done)
 
-all: docs/datasheet.md $(BENCH_DONE)
+# OpenSTA with each corner's Liberty against ngspice on a chain of extracted
+# cells (§4, `correlation` in the spec's numbers): a gate of the build
+define correlation_corner
+$$(B)/correlation.$(1).done: $$(B)/views.done
+	$$(PY) -m quorumcells.views.correlation --corner $(1)
+	touch $$@
+endef
+$(foreach k,$(LIBERTY_CORNERS),$(eval $(call correlation_corner,$(k))))
+CORRELATION_DONE := $(foreach k,$(LIBERTY_CORNERS),$(B)/correlation.$(k).done)
+correlation: $(CORRELATION_DONE)
+
+all: docs/datasheet.md $(BENCH_DONE) $(CORRELATION_DONE)
 
 unmet: | venvs
 	$(PY) -m quorumcells.unmet

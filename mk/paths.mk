@@ -5,14 +5,15 @@ VENV_PY     ?= .venv/py
 PY          ?= $(VENV_PY)/bin/python
 HDLPY       ?= $(VENV_HDL)/bin/python
 B           ?= build/cells
-# the spec's corners (tests/test_makefile.py compares them with the spec's numbers)
+# the corner of the one-cell, one-step commands (make char CELL=c CORNER=k); the
+# build runs every corner the spec lists (build/cells.mk, from the spec)
 CORNER      ?= tt_025C_0v50
-VMIN_LISTED := ss_n40C_0v50 ss_125C_0v50
 PYSRC       := quorumcells/config.py quorumcells/tools.py $(wildcard quorumcells/pcells/*.py quorumcells/stick/*.py)
 TECHSRC     := tech/template.yaml tech/sky130a.yaml
-VIEWSRC     := $(wildcard quorumcells/views/*.py quorumcells/views/templates/*)
+FAMSRC      := quorumcells/families.py quorumcells/stategraph.py quorumcells/logic.py quorumcells/cards.py
+VIEWSRC     := $(wildcard quorumcells/views/*.py quorumcells/views/templates/*) $(FAMSRC)
 SIGNOFFSRC  := $(wildcard quorumcells/signoff/*.py quorumcells/signoff/tcl/*.tcl)
-CHARSRC     := $(wildcard quorumcells/char/*.py quorumcells/char/decks/*)
+CHARSRC     := $(wildcard quorumcells/char/*.py quorumcells/char/decks/*) $(FAMSRC)
 export PDK_ROOT ?= /opt/pdk
 export OMP_NUM_THREADS := 1
 # jobs at once: the cores there are (nproc obeys OMP_NUM_THREADS, set to 1 above)

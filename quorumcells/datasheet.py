@@ -1,9 +1,10 @@
 """Write docs/datasheet.md from the run folders (quorumcells library
-specification, §4): per cell and corner, area, Vmin (§5), delay and energy
-per transition averaged over arcs, leakage averaged over static states; and
-the same figures of the kit's cells listed in compare/kit_cells.yaml (its
-inv_1, and its maj3_1 wired as a C-element), extracted by the same
-extraction and simulated by the same benches at the same corner.
+specification, §4): per characterised cell (its card) and Liberty corner of
+§6, area, Vmin (§5, at the corners §6 lists for it), delay and energy per
+transition averaged over arcs, leakage averaged over static states; and the
+same figures of the kit's cells listed in compare/kit_cells.yaml (its inv_1,
+and its maj3_1 wired as a C-element) at the Vmin target corner, extracted by
+the same extraction and simulated by the same benches.
 
 Every figure names the run that made it (command, corner, commit). A missing
 result is an error: nothing is written as a blank or a zero.
@@ -39,19 +40,27 @@ def _num(d: dict, key: str, where: Path) -> float:
     return float(v)
 
 
+def vmin_path(folder: Path, corner: str) -> Path:
+    """The Vmin result of a cell at a corner (quorumcells.char.vmin's names)."""
+    target = config.spec()["vmin"]["target_corner"]
+    return folder / "vmin" / ("vmin.json" if corner == target else f"vmin.{corner}.json")
+
+
 def row(name: str, folder: Path, corner: str, vmin_cells: set[str], runs: list[str]) -> str:
     ch_p = folder / "char" / f"{corner}.json"
     ch = _load(ch_p)
     ds = ch.get("datasheet")
     if not isinstance(ds, dict):
         raise DatasheetError(f"{ch_p}: no datasheet part")
+    if ch.get("corner") != corner:
+        raise DatasheetError(f"{ch_p}: corner {ch.get('corner')!r}, not {corner}")
     vmin = "not measured"
     vrun = ""
-    if name in vmin_cells:
-        vp = folder / "vmin" / "vmin.json"
+    if name in vmin_cells and "vmin" in config.corner(corner)["use"]:
+        vp = vmin_path(folder, corner)
         v = _load(vp)
-        if not v.get("agree"):
-            raise DatasheetError(f"{vp}: stepped and bisection Vmin disagree")
+        if v.get("corner", corner) != corner or not v.get("agree"):
+            raise DatasheetError(f"{vp}: not an agreed Vmin at {corner}")
         vmin = f"{v['stepped']['vmin_v']:.2f}"
         vrun = _run_text(v.get("run", {}), v.get("corner", corner))
     run = _run_text(ch.get("run", {}), corner)
@@ -70,24 +79,31 @@ def _run_text(run: dict, corner: str) -> str:
 def write(out: Path | None = None) -> Path:
     spec = config.spec()
     B = config.build_dir()
-    corner = spec["vmin"]["target_corner"]
-    vmin_cells = set(spec["vmin"]["central_cells"]) | {"inv_1"}
-    cells = [c for c in cards.cells() if c != spec["template"]["tap"]["cell"]]
+    vm = spec["vmin"]
+    target = vm["target_corner"]
+    cs = cards.cards()
+    cells = [c.cell for c in cs if c.characterise]
+    vmin_cells = {c.cell for c in cs if c.vmin}
     runs: list[str] = []
     lines = ["# qc12t datasheet", "",
              "Written by `make` (quorumcells/datasheet.py) from the run folders; do not edit.",
              "Figures of the quorumcells library specification, §4: delay and energy per",
              "transition averaged over the output-switching arcs, with an inv_1 driver and a",
              "load of four inv_1 inputs (FO4); leakage averaged over the static states; Vmin",
-             "by §5.1 (stepped from 1.80 V by 0.01 V, confirmed by bisection). All on Magic's",
-             "extracted netlists with parasitic capacitance, ngspice 45, the kit's models.", "",
-             "## qc12t cells", "", HEADER, "|---|---|---|---|---|---|---|---|"]
-    for c in cells:
-        lines.append(row(c, B / "cells" / c, corner, vmin_cells, runs))
-    vm = spec["vmin"]
-    vcorners = [vm["target_corner"]] + list(vm["listed_corners"])
-    lines += ["", "## Vmin by corner (§5.2)", "",
-              f"Target {vm['target_v']:.2f} V at {vm['target_corner']}; at the other corners a Vmin above",
+             "by §5.1 (stepped from 1.80 V by 0.01 V, confirmed by bisection), at the corners",
+             "§6 lists for Vmin (elsewhere: not measured). All on Magic's extracted netlists",
+             "with parasitic capacitance, ngspice 45, the kit's models; one table per Liberty",
+             "corner of §6.", ""]
+    for k in cards.liberty_corners():
+        crn = config.corner(k)
+        lines += [f"## qc12t cells at {k} ({crn['section']}, {crn['temp_c']} C, "
+                  f"{float(crn['vdd_v']):.2f} V)", "", HEADER, "|---|---|---|---|---|---|---|---|"]
+        for c in cells:
+            lines.append(row(c, B / "cells" / c, k, vmin_cells, runs))
+        lines.append("")
+    vcorners = [target] + list(vm["listed_corners"])
+    lines += ["## Vmin by corner (§5.2)", "",
+              f"Target {vm['target_v']:.2f} V at {target}; at the other corners a Vmin above",
               f"{vm['target_v']:.2f} V goes on the list of unmet figures.", "",
               "| cell | " + " | ".join(f"{k} (V)" for k in vcorners) + " | run |",
               "|---|" + "---|" * len(vcorners) + "---|"]
@@ -96,7 +112,7 @@ def write(out: Path | None = None) -> Path:
             continue
         vals, texts = [], []
         for k in vcorners:
-            vp = B / "cells" / c / "vmin" / ("vmin.json" if k == vm["target_corner"] else f"vmin.{k}.json")
+            vp = vmin_path(B / "cells" / c, k)
             v = _load(vp)
             if v.get("corner", k) != k or not v.get("agree"):
                 raise DatasheetError(f"{vp}: not an agreed Vmin at {k}")
@@ -104,13 +120,13 @@ def write(out: Path | None = None) -> Path:
             texts.append(_run_text(v.get("run", {}), k))
         runs.append(f"- R{len(runs) + 1}: {c} Vmin: " + "; ".join(texts))
         lines.append(f"| {c} | " + " | ".join(vals) + f" | R{len(runs)} |")
-    lines += ["", "## The kit's cells, for comparison", "",
+    lines += ["", f"## The kit's cells, for comparison, at {target}", "",
               "Read where they lie in the kit, extracted by the same Magic extraction and",
               "simulated by the same benches at the same corner.", "",
               HEADER, "|---|---|---|---|---|---|---|---|"]
     kit = {k: v["note"] for k, v in config.kit_compare().items()}
     for k in kit:
-        lines.append(row(k, B / "kit" / k, corner, set(kit), runs))
+        lines.append(row(k, B / "kit" / k, target, set(kit), runs))
     lines += ["", "Kit rows: " + "; ".join(f"{k}: {v}" for k, v in kit.items()) + ".",
               "", "## Runs", ""] + runs + [""]
     out = Path(out or config.DOCS_DIR / "datasheet.md")

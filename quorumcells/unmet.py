@@ -72,17 +72,27 @@ def collect() -> list[dict]:
         rows.append({"section": section, "item": item, "reason": reason})
 
     built = set(cards.cells())
+    cs = {c.cell: c for c in cards.cards()}
     B = config.build_dir() / "cells"
     # --- cells (§9, §10) and their sign-off
     for sec, key in (("§9", "first_release"), ("§10", "phase2")):
         for c in spec[key]["cells"]:
             if c not in built:
-                add(sec, f"cell {c}", "not built (no stick file and Hdl21 module under cells/)")
+                add(sec, f"cell {c}", "not built (no folder with its card, stick file and "
+                                      "Hdl21 module under cells/)")
     for c in sorted(built):
         for step in ("drc", "lvs"):
             v = _json(B / c / step / f"{step}.json")
             if not v or v.get("pass") is not True:
                 add("§8", f"{c} {step}", "no passing verdict in this build")
+    # --- function (§8): the cards say which test each cell gets
+    fc = ", ".join(spec["functional_corners"])
+    for c in sorted(built):
+        if cs[c].functional:
+            add("§8", f"function of {c} at {fc}", "not built: no test drives the extracted "
+                "netlist against the Verilog model")
+        if cs[c].dc_test:
+            add("§8", f"stated DC test of {c}", "not built")
     # --- Vmin (§5.2)
     vm = spec["vmin"]
     for c in vm["central_cells"]:
@@ -98,24 +108,41 @@ def collect() -> list[dict]:
             add("§5.2", f"Vmin {c} at {vm['target_corner']}",
                 f"Vmin {v['stepped']['vmin_v']:.2f} V > target {vm['target_v']:.2f} V")
     for corner in vm["listed_corners"]:
-        for c in sorted(built - {"tap_1"}):
+        for c in sorted(c for c in built if cs[c].vmin):
             p = B / c / "vmin" / f"vmin.{corner}.json"
             v = _json(p)
-            if not v:
+            if not v or "stepped" not in v:
                 add("§5.2", f"Vmin {c} at {corner}", "not measured")
+            elif not v.get("agree"):
+                add("§5.2", f"Vmin {c} at {corner}", "stepped and bisection results disagree")
             elif v["stepped"]["vmin_v"] > vm["target_v"] + 1e-9:
-                add("§5.2", f"Vmin {c} at {corner}", f"Vmin {v['stepped']['vmin_v']:.2f} V > 0.50 V")
-    # --- corners, Liberty, datasheet (§4, §6)
+                add("§5.2", f"Vmin {c} at {corner}",
+                    f"Vmin {v['stepped']['vmin_v']:.2f} V > {vm['target_v']:.2f} V")
+    # --- corners, Liberty, datasheet, correlation, re-simulation (§4, §6, §8)
     ds = config.DOCS_DIR / "datasheet.md"
     ds_text = ds.read_text() if ds.is_file() else ""
-    for cn in spec["corners"]:
-        name = cn["name"]
-        if "liberty" in cn["use"]:
-            lib = config.LIB_DIR / f"qc12t__{name}.lib"
-            if not lib.is_file():
-                add("§6", f"Liberty {lib.name}", "corner not characterised")
-            if f"| {name} |" not in ds_text:
-                add("§4", f"datasheet at {name}", "no datasheet rows for this corner")
+    site = spec["template"]["site"]["name"]
+    charcells = sorted(c for c in built if cs[c].characterise)
+    for name in cards.liberty_corners():
+        lib = config.LIB_DIR / f"{site}__{name}.lib"
+        lib_text = lib.read_text() if lib.is_file() else ""
+        if not lib_text:
+            add("§6", f"Liberty {lib.name}", "corner not characterised")
+        else:
+            for c in charcells:
+                if f'cell ("{config.full_name(c)}")' not in lib_text:
+                    add("§6", f"Liberty {lib.name}: {c}", "cell not in the corner's Liberty")
+        for c in charcells:
+            if f"| {c} | {name} |" not in ds_text:
+                add("§4", f"datasheet {c} at {name}", "no datasheet row")
+        v = _json(config.build_dir() / "correlation" / f"{name}.json")
+        if not v or v.get("pass") is not True:
+            add("§4", f"timing correlation at {name}", "no passing verdict in this build"
+                if v is None else "OpenSTA and ngspice differ beyond correlation.max_error")
+        rep = config.build_dir() / "bench" / f"report.{name}.txt"
+        if not rep.is_file() or "RESULT: PASS" not in rep.read_text():
+            add("§8", f"re-simulation at {name}", "no passing report of the independent bench "
+                "in this build")
     for view in ("qc12t.lef", "qc12t.v", "qc12t.cdl"):
         if not (config.LIB_DIR / view).is_file():
             add("§4", f"view lib/{view}", "not written")

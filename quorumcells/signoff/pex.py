@@ -132,7 +132,9 @@ def sim_check(spice: Path, top: str, ports: list[str], rundir: Path) -> dict:
     lines += [f"print v({p})" for p in ports]
     lines += ["quit", ".endc", ".end", ""]
     deck.write_text("\n".join(lines))
-    (rundir / ".spiceinit").write_text("set num_threads=1\n")
+    # the compatibility mode of the characteriser and the bench (the kit's own
+    # libs.tech/ngspice/spinit settings), one thread
+    (rundir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     r = run_tool([ngspice, "-b", deck.name], rundir, rundir / "ngspice.log",
                  env={"OMP_NUM_THREADS": "1"})
     bad = [ln for ln in r.text.splitlines()

@@ -19,29 +19,52 @@ PyYAML, numpy) for the rest. CI runs `bash .ci/run`, which calls `make test`.
 
 ## The pipeline (the Makefile)
 
+    cells/<cell>/cell.yaml    --quorumcells.cards-->       build/cells.mk (the cell lists)
     cells/<cell>/<cell>.stick --stick compiler + PCells--> GDS --Magic--> .mag
     cells/<cell>/<cell>.py    --Hdl21-->                   CDL
     -> DRC (Magic drc(full), KLayout sky130A_mr.drc, on abutment contexts with tap_1)
     -> LVS (Magic extraction, netgen, port order) -> extraction with parasitic C
-    -> Vmin (stepped + bisection), characterisation (ngspice 45)
-    -> views (LEF, Liberty, Verilog, CDL in lib/) -> docs/datasheet.md
+    -> Vmin (stepped + bisection) at the spec's Vmin corners
+    -> input edge shape (inv_1) and characterisation (ngspice 45) at every Liberty corner
+    -> views (LEF, a Liberty per corner, Verilog, CDL in lib/) -> docs/datasheet.md
+    -> the independent bench and the timing correlation at every Liberty corner
 
-One cell, one step: `make drc CELL=c2_vanberkel_1`, `make lvs CELL=inv_1
-[SCHEMATIC=path]`, `make pex CELL=...`, `make vmin CELL=...`, `make char
-CELL=...`; `make help` lists them. Run folders are under `build/` (never
-committed). `make benchmark` prints wall time and ngspice processes per cell
-and corner (a benchmark, not a test).
+Every step runs at every corner of the spec that it serves (`corners` in the
+spec's numbers: Liberty at tt_025C_0v50, ss_n40C_0v50, ff_125C_0v50 and
+tt_025C_1v80; Vmin at tt_025C_0v50, ss_n40C_0v50, ss_125C_0v50). One cell,
+one step: `make drc CELL=c2_vanberkel_1`, `make lvs CELL=inv_1
+[SCHEMATIC=path]`, `make pex CELL=...`, `make vmin CELL=... [CORNER=k]`,
+`make char CELL=... [CORNER=k]`; `make help` lists them. Run folders are under
+`build/` (never committed). `make benchmark` prints wall time, ngspice
+processes and transients per cell and corner (a benchmark, not a test).
+
+## A new cell
+
+A cell is its folder, `cells/<cell>/`: the Hdl21 module `<cell>.py`, the stick
+file `<cell>.stick` and the card `cell.yaml`. The card names the cell's family
+(`quorumcells/families.py`: pins, next-state function, Liberty and Verilog
+forms) and what the cell gets: Vmin, characterisation, the functional test,
+the DC test, and the independent bench's table point at each Liberty corner
+(`quorumcells/cards.py` says each field). A new cell of a known family is
+those three files and nothing else; a new family is one entry in
+`quorumcells/families.py` and one in the bench's own table (`bench/`).
+
+All ngspice runs (characterisation, the extraction's operating-point check,
+the independent bench) set the kit's compatibility mode (`set ngbehavior=hsa`,
+`set ng_nomodcheck`, from its `libs.tech/ngspice/spinit`) and one thread.
 
 ## Where things are
 
-- `cells/<cell>/`: the cell's Hdl21 module and stick file, nothing else.
+- `cells/<cell>/`: the cell's Hdl21 module, stick file and card, nothing else.
 - `tech/template.yaml`: the template (spec §3 values, and the y values the
   project fixes); `tech/sky130a.yaml`: layers and rule values with the kit's
   rule names.
 - `quorumcells/pcells/` (gdstk PCells), `stick/` (the stick compiler and its
   file format), `signoff/` (Magic, KLayout, netgen runs and verdicts), `char/`
-  (ngspice benches), `views/` (LEF, Liberty via jinja2, Verilog, CDL),
-  `unmet.py` (the list of unmet figures), `datasheet.py`.
+  (ngspice benches), `views/` (LEF, Liberty via jinja2, Verilog, CDL, the
+  timing correlation), `families.py` (the family table), `cards.py` (the
+  cards), `stategraph.py` (state graphs from the families), `unmet.py` (the
+  list of unmet figures), `datasheet.py`.
 - `bench/`: the independent SPICE benches that re-measure the Liberty and
   datasheet figures (a gate of `make`: `make bench`).
 - `compare/kit_cells.yaml`: the kit's cells the datasheet sets beside the
