@@ -56,7 +56,7 @@ def test_lib_view_is_what_the_writer_makes_now(view, tmp_path):
     elif view == "liberty":
         p, src = liberty.write(CORNER, CELLS, out), LIB
     elif view == "verilog":
-        p, src = verilog.write(CELLS, out), V
+        p, src = verilog.write(CELLS, out, lib_dir=config.LIB_DIR), V
     else:
         p, src = cdllib.write(CELLS, out), CDL
     assert p.read_text() == text_of(src), f"{src} is stale: rerun python -m quorumcells.views all"

@@ -103,7 +103,7 @@ def main(argv: list[str] | None = None) -> int:
             print(f"wrote {liberty.write(corner, _cells(a.cells), Path(a.out) if a.out else None)}")
             return 0
         if a.command == "verilog":
-            print(f"wrote {verilog.write(_cells(a.cells), Path(a.out) if a.out else None)}")
+            print(f"wrote {verilog.write(_cells(a.cells), Path(a.out) if a.out else None, config.LIB_DIR)}")
             return 0
         if a.command == "cdl":
             print(f"wrote {cdllib.write(_cells(a.cells), Path(a.out) if a.out else None)}")
@@ -130,7 +130,7 @@ def main(argv: list[str] | None = None) -> int:
         corners = [a.corner] if a.corner else cards.liberty_corners()
         for k in corners:
             print(f"wrote {liberty.write(k, cells, out / f'{site}__{k}.lib')}")
-        print(f"wrote {verilog.write(cells, out / f'{site}.v')}")
+        print(f"wrote {verilog.write(cells, out / f'{site}.v', lib_dir=out)}")
         print(f"wrote {cdllib.write(cells, out / f'{site}.cdl')}")
         names = [config.full_name(c) for c in cells]
         ok = _gate("LEF gate", lefcheck.check(out / f"{site}.lef", names))

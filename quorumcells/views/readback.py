@@ -434,11 +434,12 @@ def icarus_verilog(v_path: Path, workdir: Path) -> dict:
     workdir.mkdir(parents=True, exist_ok=True)
     tb, n = _testbench(cells)
     (workdir / "qc_tb.v").write_text(tb)
-    cp, text = _run("iverilog", ["-DUSE_POWER_PINS", "-o", "pp.vvp", str(v_path)], workdir, "iverilog_pp.log")
+    # -Ttyp: the specify delays are (min:typ:max); the typical ones are simulated
+    cp, text = _run("iverilog", ["-Ttyp", "-DUSE_POWER_PINS", "-o", "pp.vvp", str(v_path)], workdir, "iverilog_pp.log")
     bad = _bad_lines(text)
     if bad or cp.returncode != 0:
         raise ReadbackError(f"iverilog -DUSE_POWER_PINS: rc {cp.returncode}; {bad[:5] or text[-400:]}")
-    cp, text = _run("iverilog", ["-o", "tb.vvp", "-s", "qc_tb", str(v_path), "qc_tb.v"], workdir, "iverilog.log")
+    cp, text = _run("iverilog", ["-Ttyp", "-o", "tb.vvp", "-s", "qc_tb", str(v_path), "qc_tb.v"], workdir, "iverilog.log")
     bad = _bad_lines(text)
     if bad or cp.returncode != 0:
         raise ReadbackError(f"iverilog: rc {cp.returncode}; {bad[:5] or text[-400:]}")
