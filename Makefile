@@ -56,7 +56,8 @@ help:
 	@echo "make datasheet       docs/datasheet.md"
 	@echo "make bench           the independent SPICE bench against every Liberty and the datasheet"
 	@echo "make correlation     OpenSTA against ngspice on a chain of extracted cells, every Liberty corner"
-	@echo "make benchmark       wall time and ngspice processes per cell and corner"
+	@echo "make benchmark       wall and CPU time, ngspice processes and transients per cell and"
+	@echo "                     corner, and a projection of CI time for 30 cells x 4 corners"
 	@echo "make unmet           print the list of unmet figures"
 
 # ---------------------------------------------------------------- venvs
@@ -201,7 +202,8 @@ test: all
 
 bench: $(BENCH_DONE)
 
-# a benchmark, not a test: wall time and ngspice processes per cell and corner
+# a benchmark, not a test: wall and CPU time, ngspice processes and transients per
+# cell and corner, and the projected CI time (docs/benchmark.md: what was tried)
 benchmark: | venvs
 	$(PY) -m quorumcells.char.bench
 

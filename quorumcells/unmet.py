@@ -33,7 +33,12 @@ DRC_LAYERS = ("nwell", "diff", "tap", "poly", "licon1", "npc", "li1", "mcon", "m
               "nsdm", "psdm", "lvtn")
 VMIN_FAULTS = ("settle_low_plus_step", "settle_high_minus_step", "settle_low_minus_step_passes",
                "hold_leaves_band_one_sample", "bisection_one_step_passes",
-               "bisection_two_steps_fails")
+               "bisection_two_steps_fails",
+               # §5.1 item 2 as worded in version 0.2: the settle time from the cell's
+               # own input pin, crossings interpolated between samples
+               "settle_from_pin_one_step_past", "settle_from_pin_one_step_inside_passes",
+               "interpolated_crossing_one_step_past",
+               "interpolated_crossing_one_step_inside_passes", "pin_crossing_not_found")
 
 
 def expected_faults(spec: dict) -> list[tuple[str, str]]:

@@ -1,20 +1,38 @@
 """The Vmin verdict, as pure functions on sampled waveforms (quorumcells
-library specification, §5.1).
+library specification, §5.1 item 2).
 
 An output is in its band when it is at most low_max_frac of the supply (a
 0) or at least high_min_frac of it (a 1); a value beyond a rail reads as
-the value of that rail. After an input change at t_edge the output must
-reach the expected band within settle_s and then stay in it to the end of
-the step's window, which is at least settle_s + hold_s long: the step
-passes when the last sample out of band (if any) is followed by an in-band
-sample no later than t_edge + settle_s, and the window's last sample is in
-band.
+the value of that rail. The waveforms are taken as straight lines between
+their samples (as ngspice writes them), and every crossing is found on
+those lines, not at the next sample.
+
+The settle time of a step runs from the moment the cell's own input pin
+(the inv_1 driver's output) crosses 50 % of the supply towards its new
+level: the first such crossing after the ideal source's edge. The initial
+state has no pin; its settle time runs from the start of its window. The
+output must be in its band from that moment + settle_s at the latest (the
+last crossing into the band, interpolated) and stay in it for hold_s more,
+to that moment + settle_s + hold_s; the step's window must reach that far,
+so that the whole hold is seen. From there to the next edge the output is
+not judged (the window is longer than settle_s + hold_s by the time the
+walk allows the driver).
+
+A pin crossing that cannot be found (the pin never crosses 50 % in its
+window, or already stands on its new side at the window's start), or a
+pin so late that the window holds less than settle_s + hold_s after it, is
+an undecided verdict: the step fails and its reason says "undecided" and
+names the pin. It is never a pass. A window shorter than settle_s + hold_s
+from the ideal edge, or with fewer than two samples, is a bench that
+cannot be judged at all: Undecided is raised.
 """
 from __future__ import annotations
 
 from dataclasses import dataclass
 
 import numpy as np
+
+PIN_THRESHOLD_FRAC = 0.5      # §5.1 item 2: the input pin crossing 50 % of the supply
 
 
 class Undecided(RuntimeError):
@@ -28,14 +46,18 @@ class Step:
     t_edge: float             # the ideal input edge starts
     t_end: float              # the next edge starts (end of the window)
     expect: dict              # output -> 0 or 1
+    pin: str | None = None    # the input that changes (None: the initial state)
+    pin_level: int = 0        # the pin's new level at the cell (after the driver)
 
 
 @dataclass(frozen=True)
 class Verdict:
     name: str
     ok: bool
-    output: str | None
+    output: str | None        # the output at fault, or the pin of an undecided step
     why: str
+    undecided: bool = False
+    settle_s: float | None = None   # the latest entry into the band after t_ref, when judged
 
 
 def in_band(v: np.ndarray, vdd: float, level: int, low_max_frac: float,
@@ -45,30 +67,92 @@ def in_band(v: np.ndarray, vdd: float, level: int, low_max_frac: float,
     return v <= low_max_frac * vdd
 
 
+def crossing(t0: float, v0: float, t1: float, v1: float, level: float) -> float:
+    """The time where the straight line from (t0, v0) to (t1, v1) meets
+    `level` (v0 and v1 on either side of it, v0 != v1)."""
+    return t0 + (level - v0) / (v1 - v0) * (t1 - t0)
+
+
+def pin_crossing(t: np.ndarray, v: np.ndarray, vdd: float, level: int) -> float | None:
+    """The first time the pin's waveform (samples t, v of one window) crosses
+    PIN_THRESHOLD_FRAC of the supply towards `level`, interpolated between
+    the two samples either side; None when it does not cross (it never
+    reaches the new side, or already stands there at the first sample)."""
+    th = PIN_THRESHOLD_FRAC * vdd
+    new_side = v >= th if level else v <= th
+    if len(v) == 0 or new_side[0]:
+        return None
+    k = np.nonzero(new_side)[0]
+    if not len(k):
+        return None
+    i = int(k[0])
+    return crossing(t[i - 1], v[i - 1], t[i], v[i], th)
+
+
 def judge_step(t: np.ndarray, waves: dict, vdd: float, step: Step, settle_s: float,
                hold_s: float, low_max_frac: float, high_min_frac: float) -> Verdict:
-    if step.t_end - step.t_edge < settle_s + hold_s * (1 - 1e-9):
+    """waves: name -> samples at t, for every output of step.expect and the
+    step's pin. The output is judged from the window's start to the end of
+    its hold, t_ref + settle_s + hold_s (t_ref: the pin's crossing, or the
+    window's start for the initial state), its value there interpolated."""
+    span = settle_s + hold_s
+    if step.t_end - step.t_edge < span * (1 - 1e-9):
         raise Undecided(f"{step.name}: window {step.t_end - step.t_edge:g} s is shorter "
-                        f"than settle + hold ({settle_s + hold_s:g} s)")
-    sel = (t >= step.t_edge) & (t <= step.t_end)
+                        f"than settle + hold ({span:g} s)")
+    win = (t >= step.t_edge) & (t <= step.t_end)
+    if int(np.count_nonzero(win)) < 2:
+        raise Undecided(f"{step.name}: {int(np.count_nonzero(win))} samples in its window")
+    t_ref = step.t_edge
+    if step.pin is not None:
+        if step.pin not in waves:
+            raise Undecided(f"{step.name}: no waveform of its input pin {step.pin}")
+        edge = "rise" if step.pin_level else "fall"
+        tp = pin_crossing(t[win], waves[step.pin][win], vdd, step.pin_level)
+        if tp is None:
+            return Verdict(step.name, False, step.pin,
+                           f"undecided: input pin {step.pin} does not {edge} through "
+                           f"{PIN_THRESHOLD_FRAC:.0%} of {vdd:.4g} V in its window, so the "
+                           f"settle time has no start", undecided=True)
+        if step.t_end - tp < span * (1 - 1e-9):
+            return Verdict(step.name, False, step.pin,
+                           f"undecided: input pin {step.pin} crosses "
+                           f"{PIN_THRESHOLD_FRAC:.0%} only {tp - step.t_edge:.4g} s after the "
+                           f"ideal edge; its window leaves {step.t_end - tp:.4g} s, less than "
+                           f"settle + hold ({span:g} s)", undecided=True)
+        t_ref = tp
+    t_hold = min(t_ref + span, step.t_end)
+    sel = (t >= step.t_edge) & (t <= t_hold)
     ts = t[sel]
+    tail = len(ts) == 0 or ts[-1] < t_hold
+    if tail:
+        ts = np.append(ts, t_hold)
     if len(ts) < 2:
-        raise Undecided(f"{step.name}: {len(ts)} samples in its window")
+        raise Undecided(f"{step.name}: {len(ts)} samples before the end of its hold")
+    since = "the input pin's crossing" if step.pin is not None else "the window's start"
+    latest = 0.0
     for out, level in step.expect.items():
-        ok = in_band(waves[out][sel], vdd, level, low_max_frac, high_min_frac)
+        vs = waves[out][sel]
+        if tail:
+            vs = np.append(vs, np.interp(t_hold, t, waves[out]))
+        band = "high" if level else "low"
+        ok = in_band(vs, vdd, level, low_max_frac, high_min_frac)
         if not ok[-1]:
             return Verdict(step.name, False, out,
-                           f"{out} not in its {'high' if level else 'low'} band at the "
-                           f"end of the hold ({waves[out][sel][-1]:.4g} V of {vdd:.4g} V)")
+                           f"{out} not in its {band} band at the end of the hold "
+                           f"({vs[-1]:.4g} V of {vdd:.4g} V, {t_hold - t_ref:.4g} s after "
+                           f"{since})")
         bad = np.nonzero(~ok)[0]
         if len(bad):
-            t_reach = ts[bad[-1] + 1]
-            if t_reach - step.t_edge > settle_s:
+            i = int(bad[-1])
+            edge_v = (high_min_frac if level else low_max_frac) * vdd
+            t_reach = crossing(ts[i], vs[i], ts[i + 1], vs[i + 1], edge_v)
+            if t_reach - t_ref > settle_s:
                 return Verdict(step.name, False, out,
-                               f"{out} in its {'high' if level else 'low'} band only from "
-                               f"{(t_reach - step.t_edge):.4g} s after the edge "
-                               f"(settle {settle_s:g} s, hold to the window's end)")
-    return Verdict(step.name, True, None, "")
+                               f"{out} in its {band} band only from {t_reach - t_ref:.6g} s "
+                               f"after {since} (settle {settle_s:g} s, then hold "
+                               f"{hold_s:g} s)", settle_s=t_reach - t_ref)
+            latest = max(latest, t_reach - t_ref)
+    return Verdict(step.name, True, None, "", settle_s=latest)
 
 
 def judge_walk(t: np.ndarray, waves: dict, vdd: float, steps: list[Step], settle_s: float,
@@ -76,6 +160,13 @@ def judge_walk(t: np.ndarray, waves: dict, vdd: float, steps: list[Step], settle
     """Every step's verdict, in walk order."""
     return [judge_step(t, waves, vdd, s, settle_s, hold_s, low_max_frac, high_min_frac)
             for s in steps]
+
+
+def slowest(verdicts: list[Verdict]) -> Verdict | None:
+    """The step with the greatest settle time among those judged (None: no
+    step's settle time was judged)."""
+    judged = [v for v in verdicts if v.settle_s is not None]
+    return max(judged, key=lambda v: v.settle_s) if judged else None
 
 
 def first_failure(verdicts: list[Verdict]) -> Verdict | None:

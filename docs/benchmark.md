@@ -1,0 +1,180 @@
+# Benchmark: Vmin and characterisation time
+
+What was tried to make the Vmin search (quorumcells library specification,
+§5.1) and the characterisation faster, with the figures of each run. Every
+run: ngspice 45, one thread per ngspice (`OMP_NUM_THREADS=1`,
+`set num_threads=1`), on the extracted netlists, on this machine (8 CPUs
+shared with other jobs; its load average is given where it was read). Times
+in seconds. `make benchmark` (`python -m quorumcells.char.bench`) writes the
+per-cell table and the CI projection to build/benchmark/report.md; its
+figures of one run are in the last section.
+
+## Baseline against now: c2_vanberkel_1 at tt_025C_0v50
+
+Run one after the other, one ngspice at a time, by a shell script outside
+the repository (/work/runs/h2/timing/pair.sh pair1), 2026-12-17 13:52 to
+14:01 UTC, load average 3.5 to 4.8:
+
+| job | commit e82a5a3 (worktree /work/baseline) | uncommitted tree of 2026-12-17 (HEAD bda8b12) | ratio |
+|---|---:|---:|---:|
+| Vmin, stepped + bisection: `python -m quorumcells.char.vmin c2_vanberkel_1` | 293.0 wall, 285.6 user | 72.3 wall, 70.3 user | 0.25 |
+| characterisation: `python -m quorumcells.char.characterise c2_vanberkel_1 --corner tt_025C_0v50` | 94.4 wall | 36.4 wall | 0.39 |
+| input edge shape for the tables, once per corner for every cell: `python -m quorumcells.char.edges --corner tt_025C_0v50` | (no such step) | 11.1 wall | |
+
+Both Vmin runs: 0.21 V stepped and bisected (9 bisection runs), first
+failure at 0.20 V on "A fall, ABQ 111->011". The characteriser measured is
+the one in the tree at 14:00 UTC, in the middle of an uncommitted rewrite
+(delay 174.2 ns, 2 ngspice processes, 55 transients; e82a5a3's: 171.96
+ns, 1 process); its figures are of that state only. The same Vmin pair an
+hour earlier, 13:29 to 13:35 UTC (load 1.8 to 3.0): 257.2 against 71.9
+(0.28). An earlier run of e82a5a3 on a quieter machine, 12:59 UTC (`cd
+/work/baseline && PYTHONPATH=/work/baseline OMP_NUM_THREADS=1 python -m
+quorumcells.char.vmin c2_vanberkel_1 --out /tmp/base_vmin`): Vmin 193.9
+(stepped 181.5, bisection 12.1), characterisation 59.4; the new Vmin times
+above are 0.37 of it. The same job's time moved by half
+between runs as the machine's load changed: only pairs run one after the
+other compare.
+
+## What the Vmin time went into, and what was changed
+
+The stepped scan runs the covering walk (17 windows for the C-element) at
+each of the 160 supplies from 1.80 V down to the first failure; the
+bisection ~10 more; each session loads the kit's models once (about 5 s).
+Nearly all the time is the transients. Per-walk cost of c2_vanberkel_1 at
+tt_025C_0v50 over 21 supplies (1.80 V to 0.20 V in 0.08 V steps), ngspice's
+own CPU per walk and the samples (rows) it wrote, two runs where two are
+given (`python /work/runs/h2/exp/prof2.py c2_vanberkel_1 tt_025C_0v50 ...`,
+a script outside the repository, uncommitted tree of 2026-12-17, windows of
+3 ms as now; each row's verdicts were the same: pass from 1.80 V to 0.28 V,
+fail at 0.20 V):
+
+| numerics of the Vmin session | largest step | CPU per walk | rows per walk |
+|---|---:|---:|---:|
+| gear, reltol 1e-5 (the characteriser's deck, as e82a5a3 ran Vmin) | 50 us | 1.51 | 5627 |
+| gear, reltol 1e-3 | 50 us | 0.59, 0.60 | 2224 |
+| gear, reltol 1e-3, output step 100 ns in place of 1 ns | 50 us | 0.60 | 2217 |
+| gear, reltol 1e-3 | 200 us | 0.39, 0.51 | 1496 |
+| trap, reltol 1e-3 | 200 us | 0.30 to 0.37 (4 runs) | 1120 |
+| trap, reltol 1e-3 (now) | 100 us | 0.43, 0.44 | 1358 |
+| trap, reltol 1e-3, bypass=1 | 100 us | 0.38, 0.39 | 1334 |
+| trap, reltol 1e-3, bypass=1 | 200 us | 0.25 to 0.28 (3 runs) | 1096 |
+| trap, reltol 1e-3, ideal source edge 10 ns | 200 us | 0.24, 0.27 | 1008 |
+| trap, reltol 1e-3 | 500 us | 0.29, 0.32 | 989 |
+| trap, reltol 1e-3 | 1 ms | 0.28, 0.30 | 955 |
+
+After each edge of the ideal sources ngspice restarts its step at a few ps
+and doubles it up to the largest step: about 25 rows per breakpoint, two
+breakpoints per edge, whatever the supply. That is most of the rows at low
+supplies, and why a longer largest step gains less than its ratio.
+
+Changed (quorumcells/char/vmin.py):
+- The Vmin sessions run at ngspice's own defaults, trapezoidal integration
+  and reltol 1e-3, set after every reset (the deck keeps gear and 1e-5 for
+  the characteriser's tables).
+- Largest step 100 us (hold_s / 10) in place of 50 us. It bounds the sample
+  spacing the band crossings are interpolated over; 200 us put them late
+  (next section).
+- A new supply by `alter` of the two supply sources and of the ideal
+  sources' PWL values in place of alterparam + reset: 0.021 s against 0.063
+  s of set-up per walk, the same rows (`python
+  /work/runs/h2/exp/alter.py c2_vanberkel_1 tt_025C_0v50 1.8,1.0,0.5,0.21,0.20`,
+  uncommitted tree of 2026-12-17). Every walk reads back its supply nodes
+  and ideal sources and fails by name when they are not at the supply.
+
+Tried and left out:
+- bypass=1: the whole Vmin of c2_vanberkel_1 at tt_025C_0v50 took 58.8
+  against 63.0 without it, the same Vmin (`python /work/runs/h2/cmp/opt.py
+  c2_vanberkel_1 tt_025C_0v50 "<options>" <out>`, 14:13 UTC); 7 % for an
+  option that is not ngspice's default.
+- A 10 ns ideal source edge (about 10 % less): the walk's ideal edge belongs
+  to the characteriser's deck (decks.WALK_EDGE_S).
+- A largest step of 200 us or more: the interpolated settle times came out
+  3 to 8 % late.
+- Running the stepped scan and the bisection side by side: less wall time,
+  the same CPU; on a 2-core CI the other jobs lose what this one gains.
+
+The rule is not loosened: start 1.80 V, step 0.01 V, every point down to
+the first failure, the bisection in its own session, agreement within one
+step, extracted netlists, inv_1 drivers, FO4 inv_1 load, settle_s and
+hold_s as the spec's numbers give them.
+
+## §5.1 item 2: settle time from the input pin, crossings interpolated
+
+The settle time now runs from the cell's own input pin (the inv_1 driver's
+output) crossing 50 % of the supply; each step's window is the driver's
+allowance (settle_s) + settle_s + hold_s, 3 ms, so that a slow driver is
+not counted against the cell; a pin that does not cross in its window, or
+too late for the whole hold, makes the step undecided, which fails it by
+name. The driver's 50 % delay measured on c2_vanberkel_1's walk at
+ss_n40C_0v50: up to 0.167 ms at 0.37 V, 0.313 ms at 0.35 V, 1.5 ms at 0.30
+V (`python /work/runs/h2/exp/walktime.py`, 2 ms windows, uncommitted tree
+of 2026-12-17).
+
+Accuracy of the interpolated settle time against the largest step: the
+slowest settle time of c2_vanberkel_1's walk at ss_n40C_0v50 (arc "B fall,
+ABQ 011->000"), in ms (`python /work/runs/h2/exp/margin.py c2_vanberkel_1
+ss_n40C_0v50 <tag> <options> <largest step> 0.39,0.38,0.37`, uncommitted
+tree of 2026-12-17):
+
+| numerics, largest step | 0.39 V | 0.38 V | 0.37 V |
+|---|---:|---:|---:|
+| gear, reltol 1e-5, 50 us (reference) | 0.57439 | 0.77503 | 1.04491 |
+| trap, reltol 1e-3, 50 us | 0.57423 | 0.77126 | 1.04133 |
+| trap, reltol 1e-3, 100 us (now) | 0.57297 | 0.77953 | 1.04776 |
+| trap, reltol 1e-3, 200 us | 0.61834 | 0.80835 | 1.07687 |
+| gear, reltol 1e-3, 200 us | 0.61592 | 0.84029 | 1.10809 |
+
+## Vmin: the same under the old numerics and the new
+
+Vmin (V) of inv_1 and c2_vanberkel_1 at the three Vmin corners: by
+e82a5a3 (the old rule: settle from the ideal edge, judged at the next
+sample; `make` at e82a5a3, build/cells/<cell>/vmin/), by the new rule at
+the old numerics (gear, reltol 1e-5, 50 us) and by the new rule at the new
+numerics (`python /work/runs/h2/cmp/run.py <cell> <corner> ref|new <out>`,
+outside the repository, uncommitted tree of 2026-12-17, 13:35 to 14:00
+UTC); in brackets the slowest settle time at Vmin (ms) and the first
+failure:
+
+| cell | corner | e82a5a3 | new rule, old numerics | new rule, new numerics | first failure (both) |
+|---|---|---:|---:|---:|---|
+| inv_1 | tt_025C_0v50 | 0.17 | 0.17 (0.2531) | 0.17 (0.2555) | 0.16 V, A rise: Y not in its low band at the hold's end |
+| inv_1 | ss_n40C_0v50 | 0.36 | 0.36 (0.9329) | 0.36 (0.9364) | 0.35 V, A rise: Y in band 1.267 / 1.277 ms after the pin |
+| inv_1 | ss_125C_0v50 | 0.32 | 0.32 (0.0024) | 0.32 (0.0025) | 0.31 V, A rise: Y not in its low band at the hold's end |
+| c2_vanberkel_1 | tt_025C_0v50 | 0.21 | 0.21 (0.1000) | 0.21 (0.1044) | 0.20 V, A fall ABQ 111->011: Q not in its high band at the hold's end |
+| c2_vanberkel_1 | ss_n40C_0v50 | 0.38 | 0.38 (0.7750) | 0.38 (0.7795) | 0.37 V, B fall ABQ 011->000: Q in band 1.045 / 1.048 ms after the pin |
+| c2_vanberkel_1 | ss_125C_0v50 | 0.38 | 0.38 (0.0007) | 0.38 (0.0007) | 0.37 V, A fall ABQ 111->011: Q not in its high band at the hold's end |
+
+Each bisection agreed with its stepped scan (0 steps apart). The §12 Vmin
+cases and the new ones of §5.1 item 2 are in tests/test_char_judge.py
+(61 passed, `python -m pytest -q -p no:cacheprovider tests/test_char_judge.py`,
+uncommitted tree of 2026-12-17).
+
+## `make benchmark`
+
+`python -m quorumcells.char.bench` (the defaults: inv_1 and c2_vanberkel_1,
+Vmin at the three Vmin corners, the edge shape and characterisation at the
+four Liberty corners), 2026-12-17 14:03 to 14:12 UTC, HEAD 7c12e41 with
+uncommitted changes (the characteriser in the middle of its rewrite), load
+average 2.7 to 3.6. CPU seconds (this process and its ngspice children):
+
+| cell | step | tt_025C_0v50 | ss_n40C_0v50 | ss_125C_0v50 | ff_125C_0v50 | tt_025C_1v80 | processes, transients per row |
+|---|---|---:|---:|---:|---:|---:|---|
+| inv_1 | edge shape | 8.0 | 10.1 | | 8.0 | 6.1 | 1, 1 to 15 |
+| inv_1 | Vmin | 19.3 | 18.5 | 18.9 | | | 2, 155 to 175 |
+| inv_1 | characterisation | 14.6 | 13.0 | | 18.3 | 16.1 | 2, 51 |
+| c2_vanberkel_1 | Vmin | 71.3 | 68.7 | 70.8 | | | 2, 154 to 170 |
+| c2_vanberkel_1 | characterisation | 32.1 | 26.5 | | 36.5 | 40.6 | 2, 55 |
+
+Projection (see quorumcells/char/bench.py): per cell, the mean CPU of its
+Vmin rows x 3 Vmin corners + the mean of its characterisation rows x 4
+Liberty corners, x 30 cells, + the edge shapes x 4 corners; on 2 cores
+between total / 2 and that + half the longest job. Vmin and
+characterisation only; every other step of CI is left out.
+
+- 30 cells like c2_vanberkel_1: 346 s per cell, 173.8 min of jobs, 86.9 to
+  87.5 min on 2 cores. Vmin is 211 s of the 346.
+- 30 cells like inv_1: 119 s per cell, 59.9 min of jobs, 29.9 to 30.1 min.
+
+Issue 5's 60 minutes for 30 cells x 4 corners on 2 cores is not reached by
+30 cells like c2_vanberkel_1 with these figures, before the other steps of
+CI are counted.
