@@ -151,7 +151,8 @@ SIGNOFF_DONE := $(foreach c,$(CELLS),$(B)/$(c)/drc.done $(B)/$(c)/lvs.done) $(B)
 VMIN_DONE    := $(foreach c,$(VMINCELLS),$(foreach k,$(VMIN_CORNERS),$(B)/$(c)/vmin.$(k).done))
 CHAR_DONE    := $(foreach c,$(CHARCELLS),$(foreach k,$(LIBERTY_CORNERS),$(B)/$(c)/char.$(k).done))
 
-$(B)/kit.done: $(B)/inv_1/pex.done compare/kit_cells.yaml $(CHARSRC) $(SIGNOFFSRC) | venvs
+$(B)/kit.done: $(B)/inv_1/pex.done $(B)/inv_1/edge.$(VMIN_TARGET).done compare/kit_cells.yaml \
+               $(CHARSRC) $(SIGNOFFSRC) | venvs
 	$(PY) -m quorumcells.char.kit
 	touch $@
 kit: $(B)/kit.done

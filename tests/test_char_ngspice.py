@@ -6,6 +6,7 @@ a stand-in ngspice written into the test's tmp folder.
 Planted bugs live in copies of tests/fixtures/char/qc12t__inv_1.spice in
 tmp folders; each planting function says so in its first lines.
 """
+import json
 import os
 import subprocess
 import sys
@@ -20,6 +21,7 @@ from quorumcells.char import vmin as V
 REPO = Path(__file__).resolve().parents[1]
 FIX = Path(__file__).parent / "fixtures" / "char"
 INV = FIX / "qc12t__inv_1.spice"
+EDGE = FIX / "edge_tt_025C_0v50.json"      # made by tests/fixtures/char/make_edge_fixture.py
 CORNER = config.spec()["vmin"]["target_corner"]
 
 
@@ -40,9 +42,9 @@ def vmin_args(netlist, out):
     return ["inv_1", "--netlist", str(netlist), "--driver", str(INV), "--out", str(out)]
 
 
-def char_args(netlist, out, tmp_path):
+def char_args(netlist, out, tmp_path, edge=EDGE):
     return ["inv_1", "--corner", CORNER, "--netlist", str(netlist), "--driver", str(INV),
-            "--pins", str(pins(tmp_path)), "--out", str(out)]
+            "--pins", str(pins(tmp_path)), "--edge", str(edge), "--out", str(out)]
 
 
 def assert_named_failure(cp, arc):
@@ -134,6 +136,27 @@ def test_characterise_garbled_netlist_fails(tmp_path):
     assert_named_failure(cp, "(netlist)")
 
 
+@pytest.mark.parametrize("how,text", [("missing", "edge shape missing"),
+                                      ("garbled", "not JSON"),
+                                      ("levels", "levels")])
+def test_characterise_without_its_edge_shape_fails(tmp_path, how, text):
+    """The input edge shape is the characteriser's input: missing, cut short
+    or with other levels (deliberate test bugs in copies), it fails by name
+    before any ngspice starts."""
+    edge = tmp_path / "edge.json"
+    if how == "garbled":
+        edge.write_text(EDGE.read_text()[:300])
+    elif how == "levels":
+        edge.write_text(EDGE.read_text().replace("0.95,", "0.96,", 1))
+    n0 = S.processes_started()
+    cp = run_cli("quorumcells.char.characterise", char_args(INV, tmp_path / "c", tmp_path, edge),
+                 tmp_path)
+    assert_named_failure(cp, "(edge shape)")
+    assert text in cp.stderr
+    assert "ngspice" not in cp.stderr.split("(edge shape)")[0]
+    assert S.processes_started() == n0
+
+
 def test_characterise_unknown_corner_fails(tmp_path):
     args = char_args(INV, tmp_path / "c", tmp_path)
     args[args.index(CORNER)] = "nokit_corner"
@@ -177,6 +200,18 @@ for line in sys.stdin:
         print("tran simulation(s) aborted", flush=True)
     elif line.startswith("tran") and mode == "dies":
         sys.exit(3)
+    elif line == "op" and mode in ("stepped", "ptran"):
+        print("Warning: Dynamic gmin stepping failed", flush=True)
+        print("Note: Starting true gmin stepping", flush=True)
+        if mode == "stepped":
+            print("Note: True gmin stepping completed", flush=True)
+        else:
+            print("Warning: True gmin stepping failed", flush=True)
+            print("Note: Starting source stepping", flush=True)
+            print("Warning: source stepping failed", flush=True)
+            print("Note: Transient op started", flush=True)
+            print("Note: Transient op finished successfully", flush=True)
+        print("No. of Data Rows : 1", flush=True)
     elif line == "quit":
         break
 '''
@@ -210,17 +245,70 @@ def test_simulator_failure_names_cell_corner_arc(tmp_path, monkeypatch, mode, te
     assert (tmp_path / "run" / ".spiceinit").read_text().count("set num_threads=1") == 1
 
 
+@pytest.mark.parametrize("mode,ok", [("stepped", True), ("ptran", False)])
+def test_operating_point_by_gmin_stepping_stands_but_not_by_transient_op(tmp_path, monkeypatch,
+                                                                          mode, ok):
+    """An operating point that gmin stepping reached after the Newton
+    iteration gave up is taken; one that needed ngspice's transient op (at
+    ss_n40C_0v50 it gave 3000 times the converged leakage) fails, named."""
+    monkeypatch.setenv("NGSPICE", str(stand_in(tmp_path, mode)))
+    deck = tmp_path / "d.cir"
+    deck.write_text("* d\n.end\n")
+    with S.Session(tmp_path / "run", "c2_vanberkel_1", CORNER) as s:
+        s.source(deck)
+        s.arc = "leakage !A&B&!Q"
+        if ok:
+            s.cmd("op")
+        else:
+            with pytest.raises(S.SimError) as ei:
+                s.cmd("op")
+            assert ei.value.arc == "leakage !A&B&!Q"
+            assert "source stepping failed" in str(ei.value)
+
+
+def test_edges_without_driver_netlist_fails(tmp_path):
+    out = tmp_path / "e.json"
+    cp = run_cli("quorumcells.char.edges", ["--corner", CORNER, "--driver",
+                                            str(tmp_path / "none.spice"), "--out", str(out)],
+                 tmp_path)
+    assert cp.returncode != 0 and f"inv_1 @ {CORNER}, arc (netlist)" in cp.stderr, cp.stderr
+    assert not out.exists()
+
+
+def test_edges_unknown_corner_fails(tmp_path):
+    cp = run_cli("quorumcells.char.edges", ["--corner", "nokit_corner", "--driver", str(INV),
+                                            "--out", str(tmp_path / "e.json")], tmp_path)
+    assert cp.returncode != 0 and "nokit_corner" in cp.stderr
+
+
 # -- the real ngspice -----------------------------------------------------------------------
 
-def test_unmeasurable_arc_fails_naming_it(tmp_path):
-    """Characterisation of a copy whose output cannot rise: the arc that
-    cannot be measured is named, and nothing is written."""
+def test_cell_that_cannot_hold_a_state_fails_naming_it(tmp_path):
+    """Characterisation of a copy whose output cannot rise: the static state
+    with Y high is not reached at the operating point, the state is named,
+    and nothing is written."""
     bad = cut_pullup(tmp_path / "cut.spice")
     out = tmp_path / "c"
     cp = run_cli("quorumcells.char.characterise", char_args(bad, out, tmp_path), tmp_path)
-    assert_named_failure(cp, "A rise, AY 01->10")
-    assert "Y has no falling edge" in cp.stderr
+    assert_named_failure(cp, "operating point !A&Y")
+    assert "not the state's 1" in cp.stderr
     assert not (out / f"{CORNER}.json").exists()
+
+
+def test_edge_shape_run_gives_the_fixture(tmp_path):
+    """The edge chain of the fixture's inv_1 at the target corner, run now,
+    gives the fixture's shape (tests/fixtures/char/make_edge_fixture.py made
+    it by the same command): levels, taus and 10-90 % times."""
+    out = tmp_path / "e.json"
+    cp = run_cli("quorumcells.char.edges", ["--corner", CORNER, "--driver", str(INV),
+                                            "--out", str(out)], tmp_path)
+    assert cp.returncode == 0, cp.stderr
+    got, want = json.loads(out.read_text()), json.loads(EDGE.read_text())
+    for k in ("levels", "rise_tau", "fall_tau"):
+        assert got[k] == want[k], k
+    for k in ("rise_10_90_s", "fall_10_90_s"):
+        assert got[k] == pytest.approx(want[k], rel=1e-9), k
+    assert got["run"]["ngspice_sessions"] == 1
 
 
 def test_vmin_of_a_cell_failing_at_the_first_supply_is_undecided(tmp_path):

@@ -1,7 +1,7 @@
 """The built results against the shared formats (briefs' schema: Vmin result
-and characterisation result): every characterised cell, every central cell
-with a Vmin, and the kit's two cells. `make test` builds them first; a
-missing result fails here."""
+and characterisation result): every characterised cell at every Liberty
+corner, every central cell with a Vmin, and the kit's two cells. `make test`
+builds them first; a missing result fails here."""
 import json
 import math
 
@@ -9,6 +9,7 @@ import pytest
 
 from quorumcells import cards, config
 from quorumcells.char import common
+from quorumcells.char import edges as E
 from quorumcells.char import kit as K
 
 SPEC = config.spec()
@@ -60,14 +61,31 @@ def check_datasheet(d):
     assert ds["bench"] == "inv_1 driver, FO4 inv_1 load"
     leak = [x["power_w"] for x in d["leakage"]]
     assert ds["leakage_w"] == pytest.approx(sum(leak) / len(leak))
-    assert d["run"]["ngspice_sessions"] == 1
+    # one session for the copies on ideal sources, and one for the datasheet
+    # bench when that is large (characterise.DS_OWN_SESSION_ABOVE transistors)
+    assert d["run"]["ngspice_sessions"] == sessions_of(d["netlist"], d["cell"])
+    assert d["run"]["transients"] > 0 and d["run"]["ngspice_cpu_s"] > 0
+    for e in d["leakage"]:
+        assert e["levels_v"] and set(e["levels_v"]) <= set(e["state"])
+        for o, v in e["levels_v"].items():
+            assert abs(v - d["vdd_v"] * e["state"][o]) <= 0.01 * d["vdd_v"], (e["when"], o)
 
 
-def check_char(d, cell):
-    crn = config.corner(CORNER)
+def sessions_of(netlist: str, cell: str) -> int:
+    from quorumcells.char import characterise as CH, netlist as N
+    name = config.full_name(cell) if cell in cards.cells() else cell
+    dut = N.read_subckt(netlist, name)
+    drv = N.read_subckt(common.pex_netlist("inv_1"), config.full_name("inv_1"))
+    f = K.KIT_CELLS[cell]["func"] if cell in K.KIT_CELLS else cards.family_of(cell)
+    ds = dut.devices + drv.devices * (len(f.inputs) + int(VP["load"]["fanout"]) * len(f.outputs))
+    return 2 if ds > CH.DS_OWN_SESSION_ABOVE else 1
+
+
+def check_char(d, cell, corner=CORNER):
+    crn = config.corner(corner)
     assert d["cell"] == cell and d["name"] == config.full_name(cell)
     assert (d["corner"], d["section"], d["temp_c"], d["vdd_v"]) == \
-        (CORNER, crn["section"], crn["temp_c"], crn["vdd_v"])
+        (corner, crn["section"], crn["temp_c"], crn["vdd_v"])
     assert d["thresholds"] == {"delay": SPEC["liberty"]["delay_threshold_frac"],
                                "slew": SPEC["liberty"]["slew_threshold_frac"]}
     i1, i2 = d["index_1_s"], d["index_2_f"]
@@ -92,7 +110,16 @@ def check_char(d, cell):
             # rows follow index_1 (input transition), columns index_2 (load):
             # a larger load makes a slower output edge in every row
             assert all(r[-1] > r[0] for r in a[k]), f"{k} not growing with the load"
+            # the transitions a cell makes lie inside the tables' index_1
+            assert all(i1[0] <= v <= i1[-1] for r in a[k] for v in r), f"{k} outside index_1"
         assert a["timing_type"] == "combinational"
+    # the input edge shape the tables were measured with: the corner's
+    e = d["edge"]
+    E.check_shape(e["levels"], e["rise_tau"], e["fall_tau"], f"{cell} {corner} edge")
+    edge = E.load(E.default_path(corner), corner)
+    assert (tuple(e["rise_tau"]), tuple(e["fall_tau"])) == (edge.rise_tau, edge.fall_tau)
+    w = d["table_window_s"]
+    assert len(w) == ROWS and all(len(r) == COLS and all(x > 0 for x in r) for r in w)
     check_datasheet(d)
 
 
@@ -101,10 +128,11 @@ def test_vmin_result(cell):
     check_vmin(load(common.cell_dir(cell) / "vmin" / "vmin.json"), cell)
 
 
+@pytest.mark.parametrize("corner", cards.liberty_corners())
 @pytest.mark.parametrize("cell", BUILT)
-def test_char_result(cell):
-    d = load(common.cell_dir(cell) / "char" / f"{CORNER}.json")
-    check_char(d, cell)
+def test_char_result(cell, corner):
+    d = load(common.cell_dir(cell) / "char" / f"{corner}.json")
+    check_char(d, cell, corner)
     side = load(common.cell_dir(cell) / f"{config.full_name(cell)}.pins.json")
     assert d["datasheet"]["area_um2"] == pytest.approx(side["width_um"] * side["height_um"])
 

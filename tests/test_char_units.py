@@ -1,7 +1,9 @@
 """Pure parts of quorumcells.char: the state graph, the measurements, the
 aggregations (means and [least, greatest] on unequal inputs in both
-orders), the netlist reader, the raw-file reader, the kit's LEF area and
-the deck. No simulator runs here."""
+orders), the input edge shape's normalisation on synthetic waveforms and its
+file, the settle check, the netlist reader, the raw-file reader, the kit's
+LEF area and the decks. No simulator runs here."""
+import json
 import math
 import struct
 from pathlib import Path
@@ -16,6 +18,7 @@ from quorumcells.families import FAMILIES
 C2, INVERTER = FAMILIES["c2"], FAMILIES["inv"]
 from quorumcells.char import characterise as CH
 from quorumcells.char import decks
+from quorumcells.char import edges as E
 from quorumcells.char import kit as K
 from quorumcells.char import measure as M
 from quorumcells.char import netlist as N
@@ -176,13 +179,241 @@ def test_datasheet_without_switching_arc_fails():
         CH.datasheet_figures([{"out": {}}])
 
 
-def test_table_indices_increase_and_fit_the_table():
+@pytest.mark.parametrize("corner", ["tt_025C_0v50", "ss_n40C_0v50", "ff_125C_0v50",
+                                    "tt_025C_1v80"])
+def test_table_indices_increase_and_fit_the_table(corner):
     rows, cols = config.spec()["liberty"]["table_size"]
-    i1, i2 = CH.indices(0.5)
+    i1, i2 = CH.indices(corner)
     assert len(i1) == rows and len(i2) == cols
     assert all(a < b for a, b in zip(i1, i1[1:])) and all(a < b for a, b in zip(i2, i2[1:]))
-    with pytest.raises(KeyError):
-        CH.indices(1.2)
+
+
+def test_every_liberty_corner_has_indices_and_no_other():
+    from quorumcells import cards
+    assert sorted(CH.INDEX_1_S) == sorted(cards.liberty_corners())
+    with pytest.raises(KeyError, match="ss_125C_0v50"):
+        CH.indices("ss_125C_0v50")
+
+
+def test_indices_follow_the_supply():
+    """A 1.8 V table does not carry the 0.5 V indices: its index_1 lies
+    below the 0.5 V corners' (edges at 1.8 V are some thousand times faster)."""
+    hi = CH.indices("tt_025C_1v80")[0]
+    for k in ("tt_025C_0v50", "ss_n40C_0v50", "ff_125C_0v50"):
+        assert hi[-1] < CH.indices(k)[0][0] * 10
+
+
+def test_graph_arcs_of_the_tables():
+    assert len(CH.graph_arcs_of_tables(C2)) == 4
+    assert len(CH.graph_arcs_of_tables(INVERTER)) == 2
+
+
+def test_held_outputs():
+    """A C-element holds Q while its inputs differ; an inverter holds nothing."""
+    ch = CH.Characteriser.__new__(CH.Characteriser)
+    ch.f = C2
+    for st in C.stable_states(C2):
+        assert ch.held(st) == (["Q"] if st[0][0] != st[0][1] else [])
+    ch.f = INVERTER
+    assert all(ch.held(st) == [] for st in C.stable_states(INVERTER))
+
+
+# -- the settle check of a transient ------------------------------------------------------
+
+def _settle_case(end_off: float):
+    """A copy of the inverter, A rising at t0 = 0.02 us, Y falling to a final
+    level of 1 mV (as at ff_125C_0v50) and ending end_off volts from it."""
+    ch = CH.Characteriser.__new__(CH.Characteriser)
+    ch.f, ch.vdd = INVERTER, 0.5
+    ch.thr = (0.5, 0.1, 0.9)
+    a = [x for x in C.arcs(INVERTER) if x.rise][0]
+    ch.level = {a.dst: {"Y": 1e-3}}
+    t = np.linspace(0, 1e-6, 2001)
+    t0, t1 = 2e-8, 1e-6
+    vin = ramp(t, t0, 1e-8, 0.0, 0.5)
+    vy = 1e-3 + 0.499 * np.exp(-np.clip(t - 5e-8, 0, None) / 2e-8)
+    vy = vy + end_off * np.clip((t - 6e-7) / 4e-7, 0, 1)        # a drift at the end
+    d = {"time": t, "v(t0_A)": vin, "v(t0_Y)": vy}
+    return ch.need(d, "t", [a], t0, t1, t0 + 1e-8)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settle_check_just_inside_and_just_past(sign):
+    """An output ending 0.99 and 1.01 times SETTLE_FRAC of the supply from its
+    level in the final state, above and below it."""
+    band = CH.SETTLE_FRAC * 0.5
+    need, bad = _settle_case(sign * 0.99 * band)
+    assert bad == [] and 0 < need < 1e-6
+    need, bad = _settle_case(sign * 1.01 * band)
+    assert len(bad) == 1 and "Y ends at" in bad[0][1] and "A rise" in bad[0][0]
+
+
+def test_settle_check_edge_in_the_second_half():
+    ch = CH.Characteriser.__new__(CH.Characteriser)
+    ch.f, ch.vdd, ch.thr = INVERTER, 0.5, (0.5, 0.1, 0.9)
+    a = [x for x in C.arcs(INVERTER) if x.rise][0]
+    ch.level = {a.dst: {"Y": 0.0}}
+    t = np.linspace(0, 1e-6, 2001)
+    vy = np.where(t < 6e-7, 0.5, np.clip(0.5 - (t - 6e-7) / 1e-8 * 0.5, 0, 0.5))
+    d = {"time": t, "v(t0_A)": ramp(t, 2e-8, 1e-8, 0.0, 0.5), "v(t0_Y)": vy}
+    _, bad = ch.need(d, "t", [a], 2e-8, 1e-6, 3e-8)
+    assert [why for _, why in bad] == ["Y's edge ends in the window's second half"]
+
+
+# -- the input edge shape ------------------------------------------------------------------------
+
+def _rc_edge(rising: bool, tau_s=1e-8, ts=5e-9, n=200001, dip=0.0):
+    """An RC edge from ts, optionally preceded by a dip the wrong way (the
+    input's coupling, as in a real edge), on a supply of 0.5 V."""
+    t = np.linspace(0, 40 * tau_s, n)
+    u = np.where(t > ts, 1 - np.exp(-(t - ts) / tau_s), 0.0)
+    u = u - dip * np.exp(-((t - ts / 2) / (ts / 6)) ** 2)
+    v = 0.5 * u if rising else 0.5 * (1 - u)
+    return t, v
+
+
+def _rc_taus():
+    """tau(L) of u = 1 - exp(-t/tau): t(L) = -tau ln(1 - L)."""
+    x = [E.U_START if lv == 0 else E.U_END if lv == 1 else lv for lv in E.LEVELS]
+    tl = [-math.log(1 - u) for u in x]
+    return [(v - tl[8]) / (tl[12] - tl[4]) for v in tl]
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_shape_of_an_rc_edge(rising):
+    t, v = _rc_edge(rising)
+    got = E.shape(t, v, 0.0, 0.5, rising, 0.0, t[-1], "rc")
+    assert got == pytest.approx(_rc_taus(), abs=2e-4)
+    k10, k50, k90 = E.LEVELS.index(0.1), E.LEVELS.index(0.5), E.LEVELS.index(0.9)
+    assert got[k50] == 0.0 and got[k90] - got[k10] == pytest.approx(1.0, abs=1e-12)
+
+
+def test_shape_takes_the_last_crossing_after_a_dip():
+    """The edge first dips below 0 and crosses u = 0.001 twice: level 0 is
+    the last crossing, as for the undipped edge."""
+    t, v = _rc_edge(True, dip=0.02)
+    assert E.shape(t, v, 0.0, 0.5, True, 0.0, t[-1], "dip") == pytest.approx(_rc_taus(), abs=2e-4)
+
+
+def test_shape_measured_between_the_levels_not_the_rails():
+    """An edge settling 1 mV above ground (as at ff_125C_0v50) falls short of
+    u = 0.999 against the rails; between its own levels it is the RC edge."""
+    t, v = _rc_edge(False)
+    v = 1e-3 + v * (0.5 - 1e-3) / 0.5
+    with pytest.raises(E.EdgeError, match="never crosses 0.999"):
+        E.shape(t, v, 0.0, 0.5, False, 0.0, t[-1], "fall edge")
+    assert E.shape(t, v, 1e-3, 0.5, False, 0.0, t[-1], "fall edge") == \
+        pytest.approx(_rc_taus(), abs=2e-4)
+
+
+@pytest.mark.parametrize("garble,msg", [
+    (lambda t, v: (t, v[:-5]), "lengths"),
+    (lambda t, v: (t, np.where(np.arange(len(v)) == 7, np.nan, v)), "not finite"),
+    (lambda t, v: (t[::-1], v), "time runs backwards"),
+    (lambda t, v: (None, v), "waveform missing"),
+    (lambda t, v: (t, np.minimum(v, 0.4994)), "never crosses 0.999"),   # the edge does not end
+    (lambda t, v: (t, np.zeros_like(v)), "never crosses"),
+])
+def test_garbled_or_missing_waveform_fails_by_name(garble, msg):
+    t, v = garble(*_rc_edge(True))
+    with pytest.raises(E.EdgeError, match=msg) as ei:
+        E.shape(t, v, 0.0, 0.5, True, 0.0, 1e-6, "stage 3 rise edge")
+    assert "stage 3 rise edge" in str(ei.value)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_pwl_edge_has_the_10_90_time_asked(rising):
+    edge = _edge_of(_rc_taus())
+    s = 3e-8
+    pts = E.pwl(edge, rising, s, 1e-7, 0.0 if rising else 0.5, 0.5 if rising else 0.0)
+    t = np.array([p[0] for p in pts])
+    v = np.array([p[1] for p in pts])
+    assert t[0] == 1e-7 and np.all(np.diff(t) > 0)
+    e = M.edge_times(t, v, 0.5, rising, 0, 1, (0.5, 0.1, 0.9))
+    assert M.transition(e, rising) == pytest.approx(s, rel=1e-12)
+    assert t[-1] - t[0] == pytest.approx(s * edge.span(rising))
+
+
+def _edge_of(tau, fall=None):
+    return E.Edge(corner="tt_025C_0v50", vdd_v=0.5, levels=E.LEVELS, rise_tau=tuple(tau),
+                  fall_tau=tuple(fall or tau), t10_90=(1e-7, 1e-7))
+
+
+def _edge_file(tmp_path, **change):
+    d = json.loads((FIX / "edge_tt_025C_0v50.json").read_text())
+    d.update(change)
+    p = tmp_path / "edge.json"
+    p.write_text(json.dumps(d))
+    return p
+
+
+def test_edge_file_fixture_loads():
+    e = E.load(FIX / "edge_tt_025C_0v50.json", "tt_025C_0v50")
+    assert e.levels == E.LEVELS and len(e.rise_tau) == 17 and e.t10_90[0] > 0
+
+
+@pytest.mark.parametrize("change,msg", [
+    ({"levels": list(E.LEVELS[:-1])}, "levels"),
+    ({"rise_tau": [0.0] * 17}, "rise_tau: not strictly increasing"),
+    ({"fall_tau": "garbled"}, "fall_tau"),
+    ({"corner": "ss_n40C_0v50"}, "corner"),
+    ({"vdd_v": 1.8}, "vdd_v"),
+    ({"fall_10_90_s": -1.0}, "fall_10_90_s"),
+    ({"run": "x"}, "run"),
+])
+def test_garbled_edge_file_fails_naming_the_field(tmp_path, change, msg):
+    with pytest.raises(E.EdgeError, match=msg):
+        E.load(_edge_file(tmp_path, **change), "tt_025C_0v50")
+
+
+def test_edge_file_missing_or_not_json(tmp_path):
+    with pytest.raises(E.EdgeError, match="edge shape missing"):
+        E.load(tmp_path / "none.json", "tt_025C_0v50")
+    p = tmp_path / "e.json"
+    p.write_text('{"levels": [0, 0.01')
+    with pytest.raises(E.EdgeError, match="not JSON"):
+        E.load(p, "tt_025C_0v50")
+    d = json.loads((FIX / "edge_tt_025C_0v50.json").read_text())
+    del d["rise_tau"]
+    p.write_text(json.dumps(d))
+    with pytest.raises(E.EdgeError, match="'rise_tau' missing"):
+        E.load(p, "tt_025C_0v50")
+
+
+@pytest.mark.parametrize("which,off,ok", [
+    ("half", 0.9e-6, True), ("half", 1.1e-6, False), ("half", -1.1e-6, False),
+    ("span", 0.9e-5, True), ("span", 1.1e-5, False), ("span", -1.1e-5, False),
+])
+def test_shape_check_just_inside_and_just_past(which, off, ok):
+    """tau(0.5) = 0 within 1e-6 and tau(0.9) - tau(0.1) = 1 within 1e-5 (the
+    six printed digits), each side."""
+    tau = list(_rc_taus())
+    if which == "half":
+        tau[E.LEVELS.index(0.5)] += off
+    else:
+        tau[E.LEVELS.index(0.9)] += off
+    if ok:
+        E.check_shape(list(E.LEVELS), tau, tau, "x")
+    else:
+        with pytest.raises(E.EdgeError, match="rise_tau: tau\\(0.5\\)"):
+            E.check_shape(list(E.LEVELS), tau, tau, "x")
+
+
+def _unsettled(u_end: float, cross_at: float = 0.3):
+    """An edge in [0, 1] s whose u rises to 0.999 at cross_at, then goes on
+    in a straight line to u_end at the window's end."""
+    t = np.linspace(0, 1, 10001)
+    u = np.where(t <= cross_at, t / cross_at * E.U_END,
+                 E.U_END + (u_end - E.U_END) * (t - cross_at) / (1 - cross_at))
+    return E.unsettled(t, 0.5 * u, 0.0, 0.5, True, 0.0, 1.0)
+
+
+def test_edge_settle_just_inside_and_just_past():
+    assert _unsettled(1 - 0.99 * E.SETTLE_FRAC) is None
+    assert "not within" in _unsettled(1 - 1.01 * E.SETTLE_FRAC)
+    assert "not within" in _unsettled(1 + 1.01 * E.SETTLE_FRAC)
+    assert _unsettled(1 + 0.99 * E.SETTLE_FRAC) is None
+    assert "second half" in _unsettled(1.0, cross_at=0.6)
 
 
 # -- the netlist reader ------------------------------------------------------------------
@@ -235,13 +466,54 @@ def test_deck_holds_models_corner_and_benches(tmp_path):
     dut = decks.Dut("inv_1", sub, INVERTER)
     corner = config.corner("tt_025C_0v50")
     walk = C.covering_walk(INVERTER)
-    deck = decks.render(tmp_path, dut, sub, corner, ["walk", "table", "leak"], walk, 0.5)
+    deck = decks.render(tmp_path, dut, sub, corner, ["walk", "arcs", "ds"], walk, 0.5,
+                        instances=2)
     text = deck.read_text()
     assert f".lib {config.models_lib()} tt" in text
-    assert ".temp 25" in text and "gmin=1e-15" in text
+    assert ".temp 25" in text and "gmin=1e-15" in text and "reltol=1e-05" in text
+    assert "itl1=5000" in text
+    # the walk bench (Vmin's): drivers, FO4 loads, the cell
     assert text.count("xw_ld_Y_") == int(config.spec()["vmin"]["load"]["fanout"])
     assert "xw_drv_A w_iA w_A" in text
     assert "xw_dut w_A w_Y w_vpwr 0 w_vpwr 0 dut__qc12t__inv_1" in text
+    # the arcs bench: two copies, each with its supply, sources, load, .ic and hold
+    for k in (0, 1):
+        assert f"xt{k}_dut t{k}_A t{k}_Y t{k}_vpwr 0 t{k}_vpwr 0 dut__qc12t__inv_1" in text
+        assert f"Vt{k}_sup t{k}_vpwr 0 {{t_vdd}}" in text
+        assert f".ic v(t{k}_Y)={{t{k}_y_q*t_vdd}}" in text
+        assert f".nodeset v(t{k}_Y)={{t{k}_y_q*t_vdd}}" in text
+        assert f"Rt{k}_Yh t{k}_Y t{k}_Yh 1e+24" in text
+    assert "xt2_dut" not in text
+    # the datasheet bench: driver, cell, FO4 loads
+    assert "xd_drv_A d_iA d_A d_vdrv 0 d_vdrv 0 qc12t__inv_1" in text
+    assert "xd_dut d_A d_Y d_vpwr 0 d_vpwr 0 dut__qc12t__inv_1" in text
+    assert text.count("xd_ld_Y_") == int(config.spec()["vmin"]["load"]["fanout"])
+
+
+def test_walk_deck_alone_keeps_ngspice_defaults(tmp_path):
+    """The Vmin bench's deck (decks.render with ["walk"]) as it was: no
+    itl1 of the characteriser's benches, the walk's parameters."""
+    sub = N.read_subckt(INV, "qc12t__inv_1")
+    dut = decks.Dut("inv_1", sub, INVERTER)
+    deck = decks.render(tmp_path, dut, sub, config.corner("tt_025C_0v50"), ["walk"],
+                        C.covering_walk(INVERTER), 0.0)
+    text = deck.read_text()
+    assert "itl1" not in text and "Vt0_sup" not in text and "xd_dut" not in text
+    assert ".param w_vdd=0.0 w_tw=1.0 w_edge=1e-09" in text
+
+
+def test_edge_deck_is_the_chain_of_the_definition(tmp_path):
+    sub = N.read_subckt(INV, "qc12t__inv_1")
+    deck = decks.render_edge(tmp_path, sub, config.corner("tt_025C_0v50"), 3, 4, 1e-11, 0.8,
+                             1e-6, 2e-8)
+    text = deck.read_text()
+    assert "xe_s1 e_in e_s1 e_vdd 0 e_vdd 0 qc12t__inv_1" in text
+    assert "xe_s3 e_s2 e_s3 e_vdd 0 e_vdd 0 qc12t__inv_1" in text
+    # stages 1 and 2: the next stage and three idle inv_1; stage 3: four
+    assert [text.count(f"xe_l{k}_") for k in (1, 2, 3)] == [3, 3, 4]
+    assert text.count(" qc12t__inv_1\n") == 13
+    ramp = float(text.split("e_ramp=")[1].split()[0])
+    assert ramp == pytest.approx(1e-11 / 0.8)            # 10-90 % of a linear ramp: 0.8 of it
 
 
 def test_deck_for_kit_maj3_wires_x_to_c(tmp_path):
@@ -259,6 +531,11 @@ def test_deck_for_kit_maj3_wires_x_to_c(tmp_path):
                         C.covering_walk(C2), 0.5)
     assert "xw_dut w_A w_B w_Q 0 0 w_vpwr w_vpwr w_Q dut__sky130_fd_sc_hd__maj3_1" \
         in deck.read_text()
+    deck = decks.render(tmp_path / "c", dut, drv, config.corner("tt_025C_0v50"), ["arcs", "ds"],
+                        [], 0.5, instances=4)
+    text = deck.read_text()
+    assert "xd_dut d_A d_B d_Q 0 0 d_vpwr d_vpwr d_Q dut__sky130_fd_sc_hd__maj3_1" in text
+    assert "xt3_dut t3_A t3_B t3_Q 0 0 t3_vpwr t3_vpwr t3_Q dut__sky130_fd_sc_hd__maj3_1" in text
 
 
 # -- raw file -----------------------------------------------------------------------------------

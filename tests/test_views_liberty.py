@@ -450,3 +450,118 @@ def test_opensta_power_units(good_lib, tmp_path):
     e = fx["arcs"][0]["rise_energy_j"][0][0] + fx["arcs"][0]["fall_energy_j"][0][0]   # slew 1 ns, 0.5 fF
     assert internal == pytest.approx(0.5e7 * e, rel=1e-5)                           # 1e7 edges/s, half each way
     assert leakage == pytest.approx(sum(s["power_w"] for s in fx["leakage"]) / 2, rel=1e-6)
+
+
+# ------------------------------------------------------------- the edge shape in the header
+
+def header(text):
+    return text[: text.index("*/")]
+
+
+def test_header_states_the_edge_shape_and_the_runs(good_lib):
+    """The three lines of the shared definition, each number %.6g one space
+    apart, inside the leading comment; the side inputs' settling in words;
+    the runs that made the shape and the figures."""
+    h = header(good_lib.read_text())
+    fx = viewfix.char_fixture("inv_1")["edge"]
+    lines = [ln for ln in h.splitlines() if ln.startswith(" * edge_")]
+    assert lines == [" * edge_levels: " + " ".join(f"{x:.6g}" for x in fx["levels"]),
+                     " * edge_rise_tau: " + " ".join(f"{x:.6g}" for x in fx["rise_tau"]),
+                     " * edge_fall_tau: " + " ".join(f"{x:.6g}" for x in fx["fall_tau"])]
+    assert lines[0] == (" * edge_levels: 0 0.01 0.02 0.05 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 "
+                        "0.95 0.98 0.99 1")
+    # a reader parses them back to the fixture's numbers
+    back = {ln.split(":")[0][3:]: [float(x) for x in ln.split(":")[1].split()] for ln in lines}
+    assert back["edge_rise_tau"] == pytest.approx(fx["rise_tau"], abs=5e-7)
+    flat = " ".join(ln.strip(" *") for ln in h.splitlines())
+    assert "side inputs have settled without limit before it" in flat
+    assert ("Edge shape from: python -m quorumcells.char.edges --corner tt_025C_0v50 "
+            "(corner tt_025C_0v50, commit 9b15220+uncommitted changes)") in flat
+    for name in ("qc12t__c2_vanberkel_1", "qc12t__inv_1"):
+        assert (f"{name} figures from: tests/fixtures/views/make_char_fixture.py (synthetic "
+                f"numbers, no simulator) (corner tt_025C_0v50, commit none)") in flat
+    # provenance in comments only: no attribute carries it
+    assert "make_char_fixture" not in good_lib.read_text().replace(h, "").split("/*")[0]
+
+
+@pytest.mark.parametrize("name,fn,msg", [
+    ("edge_missing", lambda d: d.pop("edge"), "lacks or garbles 'edge'"),
+    ("levels", lambda d: d["edge"].update(levels=d["edge"]["levels"][:-1]), "levels"),
+    ("tau_down", lambda d: d["edge"]["rise_tau"].reverse(), "rise_tau: not strictly increasing"),
+    ("tau_half", lambda d: d["edge"]["fall_tau"].__setitem__(8, 0.01), "fall_tau: tau\\(0.5\\)"),
+    ("tau_text", lambda d: d["edge"].update(rise_tau="garbled"), "rise_tau"),
+])
+def test_writer_refuses_a_garbled_edge_shape(build, tmp_path, name, fn, msg):
+    with_char(build, "c2_vanberkel_1", fn)
+    with pytest.raises(ViewError, match=msg):
+        liberty.write(CORNER, CELLS, tmp_path / "x.lib")
+
+
+def test_writer_refuses_cells_of_two_edge_shapes(build, tmp_path):
+    """Deliberate test bug: inv_1's characterisation carries another fall shape."""
+    def fn(d):
+        d["edge"]["fall_tau"][-1] += 0.01          # a longer tail, the rest the same
+    with_char(build, "inv_1", fn)
+    with pytest.raises(ViewError, match="qc12t__inv_1 was characterised with another input edge "
+                                        "shape than qc12t__c2_vanberkel_1"):
+        liberty.write(CORNER, CELLS, tmp_path / "x.lib")
+
+
+def test_writer_at_the_1v8_corner(build, tmp_path):
+    """Any Liberty corner: the fixtures restated at tt_025C_1v80 (a copy)."""
+    for cell in ("c2_vanberkel_1", "inv_1"):
+        d = viewfix.mutated(viewfix.char_fixture(cell),
+                            lambda d: d.update(corner="tt_025C_1v80", vdd_v=1.8))
+        viewfix.write_char(cell, build, d, corner="tt_025C_1v80")
+    out = liberty.write("tt_025C_1v80", CELLS, tmp_path / "qc12t__tt_025C_1v80.lib")
+    lib = parsed(out)
+    assert str(lib.args[0]).strip('"') == "qc12t__tt_025C_1v80"
+    assert float(lib.get_groups("operating_conditions")[0]["voltage"]) == 1.8
+    assert "Liberty of the qc12t library at corner tt_025C_1v80" in header(out.read_text())
+    assert libcheck.check(out, NAMES) == []
+
+
+def test_writer_reads_a_folder_of_characterisations(build, tmp_path):
+    """char_dir: <folder>/<cell>/<corner>.json, as the characteriser's --out
+    writes them, in place of the build folder's."""
+    for cell in ("c2_vanberkel_1", "inv_1"):
+        d = viewfix.mutated(viewfix.char_fixture(cell),
+                            lambda d: d["leakage"][0].update(power_w=123e-12))
+        p = tmp_path / "runs" / cell / f"{CORNER}.json"
+        p.parent.mkdir(parents=True)
+        p.write_text(__import__("json").dumps(d))
+    out = liberty.write(CORNER, CELLS, tmp_path / "x.lib", char_dir=tmp_path / "runs")
+    inv = parsed(out).get_groups("cell", "qc12t__inv_1")[0]
+    whens = {str(g["when"]).strip('"'): float(g["value"]) for g in inv.get_groups("leakage_power")}
+    assert whens["!A&Y"] == pytest.approx(123.0)
+
+
+# ------------------------------------------------------------- transitions inside index_1
+
+@pytest.mark.parametrize("end,step,ok", [
+    ("last", +1e-4, False), ("last", -1e-4, True),
+    ("first", -1e-4, False), ("first", +1e-4, True),
+])
+@pytest.mark.parametrize("table", ["rise_transition (", "fall_transition ("])
+def test_gate_transition_just_past_and_just_inside_index_1(good_lib, tmp_path, table, end,
+                                                          step, ok):
+    """One entry of a transition table set a printed step (0.1 ps) past or
+    inside the first or the last index_1 value of its table: past fails,
+    naming cell, arc and table; inside passes."""
+    got = {}
+
+    def edit(group):
+        m = re.search(r'index_1 \("([^"]*)"\)', group)
+        idx = [float(v) for v in m[1].split(",")]
+        got["v"] = (idx[-1] if end == "last" else idx[0]) + step
+        m = re.search(r'values \("([^,"]*),', group)
+        return group[:m.start(1)] + f"{got['v']:.7g}" + group[m.end(1):]
+    t = viewfix.edit_group(good_lib.read_text(), table, edit, nth=1)    # c2's arc B->Q
+    probs = gate_text(t, tmp_path)
+    if ok:
+        assert probs == [], probs
+    else:
+        assert len(probs) == 1, probs
+        kind = table.split(" ")[0]
+        assert probs[0].startswith(f"qc12t__c2_vanberkel_1 pin Q: arc B->Q {kind}: entry "
+                                   f"{got['v']:g} (row 1, column 1) outside index_1"), probs

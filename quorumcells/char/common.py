@@ -5,6 +5,7 @@ import datetime
 import json
 import math
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -74,6 +75,13 @@ def run_record(extra: dict | None = None) -> dict:
     if extra:
         rec.update(extra)
     return rec
+
+
+def children_cpu_s() -> float:
+    """CPU time (user + system) of the ended child processes (the ngspice
+    sessions) of this Python process so far."""
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
 
 
 def check_finite(obj, where: str, cell: str, corner: str) -> None:

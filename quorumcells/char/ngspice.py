@@ -30,6 +30,15 @@ from .rawfile import read_raw
 # reltol 1e-5: at ngspice's default 1e-3 the time step let inv_1's
 # fall_transition come out 5 % high (48.3 ns against 46.0 ns, which holds
 # from 1e-4 to 1e-6), as the independent bench found.
+# itl1 (the operating point's iteration limit, ngspice's default 100) of
+# the characteriser's benches: at ss_n40C_0v50 the operating point of a
+# transient of c2_vanberkel_1's copies (.ic on the outputs, gmin 1e-15 S)
+# failed at 1000 (Newton iteration, then gmin and source stepping), took
+# gmin stepping at 2000 and converged directly at 5000 and 20000, each time
+# to the .ic levels (runs of 2026-12-17 on the deck of
+# /work/runs/h1/r1/c2_vanberkel_1/ss_n40C_0v50). An iteration limit, not a
+# tolerance: an operating point that converges in fewer is the same.
+ITL1 = 5000
 GMIN_TRAN = 1e-15
 GMIN_LEAK = 1e-18
 ABSTOL = 1e-14
@@ -58,6 +67,12 @@ _FATAL = re.compile(
 # a command, the echo of `source <deck>`, the note of a written raw file.
 _BENIGN = re.compile(r"^\s*(ngspice \d+ ->|source \S+$|binary raw file)", re.IGNORECASE)
 
+_STEPPING_DONE = re.compile(r"^Note: (True gmin|Dynamic gmin|Source) stepping completed",
+                            re.IGNORECASE | re.MULTILINE)
+_STEPPING_FAILED = re.compile(r"^\s*Warning: (Dynamic gmin|True gmin|spice3 gmin) stepping "
+                              r"failed\s*$", re.IGNORECASE)
+_PTRAN = "Transient op started"
+
 _COUNTER = itertools.count(1)
 _started = 0
 _transients = 0
@@ -71,6 +86,15 @@ def processes_started() -> int:
 def transients_run() -> int:
     """Transient analyses run by this Python process so far."""
     return _transients
+
+
+def _num(x) -> str:
+    """A number as ngspice reads it (a numpy float too), to full precision."""
+    return repr(float(x))
+
+
+def alter_line(element: str, value: float) -> str:
+    return f"alter {element.lower()} = {_num(value)}"
 
 
 class SimError(RuntimeError):
@@ -98,6 +122,7 @@ class Session:
         self._log = None
         self._proc = None
         self._n = 0
+        self._binary = False
 
     # -- process ------------------------------------------------------------
     def __enter__(self) -> "Session":
@@ -171,7 +196,16 @@ class Session:
         lines = text.replace(str(self.run_dir.resolve()), "<run>")
         lines = lines.replace(str(self.run_dir), "<run>").splitlines()
         bad = []
+        # an operating point that ngspice's gmin stepping or source stepping
+        # reached after an earlier method gave up: the later method's Newton
+        # iteration converged at the set gmin, so the earlier warning is no
+        # error. Its last resort, the transient op, is not taken: at
+        # ss_n40C_0v50 it "finished successfully" on a point 3000 times the
+        # leakage of the converged one.
+        later = _STEPPING_DONE.search(text)
         for k, ln in enumerate(lines):
+            if later and _STEPPING_FAILED.search(ln) and _PTRAN not in text:
+                continue
             if _FATAL.search(ln) and not _BENIGN.search(ln):
                 # ngspice often puts the reason on the next line
                 nxt = lines[k + 1].strip() if k + 1 < len(lines) else ""
@@ -189,18 +223,41 @@ class Session:
 
     def alterparam(self, **params: float) -> None:
         for k, v in params.items():
-            self.cmd(f"alterparam {k.lower()}={v!r}")
+            self.cmd(f"alterparam {k.lower()}={_num(v)}")
         self.cmd("reset")
 
+    def alter(self, element: str, value: float) -> None:
+        """A new value for an element (a capacitor's capacitance); no reset."""
+        self.cmd(alter_line(element, value))
+
+    def alter_pwl(self, source: str, points: list[tuple[float, float]]) -> None:
+        """New (time, value) points for a PWL source; no reset."""
+        self.cmd(self.pwl_line(source, points))
+
+    def pwl_line(self, source: str, points: list[tuple[float, float]]) -> str:
+        """The alter command of a PWL source. Times must increase; the value
+        after the last point holds."""
+        for (a, _), (b, _) in zip(points, points[1:]):
+            if not b > a:
+                raise self.fail(f"PWL of {source}: time {b!r} does not follow {a!r}")
+        pts = " ".join(f"{_num(t)} {_num(v)}" for t, v in points)
+        return f"alter @{source.lower()}[pwl] = [ {pts} ]"
+
+    def batch(self, lines: list[str]) -> None:
+        """Several commands in one exchange (alters: no output expected)."""
+        if lines:
+            self.cmd("\n".join(lines))
+
     def option(self, **opts: float) -> None:
-        self.cmd("option " + " ".join(f"{k}={v!r}" for k, v in opts.items()))
+        self.cmd("option " + " ".join(f"{k}={v if isinstance(v, int) else _num(v)}"
+                                      for k, v in opts.items()))
 
     def tran(self, tstep: float, tstop: float, tmax: float, vectors: list[str],
              name: str = "tran") -> dict:
         """Run a transient; return {vector: numpy array} incl. 'time'."""
         global _transients
         _transients += 1
-        text = self.cmd(f"tran {tstep!r} {tstop!r} 0 {tmax!r}")
+        text = self.cmd(f"tran {_num(tstep)} {_num(tstop)} 0 {_num(tmax)}")
         if "No. of Data Rows" not in text:
             raise self.fail(f"transient wrote no data; see {self.log_path}")
         data = self._write(vectors, name)
@@ -219,7 +276,9 @@ class Session:
         raw = self.run_dir / f"{name}.raw"
         if raw.exists():
             raw.unlink()
-        self.cmd("set filetype=binary")
+        if not self._binary:
+            self.cmd("set filetype=binary")      # a shell variable: kept across resets
+            self._binary = True
         self.cmd(f"write {raw} {' '.join(vectors)}")
         try:
             data = read_raw(raw)

@@ -14,7 +14,10 @@ Checked, per the quorumcells library specification, §4 and §12:
   and cell_leakage_power is there;
 - input pin capacitances are positive, each capacitance range has its min
   slot no greater than its max slot, and the rise/fall capacitance lies in
-  its range.
+  its range;
+- every entry of a rise_transition or fall_transition table lies within
+  [first, last] of that table's index_1 (the transitions a cell makes are
+  transitions its tables cover; the verdict names cell, arc, table, entry).
 
     python -m quorumcells.views check-liberty lib/qc12t__tt_025C_0v50.lib
 """
@@ -109,26 +112,42 @@ def _check_table(tab, templates: dict, rows: int, cols: int, what: str, problems
     args = [str(a).strip('"') for a in tab.args]
     if len(args) != 1 or args[0] not in templates:
         problems.append(f"{what}: template {args} is not one of the library's {sorted(templates)}")
-        return
+        return None, []
     tmpl = templates[args[0]]
     if tmpl["size"] != (rows, cols):
         problems.append(f"{what}: template {args[0]} is {tmpl['size']}, the spec's table is {rows}x{cols}")
-        return
-    _index(tab, "index_1", tmpl, rows, what, problems)
+        return None, []
+    idx1 = _index(tab, "index_1", tmpl, rows, what, problems)
     _index(tab, "index_2", tmpl, cols, what, problems)
     vals = tab.get_attributes("values")
     if len(vals) != 1:
         problems.append(f"{what}: {len(vals)} values attributes")
-        return
+        return None, []
     v = vals[0]
     raw_rows = v if isinstance(v, list) else [v]
     if len(raw_rows) != rows:
         problems.append(f"{what}: {len(raw_rows)} rows, expected {rows}")
-        return
+        return None, []
+    table = []
     for i, r in enumerate(raw_rows):
         parsed = _row(r, f"{what} row {i}", problems)
         if parsed is not None and len(parsed) != cols:
             problems.append(f"{what}: row {i} has {len(parsed)} values, expected {cols}")
+            parsed = None
+        table.append(parsed)
+    return idx1, table
+
+
+def _check_within_index_1(idx1, table, what: str, problems: list[str]) -> None:
+    """Every entry of a transition table within [first, last] of its index_1."""
+    if not idx1 or any(r is None for r in table) or any(b <= a for a, b in zip(idx1, idx1[1:])):
+        return                  # already a problem of its own
+    lo, hi = idx1[0], idx1[-1]
+    for i, r in enumerate(table):
+        for j, v in enumerate(r):
+            if not lo <= v <= hi:
+                problems.append(f"{what}: entry {v:g} (row {i + 1}, column {j + 1}) outside "
+                                f"index_1 [{lo:g}, {hi:g}]")
 
 
 def _templates(lib, problems: list[str]) -> dict:
@@ -260,7 +279,10 @@ def _check_cell(cell, templates, rows, cols, problems: list[str]):
                 if len(groups) != 1:
                     problems.append(f"{w}: arc {rp}->{n}: {len(groups)} {tk} tables, expected one")
                     continue
-                _check_table(groups[0], templates, rows, cols, f"{w}: arc {rp}->{n} {tk}", problems)
+                what = f"{w}: arc {rp}->{n} {tk}"
+                idx1, table = _check_table(groups[0], templates, rows, cols, what, problems)
+                if tk in ("rise_transition", "fall_transition"):
+                    _check_within_index_1(idx1, table, what, problems)
         powered = set()
         for ip in p.get_groups("internal_power"):
             rp = ip.get("related_pin")

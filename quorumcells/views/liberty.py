@@ -11,6 +11,13 @@ value it cannot stand behind: a missing or non-finite number, a table not
 of the spec's size, an index not increasing, a capacitance range whose min
 slot exceeds its max slot (it is not reordered), arcs or static states that
 differ from the cell's functional model.
+
+The header states the input edge shape of the tables (quorumcells.char.edges
+gives the definition: three lines edge_levels, edge_rise_tau, edge_fall_tau, each
+number %.6g) and how long side inputs settled, read from the
+characterisation JSONs' `edge` (the shape their tables were measured with;
+every cell of a corner must carry the same), and the runs that made the
+figures (command, corner, commit): provenance in comments only.
 """
 from __future__ import annotations
 
@@ -19,6 +26,7 @@ import math
 from pathlib import Path
 
 from .. import cards, config
+from ..char import edges as E
 from . import ViewError
 from .. import logic
 from ..cards import family_of
@@ -42,7 +50,10 @@ def default_path(corner: str) -> Path:
     return config.LIB_DIR / f"{lib_name(corner)}.lib"
 
 
-def char_path(cell: str, corner: str) -> Path:
+def char_path(cell: str, corner: str, char_dir: Path | None = None) -> Path:
+    """build/cells/<cell>/char/<corner>.json, or <char_dir>/<cell>/<corner>.json."""
+    if char_dir is not None:
+        return Path(char_dir) / cell / f"{corner}.json"
     return config.build_dir() / "cells" / cell / "char" / f"{corner}.json"
 
 
@@ -99,6 +110,7 @@ def _range(pair, what: str) -> tuple[float, float]:
 
 def load_char(cell: str, corner: str, path: Path | None = None) -> dict:
     p = path or char_path(cell, corner)
+    p = Path(p)
     if not p.is_file():
         raise ViewError(f"characterisation missing: {p}")
     try:
@@ -223,6 +235,7 @@ def cell_entry(cell: str, corner: str, data: dict) -> dict:
         if seen != want_states:
             raise ViewError(f"{w}: leakage states {sorted(seen)}, the model's static states "
                             f"are {sorted(want_states)} over {sig}")
+        edge = _edge(data["edge"], w)
         area = _finite(data["datasheet"]["area_um2"], f"{w}: area")
         side = read_sidecar(pins_path(cell))
         lay_area = _finite(side["width_um"], f"{w} width") * _finite(side["height_um"], f"{w} height")
@@ -241,15 +254,50 @@ def cell_entry(cell: str, corner: str, data: dict) -> dict:
             "cell_leakage": fmt(cell_leakage_w([x["w"] for x in leak]) * PW),
             "statetable": ({"inputs": " ".join(m.inputs), "node": m.node, "table": m.table}
                            if m.kind == "celement" else None),
-            "run": _comment_safe(data.get("run", {}))}
+            "run": _comment_safe(data.get("run", {})), "edge": edge}
 
 
 def _comment_safe(run) -> dict:
-    """command and commit of the characterisation run, fit for a /* */ comment."""
+    """command and commit of a run, fit for a /* */ comment."""
     if not isinstance(run, dict):
         return {}
     return {k: str(run.get(k, "")).replace("*/", "* /").replace("\n", " ")
             for k in ("command", "commit")}
+
+
+def _edge(e, w: str) -> dict:
+    """The characterisation's input edge shape, checked by the
+    definition's rules (levels, 17 increasing taus, tau(0.5) = 0,
+    tau(0.9) - tau(0.1) = 1)."""
+    if not isinstance(e, dict):
+        raise ViewError(f"{w}: edge: not the edge shape: {e!r:.80}")
+    try:
+        levels, rise, fall = E.check_shape(e.get("levels"), e.get("rise_tau"), e.get("fall_tau"),
+                                           f"{w}: edge")
+    except E.EdgeError as x:
+        raise ViewError(str(x)) from x
+    return {"levels": levels, "rise_tau": rise, "fall_tau": fall,
+            "run": _comment_safe(e.get("run", {}))}
+
+
+def edge_lines(edge: dict) -> list[str]:
+    """The three header lines of the edge definition (without ' * ')."""
+    return [f"edge_levels: {' '.join(E.fmt(x) for x in edge['levels'])}",
+            f"edge_rise_tau: {' '.join(E.fmt(x) for x in edge['rise_tau'])}",
+            f"edge_fall_tau: {' '.join(E.fmt(x) for x in edge['fall_tau'])}"]
+
+
+def library_edge(entries: list[dict], corner: str) -> dict:
+    """The one edge shape of every characterised cell of the corner."""
+    shaped = [c for c in entries if c.get("edge")]
+    if not shaped:
+        raise ViewError(f"{corner}: no characterised cell, so no input edge shape to state")
+    first = shaped[0]
+    for c in shaped[1:]:
+        if edge_lines(c["edge"]) != edge_lines(first["edge"]):
+            raise ViewError(f"{corner}: {c['name']} was characterised with another input edge "
+                            f"shape than {first['name']}")
+    return first["edge"]
 
 
 def cell_leakage_w(powers: list[float]) -> float:
@@ -266,10 +314,11 @@ def tap_entry(cell: str) -> dict:
         raise ViewError(f"{cell}: tap cell ports {side['ports']}, expected {list(POWER_PINS)}")
     area = _finite(side["width_um"], f"{cell} width") * _finite(side["height_um"], f"{cell} height")
     return {"name": config.full_name(cell), "cell": cell, "kind": "tap", "area": fmt(area),
-            "pins": [], "outputs": [], "leakage": [], "statetable": None, "run": {}}
+            "pins": [], "outputs": [], "leakage": [], "statetable": None, "run": {},
+            "edge": None}
 
 
-def liberty_text(cells: list[str], corner: str) -> str:
+def liberty_text(cells: list[str], corner: str, char_dir: Path | None = None) -> str:
     if not cells:
         raise ViewError("no cells to write (no cells/<cell>/cell.yaml in the registry)")
     crn = config.corner(corner)
@@ -282,9 +331,12 @@ def liberty_text(cells: list[str], corner: str) -> str:
         if m.kind == "tap":
             entries.append(tap_entry(c))
         else:
-            entries.append(cell_entry(c, corner, load_char(c, corner)))
+            entries.append(cell_entry(c, corner, load_char(c, corner,
+                                                            char_path(c, corner, char_dir))))
     rows, cols = lib["table_size"]
+    edge = library_edge(entries, corner)
     return render("qc12t.lib.j2", lib=lib_name(corner), corner=crn, fmt=fmt,
+                  edge_lines=edge_lines(edge), edge_run=edge["run"],
                   vdd=fmt(float(crn["vdd_v"])), temp=fmt(float(crn["temp_c"])),
                   delay_pct=fmt(100 * float(lib["delay_threshold_frac"])),
                   slew_lo_pct=fmt(100 * float(lib["slew_threshold_frac"][0])),
@@ -293,6 +345,9 @@ def liberty_text(cells: list[str], corner: str) -> str:
                   template=TEMPLATE, power_template=POWER_TEMPLATE, cells=entries)
 
 
-def write(corner: str, cells: list[str] | None = None, out: Path | None = None) -> Path:
-    text = liberty_text(cards.cells() if cells is None else cells, corner)
+def write(corner: str, cells: list[str] | None = None, out: Path | None = None,
+          char_dir: Path | None = None) -> Path:
+    """char_dir: read <char_dir>/<cell>/<corner>.json (a characteriser's
+    --out folder per cell) in place of build/cells/<cell>/char/."""
+    text = liberty_text(cards.cells() if cells is None else cells, corner, char_dir)
     return write_whole(out or default_path(corner), text)
