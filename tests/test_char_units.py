@@ -15,7 +15,6 @@ from quorumcells import config
 from quorumcells import stategraph as C
 from quorumcells.families import FAMILIES
 
-C2, INVERTER = FAMILIES["c2"], FAMILIES["inv"]
 from quorumcells.char import characterise as CH
 from quorumcells.char import decks
 from quorumcells.char import edges as E
@@ -24,6 +23,8 @@ from quorumcells.char import measure as M
 from quorumcells.char import netlist as N
 from quorumcells.char.ngspice import SimError
 from quorumcells.char.rawfile import read_raw
+
+C2, INVERTER = FAMILIES["c2"], FAMILIES["inv"]
 
 FIX = Path(__file__).parent / "fixtures" / "char"
 INV = FIX / "qc12t__inv_1.spice"
@@ -196,11 +197,14 @@ def test_every_liberty_corner_has_indices_and_no_other():
 
 
 def test_indices_follow_the_supply():
-    """A 1.8 V table does not carry the 0.5 V indices: its index_1 lies
-    below the 0.5 V corners' (edges at 1.8 V are some thousand times faster)."""
+    """A 1.8 V table does not carry the 0.5 V indices: its whole index_1
+    lies below the first index of tt and ss at 0.5 V (edges at 1.8 V are
+    some hundred to thousand times faster), and its greatest index below
+    ff_125C_0v50's greatest."""
     hi = CH.indices("tt_025C_1v80")[0]
-    for k in ("tt_025C_0v50", "ss_n40C_0v50", "ff_125C_0v50"):
-        assert hi[-1] < CH.indices(k)[0][0] * 10
+    for k in ("tt_025C_0v50", "ss_n40C_0v50"):
+        assert hi[-1] < CH.indices(k)[0][0]
+    assert hi[-1] < CH.indices("ff_125C_0v50")[0][-1] / 10
 
 
 def test_graph_arcs_of_the_tables():
@@ -585,3 +589,36 @@ def test_area_from_pins_sidecar(tmp_path):
         CH.area_from_pins(p, "inv_1", "tt")
     with pytest.raises(SimError, match="missing"):
         CH.area_from_pins(tmp_path / "none.json", "inv_1", "tt")
+
+
+# ------------------------------------------------- input capacitance (§4)
+
+def _cap_wave(q_before: float, q_after: float, t_d: float):
+    """A current into the pin: q_before spread over [0, t_d), q_after over
+    (t_d, 2 t_d], plus a static draw of 1 pA throughout."""
+    t = np.linspace(0.0, 4e-6, 40001)
+    i = np.full_like(t, 1e-12)
+    i[(t >= 0) & (t < t_d)] += q_before / t_d
+    i[(t > t_d) & (t <= 2 * t_d)] += q_after / t_d
+    return t, i
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_input_capacitance_counts_the_charge_up_to_the_delay_threshold(rising):
+    """1 fF worth of charge (0.25 fC at 0.5 V, threshold 0.5) before the
+    crossing counts; the 0.3 fC the pin takes after it does not; the static
+    draw is taken off."""
+    sign = 1 if rising else -1
+    t, i = _cap_wave(sign * 0.25e-15, sign * 0.3e-15, 1e-6)
+    c = M.input_capacitance(t, i if rising else i - 2e-12, 0.5, rising, 0.0, 1e-6, 4e-6, 0.5)
+    assert c == pytest.approx(1e-15, rel=2e-3)
+
+
+def test_input_capacitance_charge_just_past_the_crossing_is_not_counted():
+    """The same charge one sample (0.1 us) after the crossing: the
+    capacitance falls to the static-corrected remainder."""
+    t, i = _cap_wave(0.25e-15, 0.0, 1e-6)
+    c_in = M.input_capacitance(t, i, 0.5, True, 0.0, 1e-6, 4e-6, 0.5)
+    c_past = M.input_capacitance(t, i, 0.5, True, 0.0, 0.9e-6, 4e-6, 0.5)
+    assert c_in == pytest.approx(1e-15, rel=2e-3)
+    assert c_past == pytest.approx(0.9e-15, rel=2e-3)

@@ -71,25 +71,30 @@ from .ngspice import (GMIN_LEAK, GMIN_TRAN, Session, SimError, alter_line, proce
 # chosen per corner so that every output transition of the tables (the
 # rise_transition and fall_transition entries of inv_1 and c2_vanberkel_1
 # over the 7x7 points) lies inside [first, last] with room of 10 % or more at
-# each end; 7 values in steps of about equal ratio. The extremes are inv_1's
-# Y at the least input transition and 1 fF, and at the greatest and 64 fF.
-# Runs that gave the choice: `python -m quorumcells.char.characterise <cell>
-# --corner K --edge <edge file> --out /work/runs/h1/r2/<cell>` (tree of
-# commit 9b15220 with this characteriser uncommitted, 2026-12-17), with the
-# indices of the first column below; the last column is the run with the
-# chosen indices (/work/runs/h1/r6, the same command, the final tree):
-#   corner        indices tried     transitions (r2)      chosen           transitions (r6)
-#   tt_025C_0v50  20 ns .. 1.5 us   28.4 ns .. 1.231 us   kept             28.4 ns .. 1.231 us
-#   ss_n40C_0v50  2 us .. 150 us    2.81 us .. 131 us     kept             2.81 us .. 131 us
-#   ff_125C_0v50  0.8 ns .. 60 ns   0.613 ns .. 50.9 ns   0.4 ns .. 60 ns  0.514 ns .. 50.9 ns
-#   tt_025C_1v80  20 ps .. 1.5 ns   20.0 ps .. 1.068 ns   10 ps .. 1.4 ns  19.0 ps .. 1.045 ns
-# (ff and 1.8 V: the least transition lay at or below the first index).
+# each end. The extremes are inv_1's Y at the least input transition and
+# 1 fF, and at the greatest and 64 fF. Runs that gave the choice:
+# `python -m quorumcells.char.characterise <cell> --corner K --edge <edge
+# file> --out /work/runs/h1/r2/<cell>` (tree of commit 9b15220 with this
+# characteriser uncommitted, 2026-12-17):
+#   corner        indices tried     transitions met
+#   tt_025C_0v50  20 ns .. 1.5 us   28.4 ns .. 1.231 us
+#   ss_n40C_0v50  2 us .. 150 us    2.81 us .. 131 us
+#   ff_125C_0v50  0.8 ns .. 60 ns   0.613 ns .. 50.9 ns (0.514 ns with 0.4 ns first)
+#   tt_025C_1v80  20 ps .. 1.5 ns   20.0 ps .. 1.068 ns (19.0 ps with 10 ps first)
+# The first index then lies about a quarter below those first choices: the
+# timing correlation (§4) drives its chain from an inv_1 fed an ideal ramp
+# of the smallest index, which OpenSTA takes as an edge of the library's
+# shape; with the smallest index a fifth to a tenth of that driver's delay
+# the two edges give the driver the same delay within 1 to 7 %, against 6 to
+# 19 % with the first choices (`python -m quorumcells.views.correlation
+# --corner K --lib ...` on Liberty files of both choices, uncommitted tree of
+# 2026-12-17, /work/runs/lead/capfix and /work/runs/lead/idx).
 _LOADS = [1e-15, 2e-15, 4e-15, 8e-15, 1.6e-14, 3.2e-14, 6.4e-14]
 INDEX_1_S = {
-    "tt_025C_0v50": [2e-8, 4e-8, 8e-8, 1.7e-7, 3.5e-7, 7e-7, 1.5e-6],
-    "ss_n40C_0v50": [2e-6, 4e-6, 8e-6, 1.7e-5, 3.5e-5, 7e-5, 1.5e-4],
-    "ff_125C_0v50": [4e-10, 9e-10, 2e-9, 4.5e-9, 1e-8, 2.5e-8, 6e-8],
-    "tt_025C_1v80": [1e-11, 2.5e-11, 5e-11, 1.2e-10, 2.7e-10, 6e-10, 1.4e-9],
+    "tt_025C_0v50": [5e-9, 4e-8, 8e-8, 1.7e-7, 3.5e-7, 7e-7, 1.5e-6],
+    "ss_n40C_0v50": [5e-7, 4e-6, 8e-6, 1.7e-5, 3.5e-5, 7e-5, 1.5e-4],
+    "ff_125C_0v50": [1e-10, 9e-10, 2e-9, 4.5e-9, 1e-8, 2.5e-8, 6e-8],
+    "tt_025C_1v80": [2.5e-12, 2.5e-11, 5e-11, 1.2e-10, 2.7e-10, 6e-10, 1.4e-9],
 }
 INDEX_2_F = {k: _LOADS for k in INDEX_1_S}
 # A window is settled when every output ends within this fraction of the
@@ -466,9 +471,8 @@ class Characteriser:
             i_sup = -d[f"i(vt{k}_sup)"]
             r = {"arc": a, "name": name, "e_dyn": M.dynamic_energy(t, i_sup, vdd, t0, t1),
                  "out": {}}
-            i_in = -d[f"i(vt{k}_{a.pin})"]
-            q = M.integral(t, i_in, t0, t1) - M.tail_mean(t, i_in, t0, t1) * (t1 - t0)
-            cap = (q if a.rise else -q) / vdd
+            cap = M.input_capacitance(t, -d[f"i(vt{k}_{a.pin})"], vdd, a.rise, t0, ein["d"],
+                                      t1, self.thr[0])
             if not cap > 0:
                 raise self.fail(f"{name} ({what})", f"input charge gives capacitance "
                                                     f"{cap:.3g} F")

@@ -75,6 +75,22 @@ def dynamic_energy(t, i_supply, vdd, t0, t1) -> float:
     return vdd * (integral(t, i_supply, t0, t1) - tail_mean(t, i_supply, t0, t1) * (t1 - t0))
 
 
+def input_capacitance(t, i_in, vdd, rising, t0, t_d, t1, delay_frac) -> float:
+    """An input pin's capacitance on one edge: the charge the pin takes from
+    the start of its edge (t0) to its delay-threshold crossing (t_d), over
+    that share of the supply, delay_frac * vdd. It is the load a driver sees
+    up to its own delay threshold: the charge the pin takes later, as the
+    cell's output swings back through the gate-drain overlap, reaches the
+    driver after its delay has been measured, and counting it made OpenSTA's
+    inv_1 delays into FO4 inv_1 loads 7 to 9 % slow against ngspice at
+    tt_025C_0v50 (the timing correlation of §4). i_in: the current into the
+    pin (the source's i negated); its static draw, the mean over the last
+    tenth of [t0, t1], is taken off. Sign: positive for a rising edge that
+    takes charge and a falling one that gives it back."""
+    q = integral(t, i_in, t0, t_d) - tail_mean(t, i_in, t0, t1) * (t_d - t0)
+    return (q if rising else -q) / (delay_frac * vdd)
+
+
 def settled(v_end: float, level: int, vdd: float, frac: float) -> bool:
     """v_end within frac*vdd of the rail of `level`."""
     return abs(v_end - (vdd if level else 0.0)) <= frac * vdd

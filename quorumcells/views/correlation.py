@@ -435,8 +435,9 @@ def run_spice(st: dict, corner: dict, slew_s: float, tstop_hint_s: float, netlis
     vdd = float(corner["vdd_v"])
     ramp = slew_s / 0.8                      # the 10-90 % time is 0.8 of the full ramp
     t0 = ramp
-    tstop = t0 + ramp + WINDOW_FACTOR * tstop_hint_s
-    tmax = tstop / STEPS_PER_WINDOW
+    # the deck prints 6 digits: the run is judged against the value it was given
+    tstop = float(f"{t0 + ramp + WINDOW_FACTOR * tstop_hint_s:.6g}")
+    tmax = float(f"{tstop / STEPS_PER_WINDOW:.6g}")
     ports = {c: subckt_ports(p, config.full_name(c)) for c, p in netlists.items()}
     dirs, expect = [], {}
     for drv_edge in EDGES:
