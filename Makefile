@@ -180,10 +180,14 @@ $(foreach k,$(LIBERTY_CORNERS),$(eval $(call bench_corner,$(k))))
 BENCH_DONE := $(foreach k,$(LIBERTY_CORNERS),$(B)/bench.$(k).done)
 
 # OpenSTA with each corner's Liberty against ngspice on a chain of extracted
-# cells (§4, `correlation` in the spec's numbers): a gate of the build
+# cells (§4, `correlation` in the spec's numbers). The measurement is a gate
+# (exit 2: a Liberty, netlist, tool or figure missing fails the build); its
+# verdict, pass or miss (exit 1), is written to build/correlation/<corner>.json,
+# judged by tests/test_views_correlation.py and, when missed, printed on the
+# list of unmet figures
 define correlation_corner
 $$(B)/correlation.$(1).done: $$(B)/views.done
-	$$(PY) -m quorumcells.views.correlation --corner $(1)
+	$$(PY) -m quorumcells.views.correlation --corner $(1) || test $$$$? -eq 1
 	touch $$@
 endef
 $(foreach k,$(LIBERTY_CORNERS),$(eval $(call correlation_corner,$(k))))

@@ -15,8 +15,11 @@ import json
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import cards, config
 
+SIG_DIGITS = 4
 HEADER = "| cell | corner | area (um^2) | Vmin (V) | delay (ns) | energy (fJ) | leakage (pW) | run |"
 
 
@@ -66,8 +69,15 @@ def row(name: str, folder: Path, corner: str, vmin_cells: set[str], runs: list[s
     run = _run_text(ch.get("run", {}), corner)
     runs.append(f"- R{len(runs) + 1}: {name} figures: {run}" + (f"; Vmin: {vrun}" if vrun else ""))
     return (f"| {name} | {corner} | {_num(ds, 'area_um2', ch_p):.3f} | {vmin} | "
-            f"{_num(ds, 'delay_s', ch_p) * 1e9:.3f} | {_num(ds, 'energy_j', ch_p) * 1e15:.3f} | "
-            f"{_num(ds, 'leakage_w', ch_p) * 1e12:.3f} | R{len(runs)} |")
+            f"{sig(_num(ds, 'delay_s', ch_p) * 1e9)} | {sig(_num(ds, 'energy_j', ch_p) * 1e15)} | "
+            f"{sig(_num(ds, 'leakage_w', ch_p) * 1e12)} | R{len(runs)} |")
+
+
+def sig(x: float) -> str:
+    """Four significant digits, never an exponent (the figures span 1e-4 pW
+    at ss_n40C_0v50 to 1e4 ns there)."""
+    return np.format_float_positional(x, precision=SIG_DIGITS, unique=False, fractional=False,
+                                      trim="-")
 
 
 def _run_text(run: dict, corner: str) -> str:

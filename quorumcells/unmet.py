@@ -141,9 +141,10 @@ def collect() -> list[dict]:
             if f"| {c} | {name} |" not in ds_text:
                 add("§4", f"datasheet {c} at {name}", "no datasheet row")
         v = _json(config.build_dir() / "correlation" / f"{name}.json")
-        if not v or v.get("pass") is not True:
-            add("§4", f"timing correlation at {name}", "no passing verdict in this build"
-                if v is None else "OpenSTA and ngspice differ beyond correlation.max_error")
+        if not v or v.get("verdict") != "pass":
+            add("§4", f"timing correlation at {name}",
+                "no verdict in this build" if not v else
+                f"verdict {v.get('verdict')}: " + "; ".join(v.get("misses") or [v.get("error", "")])[:300])
         rep = config.build_dir() / "bench" / f"report.{name}.txt"
         if not rep.is_file() or "RESULT: PASS" not in rep.read_text():
             add("§8", f"re-simulation at {name}", "no passing report of the independent bench "

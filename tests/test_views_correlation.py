@@ -4,8 +4,11 @@ against ngspice on the chain of extracted netlists.
 
 One real run (OpenSTA and ngspice, the committed Liberty of tt_025C_0v50 and
 the extracted netlists of the build folder) gives the figures whose form is
-checked here; its verdict is the gate's (`python -m
-quorumcells.views.correlation --corner K`, exit status), not this file's.
+checked here. The build's verdict at each Liberty corner (`make`, `python -m
+quorumcells.views.correlation --corner K`, build/correlation/<corner>.json)
+is judged by test_the_build_correlates_at_each_liberty_corner: a corner
+that misses is a listed miss (tests/listed_misses.yaml, with its reason)
+and a row of the list of unmet figures.
 The judge is tested on figures set just past and just inside the limit.
 Every fault below is a deliberate test bug planted in a copy of an input in
 the test's tmp folder or in this process.
@@ -347,3 +350,22 @@ def test_main_missing_liberty_exit_2(tmp_path, capsys):
     assert "Liberty missing" in capsys.readouterr().err
     data = json.loads(out.read_text())
     assert data["verdict"] == "error" and "none.lib" in data["error"]
+
+
+# --------------------------------------------- the build's verdict per corner
+
+@pytest.mark.parametrize("corner", [c["name"] for c in config.spec()["corners"]
+                                    if "liberty" in c["use"]])
+def test_the_build_correlates_at_each_liberty_corner(corner):
+    """The build's correlation at the corner: every edge of the chain, in max
+    and in min analysis, within correlation.max_error of ngspice."""
+    p = config.build_dir() / "correlation" / f"{corner}.json"
+    assert p.is_file(), f"the build wrote no correlation verdict {p}"
+    v = json.loads(p.read_text())
+    assert v.get("corner") == corner and v.get("max_error") == LIMIT
+    assert v.get("verdict") == "pass", "; ".join(v.get("misses") or [str(v.get("error"))])
+    edges = v["edges"]
+    assert len(edges) == 2 * (len(config.spec()["correlation"]["chain"]))
+    for e in edges:
+        for a in ("max", "min"):
+            assert abs(e[f"sta_{a}"] - e["spice"]) / e["spice"] <= LIMIT, e
