@@ -170,10 +170,12 @@ datasheet: docs/datasheet.md
 # the independent SPICE bench re-measures each Liberty entry type and each
 # datasheet figure (bench/) at every Liberty corner: a gate of the build
 BENCHSRC := $(wildcard bench/*.py bench/decks/*)
+# (one ngspice session at a time per corner: make runs the corners side by side)
 define bench_corner
-$$(B)/bench.$(1).done: docs/datasheet.md $$(BENCHSRC)
+$$(B)/bench.$(1).done: docs/datasheet.md $$(BENCHSRC) $$(wildcard cells/*/cell.yaml) \
+                       $$(foreach c,$$(CHARCELLS),$$(B)/$$(c)/pex.done)
 	$$(PY) -m bench lib/qc12t__$(1).lib --corner $(1) --datasheet docs/datasheet.md \
-	  --report build/bench/report.$(1).txt
+	  --report build/bench/report.$(1).txt --jobs 1
 	touch $$@
 endef
 $(foreach k,$(LIBERTY_CORNERS),$(eval $(call bench_corner,$(k))))

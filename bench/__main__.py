@@ -1,4 +1,5 @@
-"""python -m bench <liberty> [--datasheet docs/datasheet.md]: see bench/run.py."""
+"""python -m bench <liberty> --corner <corner> [--datasheet docs/datasheet.md]
+[--report F]: the independent bench's gate at one Liberty corner (bench/run.py)."""
 import sys
 
 from bench.run import main

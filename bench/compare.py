@@ -2,49 +2,60 @@
 
 Tolerances (relative to the bench's value), and why
 ---------------------------------------------------
-Both sides run ngspice 45 on the same extracted netlist with the same models;
-once each side's numerics have converged, what separates them is method, and
-above all the state the cell starts from. The bench starts every edge from
-the operating point of its static state and integrates energies until the
-cell rests again; a characteriser that walks the state graph starts each edge
-wherever the walk left the cell's floating inner nodes (in the C-element the
-series nodes between stacked devices float in half of its states and settle
-by leakage over microseconds to milliseconds). What was run to size each
-tolerance (tt, 25 C, 0.50 V, on the extracted netlists qc12t__inv_1.pex.spice,
-sha256 2ae5c370..., and qc12t__c2_vanberkel_1.pex.spice, sha256 321363f2...):
-- numerics: the timing and cap decks of each cell at its point, run at
-  reltol 1e-4 against 1e-5 and 1e-6, with the maximum step cut 4 to 8
-  times, the window doubled, trap in place of gear: delays and transitions
-  moved by under 0.4 %, energies by under 1.2 %, capacitances by under
-  0.3 % (the decks now run at reltol 1e-5);
-- start state: the four timing edges of c2_vanberkel_1 reached by a walk of
-  single-input steps (B+ A+ B- A- A+ B+ A- B-) with holds of 1 us and 20 us,
-  against the operating-point start: delays moved by up to 1.9 %,
-  transitions under 0.1 %, the input capacitance of A in one state (rising
-  from A=B=Q=0) by 4 %, in the others about 1 %;
-- energies: every edge of the C-element's state graph in a 16-step walk with
-  holds of 1 us, 30 us and 2 ms, each edge's energy taken against a twin
-  resting in its final state, against the bench's rest-to-rest values: the
-  output edges moved by up to 12 %, the pins' means over the edges that move
-  no output by up to 17 %, the mean of the four output edges' energies by up
-  to 0.087 fJ, which is 4.4 % of the datasheet's energy per transition
-  (1.97 fJ, most of it the FO4 load's C*V^2);
-- leakage: an operating point at gmin 1e-18 S on both sides; nothing moved.
-Each tolerance is 1.5 times the largest of these, rounded up; leakage keeps
-a floor of 2 % for the solver, area 0.1 % for the printed digits:
+Both sides run ngspice 45 on the same extracted netlist with the same models,
+the same input edge shape and the same definitions (a pin's capacitance is
+the charge it takes to its delay-threshold crossing, at the tables' middle
+point; energies are rest to rest); once each side's numerics have converged,
+what separates them is method: the window an energy is integrated over, the
+start state, the shape's digits. What was run to size each tolerance:
+- numerics of this bench (its cell deck for c2_vanberkel_1 at the tables'
+  middle point of each Liberty corner, reltol 1e-6 for 1e-5 and a greatest
+  step of 1/400 of the window tw): capacitances moved by under 0.021 %,
+  timing under 0.074 % (at ss_n40C_0v50 reltol 1e-6 did not converge at the
+  operating point); the local truncation error's steps against a greatest
+  step of 1/25 of the input ramp: timing under 0.06 % (tt_025C_0v50); the
+  edge shape's own numerics moved its taus by at most 0.0008 (bench/shape.py);
+- the shape: the characteriser's edge shapes against the bench's taus within
+  0.0026 at levels 0 to 0.99 at every Liberty corner, within 0.011 at level 1
+  (ss_n40C_0v50); a shape error of 0.01 at every level moved inv_1's delays
+  by 1.4 % at most (bench/shape.py), so these move them by some 0.35 %;
+- the characteriser's shaped-edge Liberty files, every Liberty corner, inv_1
+  and c2_vanberkel_1 at their cards' points (its run folder of 2026-12-17,
+  and with the capacitance to the delay threshold the lead's run folder
+  `idx` of the same day): timing within 0.29 % (ss_n40C_0v50), capacitance
+  within 0.16 % (ss_n40C_0v50), internal energy within 15.4 % (a pin's mean
+  over the edges that move no output, -0.32 fJ, ss_n40C_0v50; the arcs'
+  tables 8.2 %), leakage within 0.41 % (ss_n40C_0v50, some 1e-4 pW);
+- earlier, against a characteriser that walked the state graph (its
+  ramp-driven tt_025C_0v50 Liberty, commit 0637aee's build; the bench's
+  earlier decks): delays up to 1.9 %, capacitances (then the whole charge
+  of the edge) up to 4 %, energies up to 17 %;
+- leakage: an operating point per static state at gmin 1e-18 S on both
+  sides; nothing moved.
+Capacitance is 1.5 times the largest difference with the current
+characteriser, rounded up; timing and energies keep the room of the earlier
+sizing, about 1.5 times the walk's differences (the cells of §10 have not
+been compared yet); leakage keeps a floor of 2 % for the solver, area 0.1 %
+for the printed digits:
   timing (cell_rise, cell_fall, transitions; datasheet delay)   3 %
-  capacitance (pin capacitance, rise/fall, ranges)              6 %
+  capacitance (pin capacitance, rise/fall, ranges)              0.3 %
   internal energy (internal_power tables and pin scalars)      26 %
   leakage (per state, cell_leakage_power, datasheet)            2 %
   datasheet energy per transition                               7 %
   area (the datasheet prints 3 decimals; the Liberty 7 digits) 0.1 %
-Every one is far inside a factor of 2 (100 %). A rise/fall swap or a least
-value in a greatest slot is seen where the two values differ by more than
-the tolerance; the gate requires each rise/fall pair of the timing tables at
-the chosen point to differ by at least SEPARATION_FACTOR tolerances
-(|rise - fall| / min(|rise|, |fall|)): with both sides off by up to the
-tolerance in the worst directions, 2 tolerances still show the swap. The
-other pairs' separations are printed, not gated.
+Every one is far inside a factor of 2 (100 %). Timing is held to 3 % at every
+entry, tighter than the quorumcells library specification's §8 (one arc
+within 5 % or 2 ps); at tt_025C_1v80 the smallest entries measured (inv_1 at
+(120 ps, 1 fF)) are some 33 ps, where 3 % is 1 ps.
+A rise/fall swap or a least value in a greatest slot is seen where the two
+values differ by more than the tolerance; the gate requires each rise/fall
+pair of the timing tables at the chosen point to differ by at least
+SEPARATION_FACTOR tolerances (|rise - fall| / min(|rise|, |fall|)): with
+both sides off by up to the tolerance in the worst directions, 2 tolerances
+still show the swap. The other pairs' separations are printed, not gated:
+the capacitance ranges to the delay threshold are narrow (c2_vanberkel_1 at
+ss_n40C_0v50: pin B's rise range spans 0.59 %, about 2 tolerances; the
+others 0.9 to 3.9 % at tt_025C_0v50 and ss_n40C_0v50).
 """
 from __future__ import annotations
 
@@ -52,7 +63,7 @@ import math
 import re
 from dataclasses import dataclass, field
 
-TOL = {"timing": 0.03, "capacitance": 0.06, "energy": 0.26, "leakage": 0.02,
+TOL = {"timing": 0.03, "capacitance": 0.003, "energy": 0.26, "leakage": 0.02,
        "ds_energy": 0.07, "area": 0.001}
 SEPARATION_FACTOR = 2.0
 # display units
@@ -83,6 +94,7 @@ class Result:
     misses: list[str] = field(default_factory=list)
     notes: list[str] = field(default_factory=list)
     separations: list[tuple] = field(default_factory=list)
+    figures: dict = field(default_factory=dict)     # cell -> the bench's datasheet figures
 
     def miss(self, cell: str, text: str) -> None:
         self.misses.append(f"{cell}: {text}" if cell else text)
@@ -104,6 +116,18 @@ class Result:
             self.miss(cell, f"{what}: {fmt(lib, unit)} against the bench's {fmt(bench, unit)}"
                       + (f" ({rel * 100:+.1f} %, tolerance {tol * 100:g} %)" if rel is not None
                          else f" ({r.note})"))
+        return r
+
+    def tau(self, cell: str, what: str, lib, bench, tol: float) -> Row:
+        """An edge shape's tau (in units of its 10-90 % time): an absolute
+        tolerance."""
+        ok = (lib is not None and bench is not None and math.isfinite(lib)
+              and math.isfinite(bench) and abs(lib - bench) <= tol)
+        r = Row(cell, what, lib, bench, "tau", tol, ok, "absolute")
+        self.rows.append(r)
+        if not ok:
+            self.miss(cell, f"{what}: the Liberty header has {lib:.6g}, the bench {bench:.6g} "
+                            f"(difference {lib - bench:+.4g}, tolerance {tol:g})")
         return r
 
     def same(self, cell: str, what: str, lib, bench) -> None:
@@ -128,6 +152,10 @@ class Result:
         return not self.misses
 
 
+def describe() -> str:
+    return ", ".join(f"{k} {v * 100:g} %" for k, v in TOL.items())
+
+
 def fmt(v, unit: str) -> str:
     if v is None:
         return "-"
@@ -149,6 +177,12 @@ def report(res: Result, header: list[str]) -> str:
         if r.tol is None:
             out.append(f"  {r.what:52s} {r.note:>37s} {'':6s} {'ok' if r.ok else 'MISS'}")
             continue
+        if r.unit == "tau":
+            d = None if r.lib is None or r.bench is None else r.lib - r.bench
+            out.append(f"  {r.what:52s} {fmt(r.lib, ''):>14s} {fmt(r.bench, ''):>14s} "
+                       f"{'' if d is None else f'{d:+.4f}':>8s} {r.tol:6.3f} "
+                       f"{'ok' if r.ok else 'MISS'}")
+            continue
         rel = r.rel()
         out.append(f"  {r.what:52s} {fmt(r.lib, r.unit):>14s} {fmt(r.bench, r.unit):>14s} "
                    f"{'' if rel is None else f'{rel * 100:+.2f}%':>8s} {r.tol * 100:5.1f}% "
@@ -161,6 +195,18 @@ def report(res: Result, header: list[str]) -> str:
         for cell, what, sep, tol, gated in res.separations:
             out.append(f"  {cell:16s} {what:48s} {sep * 100:7.2f} %  = {sep / tol:6.2f} x tol"
                        f"{'  (gated)' if gated else ''}")
+    if res.figures:
+        out.append("")
+        out.append("the bench's datasheet figures (delay and energy per transition over the "
+                   "arcs' edges, inv_1 drivers, FO4 inv_1 load; leakage over the static states):")
+        out.append(f"  {'cell':16s} {'area (um^2)':>12s} {'delay (ns)':>12s} {'energy (fJ)':>12s} "
+                   f"{'leakage (pW)':>13s}")
+        for c, f in sorted(res.figures.items()):
+            def g(k, s):
+                return "-" if f.get(k) is None else f"{f[k] / s:.4g}"
+            out.append(f"  {c:16s} {g('area_um2', 1.0):>12s} {g('delay_s', 1e-9):>12s} "
+                       f"{g('energy_j', 1e-15):>12s} {g('leakage_w', 1e-12):>13s}")
+        out.append("  (4 significant digits)")
     if res.notes:
         out.append("")
         out += [f"note: {n}" for n in res.notes]

@@ -1,5 +1,5 @@
-"""The datasheet figures the bench compares: docs/datasheet.md, or, until that
-exists, the "datasheet" part of build/cells/<cell>/char/<corner>.json.
+"""The datasheet figures the bench compares: docs/datasheet.md, a row per cell
+and corner.
 
 The markdown tables are read strictly: every table under the header row
 HEADER must have its separator row and rows of exactly its eight columns,
@@ -11,7 +11,6 @@ BenchError. Units are the header's: um^2, ns, fJ, pW.
 """
 from __future__ import annotations
 
-import json
 import math
 import re
 from pathlib import Path
@@ -97,25 +96,3 @@ def parse_markdown(path: Path) -> dict[tuple[str, str], dict]:
     if tables == 0:
         raise BenchError(f"{path}: no table with the header {' | '.join(HEADER)}")
     return rows
-
-
-def from_char_json(path: Path, corner: str) -> dict:
-    """The 'datasheet' part of a characterisation result (SI units)."""
-    if not path.is_file():
-        raise BenchError(f"characterisation result missing: {path}")
-    try:
-        d = json.loads(path.read_text())
-    except (ValueError, UnicodeDecodeError) as e:
-        raise BenchError(f"characterisation result not JSON: {path}: {e}") from e
-    if not isinstance(d, dict) or d.get("corner") != corner:
-        raise BenchError(f"{path}: not a result at corner {corner}")
-    ds = d.get("datasheet")
-    if not isinstance(ds, dict):
-        raise BenchError(f"{path}: no datasheet part")
-    out = {}
-    for k in ("area_um2", "delay_s", "energy_j", "leakage_w"):
-        v = ds.get(k)
-        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
-            raise BenchError(f"{path}: datasheet {k} is {v!r}")
-        out[k] = float(v)
-    return out

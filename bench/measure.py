@@ -1,36 +1,51 @@
-"""Run a cell's five decks and turn their results into the bench's values (SI).
+"""Turn the results of a cell's deck (bench/decks/cell.sp.j2) into the bench's
+values (SI units).
 
-- timing deck, at the cell's point: per arc, cell_rise, cell_fall,
+- timing, at the cell's table point: per arc, cell_rise, cell_fall,
   rise_transition, fall_transition, and the timing sense seen (the output's
-  direction against the input's on each edge);
-- cap deck, at the same point: per input, the capacitance of each edge of
-  the state graph; rise_capacitance and fall_capacitance are the means over
-  the static states the edge may leave, their ranges the least and the
-  greatest of them, capacitance the mean of rise and fall;
-- energy deck, at the same point, on the same edges: the internal energy of
-  each edge, rest to rest; per arc, the output's rising and falling edge
-  (rise_power, fall_power); per input, the mean over its edges that move no
-  output (the pin's rise_power, fall_power; None if every such edge moves
-  an output);
-- leak deck: the leakage power of each static state and their mean;
-- datasheet deck: delay and energy per transition, the means over the
-  output-switching arcs (inv_1 driver, FO4 inv_1 load), and the leakage
-  mean; the area is the cell boundary (areaid.standardc) of the cell's GDS.
+  direction against the input's on the arc's edges);
+- capacitance, at the tables' middle point (where the characteriser gives a
+  pin's scalars): per input, the capacitance of each of its edges (the
+  charge the pin takes from the edge's start to its delay-threshold
+  crossing, over that share of the supply: the load a driver sees to its
+  own delay threshold, as the Liberty's capacitance is meant);
+  rise_capacitance and fall_capacitance are the means over the static
+  states the edge may leave, their ranges the least and the greatest of
+  them, capacitance the mean of rise and fall;
+- internal energy, rest to rest: per arc, at the cell's point, the output's
+  rising and falling edge (rise_power, fall_power); per input, at the middle
+  point, the mean over its edges that move no output (the pin's rise_power,
+  fall_power; None where every such edge moves an output);
+- leakage (the leak deck): each static state's leakage power and their mean;
+- datasheet: delay and energy per transition, the means over the arcs'
+  edges (inv_1 drivers, FO4 inv_1 load); the area is the cell boundary
+  (areaid.standardc) of the cell's GDS.
 
-Every edge's output is checked to start and end at the state's levels
-(within STATE_FRAC of the supply): a cell that does not switch, or a held
-state that does not hold, is a BenchError, not a number.
+Every edge's outputs are checked to start and end at the state graph's
+levels (within STATE_FRAC of the supply), at the end of the window tw (the
+capacitance's) and of the rest window tr; every energy is checked to have
+come to rest (REST_FRAC): a cell that does not switch, a held state that
+does not hold, or a window too short is a BenchError, not a number.
 """
 from __future__ import annotations
 
 from pathlib import Path
 
-from . import spice
-from .cells import Cell, Edge
+from .corners import C_FO4_F
+from .families import Family
 from .spice import BenchError
 
 # an output is at its level when within this fraction of the supply of its rail
 STATE_FRAC = 0.01
+# an energy has come to rest when its value over the rest window and over
+# half of it differ by at most REST_FRAC of the larger of its magnitude and
+# the load's C*vdd^2 (cl at the table point; four inv_1 inputs, C_FO4_F, in
+# the datasheet's bench). A guard against a window far too short (an edge
+# not over is tens of % short); at tt_025C_1v80 the energies grow by 1 to
+# 2.5 % per doubling of the window for good (bench/corners.py, which says
+# what sized the windows), so the guard sits above that, at an eighth of the
+# energy tolerance.
+REST_FRAC = 0.03
 
 
 def least(xs: list[float]) -> float:
@@ -59,7 +74,7 @@ def mean(xs: list[float]) -> float:
     return sum(xs) / len(xs)
 
 
-def _level(v: float, vdd: float, where: str) -> int:
+def level(v: float, vdd: float, where: str) -> int:
     if abs(v) <= STATE_FRAC * vdd:
         return 0
     if abs(v - vdd) <= STATE_FRAC * vdd:
@@ -68,83 +83,105 @@ def _level(v: float, vdd: float, where: str) -> int:
                      f"{STATE_FRAC * 100:g} % of {vdd} V)")
 
 
-def check_edge(e: Edge, r: dict, vdd: float, out: str, where: str) -> bool:
-    """The edge's output before and after against the state graph; returns
-    whether the output switched."""
-    l0 = _level(r[f"v0_{e.name}"], vdd, f"{where} {e.name} before")
-    l1 = _level(r[f"v1_{e.name}"], vdd, f"{where} {e.name} after")
-    if l0 != e.before[out] or l1 != e.after[out]:
-        raise BenchError(f"{where} {e.name}: {out} went {l0} -> {l1}, the state graph says "
-                         f"{e.before[out]} -> {e.after[out]}")
-    return l0 != l1
+def names(fam: Family) -> list[str]:
+    """Every result name the cell deck prints."""
+    out = ["p_vdd", "p_slew", "p_load", "p_tw", "p_tr", "p_slewm", "p_loadm", "p_twm"]
+    timing = {}
+    for a in fam.arcs():
+        timing.setdefault(a.rise.name, []).append(a.pin)
+        timing.setdefault(a.fall.name, []).append(a.pin)
+    for prefix in ("", "mid_"):
+        for e in fam.edges():
+            n = prefix + e.name
+            out += [f"cap_{n}", f"e_{n}", f"eh_{n}"]
+            for o in fam.outputs:
+                out += [f"v{k}_{n}_{o.lower()}" for k in ("0", "w", "h", "1")]
+            for o in (timing.get(e.name, []) if not prefix else []):
+                out += [f"dly_{n}_{o.lower()}", f"tran_{n}_{o.lower()}"]
+    for a in fam.arcs():
+        for e in (a.rise, a.fall):
+            d = f"{e.name}_{a.pin.lower()}"
+            out += [f"dsd_{d}", f"dse_{d}", f"dseh_{d}"]
+            out += [f"ds{k}_{d}_{o.lower()}" for o in fam.outputs for k in ("0", "1")]
+    return out
 
 
-def _common(r: dict, vdd: float, where: str, slew: float | None = None,
-            load: float | None = None) -> None:
-    """The values ngspice used (echoed by the deck) are the values given."""
-    for key, want in (("p_vdd", vdd), ("p_slew", slew), ("p_load", load)):
-        if want is None:
-            continue
-        if abs(r[key] - want) > 1e-6 * abs(want):
-            raise BenchError(f"{where}: deck ran with {key[2:]} = {r[key]:.6g}, asked {want:.6g}")
+def leak_names(fam: Family) -> list[str]:
+    """Every result name the leak deck prints."""
+    out = ["p_vdd"]
+    for s in fam.static_states():
+        n = fam.state_name(s)
+        out += [f"leak_{n}"] + [f"lv_{n}_{o.lower()}" for o in fam.outputs]
+    return out
 
 
-def _names(prefixes: list[str], edges) -> list[str]:
-    return [f"{p}_{e.name}" for e in edges for p in prefixes]
+def check_params(r: dict, where: str, **want) -> None:
+    """The values ngspice used (echoed by the deck) are the values given
+    (ngspice prints a .meas value to 6 digits)."""
+    for key, w in want.items():
+        if abs(r[f"p_{key}"] - w) > 1e-5 * abs(w):
+            raise BenchError(f"{where}: deck ran with {key} = {r[f'p_{key}']:.6g}, asked {w:.6g}")
 
 
-def timing(cell: Cell, netlist: Path, vdd: float, slew: float, load: float,
-           run_dir: Path) -> dict:
-    text = spice.read_deck(cell.name, "timing")
-    deck = spice.fill(text, {"NETLIST": str(netlist), "VDD": spice.spice_num(vdd),
-                             "SLEW": spice.spice_num(slew), "LOAD": spice.spice_num(load)},
-                      f"{cell.name}.timing")
-    names = ["p_vdd", "p_slew", "p_load", "p_tw"] + _names(
-        ["dly", "tran", "v0", "v1"], cell.timing_edges)
-    where = f"{cell.name} timing deck"
-    r = spice.run_deck(deck, run_dir, names, where)
-    _common(r, vdd, where, slew, load)
+def check_levels(fam: Family, r: dict, vdd: float, where: str, prefix: str = ""
+                 ) -> dict[str, bool]:
+    """Each edge's outputs before, at tw, at tr/2 and at tr against the state
+    graph; returns per edge whether it switched an output."""
+    switched = {}
+    for e in fam.edges():
+        n = prefix + e.name
+        for o in fam.outputs:
+            for k, want, when in (("0", e.before[o], "before the edge"),
+                                  ("w", e.after[o], "at the end of the window tw"),
+                                  ("h", e.after[o], "at half the rest window"),
+                                  ("1", e.after[o], "at the end of the rest window")):
+                got = level(r[f"v{k}_{n}_{o.lower()}"], vdd, f"{where} {n} {o} {when}")
+                if got != want:
+                    raise BenchError(f"{where} {n}: {o} = {got} {when}, the state graph "
+                                     f"says {want}")
+        switched[e.name] = any(e.switches(o) for o in fam.outputs)
+    return switched
+
+
+def check_rest(value: float, half: float, scale: float, where: str) -> None:
+    ref = max(abs(value), abs(scale))
+    if not abs(value - half) <= REST_FRAC * ref:
+        raise BenchError(f"{where}: not at rest: {value:.5g} J over the rest window, "
+                         f"{half:.5g} J over half of it (more than {REST_FRAC * 100:g} % "
+                         f"apart): the rest window is too short")
+
+
+def timing(fam: Family, r: dict, where: str) -> dict:
     arcs = {}
-    for arc in cell.arcs:
-        entry: dict = {}
-        senses = set()
-        for en in arc.edges:
-            e = cell.edge("timing", en)
-            if e.pin != arc.related_pin:
-                raise BenchError(f"{where}: edge {en} moves {e.pin}, not {arc.related_pin}")
-            if not check_edge(e, r, vdd, arc.pin, where):
-                raise BenchError(f"{where} {en}: output {arc.pin} did not switch")
-            up = e.after[arc.pin] == 1
-            senses.add("positive_unate" if up == e.rise else "negative_unate")
-            d = "rise" if up else "fall"
-            if f"cell_{d}" in entry:
-                raise BenchError(f"{where}: arc {arc.related_pin}->{arc.pin} has two {d} edges")
-            entry[f"cell_{d}"] = r[f"dly_{en}"]
-            entry[f"{d}_transition"] = r[f"tran_{en}"]
-        if "cell_rise" not in entry or "cell_fall" not in entry:
-            raise BenchError(f"{where}: arc {arc.related_pin}->{arc.pin} lacks a rise or a fall")
-        entry["timing_sense"] = senses.pop() if len(senses) == 1 else "non_unate"
+    for a in fam.arcs():
+        o = a.pin.lower()
+        entry = {"cell_rise": r[f"dly_{a.rise.name}_{o}"],
+                 "rise_transition": r[f"tran_{a.rise.name}_{o}"],
+                 "cell_fall": r[f"dly_{a.fall.name}_{o}"],
+                 "fall_transition": r[f"tran_{a.fall.name}_{o}"],
+                 "timing_sense": a.sense}
         for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
             if not entry[k] > 0:
-                raise BenchError(f"{where}: {arc.related_pin}->{arc.pin} {k} = {entry[k]:.4g} s")
-        arcs[(arc.pin, arc.related_pin)] = entry
-    return {"arcs": arcs, "window_s": r["p_tw"], "raw": r}
+                raise BenchError(f"{where}: {a.related_pin}->{a.pin} {k} = {entry[k]:.4g} s")
+        arcs[(a.pin, a.related_pin)] = entry
+    return arcs
 
 
-def pin_figures(cell: Cell, caps: dict[str, float]) -> dict:
+def pin_figures(fam: Family, caps: dict[str, float]) -> dict:
     """Per input: the Liberty pin's capacitances from the per-edge ones
     (keys: edge names)."""
     pins = {}
-    for p in cell.inputs:
+    edges = fam.edges()
+    for p in fam.inputs:
         fig = {}
         for d, up in (("rise", True), ("fall", False)):
-            es = [e for e in cell.cap_edges if e.pin == p and e.rise == up]
+            es = [e for e in edges if e.pin == p and e.rise == up]
             if not es:
-                raise BenchError(f"{cell.name}: no {d} edge of {p} in the cap deck")
+                raise BenchError(f"family {fam.name}: no {d} edge of {p}")
             cs = [caps[e.name] for e in es]
             for e, c in zip(es, cs):
                 if not c > 0:
-                    raise BenchError(f"{cell.name} cap deck {e.name}: capacitance {c:.4g} F")
+                    raise BenchError(f"{fam.name} edge {e.name}: capacitance {c:.4g} F")
             fig[f"{d}_capacitance"] = mean(cs)
             fig[f"{d}_capacitance_range"] = (least(cs), greatest(cs))
         fig["capacitance"] = (fig["rise_capacitance"] + fig["fall_capacitance"]) / 2
@@ -152,108 +189,81 @@ def pin_figures(cell: Cell, caps: dict[str, float]) -> dict:
     return pins
 
 
-def capacitance(cell: Cell, netlist: Path, vdd: float, slew: float, load: float,
-                run_dir: Path) -> dict:
-    text = spice.read_deck(cell.name, "cap")
-    deck = spice.fill(text, {"NETLIST": str(netlist), "VDD": spice.spice_num(vdd),
-                             "SLEW": spice.spice_num(slew), "LOAD": spice.spice_num(load)},
-                      f"{cell.name}.cap")
-    names = ["p_vdd", "p_slew", "p_load", "p_tw"] + _names(["cap", "v0", "v1"], cell.cap_edges)
-    where = f"{cell.name} cap deck"
-    r = spice.run_deck(deck, run_dir, names, where)
-    _common(r, vdd, where, slew, load)
-    out = cell.outputs[0]
-    for e in cell.cap_edges:
-        check_edge(e, r, vdd, out, where)
-    caps = {e.name: r[f"cap_{e.name}"] for e in cell.cap_edges}
-    return {"pins": pin_figures(cell, caps), "edges": caps, "raw": r}
-
-
-def energy_figures(cell: Cell, energies: dict[str, float], switched: dict[str, bool]) -> dict:
-    """Per arc, the internal energy of the output's rising and falling edge
-    (the means over the related pin's edges that move the output that way);
+def energy_figures(fam: Family, energies: dict[str, float], switched: dict[str, bool]) -> dict:
+    """Per arc, the internal energy of the output's rising and falling edge;
     per input, the means over its edges that move no output."""
     arcs = {}
-    for arc in cell.arcs:
-        fig = {}
-        for d, up in (("rise", 1), ("fall", 0)):
-            es = [e for e in cell.cap_edges if e.pin == arc.related_pin and switched[e.name]
-                  and e.after[arc.pin] == up]
-            if not es:
-                raise BenchError(f"{cell.name} energy deck: no edge of {arc.related_pin} "
-                                 f"moves {arc.pin} to {up}")
-            fig[f"{d}_power"] = mean([energies[e.name] for e in es])
-        arcs[(arc.pin, arc.related_pin)] = fig
+    for a in fam.arcs():
+        arcs[(a.pin, a.related_pin)] = {"rise_power": energies[a.rise.name],
+                                        "fall_power": energies[a.fall.name]}
     pins = {}
-    for p in cell.inputs:
+    edges = fam.edges()
+    for p in fam.inputs:
         fig = {}
         for d, up in (("rise", True), ("fall", False)):
-            quiet = [energies[e.name] for e in cell.cap_edges
+            quiet = [energies[e.name] for e in edges
                      if e.pin == p and e.rise == up and not switched[e.name]]
             fig[f"{d}_power"] = mean(quiet) if quiet else None
         pins[p] = fig
     return {"arcs": arcs, "pins": pins}
 
 
-def energy(cell: Cell, netlist: Path, vdd: float, slew: float, load: float,
-           run_dir: Path) -> dict:
-    text = spice.read_deck(cell.name, "energy")
-    deck = spice.fill(text, {"NETLIST": str(netlist), "VDD": spice.spice_num(vdd),
-                             "SLEW": spice.spice_num(slew), "LOAD": spice.spice_num(load)},
-                      f"{cell.name}.energy")
-    names = ["p_vdd", "p_slew", "p_load", "p_tw"] + _names(["e", "v0", "v1"], cell.cap_edges)
-    where = f"{cell.name} energy deck"
-    r = spice.run_deck(deck, run_dir, names, where)
-    _common(r, vdd, where, slew, load)
-    out = cell.outputs[0]
-    switched = {e.name: check_edge(e, r, vdd, out, where) for e in cell.cap_edges}
-    energies = {e.name: r[f"e_{e.name}"] for e in cell.cap_edges}
-    return {**energy_figures(cell, energies, switched), "edges": energies, "raw": r}
+def cell(fam: Family, r: dict, vdd: float, slew: float, load: float, tw: float, tr: float,
+         where: str, mid: tuple) -> dict:
+    """Everything the deck measured, checked; see the module's docstring.
+    mid: (slew, load, tw) of the tables' middle point."""
+    check_params(r, where, vdd=vdd, slew=slew, load=load, tw=tw, tr=tr, slewm=mid[0],
+                 loadm=mid[1], twm=mid[2])
+    switched = check_levels(fam, r, vdd, where)
+    check_levels(fam, r, vdd, where, "mid_")
+    caps, energies, mid_energies = {}, {}, {}
+    for e in fam.edges():
+        caps[e.name] = r[f"cap_mid_{e.name}"]
+        energies[e.name] = r[f"e_{e.name}"]
+        mid_energies[e.name] = r[f"e_mid_{e.name}"]
+        for n, c in ((e.name, load), (f"mid_{e.name}", mid[1])):
+            check_rest(r[f"e_{n}"], r[f"eh_{n}"], c * vdd * vdd, f"{where} energy of {n}")
+    ds_d, ds_e = [], []
+    ds_scale = C_FO4_F * vdd * vdd
+    for a in fam.arcs():
+        for e in (a.rise, a.fall):
+            d = f"{e.name}_{a.pin.lower()}"
+            for o in fam.outputs:
+                for k, want, when in (("0", e.before[o], "before"), ("1", e.after[o], "after")):
+                    got = level(r[f"ds{k}_{d}_{o.lower()}"], vdd,
+                                f"{where} datasheet {d} {o} {when}")
+                    if got != want:
+                        raise BenchError(f"{where} datasheet {d}: {o} = {got} {when} the edge, "
+                                         f"the state graph says {want}")
+            if not r[f"dsd_{d}"] > 0:
+                raise BenchError(f"{where} datasheet {d}: delay {r[f'dsd_{d}']:.4g} s")
+            check_rest(r[f"dse_{d}"], r[f"dseh_{d}"], ds_scale, f"{where} datasheet energy of {d}")
+            ds_d.append(r[f"dsd_{d}"])
+            ds_e.append(r[f"dse_{d}"])
+    en = energy_figures(fam, energies, switched)
+    en["pins"] = energy_figures(fam, mid_energies, switched)["pins"]
+    return {"arcs": timing(fam, r, where),
+            "pins": pin_figures(fam, caps),
+            "energy": en,
+            "datasheet": {"delay_s": mean(ds_d), "energy_j": mean(ds_e), "arcs": len(ds_d)},
+            "edges": {"cap": caps, "energy": energies}, "raw": r}
 
 
-def leakage(cell: Cell, netlist: Path, vdd: float, run_dir: Path) -> dict:
-    text = spice.read_deck(cell.name, "leak")
-    deck = spice.fill(text, {"NETLIST": str(netlist), "VDD": spice.spice_num(vdd)},
-                      f"{cell.name}.leak")
-    out = cell.outputs[0]
-    ol = out.lower()
-    names = ["p_vdd"] + [f"leak_{s}" for s in cell.leak_states] + \
-        [f"{ol}_{s}" for s in cell.leak_states]
-    where = f"{cell.name} leak deck"
-    r = spice.run_deck(deck, run_dir, names, where)
-    _common(r, vdd, where)
+def leakage(fam: Family, r: dict, vdd: float, where: str) -> dict:
+    """Each static state's leakage power (its outputs checked) and their mean."""
+    check_params(r, where, vdd=vdd)
     states = {}
-    for s, st in cell.leak_states.items():
-        lvl = _level(r[f"{ol}_{s}"], vdd, f"{where} state {s}")
-        if lvl != st[out]:
-            raise BenchError(f"{where}: state {s} settled with {out} = {lvl}")
-        p = r[f"leak_{s}"]
+    for s in fam.static_states():
+        n = fam.state_name(s)
+        for o in fam.outputs:
+            got = level(r[f"lv_{n}_{o.lower()}"], vdd, f"{where} state {n}")
+            if got != s[o]:
+                raise BenchError(f"{where}: state {n} settled with {o} = {got}")
+        p = r[f"leak_{n}"]
         if not p > 0:
-            raise BenchError(f"{where}: state {s} leakage {p:.4g} W, not positive")
-        states[s] = (st, p)
-    return {"states": states, "mean_w": mean([p for _, p in states.values()]), "raw": r}
-
-
-def datasheet(cell: Cell, netlist: Path, others: dict[str, Path], vdd: float, slew: float,
-              run_dir: Path) -> dict:
-    text = spice.read_deck(cell.name, "datasheet")
-    vals = {"NETLIST": str(netlist), "VDD": spice.spice_num(vdd), "SLEW": spice.spice_num(slew)}
-    vals.update({k: str(v) for k, v in others.items()})
-    deck = spice.fill(text, vals, f"{cell.name}.datasheet")
-    names = ["p_vdd", "p_slew", "p_tw"] + _names(["dly", "e", "v0", "v1"],
-                                                  cell.datasheet_edges)
-    where = f"{cell.name} datasheet deck"
-    r = spice.run_deck(deck, run_dir, names, where)
-    _common(r, vdd, where, slew)
-    out = cell.outputs[0]
-    for e in cell.datasheet_edges:
-        if not check_edge(e, r, vdd, out, where):
-            raise BenchError(f"{where} {e.name}: output did not switch")
-    delays = [r[f"dly_{e.name}"] for e in cell.datasheet_edges]
-    energies = [r[f"e_{e.name}"] for e in cell.datasheet_edges]
-    if not all(d > 0 for d in delays):
-        raise BenchError(f"{where}: delays {delays}")
-    return {"delay_s": mean(delays), "energy_j": mean(energies), "arcs": len(delays), "raw": r}
+            raise BenchError(f"{where}: state {n} leakage {p:.4g} W, not positive")
+        states[n] = (s, p)
+    return {"states": states, "mean_w": mean([p for _, p in states.values()])}
 
 
 def gds_area_um2(gds: Path, top: str, layer: tuple[int, int]) -> float:

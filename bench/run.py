@@ -1,25 +1,35 @@
-"""The independent bench's comparison gate.
+"""The independent bench's comparison gate, at one Liberty corner.
 
-    python -m bench <liberty> [--datasheet docs/datasheet.md] [--corner tt_025C_0v50]
-    python bench/run.py <liberty> [...]                 (the same, from the repo root)
+    python -m bench lib/qc12t__<corner>.lib --corner <corner> \\
+        [--datasheet docs/datasheet.md] [--report build/bench/report.<corner>.txt]
+        [--run-dir build/bench/runs/<corner>] [--jobs 2]
+    python bench/run.py ...                             (the same, from the repo root)
 
-Re-measures, with the plain SPICE decks of bench/decks/ on each cell's
-extracted netlist (build/cells/<cell>/pex/qc12t__<cell>.pex.spice), one
-entry of each Liberty type per cell at one index point of its tables
-(cell_rise, cell_fall, rise_transition, fall_transition, timing_sense,
-internal_power rise/fall, pin capacitance rise/fall and its ranges, the pin's
-internal_power, leakage_power per state, cell_leakage_power, area) and each
-datasheet figure (area, delay, energy, leakage; Vmin is checked by the Vmin
-gate), and compares them within the tolerances of bench/compare.py.
-Without --datasheet, docs/datasheet.md is read if it exists, else the
-"datasheet" part of build/cells/<cell>/char/<corner>.json.
+Re-measures on each cell's extracted netlist
+(build/cells/<cell>/pex/qc12t__<cell>.pex.spice), at the table point its card
+names for the corner (cells/<cell>/cell.yaml, field `bench`; the pins'
+scalars at the tables' middle point, where the characteriser measures
+them), one entry of each Liberty type (cell_rise, cell_fall, rise_transition,
+fall_transition, timing_sense, internal_power rise/fall, pin capacitance rise/fall and its
+ranges, the pin's internal_power, leakage_power per state,
+cell_leakage_power, area) and each datasheet figure of the corner's row
+(area, delay, energy, leakage; Vmin is the Vmin gate's), and compares them
+within the tolerances of bench/compare.py. First it derives the corner's
+input edge shape (bench/shape.py) and compares it with the Liberty header's
+edge lines; every table point is driven with that shape.
+The datasheet is docs/datasheet.md unless --datasheet names another file;
+its row of each cell at the corner is read.
 
-Writes build/bench/report.txt (or --report) and prints it; each deck runs in
-its own folder build/bench/runs/<cell>/<kind>/ (deck.sp, .spiceinit,
-ngspice.log). Exit status 0 only when every entry was measured, read and
-within its tolerance; 1 on any miss, on anything not measured or not
+Writes the report (default build/bench/report.<corner>.txt) and prints it;
+each deck runs in its own folder build/bench/runs/<corner>/<cell>/<kind>/
+(deck.sp, .spiceinit, ngspice.log): per cell a `cell` deck (timing,
+capacitance, energy, datasheet: one transient) and a `leak` deck (one
+operating point per static state), and per corner the `shape` deck.
+Exit status 0 only when every entry was measured,
+read and within its tolerance; 1 on any miss, on anything not measured or not
 parsed; 2 on a usage error.
-Nothing of quorumcells.char is used: this is a second, separate measurement.
+Nothing of the characteriser is used (quorumcells.char, families,
+stategraph, cards): this is a second, separate measurement.
 """
 from __future__ import annotations
 
@@ -35,15 +45,12 @@ if __package__ in (None, ""):                      # python bench/run.py
 
 from quorumcells import config, tools  # noqa: E402
 
-from . import compare, dsread, libread, measure, spice  # noqa: E402
-from .cells import AREA_ONLY, CELLS, Cell  # noqa: E402
+from . import compare, corners, deck, dsread, libread, measure, shape, spice  # noqa: E402
+from .cells import Cell, read_card  # noqa: E402
+from .families import family  # noqa: E402
 from .spice import BenchError  # noqa: E402
 
-KINDS = ("timing", "cap", "energy", "leak", "datasheet")
-# the ideal edge before the inv_1 driver of the datasheet deck: 10-90 % time
-# 0.8 ns (a 1 ns ramp), short against the driver's own delay of some 20 ns;
-# the datasheet figures moved by 0.03 % when it was made 4 ns
-DS_SLEW_S = 0.8e-9
+INV = "inv_1"          # the library's inverter: edge shape source, datasheet driver and load
 
 
 def netlist_path(cell: str) -> Path:
@@ -54,31 +61,18 @@ def gds_path(cell: str) -> Path:
     return config.build_dir() / "cells" / cell / f"{config.full_name(cell)}.gds"
 
 
-def char_json_path(cell: str, corner: str) -> Path:
-    return config.build_dir() / "cells" / cell / "char" / f"{corner}.json"
-
-
 def file_key(p: Path) -> str:
     return hashlib.sha256(p.read_bytes()).hexdigest()[:16] if p.is_file() else "missing"
 
 
-def run_kind(cell: Cell, kind: str, p: dict, run_dir: Path) -> dict:
-    """One deck, one ngspice session. p: netlist, others, vdd, slew, load."""
-    if kind == "timing":
-        return measure.timing(cell, p["netlist"], p["vdd"], p["slew"], p["load"], run_dir)
-    if kind == "cap":
-        return measure.capacitance(cell, p["netlist"], p["vdd"], p["slew"], p["load"], run_dir)
-    if kind == "energy":
-        return measure.energy(cell, p["netlist"], p["vdd"], p["slew"], p["load"], run_dir)
-    if kind == "leak":
-        return measure.leakage(cell, p["netlist"], p["vdd"], run_dir)
-    if kind == "datasheet":
-        return measure.datasheet(cell, p["netlist"], p["others"], p["vdd"], DS_SLEW_S, run_dir)
-    raise ValueError(kind)
+def run_deck(text: str, run_dir: Path, where: str) -> str:
+    """One deck, one ngspice session; its output (tests pass a runner that
+    remembers identical decks)."""
+    return spice.run(text, run_dir, where)
 
 
-def _point(cell: Cell, lc: libread.LibCell) -> tuple[float, float, list, list]:
-    """The cell's (slew, load) at its index position; every table of the cell
+def _point(cell: Cell, lc: libread.LibCell, corner: str) -> tuple[float, float, tuple]:
+    """The cell's (slew, load) at its card's point; every table of the cell
     must share one index_1 and one index_2."""
     tabs = [t for e in lc.timing.values() for k, t in e.items() if isinstance(t, libread.Table)]
     tabs += [t for e in lc.power.values() for t in e.values()]
@@ -89,39 +83,38 @@ def _point(cell: Cell, lc: libread.LibCell) -> tuple[float, float, list, list]:
         if t.index_1 != i1 or t.index_2 != i2:
             raise BenchError("its tables do not share one index_1 and index_2 (the bench "
                              "measures at one point per cell)")
-    i, j = cell.point
+    i, j = cell.point(corner)
     if i >= len(i1) or j >= len(i2):
-        raise BenchError(f"point index_1[{i}], index_2[{j}] outside tables of "
-                         f"{len(i1)} x {len(i2)}")
-    return i1[i], i2[j], i1, i2
+        raise BenchError(f"{cell.card}: field 'bench' at {corner}: point index_1[{i}], "
+                         f"index_2[{j}] outside tables of {len(i1)} x {len(i2)}")
+    return i1[i], i2[j], (i, j)
 
 
-def _check_ports(cell: Cell, netlists: dict[str, Path]) -> None:
-    """Each deck's port order against the .subckt line of its netlist."""
-    got = spice.subckt_ports(netlists["NETLIST"], cell.full_name)
-    if tuple(got) != cell.ports:
-        raise BenchError(f"{netlists['NETLIST']}: .subckt ports {got}, the bench's decks "
-                         f"connect {list(cell.ports)}")
-    for kind in KINDS:
-        text = spice.read_deck(cell.name, kind)
-        if tuple(spice.deck_ports(text)) != cell.ports:
-            raise BenchError(f"deck {cell.name}.{kind}: '* ports:' {spice.deck_ports(text)}, "
-                             f"expected {list(cell.ports)}")
-    for ph, other in cell.other_netlists.items():
-        o = CELLS[other]
-        text = spice.read_deck(cell.name, "datasheet")
-        if tuple(spice.deck_ports(text, o.full_name)) != o.ports:
-            raise BenchError(f"deck {cell.name}.datasheet: ports of {o.full_name} "
-                             f"{spice.deck_ports(text, o.full_name)}, expected {list(o.ports)}")
-        got = spice.subckt_ports(netlists[ph], o.full_name)
-        if tuple(got) != o.ports:
-            raise BenchError(f"{netlists[ph]}: .subckt ports {got}, expected {list(o.ports)}")
+def _middle(lc: libread.LibCell) -> tuple[float, float]:
+    """The tables' middle point (index_1[n // 2], index_2[m // 2]): where the
+    pins' capacitances and internal_power scalars are measured."""
+    t = next(iter(lc.timing.values()))["cell_rise"]
+    return t.index_1[len(t.index_1) // 2], t.index_2[len(t.index_2) // 2]
 
 
-def _check_decks(cell: Cell, corner: dict, thresholds: tuple) -> None:
-    for kind in KINDS:
-        spice.check_corner_lines(spice.read_deck(cell.name, kind), f"deck {cell.name}.{kind}",
-                                 corner["section"], corner["temp_c"], thresholds)
+def _check_netlist_ports(path: Path, full: str, ports: tuple) -> None:
+    got = spice.subckt_ports(path, full)
+    if tuple(got) != tuple(ports):
+        raise BenchError(f"{path}: .subckt ports {got}, the bench's decks connect "
+                         f"{list(ports)}")
+
+
+def _check_deck(text: str, where: str, full: str, ports: tuple, inv_full: str,
+                inv_ports: tuple, corner: dict, thresholds: tuple | None) -> None:
+    """A written deck's '* ports' lines against the family table, and its
+    corner lines and thresholds against the spec."""
+    if full is not None and tuple(spice.deck_ports(text)) != tuple(ports):
+        raise BenchError(f"{where}: '* ports:' {spice.deck_ports(text)}, expected {list(ports)}")
+    if inv_full is not None and tuple(spice.deck_ports(text, inv_full)) != tuple(inv_ports):
+        raise BenchError(f"{where}: ports of {inv_full} {spice.deck_ports(text, inv_full)}, "
+                         f"expected {list(inv_ports)}")
+    spice.check_corner_lines(text, where, corner["section"], corner["temp_c"],
+                             thresholds or (0.5, 0.1, 0.9))
 
 
 def _library_checks(res: compare.Result, lib: libread.Library, corner: dict, spec: dict) -> None:
@@ -142,15 +135,14 @@ def _library_checks(res: compare.Result, lib: libread.Library, corner: dict, spe
 def _compare_cell(res: compare.Result, cell: Cell, lc: libread.LibCell, i: int, j: int,
                   m: dict) -> None:
     n = cell.name
-    t, c, en, lk = m["timing"], m["cap"], m["energy"], m["leak"]
-    # arcs: timing and internal power
-    if set(lc.timing) != set(t["arcs"]):
-        res.miss(n, f"timing arcs {sorted(lc.timing)} in the Liberty, {sorted(t['arcs'])} "
+    fam = cell.family
+    arcs, en, pins, lk = m["arcs"], m["energy"], m["pins"], m["leak"]
+    if set(lc.timing) != set(arcs):
+        res.miss(n, f"timing arcs {sorted(lc.timing)} in the Liberty, {sorted(arcs)} measured")
+    if set(lc.power) != set(arcs):
+        res.miss(n, f"internal_power arcs {sorted(lc.power)} in the Liberty, {sorted(arcs)} "
                     f"measured")
-    if set(lc.power) != set(t["arcs"]):
-        res.miss(n, f"internal_power arcs {sorted(lc.power)} in the Liberty, "
-                    f"{sorted(t['arcs'])} measured")
-    for key, b in sorted(t["arcs"].items()):
+    for key, b in sorted(arcs.items()):
         arc = f"{key[1]}->{key[0]}"
         le = lc.timing.get(key)
         res.same(n, f"{arc} timing_sense", None if le is None else le["timing_sense"],
@@ -169,10 +161,9 @@ def _compare_cell(res: compare.Result, cell: Cell, lc: libread.LibCell, i: int, 
                        b["fall_transition"], "timing", True)
         res.separation(n, f"{arc} rise_power / fall_power", eb["rise_power"],
                        eb["fall_power"], "energy", False)
-    # input pins
-    if set(lc.pins) != set(c["pins"]):
-        res.miss(n, f"input pins {sorted(lc.pins)} in the Liberty, {sorted(c['pins'])} measured")
-    for p, b in sorted(c["pins"].items()):
+    if set(lc.pins) != set(pins):
+        res.miss(n, f"input pins {sorted(lc.pins)} in the Liberty, {sorted(pins)} measured")
+    for p, b in sorted(pins.items()):
         lpn = lc.pins.get(p)
         for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
             res.value(n, f"pin {p} {k}", None if lpn is None else lpn[k], b[k], "F", "capacitance")
@@ -194,8 +185,7 @@ def _compare_cell(res: compare.Result, cell: Cell, lc: libread.LibCell, i: int, 
                             f"moves an output on the bench")
                 continue
             res.value(n, f"pin {p} internal_power {k}", lv, bv, "J", "energy")
-    # leakage
-    sig = list(cell.inputs) + list(cell.outputs)
+    sig = list(fam.pins)
     matched: dict[str, str] = {}
     for when, val in lc.leakage:
         try:
@@ -220,69 +210,74 @@ def _compare_cell(res: compare.Result, cell: Cell, lc: libread.LibCell, i: int, 
     res.value(n, "cell_leakage_power", lc.cell_leakage_power, lk["mean_w"], "W", "leakage")
 
 
-def _compare_datasheet(res: compare.Result, cell: Cell, fig: dict | None, m: dict,
+def _compare_datasheet(res: compare.Result, cell: str, fig: dict | None, m: dict,
                        area: float | None, src: str) -> None:
-    n = cell.name
     if fig is None:
         return
-    res.value(n, f"datasheet area ({src})", fig["area_um2"], area, "um2", "area")
-    res.value(n, f"datasheet delay ({src})", fig["delay_s"], m["datasheet"]["delay_s"], "s",
+    res.value(cell, f"datasheet area ({src})", fig["area_um2"], area, "um2", "area")
+    res.value(cell, f"datasheet delay ({src})", fig["delay_s"], m["datasheet"]["delay_s"], "s",
               "timing")
-    res.value(n, f"datasheet energy ({src})", fig["energy_j"], m["datasheet"]["energy_j"], "J",
-              "ds_energy")
-    res.value(n, f"datasheet leakage ({src})", fig["leakage_w"], m["leak"]["mean_w"], "W",
+    res.value(cell, f"datasheet energy ({src})", fig["energy_j"], m["datasheet"]["energy_j"],
+              "J", "ds_energy")
+    res.value(cell, f"datasheet leakage ({src})", fig["leakage_w"], m["leak"]["mean_w"], "W",
               "leakage")
 
 
 def _datasheet_figures(res: compare.Result, datasheet, corner: str,
                        cells: list[str]) -> tuple[dict, str]:
-    """{cell: figures or None}, and the source's name. datasheet: a markdown
-    path, "char" for the characterisation results, or None: docs/datasheet.md
-    if it exists, else the characterisation results."""
+    """{cell: its row's figures at `corner`, or None}, and the source's name.
+    datasheet: a markdown path, or None for docs/datasheet.md."""
     out: dict = {}
     if datasheet is None:
-        ds = config.DOCS_DIR / "datasheet.md"
-        datasheet = ds if ds.is_file() else "char"
-    if datasheet != "char":
-        try:
-            rows = dsread.parse_markdown(datasheet)
-        except BenchError as e:
-            res.miss("datasheet", str(e))
-            return {c: None for c in cells}, str(datasheet)
-        for c in cells:
-            hits = [rows[k] for k in ((c, corner), (config.full_name(c), corner)) if k in rows]
-            if len(hits) != 1:
-                res.miss(c, f"datasheet {datasheet}: {len(hits)} rows for {c} at {corner}")
-                out[c] = None
-            else:
-                out[c] = hits[0]
-        return out, Path(datasheet).name
+        datasheet = config.DOCS_DIR / "datasheet.md"
+    try:
+        rows = dsread.parse_markdown(datasheet)
+    except BenchError as e:
+        res.miss("datasheet", str(e))
+        return {c: None for c in cells}, str(datasheet)
     for c in cells:
-        try:
-            out[c] = dsread.from_char_json(char_json_path(c, corner), corner)
-        except BenchError as e:
-            res.miss(c, f"datasheet figures: {e}")
+        hits = [rows[k] for k in ((c, corner), (config.full_name(c), corner)) if k in rows]
+        if len(hits) != 1:
+            res.miss(c, f"datasheet {datasheet}: {len(hits)} rows for {c} at {corner}")
             out[c] = None
-    return out, "char json"
+        else:
+            out[c] = hits[0]
+    return out, Path(datasheet).name
+
+
+def _card_cells() -> list[str]:
+    """Every folder of cells/ with a card."""
+    if not config.CELLS_DIR.is_dir():
+        raise BenchError(f"no cells folder {config.CELLS_DIR}")
+    return sorted(p.name for p in config.CELLS_DIR.iterdir()
+                  if p.is_dir() and (p / "cell.yaml").is_file())
 
 
 def evaluate(liberty: Path, datasheet=None, corner_name: str = "tt_025C_0v50",
-             run_root: Path | None = None, jobs: int = 2, runner=run_kind
+             run_root: Path | None = None, jobs: int = 2, runner=run_deck
              ) -> tuple[compare.Result, str]:
-    """The whole gate; returns the result and the report's text. `runner`
-    runs one deck (tests pass one that remembers identical runs)."""
+    """The whole gate at one corner; returns the result and the report's text."""
     res = compare.Result()
     spec = config.spec()
     corner = config.corner(corner_name)
+    if "liberty" not in corner.get("use", []):
+        raise BenchError(f"corner {corner_name} is not a Liberty corner of the spec")
     vdd = float(corner["vdd_v"])
     L = spec["liberty"]
     thresholds = (float(L["delay_threshold_frac"]), float(L["slew_threshold_frac"][0]),
                   float(L["slew_threshold_frac"][1]))
-    run_root = Path(run_root or config.build_dir() / "bench" / "runs")
+    run_root = Path(run_root or config.build_dir() / "bench" / "runs" / corner_name)
     header = [f"quorumcells independent bench (bench/): {liberty}",
               f"corner {corner_name}: section {corner['section']}, {corner['temp_c']} C, "
               f"{vdd} V; thresholds delay {thresholds[0]}, slew {thresholds[1]}-{thresholds[2]}",
-              "tolerances: " + ", ".join(f"{k} {v * 100:g} %" for k, v in compare.TOL.items())]
+              "tolerances: " + compare.describe()]
+    try:
+        sets = corners.settings(corner_name)
+    except BenchError as e:
+        res.miss("corner", str(e))
+        return res, compare.report(res, header)
+    header.append(f"rest window {sets['rest_s']:g} s, abstol {sets['abstol']:g}, chgtol "
+                  f"{sets['chgtol']:g}, reltol {sets['reltol']:g} (bench/corners.py)")
     try:
         lib = libread.read(Path(liberty))
     except BenchError as e:
@@ -290,83 +285,158 @@ def evaluate(liberty: Path, datasheet=None, corner_name: str = "tt_025C_0v50",
         return res, compare.report(res, header)
     _library_checks(res, lib, corner, spec)
 
+    # the cells: the Liberty's, each with its card; every card with points in
+    # the Liberty
     prefix = config.prefix()
-    bench_cells, area_only = [], []
+    cells: dict[str, Cell] = {}
     for full in lib.cells:
         short = full[len(prefix):] if full.startswith(prefix) else None
-        if short in CELLS:
-            bench_cells.append(short)
-        elif short in AREA_ONLY:
-            area_only.append(short)
-        else:
-            res.miss(full, "no bench decks for this cell: not measured")
-    for c in CELLS:
-        if c not in bench_cells:
-            res.miss(c, f"not in the Liberty {liberty}")
+        if short is None:
+            res.miss(full, f"not named {prefix}<cell>")
+            continue
+        try:
+            cells[short] = read_card(short)
+        except BenchError as e:
+            res.miss(short, str(e))
+    try:
+        for c in _card_cells():
+            if c in cells:
+                continue
+            try:
+                card = read_card(c)
+            except BenchError as e:
+                res.miss(c, str(e))
+                continue
+            if card.points is not None:
+                res.miss(c, f"its card gives table points, but it is not in the Liberty "
+                            f"{liberty}")
+    except BenchError as e:
+        res.miss("cells", str(e))
 
-    # plan: one point per cell, netlists, ports
-    tasks, plans = [], {}
-    for c in bench_cells:
-        cell = CELLS[c]
+    # the edge shape of the corner
+    models = str(config.models_lib())
+    inv_fam = family("inv")
+    inv_full = config.full_name(INV)
+    inv_net = netlist_path(INV)
+    shp = None
+    try:
+        _check_netlist_ports(inv_net, inv_full, inv_fam.ports)
+        ctx = shape.context(corner, models, str(inv_net), inv_fam, inv_full, vdd)
+        text = deck.render("inv", "shape", ctx)
+        _check_deck(text, "shape deck", None, (), inv_full, inv_fam.ports, corner, None)
+        shp = shape.derive(corner_name, text, run_root / "shape", vdd, runner)
+    except tools.ToolMissing as e:
+        res.miss("edge shape", str(e))
+    except BenchError as e:
+        res.miss("edge shape", str(e))
+    if shp is not None:
+        header.append(f"edge shape at {corner_name} (inv_1 chain, stage 3): 10-90 % rise "
+                      f"{shp.t1090_rise:.4g} s, fall {shp.t1090_fall:.4g} s; time unit tc "
+                      f"{shp.time_unit:.4g} s")
+        header.append("  rise tau: " + " ".join(f"{x:.4f}" for x in shp.rise))
+        header.append("  fall tau: " + " ".join(f"{x:.4f}" for x in shp.fall))
+        shape.compare(res, shp, Path(liberty))
+
+    # plan: one deck per measured cell
+    tasks, plans = {}, {}
+    for c, cell in sorted(cells.items()):
+        if cell.family.area_only:
+            continue
         lc = lib.cells[cell.full_name]
         try:
-            slew, load, i1, i2 = _point(cell, lc)
-            nets = {"NETLIST": netlist_path(c)}
-            nets.update({ph: netlist_path(o) for ph, o in cell.other_netlists.items()})
-            _check_ports(cell, nets)
-            _check_decks(cell, corner, thresholds)
+            slew, load, ij = _point(cell, lc, corner_name)
+            nets = [netlist_path(c)] + ([] if c == INV else [inv_net])
+            _check_netlist_ports(nets[0], cell.full_name, cell.family.ports)
+            _check_netlist_ports(inv_net, inv_full, inv_fam.ports)
+            if shp is None:
+                raise BenchError("not measured: no input edge shape at this corner")
+            span = max(shp.span(True), shp.span(False))
+            w = corners.windows(shp.time_unit, slew, load, span, sets["rest_s"])
+            ms, ml = _middle(lc)
+            wm = corners.windows(shp.time_unit, ms, ml, span, sets["rest_s"])
+            w["tr"] = max(w["tr"], wm["tr"])
+            w["tmax"] = max(w["tmax"], wm["tmax"])
+            w["mid"] = (ms, ml, wm["tw"])
+            t0 = w["t0"]
+            ctx = deck.cell_context(
+                c, cell.full_name, cell.family, inv_fam, inv_full, corner, models,
+                [str(n) for n in nets], vdd, slew, load, thresholds, t0, w["tw"], w["tr"],
+                lambda rise, s, t=t0: shp.pwl(rise, s, t),
+                lambda rise, t=t0, r=w["ds_slew"] / 0.8: [(t, 0.0 if rise else vdd),
+                                                          (t + r, vdd if rise else 0.0)],
+                w["ds_slew"], w["tstep"], w["tmax"], sets, w["mid"])
+            text = deck.render(cell.family.name, "cell", ctx)
+            _check_deck(text, f"deck of {c}", cell.full_name, cell.family.ports, inv_full,
+                        inv_fam.ports, corner, thresholds)
+            ltext = deck.render(cell.family.name, "leak", deck.leak_context(
+                c, cell.full_name, cell.family, corner, models, str(nets[0]), vdd))
+            _check_deck(ltext, f"leak deck of {c}", cell.full_name, cell.family.ports, None,
+                        (), corner, None)
         except BenchError as e:
             res.miss(c, str(e))
             continue
-        p = {"netlist": nets["NETLIST"], "others": {k: v for k, v in nets.items()
-                                                    if k != "NETLIST"},
-             "vdd": vdd, "slew": slew, "load": load}
-        plans[c] = (lc, p)
-        header.append(f"{c}: point index_1[{cell.point[0]}] = {slew * 1e9:.6g} ns, "
-                      f"index_2[{cell.point[1]}] = {load * 1e15:.6g} fF; netlist {p['netlist']}")
-        tasks += [(c, k) for k in KINDS]
+        plans[c] = (lc, ij, slew, load, w)
+        tasks[(c, "cell")] = (text, measure.names(cell.family))
+        tasks[(c, "leak")] = (ltext, measure.leak_names(cell.family))
+        header.append(f"{c}: point index_1[{ij[0]}] = {slew:.6g} s, index_2[{ij[1]}] = "
+                      f"{load:.6g} F (pins' scalars at the middle point {w['mid'][0]:.6g} s, "
+                      f"{w['mid'][1]:.6g} F); windows tw {w['tw']:.4g} s, tr {w['tr']:.4g} s; "
+                      f"netlist {nets[0]}")
 
-    results: dict = {}
-    errors: dict = {}
+    def one(key, text, names):
+        d = run_root / key[0] / key[1]
+        where = f"{key[0]} {key[1]} deck"
+        return spice.parse_results(runner(text, d, where), names,
+                                   f"{where} (log {d / 'ngspice.log'})")
+
+    results, errors = {}, {}
     if tasks:
         with cf.ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
-            futs = {ex.submit(runner, CELLS[c], k, plans[c][1], run_root / c / k): (c, k)
-                    for c, k in tasks}
+            futs = {ex.submit(one, key, text, names): key
+                    for key, (text, names) in tasks.items()}
             for f in cf.as_completed(futs):
-                c, k = futs[f]
+                key = futs[f]
                 try:
-                    results[(c, k)] = f.result()
+                    results[key] = f.result()
                 except tools.ToolMissing as e:
-                    errors.setdefault(c, []).append(f"{k} deck: {e}")
+                    errors.setdefault(key[0], []).append(f"{key[1]} deck: {e}")
                 except BenchError as e:
-                    errors.setdefault(c, []).append(str(e))
+                    errors.setdefault(key[0], []).append(str(e))
                 except Exception as e:            # a crash is a miss, never a pass
-                    errors.setdefault(c, []).append(f"{k} deck crashed: {type(e).__name__}: {e}")
+                    errors.setdefault(key[0], []).append(
+                        f"{key[1]} deck crashed: {type(e).__name__}: {e}")
 
-    figs, src = _datasheet_figures(res, datasheet, corner_name, list(plans))
+    figs, src = _datasheet_figures(res, datasheet, corner_name, sorted(plans))
     layer = tuple(spec["template"]["boundary_layer"]["gds"])
-    for c, (lc, p) in plans.items():
-        cell = CELLS[c]
+    for c in sorted(cells):
+        cell = cells[c]
+        lc = lib.cells[cell.full_name]
+        if cell.family.area_only or c in plans:
+            try:
+                area = measure.gds_area_um2(gds_path(c), cell.full_name, layer)
+            except BenchError as e:
+                res.miss(c, str(e))
+                area = None
+            res.value(c, "area (Liberty)", lc.area, area, "um2", "area")
+        if c not in plans:
+            continue
         if c in errors:
             for e in sorted(errors[c]):
                 res.miss(c, e)
             continue
-        m = {k: results[(c, k)] for k in KINDS}
+        _, ij, slew, load, w = plans[c]
         try:
-            area = measure.gds_area_um2(gds_path(c), cell.full_name, layer)
+            m = measure.cell(cell.family, results[(c, "cell")], vdd, slew, load, w["tw"],
+                             w["tr"], f"{c} cell deck", w["mid"])
+            m["leak"] = measure.leakage(cell.family, results[(c, "leak")], vdd,
+                                        f"{c} leak deck")
         except BenchError as e:
             res.miss(c, str(e))
-            area = None
-        res.value(c, "area (Liberty)", lc.area, area, "um2", "area")
-        _compare_cell(res, cell, lc, *cell.point, m)
-        _compare_datasheet(res, cell, figs.get(c), m, area, src)
-    for c in area_only:
-        try:
-            area = measure.gds_area_um2(gds_path(c), config.full_name(c), layer)
-        except BenchError as e:
-            res.miss(c, str(e))
-            area = None
-        res.value(c, "area (Liberty)", lib.cells[config.full_name(c)].area, area, "um2", "area")
+            continue
+        _compare_cell(res, cell, lc, ij[0], ij[1], m)
+        res.figures[c] = {"area_um2": area, "delay_s": m["datasheet"]["delay_s"],
+                          "energy_j": m["datasheet"]["energy_j"], "leakage_w": m["leak"]["mean_w"]}
+        _compare_datasheet(res, c, figs.get(c), m, area, src)
     res.notes.append("Vmin is not judged here (the Vmin gate does); the kit's rows of the "
                      "datasheet are not re-measured by this bench")
     return res, compare.report(res, header)
@@ -376,18 +446,17 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m bench", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("liberty", type=Path)
-    ap.add_argument("--datasheet", help="docs/datasheet.md (the default when it exists), or "
-                                         "'char' for build/cells/<cell>/char/<corner>.json")
-    ap.add_argument("--corner", default="tt_025C_0v50")
+    ap.add_argument("--corner", required=True, help="a Liberty corner of the spec")
+    ap.add_argument("--datasheet", type=Path, help="the datasheet (default docs/datasheet.md)")
     ap.add_argument("--report", type=Path)
     ap.add_argument("--jobs", type=int, default=2, help="ngspice sessions at once (each one "
                                                         "thread); default 2")
+    ap.add_argument("--run-dir", type=Path, help="folder of the ngspice runs (default "
+                                                  "build/bench/runs/<corner>)")
     a = ap.parse_args(argv)
-    out = a.report or config.build_dir() / "bench" / "report.txt"
+    out = a.report or config.build_dir() / "bench" / f"report.{a.corner}.txt"
     try:
-        ds = None if a.datasheet is None else (a.datasheet if a.datasheet == "char"
-                                                else Path(a.datasheet))
-        res, text = evaluate(a.liberty, ds, a.corner, jobs=a.jobs)
+        res, text = evaluate(a.liberty, a.datasheet, a.corner, run_root=a.run_dir, jobs=a.jobs)
     except (config.ConfigError, BenchError) as e:
         text = f"quorumcells independent bench: FAIL: {e}\n"
         res = None

@@ -1,13 +1,13 @@
-"""Fill a deck of bench/decks/, run it in one ngspice session, read its results.
+"""Run a written deck in one ngspice session and read its results; the checks
+of a deck's ports and corner lines.
 
-A deck is plain SPICE with placeholders @NAME@ for the netlist paths, the
-supply, the input transition and the load only. Its header comments say
-which cell and kind it is (`* bench: cell=<cell> kind=<kind>`) and the port
-order its instance lines assume (`* ports: ...`, and `* ports <subckt>: ...`
-for a second subcircuit); the runner checks that order against the
-`.subckt` line of each netlist it fills in, and the deck's corner lines
-(`.lib ... <section>`, `.temp`) and threshold parameters against the
-quorumcells library specification's numbers.
+A deck (written by bench/deck.py from a template) says in its header which
+cell or kind it is (`* bench: ...`) and the port order its instance lines
+assume (`* ports: ...`, and `* ports <subckt>: ...` for another
+subcircuit); the runner checks that order against the `.subckt` line of each
+netlist, and the deck's corner lines (`.lib ... <section>`, `.temp`) and
+threshold parameters against the quorumcells library specification's
+numbers.
 
 Results are the `name = value` lines ngspice prints for each `.meas` and for
 each `print` of the .control block. A name the caller expects that is
@@ -24,29 +24,16 @@ from pathlib import Path
 
 from quorumcells import tools
 
-DECKS = Path(__file__).resolve().parent / "decks"
-_PLACEHOLDER = re.compile(r"@([A-Z0-9_]+)@")
+# .spiceinit of every run folder: the compatibility mode the characteriser and
+# the extraction's check set too (the kit's own ngspice settings: BSIM nf/W
+# compatibility, no model check), and one thread per run.
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 _RESULT = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)", re.M)
 _NUM = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
 
 class BenchError(RuntimeError):
     """Something the bench could not measure, read or parse: a gate failure."""
-
-
-def deck_path(cell: str, kind: str) -> Path:
-    return DECKS / f"{cell}.{kind}.sp"
-
-
-def read_deck(cell: str, kind: str) -> str:
-    p = deck_path(cell, kind)
-    if not p.is_file():
-        raise BenchError(f"no bench deck {p}")
-    text = p.read_text()
-    m = re.search(r"^\* bench: cell=(\S+) kind=(\S+)\s*$", text, re.M)
-    if not m or m.group(1) != cell or m.group(2) != kind:
-        raise BenchError(f"{p}: header line '* bench: cell={cell} kind={kind}' missing or wrong")
-    return text
 
 
 def deck_ports(text: str, subckt: str | None = None) -> list[str]:
@@ -109,26 +96,6 @@ def check_corner_lines(text: str, where: str, section: str, temp_c: float,
         raise BenchError(f"{where}: threshold parameters not on one '.param dth= slo= shi=' line")
 
 
-def fill(text: str, values: dict[str, str], where: str) -> str:
-    """Replace each @NAME@; every placeholder of the deck must be given and
-    every value given must be used."""
-    # the header's own description line lists the placeholders: not a use
-    body_names = set(_PLACEHOLDER.findall("\n".join(
-        ln for ln in text.splitlines() if not ln.startswith("*"))))
-    if body_names != set(values):
-        raise BenchError(f"{where}: placeholders {sorted(body_names)}, given {sorted(values)}")
-    out = text
-    for k, v in values.items():
-        if re.search(r"\s", str(v)) or not str(v):
-            raise BenchError(f"{where}: value for @{k}@ is empty or has spaces: {v!r}")
-        out = out.replace(f"@{k}@", str(v))
-    left = set(_PLACEHOLDER.findall("\n".join(
-        ln for ln in out.splitlines() if not ln.startswith("*"))))
-    if left:
-        raise BenchError(f"{where}: placeholders left unfilled: {sorted(left)}")
-    return out
-
-
 def spice_num(x: float) -> str:
     """A number as ngspice reads it exactly (no unit suffix)."""
     if not math.isfinite(x):
@@ -163,13 +130,14 @@ def parse_results(stdout: str, names: list[str], where: str) -> dict[str, float]
     return out
 
 
-def run_deck(deck_text: str, run_dir: Path, names: list[str], where: str) -> dict[str, float]:
-    """Write the filled deck into its own run folder and run it in one
-    ngspice session, one thread. The exit code is not the verdict: the
-    results named are."""
+def run(deck_text: str, run_dir: Path, where: str) -> str:
+    """Write the deck into its own run folder and run it in one ngspice
+    session, one thread; its standard output. The exit code is not the
+    verdict: a fatal message is a BenchError, and the results are read by
+    the caller."""
     exe = tools.which("ngspice")            # ToolMissing when it is not there
     run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / ".spiceinit").write_text("set num_threads=1\n")
+    (run_dir / ".spiceinit").write_text(SPICEINIT)
     deck = run_dir / "deck.sp"
     deck.write_text(deck_text)
     env = dict(os.environ)
@@ -178,14 +146,25 @@ def run_deck(deck_text: str, run_dir: Path, names: list[str], where: str) -> dic
                         env=env)
     (run_dir / "ngspice.log").write_text(f"$ {exe} -b {deck.name}\n--- exit {cp.returncode}\n"
                                          f"--- stdout\n{cp.stdout}\n--- stderr\n{cp.stderr}\n")
-    fatal = re.search(r"^(.*(fatal error|could not find|not found|"
-                      r"simulation\(s\) aborted|Error on line|unknown subckt).*)$",
+    # "source stepping failed": the operating point did not converge and
+    # ngspice's fallback (a transient from zero) may leave a stored node in
+    # either state, or mid-rail
+    fatal = re.search(r"^(.*(fatal error|could not find|not found|timestep too small|"
+                      r"simulation\(s\) aborted|Error on line|unknown subckt|"
+                      r"More than \d+ function calls|source stepping failed).*)$",
                       cp.stdout + "\n" + cp.stderr, re.M | re.I)
-    if cp.returncode != 0 and not fatal:
-        raise BenchError(f"{where}: ngspice exit {cp.returncode} (log {run_dir / 'ngspice.log'})")
     if fatal:
-        raise BenchError(f"{where}: ngspice: {fatal.group(1).strip()} (log {run_dir / 'ngspice.log'})")
+        raise BenchError(f"{where}: ngspice: {fatal.group(1).strip()} "
+                         f"(log {run_dir / 'ngspice.log'})")
+    if cp.returncode != 0:
+        raise BenchError(f"{where}: ngspice exit {cp.returncode} (log {run_dir / 'ngspice.log'})")
+    return cp.stdout
+
+
+def run_deck(deck_text: str, run_dir: Path, names: list[str], where: str) -> dict[str, float]:
+    """run(), then the value of each name."""
+    out = run(deck_text, run_dir, where)
     try:
-        return parse_results(cp.stdout, names, where)
+        return parse_results(out, names, where)
     except BenchError as e:
-        raise BenchError(f"{e} (exit {cp.returncode}; log {run_dir / 'ngspice.log'})") from None
+        raise BenchError(f"{e} (log {run_dir / 'ngspice.log'})") from None

@@ -1,16 +1,19 @@
-"""The independent bench's gate on the real Liberty (lib/qc12t__tt_025C_0v50.lib),
-the real extracted netlists and the real datasheet (docs/datasheet.md, or,
-for the fallback, build/cells/<cell>/char/tt_025C_0v50.json), and the faults
-of the quorumcells library specification, §12 that belong to it, each
-planted by a patch (tests/fixtures/bench/libpatch.py, every one a deliberate
-test bug) in a copy inside the test's tmp folder.
+"""The independent bench's gate on the real Liberty files (lib/qc12t__<corner>.lib,
+or the folder QC_BENCH_LIBS names), the real extracted netlists, cards and
+datasheet, and the faults of the quorumcells library specification, §12 that
+belong to it, each planted by a patch (tests/fixtures/bench/libpatch.py,
+every one a deliberate test bug) in a copy inside the test's tmp folder, at
+tt_025C_0v50 and at ss_n40C_0v50.
 
-ngspice runs once per deck and input: the fault tests share one set of
-measurements through a runner that remembers runs of identical decks
-(same cell, kind, netlist contents, supply, slew and load); the real
-Liberty's test runs the command line itself, with its own ngspice sessions.
+ngspice runs once per distinct deck: the fault tests share one set of
+measurements through a runner that remembers the output of each deck (keyed
+by the deck's text and the contents of every file it includes); the real
+Liberty's tests run the command line itself, with their own ngspice
+sessions.
 """
+import hashlib
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -21,253 +24,360 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent / "fixtures" / "bench"))
 import libpatch  # noqa: E402
 
-from bench import run as bench_run  # noqa: E402
-from bench.cells import CELLS  # noqa: E402
+from bench import compare, deck as bench_deck, run as bench_run, shape, spice  # noqa: E402
+from bench.cells import read_card  # noqa: E402
+from bench.families import family  # noqa: E402
 from quorumcells import config  # noqa: E402
 
 REPO = Path(__file__).resolve().parents[1]
 PY = sys.executable
-CORNER = "tt_025C_0v50"
-LIB = config.LIB_DIR / f"qc12t__{CORNER}.lib"
+CORNERS = ["tt_025C_0v50", "ss_n40C_0v50"]
+LIB_DIR = Path(os.environ.get("QC_BENCH_LIBS") or config.LIB_DIR)
 DATASHEET = config.DOCS_DIR / "datasheet.md"
+CELLS = ["c2_vanberkel_1", "inv_1"]
 ARCS = [("inv_1", "Y", "A"), ("c2_vanberkel_1", "Q", "A"), ("c2_vanberkel_1", "Q", "B")]
+
+
+def lib_path(corner: str) -> Path:
+    return LIB_DIR / f"qc12t__{corner}.lib"
+
+
+def lib_text(corner: str) -> str:
+    p = lib_path(corner)
+    assert p.is_file(), f"the real Liberty {p} is missing (make views)"
+    return p.read_text()
+
+
+def _deck_key(text: str) -> str:
+    h = hashlib.sha256(text.encode())
+    for inc in re.findall(r"^\.include\s+(\S+)", text, re.M):
+        h.update(bench_run.file_key(Path(inc)).encode())
+    # the paths differ between build copies; their contents decide
+    return hashlib.sha256(re.sub(r"^\.include\s+\S+", ".include", text, flags=re.M).encode()
+                          + h.hexdigest().encode()).hexdigest()
 
 
 @pytest.fixture(scope="session")
 def runner(tmp_path_factory):
-    """run_kind, remembering each distinct deck run (keyed by contents)."""
+    """spice.run, remembering the output of each distinct deck."""
     cache = {}
     root = tmp_path_factory.mktemp("bench_runs")
 
-    def run(cell, kind, p, run_dir):
-        key = (cell.name, kind, bench_run.file_key(Path(p["netlist"])),
-               tuple(sorted((k, bench_run.file_key(Path(v))) for k, v in p["others"].items())),
-               p["vdd"], p["slew"], p["load"])
+    def run(text, run_dir, where):
+        key = _deck_key(text)
         if key not in cache:
-            cache[key] = bench_run.run_kind(cell, kind, p, root / f"{len(cache)}_{cell.name}_{kind}")
+            # a folder per distinct deck: the gate runs two decks at once
+            cache[key] = spice.run(text, root / key[:16], where)
         return cache[key]
     return run
 
 
-def lib_text() -> str:
-    assert LIB.is_file(), f"the real Liberty {LIB} is missing (make views)"
-    return LIB.read_text()
-
-
-def evaluate(tmp_path, text=None, datasheet=None, runner=None, name="copy.lib"):
+def evaluate(tmp_path, corner, text=None, datasheet=None, runner=None, name="copy.lib"):
     p = tmp_path / name
-    p.write_text(lib_text() if text is None else text)
-    res, report = bench_run.evaluate(p, datasheet, CORNER, run_root=tmp_path / "runs",
-                                     runner=runner or bench_run.run_kind)
-    (tmp_path / "report.txt").write_text(report)
+    p.write_text(lib_text(corner) if text is None else text)
+    res, report = bench_run.evaluate(p, datasheet, corner, run_root=tmp_path / "runs",
+                                     runner=runner or bench_run.run_deck)
+    (tmp_path / f"report.{name}.txt").write_text(report)
     return res, report
 
 
 @pytest.fixture(scope="session")
-def baseline(runner, tmp_path_factory):
-    """The gate on an unchanged copy of the real Liberty: its rows and misses."""
-    res, _ = evaluate(tmp_path_factory.mktemp("baseline"), runner=runner)
-    return res
+def baselines(runner, tmp_path_factory):
+    """The gate on an unchanged copy of each corner's real Liberty."""
+    return {k: evaluate(tmp_path_factory.mktemp(f"baseline_{k}"), k, runner=runner)[0]
+            for k in CORNERS}
+
+
+@pytest.fixture(scope="session")
+def bench_shapes(runner, tmp_path_factory):
+    """The bench's own edge shape per corner (the same deck the gate runs)."""
+    out = {}
+    inv = family("inv")
+    for k in CORNERS:
+        c = config.corner(k)
+        ctx = shape.context(c, str(config.models_lib()), str(bench_run.netlist_path("inv_1")),
+                            inv, "qc12t__inv_1", float(c["vdd_v"]))
+        out[k] = shape.derive(k, bench_deck.render("inv", "shape", ctx),
+                              tmp_path_factory.mktemp(f"shape_{k}"), float(c["vdd_v"]), runner)
+    return out
+
+
+def _plain(m: str) -> str:
+    """A miss without the run folder of its log (each evaluation has its own)."""
+    return re.sub(r"\(log [^)]*\)|log /\S+\)", "(log)", m)
 
 
 def new_misses(res, baseline):
-    return [m for m in res.misses if m not in baseline.misses]
+    old = {_plain(m) for m in baseline.misses}
+    return [m for m in res.misses if _plain(m) not in old]
 
 
-def bench_value(baseline, cell, what_prefix):
-    rows = [r for r in baseline.rows if r.cell == cell and r.what.startswith(what_prefix)]
+def bench_row(res, cell, what_prefix):
+    rows = [r for r in res.rows if r.cell == cell and r.what.startswith(what_prefix)]
     assert len(rows) == 1, [r.what for r in rows]
     return rows[0]
 
 
-# ---------------------------------------------------------------- the real one
-def test_real_liberty_passes_command_line():
-    """python -m bench <liberty> from the repo root: exit 0, report PASS."""
-    assert LIB.is_file(), f"{LIB} missing"
-    cp = subprocess.run([PY, "-m", "bench", str(LIB.relative_to(REPO))], cwd=REPO,
-                        capture_output=True, text=True)
-    report = config.build_dir() / "bench" / "report.txt"
-    assert report.is_file()
-    assert cp.returncode == 0, cp.stdout[-3000:] + cp.stderr[-2000:]
+# ---------------------------------------------------------------- the real ones
+@pytest.mark.parametrize("corner", CORNERS + ["ff_125C_0v50", "tt_025C_1v80"])
+def test_real_liberty_passes_command_line(tmp_path, corner):
+    """python -m bench <liberty> --corner K --datasheet docs/datasheet.md:
+    exit 0, report PASS (what the Makefile runs at each Liberty corner)."""
+    assert lib_path(corner).is_file(), f"{lib_path(corner)} missing"
+    rep = tmp_path / f"report.{corner}.txt"
+    cp = subprocess.run([PY, "-m", "bench", str(lib_path(corner)), "--corner", corner,
+                         "--datasheet", str(DATASHEET), "--report", str(rep),
+                         "--run-dir", str(tmp_path / "runs")],
+                        cwd=REPO, capture_output=True, text=True)
+    assert rep.is_file()
+    assert cp.returncode == 0, cp.stdout[-4000:] + cp.stderr[-2000:]
     assert "RESULT: PASS" in cp.stdout
 
 
 def test_script_form_runs(tmp_path):
     """python bench/run.py works from the repo root too (here on a missing
     Liberty: it must run, and fail)."""
-    cp = subprocess.run([PY, "bench/run.py", str(tmp_path / "none.lib"), "--report",
-                         str(tmp_path / "r.txt")], cwd=REPO, capture_output=True, text=True)
+    cp = subprocess.run([PY, "bench/run.py", str(tmp_path / "none.lib"), "--corner",
+                         "tt_025C_0v50", "--report", str(tmp_path / "r.txt")], cwd=REPO,
+                        capture_output=True, text=True)
     assert cp.returncode == 1
     assert "Liberty missing" in cp.stdout
 
 
-def test_roundtrip_copy_matches_original(baseline, runner, tmp_path):
-    """The patches write the Liberty back with liberty-parser: an unchanged
-    round trip must judge exactly as the original does."""
+@pytest.mark.parametrize("corner", CORNERS)
+def test_roundtrip_copy_matches_original(baselines, runner, tmp_path, corner):
+    """The patches write the Liberty back with liberty-parser (and its leading
+    comment): an unchanged round trip must judge exactly as the original."""
     from liberty.parser import parse_liberty
-    res, _ = evaluate(tmp_path, str(parse_liberty(lib_text())), runner=runner)
-    assert res.misses == baseline.misses
+    text = lib_text(corner)
+    res, _ = evaluate(tmp_path, corner, libpatch.header(text) + str(parse_liberty(text)),
+                      runner=runner)
+    assert [_plain(m) for m in res.misses] == [_plain(m) for m in baselines[corner].misses]
     assert [(r.what, r.lib, r.ok) for r in res.rows] == [(r.what, r.lib, r.ok)
-                                                        for r in baseline.rows]
+                                                        for r in baselines[corner].rows]
 
 
 # ---------------------------------------------------------------- Liberty faults
 @pytest.mark.fault("liberty", "rise_fall_swapped")
+@pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("cell,pin,rel", ARCS)
 @pytest.mark.parametrize("a,b", [("cell_rise", "cell_fall"),
                                  ("rise_transition", "fall_transition")])
-def test_rise_fall_swapped_fails(baseline, runner, tmp_path, cell, pin, rel, a, b):
-    text = libpatch.swap_tables(lib_text(), f"qc12t__{cell}", pin, rel, a, b)
-    res, report = evaluate(tmp_path, text, runner=runner)
+def test_rise_fall_swapped_fails(baselines, runner, tmp_path, corner, cell, pin, rel, a, b):
+    text = libpatch.swap_tables(lib_text(corner), f"qc12t__{cell}", pin, rel, a, b)
+    res, report = evaluate(tmp_path, corner, text, runner=runner)
     assert not res.passed
-    hits = [m for m in new_misses(res, baseline) if m.startswith(f"{cell}: {rel}->{pin} ")
-            and (f" {a}[" in m or f" {b}[" in m)]
+    hits = [m for m in new_misses(res, baselines[corner])
+            if m.startswith(f"{cell}: {rel}->{pin} ") and (f" {a}[" in m or f" {b}[" in m)]
     assert hits, report
 
 
 @pytest.mark.fault("liberty", "table_times_two")
+@pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("table", ["cell_rise", "cell_fall", "rise_transition",
                                    "fall_transition", "rise_power", "fall_power"])
 @pytest.mark.parametrize("cell,pin,rel", [ARCS[0], ARCS[2]])
-def test_table_times_two_fails(baseline, runner, tmp_path, cell, pin, rel, table):
-    text = libpatch.scale_table(lib_text(), f"qc12t__{cell}", pin, rel, table, 2.0)
-    res, report = evaluate(tmp_path, text, runner=runner)
+def test_table_times_two_fails(baselines, runner, tmp_path, corner, cell, pin, rel, table):
+    text = libpatch.scale_table(lib_text(corner), f"qc12t__{cell}", pin, rel, table, 2.0)
+    res, report = evaluate(tmp_path, corner, text, runner=runner)
     assert not res.passed
-    assert any(f"{rel}->{pin} " in m and f"{table}[" in m for m in new_misses(res, baseline)), report
+    assert any(m.startswith(f"{cell}: {rel}->{pin} ") and f"{table}[" in m
+               for m in new_misses(res, baselines[corner])), report
 
 
 @pytest.mark.fault("liberty", "table_times_two")
-@pytest.mark.parametrize("patch,what", [
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("patch,cell,what", [
     (lambda t: libpatch.scale_pin_attr(t, "qc12t__c2_vanberkel_1", "B", "rise_capacitance", 2),
-     "pin B rise_capacitance"),
+     "c2_vanberkel_1", "pin B rise_capacitance"),
     (lambda t: libpatch.scale_pin_attr(t, "qc12t__inv_1", "A", "capacitance", 2),
-     "pin A capacitance"),
+     "inv_1", "pin A capacitance"),
     (lambda t: libpatch.scale_leakage(t, "qc12t__c2_vanberkel_1", "A&B&Q", 2),
-     "leakage_power when A&B&Q"),
+     "c2_vanberkel_1", "leakage_power when A&B&Q"),
     (lambda t: libpatch.scale_cell_attr(t, "qc12t__inv_1", "cell_leakage_power", 2),
-     "cell_leakage_power"),
-    (lambda t: libpatch.scale_cell_attr(t, "qc12t__tap_1", "area", 2), "area"),
+     "inv_1", "cell_leakage_power"),
+    (lambda t: libpatch.scale_cell_attr(t, "qc12t__tap_1", "area", 2), "tap_1", "area"),
 ], ids=["rise_capacitance", "capacitance", "leakage_state", "cell_leakage", "area"])
-def test_scalar_times_two_fails(baseline, runner, tmp_path, patch, what):
-    res, report = evaluate(tmp_path, patch(lib_text()), runner=runner)
+def test_scalar_times_two_fails(baselines, runner, tmp_path, corner, patch, cell, what):
+    res, report = evaluate(tmp_path, corner, patch(lib_text(corner)), runner=runner)
     assert not res.passed
-    assert any(f": {what}" in m for m in new_misses(res, baseline)), report
-
-
-@pytest.mark.fault("liberty", "max_for_min")
-@pytest.mark.parametrize("key,slots", [("rise_capacitance_range", "max_in_min"),
-                                       ("rise_capacitance_range", "min_max_swapped"),
-                                       ("fall_capacitance_range", "min_max_swapped")])
-def test_worst_for_least_fails(baseline, runner, tmp_path, key, slots):
-    """The C-element's pin A: the greatest capacitance written in the range's
-    least slot, or the two slots exchanged (the other ranges: the test
-    below)."""
-    text = lib_text()
-    lo, hi = libpatch.get_range(text, "qc12t__c2_vanberkel_1", "A", key)
-    assert hi > lo
-    new = (hi, hi) if slots == "max_in_min" else (hi, lo)
-    text = libpatch.set_range(text, "qc12t__c2_vanberkel_1", "A", key, new)
-    res, report = evaluate(tmp_path, text, runner=runner)
-    assert not res.passed
-    assert any(m.startswith(f"c2_vanberkel_1: pin A {key} m") for m in new_misses(res, baseline)), \
+    assert any(m.startswith(f"{cell}: {what}") for m in new_misses(res, baselines[corner])), \
         report
 
 
 @pytest.mark.fault("liberty", "max_for_min")
-@pytest.mark.parametrize("pin,key", [("A", "fall_capacitance_range"), ("B", "rise_capacitance_range"),
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("pin,key", [("A", "rise_capacitance_range"),
+                                     ("A", "fall_capacitance_range"),
+                                     ("B", "rise_capacitance_range"),
                                      ("B", "fall_capacitance_range")])
-def test_worst_for_least_in_narrow_ranges(baseline, runner, tmp_path, pin, key):
-    """The greatest capacitance written in the least slot of each other range
-    of the C-element's pins. These ranges span fewer than two of the bench's
-    capacitance tolerances (the report prints each span), yet more than one:
-    the greatest value in the least slot lies outside the tolerance."""
-    text = lib_text()
+@pytest.mark.parametrize("slots", ["max_in_min", "min_in_max"])
+def test_least_for_greatest_fails(baselines, runner, tmp_path, corner, pin, key, slots):
+    """The C-element's capacitance ranges: the greatest value written in the
+    least slot, or the least in the greatest slot."""
+    text = lib_text(corner)
     lo, hi = libpatch.get_range(text, "qc12t__c2_vanberkel_1", pin, key)
     assert hi > lo
-    text = libpatch.set_range(text, "qc12t__c2_vanberkel_1", pin, key, (hi, hi))
-    res, report = evaluate(tmp_path, text, runner=runner)
+    new = (hi, hi) if slots == "max_in_min" else (lo, lo)
+    text = libpatch.set_range(text, "qc12t__c2_vanberkel_1", pin, key, new)
+    res, report = evaluate(tmp_path, corner, text, runner=runner)
     assert not res.passed, report
-    assert any(m.startswith(f"c2_vanberkel_1: pin {pin} {key} m") for m in new_misses(res, baseline)), \
-        report
+    slot = "min" if slots == "max_in_min" else "max"
+    assert any(m.startswith(f"c2_vanberkel_1: pin {pin} {key} {slot}")
+               for m in new_misses(res, baselines[corner])), report
 
 
 @pytest.mark.fault("liberty", "timing_sense_flipped")
+@pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("cell,pin,rel", ARCS)
-def test_timing_sense_flipped_fails(baseline, runner, tmp_path, cell, pin, rel):
-    text = libpatch.flip_sense(lib_text(), f"qc12t__{cell}", pin, rel)
-    res, report = evaluate(tmp_path, text, runner=runner)
+def test_timing_sense_flipped_fails(baselines, runner, tmp_path, corner, cell, pin, rel):
+    text = libpatch.flip_sense(lib_text(corner), f"qc12t__{cell}", pin, rel)
+    res, report = evaluate(tmp_path, corner, text, runner=runner)
     assert not res.passed
-    assert any(f"{rel}->{pin} timing_sense" in m for m in new_misses(res, baseline)), report
+    assert any(m.startswith(f"{cell}: {rel}->{pin} timing_sense")
+               for m in new_misses(res, baselines[corner])), report
+
+
+@pytest.mark.fault("liberty", "table_missing")
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("table", ["cell_fall", "fall_power"])
+def test_table_missing_fails(runner, tmp_path, corner, table):
+    text = libpatch.drop_table(lib_text(corner), "qc12t__c2_vanberkel_1", "Q", "B", table)
+    res, report = evaluate(tmp_path, corner, text, runner=runner)
+    assert not res.passed
+    assert any(m.startswith("Liberty: ") and "qc12t__c2_vanberkel_1 pin Q" in m
+               and f"group {table} missing" in m for m in res.misses), report
+
+
+@pytest.mark.fault("liberty", "nan")
+@pytest.mark.parametrize("corner", CORNERS)
+def test_nan_fails(runner, tmp_path, corner):
+    text = libpatch.set_table_value(lib_text(corner), "qc12t__inv_1", "Y", "A",
+                                    "rise_transition", 3, 2, float("nan"))
+    res, report = evaluate(tmp_path, corner, text, runner=runner)
+    assert not res.passed
+    assert any(m.startswith("Liberty: ") and "qc12t__inv_1 pin Y timing(A) rise_transition"
+               in m and "not finite" in m for m in res.misses), report
+
+
+@pytest.mark.fault("liberty", "index_not_increasing")
+@pytest.mark.parametrize("corner", CORNERS)
+def test_index_not_increasing_fails(runner, tmp_path, corner):
+    text = libpatch.swap_index_1(lib_text(corner), "qc12t__c2_vanberkel_1", "Q", "A",
+                                 "cell_rise")
+    res, report = evaluate(tmp_path, corner, text, runner=runner)
+    assert not res.passed
+    assert any(m.startswith("Liberty: ") and "cell_rise: index_1 not positive and increasing"
+               in m for m in res.misses), report
 
 
 # ----------------------------------------------- the tolerance at its two limits
+@pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("sign", [+1, -1])
-def test_entry_at_tolerance_limits(baseline, runner, tmp_path, sign):
-    """c2_vanberkel_1 A->Q cell_rise at the point, rewritten to the bench's
+def test_entry_at_tolerance_limits(baselines, runner, tmp_path, corner, sign):
+    """c2_vanberkel_1 A->Q cell_rise at its point, rewritten to the bench's
     value times (1 +- (tol - step)) passes its row and (1 +- (tol + step))
     misses it; the step is 1 % of the tolerance."""
-    cell = CELLS["c2_vanberkel_1"]
-    i, j = cell.point
-    row = bench_value(baseline, "c2_vanberkel_1", f"A->Q cell_rise[{i}][{j}]")
-    tol = row.tol
-    step = 0.01 * tol
+    i, j = read_card("c2_vanberkel_1").point(corner)
+    row = bench_row(baselines[corner], "c2_vanberkel_1", f"A->Q cell_rise[{i}][{j}]")
+    tol, step = row.tol, 0.01 * row.tol
+    t_unit = 1e-9                                # the Liberty's time_unit
     for frac, ok in ((tol - step, True), (tol + step, False)):
-        v_ns = row.bench * (1 + sign * frac) / 1e-9
-        text = libpatch.set_table_value(lib_text(), "qc12t__c2_vanberkel_1", "Q", "A",
-                                        "cell_rise", i, j, v_ns)
-        res, report = evaluate(tmp_path, text, runner=runner, name=f"lim_{ok}.lib")
-        r = bench_value(res, "c2_vanberkel_1", f"A->Q cell_rise[{i}][{j}]")
+        text = libpatch.set_table_value(lib_text(corner), "qc12t__c2_vanberkel_1", "Q", "A",
+                                        "cell_rise", i, j, row.bench * (1 + sign * frac) / t_unit)
+        res, report = evaluate(tmp_path, corner, text, runner=runner, name=f"lim_{ok}.lib")
+        r = bench_row(res, "c2_vanberkel_1", f"A->Q cell_rise[{i}][{j}]")
         assert r.ok is ok, report
-        assert (new_misses(res, baseline) == []) is ok, report
+        assert any(m.startswith("c2_vanberkel_1: A->Q cell_rise[") for m in res.misses) is not ok
+
+
+# ---------------------------------------------------------------- edge shape
+def _with_shape(text, shp, rise=None, fall=None):
+    # Deliberate test bug (when rise or fall is given): the header's edge lines
+    # written from the bench's own shape, with `rise`/`fall` in their place.
+    return libpatch.set_edge_lines(text, libpatch.edge_lines(
+        shape.LEVELS, shp.rise if rise is None else rise, shp.fall if fall is None else fall))
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_shape_lines_of_the_bench_pass(bench_shapes, runner, tmp_path, corner):
+    """A copy whose header carries the bench's own shape: no edge shape miss."""
+    res, report = evaluate(tmp_path, corner, _with_shape(lib_text(corner), bench_shapes[corner]),
+                           runner=runner)
+    assert not [m for m in res.misses if m.startswith("edge shape:")], report
+    assert len([r for r in res.rows if r.cell == "edge shape"]) == 2 * len(shape.LEVELS)
+
+
+@pytest.mark.fault("bench", "edge_shape_wrong")
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("fault", ["rise_fall_swapped", "ramp", "one_level_past", "other_corner"])
+def test_shape_lines_wrong_fail(bench_shapes, runner, tmp_path, corner, fault):
+    shp = bench_shapes[corner]
+    lv = shape.LEVELS
+    if fault == "rise_fall_swapped":
+        kw, edge, level = {"rise": shp.fall, "fall": shp.rise}, "rise", None
+    elif fault == "ramp":
+        ramp = tuple((L - 0.5) / 0.8 for L in lv)          # a linear ramp's taus
+        kw, edge, level = {"fall": ramp}, "fall", 0.0
+    elif fault == "one_level_past":
+        t = list(shp.rise)
+        t[lv.index(0.95)] += shape.TAU_TOL * 1.01
+        kw, edge, level = {"rise": tuple(t)}, "rise", 0.95
+    else:
+        other = bench_shapes[[k for k in CORNERS if k != corner][0]]
+        kw, edge, level = {"rise": other.rise, "fall": other.fall}, "fall", None
+    res, report = evaluate(tmp_path, corner, _with_shape(lib_text(corner), shp, **kw),
+                           runner=runner)
+    hits = [m for m in res.misses if m.startswith(f"edge shape: {edge} edge tau at level")
+            and (level is None or f"level {level:g}:" in m)]
+    assert hits, report
+
+
+@pytest.mark.fault("bench", "input_missing")
+@pytest.mark.parametrize("key", ["edge_rise_tau", "edge_fall_tau"])
+def test_shape_line_missing_fails(bench_shapes, runner, tmp_path, key):
+    text = _with_shape(lib_text("ss_n40C_0v50"), bench_shapes["ss_n40C_0v50"])
+    text = "\n".join(ln for ln in text.splitlines() if f" {key}:" not in ln) + "\n"
+    res, report = evaluate(tmp_path, "ss_n40C_0v50", text, runner=runner)
+    edge = key.split("_")[1]
+    assert any(m == f"edge shape: Liberty header line '{key}' missing: the {edge} edge's shape "
+                    f"is not stated" for m in res.misses), report
 
 
 # ---------------------------------------------------------------- datasheet
-@pytest.mark.fault("bench", "datasheet_times_two")
-@pytest.mark.parametrize("column,what", [("delay (ns)", "delay"), ("energy (fJ)", "energy"),
-                                         ("leakage (pW)", "leakage"),
-                                         ("area (um^2)", "area")])
-def test_datasheet_figure_times_two_fails(baseline, runner, tmp_path, column, what):
-    assert DATASHEET.is_file(), f"{DATASHEET} missing (make datasheet)"
-    ds = tmp_path / "datasheet.md"
-    ds.write_text(libpatch.scale_datasheet(DATASHEET.read_text(), "c2_vanberkel_1", column, 2.0))
-    res, report = evaluate(tmp_path, datasheet=ds, runner=runner)
-    assert not res.passed
-    assert any(m.startswith(f"c2_vanberkel_1: datasheet {what} ") for m in res.misses), report
-
-
-def _markdown_from_char(tmp_path) -> Path:
-    """A datasheet in docs/datasheet.md's layout, its figures taken from the
-    characterisation results (as the datasheet writer takes them)."""
-    import json
+def _datasheet_of(baselines, corner, tmp_path) -> Path:
+    """A datasheet in docs/datasheet.md's layout whose rows at `corner` hold
+    the bench's own figures (a test construct: the gate's datasheet rows are
+    then judged against themselves)."""
     from bench.dsread import HEADER
     lines = ["# datasheet (test copy)", "", "| " + " | ".join(HEADER) + " |",
              "|" + "---|" * len(HEADER)]
-    for c in CELLS:
-        d = json.loads((config.build_dir() / "cells" / c / "char" / f"{CORNER}.json").read_text())
-        ds = d["datasheet"]
-        lines.append(f"| {c} | {CORNER} | {ds['area_um2']:.3f} | 0.20 | {ds['delay_s'] * 1e9:.3f} | "
-                     f"{ds['energy_j'] * 1e15:.3f} | {ds['leakage_w'] * 1e12:.3f} | R1 |")
+    for c, f in sorted(baselines[corner].figures.items()):
+        lines.append(f"| {c} | {corner} | {f['area_um2']:.6g} | 0.20 | {f['delay_s'] * 1e9:.6g}"
+                     f" | {f['energy_j'] * 1e15:.6g} | {f['leakage_w'] * 1e12:.6g} | R1 |")
     p = tmp_path / "datasheet.md"
     p.write_text("\n".join(lines) + "\n")
     return p
 
 
 @pytest.mark.fault("bench", "datasheet_times_two")
-@pytest.mark.parametrize("column,what", [(None, None), ("energy (fJ)", "energy"),
-                                         ("delay (ns)", "delay"), ("row", "rows for inv_1")])
-def test_markdown_datasheet_from_char_results(baseline, runner, tmp_path, column, what):
-    """The markdown path on figures in the writer's layout: unchanged, no
-    datasheet row misses; one figure times 2, that row misses; a row gone,
-    that cell misses."""
-    ds = _markdown_from_char(tmp_path)
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("column,what", [(None, None), ("delay (ns)", "delay"),
+                                         ("energy (fJ)", "energy"), ("leakage (pW)", "leakage"),
+                                         ("area (um^2)", "area"), ("row", "rows for inv_1")])
+def test_datasheet_figures(baselines, runner, tmp_path, corner, column, what):
+    """Rows of the bench's own figures: no datasheet miss; one figure times 2,
+    that row misses; a row gone, that cell misses; each naming the figure."""
+    assert sorted(baselines[corner].figures) == CELLS, baselines[corner].misses
+    ds = _datasheet_of(baselines, corner, tmp_path)
     if column == "row":
         # Deliberate test bug: inv_1's row taken out of a copy of the datasheet.
         ds.write_text("\n".join(ln for ln in ds.read_text().splitlines()
                                 if not ln.startswith("| inv_1 ")) + "\n")
     elif column:
-        ds.write_text(libpatch.scale_datasheet(ds.read_text(), "inv_1", column, 2.0))
-    res, report = evaluate(tmp_path, datasheet=ds, runner=runner)
-    ds_misses = [m for m in res.misses if " datasheet " in m]
+        ds.write_text(libpatch.scale_datasheet(ds.read_text(), "inv_1", column, 2.0, corner))
+    res, report = evaluate(tmp_path, corner, datasheet=ds, runner=runner)
+    ds_misses = [m for m in res.misses if " datasheet " in m or m.startswith("datasheet")]
     if column is None:
         assert ds_misses == [], report
     elif column == "row":
@@ -276,48 +386,21 @@ def test_markdown_datasheet_from_char_results(baseline, runner, tmp_path, column
         assert any(m.startswith(f"inv_1: datasheet {what} ") for m in ds_misses), report
 
 
-def _tmp_build(tmp_path, drop=None, edit=None):
-    """A copy of the build folders the gate reads (netlists, GDS, char JSONs)."""
-    b = tmp_path / "build"
-    for c in list(CELLS) + ["tap_1"]:
-        src = config.build_dir() / "cells" / c
-        dst = b / "cells" / c
-        for rel in (f"pex/qc12t__{c}.pex.spice", f"qc12t__{c}.gds", f"char/{CORNER}.json"):
-            if (src / rel).is_file():
-                (dst / rel).parent.mkdir(parents=True, exist_ok=True)
-                shutil.copy(src / rel, dst / rel)
-    if drop:
-        (b / drop).unlink()
-    if edit:
-        p = b / edit[0]
-        p.write_text(edit[1](p.read_text()))
-    return b
-
-
-def _scale_char_datasheet(key):
-    def f(text):
-        # Deliberate test bug: doubles one datasheet figure in a copy of a
-        # characterisation result.
-        import json
-        d = json.loads(text)
-        d["datasheet"][key] *= 2
-        return json.dumps(d)
-    return f
-
-
 @pytest.mark.fault("bench", "datasheet_times_two")
-@pytest.mark.parametrize("key,what", [("delay_s", "delay"), ("energy_j", "energy")])
-def test_char_json_datasheet_times_two_fails(baseline, runner, tmp_path, monkeypatch, key, what):
-    b = _tmp_build(tmp_path, edit=(f"cells/inv_1/char/{CORNER}.json", _scale_char_datasheet(key)))
-    monkeypatch.setenv("QC_BUILD", str(b))
-    res, report = evaluate(tmp_path, datasheet="char", runner=runner)
-    assert any(m.startswith(f"inv_1: datasheet {what} (char json)") for m in res.misses), report
+def test_real_datasheet_figure_times_two_fails(baselines, runner, tmp_path):
+    """docs/datasheet.md's tt_025C_0v50 row of c2_vanberkel_1, energy times 2."""
+    assert DATASHEET.is_file(), f"{DATASHEET} missing (make datasheet)"
+    ds = tmp_path / "datasheet.md"
+    ds.write_text(libpatch.scale_datasheet(DATASHEET.read_text(), "c2_vanberkel_1",
+                                           "energy (fJ)", 2.0, "tt_025C_0v50"))
+    res, report = evaluate(tmp_path, "tt_025C_0v50", datasheet=ds, runner=runner)
+    assert any(m.startswith("c2_vanberkel_1: datasheet energy ") for m in res.misses), report
 
 
 @pytest.mark.fault("bench", "input_missing")
 def test_datasheet_missing_fails(runner, tmp_path):
-    res, report = evaluate(tmp_path, datasheet=tmp_path / "none.md", runner=runner)
-    assert not res.passed
+    res, report = evaluate(tmp_path, "tt_025C_0v50", datasheet=tmp_path / "none.md",
+                           runner=runner)
     assert any("datasheet missing" in m for m in res.misses), report
 
 
@@ -326,16 +409,109 @@ def test_datasheet_garbled_fails(runner, tmp_path):
     ds = tmp_path / "datasheet.md"
     ds.write_text((Path(__file__).parent / "fixtures" / "bench" / "datasheet_ok.md")
                   .read_text().replace("| 76.370 |", "| 76,370 |"))
-    res, report = evaluate(tmp_path, datasheet=ds, runner=runner)
-    assert not res.passed
+    res, report = evaluate(tmp_path, "tt_025C_0v50", datasheet=ds, runner=runner)
     assert any("not a number" in m for m in res.misses), report
+
+
+# ---------------------------------------------------------------- cards
+def _tmp_cells(tmp_path, monkeypatch, edit):
+    """A copy of cells/ with one card edited; the gate reads it instead."""
+    d = tmp_path / "cells"
+    shutil.copytree(config.CELLS_DIR, d)
+    cell, fn = edit
+    p = d / cell / "cell.yaml"
+    p.write_text(fn(p.read_text()))
+    monkeypatch.setattr(config, "CELLS_DIR", d)
+    return p
+
+
+@pytest.mark.fault("bench", "input_garbled")
+@pytest.mark.parametrize("edit,expect", [
+    # Deliberate test bugs: one card of a copy of cells/ garbled
+    (("c2_vanberkel_1", lambda s: s.replace("family: c2", "family: c9")), "field 'family'"),
+    (("c2_vanberkel_1", lambda s: s.replace("  ss_n40C_0v50:", "  xx_n40C_0v50:")),
+     "field 'bench' has no point for ss_n40C_0v50"),
+    (("inv_1", lambda s: s.replace("bench:", "bench: [")), "card not read"),
+    (("inv_1", lambda s: s.replace("  ss_n40C_0v50: [", "  ss_n40C_0v50: [9, 9, ")),
+     "field 'bench' at ss_n40C_0v50"),
+], ids=["unknown_family", "no_point", "not_yaml", "point_garbled"])
+def test_card_garbled_fails_by_name(runner, tmp_path, monkeypatch, edit, expect):
+    card = _tmp_cells(tmp_path, monkeypatch, edit)
+    res, report = evaluate(tmp_path, "ss_n40C_0v50", runner=runner)
+    assert any(m.startswith(f"{edit[0]}: {card}") and expect in m for m in res.misses), report
+
+
+@pytest.mark.fault("bench", "input_missing")
+def test_card_missing_fails_by_name(runner, tmp_path, monkeypatch):
+    d = tmp_path / "cells"
+    shutil.copytree(config.CELLS_DIR, d)
+    (d / "inv_1" / "cell.yaml").unlink()
+    monkeypatch.setattr(config, "CELLS_DIR", d)
+    res, report = evaluate(tmp_path, "tt_025C_0v50", runner=runner)
+    assert any(m.startswith("inv_1: ") and "no card for cell inv_1" in m
+               for m in res.misses), report
+
+
+def test_point_outside_the_table_fails_by_field(runner, tmp_path, monkeypatch):
+    # Deliberate test bug: a point past the 7x7 tables in a copy of the card
+    _tmp_cells(tmp_path, monkeypatch, ("c2_vanberkel_1", lambda s: re.sub(
+        r"(  tt_025C_0v50: )\[\d+, \d+\]", r"\1[7, 0]", s)))
+    res, report = evaluate(tmp_path, "tt_025C_0v50", runner=runner)
+    assert any(m.startswith("c2_vanberkel_1: ") and "field 'bench' at tt_025C_0v50" in m
+               and "outside tables" in m for m in res.misses), report
+
+
+def test_point_where_rise_and_fall_meet_fails(runner, tmp_path, monkeypatch):
+    """A point where c2_vanberkel_1's cell_rise and cell_fall part by less
+    than two timing tolerances (index_1[1], index_2[2] at tt_025C_0v50: 0.02
+    tolerances in the sweep of bench/sweep.py): the gate refuses it, naming
+    the pair."""
+    # Deliberate test bug: c2_vanberkel_1's tt point moved in a copy of its card
+    _tmp_cells(tmp_path, monkeypatch, ("c2_vanberkel_1", lambda s: re.sub(
+        r"(  tt_025C_0v50: )\[\d+, \d+\]", r"\1[1, 2]", s)))
+    res, report = evaluate(tmp_path, "tt_025C_0v50", runner=runner)
+    assert any(m.startswith("c2_vanberkel_1: ") and "rise and fall differ by" in m
+               and "choose another point" in m for m in res.misses), report
+
+
+# ---------------------------------------------------------------- templates
+@pytest.mark.fault("bench", "input_missing")
+@pytest.mark.parametrize("kind", ["cell", "shape"])
+def test_template_missing_fails_by_name(runner, tmp_path, monkeypatch, kind):
+    d = tmp_path / "decks"
+    shutil.copytree(bench_deck.DECKS, d)
+    (d / f"{kind}.sp.j2").unlink()
+    monkeypatch.setattr(bench_deck, "DECKS", d)
+    res, report = evaluate(tmp_path, "tt_025C_0v50", runner=runner)
+    who = "c2_vanberkel_1" if kind == "cell" else "edge shape"
+    assert any(m.startswith(f"{who}: ") and f"no deck template for family" in m
+               and f"{kind}.sp.j2" in m for m in res.misses), report
+
+
+@pytest.mark.fault("bench", "input_garbled")
+@pytest.mark.parametrize("garble,expect", [
+    # Deliberate test bugs: the cell template garbled in a copy of bench/decks/
+    (lambda s: s.replace("{% endfor %}", "", 1), "deck template cell.sp.j2"),
+    (lambda s: s.replace("* ports: {{ ports | join(\" \") }}", "* ports: A Q B"),
+     "'* ports:'"),
+    (lambda s: s.replace(".temp {{ corner.temp_c }}", ".temp 27"), ".temp"),
+], ids=["syntax", "ports", "temp"])
+def test_template_garbled_fails_by_name(runner, tmp_path, monkeypatch, garble, expect):
+    d = tmp_path / "decks"
+    shutil.copytree(bench_deck.DECKS, d)
+    p = d / "cell.sp.j2"
+    p.write_text(garble(p.read_text()))
+    monkeypatch.setattr(bench_deck, "DECKS", d)
+    res, report = evaluate(tmp_path, "tt_025C_0v50", runner=runner)
+    assert any(m.startswith("c2_vanberkel_1: ") and expect in m for m in res.misses), report
 
 
 # ---------------------------------------------------------------- every gate
 @pytest.mark.fault("bench", "input_missing")
 def test_liberty_missing_fails(tmp_path):
-    cp = subprocess.run([PY, "-m", "bench", str(tmp_path / "none.lib"), "--report",
-                         str(tmp_path / "r.txt")], cwd=REPO, capture_output=True, text=True)
+    cp = subprocess.run([PY, "-m", "bench", str(tmp_path / "none.lib"), "--corner",
+                         "ss_n40C_0v50", "--report", str(tmp_path / "r.txt")], cwd=REPO,
+                        capture_output=True, text=True)
     assert cp.returncode == 1
     assert "Liberty missing" in cp.stdout
     assert "RESULT: FAIL" in (tmp_path / "r.txt").read_text()
@@ -348,45 +524,88 @@ def test_liberty_missing_fails(tmp_path):
                          ids=["truncated", "syntax", "word_in_table"])
 def test_liberty_garbled_fails(tmp_path, garble):
     p = tmp_path / "garbled.lib"
-    p.write_text(garble(lib_text()))
-    cp = subprocess.run([PY, "-m", "bench", str(p), "--report", str(tmp_path / "r.txt")],
-                        cwd=REPO, capture_output=True, text=True)
+    p.write_text(garble(lib_text("tt_025C_0v50")))
+    cp = subprocess.run([PY, "-m", "bench", str(p), "--corner", "tt_025C_0v50", "--report",
+                         str(tmp_path / "r.txt")], cwd=REPO, capture_output=True, text=True)
     assert cp.returncode == 1, cp.stdout[-2000:]
-    assert "RESULT: FAIL" in cp.stdout
+    assert "RESULT: FAIL" in cp.stdout and "MISS Liberty: " in cp.stdout
+
+
+def test_corner_not_of_the_spec_fails(tmp_path):
+    cp = subprocess.run([PY, "-m", "bench", str(lib_path("tt_025C_0v50")), "--corner",
+                         "ss_125C_0v50", "--report", str(tmp_path / "r.txt")], cwd=REPO,
+                        capture_output=True, text=True)
+    assert cp.returncode == 1
+    assert "ss_125C_0v50 is not a Liberty corner" in cp.stdout
+
+
+def test_liberty_of_another_corner_fails(runner, tmp_path):
+    """The tt Liberty judged as ss_n40C_0v50: its nom_temperature is named."""
+    res, report = evaluate(tmp_path, "ss_n40C_0v50", lib_text("tt_025C_0v50"), runner=runner)
+    assert any(m.startswith("library: nom_temperature (C)") for m in res.misses), report
+
+
+def _tmp_build(tmp_path, drop=None, edit=None):
+    """A copy of the build folders the gate reads (netlists, GDS)."""
+    b = tmp_path / "build"
+    for c in CELLS + ["tap_1"]:
+        src = config.build_dir() / "cells" / c
+        dst = b / "cells" / c
+        for rel in (f"pex/qc12t__{c}.pex.spice", f"qc12t__{c}.gds"):
+            if (src / rel).is_file():
+                (dst / rel).parent.mkdir(parents=True, exist_ok=True)
+                shutil.copy(src / rel, dst / rel)
+    if drop:
+        (b / drop).unlink()
+    if edit:
+        p = b / edit[0]
+        p.write_text(edit[1](p.read_text()))
+    return b
 
 
 @pytest.mark.fault("bench", "input_missing")
 def test_netlist_missing_fails(runner, tmp_path, monkeypatch):
     b = _tmp_build(tmp_path, drop="cells/c2_vanberkel_1/pex/qc12t__c2_vanberkel_1.pex.spice")
     monkeypatch.setenv("QC_BUILD", str(b))
-    res, report = evaluate(tmp_path, runner=runner)
-    assert not res.passed
+    res, report = evaluate(tmp_path, "ss_n40C_0v50", runner=runner)
     assert any(m.startswith("c2_vanberkel_1: netlist missing") for m in res.misses), report
 
 
 @pytest.mark.fault("bench", "input_garbled")
-@pytest.mark.parametrize("edit,expect", [
-    (lambda s: s.replace(".subckt qc12t__inv_1 A Y ", ".subckt qc12t__inv_1 Y A "), ".subckt ports"),
-    (lambda s: s.replace(".ends", ""), "no .ends"),
-    (lambda s: s.replace("sky130_fd_pr__nfet_01v8_lvt", "nokit_nfet"), "inv_1"),
+@pytest.mark.parametrize("edit,who,expect", [
+    # Deliberate test bugs: the extracted inv_1 garbled in a copy of the build
+    (lambda s: s.replace(".subckt qc12t__inv_1 A Y ", ".subckt qc12t__inv_1 Y A "), "inv_1",
+     ".subckt ports ['Y', 'A'"),
+    (lambda s: s.replace(".ends", ""), "edge shape", "no .ends"),
+    (lambda s: s.replace("sky130_fd_pr__nfet_01v8_lvt", "nokit_nfet"), "edge shape",
+     "ngspice"),
 ], ids=["ports_swapped", "truncated", "unknown_device"])
-def test_netlist_garbled_fails(runner, tmp_path, monkeypatch, edit, expect):
+def test_netlist_garbled_fails(runner, tmp_path, monkeypatch, edit, who, expect):
     b = _tmp_build(tmp_path, edit=("cells/inv_1/pex/qc12t__inv_1.pex.spice", edit))
     monkeypatch.setenv("QC_BUILD", str(b))
-    res, report = evaluate(tmp_path, runner=runner)
+    res, report = evaluate(tmp_path, "tt_025C_0v50", runner=runner)
     assert not res.passed
-    assert any(m.startswith("inv_1: ") and expect in m for m in res.misses), report
+    assert any(m.startswith(f"{who}: ") and expect in m for m in res.misses), report
 
 
 @pytest.mark.fault("bench", "tool_missing")
 def test_ngspice_missing_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("NGSPICE", "/nonexistent/ngspice")
-    res, report = evaluate(tmp_path)                  # the real runner, no remembered runs
-    assert not res.passed
+    res, report = evaluate(tmp_path, "ss_n40C_0v50")      # the real runner, no remembered runs
+    assert any(m.startswith("edge shape: ") and "tool not found: ngspice" in m
+               for m in res.misses), report
     for c in CELLS:
-        assert any(m.startswith(f"{c}: ") and "tool not found: ngspice" in m
-                   for m in res.misses), report
-    cp = subprocess.run([PY, "-m", "bench", str(LIB), "--report", str(tmp_path / "r.txt")],
+        assert any(m.startswith(f"{c}: not measured: no input edge shape") for m in res.misses), \
+            report
+    cp = subprocess.run([PY, "-m", "bench", str(lib_path("ss_n40C_0v50")), "--corner",
+                         "ss_n40C_0v50", "--report", str(tmp_path / "r.txt"), "--run-dir",
+                         str(tmp_path / "runs")],
                         cwd=REPO, capture_output=True, text=True,
                         env={**os.environ, "NGSPICE": "/nonexistent/ngspice"})
     assert cp.returncode == 1
+
+
+def test_compare_module_tolerances_far_inside_a_factor_of_two():
+    """Every tolerance catches a factor of 2 (and of 1/2)."""
+    for k, t in compare.TOL.items():
+        assert t < 0.5, k

@@ -74,8 +74,13 @@ SETTLE_FRAC = 1e-3
 # the chain's operating points must rest within this fraction of the supply
 # from the rails
 STATE_FRAC = 0.01
-# largest step of the transient, per window
+# largest step of the transient, per window, and at most the faster edge's
+# 10-90 % time over STEPS_PER_EDGE: at ss_n40C_0v50 a step of window/400
+# (410 ns against edges of 11-13 us) put tau at level 1 0.01 off a step of
+# a 200th of the edge, which moved it by 0.0003 between 200 and 800 steps
+# (the independent bench's shape deck, /work/runs/h3, 2026-12-17)
 STEPS_PER_WINDOW = 400
+STEPS_PER_EDGE = 200
 DIGITS = 6
 
 
@@ -294,6 +299,22 @@ def static_levels(s: Session, vdd: float) -> tuple[float, float]:
     return v_lo, v_hi
 
 
+def shape_of(t, v, v_lo, v_hi, wins: dict, corner_name: str) -> dict:
+    """{'rise'|'fall': (taus, 10-90 % time)} of stage 3's two edges."""
+    res = {}
+    try:
+        for rising, (a, b) in wins.items():
+            name = "rise" if rising else "fall"
+            what = f"stage {STAGES} {name} edge"
+            times = crossing_times(t, v, v_lo, v_hi, rising, a, b, what)
+            res[name] = (rounded(taus(times, what)),
+                         times[LEVELS.index(0.9)] - times[LEVELS.index(0.1)])
+        check_shape(LEVELS, res["rise"][0], res["fall"][0], "measured shape")
+    except EdgeError as e:
+        raise SimError(decks.DRIVER, corner_name, "(edge shape)", str(e)) from e
+    return res
+
+
 def run(driver, corner_name: str, out: Path) -> dict:
     """Measure the shape at a corner; write and return the edge file's data."""
     corner = config.corner(corner_name)
@@ -327,21 +348,19 @@ def run(driver, corner_name: str, out: Path) -> dict:
             raise SimError(decks.DRIVER, corner_name, "(edge chain)",
                            f"stage {STAGES} not settled with a window of {tw / 2:.3g} s after "
                            f"{MAX_DOUBLINGS} doublings: {'; '.join(why)}")
-        res = {}
-        try:
-            for rising, (a, b) in wins.items():
-                name = "rise" if rising else "fall"
-                what = f"stage {STAGES} {name} edge"
-                times = crossing_times(t, v, v_lo, v_hi, rising, a, b, what)
-                res[name] = (rounded(taus(times, what)),
-                             times[LEVELS.index(0.9)] - times[LEVELS.index(0.1)])
-            check_shape(LEVELS, res["rise"][0], res["fall"][0], "measured shape")
-        except EdgeError as e:
-            raise SimError(decks.DRIVER, corner_name, "(edge shape)", str(e)) from e
+        tmax = tw / STEPS_PER_WINDOW
+        res = shape_of(t, v, v_lo, v_hi, wins, corner_name)
+        fine = min(r[1] for r in res.values()) / STEPS_PER_EDGE
+        if tmax > fine:
+            # once more with the step the edges ask for (the window is kept)
+            s.arc = f"edge chain, window {tw:.3g} s, largest step {fine:.3g} s"
+            d = s.tran(SOURCE_10_90_S / 2, t0 + 2 * tw, fine, ["time", node], name="edge")
+            tmax = fine
+            res = shape_of(d["time"], d[node], v_lo, v_hi, wins, corner_name)
     data = {"corner": corner_name, "section": corner["section"], "temp_c": corner["temp_c"],
             "vdd_v": vdd, "netlist": str(driver.path),
             "chain": {"stages": STAGES, "fanout": FANOUT, "source_10_90_s": SOURCE_10_90_S,
-                      "window_s": tw, "low_v": v_lo, "high_v": v_hi},
+                      "window_s": tw, "max_step_s": tmax, "low_v": v_lo, "high_v": v_hi},
             "levels": list(LEVELS), "rise_tau": list(res["rise"][0]),
             "fall_tau": list(res["fall"][0]),
             "rise_10_90_s": res["rise"][1], "fall_10_90_s": res["fall"][1],
