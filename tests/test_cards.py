@@ -31,7 +31,8 @@ def test_every_card_reads():
 
 def test_a_good_copy_reads(tmp_path):
     c = cards.read("c2_copy_1", _write(tmp_path, CARD))
-    assert c.family.name == "c2" and c.vmin and c.bench["tt_025C_1v80"] == (0, 0)
+    assert c.family.name == "c2" and c.vmin
+    assert c.bench["tt_025C_1v80"] == tuple(CARD["bench"]["tt_025C_1v80"])
 
 
 @pytest.mark.parametrize("field", cards.FIELDS)

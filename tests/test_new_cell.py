@@ -8,9 +8,9 @@ else), and runs the pipeline there with make: layout, CDL, DRC in its
 abutment contexts and in the library row, LVS, extraction, Vmin at the
 target corner, characterisation at every Liberty corner, the views with
 their gates and read-backs, and the independent bench at the target corner
-(against the characterisation's datasheet figures: the copy's build has no
-kit comparison, so no docs/datasheet.md). Each step's verdict is read from
-its run folder.
+(against the Liberty and the datasheet writer's rows of the copy's results:
+the copy's build has no kit comparison, so no whole docs/datasheet.md). Each
+step's verdict is read from its run folder.
 """
 from __future__ import annotations
 
@@ -20,7 +20,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from quorumcells import cards, config
+from quorumcells import cards, config, datasheet
 
 NEW = "c2_copy_1"
 SRC = "c2_vanberkel_1"
@@ -100,13 +100,20 @@ def test_a_copy_of_the_c2_goes_through_the_pipeline_from_its_three_files(tmp_pat
         assert f'cell ("qc12t__{NEW}")' in lib
     for view in ("qc12t.lef", "qc12t.v", "qc12t.cdl"):
         assert f"qc12t__{NEW}" in (repo / "lib" / view).read_text()
-    # the independent bench at the target corner, from the card's point
+    # the independent bench at the target corner, from the card's point, against
+    # the Liberty and the datasheet rows the datasheet writer makes of the
+    # copy's results (the copy's build has no kit comparison, so no whole
+    # docs/datasheet.md)
+    runs: list[str] = []
+    rows = [datasheet.row(c, build / c, target, {NEW}, runs) for c in ("inv_1", NEW)]
+    ds = tmp_path / "datasheet.md"
+    ds.write_text("\n".join([datasheet.HEADER, "|---|---|---|---|---|---|---|---|"] + rows) + "\n")
     env = dict(os.environ, QC_SHARED=str(config.shared_dir()), PYTHONPATH=str(repo))
     env.pop("QC_BUILD", None)
     r = subprocess.run([str(config.REPO / ".venv" / "py" / "bin" / "python"), "-m", "bench",
-                        f"lib/qc12t__{target}.lib", "--corner", target, "--datasheet", "char",
-                        "--report", str(tmp_path / "bench.txt")], cwd=repo, env=env,
-                       capture_output=True, text=True, timeout=MAKE_GUARD_S)
+                        f"lib/qc12t__{target}.lib", "--corner", target, "--datasheet", str(ds),
+                        "--report", str(tmp_path / "bench.txt"), "--jobs", "2"], cwd=repo,
+                       env=env, capture_output=True, text=True, timeout=MAKE_GUARD_S)
     report = (tmp_path / "bench.txt").read_text() if (tmp_path / "bench.txt").is_file() else ""
     assert r.returncode == 0 and "RESULT: PASS" in report, report[-3000:] + r.stderr[-2000:]
     assert NEW in report
