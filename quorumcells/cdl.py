@@ -23,6 +23,8 @@ PARAM = re.compile(r"(\w+)\s*=\s*('[^']*'|\"[^\"]*\"|\S+)")
 
 
 def load(cell: str):
+    # the cell's folder holds its three files and nothing else: no __pycache__
+    sys.dont_write_bytecode = True
     src = REPO / "cells" / cell / f"{cell}.py"
     if not src.is_file():
         raise SystemExit(f"cdl: no Hdl21 module {src}")

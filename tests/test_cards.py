@@ -113,7 +113,8 @@ def test_folder_without_its_card_fails_the_make_include(tmp_path, monkeypatch):
     for c in ("inv_1", "c2_vanberkel_1"):
         (d / c).mkdir(parents=True)
         for f in (config.CELLS_DIR / c).iterdir():
-            (d / c / f.name).write_text(f.read_text())
+            if f.is_file():
+                (d / c / f.name).write_text(f.read_text())
     (d / "c2_vanberkel_1" / "cell.yaml").unlink()
     monkeypatch.setattr(config, "CELLS_DIR", d)
     assert cards.cells() == ["inv_1"]

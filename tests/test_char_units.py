@@ -622,3 +622,15 @@ def test_input_capacitance_charge_just_past_the_crossing_is_not_counted():
     c_past = M.input_capacitance(t, i, 0.5, True, 0.0, 0.9e-6, 4e-6, 0.5)
     assert c_in == pytest.approx(1e-15, rel=2e-3)
     assert c_past == pytest.approx(0.9e-15, rel=2e-3)
+
+
+def test_the_echo_of_a_long_command_is_not_a_message():
+    """Without a terminal ngspice echoes a long command cut from the left
+    ('<' and its tail); a run folder named after a failing word is no error,
+    but the same words in a line that is not the echo still are."""
+    from quorumcells.char.ngspice import echoed
+    cmd = "source /tmp/x/test_cell_that_cannot_hold_a_s0/c/tt_025C_0v50/bench.cir"
+    assert echoed("<cell_that_cannot_hold_a_s0/c/tt_025C_0v50/bench.cir", cmd)
+    assert not echoed("<cell_that_cannot_hold_a_s0/c/tt_025C_0v50/bench.ci", cmd)
+    assert not echoed("Error: cannot open bench.cir", cmd)
+    assert not echoed("<", cmd)

@@ -67,6 +67,16 @@ _FATAL = re.compile(
 # a command, the echo of `source <deck>`, the note of a written raw file.
 _BENIGN = re.compile(r"^\s*(ngspice \d+ ->|source \S+$|binary raw file)", re.IGNORECASE)
 
+
+
+def echoed(ln: str, command: str) -> bool:
+    """ngspice's echo of the command it was sent: without a terminal (an
+    empty environment, as in CI) a long command comes back cut from the
+    left, as '<' and the command's tail; such an echo is not a message."""
+    s = ln.strip()
+    return len(s) > 1 and s.startswith("<") and command.strip().endswith(s[1:])
+
+
 _STEPPING_DONE = re.compile(r"^Note: (True gmin|Dynamic gmin|Source) stepping completed",
                             re.IGNORECASE | re.MULTILINE)
 _STEPPING_FAILED = re.compile(r"^\s*Warning: (Dynamic gmin|True gmin|spice3 gmin) stepping "
@@ -205,6 +215,8 @@ class Session:
         later = _STEPPING_DONE.search(text)
         for k, ln in enumerate(lines):
             if later and _STEPPING_FAILED.search(ln) and _PTRAN not in text:
+                continue
+            if echoed(ln, line):
                 continue
             if _FATAL.search(ln) and not _BENIGN.search(ln):
                 # ngspice often puts the reason on the next line
