@@ -25,7 +25,7 @@ from . import cards, config
 GATES = {
     "stick": False, "template": False, "gds2mag": True, "drc": True, "lvs": True,
     "pex": True, "vmin": True, "char": True, "liberty": True, "lef": True,
-    "verilog": True, "bench": True,
+    "verilog": True, "bench": True, "cards": False, "edges": True, "correlation": True,
 }
 # layers the PCells and the template draw (§12: one width and one spacing
 # fault per layer, for Magic and for KLayout)

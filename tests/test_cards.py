@@ -96,6 +96,7 @@ def test_tap_cell_cannot_be_characterised(tmp_path):
         cards.read("tap_9", p)
 
 
+@pytest.mark.fault("cards", "input_garbled")
 @pytest.mark.parametrize("text", ["", "family: [c2\n", "- c2\n"])
 def test_garbled_card_is_named(tmp_path, text):
     p = _write(tmp_path, text)
@@ -103,6 +104,7 @@ def test_garbled_card_is_named(tmp_path, text):
         cards.read("c2_copy_1", p)
 
 
+@pytest.mark.fault("cards", "input_missing")
 def test_missing_card_is_named(tmp_path):
     with pytest.raises(cards.CardError, match="no card"):
         cards.read("c2_copy_1", tmp_path / "cell.yaml")

@@ -266,6 +266,7 @@ def test_operating_point_by_gmin_stepping_stands_but_not_by_transient_op(tmp_pat
             assert "source stepping failed" in str(ei.value)
 
 
+@pytest.mark.fault("edges", "input_missing")
 def test_edges_without_driver_netlist_fails(tmp_path):
     out = tmp_path / "e.json"
     cp = run_cli("quorumcells.char.edges", ["--corner", CORNER, "--driver",

@@ -231,6 +231,7 @@ def test_measure_glitch_and_wrong_direction():
 
 # ------------------------------------------------------------------ missing inputs and tools
 
+@pytest.mark.fault("correlation", "input_missing")
 def test_liberty_missing(tmp_path):
     with pytest.raises(C.CorrelationError, match=r"Liberty missing: .*none\.lib"):
         C.correlate(CORNER, tmp_path / "none.lib", pex_root(), tmp_path / "w")
@@ -241,6 +242,7 @@ def test_liberty_of_another_corner(tmp_path):
         C.correlate("ss_n40C_0v50", LIB, pex_root(), tmp_path / "w")
 
 
+@pytest.mark.fault("correlation", "input_garbled")
 def test_liberty_garbled_or_lacking_the_driver_table(tmp_path):
     bad = tmp_path / "bad.lib"
     bad.write_text(LIB.read_text()[:3000])        # deliberate test bug: cut short
@@ -271,6 +273,7 @@ def test_netlist_missing_or_garbled(tmp_path):
         C.correlate(CORNER, LIB, root, tmp_path / "w")
 
 
+@pytest.mark.fault("correlation", "tool_missing")
 @pytest.mark.parametrize("var, tool", [("STA", "sta"), ("NGSPICE", "ngspice")])
 def test_tool_missing(tmp_path, monkeypatch, var, tool):
     monkeypatch.setenv(var, str(tmp_path / "no" / tool))

@@ -11,29 +11,56 @@ figures of one run are in the last section.
 
 ## Baseline against now: c2_vanberkel_1 at tt_025C_0v50
 
-Run one after the other, one ngspice at a time, by a shell script outside
-the repository (/work/runs/h2/timing/pair.sh pair1), 2026-12-17 13:52 to
-14:01 UTC, load average 3.5 to 4.8:
+The issue's targets: each job in 0.4 of e82a5a3's time or less, timed one
+after the other on one machine. The final pairs, on this machine with no
+other job running (load average 0.9 to 1.0), commit b9d2d8f against e82a5a3
+(worktree /work/baseline with copies of the same extracted netlists), by
+the shell scripts /work/runs/lead/pair.sh and /work/runs/lead/pair_char.sh
+(outside the repository), 2026-12-17 16:12 to 16:29 UTC:
 
-| job | commit e82a5a3 (worktree /work/baseline) | uncommitted tree of 2026-12-17 (HEAD bda8b12) | ratio |
+| job | e82a5a3 | b9d2d8f | ratio |
 |---|---:|---:|---:|
-| Vmin, stepped + bisection: `python -m quorumcells.char.vmin c2_vanberkel_1` | 293.0 wall, 285.6 user | 72.3 wall, 70.3 user | 0.25 |
-| characterisation: `python -m quorumcells.char.characterise c2_vanberkel_1 --corner tt_025C_0v50` | 94.4 wall | 36.4 wall | 0.39 |
-| input edge shape for the tables, once per corner for every cell: `python -m quorumcells.char.edges --corner tt_025C_0v50` | (no such step) | 11.1 wall | |
+| characterisation, `python -m quorumcells.char.characterise c2_vanberkel_1 --corner tt_025C_0v50`, pair 1: wall (CPU) | 90.3 (90.5) | 33.9 (34.0) | 0.38 |
+| the same, pair 2 | 80.7 (80.9) | 28.2 (28.4) | 0.35 |
+| the same, pair 3 | 76.6 (76.8) | 26.9 (27.0) | 0.35 |
+| Vmin, stepped + bisection, `python -m quorumcells.char.vmin c2_vanberkel_1 [--corner tt_025C_0v50]`: wall | 242.5 | 56.9 | 0.23 |
 
-Both Vmin runs: 0.21 V stepped and bisected (9 bisection runs), first
-failure at 0.20 V on "A fall, ABQ 111->011". The characteriser measured is
-the one in the tree at 14:00 UTC, in the middle of an uncommitted rewrite
-(delay 174.2 ns, 2 ngspice processes, 55 transients; e82a5a3's: 171.96
-ns, 1 process); its figures are of that state only. The same Vmin pair an
-hour earlier, 13:29 to 13:35 UTC (load 1.8 to 3.0): 257.2 against 71.9
-(0.28). An earlier run of e82a5a3 on a quieter machine, 12:59 UTC (`cd
-/work/baseline && PYTHONPATH=/work/baseline OMP_NUM_THREADS=1 python -m
-quorumcells.char.vmin c2_vanberkel_1 --out /tmp/base_vmin`): Vmin 193.9
-(stepped 181.5, bisection 12.1), characterisation 59.4; the new Vmin times
-above are 0.37 of it. The same job's time moved by half
-between runs as the machine's load changed: only pairs run one after the
-other compare.
+One pair of the characterisation run before these, in the same script as
+the Vmin pair, gave 72.2 against 33.6 (0.47): e82a5a3's time moved between
+59 and 94 s over the day, the new one between 27 and 34 s. Both Vmin runs:
+0.21 V stepped and bisected, first failure at 0.20 V on "A fall, ABQ
+111->011". The new characterisation: delay 174.2 ns, energy 1.889 fJ,
+leakage 5.709 pW (e82a5a3: 171.96 ns, 1.877 fJ, 5.71 pW; the difference is
+the input edge, now of the library's own shape, and the start state, now the
+operating point), 2 ngspice processes and 55 transients (e82a5a3: 1 and 54).
+Where its time goes (one run, `python /tmp/exp/prof_char.py c2_vanberkel_1
+--corner tt_025C_0v50`, a wrapper timing each ngspice command): 13.4 s in
+the 51 table transients, 4.6 s and 6.5 s loading the two sessions' decks
+(the kit's model library alone takes about 6 s in a new ngspice), 2 s in
+alter, reset and write.
+
+What the characterisation's time went into, and was changed (measured by
+the helper that rewrote the characteriser; pairs against e82a5a3 of 0.31 to
+0.39 on a shared machine):
+- one copy of the cell per measured edge, started in its static state from
+  the operating point, the copies of one table point side by side in one
+  transient, in place of a 16-step walk of the state graph at every point:
+  a table transient from about 1.26 s to 0.35-0.5 s;
+- `alter` of PWL sources and capacitors in place of alterparam + reset (a
+  reset costs 70-107 ms); alters batched; `set filetype` once per session;
+- the datasheet bench (inv_1 drivers, FO4 load) in a session of its own
+  when the cell has more than 18 transistors: for c2_vanberkel_1 32.8 and
+  34.8 s in two sessions against 42.1 and 39.7 s in one (an idle bench still
+  costs every time step); inv_1 stays in one session.
+Measured and not taken: the KLU solver (the same iterations), bypass=1
+(more time points), maxord 3-6 and tstep x0.1 to x20 (no change),
+`set skywaterpdk` (within noise), a window factor of 2 (window doublings),
+several table points in one transient (the work grows with transistors
+times time points), trapezoidal integration (15 % fewer points) and reltol
+1e-4 (not taken: the tables keep gear and reltol 1e-5). A behavioural source
+in place of the 17-breakpoint PWL input: 495 against 522 accepted time
+points and more rejected ones, no gain (`ngspice -b bp_pwl.sp` and
+`bp_b.sp`, /tmp/exp/chk, one c2_vanberkel_1 table point of four copies).
 
 ## What the Vmin time went into, and what was changed
 
