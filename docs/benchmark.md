@@ -178,30 +178,50 @@ uncommitted tree of 2026-12-17).
 
 ## `make benchmark`
 
-`python -m quorumcells.char.bench` (the defaults: inv_1 and c2_vanberkel_1,
-Vmin at the three Vmin corners, the edge shape and characterisation at the
-four Liberty corners), 2026-12-17 14:03 to 14:12 UTC, HEAD 7c12e41 with
-uncommitted changes (the characteriser in the middle of its rewrite), load
-average 2.7 to 3.6. CPU seconds (this process and its ngspice children):
+`make benchmark` (`python -m quorumcells.char.bench`: inv_1 and
+c2_vanberkel_1, Vmin at the three Vmin corners, the edge shape and the
+characterisation at the four Liberty corners, one after the other in one
+process), 2026-12-17 16:29 to 16:37 UTC, commit b9d2d8f (the code of
+a2b0362), no other job on the machine. Seconds; CPU is this process and its
+ngspice children:
 
-| cell | step | tt_025C_0v50 | ss_n40C_0v50 | ss_125C_0v50 | ff_125C_0v50 | tt_025C_1v80 | processes, transients per row |
-|---|---|---:|---:|---:|---:|---:|---|
-| inv_1 | edge shape | 8.0 | 10.1 | | 8.0 | 6.1 | 1, 1 to 15 |
-| inv_1 | Vmin | 19.3 | 18.5 | 18.9 | | | 2, 155 to 175 |
-| inv_1 | characterisation | 14.6 | 13.0 | | 18.3 | 16.1 | 2, 51 |
-| c2_vanberkel_1 | Vmin | 71.3 | 68.7 | 70.8 | | | 2, 154 to 170 |
-| c2_vanberkel_1 | characterisation | 32.1 | 26.5 | | 36.5 | 40.6 | 2, 55 |
+| cell | corner | step | wall | CPU | ngspice processes | transients |
+|---|---|---|---:|---:|---:|---:|
+| inv_1 | tt_025C_0v50 | edge shape | 9.8 | 9.8 | 1 | 9 |
+| inv_1 | ss_n40C_0v50 | edge shape | 10.2 | 10.2 | 1 | 16 |
+| inv_1 | ff_125C_0v50 | edge shape | 9.8 | 9.8 | 1 | 4 |
+| inv_1 | tt_025C_1v80 | edge shape | 12.7 | 12.6 | 1 | 2 |
+| inv_1 | tt_025C_0v50 | Vmin | 18.8 | 18.8 | 2 | 175 |
+| inv_1 | ss_n40C_0v50 | Vmin | 16.9 | 17.1 | 2 | 155 |
+| inv_1 | ss_125C_0v50 | Vmin | 19.0 | 19.2 | 2 | 159 |
+| inv_1 | tt_025C_0v50 | characterisation | 11.0 | 11.0 | 1 | 51 |
+| inv_1 | ss_n40C_0v50 | characterisation | 11.6 | 11.7 | 1 | 51 |
+| inv_1 | ff_125C_0v50 | characterisation | 12.4 | 12.4 | 1 | 51 |
+| inv_1 | tt_025C_1v80 | characterisation | 14.5 | 14.6 | 1 | 51 |
+| c2_vanberkel_1 | tt_025C_0v50 | Vmin | 70.9 | 71.4 | 2 | 170 |
+| c2_vanberkel_1 | ss_n40C_0v50 | Vmin | 60.3 | 60.7 | 2 | 154 |
+| c2_vanberkel_1 | ss_125C_0v50 | Vmin | 55.7 | 56.1 | 2 | 154 |
+| c2_vanberkel_1 | tt_025C_0v50 | characterisation | 28.9 | 29.0 | 2 | 55 |
+| c2_vanberkel_1 | ss_n40C_0v50 | characterisation | 24.8 | 24.9 | 2 | 55 |
+| c2_vanberkel_1 | ff_125C_0v50 | characterisation | 34.6 | 34.7 | 2 | 55 |
+| c2_vanberkel_1 | tt_025C_1v80 | characterisation | 40.4 | 40.5 | 2 | 55 |
 
-Projection (see quorumcells/char/bench.py): per cell, the mean CPU of its
-Vmin rows x 3 Vmin corners + the mean of its characterisation rows x 4
-Liberty corners, x 30 cells, + the edge shapes x 4 corners; on 2 cores
-between total / 2 and that + half the longest job. Vmin and
-characterisation only; every other step of CI is left out.
+Total 462.1 s wall, 464.6 s CPU, 28 ngspice processes, 1422 transients.
 
-- 30 cells like c2_vanberkel_1: 346 s per cell, 173.8 min of jobs, 86.9 to
-  87.5 min on 2 cores. Vmin is 211 s of the 346.
-- 30 cells like inv_1: 119 s per cell, 59.9 min of jobs, 29.9 to 30.1 min.
+Projection (quorumcells/char/bench.py): per cell, the mean CPU of its Vmin
+rows x 3 Vmin corners + the mean of its characterisation rows x 4 Liberty
+corners, x 30 cells, + the edge shapes x 4 corners; on 2 cores between
+total / 2 and that + half the longest job. Vmin and characterisation only:
+layout, DRC, LVS, extraction, views, the bench, the correlation, the kit
+cells and the tests are not in it.
 
-Issue 5's 60 minutes for 30 cells x 4 corners on 2 cores is not reached by
-30 cells like c2_vanberkel_1 with these figures, before the other steps of
-CI are counted.
+- 30 cells like c2_vanberkel_1: 317 s per cell (Vmin 188 s of it), 159.4
+  min of jobs, 79.7 to 80.3 min on 2 cores.
+- 30 cells like inv_1: 105 s per cell, 53.1 min of jobs, 26.6 to 26.7 min.
+
+The whole CI of this tree (3 cells) took 20.2 min on 2 cores (`bash .ci/run`
+on a clean clone under `taskset -c 0,1`, commit 43b8139, 2026-12-17 15:51
+UTC). The spec's 60 minutes for the whole CI run (§8, `ci`) are not reached
+by 30 cells like c2_vanberkel_1 with these figures: Vmin, three corners of
+about 60-70 s each, is the larger part; each ngspice session also spends
+about 6 s loading the kit's model library.
