@@ -25,7 +25,7 @@ CELL   ?=
 SCHEMATIC ?=
 
 # The cell lists and corners: written from the cells' cards (cells/<cell>/cell.yaml)
-# and the spec's corners by quorumcells.cards, never by hand: CELLS, CHARCELLS,
+# and the spec's corners by quorumcells.cards, never written out here: CELLS, CHARCELLS,
 # VMINCELLS, LIBERTY_CORNERS, VMIN_TARGET, VMIN_LISTED.
 CELLS_MK := build/cells.mk
 $(CELLS_MK): $(wildcard cells/*/cell.yaml) $(wildcard cells/*) quorumcells/cards.py quorumcells/families.py | venvs
