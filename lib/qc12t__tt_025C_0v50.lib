@@ -1,7 +1,24 @@
 /* qc12t__tt_025C_0v50: Liberty of the qc12t library at corner tt_025C_0v50
  * (quorumcells library specification, §4, §6). Written by quorumcells.views
- * from build/cells/<cell>/char/tt_025C_0v50.json (ngspice runs of each cell's
- * extracted netlist); the tap cell carries its power pins and area only. */
+ * from each cell's characterisation at tt_025C_0v50 (ngspice runs of its
+ * extracted netlist); the tap cell carries its power pins and area only.
+ *
+ * Input edges of the tables are shaped as the library's cells make them: the
+ * output of the third of three inv_1 in a chain, each loaded by four inv_1
+ * inputs, at this corner. A table's index_1 is the edge's 10-90 % time S; an
+ * edge from t0 passes level L (the fraction of its swing done) at
+ * t0 + S*(tau(L) - tau(0)), linear between the levels:
+ * edge_levels: 0 0.01 0.02 0.05 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 0.95 0.98 0.99 1
+ * edge_rise_tau: -0.703792 -0.653522 -0.612768 -0.528527 -0.435621 -0.305048 -0.197269 -0.0984818 0 0.104979 0.221535 0.358968 0.564379 0.821945 0.953877 1.02839 1.26326
+ * edge_fall_tau: -0.712809 -0.671138 -0.635069 -0.555736 -0.461431 -0.317272 -0.1978 -0.0969153 0 0.101141 0.213985 0.349454 0.538569 0.705358 0.831085 0.899571 1.11201
+ * Side inputs of every measured edge are held at their DC levels from the
+ * operating point on: each edge starts in its static state (the operating
+ * point, with .ic holding the outputs at their levels in that state), so its
+ * side inputs have settled without limit before it.
+ * Edge shape from: python -m quorumcells.char.edges --corner tt_025C_0v50 (corner tt_025C_0v50, commit 6ac47ed22e80)
+ * qc12t__c2_vanberkel_1 figures from: python -m quorumcells.char.characterise c2_vanberkel_1 --corner tt_025C_0v50 (corner tt_025C_0v50, commit 6ac47ed22e80)
+ * qc12t__inv_1 figures from: python -m quorumcells.char.characterise inv_1 --corner tt_025C_0v50 (corner tt_025C_0v50, commit 6ac47ed22e80)
+ */
 library ("qc12t__tt_025C_0v50") {
     technology (cmos);
     delay_model : "table_lookup";
@@ -52,32 +69,32 @@ library ("qc12t__tt_025C_0v50") {
     }
 
     cell ("qc12t__c2_vanberkel_1") {
-        /* from python -m quorumcells.char.characterise c2_vanberkel_1 --corner tt_025C_0v50; commit 0637aee7e62e */
+        /* from python -m quorumcells.char.characterise c2_vanberkel_1 --corner tt_025C_0v50; commit 6ac47ed22e80 */
         area : 18.768;
-        cell_leakage_power : 5.709268;
+        cell_leakage_power : 5.709282;
         leakage_power () {
             when : "!A&!B&!Q";
-            value : 4.204413;
+            value : 4.204424;
         }
         leakage_power () {
             when : "!A&B&!Q";
-            value : 4.43571;
+            value : 4.43578;
         }
         leakage_power () {
             when : "!A&B&Q";
-            value : 9.649661;
+            value : 9.649628;
         }
         leakage_power () {
             when : "A&!B&!Q";
-            value : 4.435707;
+            value : 4.435773;
         }
         leakage_power () {
             when : "A&!B&Q";
-            value : 9.649669;
+            value : 9.649642;
         }
         leakage_power () {
             when : "A&B&Q";
-            value : 1.880449;
+            value : 1.880448;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -103,18 +120,18 @@ library ("qc12t__tt_025C_0v50") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.003168485;
-            rise_capacitance : 0.003182351;
-            fall_capacitance : 0.003154619;
-            rise_capacitance_range (0.003010243, 0.003448692);
-            fall_capacitance_range (0.003043023, 0.00336825);
-            max_transition : 1200;
+            capacitance : 0.003075037;
+            rise_capacitance : 0.003069158;
+            fall_capacitance : 0.003080915;
+            rise_capacitance_range (0.003039012, 0.003098853);
+            fall_capacitance_range (0.003011507, 0.003128003);
+            max_transition : 1500;
             internal_power () {
                 rise_power ("scalar") {
-                    values ("-0.0003265073");
+                    values ("-0.0003264256");
                 }
                 fall_power ("scalar") {
-                    values ("0.0004411916");
+                    values ("0.0004433589");
                 }
             }
         }
@@ -122,18 +139,18 @@ library ("qc12t__tt_025C_0v50") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.003217807;
-            rise_capacitance : 0.003211308;
-            fall_capacitance : 0.003224306;
-            rise_capacitance_range (0.003068279, 0.003408963);
-            fall_capacitance_range (0.00312717, 0.003410255);
-            max_transition : 1200;
+            capacitance : 0.003133713;
+            rise_capacitance : 0.003126372;
+            fall_capacitance : 0.003141053;
+            rise_capacitance_range (0.003090844, 0.003150153);
+            fall_capacitance_range (0.003093931, 0.003171207);
+            max_transition : 1500;
             internal_power () {
                 rise_power ("scalar") {
-                    values ("-0.0002868024");
+                    values ("-0.0003564693");
                 }
                 fall_power ("scalar") {
-                    values ("0.0005063495");
+                    values ("0.0004989786");
                 }
             }
         }
@@ -158,48 +175,48 @@ library ("qc12t__tt_025C_0v50") {
                 timing_type : "combinational";
                 /* measured with side inputs B (rise), !B (fall) */
                 cell_rise ("qc12t_del_7x7") {
-                    index_1 ("5, 12, 30, 80, 200, 500, 1200");
+                    index_1 ("5, 40, 80, 170, 350, 700, 1500");
                     index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("98.3838, 105.8823, 120.6665, 149.9464, 207.9974, 324.0143, 555.3157", \
-                            "101.3684, 108.8736, 123.6872, 152.9679, 211.0576, 327.0272, 558.8784", \
-                            "109.9911, 117.4948, 132.3154, 161.5993, 219.7762, 335.501, 567.2954", \
-                            "134.239, 141.7264, 156.502, 185.7544, 244.0103, 359.9025, 591.3609", \
-                            "192.3041, 199.7659, 214.5127, 243.7951, 301.9036, 417.9323, 649.9963", \
-                            "334.3872, 341.8157, 356.5171, 385.7732, 443.9088, 560.0194, 791.9741", \
-                            "620.7364, 628.9102, 644.1385, 673.4027, 731.4408, 847.0516, 1078.7");
+                    values ("99.64193, 107.1445, 121.949, 151.2539, 209.3604, 325.3758, 557.2517", \
+                            "122.1752, 129.6673, 144.4679, 173.8018, 232.0293, 348.0338, 579.3655", \
+                            "147.8186, 155.3044, 170.0798, 199.3966, 257.5951, 373.617, 605.693", \
+                            "202.5026, 209.9825, 224.751, 254.0451, 312.1588, 428.3389, 660.067", \
+                            "294.4186, 302.0488, 316.894, 346.1468, 404.2531, 520.3068, 752.4555", \
+                            "441.4862, 449.5251, 464.7525, 494.1733, 552.3991, 668.3975, 900.069", \
+                            "718.1132, 728.246, 745.7536, 776.5068, 834.9151, 950.6009, 1182.468");
                 }
                 cell_fall ("qc12t_del_7x7") {
-                    index_1 ("5, 12, 30, 80, 200, 500, 1200");
+                    index_1 ("5, 40, 80, 170, 350, 700, 1500");
                     index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("108.5346, 115.145, 127.9531, 152.9153, 202.2702, 300.5041, 497.0883", \
-                            "111.2295, 117.8468, 130.6644, 155.6981, 205.0911, 303.1819, 499.7959", \
-                            "118.4654, 125.0833, 137.9175, 162.9659, 212.3823, 310.5871, 506.4835", \
-                            "138.5763, 145.1711, 157.9929, 183.0675, 232.5253, 330.8135, 527.0945", \
-                            "186.4428, 193.0255, 205.8315, 230.8744, 280.4029, 378.7278, 575.2142", \
-                            "297.4928, 304.2996, 317.3348, 342.3948, 391.8421, 490.4595, 687.0099", \
-                            "464.7974, 473.4279, 488.6021, 515.5901, 566.0635, 665.1143, 860.9875");
+                    values ("108.907, 115.5196, 128.3281, 153.3422, 202.6577, 300.8843, 497.3726", \
+                            "125.1114, 131.728, 144.557, 169.6245, 219.0086, 317.3116, 513.5814", \
+                            "143.4973, 150.1011, 162.9265, 187.9862, 237.4216, 335.6863, 532.1308", \
+                            "183.1417, 189.7674, 202.5998, 227.6528, 277.1912, 375.5671, 571.9165", \
+                            "249.2452, 256.0824, 269.1537, 294.4365, 344.0182, 442.3764, 639.1081", \
+                            "344.776, 352.2087, 365.9623, 391.732, 441.5524, 540.2257, 736.4908", \
+                            "483.8568, 493.2308, 509.3942, 537.3736, 588.4359, 687.4415, 883.9331");
                 }
                 rise_transition ("qc12t_del_7x7") {
-                    index_1 ("5, 12, 30, 80, 200, 500, 1200");
+                    index_1 ("5, 40, 80, 170, 350, 700, 1500");
                     index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("62.67839, 76.97963, 105.9651, 164.5007, 282.4802, 519.1496, 992.3961", \
-                            "62.66469, 76.95915, 105.9284, 164.4975, 282.4527, 519.117, 992.7246", \
-                            "62.64101, 76.94177, 105.9044, 164.4709, 282.4609, 519.0223, 992.5224", \
-                            "62.6265, 76.92955, 105.8997, 164.4718, 282.4343, 518.9429, 992.2203", \
-                            "62.67346, 76.96286, 105.9025, 164.4319, 282.3928, 518.9117, 992.4263", \
-                            "63.8293, 77.82658, 106.3981, 164.5935, 282.4113, 519.0068, 992.3167", \
-                            "83.6346, 95.17333, 120.0004, 173.4258, 286.6349, 520.3339, 992.5141");
+                    values ("62.66497, 76.97618, 105.9415, 164.5083, 282.4694, 518.9183, 991.5625", \
+                            "62.63371, 76.94541, 105.9032, 164.4674, 282.392, 518.8387, 991.591", \
+                            "62.66866, 76.96445, 105.8943, 164.4335, 282.352, 518.7903, 991.4851", \
+                            "63.52883, 77.64394, 106.3507, 164.6499, 282.4092, 518.7564, 991.4502", \
+                            "69.16271, 82.5055, 110.0717, 166.9993, 283.5868, 519.3194, 991.7499", \
+                            "77.8543, 90.39287, 116.7198, 171.9521, 286.6237, 520.9449, 993.3169", \
+                            "110.1774, 120.158, 142.0781, 190.9494, 298.6018, 526.8074, 995.7166");
                 }
                 fall_transition ("qc12t_del_7x7") {
-                    index_1 ("5, 12, 30, 80, 200, 500, 1200");
+                    index_1 ("5, 40, 80, 170, 350, 700, 1500");
                     index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("55.23882, 66.80435, 90.07087, 137.0279, 231.6976, 422.0026, 802.7869", \
-                            "55.22881, 66.79237, 90.06231, 137.0033, 231.7171, 421.8839, 802.7931", \
-                            "55.22245, 66.77854, 90.0323, 136.9962, 231.68, 421.9651, 802.9694", \
-                            "55.22812, 66.7878, 90.04195, 136.9775, 231.6463, 421.9317, 802.8133", \
-                            "55.34078, 66.87362, 90.09994, 137.003, 231.6406, 421.8055, 802.7698", \
-                            "59.86678, 70.79268, 93.13501, 138.9952, 232.6144, 422.1225, 802.6804", \
-                            "88.9345, 98.15701, 117.3722, 158.4066, 246.2779, 429.6085, 806.6185");
+                    values ("55.22501, 66.79651, 90.07522, 137.0246, 231.7168, 422.0087, 803.1446", \
+                            "55.22309, 66.78711, 90.04968, 136.9963, 231.6869, 421.9482, 802.9093", \
+                            "55.26519, 66.81932, 90.06953, 136.9963, 231.6802, 421.9664, 802.8691", \
+                            "55.78703, 67.25427, 90.4011, 137.2179, 231.742, 421.9857, 802.8918", \
+                            "59.79639, 70.95313, 93.55633, 139.5511, 233.1303, 422.7819, 803.2679", \
+                            "69.94543, 80.38492, 101.7273, 146.0588, 237.8469, 425.2053, 804.7549", \
+                            "97.99199, 107.0074, 125.6923, 165.731, 252.1197, 434.5426, 809.8196");
                 }
             }
             timing () {
@@ -208,114 +225,114 @@ library ("qc12t__tt_025C_0v50") {
                 timing_type : "combinational";
                 /* measured with side inputs A (rise), !A (fall) */
                 cell_rise ("qc12t_del_7x7") {
-                    index_1 ("5, 12, 30, 80, 200, 500, 1200");
+                    index_1 ("5, 40, 80, 170, 350, 700, 1500");
                     index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("98.96355, 106.4501, 121.1671, 150.2425, 208.0731, 323.534, 555.3463", \
-                            "102.2439, 109.7388, 124.511, 153.5995, 211.5246, 327.1375, 558.7731", \
-                            "111.0086, 118.5016, 133.2916, 162.4833, 220.4873, 335.9272, 567.4224", \
-                            "135.2995, 142.7793, 157.5357, 186.7476, 244.8198, 360.6469, 592.3295", \
-                            "193.4586, 200.9011, 215.6416, 244.8852, 302.9998, 419.0431, 650.8498", \
-                            "335.9779, 343.3957, 358.0953, 387.3151, 445.474, 561.4562, 793.3449", \
-                            "624.5596, 632.7021, 647.9066, 677.1262, 735.0794, 850.7493, 1082.162");
+                    values ("100.2269, 107.7178, 122.4588, 151.5906, 209.3939, 325.0858, 556.723", \
+                            "123.1462, 130.6296, 145.4111, 174.6816, 232.7855, 348.5353, 579.5551", \
+                            "148.8923, 156.3624, 171.141, 200.4216, 258.5072, 374.3921, 606.1785", \
+                            "203.8596, 211.3213, 226.0694, 255.3538, 313.4417, 429.5086, 661.0535", \
+                            "296.593, 304.2039, 319.0106, 348.2205, 406.2746, 522.2179, 754.2764", \
+                            "444.6347, 452.6719, 467.8932, 497.2919, 555.4494, 671.3348, 902.9037", \
+                            "723.6143, 733.7336, 751.2387, 781.9751, 840.3368, 955.9964, 1187.783");
                 }
                 cell_fall ("qc12t_del_7x7") {
-                    index_1 ("5, 12, 30, 80, 200, 500, 1200");
+                    index_1 ("5, 40, 80, 170, 350, 700, 1500");
                     index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("109.978, 116.5671, 129.2948, 154.1358, 203.2233, 301.2355, 497.3929", \
-                            "112.7329, 119.3299, 132.0868, 156.9521, 206.1177, 304.0323, 499.7116", \
-                            "120.0051, 126.6069, 139.3956, 164.3409, 213.5071, 311.63, 507.3441", \
-                            "140.1306, 146.7183, 159.4809, 184.4814, 233.7054, 331.7306, 527.8235", \
-                            "188.2276, 194.7902, 207.5545, 232.5929, 281.9438, 380.436, 576.5816", \
-                            "300.5655, 307.3467, 320.3387, 345.3627, 394.8279, 493.1021, 689.7998", \
-                            "471.7611, 480.3816, 495.5132, 522.4818, 572.9454, 671.75, 867.663");
+                    values ("110.3591, 116.9461, 129.6687, 154.5278, 203.5786, 301.5575, 497.848", \
+                            "126.6784, 133.2745, 146.0646, 171.0464, 220.2145, 318.2765, 514.3149", \
+                            "145.171, 151.7613, 164.5471, 189.5682, 238.8188, 336.9151, 533.0691", \
+                            "185.1811, 191.7944, 204.6018, 229.6209, 279.0766, 377.2556, 573.4393", \
+                            "252.2781, 259.1007, 272.1477, 297.3876, 346.8971, 445.161, 641.7552", \
+                            "349.5294, 356.9531, 370.694, 396.433, 446.2219, 544.7947, 740.9798", \
+                            "491.8443, 501.2314, 517.411, 545.3873, 596.4592, 695.4801, 891.9428");
                 }
                 rise_transition ("qc12t_del_7x7") {
-                    index_1 ("5, 12, 30, 80, 200, 500, 1200");
+                    index_1 ("5, 40, 80, 170, 350, 700, 1500");
                     index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("62.74729, 77.06601, 106.0478, 164.6609, 282.6459, 519.2555, 993.0132", \
-                            "62.72584, 77.03947, 106.0217, 164.6033, 282.6255, 519.3032, 993.1785", \
-                            "62.7008, 77.01038, 105.9906, 164.5814, 282.5786, 519.1796, 992.4012", \
-                            "62.67965, 77.00535, 105.9609, 164.5234, 282.5137, 519.2295, 992.8019", \
-                            "62.74448, 77.03703, 105.9906, 164.4907, 282.4373, 519.0627, 992.6511", \
-                            "63.82025, 77.82665, 106.4219, 164.6258, 282.408, 519.0422, 992.17", \
-                            "83.08045, 94.636, 119.53, 172.9683, 286.32, 520.1895, 992.6522");
+                    values ("62.72384, 77.05241, 106.0402, 164.6328, 282.626, 519.1276, 991.8566", \
+                            "62.69708, 77.00547, 105.9777, 164.5635, 282.5118, 519.0018, 991.8177", \
+                            "62.73871, 77.03978, 105.969, 164.5148, 282.4557, 518.9212, 991.6802", \
+                            "63.55872, 77.67689, 106.3929, 164.7007, 282.473, 518.8598, 991.6201", \
+                            "69.08453, 82.43492, 109.9806, 166.9156, 283.5282, 519.3244, 991.8115", \
+                            "77.89056, 90.4359, 116.7516, 171.9425, 286.4923, 520.8087, 993.2237", \
+                            "109.8353, 119.9259, 141.8457, 190.7526, 298.411, 526.6169, 995.4897");
                 }
                 fall_transition ("qc12t_del_7x7") {
-                    index_1 ("5, 12, 30, 80, 200, 500, 1200");
+                    index_1 ("5, 40, 80, 170, 350, 700, 1500");
                     index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("55.2023, 66.7626, 90.04786, 137.0154, 231.6409, 421.9186, 802.8555", \
-                            "55.17832, 66.74866, 90.02452, 136.9815, 231.6624, 421.9025, 802.9482", \
-                            "55.17125, 66.73609, 90.00652, 136.954, 231.6166, 421.8504, 802.8118", \
-                            "55.2012, 66.75781, 90.02599, 136.9515, 231.6258, 421.8071, 802.7265", \
-                            "55.3586, 66.87977, 90.107, 136.9771, 231.5915, 421.8054, 802.7741", \
-                            "59.6729, 70.61417, 92.97383, 138.8614, 232.5317, 422.0188, 802.5813", \
-                            "88.89493, 98.07872, 117.2164, 158.2378, 246.0592, 429.3983, 806.4453");
+                    values ("55.18255, 66.74066, 90.01902, 136.9963, 231.6668, 421.9246, 803.0149", \
+                            "55.1783, 66.74317, 89.99963, 136.9494, 231.6325, 421.8813, 802.795", \
+                            "55.24497, 66.79208, 90.04105, 136.96, 231.6155, 421.8807, 802.7936", \
+                            "55.76867, 67.24257, 90.37869, 137.1644, 231.712, 421.9154, 802.7875", \
+                            "59.77619, 70.91802, 93.48793, 139.4305, 233.0362, 422.6613, 803.1112", \
+                            "69.98897, 80.38288, 101.7168, 146.0099, 237.6885, 425.0754, 804.6545", \
+                            "98.19738, 107.1535, 125.876, 165.8665, 252.1343, 434.5159, 809.6873");
                 }
             }
             internal_power () {
                 related_pin : "A";
                 rise_power ("qc12t_pwr_7x7") {
-                    index_1 ("5, 12, 30, 80, 200, 500, 1200");
+                    index_1 ("5, 40, 80, 170, 350, 700, 1500");
                     index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.0006297054, 0.0006363352, 0.000634436, 0.0006394072, 0.0006427831, 0.0006447761, 0.0006423916", \
-                            "0.0006256872, 0.0006299331, 0.0006336414, 0.0006375611, 0.0006406506, 0.0006403297, 0.0006391629", \
-                            "0.0006218291, 0.0006249873, 0.0006285455, 0.0006326773, 0.0006357727, 0.0006360835, 0.0006350363", \
-                            "0.00061041, 0.0006134619, 0.0006169959, 0.0006216938, 0.0006254546, 0.0006267785, 0.0006263216", \
-                            "0.000591437, 0.0005938079, 0.0005970389, 0.0006008719, 0.000605114, 0.0006087134, 0.0006102222", \
-                            "0.0005692226, 0.0005712134, 0.0005744618, 0.0005784605, 0.0005829192, 0.0005872708, 0.0005904198", \
-                            "0.0005579621, 0.0005594486, 0.000561872, 0.000565262, 0.0005694832, 0.0005737834, 0.0005777572");
+                    values ("0.0005788476, 0.0005657641, 0.0005707694, 0.0005762645, 0.0005810641, 0.0005867335, 0.0005957009", \
+                            "0.0005724004, 0.0005604705, 0.0005652806, 0.0005713877, 0.00057786, 0.0005841551, 0.0005920897", \
+                            "0.0005488741, 0.0005523293, 0.0005577039, 0.0005640486, 0.0005712494, 0.0005786896, 0.0005871718", \
+                            "0.0005383558, 0.0005416626, 0.000546798, 0.0005539897, 0.0005612284, 0.0005694298, 0.0005787446", \
+                            "0.0005275695, 0.0005304833, 0.00053505, 0.0005419724, 0.0005517957, 0.0005601774, 0.0005695182", \
+                            "0.0005227167, 0.0005247028, 0.0005277315, 0.0005341745, 0.0005425831, 0.0005538075, 0.0005631607", \
+                            "0.0005324675, 0.0005339332, 0.0005362603, 0.0005393601, 0.0005432985, 0.0005531184, 0.0005662194");
                 }
                 fall_power ("qc12t_pwr_7x7") {
-                    index_1 ("5, 12, 30, 80, 200, 500, 1200");
+                    index_1 ("5, 40, 80, 170, 350, 700, 1500");
                     index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.00141285, 0.001417246, 0.001419962, 0.001422673, 0.001422876, 0.001420702, 0.001418312", \
-                            "0.001414027, 0.001417668, 0.001422248, 0.001424743, 0.001424333, 0.001422892, 0.001421495", \
-                            "0.001412019, 0.001415725, 0.001420287, 0.001423644, 0.001426085, 0.001424287, 0.001421703", \
-                            "0.001404398, 0.001407454, 0.001411943, 0.001416213, 0.001419579, 0.001420661, 0.00141812", \
-                            "0.001389106, 0.001391954, 0.001395515, 0.001400764, 0.001405502, 0.001408917, 0.00140901", \
-                            "0.001370143, 0.001372698, 0.001376511, 0.001381651, 0.001387359, 0.001392433, 0.001395833", \
-                            "0.001364072, 0.001366316, 0.001369435, 0.001374028, 0.001379463, 0.001385341, 0.001390468");
+                    values ("0.00138963, 0.001389694, 0.001393783, 0.001396972, 0.001398183, 0.001397895, 0.001398277", \
+                            "0.001387187, 0.001387842, 0.001392492, 0.001397197, 0.001400015, 0.001400302, 0.001399694", \
+                            "0.00137897, 0.00138223, 0.001386856, 0.001392058, 0.001396221, 0.001397968, 0.001397984", \
+                            "0.001369471, 0.001372594, 0.001377135, 0.001382757, 0.001388129, 0.001391934, 0.001393586", \
+                            "0.00135957, 0.001362428, 0.001366718, 0.001372373, 0.001378771, 0.001384222, 0.001387812", \
+                            "0.001353427, 0.001355976, 0.001359796, 0.001365183, 0.001371581, 0.001378392, 0.001383714", \
+                            "0.001359078, 0.001361208, 0.001364462, 0.001368812, 0.001374175, 0.001381108, 0.001388346");
                 }
             }
             internal_power () {
                 related_pin : "B";
                 rise_power ("qc12t_pwr_7x7") {
-                    index_1 ("5, 12, 30, 80, 200, 500, 1200");
+                    index_1 ("5, 40, 80, 170, 350, 700, 1500");
                     index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.0006220615, 0.0006300209, 0.0006258829, 0.0006286081, 0.0006224186, 0.0006116093, 0.0006077317", \
-                            "0.0006203936, 0.0006211903, 0.0006242319, 0.0006263109, 0.0006222903, 0.0006152543, 0.0006066689", \
-                            "0.0006134464, 0.000615538, 0.0006208191, 0.0006225557, 0.0006207303, 0.0006142687, 0.0006057611", \
-                            "0.0006008851, 0.0006030149, 0.0006064261, 0.0006096498, 0.0006106465, 0.0006079459, 0.0006011603", \
-                            "0.0005775989, 0.0005797598, 0.0005827807, 0.0005855972, 0.0005885426, 0.0005899367, 0.0005873964", \
-                            "0.0005510059, 0.0005526922, 0.0005555003, 0.0005589348, 0.0005628551, 0.0005658942, 0.0005669665", \
-                            "0.0005348508, 0.0005363391, 0.0005387574, 0.0005417961, 0.0005454841, 0.0005491451, 0.0005520175");
+                    values ("0.0005681488, 0.0005495277, 0.000553294, 0.0005553732, 0.0005544834, 0.0005544349, 0.0005589966", \
+                            "0.0005593446, 0.0005432246, 0.0005478102, 0.0005531734, 0.00055739, 0.0005590965, 0.0005613944", \
+                            "0.0005300687, 0.0005335989, 0.0005390781, 0.000545089, 0.0005511845, 0.0005556828, 0.0005592138", \
+                            "0.0005178543, 0.000521205, 0.0005264197, 0.0005336576, 0.0005402753, 0.000546841, 0.0005528081", \
+                            "0.0005051816, 0.0005080848, 0.0005126323, 0.0005195937, 0.0005290301, 0.000536966, 0.0005441875", \
+                            "0.0004986219, 0.0005004669, 0.0005032783, 0.0005094686, 0.0005181491, 0.0005291163, 0.0005372097", \
+                            "0.0005068013, 0.0005081574, 0.0005103263, 0.0005131449, 0.000516609, 0.0005262749, 0.0005389624");
                 }
                 fall_power ("qc12t_pwr_7x7") {
-                    index_1 ("5, 12, 30, 80, 200, 500, 1200");
+                    index_1 ("5, 40, 80, 170, 350, 700, 1500");
                     index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.001498008, 0.001497695, 0.001500762, 0.001499483, 0.001492401, 0.00148666, 0.001479402", \
-                            "0.001497216, 0.001499139, 0.001501578, 0.001503361, 0.001497243, 0.001490738, 0.001483663", \
-                            "0.001496682, 0.001498532, 0.001502188, 0.001504882, 0.001501695, 0.001493041, 0.001485671", \
-                            "0.001488878, 0.001491705, 0.001495911, 0.001498749, 0.001497963, 0.001494129, 0.001485454", \
-                            "0.001472753, 0.00147504, 0.001478351, 0.001481681, 0.001484703, 0.001484756, 0.001480565", \
-                            "0.00145224, 0.00145426, 0.001457767, 0.001461808, 0.001466122, 0.001469945, 0.00147062", \
-                            "0.001443589, 0.001445472, 0.001448419, 0.001452625, 0.001457285, 0.001461994, 0.001465681");
+                    values ("0.001480893, 0.001482161, 0.001484341, 0.001483437, 0.001478553, 0.001471693, 0.001466197", \
+                            "0.001478136, 0.001479854, 0.001483543, 0.001485877, 0.001484031, 0.001477835, 0.001470562", \
+                            "0.001470359, 0.001473248, 0.001477069, 0.00148062, 0.0014814, 0.001477618, 0.001471016", \
+                            "0.001459177, 0.001461951, 0.001465836, 0.001470232, 0.00147342, 0.00147327, 0.001469133", \
+                            "0.001447357, 0.001449951, 0.001453681, 0.001458382, 0.001463114, 0.001465906, 0.001465145", \
+                            "0.001438973, 0.001441299, 0.001444737, 0.001449382, 0.001454543, 0.001459301, 0.001461624", \
+                            "0.001441168, 0.001443131, 0.00144611, 0.00145005, 0.001454732, 0.001460251, 0.001465163");
                 }
             }
         }
     }
 
     cell ("qc12t__inv_1") {
-        /* from python -m quorumcells.char.characterise inv_1 --corner tt_025C_0v50; commit 0637aee7e62e */
+        /* from python -m quorumcells.char.characterise inv_1 --corner tt_025C_0v50; commit 6ac47ed22e80 */
         area : 5.6304;
-        cell_leakage_power : 2.160781;
+        cell_leakage_power : 2.160782;
         leakage_power () {
             when : "!A&Y";
-            value : 0.1139049;
+            value : 0.1139054;
         }
         leakage_power () {
             when : "A&!Y";
-            value : 4.207657;
+            value : 4.207658;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -341,12 +358,12 @@ library ("qc12t__tt_025C_0v50") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.001773183;
-            rise_capacitance : 0.001772684;
-            fall_capacitance : 0.001773682;
-            rise_capacitance_range (0.001772684, 0.001772684);
-            fall_capacitance_range (0.001773682, 0.001773682);
-            max_transition : 1200;
+            capacitance : 0.001548576;
+            rise_capacitance : 0.001544123;
+            fall_capacitance : 0.001553029;
+            rise_capacitance_range (0.001544123, 0.001544123);
+            fall_capacitance_range (0.001553029, 0.001553029);
+            max_transition : 1500;
         }
         pin ("Y") {
             direction : "output";
@@ -359,73 +376,73 @@ library ("qc12t__tt_025C_0v50") {
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("qc12t_del_7x7") {
-                    index_1 ("5, 12, 30, 80, 200, 500, 1200");
+                    index_1 ("5, 40, 80, 170, 350, 700, 1500");
                     index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("20.94086, 27.78168, 41.36564, 68.52216, 122.8406, 231.2026, 447.9001", \
-                            "24.04123, 30.89598, 44.5343, 71.6799, 125.8415, 234.4679, 451.3882", \
-                            "32.08503, 38.94266, 52.58107, 79.76471, 134.003, 242.494, 459.1691", \
-                            "54.52527, 61.35915, 74.98502, 102.1496, 156.4691, 264.8064, 481.7545", \
-                            "101.8213, 113.246, 128.8849, 156.0545, 210.3362, 318.9007, 535.8502", \
-                            "174.0976, 202.1071, 240.2225, 287.2604, 345.2071, 453.6881, 670.4919", \
-                            "249.1371, 310.661, 397.3963, 505.7713, 631.208, 768.0535, 984.8367");
+                    values ("21.39709, 28.25034, 41.83907, 69.02633, 123.312, 231.75, 448.7309", \
+                            "40.16766, 47.12208, 60.79787, 87.93264, 142.2178, 250.5244, 467.2549", \
+                            "59.07244, 67.64423, 82.25091, 109.5891, 163.9141, 272.3091, 489.1433", \
+                            "91.182, 104.1836, 125.1666, 157.1968, 212.5322, 321.2205, 537.6155", \
+                            "136.0079, 157.8, 190.2905, 237.5815, 306.5551, 418.4512, 635.7972", \
+                            "191.7519, 228.0832, 281.2571, 356.1937, 457.1538, 599.8025, 824.925", \
+                            "253.6596, 318.645, 413.9382, 543.1159, 713.3646, 932.4447, 1234.135");
                 }
                 cell_fall ("qc12t_del_7x7") {
-                    index_1 ("5, 12, 30, 80, 200, 500, 1200");
+                    index_1 ("5, 40, 80, 170, 350, 700, 1500");
                     index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("19.96499, 26.15162, 38.49592, 63.01465, 112.171, 210.3861, 406.4805", \
-                            "23.44235, 29.68434, 42.01026, 66.66264, 115.8029, 214.0079, 410.1477", \
-                            "32.51778, 38.7731, 51.18895, 75.84765, 125.0362, 223.298, 419.0684", \
-                            "58.09436, 64.37802, 76.80878, 101.5141, 150.8213, 248.8658, 445.163", \
-                            "119.2444, 126.2473, 138.652, 163.4117, 212.5708, 311.027, 506.9682", \
-                            "248.9571, 266.2174, 289.5578, 318.4557, 367.6906, 465.99, 662.0544", \
-                            "489.9764, 529.9544, 584.3979, 651.6928, 728.0813, 828.043, 1024.082");
+                    values ("21.03055, 27.23858, 39.56424, 64.12003, 113.1388, 211.3168, 407.5554", \
+                            "46.0981, 52.49246, 64.91699, 89.5815, 138.6744, 236.9635, 433.3192", \
+                            "72.18667, 80.25863, 93.84298, 118.765, 167.9805, 265.956, 462.5509", \
+                            "118.2723, 131.8859, 153.0513, 182.9876, 233.6569, 331.8632, 528.1454", \
+                            "195.3679, 214.4153, 246.4651, 295.3906, 360.803, 463.4793, 659.7131", \
+                            "320.2242, 352.4812, 398.7269, 468.2012, 572.4593, 709.2397, 915.8064", \
+                            "549.4688, 604.9012, 689.3649, 803.7452, 954.5058, 1178.041, 1472.244");
                 }
                 rise_transition ("qc12t_del_7x7") {
-                    index_1 ("5, 12, 30, 80, 200, 500, 1200");
+                    index_1 ("5, 40, 80, 170, 350, 700, 1500");
                     index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("32.97881, 47.07616, 75.25581, 131.6233, 244.3508, 469.8277, 921.2982", \
-                            "32.98329, 47.07325, 75.25768, 131.6229, 244.3529, 469.9083, 920.9043", \
-                            "32.98221, 47.07411, 75.25748, 131.6303, 244.375, 469.8124, 921.3566", \
-                            "39.3587, 51.22703, 76.93919, 131.6664, 244.3548, 469.8432, 921.0228", \
-                            "76.40458, 82.54692, 100.3468, 145.0575, 247.8365, 469.8778, 921.1416", \
-                            "188.9074, 197.0761, 206.083, 227.0216, 301.1367, 491.6208, 922.0113", \
-                            "417.8787, 443.5775, 473.0346, 500.7018, 528.4604, 648.6825, 1001.971");
+                    values ("32.9816, 47.07557, 75.24483, 131.6124, 244.3064, 469.6974, 920.3894", \
+                            "37.06087, 50.10452, 76.91613, 132.0938, 244.3616, 469.7387, 920.4299", \
+                            "48.36479, 59.98701, 84.715, 137.0588, 245.9924, 469.8805, 920.6367", \
+                            "77.82819, 89.86608, 112.0576, 158.3286, 260.0906, 475.1865, 921.1109", \
+                            "133.3605, 148.5596, 174.8954, 218.3845, 307.6212, 506.9018, 933.9744", \
+                            "232.7804, 254.9843, 288.3626, 342.2148, 429.4078, 604.2187, 998.7289", \
+                            "431.7768, 470.0308, 523.6478, 600.8725, 711.4317, 890.2072, 1230.933");
                 }
                 fall_transition ("qc12t_del_7x7") {
-                    index_1 ("5, 12, 30, 80, 200, 500, 1200");
+                    index_1 ("5, 40, 80, 170, 350, 700, 1500");
                     index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("27.9606, 39.86993, 63.67729, 111.3097, 206.5741, 397.1034, 778.0156", \
-                            "27.96319, 39.87115, 63.68434, 111.3152, 206.5864, 397.114, 778.1523", \
-                            "27.96283, 39.87075, 63.68381, 111.3102, 206.5781, 397.1137, 778.1518", \
-                            "29.44646, 40.48075, 63.70208, 111.3118, 206.5742, 397.1241, 778.1502", \
-                            "46.0296, 53.45743, 71.76238, 114.0339, 206.5663, 397.1194, 778.2709", \
-                            "112.5543, 116.0902, 122.5343, 149.3177, 224.0315, 399.7101, 778.0303", \
-                            "267.0715, 276.9275, 287.3641, 297.2192, 331.2218, 461.5919, 795.2068");
+                    values ("27.96883, 39.87423, 63.69516, 111.3365, 206.6119, 397.1964, 778.2095", \
+                            "32.25317, 42.92536, 65.23682, 111.7957, 206.6094, 397.1564, 778.0974", \
+                            "43.82897, 53.67582, 73.87107, 116.816, 208.1703, 397.2365, 778.111", \
+                            "70.08839, 81.38809, 100.9886, 140.1237, 223.3124, 402.2836, 778.6289", \
+                            "112.1625, 129.8564, 157.6297, 197.06, 273.7527, 437.2747, 791.2643", \
+                            "188.8711, 208.1914, 245.4435, 306.5069, 387.8744, 538.5918, 863.3261", \
+                            "349.7928, 382.7171, 427.2376, 500.599, 631.036, 805.0948, 1100.688");
                 }
             }
             internal_power () {
                 related_pin : "A";
                 rise_power ("qc12t_pwr_7x7") {
-                    index_1 ("5, 12, 30, 80, 200, 500, 1200");
+                    index_1 ("5, 40, 80, 170, 350, 700, 1500");
                     index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.0004228456, 0.0004238439, 0.0004251553, 0.0004236377, 0.0004239801, 0.0004231901, 0.0004252326", \
-                            "0.0004237017, 0.0004237545, 0.0004247268, 0.0004245282, 0.0004260332, 0.0004248137, 0.0004246352", \
-                            "0.0004197747, 0.0004214067, 0.0004236089, 0.0004244999, 0.0004256973, 0.0004255004, 0.0004263173", \
-                            "0.0004156828, 0.0004179317, 0.0004205285, 0.000422607, 0.0004241868, 0.0004252792, 0.0004257759", \
-                            "0.0004121994, 0.0004141393, 0.0004164457, 0.0004194023, 0.0004220853, 0.0004238292, 0.0004252619", \
-                            "0.0004145079, 0.0004146778, 0.0004155479, 0.0004170626, 0.000419251, 0.0004218182, 0.0004237205", \
-                            "0.0004322872, 0.0004295049, 0.000426491, 0.0004237728, 0.00042219, 0.0004220535, 0.0004232454");
+                    values ("0.0004251096, 0.0004257149, 0.0004261362, 0.0004263769, 0.0004265673, 0.000426637, 0.0004266382", \
+                            "0.0004190332, 0.0004207986, 0.0004226306, 0.0004242245, 0.0004253326, 0.0004259851, 0.0004263358", \
+                            "0.0004159296, 0.0004178498, 0.0004201756, 0.0004223945, 0.0004241482, 0.0004253401, 0.0004260055", \
+                            "0.000413193, 0.0004148936, 0.0004171658, 0.0004197637, 0.0004222179, 0.0004240695, 0.000425301", \
+                            "0.000412781, 0.0004138304, 0.00041544, 0.0004175756, 0.0004200708, 0.0004224439, 0.0004242547", \
+                            "0.0004176615, 0.0004174298, 0.0004174859, 0.0004180844, 0.0004193852, 0.0004212846, 0.000423247", \
+                            "0.0004374847, 0.0004346457, 0.0004311739, 0.0004278088, 0.0004253205, 0.0004241475, 0.0004242906");
                 }
                 fall_power ("qc12t_pwr_7x7") {
-                    index_1 ("5, 12, 30, 80, 200, 500, 1200");
+                    index_1 ("5, 40, 80, 170, 350, 700, 1500");
                     index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("-1.233147e-05, -1.157928e-05, -1.095904e-05, -1.060786e-05, -1.055819e-05, -1.088273e-05, -1.175711e-05", \
-                            "-1.811184e-05, -1.633483e-05, -1.472577e-05, -1.359991e-05, -1.305622e-05, -1.309998e-05, -1.382286e-05", \
-                            "-2.55687e-05, -2.251293e-05, -1.932707e-05, -1.677009e-05, -1.520542e-05, -1.461712e-05, -1.500014e-05", \
-                            "-3.470721e-05, -3.115401e-05, -2.665196e-05, -2.210921e-05, -1.860201e-05, -1.661607e-05, -1.615463e-05", \
-                            "-4.241018e-05, -3.962468e-05, -3.557047e-05, -3.041524e-05, -2.514438e-05, -2.108194e-05, -1.901073e-05", \
-                            "-4.590893e-05, -4.464666e-05, -4.243258e-05, -3.891422e-05, -3.417357e-05, -2.893075e-05, -2.479438e-05", \
-                            "-3.799963e-05, -3.968737e-05, -4.11231e-05, -4.153542e-05, -4.043257e-05, -3.769335e-05, -3.365121e-05");
+                    values ("-1.562986e-05, -1.479491e-05, -1.404519e-05, -1.355774e-05, -1.343016e-05, -1.369937e-05, -1.455025e-05", \
+                            "-2.776432e-05, -2.471337e-05, -2.132455e-05, -1.83399e-05, -1.630781e-05, -1.537993e-05, -1.554272e-05", \
+                            "-3.383777e-05, -3.057221e-05, -2.647032e-05, -2.234953e-05, -1.905855e-05, -1.708868e-05, -1.66033e-05", \
+                            "-4.001856e-05, -3.706993e-05, -3.304595e-05, -2.832181e-05, -2.380401e-05, -2.042741e-05, -1.879409e-05", \
+                            "-4.411121e-05, -4.203863e-05, -3.886773e-05, -3.467895e-05, -2.991985e-05, -2.549155e-05, -2.253518e-05", \
+                            "-4.374637e-05, -4.321886e-05, -4.195118e-05, -3.950745e-05, -3.598079e-05, -3.180949e-05, -2.809519e-05", \
+                            "-3.134432e-05, -3.408123e-05, -3.687828e-05, -3.878456e-05, -3.929378e-05, -3.814262e-05, -3.585792e-05");
                 }
             }
         }

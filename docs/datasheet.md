@@ -4,15 +4,38 @@ Written by `make` (quorumcells/datasheet.py) from the run folders; do not edit.
 Figures of the quorumcells library specification, §4: delay and energy per
 transition averaged over the output-switching arcs, with an inv_1 driver and a
 load of four inv_1 inputs (FO4); leakage averaged over the static states; Vmin
-by §5.1 (stepped from 1.80 V by 0.01 V, confirmed by bisection). All on Magic's
-extracted netlists with parasitic capacitance, ngspice 45, the kit's models.
+by §5.1 (stepped from 1.80 V by 0.01 V, confirmed by bisection), at the corners
+§6 lists for Vmin (elsewhere: not measured). All on Magic's extracted netlists
+with parasitic capacitance, ngspice 45, the kit's models; one table per Liberty
+corner of §6.
 
-## qc12t cells
+## qc12t cells at tt_025C_0v50 (tt, 25 C, 0.50 V)
 
 | cell | corner | area (um^2) | Vmin (V) | delay (ns) | energy (fJ) | leakage (pW) | run |
 |---|---|---|---|---|---|---|---|
-| c2_vanberkel_1 | tt_025C_0v50 | 18.768 | 0.21 | 171.956 | 1.877 | 5.709 | R1 |
-| inv_1 | tt_025C_0v50 | 5.630 | 0.17 | 76.361 | 1.093 | 2.161 | R2 |
+| c2_vanberkel_1 | tt_025C_0v50 | 18.768 | 0.21 | 174.2 | 1.889 | 5.709 | R1 |
+| inv_1 | tt_025C_0v50 | 5.630 | 0.17 | 76.34 | 1.092 | 2.161 | R2 |
+
+## qc12t cells at ss_n40C_0v50 (ss, -40 C, 0.50 V)
+
+| cell | corner | area (um^2) | Vmin (V) | delay (ns) | energy (fJ) | leakage (pW) | run |
+|---|---|---|---|---|---|---|---|
+| c2_vanberkel_1 | ss_n40C_0v50 | 18.768 | 0.38 | 18180 | 1.782 | 0.000352 | R3 |
+| inv_1 | ss_n40C_0v50 | 5.630 | 0.36 | 7884 | 1.032 | 0.0001063 | R4 |
+
+## qc12t cells at ff_125C_0v50 (ff, 125 C, 0.50 V)
+
+| cell | corner | area (um^2) | Vmin (V) | delay (ns) | energy (fJ) | leakage (pW) | run |
+|---|---|---|---|---|---|---|---|
+| c2_vanberkel_1 | ff_125C_0v50 | 18.768 | not measured | 6.006 | 2.206 | 8388 | R5 |
+| inv_1 | ff_125C_0v50 | 5.630 | not measured | 2.771 | 1.235 | 3429 | R6 |
+
+## qc12t cells at tt_025C_1v80 (tt, 25 C, 1.80 V)
+
+| cell | corner | area (um^2) | Vmin (V) | delay (ns) | energy (fJ) | leakage (pW) | run |
+|---|---|---|---|---|---|---|---|
+| c2_vanberkel_1 | tt_025C_1v80 | 18.768 | not measured | 0.1351 | 31.31 | 429.8 | R7 |
+| inv_1 | tt_025C_1v80 | 5.630 | not measured | 0.06489 | 17.69 | 253 | R8 |
 
 ## Vmin by corner (§5.2)
 
@@ -21,26 +44,32 @@ Target 0.50 V at tt_025C_0v50; at the other corners a Vmin above
 
 | cell | tt_025C_0v50 (V) | ss_n40C_0v50 (V) | ss_125C_0v50 (V) | run |
 |---|---|---|---|---|
-| c2_vanberkel_1 | 0.21 | 0.38 | 0.38 | R3 |
-| inv_1 | 0.17 | 0.36 | 0.32 | R4 |
+| c2_vanberkel_1 | 0.21 | 0.38 | 0.38 | R9 |
+| inv_1 | 0.17 | 0.36 | 0.32 | R10 |
 
-## The kit's cells, for comparison
+## The kit's cells, for comparison, at tt_025C_0v50
 
 Read where they lie in the kit, extracted by the same Magic extraction and
 simulated by the same benches at the same corner.
 
 | cell | corner | area (um^2) | Vmin (V) | delay (ns) | energy (fJ) | leakage (pW) | run |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | tt_025C_0v50 | 3.754 | 0.28 | 797.049 | 1.120 | 0.007 | R5 |
-| sky130_fd_sc_hd__maj3_1 | tt_025C_0v50 | 10.010 | 0.31 | 4340.747 | 2.186 | 0.010 | R6 |
+| sky130_fd_sc_hd__inv_1 | tt_025C_0v50 | 3.754 | 0.28 | 797.8 | 1.121 | 0.006724 | R11 |
+| sky130_fd_sc_hd__maj3_1 | tt_025C_0v50 | 10.010 | 0.31 | 4397 | 2.191 | 0.01025 | R12 |
 
 Kit rows: sky130_fd_sc_hd__inv_1: the kit's inv_1; sky130_fd_sc_hd__maj3_1: the kit's maj3_1, X wired to C (a C-element).
 
 ## Runs
 
-- R1: c2_vanberkel_1 figures: `python -m quorumcells.char.characterise c2_vanberkel_1 --corner tt_025C_0v50` at tt_025C_0v50, commit 0637aee7e62e; Vmin: `python -m quorumcells.char.vmin c2_vanberkel_1` at tt_025C_0v50, commit 0637aee7e62e
-- R2: inv_1 figures: `python -m quorumcells.char.characterise inv_1 --corner tt_025C_0v50` at tt_025C_0v50, commit 0637aee7e62e; Vmin: `python -m quorumcells.char.vmin inv_1` at tt_025C_0v50, commit 0637aee7e62e
-- R3: c2_vanberkel_1 Vmin: `python -m quorumcells.char.vmin c2_vanberkel_1` at tt_025C_0v50, commit 0637aee7e62e; `python -m quorumcells.char.vmin c2_vanberkel_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit 0637aee7e62e; `python -m quorumcells.char.vmin c2_vanberkel_1 --corner ss_125C_0v50` at ss_125C_0v50, commit 0637aee7e62e
-- R4: inv_1 Vmin: `python -m quorumcells.char.vmin inv_1` at tt_025C_0v50, commit 0637aee7e62e; `python -m quorumcells.char.vmin inv_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit 0637aee7e62e; `python -m quorumcells.char.vmin inv_1 --corner ss_125C_0v50` at ss_125C_0v50, commit 0637aee7e62e
-- R5: sky130_fd_sc_hd__inv_1 figures: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 0637aee7e62e; Vmin: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 0637aee7e62e
-- R6: sky130_fd_sc_hd__maj3_1 figures: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 0637aee7e62e; Vmin: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 0637aee7e62e
+- R1: c2_vanberkel_1 figures: `python -m quorumcells.char.characterise c2_vanberkel_1 --corner tt_025C_0v50` at tt_025C_0v50, commit 6ac47ed22e80; Vmin: `python -m quorumcells.char.vmin c2_vanberkel_1 --corner tt_025C_0v50` at tt_025C_0v50, commit 6ac47ed22e80
+- R2: inv_1 figures: `python -m quorumcells.char.characterise inv_1 --corner tt_025C_0v50` at tt_025C_0v50, commit 6ac47ed22e80; Vmin: `python -m quorumcells.char.vmin inv_1 --corner tt_025C_0v50` at tt_025C_0v50, commit 6ac47ed22e80
+- R3: c2_vanberkel_1 figures: `python -m quorumcells.char.characterise c2_vanberkel_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit 6ac47ed22e80; Vmin: `python -m quorumcells.char.vmin c2_vanberkel_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit 6ac47ed22e80
+- R4: inv_1 figures: `python -m quorumcells.char.characterise inv_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit 6ac47ed22e80; Vmin: `python -m quorumcells.char.vmin inv_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit 6ac47ed22e80
+- R5: c2_vanberkel_1 figures: `python -m quorumcells.char.characterise c2_vanberkel_1 --corner ff_125C_0v50` at ff_125C_0v50, commit 6ac47ed22e80
+- R6: inv_1 figures: `python -m quorumcells.char.characterise inv_1 --corner ff_125C_0v50` at ff_125C_0v50, commit 6ac47ed22e80
+- R7: c2_vanberkel_1 figures: `python -m quorumcells.char.characterise c2_vanberkel_1 --corner tt_025C_1v80` at tt_025C_1v80, commit 6ac47ed22e80
+- R8: inv_1 figures: `python -m quorumcells.char.characterise inv_1 --corner tt_025C_1v80` at tt_025C_1v80, commit 6ac47ed22e80
+- R9: c2_vanberkel_1 Vmin: `python -m quorumcells.char.vmin c2_vanberkel_1 --corner tt_025C_0v50` at tt_025C_0v50, commit 6ac47ed22e80; `python -m quorumcells.char.vmin c2_vanberkel_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit 6ac47ed22e80; `python -m quorumcells.char.vmin c2_vanberkel_1 --corner ss_125C_0v50` at ss_125C_0v50, commit 6ac47ed22e80
+- R10: inv_1 Vmin: `python -m quorumcells.char.vmin inv_1 --corner tt_025C_0v50` at tt_025C_0v50, commit 6ac47ed22e80; `python -m quorumcells.char.vmin inv_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit 6ac47ed22e80; `python -m quorumcells.char.vmin inv_1 --corner ss_125C_0v50` at ss_125C_0v50, commit 6ac47ed22e80
+- R11: sky130_fd_sc_hd__inv_1 figures: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 6ac47ed22e80; Vmin: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 6ac47ed22e80
+- R12: sky130_fd_sc_hd__maj3_1 figures: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 6ac47ed22e80; Vmin: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 6ac47ed22e80
