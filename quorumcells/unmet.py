@@ -54,6 +54,10 @@ def expected_faults(spec: dict) -> list[tuple[str, str]]:
     out += [("liberty", x) for x in f["liberty"]]
     out += [("lef", x) for x in f["lef"]]
     out += [("stick", x) for x in f["stick"]]
+    # the fault rows of the other gates of §12: each stays on the list until a
+    # test marked with it passes
+    for key in ("contacts", "cells", "compiler", "views", "kit_xor", "block"):
+        out += [(key, x) for x in f[key]]
     for gate, has_tool in GATES.items():
         for x in f["every_gate"]:
             if x == "tool_missing" and not has_tool:
@@ -149,6 +153,18 @@ def collect() -> list[dict]:
         if not rep.is_file() or "RESULT: PASS" not in rep.read_text():
             add("§8", f"re-simulation at {name}", "no passing report of the independent bench "
                 "in this build")
+    # --- §8 sign-off rows no gate of this project checks yet
+    for item, why in (
+            ("committed views", "the build writes lib/ itself and the test compares lib/ with "
+             "a regeneration after that, so committed and regenerated views are never "
+             "compared; Liberty numbers are not compared within 1 % / 0.5 ps"),
+            ("contacts", "no check counts licons and mcons on the GDS against the count the "
+             "compiler meant"),
+            ("not a kit cell", "no KLayout XOR against the kit's sky130_fd_sc_* cells"),
+            ("bounds", "tool runs have no bound that fails its gate by name; a skipped test is "
+             "not a failure of its gate"),
+            ("re-simulation: delay and transition rows increase with load", "not checked")):
+        add("§8", item, "not built: " + why)
     for view in ("qc12t.lef", "qc12t.v", "qc12t.cdl"):
         if not (config.LIB_DIR / view).is_file():
             add("§4", f"view lib/{view}", "not written")
