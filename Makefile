@@ -3,8 +3,10 @@
 #   stick file + Hdl21 module -> GDS, .mag, CDL -> DRC, LVS, extraction
 #   -> Vmin, characterisation -> views (LEF, Liberty, Verilog, CDL) -> datasheet
 #
-# `make` builds every cell through every step and writes lib/ and
-# docs/datasheet.md; `make test` runs the tests (and builds first).
+# `make` builds every cell through every step and writes the views into
+# build/lib/ and docs/datasheet.md; `make test` runs the tests (and builds
+# first). lib/ holds the committed views: only `make lib` writes it, and
+# `make` fails when they are not the views it has just regenerated.
 # One cell, one step: `make drc CELL=c2_vanberkel_1`,
 # `make lvs CELL=inv_1 SCHEMATIC=path/to.cdl`. `make help` lists the targets.
 
@@ -37,22 +39,32 @@ include $(CELLS_MK)
 endif
 VMIN_CORNERS := $(VMIN_TARGET) $(VMIN_LISTED)
 
-.PHONY: all help venvs layout cdl drc lvs pex vmin char views datasheet kit unmet test \
-        bench correlation benchmark clean
+.PHONY: all help venvs layout cdl drc lvs pex vmin char views lib committed datasheet kit unmet \
+        contacts kitxor function \
+        test bench correlation benchmark clean
 
 help:
-	@echo "make                 build every cell, lib/ views and docs/datasheet.md"
+	@echo "make                 build every cell, the views in build/lib/ and docs/datasheet.md;"
+	@echo "                     fails when the committed lib/ is not what it regenerated"
 	@echo "make test            run the tests (builds first)"
 	@echo "make venvs           create $(VENV_HDL) and $(VENV_PY)"
 	@echo "make layout CELL=c   stick file -> GDS -> .mag"
 	@echo "make cdl CELL=c      Hdl21 module -> CDL"
 	@echo "make drc CELL=c      Magic drc(full) and KLayout sky130A_mr.drc on abutment contexts"
 	@echo "make lvs CELL=c [SCHEMATIC=path]  Magic extraction + netgen LVS"
+	@echo "make contacts CELL=c licon and mcon counts on the GDS against the compiler's own"
 	@echo "make pex CELL=c      extraction with parasitic capacitance"
+	@echo "make kitxor          every cell's diff, poly, met1 XORed with the kit's cells"
+	@echo "make function        the extracted netlists against the Verilog model, and the"
+	@echo "                     tap cell's DC test, at the functional corners"
 	@echo "make vmin CELL=c [CORNER=k]  stepped and bisected Vmin (CORNER=$(CORNER))"
 	@echo "make char CELL=c [CORNER=k]  Liberty tables and datasheet figures (CORNER=$(CORNER))"
 	@echo "make kit             the kit's inv_1 and maj3_1 through the same extraction and benches"
-	@echo "make views           lib/: LEF, Liberty, Verilog, CDL"
+	@echo "make views           build/lib/: LEF, Liberty, Verilog, CDL"
+	@echo "make lib             copy build/lib/ into lib/, the committed views (the only"
+	@echo "                     command that writes lib/)"
+	@echo "make committed       the committed lib/ against build/lib/ (LEF, Verilog, CDL equal"
+	@echo "                     comments aside; each Liberty number within 1 % or 0.5 ps)"
 	@echo "make datasheet       docs/datasheet.md"
 	@echo "make bench           the independent SPICE bench against every Liberty and the datasheet"
 	@echo "make correlation     OpenSTA against ngspice on a chain of extracted cells, every Liberty corner"
@@ -84,10 +96,13 @@ $(B)/%/layout.done: cells/$$*/$$*.stick $(PYSRC) $(TECHSRC) $(SIGNOFFSRC) | venv
 	$(PY) -m quorumcells.signoff.gds2mag $*
 	touch $@
 
-# 2. Hdl21 module -> CDL
+# 2. Hdl21 module -> CDL, bounded: a run that reaches CDL_BOUND_S fails by name
 $(B)/%/cdl.done: cells/$$*/$$*.py quorumcells/cdl.py | venvs
 	mkdir -p $(@D)
-	$(HDLPY) quorumcells/cdl.py $* $(B)/$*/qc12t__$*.cdl
+	rc=0; timeout -k 10 $(CDL_BOUND_S) $(HDLPY) quorumcells/cdl.py $* $(B)/$*/qc12t__$*.cdl || rc=$$?; \
+	if [ $$rc -eq 124 ] || [ $$rc -eq 137 ]; then \
+	  echo "cdl: $(HDLPY) run stopped at its bound of $(CDL_BOUND_S) s" >&2; fi; \
+	exit $$rc
 	touch $@
 
 # 3. sign-off
@@ -99,6 +114,18 @@ $(B)/%/drc.done: $(B)/%/layout.done $(B)/tap_1/layout.done $(SIGNOFFSRC)
 $(B)/library-drc.done: $(foreach c,$(CELLS),$(B)/$(c)/layout.done)
 	$(PY) -m quorumcells.signoff.drc --library
 	touch $@
+
+# the contacts (§8): licon1 and mcon cuts on the GDS against the compiler's sidecar
+$(B)/%/contacts.done: $(B)/%/layout.done $(SIGNOFFSRC)
+	$(PY) -m quorumcells.signoff.contacts $*
+	touch $@
+
+# not a kit cell (§8): each cell's diff, poly and met1 XORed with every cell of
+# the kit's sky130_fd_sc_* libraries, read where they lie
+$(B)/kitxor.done: $(foreach c,$(CELLS),$(B)/$(c)/layout.done) $(SIGNOFFSRC) | venvs
+	$(PY) -m quorumcells.signoff.kitxor
+	touch $@
+kitxor: $(B)/kitxor.done
 
 $(B)/%/lvs.done: $(B)/%/layout.done $(B)/%/cdl.done $(SIGNOFFSRC)
 	$(PY) -m quorumcells.signoff.lvs $*
@@ -143,11 +170,13 @@ drc:    ; $(need_cell) ; $(MAKE) $(B)/$(CELL)/layout.done $(B)/tap_1/layout.done
 lvs:    ; $(need_cell) ; $(MAKE) $(B)/$(CELL)/layout.done $(B)/$(CELL)/cdl.done ; \
 	$(PY) -m quorumcells.signoff.lvs $(CELL) $(if $(SCHEMATIC),--schematic $(abspath $(SCHEMATIC)))
 pex:    ; $(need_cell) ; $(MAKE) $(B)/$(CELL)/pex.done
+contacts: ; $(need_cell) ; $(MAKE) $(B)/$(CELL)/contacts.done
 vmin:   ; $(need_cell) ; $(MAKE) $(B)/$(CELL)/vmin.$(CORNER).done
 char:   ; $(need_cell) ; $(MAKE) $(B)/$(CELL)/char.$(CORNER).done
 
 # ------------------------------------------------------------ the library
-SIGNOFF_DONE := $(foreach c,$(CELLS),$(B)/$(c)/drc.done $(B)/$(c)/lvs.done) $(B)/library-drc.done
+SIGNOFF_DONE := $(foreach c,$(CELLS),$(B)/$(c)/drc.done $(B)/$(c)/lvs.done $(B)/$(c)/contacts.done) \
+                $(B)/library-drc.done $(B)/kitxor.done
 VMIN_DONE    := $(foreach c,$(VMINCELLS),$(foreach k,$(VMIN_CORNERS),$(B)/$(c)/vmin.$(k).done))
 CHAR_DONE    := $(foreach c,$(CHARCELLS),$(foreach k,$(LIBERTY_CORNERS),$(B)/$(c)/char.$(k).done))
 
@@ -157,10 +186,44 @@ $(B)/kit.done: $(B)/inv_1/pex.done $(B)/inv_1/edge.$(VMIN_TARGET).done compare/k
 	touch $@
 kit: $(B)/kit.done
 
+# the views go into the build's run folder, build/lib/, never over lib/
+VIEWS_DIR  := build/lib
+VIEW_FILES := qc12t.lef qc12t.v qc12t.cdl $(foreach k,$(LIBERTY_CORNERS),qc12t__$(k).lib)
 $(B)/views.done: $(SIGNOFF_DONE) $(CHAR_DONE) $(foreach c,$(CELLS),$(B)/$(c)/cdl.done) $(VIEWSRC)
 	$(PY) -m quorumcells.views all
 	touch $@
 views: $(B)/views.done
+
+# the committed views, lib/, written by this target alone: a copy of build/lib/
+lib: $(B)/views.done
+	mkdir -p lib
+	cp $(addprefix $(VIEWS_DIR)/,$(VIEW_FILES)) lib/
+
+# the committed-views gate (§8): lib/ against build/lib/; a difference (exit 1)
+# or a view missing on either side (exit 2) fails the build. It runs on every
+# make (under a second): a view added to, changed in or removed from lib/ is
+# always seen
+build/committed.done: $(B)/views.done committed-always
+	$(PY) -m quorumcells.views.committed
+	touch $@
+committed: build/committed.done
+.PHONY: committed-always
+committed-always: ;
+
+# function (§8): the extracted netlist against the built Verilog view over every
+# arc at each functional corner; the stated DC test of a cell without logic
+define function_corner
+$$(B)/%/function.$(1).done: $$(B)/%/pex.done $$(B)/inv_1/pex.done $$(B)/views.done $$(FUNCSRC) $$(CHARSRC)
+	$$(PY) -m quorumcells.char.function $$* --corner $(1)
+	touch $$@
+endef
+$(foreach k,$(FUNCTIONAL_CORNERS),$(eval $(call function_corner,$(k))))
+$(B)/%/dctest.done: $(B)/%/pex.done $(FUNCSRC) $(CHARSRC)
+	$(PY) -m quorumcells.char.function $* --dc
+	touch $@
+FUNCTION_DONE := $(foreach c,$(FUNCCELLS),$(foreach k,$(FUNCTIONAL_CORNERS),$(B)/$(c)/function.$(k).done)) \
+                 $(foreach c,$(DCCELLS),$(B)/$(c)/dctest.done)
+function: $(FUNCTION_DONE)
 
 docs/datasheet.md: $(B)/views.done $(VMIN_DONE) $(B)/kit.done quorumcells/datasheet.py
 	$(PY) -m quorumcells.datasheet
@@ -174,7 +237,7 @@ BENCHSRC := $(wildcard bench/*.py bench/decks/*)
 define bench_corner
 $$(B)/bench.$(1).done: docs/datasheet.md $$(BENCHSRC) $$(wildcard cells/*/cell.yaml) \
                        $$(foreach c,$$(CHARCELLS),$$(B)/$$(c)/pex.done)
-	$$(PY) -m bench lib/qc12t__$(1).lib --corner $(1) --datasheet docs/datasheet.md \
+	$$(PY) -m bench $$(VIEWS_DIR)/qc12t__$(1).lib --corner $(1) --datasheet docs/datasheet.md \
 	  --report build/bench/report.$(1).txt --jobs 1
 	touch $$@
 endef
@@ -196,7 +259,7 @@ $(foreach k,$(LIBERTY_CORNERS),$(eval $(call correlation_corner,$(k))))
 CORRELATION_DONE := $(foreach k,$(LIBERTY_CORNERS),$(B)/correlation.$(k).done)
 correlation: $(CORRELATION_DONE)
 
-all: docs/datasheet.md $(BENCH_DONE) $(CORRELATION_DONE)
+all: docs/datasheet.md $(BENCH_DONE) $(CORRELATION_DONE) $(FUNCTION_DONE) build/committed.done
 
 unmet: | venvs
 	$(PY) -m quorumcells.unmet

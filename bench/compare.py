@@ -99,7 +99,13 @@ class Result:
     def miss(self, cell: str, text: str) -> None:
         self.misses.append(f"{cell}: {text}" if cell else text)
 
-    def value(self, cell: str, what: str, lib, bench, unit: str, kind: str) -> Row:
+    def value(self, cell: str, what: str, lib, bench, unit: str, kind: str,
+              partners: tuple = ()) -> Row:
+        """One entry against the bench's value, within TOL[kind]. partners:
+        (name, the bench's value of that entry, what it means when the
+        Liberty's value equals that one) for the entries this one is most
+        likely to be confused with (its rise/fall twin, its range's other
+        slot); a miss names the one it equals and a factor of 2 or 1/2."""
         tol = TOL[kind]
         if lib is None or bench is None:
             r = Row(cell, what, lib, bench, unit, tol, False,
@@ -115,7 +121,7 @@ class Result:
             rel = r.rel()
             self.miss(cell, f"{what}: {fmt(lib, unit)} against the bench's {fmt(bench, unit)}"
                       + (f" ({rel * 100:+.1f} %, tolerance {tol * 100:g} %)" if rel is not None
-                         else f" ({r.note})"))
+                         else f" ({r.note})") + diagnosis(lib, bench, unit, tol, partners))
         return r
 
     def tau(self, cell: str, what: str, lib, bench, tol: float) -> Row:
@@ -152,6 +158,27 @@ class Result:
         return not self.misses
 
 
+def _near(a, b, tol: float) -> bool:
+    return (a is not None and b is not None and math.isfinite(a) and math.isfinite(b)
+            and b != 0 and abs(a - b) <= tol * abs(b))
+
+
+def diagnosis(lib, bench, unit: str, tol: float, partners: tuple = ()) -> str:
+    """What a missing entry looks like: the partner entry of the bench it
+    equals within the tolerance (a swap, a least for a greatest), or twice
+    or half the bench's own value. Empty when it is none of these."""
+    out = []
+    for name, value, meaning in partners:
+        if _near(lib, value, tol):
+            out.append(f"it equals the bench's {name} ({fmt(value, unit)}) within the "
+                       f"tolerance: {meaning}")
+    if _near(lib, None if bench is None else 2 * bench, tol):
+        out.append("it is 2 times the bench's value: a factor of 2")
+    elif _near(lib, None if bench is None else bench / 2, tol):
+        out.append("it is 1/2 of the bench's value: a factor of 1/2")
+    return "".join(f"; {x}" for x in out)
+
+
 def describe() -> str:
     return ", ".join(f"{k} {v * 100:g} %" for k, v in TOL.items())
 
@@ -165,7 +192,10 @@ def fmt(v, unit: str) -> str:
     return f"{v:.5g}"
 
 
-def report(res: Result, header: list[str]) -> str:
+def report(res: Result, header: list[str], where: str = "") -> str:
+    """The report's text; `where` (the corner and the Liberty file) is
+    repeated on its RESULT line."""
+    at = f" at {where}" if where else ""
     out = list(header)
     cur = None
     for r in res.rows:
@@ -212,9 +242,10 @@ def report(res: Result, header: list[str]) -> str:
         out += [f"note: {n}" for n in res.notes]
     out.append("")
     if res.passed:
-        out.append(f"RESULT: PASS ({sum(1 for r in res.rows)} entries compared, 0 misses)")
+        out.append(f"RESULT: PASS ({sum(1 for r in res.rows)} entries compared, 0 misses)"
+                   f"{at}")
     else:
-        out.append(f"RESULT: FAIL ({len(res.misses)} misses)")
+        out.append(f"RESULT: FAIL ({len(res.misses)} misses){at}")
         out += [f"  MISS {m}" for m in res.misses]
     return "\n".join(out) + "\n"
 

@@ -1,6 +1,6 @@
 """The independent bench's comparison gate, at one Liberty corner.
 
-    python -m bench lib/qc12t__<corner>.lib --corner <corner> \\
+    python -m bench build/lib/qc12t__<corner>.lib --corner <corner> \\
         [--datasheet docs/datasheet.md] [--report build/bench/report.<corner>.txt]
         [--run-dir build/bench/runs/<corner>] [--jobs 2]
     python bench/run.py ...                             (the same, from the repo root)
@@ -51,6 +51,12 @@ from .families import family  # noqa: E402
 from .spice import BenchError  # noqa: E402
 
 INV = "inv_1"          # the library's inverter: edge shape source, datasheet driver and load
+# each rise entry's fall twin and back: a miss that equals its twin's bench
+# value is named a rise/fall swap
+_TWIN = {"cell_rise": "cell_fall", "cell_fall": "cell_rise",
+         "rise_transition": "fall_transition", "fall_transition": "rise_transition",
+         "rise_power": "fall_power", "fall_power": "rise_power",
+         "rise_capacitance": "fall_capacitance", "fall_capacitance": "rise_capacitance"}
 
 
 def netlist_path(cell: str) -> Path:
@@ -148,13 +154,17 @@ def _compare_cell(res: compare.Result, cell: Cell, lc: libread.LibCell, i: int, 
         res.same(n, f"{arc} timing_sense", None if le is None else le["timing_sense"],
                  b["timing_sense"])
         for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            o = _TWIN[k]
             res.value(n, f"{arc} {k}[{i}][{j}]", None if le is None else le[k].at(i, j), b[k],
-                      "s", "timing")
+                      "s", "timing",
+                      ((f"{o}[{i}][{j}]", b[o], f"{k} and {o} swapped (rise and fall)"),))
         lp = lc.power.get(key)
         eb = en["arcs"][key]
         for k in ("rise_power", "fall_power"):
+            o = _TWIN[k]
             res.value(n, f"{arc} internal_power {k}[{i}][{j}]",
-                      None if lp is None else lp[k].at(i, j), eb[k], "J", "energy")
+                      None if lp is None else lp[k].at(i, j), eb[k], "J", "energy",
+                      ((f"{o}[{i}][{j}]", eb[o], f"{k} and {o} swapped (rise and fall)"),))
         res.separation(n, f"{arc} cell_rise / cell_fall", b["cell_rise"], b["cell_fall"],
                        "timing", True)
         res.separation(n, f"{arc} rise_transition / fall_transition", b["rise_transition"],
@@ -166,11 +176,18 @@ def _compare_cell(res: compare.Result, cell: Cell, lc: libread.LibCell, i: int, 
     for p, b in sorted(pins.items()):
         lpn = lc.pins.get(p)
         for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
-            res.value(n, f"pin {p} {k}", None if lpn is None else lpn[k], b[k], "F", "capacitance")
+            tw = (((f"pin {p} {_TWIN[k]}", b[_TWIN[k]],
+                    f"{k} and {_TWIN[k]} swapped (rise and fall)"),) if k in _TWIN else ())
+            res.value(n, f"pin {p} {k}", None if lpn is None else lpn[k], b[k], "F",
+                      "capacitance", tw)
         for k in ("rise_capacitance_range", "fall_capacitance_range"):
             for slot, name in ((0, "min"), (1, "max")):
+                other = ((f"{k} max", b[k][1], "the greatest value written where the least "
+                          "belongs (max for min)") if slot == 0 else
+                         (f"{k} min", b[k][0], "the least value written where the greatest "
+                          "belongs (min for max)"))
                 res.value(n, f"pin {p} {k} {name}", None if lpn is None else lpn[k][slot],
-                          b[k][slot], "F", "capacitance")
+                          b[k][slot], "F", "capacitance", (other,))
             lo_, hi_ = b[k]
             res.separation(n, f"pin {p} {k} min / max", lo_, hi_, "capacitance", False)
         res.separation(n, f"pin {p} rise / fall_capacitance", b["rise_capacitance"],
@@ -267,6 +284,7 @@ def evaluate(liberty: Path, datasheet=None, corner_name: str = "tt_025C_0v50",
     thresholds = (float(L["delay_threshold_frac"]), float(L["slew_threshold_frac"][0]),
                   float(L["slew_threshold_frac"][1]))
     run_root = Path(run_root or config.build_dir() / "bench" / "runs" / corner_name)
+    where = f"corner {corner_name}, {liberty}"
     header = [f"quorumcells independent bench (bench/): {liberty}",
               f"corner {corner_name}: section {corner['section']}, {corner['temp_c']} C, "
               f"{vdd} V; thresholds delay {thresholds[0]}, slew {thresholds[1]}-{thresholds[2]}",
@@ -275,14 +293,14 @@ def evaluate(liberty: Path, datasheet=None, corner_name: str = "tt_025C_0v50",
         sets = corners.settings(corner_name)
     except BenchError as e:
         res.miss("corner", str(e))
-        return res, compare.report(res, header)
+        return res, compare.report(res, header, where)
     header.append(f"rest window {sets['rest_s']:g} s, abstol {sets['abstol']:g}, chgtol "
                   f"{sets['chgtol']:g}, reltol {sets['reltol']:g} (bench/corners.py)")
     try:
         lib = libread.read(Path(liberty))
     except BenchError as e:
         res.miss("Liberty", str(e))
-        return res, compare.report(res, header)
+        return res, compare.report(res, header, where)
     _library_checks(res, lib, corner, spec)
 
     # the cells: the Liberty's, each with its card; every card with points in
@@ -439,7 +457,7 @@ def evaluate(liberty: Path, datasheet=None, corner_name: str = "tt_025C_0v50",
         _compare_datasheet(res, c, figs.get(c), m, area, src)
     res.notes.append("Vmin is not judged here (the Vmin gate does); the kit's rows of the "
                      "datasheet are not re-measured by this bench")
-    return res, compare.report(res, header)
+    return res, compare.report(res, header, where)
 
 
 def main(argv=None) -> int:

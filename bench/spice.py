@@ -134,7 +134,8 @@ def run(deck_text: str, run_dir: Path, where: str) -> str:
     """Write the deck into its own run folder and run it in one ngspice
     session, one thread; its standard output. The exit code is not the
     verdict: a fatal message is a BenchError, and the results are read by
-    the caller."""
+    the caller. A run that reaches ngspice's bound is killed and is a
+    BenchError naming ngspice and the bound."""
     exe = tools.which("ngspice")            # ToolMissing when it is not there
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / ".spiceinit").write_text(SPICEINIT)
@@ -142,10 +143,20 @@ def run(deck_text: str, run_dir: Path, where: str) -> str:
     deck.write_text(deck_text)
     env = dict(os.environ)
     env["OMP_NUM_THREADS"] = "1"
-    cp = subprocess.run([exe, "-b", deck.name], cwd=run_dir, capture_output=True, text=True,
-                        env=env)
-    (run_dir / "ngspice.log").write_text(f"$ {exe} -b {deck.name}\n--- exit {cp.returncode}\n"
-                                         f"--- stdout\n{cp.stdout}\n--- stderr\n{cp.stderr}\n")
+    log = run_dir / "ngspice.log"
+    # bounded by ngspice's bound (quorumcells.tools.BOUNDS, setting
+    # QC_BOUND_NGSPICE_S): a run that reaches it is killed and fails the bench
+    try:
+        cp, dt = tools.run_bounded([exe, "-b", deck.name], cwd=run_dir, env=env,
+                                   stdin=subprocess.DEVNULL, tool="ngspice", log=log)
+    except tools.ToolTimeout as e:
+        raise BenchError(f"{where}: {e}") from e
+    except ValueError as e:                 # a bound setting that is no number
+        raise BenchError(f"{where}: {e}") from e
+    except OSError as e:
+        raise tools.ToolMissing(f"cannot run {exe}: {e}") from e
+    log.write_text(f"$ {exe} -b {deck.name}\n--- exit {cp.returncode}, {dt:.2f} s\n"
+                   f"--- stdout\n{cp.stdout}\n--- stderr\n{cp.stderr}\n")
     # "source stepping failed": the operating point did not converge and
     # ngspice's fallback (a transient from zero) may leave a stored node in
     # either state, or mid-rail

@@ -1,7 +1,7 @@
 """Sweep a cell's timing arcs over every table point of a corner: the run that
 chooses the cell's table point (its card's `bench` field).
 
-    python -m bench.sweep <cell> --corner <corner> (--liberty lib/qc12t__<corner>.lib
+    python -m bench.sweep <cell> --corner <corner> (--liberty build/lib/qc12t__<corner>.lib
         | --index-1 S,S,... --index-2 F,F,...) [--out build/bench/sweep.<cell>.<corner>.txt]
 
 At each (index_1, index_2) point, the arcs' rising and falling edges are

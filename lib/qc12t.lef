@@ -1,6 +1,7 @@
 # qc12t: cell LEF of the qc12t library (quorumcells library specification, §3, §4).
 # Written by quorumcells.views from build/cells/<cell>/: each cell's GDS pin
-# shapes and labels, and its pins sidecar. Layer names as the sky130hd tech LEF.
+# shapes and labels, and its pins sidecar; antenna areas measured on the GDS
+# (poly-licon1-li1-mcon-met1 connectivity). Layer names as the sky130hd tech LEF.
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
@@ -21,6 +22,7 @@ MACRO qc12t__c2_vanberkel_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.378000 ;
     PORT
       LAYER li1 ;
         RECT 0.525 1.445 1.775 1.615 ;
@@ -29,6 +31,7 @@ MACRO qc12t__c2_vanberkel_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.378000 ;
     PORT
       LAYER li1 ;
         RECT 0.985 2.125 2.235 2.295 ;
@@ -37,6 +40,7 @@ MACRO qc12t__c2_vanberkel_1
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.352800 ;
     PORT
       LAYER li1 ;
         RECT 3.825 0.385 3.995 1.445 ;
@@ -133,6 +137,7 @@ MACRO qc12t__inv_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.213000 ;
     PORT
       LAYER li1 ;
         RECT 0.145 1.445 0.625 1.615 ;
@@ -141,6 +146,7 @@ MACRO qc12t__inv_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.397600 ;
     PORT
       LAYER li1 ;
         RECT 0.835 0.385 1.005 1.445 ;

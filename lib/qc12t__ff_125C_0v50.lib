@@ -15,9 +15,9 @@
  * operating point on: each edge starts in its static state (the operating
  * point, with .ic holding the outputs at their levels in that state), so its
  * side inputs have settled without limit before it.
- * Edge shape from: python -m quorumcells.char.edges --corner ff_125C_0v50 (corner ff_125C_0v50, commit 6ac47ed22e80)
- * qc12t__c2_vanberkel_1 figures from: python -m quorumcells.char.characterise c2_vanberkel_1 --corner ff_125C_0v50 (corner ff_125C_0v50, commit 6ac47ed22e80)
- * qc12t__inv_1 figures from: python -m quorumcells.char.characterise inv_1 --corner ff_125C_0v50 (corner ff_125C_0v50, commit 6ac47ed22e80)
+ * Edge shape from: python -m quorumcells.char.edges --corner ff_125C_0v50 (corner ff_125C_0v50, commit 003285b8a3f8+uncommitted changes)
+ * qc12t__c2_vanberkel_1 figures from: python -m quorumcells.char.characterise c2_vanberkel_1 --corner ff_125C_0v50 (corner ff_125C_0v50, commit 003285b8a3f8+uncommitted changes)
+ * qc12t__inv_1 figures from: python -m quorumcells.char.characterise inv_1 --corner ff_125C_0v50 (corner ff_125C_0v50, commit 003285b8a3f8+uncommitted changes)
  */
 library ("qc12t__ff_125C_0v50") {
     technology (cmos);
@@ -69,7 +69,7 @@ library ("qc12t__ff_125C_0v50") {
     }
 
     cell ("qc12t__c2_vanberkel_1") {
-        /* from python -m quorumcells.char.characterise c2_vanberkel_1 --corner ff_125C_0v50; commit 6ac47ed22e80 */
+        /* from python -m quorumcells.char.characterise c2_vanberkel_1 --corner ff_125C_0v50; commit 003285b8a3f8+uncommitted changes */
         area : 18.768;
         cell_leakage_power : 8387.568;
         leakage_power () {
@@ -323,7 +323,7 @@ library ("qc12t__ff_125C_0v50") {
     }
 
     cell ("qc12t__inv_1") {
-        /* from python -m quorumcells.char.characterise inv_1 --corner ff_125C_0v50; commit 6ac47ed22e80 */
+        /* from python -m quorumcells.char.characterise inv_1 --corner ff_125C_0v50; commit 003285b8a3f8+uncommitted changes */
         area : 5.6304;
         cell_leakage_power : 3428.953;
         leakage_power () {

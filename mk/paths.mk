@@ -13,7 +13,12 @@ TECHSRC     := tech/template.yaml tech/sky130a.yaml
 FAMSRC      := quorumcells/families.py quorumcells/stategraph.py quorumcells/logic.py quorumcells/cards.py
 VIEWSRC     := $(wildcard quorumcells/views/*.py quorumcells/views/templates/*) $(FAMSRC)
 SIGNOFFSRC  := $(wildcard quorumcells/signoff/*.py quorumcells/signoff/tcl/*.tcl)
-CHARSRC     := $(wildcard quorumcells/char/*.py quorumcells/char/decks/*) $(FAMSRC)
+# the function gate's own source: a change to it re-runs the function tests alone
+FUNCSRC     := quorumcells/char/function.py
+CHARSRC     := $(filter-out $(FUNCSRC),$(wildcard quorumcells/char/*.py quorumcells/char/decks/*)) $(FAMSRC)
+# the bound of one CDL writer run (the Hdl21 venv's Python), in seconds: far above
+# its usual second or two (quorumcells library specification, §8, bounds)
+CDL_BOUND_S ?= 300
 export PDK_ROOT ?= /opt/pdk
 export OMP_NUM_THREADS := 1
 # jobs at once: the cores there are (nproc obeys OMP_NUM_THREADS, set to 1 above)

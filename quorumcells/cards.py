@@ -156,6 +156,9 @@ def make_include() -> str:
              f"CELLS := {' '.join(c.cell for c in cs)}",
              f"CHARCELLS := {' '.join(c.cell for c in cs if c.characterise)}",
              f"VMINCELLS := {' '.join(c.cell for c in cs if c.vmin)}",
+             f"FUNCCELLS := {' '.join(c.cell for c in cs if c.functional)}",
+             f"DCCELLS := {' '.join(c.cell for c in cs if c.dc_test)}",
+             f"FUNCTIONAL_CORNERS := {' '.join(sp['functional_corners'])}",
              f"LIBERTY_CORNERS := {' '.join(liberty_corners())}",
              f"VMIN_TARGET := {vm['target_corner']}",
              f"VMIN_LISTED := {' '.join(vm['listed_corners'])}"]

@@ -27,6 +27,13 @@ def build_dir() -> Path:
     return Path(os.environ.get("QC_BUILD") or REPO / "build").resolve()
 
 
+def views_dir() -> Path:
+    """The views a build writes (LEF, Liberty, Verilog, CDL): a run folder.
+    lib/ (LIB_DIR) holds the committed views, copied there by `make lib` only
+    (quorumcells library specification, §8, committed views)."""
+    return build_dir() / "lib"
+
+
 def shared_dir() -> Path:
     """../shared beside the clone: the spec, the papers, the notes."""
     d = Path(os.environ.get("QC_SHARED") or REPO.parent / "shared").resolve()
@@ -74,27 +81,54 @@ def layer(name: str) -> tuple[int, int]:
 # --- the kit ------------------------------------------------------------------
 
 def pdk_root() -> Path:
+    """The folder that holds the process kits (env PDK_ROOT)."""
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise ConfigError("PDK_ROOT is not set")
-    return Path(root)
+        raise ConfigError("PDK_ROOT is not set: no folder to look for the process kit in")
+    p = Path(root)
+    if not p.is_dir():
+        raise ConfigError(f"PDK_ROOT={root} is not a folder: no process kit can be found there")
+    return p
+
+
+def _pdk_name_source() -> tuple[str, str]:
+    """(kit name, where the name came from): env QC_PDK, else the spec's process.pdk."""
+    name = os.environ.get("QC_PDK")
+    if name:
+        return name, "QC_PDK"
+    return spec()["process"]["pdk"], "the spec's process.pdk"
 
 
 def pdk_name() -> str:
-    return os.environ.get("QC_PDK", spec()["process"]["pdk"])
+    """The process kit's name, a folder under PDK_ROOT."""
+    name, src = _pdk_name_source()
+    if not isinstance(name, str) or name in (".", "..") or not name.strip() \
+            or "/" in name or os.sep in name:
+        raise ConfigError(f"process kit name {name!r} (from {src}) is not a folder name")
+    return name
 
 
 def pdk_dir() -> Path:
-    d = pdk_root() / pdk_name()
-    if not d.is_dir():
-        raise ConfigError(f"process kit not found: {d}")
+    """The process kit's folder, PDK_ROOT/<kit name>, with its libs.tech and libs.ref."""
+    name, src = _pdk_name_source()
+    root = pdk_root()
+    d = root / pdk_name()
+    if not d.is_dir() or not (d / "libs.tech").is_dir() or not (d / "libs.ref").is_dir():
+        found = sorted(p.name for p in root.iterdir()
+                       if (p / "libs.tech").is_dir() and (p / "libs.ref").is_dir())
+        what = "no such folder" if not d.is_dir() else "no libs.tech and libs.ref in it"
+        raise ConfigError(f"process kit {name!r} (from {src}) not found: looked for {d} "
+                          f"({what}); kits under PDK_ROOT={root}: "
+                          f"{', '.join(found) or 'none'}")
     return d
 
 
 def pdk_file(*parts: str) -> Path:
-    p = pdk_dir().joinpath(*parts)
+    """A file or folder of the kit; ConfigError naming the kit when it is absent."""
+    d = pdk_dir()
+    p = d.joinpath(*parts)
     if not p.exists():
-        raise ConfigError(f"kit file not found: {p}")
+        raise ConfigError(f"kit file not found: {p} (process kit {pdk_name()!r} at {d})")
     return p
 
 

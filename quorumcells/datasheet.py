@@ -16,6 +16,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+import yaml
 
 from . import cards, config
 
@@ -38,8 +39,8 @@ def _load(p: Path) -> dict:
 
 def _num(d: dict, key: str, where: Path) -> float:
     v = d.get(key)
-    if not isinstance(v, (int, float)) or v != v:
-        raise DatasheetError(f"{where}: no number for {key!r}")
+    if not isinstance(v, (int, float)) or isinstance(v, bool) or v != v:
+        raise DatasheetError(f"{where}: no number for {key!r} (got {v!r})")
     return float(v)
 
 
@@ -134,7 +135,12 @@ def write(out: Path | None = None) -> Path:
               "Read where they lie in the kit, extracted by the same Magic extraction and",
               "simulated by the same benches at the same corner.", "",
               HEADER, "|---|---|---|---|---|---|---|---|"]
-    kit = {k: v["note"] for k, v in config.kit_compare().items()}
+    kit = {}
+    for k, v in config.kit_compare().items():
+        if not isinstance(v, dict) or not isinstance(v.get("note"), str):
+            raise DatasheetError(f"{config.REPO / 'compare' / 'kit_cells.yaml'}: {k}: field "
+                                 f"'note' missing or not text")
+        kit[k] = v["note"]
     for k in kit:
         lines.append(row(k, B / "kit" / k, target, set(kit), runs))
     lines += ["", "Kit rows: " + "; ".join(f"{k}: {v}" for k, v in kit.items()) + ".",
@@ -151,6 +157,9 @@ def main() -> int:
     try:
         p = write()
     except DatasheetError as exc:
+        print(f"datasheet: {exc}", file=sys.stderr)
+        return 1
+    except (config.ConfigError, yaml.YAMLError) as exc:   # a card or the kit list: named
         print(f"datasheet: {exc}", file=sys.stderr)
         return 1
     print(f"datasheet: wrote {p}")

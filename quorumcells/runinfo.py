@@ -1,22 +1,28 @@
 """Which source a run was made from: the commit, marked when the tracked
-sources differ from it (lib/ and docs/, which make itself writes, aside)."""
+sources differ from it (lib/, written by `make lib`, and docs/, which make writes, aside)."""
 from __future__ import annotations
 
+import os
 import subprocess
 
-from . import config
+from . import config, tools
 
 
 def _git(*args: str) -> subprocess.CompletedProcess | None:
+    """One git command within git's bound (quorumcells.tools.BOUNDS): a git
+    that reaches it raises tools.ToolTimeout; a git that cannot start gives
+    None."""
     try:
-        return subprocess.run(["git", "-C", str(config.REPO), *args], capture_output=True,
-                              text=True, stdin=subprocess.DEVNULL)
+        cp, _ = tools.run_bounded(["git", "-C", str(config.REPO), *args], env=dict(os.environ),
+                                  stdin=subprocess.DEVNULL, tool="git")
     except OSError:
         return None
+    return cp
 
 
 def commit() -> str:
-    """'<hash>' or '<hash>+uncommitted changes'; 'unknown' outside a git checkout."""
+    """'<hash>' or '<hash>+uncommitted changes'; 'unknown' outside a git checkout
+    or without git. Raises tools.ToolTimeout when git reaches its bound."""
     head = _git("rev-parse", "HEAD")
     if head is None or head.returncode != 0 or not head.stdout.strip():
         return "unknown"

@@ -7,6 +7,8 @@ from __future__ import annotations
 
 import sys
 
+import yaml
+
 from . import config
 
 SPEC_KEYS = ("height_um", "tracks", "met1_pitch_um", "site", "rail", "pin_layer",
@@ -67,7 +69,11 @@ def compare(template: dict, spec: dict) -> list[str]:
 
 
 def main() -> int:
-    problems = compare(config.template(), config.spec())
+    try:
+        problems = compare(config.template(), config.spec())
+    except (config.ConfigError, yaml.YAMLError) as e:      # missing or garbled: named
+        print(f"template: FAILED: {e}")
+        return 1
     for p in problems:
         print(f"template: {p}")
     if problems:

@@ -5,7 +5,7 @@ when all are met and built.
 
     python -m quorumcells.unmet [--json FILE]
 
-It reads the spec's numbers, cells/, lib/, docs/datasheet.md and the run
+It reads the spec's numbers, cells/, build/lib/, docs/datasheet.md and the run
 folders under build/ (verdicts, Vmin results) and build/test-results.json
 (which faults the tests planted and caught, and the listed misses). A row
 whose evidence is missing is listed as not shown: nothing counts as met
@@ -20,13 +20,37 @@ from pathlib import Path
 
 from . import cards, config
 
-# gates whose input can go missing or garbled; those that run a tool can
-# also lose it (the stick compiler and the template check run no tool)
+# Every gate of the project, and what it runs: each gate's input can go missing
+# or garbled and a test of it can be skipped (§12, "every gate"); a gate that
+# loads a tool's module can lose it ("module"); one that runs a tool as a process
+# can also lose it or see it hang past its bound ("run").
 GATES = {
-    "stick": False, "template": False, "gds2mag": True, "drc": True, "lvs": True,
-    "pex": True, "vmin": True, "char": True, "liberty": True, "lef": True,
-    "verilog": True, "bench": True, "cards": False, "edges": True, "correlation": True,
+    "stick": "",               # the stick compiler (Python only)
+    "template": "",            # the template check
+    "cards": "",               # the cell cards
+    "gds2mag": "run",          # GDS -> .mag (Magic)
+    "drc": "run",              # Magic and KLayout DRC on the abutment contexts
+    "library_drc": "run",      # the library row
+    "lvs": "run",              # Magic extraction + netgen
+    "pex": "run",              # extraction with parasitic C
+    "cdl": "run",              # the CDL writer (the Hdl21 venv's Python)
+    "contacts": "",            # licon and mcon counts on the GDS (gdstk)
+    "kit_xor": "module",       # not a kit cell (KLayout's Python module, in process)
+    "function": "run",         # extracted netlist (ngspice) against the Verilog model (Icarus)
+    "vmin": "run",
+    "edges": "run",
+    "char": "run",
+    "liberty": "run",          # Liberty gate and its read-backs (OpenSTA, Yosys)
+    "lef": "run",              # LEF gate and OpenROAD's read-back
+    "verilog": "run",          # Icarus and Yosys read-backs
+    "pin_names": "module",     # pin names across LEF, Liberty, Verilog, CDL, GDS labels (KLayout)
+    "committed_views": "",     # committed lib/ against the regenerated views
+    "datasheet": "",
+    "kit": "run",              # the kit's cells through the same extraction and benches
+    "bench": "run",            # the independent bench (ngspice)
+    "correlation": "run",      # OpenSTA against ngspice
 }
+TOOL_FAULTS = {"tool_missing": ("module", "run"), "tool_hangs": ("run",)}
 # layers the PCells and the template draw (§12: one width and one spacing
 # fault per layer, for Magic and for KLayout)
 DRC_LAYERS = ("nwell", "diff", "tap", "poly", "licon1", "npc", "li1", "mcon", "met1",
@@ -41,7 +65,17 @@ VMIN_FAULTS = ("settle_low_plus_step", "settle_high_minus_step", "settle_low_min
                "interpolated_crossing_one_step_inside_passes", "pin_crossing_not_found")
 
 
+# faults of §8's wording that the fault list's rows do not spell out
+EXTRA_FAULTS = (
+    ("liberty", "row_not_increasing_with_load"),   # §8 re-simulation: rows increase with load
+    ("config", "wrong_kit_name"),                  # a kit not on this machine (nokit)
+)
+
+
 def expected_faults(spec: dict) -> list[tuple[str, str]]:
+    """Every fault of the spec's fault list (all its keys), the DRC row
+    expanded over the layers the PCells draw and the two DRC tools, the
+    every-gate row over every gate, and the Vmin row as the judge plants it."""
     f = spec["faults"]
     out = []
     for tool in ("magic", "klayout"):
@@ -49,21 +83,25 @@ def expected_faults(spec: dict) -> list[tuple[str, str]]:
             out += [(f"drc.{tool}", f"{layer}.width"), (f"drc.{tool}", f"{layer}.spacing")]
         out += [(f"drc.{tool}", "licon1.enclosure"), (f"drc.{tool}", "mcon.enclosure"),
                 (f"drc.{tool}", "edge_abutment")]
-    out += [("lvs", x) for x in f["lvs"]]
     out += [("vmin", x) for x in VMIN_FAULTS]
-    out += [("liberty", x) for x in f["liberty"]]
-    out += [("lef", x) for x in f["lef"]]
-    out += [("stick", x) for x in f["stick"]]
-    # the fault rows of the other gates of §12: each stays on the list until a
-    # test marked with it passes
-    for key in ("contacts", "cells", "compiler", "views", "kit_xor", "block"):
-        out += [(key, x) for x in f[key]]
-    for gate, has_tool in GATES.items():
-        for x in f["every_gate"]:
-            if x == "tool_missing" and not has_tool:
-                continue
-            out.append((gate, x))
+    out += list(EXTRA_FAULTS)
+    for key, ids in f.items():
+        if not isinstance(ids, list):
+            continue                    # grid_step_um: a number, not a fault row
+        if key == "every_gate":
+            for gate, runs in GATES.items():
+                for x in ids:
+                    if x in TOOL_FAULTS and runs not in TOOL_FAULTS[x]:
+                        continue
+                    out.append((gate, x))
+        else:
+            out += [(key, x) for x in ids]
     return out
+
+
+def _passed(p: Path) -> bool:
+    v = _json(p)
+    return isinstance(v, dict) and v.get("pass") is True
 
 
 def _json(p: Path):
@@ -94,14 +132,22 @@ def collect() -> list[dict]:
             v = _json(B / c / step / f"{step}.json")
             if not v or v.get("pass") is not True:
                 add("§8", f"{c} {step}", "no passing verdict in this build")
-    # --- function (§8): the cards say which test each cell gets
-    fc = ", ".join(spec["functional_corners"])
+    # --- contacts, function, the stated DC tests (§8): the cards say which test
+    # each cell gets; a row leaves only with a passing verdict of this build
     for c in sorted(built):
+        if not _passed(B / c / "contacts" / "contacts.json"):
+            add("§8", f"contacts of {c}", "no passing verdict of the contact count in this build")
         if cs[c].functional:
-            add("§8", f"function of {c} at {fc}", "not built: no test drives the extracted "
-                "netlist against the Verilog model")
+            for k in spec["functional_corners"]:
+                if not _passed(B / c / "function" / f"function.{k}.json"):
+                    add("§8", f"function of {c} at {k}", "no passing verdict of the extracted "
+                        "netlist against the Verilog model in this build")
         if cs[c].dc_test:
-            add("§8", f"stated DC test of {c}", "not built")
+            if not _passed(B / c / "function" / "dctest.json"):
+                add("§8", f"stated DC test of {c}", "no passing verdict in this build")
+    if not _passed(config.build_dir() / "kitxor" / "kitxor.json"):
+        add("§8", "not a kit cell", "no passing verdict of the XOR against the kit's "
+            "sky130_fd_sc_* cells in this build")
     # --- Vmin (§5.2)
     vm = spec["vmin"]
     for c in vm["central_cells"]:
@@ -133,7 +179,7 @@ def collect() -> list[dict]:
     site = spec["template"]["site"]["name"]
     charcells = sorted(c for c in built if cs[c].characterise)
     for name in cards.liberty_corners():
-        lib = config.LIB_DIR / f"{site}__{name}.lib"
+        lib = config.views_dir() / f"{site}__{name}.lib"
         lib_text = lib.read_text() if lib.is_file() else ""
         if not lib_text:
             add("§6", f"Liberty {lib.name}", "corner not characterised")
@@ -153,37 +199,39 @@ def collect() -> list[dict]:
         if not rep.is_file() or "RESULT: PASS" not in rep.read_text():
             add("§8", f"re-simulation at {name}", "no passing report of the independent bench "
                 "in this build")
-    # --- §8 sign-off rows no gate of this project checks yet
-    for item, why in (
-            ("committed views", "the build writes lib/ itself and the test compares lib/ with "
-             "a regeneration after that, so committed and regenerated views are never "
-             "compared; Liberty numbers are not compared within 1 % / 0.5 ps"),
-            ("contacts", "no check counts licons and mcons on the GDS against the count the "
-             "compiler meant"),
-            ("not a kit cell", "no KLayout XOR against the kit's sky130_fd_sc_* cells"),
-            ("bounds", "tool runs have no bound that fails its gate by name; a skipped test is "
-             "not a failure of its gate"),
-            ("re-simulation: delay and transition rows increase with load", "not checked")):
-        add("§8", item, "not built: " + why)
+    if not _passed(config.build_dir() / "committed" / "committed.json"):
+        add("§8", "committed views", "no passing verdict of lib/ against the views this "
+            "build regenerated")
     for view in ("qc12t.lef", "qc12t.v", "qc12t.cdl"):
-        if not (config.LIB_DIR / view).is_file():
-            add("§4", f"view lib/{view}", "not written")
+        if not (config.views_dir() / view).is_file():
+            add("§4", f"view build/lib/{view}", "not written in this build")
     if not ds.is_file():
         add("§4", "docs/datasheet.md", "not written")
-    # --- §7, §9 block, §11
-    if "dff_tspc_1" not in built:
-        add("§7", "TSPC flip-flop retention at " + ", ".join(
-            c["name"] for c in spec["corners"] if "retention" in c["use"]), "dff_tspc_1 not built")
-    add_pl = not {"pulsegen_1", "plat_1"} <= built
-    if add_pl:
+    # --- §7, §9 block, §11: each row leaves only when its figures exist in this
+    # build (a folder or a cell alone is no figure)
+    ret_corners = [c["name"] for c in spec["corners"] if "retention" in c["use"]]
+    v = _json(B / "dff_tspc_1" / "retention" / "retention.json")
+    if not v or not all(k in (v.get("figures") or {}) for k in ret_corners):
+        add("§7", "TSPC flip-flop retention at " + ", ".join(ret_corners),
+            "no retention figures in this build" + ("" if "dff_tspc_1" in built
+                                                   else " (dff_tspc_1 not built)"))
+    v = _json(B / "plat_1" / "pulse" / "margin.json")
+    if not v or not all(k in (v.get("figures") or {}) for k in spec["pulsed_latch"]["corners"]):
         add("§7", "pulsed latch pulse-width margin at " + ", ".join(spec["pulsed_latch"]["corners"]),
-            "pulsegen_1 and plat_1 not built")
+            "no margin figures in this build" + ("" if {"pulsegen_1", "plat_1"} <= built
+                                                else " (pulsegen_1 and plat_1 not built)"))
     blk = spec["first_release"]["block"]
-    if not (config.REPO / "blocks" / blk["name"]).is_dir():
+    v = _json(config.build_dir() / "blocks" / blk["name"] / "signoff.json")
+    if not v or v.get("pass") is not True:
         add("§9", f"block {blk['name']} ({blk['stages']}-stage micropipeline, routed, DRC/LVS, "
-            f"extracted simulation at {blk['check_corner']})", "not built")
-    if not {"c2_martin_1", "c2_sutherland_1", "c2_vanberkel_1"} <= built:
-        add("§11", "three 2-input C-element topologies side by side", "c2_martin_1, c2_sutherland_1 not built")
+            f"extracted simulation at {blk['check_corner']})", "no passing sign-off and "
+            "simulation of the block in this build")
+    trio = ("c2_martin_1", "c2_sutherland_1", "c2_vanberkel_1")
+    v = _json(config.build_dir() / "report" / "c2_trio.json")
+    if not v or not all(t in (v.get("figures") or {}) for t in trio):
+        missing = [t for t in trio if t not in built]
+        add("§11", "three 2-input C-element topologies side by side", "no figures in this build"
+            + (f" ({', '.join(missing)} not built)" if missing else ""))
     # --- faults (§12) and listed misses
     res = _json(config.build_dir() / "test-results.json")
     caught: set[tuple[str, str]] = set()
@@ -200,8 +248,8 @@ def collect() -> list[dict]:
                     missed.setdefault(m, []).append(r.get("reason", ""))
                 if not marks:
                     add("miss", nodeid, r.get("reason", ""))
-            elif r.get("outcome") == "failed":
-                add("failed", nodeid, "test failed in this run")
+            else:               # failed, skipped, or anything not passed: a failure
+                add("failed", nodeid, f"test {r.get('outcome')} in this run")
         for gate, fid in expected_faults(spec):
             if (gate, fid) in caught:
                 continue

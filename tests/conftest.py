@@ -8,8 +8,16 @@
   with its reason: their failure does not fail the run, is printed at the end
   and goes on the list of unmet figures. A listed miss that passes fails the
   run, so that the list is mended at once.
-- The outcome of every test goes to build/test-results.json, which
-  `python -m quorumcells.unmet` reads.
+- A test that is skipped (pytest.skip, a skipif or xfail mark, an empty
+  parametrisation, a module skipped at collection) is a failure of its gate
+  (quorumcells library specification, §8 "Bounds", §12 every gate,
+  test_skipped): its report is turned into a failure naming the gate (its
+  fault markers, else its module) and the test, it is recorded as failed,
+  never passed, the run exits non-zero and the terminal summary lists it. A
+  listed miss that is skipped is such a failure too, not a listed miss.
+- The outcome of every test goes to build/test-results.json (QC_BUILD
+  respected), which `python -m quorumcells.unmet` reads; a test that did not
+  run (deselected) has no entry, so its faults do not count as caught.
 """
 from __future__ import annotations
 
@@ -42,6 +50,26 @@ def pytest_configure(config):
     config._qc_misses = _misses()
 
 
+def _gates(item) -> list[str]:
+    """The gates a test belongs to: those of its fault markers, else its module."""
+    gates = [str(m.args[0]) for m in item.iter_markers("fault") if m.args]
+    return sorted(set(gates)) or [f"(no fault marker; module {item.nodeid.split('::')[0]})"]
+
+
+def _skip_reason(rep) -> str:
+    if hasattr(rep, "wasxfail"):
+        return f"xfail ({'passed' if rep.passed else 'failed'}): {rep.wasxfail or 'no reason'}"
+    lr = rep.longrepr
+    if isinstance(lr, tuple) and len(lr) == 3:
+        return str(lr[2])
+    return str(lr)
+
+
+def _skipped_message(nodeid: str, gates: list[str], reason: str) -> str:
+    return (f"test skipped, a failure of gate {', '.join(gates)} (quorumcells library "
+            f"specification, §12, test_skipped): {nodeid}: {reason}")
+
+
 @pytest.hookimpl(hookwrapper=True)
 def pytest_runtest_makereport(item, call):
     outcome = yield
@@ -49,9 +77,22 @@ def pytest_runtest_makereport(item, call):
     misses = item.config._qc_misses
     entry = _results.setdefault(item.nodeid, {
         "outcome": "passed", "faults": [list(m.args) for m in item.iter_markers("fault")]})
-    if rep.failed:
+    if rep.skipped or hasattr(rep, "wasxfail"):
+        # a skip is never a pass: the report becomes a failure (and the
+        # session counts it, which it does not while wasxfail is set)
+        gates = _gates(item)
+        msg = _skipped_message(item.nodeid, gates, _skip_reason(rep))
+        if hasattr(rep, "wasxfail"):
+            del rep.wasxfail
+        rep.outcome = "failed"
+        rep.longrepr = msg
+        entry.update(outcome="failed", skipped=True, gates=gates, message=msg)
+        return
+    if rep.failed and not entry.get("skipped"):
         entry["outcome"] = "failed"
         entry["message"] = str(rep.longrepr)[-600:]
+    if entry.get("skipped"):
+        return                      # a skipped listed miss stays a failure
     if rep.when == "teardown" and item.nodeid in misses:
         if entry["outcome"] == "failed":
             entry["outcome"] = "listed_miss"
@@ -67,7 +108,21 @@ def pytest_runtest_makereport(item, call):
         rep.sections.append(("listed miss", misses[item.nodeid]))
 
 
+def pytest_collectreport(report):
+    """A module or class skipped at collection (pytest.skip(allow_module_level=True),
+    importorskip): none of its tests runs, a failure of its gate. Recorded and
+    the run's exit status made non-zero at its end (a collection error would
+    stop every other test)."""
+    if report.skipped:
+        gates = [f"(module {report.nodeid})"]
+        msg = _skipped_message(report.nodeid, gates, _skip_reason(report))
+        _results[report.nodeid] = {"outcome": "failed", "faults": [], "skipped": True,
+                                   "gates": gates, "message": msg}
+
+
 def pytest_sessionfinish(session, exitstatus):
+    if any(v.get("skipped") for v in _results.values()) and session.exitstatus == 0:
+        session.exitstatus = pytest.ExitCode.TESTS_FAILED
     out = Path(os.environ.get("QC_BUILD") or REPO / "build") / "test-results.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     old = {}
@@ -78,6 +133,12 @@ def pytest_sessionfinish(session, exitstatus):
 
 
 def pytest_terminal_summary(terminalreporter):
+    skipped = [(k, v) for k, v in _results.items() if v.get("skipped")]
+    if skipped:
+        terminalreporter.section("skipped tests: failures of their gates (§12 test_skipped)",
+                                 red=True)
+        for k, v in skipped:
+            terminalreporter.write_line(v["message"])
     missed = [(k, v) for k, v in _results.items() if v["outcome"] == "listed_miss"]
     if missed:
         terminalreporter.section("listed misses (on the list of unmet figures)")

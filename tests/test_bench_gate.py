@@ -1,7 +1,7 @@
-"""The independent bench's gate on the real Liberty files (lib/qc12t__<corner>.lib,
+"""The independent bench's gate on the real Liberty files (build/lib/qc12t__<corner>.lib,
 or the folder QC_BENCH_LIBS names), the real extracted netlists, cards and
 datasheet, and the faults of the quorumcells library specification, §12 that
-belong to it, each planted by a patch (tests/fixtures/bench/libpatch.py,
+belong to it, each planted by a patch (tests/cases/bench/libpatch.py,
 every one a deliberate test bug) in a copy inside the test's tmp folder, at
 tt_025C_0v50 and at ss_n40C_0v50.
 
@@ -21,7 +21,7 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent / "fixtures" / "bench"))
+sys.path.insert(0, str(Path(__file__).resolve().parent / "cases" / "bench"))
 import libpatch  # noqa: E402
 
 from bench import compare, deck as bench_deck, run as bench_run, shape, spice  # noqa: E402
@@ -32,7 +32,7 @@ from quorumcells import config  # noqa: E402
 REPO = Path(__file__).resolve().parents[1]
 PY = sys.executable
 CORNERS = ["tt_025C_0v50", "ss_n40C_0v50"]
-LIB_DIR = Path(os.environ.get("QC_BENCH_LIBS") or config.LIB_DIR)
+LIB_DIR = Path(os.environ.get("QC_BENCH_LIBS") or config.views_dir())
 DATASHEET = config.DOCS_DIR / "datasheet.md"
 CELLS = ["c2_vanberkel_1", "inv_1"]
 ARCS = [("inv_1", "Y", "A"), ("c2_vanberkel_1", "Q", "A"), ("c2_vanberkel_1", "Q", "B")]
@@ -168,8 +168,10 @@ def test_rise_fall_swapped_fails(baselines, runner, tmp_path, corner, cell, pin,
     res, report = evaluate(tmp_path, corner, text, runner=runner)
     assert not res.passed
     hits = [m for m in new_misses(res, baselines[corner])
-            if m.startswith(f"{cell}: {rel}->{pin} ") and (f" {a}[" in m or f" {b}[" in m)]
+            if m.startswith(f"{cell}: {rel}->{pin} ") and (f" {a}[" in m or f" {b}[" in m)
+            and "swapped (rise and fall)" in m]
     assert hits, report
+    assert f"RESULT: FAIL ({len(res.misses)} misses) at corner {corner}, " in report
 
 
 @pytest.mark.fault("liberty", "table_times_two")
@@ -182,7 +184,8 @@ def test_table_times_two_fails(baselines, runner, tmp_path, corner, cell, pin, r
     res, report = evaluate(tmp_path, corner, text, runner=runner)
     assert not res.passed
     assert any(m.startswith(f"{cell}: {rel}->{pin} ") and f"{table}[" in m
-               for m in new_misses(res, baselines[corner])), report
+               and "a factor of 2" in m for m in new_misses(res, baselines[corner])), report
+    assert f"RESULT: FAIL ({len(res.misses)} misses) at corner {corner}, " in report
 
 
 @pytest.mark.fault("liberty", "table_times_two")
@@ -201,8 +204,8 @@ def test_table_times_two_fails(baselines, runner, tmp_path, corner, cell, pin, r
 def test_scalar_times_two_fails(baselines, runner, tmp_path, corner, patch, cell, what):
     res, report = evaluate(tmp_path, corner, patch(lib_text(corner)), runner=runner)
     assert not res.passed
-    assert any(m.startswith(f"{cell}: {what}") for m in new_misses(res, baselines[corner])), \
-        report
+    assert any(m.startswith(f"{cell}: {what}") and "a factor of 2" in m
+               for m in new_misses(res, baselines[corner])), report
 
 
 @pytest.mark.fault("liberty", "max_for_min")
@@ -223,7 +226,8 @@ def test_least_for_greatest_fails(baselines, runner, tmp_path, corner, pin, key,
     res, report = evaluate(tmp_path, corner, text, runner=runner)
     assert not res.passed, report
     slot = "min" if slots == "max_in_min" else "max"
-    assert any(m.startswith(f"c2_vanberkel_1: pin {pin} {key} {slot}")
+    meaning = "(max for min)" if slots == "max_in_min" else "(min for max)"
+    assert any(m.startswith(f"c2_vanberkel_1: pin {pin} {key} {slot}") and meaning in m
                for m in new_misses(res, baselines[corner])), report
 
 
@@ -245,8 +249,9 @@ def test_table_missing_fails(runner, tmp_path, corner, table):
     text = libpatch.drop_table(lib_text(corner), "qc12t__c2_vanberkel_1", "Q", "B", table)
     res, report = evaluate(tmp_path, corner, text, runner=runner)
     assert not res.passed
-    assert any(m.startswith("Liberty: ") and "qc12t__c2_vanberkel_1 pin Q" in m
-               and f"group {table} missing" in m for m in res.misses), report
+    where = "timing(B)" if table.startswith("cell") else "internal_power(B)"
+    assert any(m.startswith(f"Liberty: copy.lib cell qc12t__c2_vanberkel_1 pin Q {where}: "
+                            f"group {table} missing") for m in res.misses), report
 
 
 @pytest.mark.fault("liberty", "nan")
@@ -256,8 +261,8 @@ def test_nan_fails(runner, tmp_path, corner):
                                     "rise_transition", 3, 2, float("nan"))
     res, report = evaluate(tmp_path, corner, text, runner=runner)
     assert not res.passed
-    assert any(m.startswith("Liberty: ") and "qc12t__inv_1 pin Y timing(A) rise_transition"
-               in m and "not finite" in m for m in res.misses), report
+    assert any(m.startswith("Liberty: copy.lib cell qc12t__inv_1 pin Y timing(A) "
+                            "rise_transition values: not finite: ") for m in res.misses), report
 
 
 @pytest.mark.fault("liberty", "index_not_increasing")
@@ -267,8 +272,9 @@ def test_index_not_increasing_fails(runner, tmp_path, corner):
                                  "cell_rise")
     res, report = evaluate(tmp_path, corner, text, runner=runner)
     assert not res.passed
-    assert any(m.startswith("Liberty: ") and "cell_rise: index_1 not positive and increasing"
-               in m for m in res.misses), report
+    assert any(m.startswith("Liberty: copy.lib cell qc12t__c2_vanberkel_1 pin Q timing(A) "
+                            "cell_rise: index_1 not positive and increasing") for m in res.misses), \
+        report
 
 
 # ----------------------------------------------- the tolerance at its two limits
@@ -401,16 +407,18 @@ def test_real_datasheet_figure_times_two_fails(baselines, runner, tmp_path):
 def test_datasheet_missing_fails(runner, tmp_path):
     res, report = evaluate(tmp_path, "tt_025C_0v50", datasheet=tmp_path / "none.md",
                            runner=runner)
-    assert any("datasheet missing" in m for m in res.misses), report
+    assert f"datasheet: datasheet missing: {tmp_path / 'none.md'}" in res.misses, report
 
 
 @pytest.mark.fault("bench", "input_garbled")
 def test_datasheet_garbled_fails(runner, tmp_path):
     ds = tmp_path / "datasheet.md"
-    ds.write_text((Path(__file__).parent / "fixtures" / "bench" / "datasheet_ok.md")
+    ds.write_text((Path(__file__).parent / "cases" / "bench" / "datasheet_ok.md")
                   .read_text().replace("| 76.370 |", "| 76,370 |"))
     res, report = evaluate(tmp_path, "tt_025C_0v50", datasheet=ds, runner=runner)
-    assert any("not a number" in m for m in res.misses), report
+    n = ds.read_text().splitlines().index(
+        next(ln for ln in ds.read_text().splitlines() if "| 76,370 |" in ln)) + 1
+    assert f"datasheet: {ds}:{n} delay: not a number: '76,370'" in res.misses, report
 
 
 # ---------------------------------------------------------------- cards
@@ -513,22 +521,26 @@ def test_liberty_missing_fails(tmp_path):
                          "ss_n40C_0v50", "--report", str(tmp_path / "r.txt")], cwd=REPO,
                         capture_output=True, text=True)
     assert cp.returncode == 1
-    assert "Liberty missing" in cp.stdout
+    assert f"MISS Liberty: Liberty missing: {tmp_path / 'none.lib'}" in cp.stdout, cp.stdout
     assert "RESULT: FAIL" in (tmp_path / "r.txt").read_text()
 
 
 @pytest.mark.fault("bench", "input_garbled")
-@pytest.mark.parametrize("garble", [lambda s: s[: len(s) // 3],
-                                    lambda s: s.replace("cell_rise (", "cell_rise ((", 1),
-                                    lambda s: s.replace("values (\"", "values (\"x", 1)],
-                         ids=["truncated", "syntax", "word_in_table"])
-def test_liberty_garbled_fails(tmp_path, garble):
+@pytest.mark.parametrize("garble,expect", [
+    (lambda s: s[: len(s) // 3], "Liberty not parsed by liberty-parser: {p}: "),
+    (lambda s: s.replace("cell_rise (", "cell_rise ((", 1),
+     "Liberty not parsed by liberty-parser: {p}: "),
+    (lambda s: s.replace("values (\"", "values (\"x", 1), "garbled.lib cell qc12t__c2_vanberkel_1 pin A rise_power: not a number: 'x"),
+], ids=["truncated", "syntax", "word_in_table"])
+def test_liberty_garbled_fails(tmp_path, garble, expect):
     p = tmp_path / "garbled.lib"
     p.write_text(garble(lib_text("tt_025C_0v50")))
     cp = subprocess.run([PY, "-m", "bench", str(p), "--corner", "tt_025C_0v50", "--report",
                          str(tmp_path / "r.txt")], cwd=REPO, capture_output=True, text=True)
     assert cp.returncode == 1, cp.stdout[-2000:]
-    assert "RESULT: FAIL" in cp.stdout and "MISS Liberty: " in cp.stdout
+    assert "RESULT: FAIL" in cp.stdout
+    assert any(ln.startswith("  MISS Liberty: ") and expect.format(p=p) in ln
+               for ln in cp.stdout.splitlines()), cp.stdout[-2000:]
 
 
 def test_corner_not_of_the_spec_fails(tmp_path):

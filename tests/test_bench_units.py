@@ -5,7 +5,7 @@ reader, the least/greatest/mean reductions, the rest check, the tolerance
 test at its limits, the rise/fall separation rule and the `when` evaluator
 (bench/; quorumcells library specification, §8, §12).
 
-Fixtures: tests/fixtures/bench/mini.lib and datasheet_ok.md (synthetic
+Fixtures: tests/cases/bench/mini.lib and datasheet_ok.md (synthetic
 numbers). Garbled copies are written inside each test's tmp folder.
 """
 import ast
@@ -18,7 +18,7 @@ from bench.families import FAMILIES, family
 from bench.spice import BenchError
 from quorumcells import config
 
-FIX = Path(__file__).resolve().parent / "fixtures" / "bench"
+FIX = Path(__file__).resolve().parent / "cases" / "bench"
 BENCH = Path(__file__).resolve().parents[1] / "bench"
 LIBERTY_CORNERS = [c["name"] for c in config.spec()["corners"] if "liberty" in c["use"]]
 
@@ -135,8 +135,9 @@ def test_card_garbled_fails_by_file_and_field(tmp_path, text, field):
 
 @pytest.mark.fault("bench", "input_missing")
 def test_card_missing_fails_by_file(tmp_path):
-    with pytest.raises(BenchError, match="no card"):
+    with pytest.raises(BenchError) as e:
         cells.read_card("x_1", tmp_path / "cell.yaml")
+    assert "no card" in str(e.value) and str(tmp_path / "cell.yaml") in str(e.value)
 
 
 def test_point_missing_for_a_corner_fails_by_field(tmp_path):
@@ -386,35 +387,50 @@ def test_liberty_reader_reads_fixture():
 
 @pytest.mark.fault("bench", "input_missing")
 def test_liberty_missing_fails(tmp_path):
-    with pytest.raises(BenchError, match="missing"):
+    with pytest.raises(BenchError) as e:
         libread.read(tmp_path / "nothing.lib")
+    assert str(e.value) == f"Liberty missing: {tmp_path / 'nothing.lib'}"
 
 
 @pytest.mark.fault("bench", "input_garbled")
-@pytest.mark.parametrize("garble", [
-    lambda s: s[: len(s) // 2],                                      # cut short
-    lambda s: s.replace('values ("20, 27"', 'values ("20, x27"'),   # a word in a table
-    lambda s: s.replace('values ("20, 27", \\\n                            "24, 31")',
-                        'values ("20, 27")'),                       # a row missing
-    lambda s: s.replace('time_unit : "1ns"', 'time_unit : "1 fortnight"'),
-    lambda s: s.replace('variable_1 : "input_net_transition";\n        variable_2 : '
-                        '"total_output_net_capacitance";',
-                        'variable_1 : "total_output_net_capacitance";\n        variable_2 : '
-                        '"input_net_transition";'),                 # indices swapped
-    lambda s: s.replace("rise_capacitance_range (0.0017, 0.0019);",
-                        "rise_capacitance_range (0.0017);"),
-    lambda s: s.replace('index_1 ("5, 12");', 'index_1 ("12, 5");', 1),
-    lambda s: "\x00\x01 not a liberty",
+@pytest.mark.parametrize("garble,msg", [
+    # Deliberate test bugs in copies of mini.lib: the verdict names the file and
+    # the line, or the cell, pin, arc and table at fault
+    (lambda s: s[: len(s) // 2], "Liberty not parsed by liberty-parser: {p}: "
+     "ExceptionWithLineNum: Error on line 55"),                       # cut short
+    (lambda s: s.replace('values ("20, 27"', 'values ("20, x27"'),
+     "garbled.lib cell qc12t__inv_1 pin Y timing(A) cell_rise values: not a number: 'x27'"),
+    (lambda s: s.replace('values ("20, 27", \\\n                            "24, 31")',
+                         'values ("20, 27")'),                       # a row missing
+     "garbled.lib cell qc12t__inv_1 pin Y timing(A) cell_rise: values are 1 x [2], "
+     "indices 2 x 2"),
+    (lambda s: s.replace('time_unit : "1ns"', 'time_unit : "1 fortnight"'),
+     'garbled.lib time_unit: unit "1 fortnight" not understood'),
+    (lambda s: s.replace('variable_1 : "input_net_transition";\n        variable_2 : '
+                         '"total_output_net_capacitance";',
+                         'variable_1 : "total_output_net_capacitance";\n        variable_2 : '
+                         '"input_net_transition";'),                 # indices swapped
+     "garbled.lib cell qc12t__inv_1 pin Y timing(A) cell_rise: template del_2x2 has variables "
+     "('total_output_net_capacitance', 'input_net_transition')"),
+    (lambda s: s.replace("rise_capacitance_range (0.0017, 0.0019);",
+                         "rise_capacitance_range (0.0017);"),
+     "garbled.lib cell qc12t__inv_1 pin A rise_capacitance_range: (min, max) expected, "
+     "got [0.0017]"),
+    (lambda s: s.replace('index_1 ("5, 12");', 'index_1 ("12, 5");', 1),
+     "garbled.lib cell qc12t__inv_1 pin Y timing(A) cell_rise: index_1 not positive and "
+     "increasing: [12.0, 5.0]"),
+    (lambda s: "\x00\x01 not a liberty", "Liberty not parsed by liberty-parser: {p}: "),
 ], ids=["truncated", "word_in_table", "row_missing", "unit", "template_variables",
         "range_one_value", "index_decreasing", "binary"])
-def test_liberty_garbled_fails(tmp_path, garble):
+def test_liberty_garbled_fails(tmp_path, garble, msg):
     text = (FIX / "mini.lib").read_text()
     bad = garble(text)
     assert bad != text
     p = tmp_path / "garbled.lib"
     p.write_text(bad)
-    with pytest.raises(BenchError):
+    with pytest.raises(BenchError) as e:
         libread.read(p)
+    assert msg.format(p=p) in str(e.value), str(e.value)
 
 
 # ----------------------------------------------------------- datasheet reader
@@ -440,32 +456,38 @@ def test_datasheet_row_missing_fails_the_gate_lookup(tmp_path):
 
 
 @pytest.mark.fault("bench", "input_garbled")
-@pytest.mark.parametrize("old,new", [
-    ("| 76.370 |", "| 76.3x0 |"),                                  # unparsable number
-    ("| 1.093 | 2.161 | R2 |", "| 1.093 | R2 |"),                    # a column missing
+@pytest.mark.parametrize("old,new,msg", [
+    # the verdict names the file, the line and the column or row at fault
+    ("| 76.370 |", "| 76.3x0 |", ":11 delay: not a number: '76.3x0'"),
+    ("| 1.093 | 2.161 | R2 |", "| 1.093 | R2 |", ":11: 7 columns, the header has 8"),
     ("| energy (fJ) | leakage (pW) | run |\n|---|---|---|---|---|---|---|---|\n| c2",
-     "| energy (fJ) | leakage (pW) | run |\n| c2"),                    # separator missing
-    ("| delay (ns) |", "| delay (us) |"),                             # header changed
+     "| energy (fJ) | leakage (pW) | run |\n| c2", ":9: separator row missing or malformed"),
+    ("| delay (ns) |", "| delay (us) |",
+     ":8: table header ['cell', 'corner', 'area (um^2)', 'Vmin (V)', 'delay (us)'"),
     ("| energy (fJ) | leakage (pW) | run |\n|---|---|---|---|---|---|---|---|\n| c2",
-     "| leakage (pW) | run |\n|---|---|---|---|---|---|---|---|\n| c2"),  # header column gone
-    ("| 0.12 |", "| low |"),                                         # Vmin garbled
-    ("| 1.971 |", "| nan |"),                                        # not finite
-    ("| 5.630 |", "|  |"),                                           # empty number
+     "| leakage (pW) | run |\n|---|---|---|---|---|---|---|---|\n| c2",
+     ":8: table header ['cell', 'corner', 'area (um^2)', 'Vmin (V)', 'delay (ns)', "
+     "'leakage (pW)', 'run'] is not"),
+    ("| 0.12 |", "| low |", ":11 Vmin: not a number: 'low'"),
+    ("| 1.971 |", "| nan |", ":10 energy: not a number: 'nan'"),
+    ("| 5.630 |", "|  |", ":11 area: not a number: ''"),
 ], ids=["word", "column_missing", "separator_missing", "header", "header_column_missing",
         "vmin", "nan", "empty"])
-def test_datasheet_garbled_fails(tmp_path, old, new):
+def test_datasheet_garbled_fails(tmp_path, old, new, msg):
     text = (FIX / "datasheet_ok.md").read_text()
     assert old in text
     p = tmp_path / "datasheet.md"
     p.write_text(text.replace(old, new, 1))
-    with pytest.raises(BenchError):
+    with pytest.raises(BenchError) as e:
         dsread.parse_markdown(p)
+    assert str(e.value).startswith(f"{p}{msg}"), str(e.value)
 
 
 @pytest.mark.fault("bench", "input_missing")
 def test_datasheet_missing_fails(tmp_path):
-    with pytest.raises(BenchError, match="missing"):
+    with pytest.raises(BenchError) as e:
         dsread.parse_markdown(tmp_path / "datasheet.md")
+    assert str(e.value) == f"datasheet missing: {tmp_path / 'datasheet.md'}"
 
 
 def test_datasheet_row_twice_fails(tmp_path):
@@ -488,7 +510,7 @@ def test_results_reader():
         spice.parse_results(out + "dly_b = failed\n", ["dly_b"], "t")
     with pytest.raises(BenchError, match="2 times"):
         spice.parse_results(out + "p_vdd = 0.5\n", ["p_vdd"], "t")
-    with pytest.raises(BenchError):
+    with pytest.raises(BenchError, match="dly_a"):
         spice.parse_results("dly_a = nan\n", ["dly_a"], "t")
 
 
@@ -601,6 +623,61 @@ def test_tolerance_limit_both_sides(kind, sign):
     past = compare.Result()
     past.value("c", "x", bench * (1 + sign * (tol + step)), bench, "s", kind)
     assert not past.passed
+    (m,) = past.misses
+    assert m.startswith("c: x: ") and f"{sign * (tol + step) * 100:+.1f} %, tolerance " \
+        f"{tol * 100:g} %)" in m, m
+
+
+# ----------------------------------------- the miss names what it looks like
+RISE, FALL = 2.0e-9, 2.5e-9         # a rise/fall pair 25 % apart (>= 2 timing tolerances)
+SWAP = (("cell_fall[3][2]", FALL, "cell_rise and cell_fall swapped (rise and fall)"),)
+
+
+@pytest.mark.parametrize("rise,fall", [(RISE, FALL), (FALL, RISE)])
+def test_miss_names_a_rise_fall_swap_both_orders(rise, fall):
+    """A cell_rise entry holding the bench's cell_fall is named a swap, in
+    either order of the pair; one tolerance step inside its own value passes."""
+    partners = (("cell_fall[3][2]", fall, "cell_rise and cell_fall swapped (rise and fall)"),)
+    r = compare.Result()
+    r.value("c", "A->Q cell_rise[3][2]", fall, rise, "s", "timing", partners)
+    (m,) = r.misses
+    assert m.startswith("c: A->Q cell_rise[3][2]: ")
+    assert f"it equals the bench's cell_fall[3][2] ({compare.fmt(fall, 's')}) within the " \
+        "tolerance: cell_rise and cell_fall swapped (rise and fall)" in m, m
+    tol = compare.TOL["timing"]
+    ok = compare.Result()
+    ok.value("c", "A->Q cell_rise[3][2]", rise * (1 + 0.99 * tol), rise, "s", "timing",
+             partners)
+    assert ok.passed
+
+
+@pytest.mark.parametrize("slot", ["min", "max"])
+@pytest.mark.parametrize("lo,hi", [(3.0e-15, 3.1e-15), (3.1e-15, 3.2e-15)])
+def test_miss_names_least_for_greatest(slot, lo, hi):
+    """The greatest value in the least slot is named max for min, the least
+    in the greatest slot min for max."""
+    r = compare.Result()
+    if slot == "min":
+        r.value("c", "pin A rise_capacitance_range min", hi, lo, "F", "capacitance",
+                (("rise_capacitance_range max", hi, "the greatest value written where the "
+                  "least belongs (max for min)"),))
+        want = "(max for min)"
+    else:
+        r.value("c", "pin A rise_capacitance_range max", lo, hi, "F", "capacitance",
+                (("rise_capacitance_range min", lo, "the least value written where the "
+                  "greatest belongs (min for max)"),))
+        want = "(min for max)"
+    (m,) = r.misses
+    assert m.startswith(f"c: pin A rise_capacitance_range {slot}: ") and want in m, m
+
+
+@pytest.mark.parametrize("factor,text", [(2.0, "a factor of 2"), (0.5, "a factor of 1/2")])
+@pytest.mark.parametrize("kind", sorted(compare.TOL))
+def test_miss_names_a_factor_of_two(kind, factor, text):
+    r = compare.Result()
+    r.value("c", "x", 2.5e-9 * factor, 2.5e-9, "s", kind, SWAP)
+    (m,) = r.misses
+    assert text in m and "swapped" not in m, m
 
 
 def test_value_missing_or_zero_fails():
@@ -624,9 +701,9 @@ def test_when_eval():
     assert compare.when_eval("A&!B&Q", env) == 1
     assert compare.when_eval("!A&!B&!Q", env) == 0
     assert compare.when_eval("(A|B)&!(B)", env) == 1
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match=r"unknown name 'C' in 'A&C'"):
         compare.when_eval("A&C", env)
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match=r"unbalanced parentheses in 'A&\(B'"):
         compare.when_eval("A&(B", env)
 
 

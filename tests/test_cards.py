@@ -97,17 +97,43 @@ def test_tap_cell_cannot_be_characterised(tmp_path):
 
 
 @pytest.mark.fault("cards", "input_garbled")
-@pytest.mark.parametrize("text", ["", "family: [c2\n", "- c2\n"])
-def test_garbled_card_is_named(tmp_path, text):
+@pytest.mark.parametrize("text,what", [
+    ("", ": not a mapping of fields"),
+    ("family: [c2\n", ": not YAML: "),
+    ("- c2\n", ": not a mapping of fields"),
+], ids=["empty", "not_yaml", "a_list"])
+def test_garbled_card_is_named(tmp_path, text, what):
     p = _write(tmp_path, text)
-    with pytest.raises(cards.CardError, match=str(p)):
+    with pytest.raises(cards.CardError) as ei:
         cards.read("c2_copy_1", p)
+    assert str(ei.value).startswith(f"{p}{what}"), str(ei.value)
+    if "YAML" in what:                # the parser's own mark: the line at fault
+        assert "line 2" in str(ei.value), str(ei.value)
+
+
+@pytest.mark.fault("cards", "input_garbled")
+def test_cards_gate_names_the_garbled_card(tmp_path, monkeypatch, capsys):
+    """python -m quorumcells.cards check on a copy of cells/ with one card
+    garbled (a deliberate test bug): exit 1, naming the file and the field;
+    the unchanged copy passes."""
+    import shutil
+    d = tmp_path / "cells"
+    shutil.copytree(config.CELLS_DIR, d, ignore=shutil.ignore_patterns("__pycache__"))
+    monkeypatch.setattr(config, "CELLS_DIR", d)
+    assert cards.main(["check"]) == 0
+    capsys.readouterr()
+    card = d / "inv_1" / "cell.yaml"
+    card.write_text(card.read_text().replace("characterise: true", "characterise: yes please"))
+    assert cards.main(["check"]) == 1
+    err = capsys.readouterr().err
+    assert f"cards: {card}: field 'characterise': true or false, not 'yes please'" in err, err
 
 
 @pytest.mark.fault("cards", "input_missing")
 def test_missing_card_is_named(tmp_path):
-    with pytest.raises(cards.CardError, match="no card"):
+    with pytest.raises(cards.CardError) as ei:
         cards.read("c2_copy_1", tmp_path / "cell.yaml")
+    assert str(ei.value) == f"{tmp_path / 'cell.yaml'}: no card (cells/<cell>/cell.yaml)"
 
 
 def test_folder_without_its_card_fails_the_make_include(tmp_path, monkeypatch):

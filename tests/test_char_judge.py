@@ -12,6 +12,8 @@ line, and one step of time is TSTEP = 1 ns (1e-6 of settle_s, 1e-4 of a
 sample spacing), well above the double-precision resolution of times near
 1 ms (about 2e-19 s).
 """
+import re
+
 import numpy as np
 import pytest
 
@@ -42,9 +44,26 @@ def settling(final: float, start: float, tau: float = SETTLE / 20):
     return t, v
 
 
+ARC = "A rise, AY 01->10"
+
+
 def verdict(t, v, level):
-    step = J.Step("A rise, AY 01->10", 0.0, TW, {"Y": level})
+    step = J.Step(ARC, 0.0, TW, {"Y": level})
     return J.judge_step(t, {"Y": v}, VDD, step, SETTLE, HOLD, LO, HI)
+
+
+def band_text(level):
+    """How the verdict names a band: its side, its fraction and its edge."""
+    frac = HI if level else LO
+    return (f"{'high' if level else 'low'} band ({'at least' if level else 'at most'} "
+            f"{frac * 100:g} % of {VDD:.4g} V, {frac * VDD:.7g} V)")
+
+
+def assert_names(v, text, *more):
+    """The failing verdict names the arc, the output and the planted fault."""
+    assert not v.ok and v.name == ARC and v.output == "Y", v
+    for x in (text,) + more:
+        assert x in v.why, (x, v.why)
 
 
 # -- §12 Vmin faults: the band -------------------------------------------------
@@ -52,13 +71,15 @@ def verdict(t, v, level):
 @pytest.mark.fault("vmin", "settle_low_plus_step")
 def test_settles_at_low_edge_plus_one_step_fails():
     t, v = settling(LO * VDD + DV, VDD)
-    assert not verdict(t, v, 0).ok
+    assert_names(verdict(t, v, 0), f"Y not in its {band_text(0)} at the end of the hold: "
+                 f"{LO * VDD + DV:.7g} V")
 
 
 @pytest.mark.fault("vmin", "settle_high_minus_step")
 def test_settles_at_high_edge_minus_one_step_fails():
     t, v = settling(HI * VDD - DV, 0.0)
-    assert not verdict(t, v, 1).ok
+    assert_names(verdict(t, v, 1), f"Y not in its {band_text(1)} at the end of the hold: "
+                 f"{HI * VDD - DV:.7g} V")
 
 
 @pytest.mark.fault("vmin", "settle_low_minus_step_passes")
@@ -80,7 +101,7 @@ def test_band_edges_themselves_are_in_band():
 
 def test_wrong_level_fails():
     t, v = settling(0.0, VDD)
-    assert not verdict(t, v, 1).ok
+    assert_names(verdict(t, v, 1), f"Y not in its {band_text(1)} at the end of the hold")
 
 
 # -- §12 Vmin faults: the hold -------------------------------------------------
@@ -93,14 +114,19 @@ def test_hold_leaving_band_for_one_sample_fails():
     v = v.copy()
     v[k] = LO * VDD + DV
     bad = verdict(t, v, 0)
-    assert not bad.ok and bad.output == "Y"
+    assert_names(bad, f"Y leaves its {band_text(0)} during the hold: {LO * VDD + DV:.7g} V "
+                 f"at the sample {t[k]:.6g} s after the window's start")
+    # the same sample one step inside the band passes
+    v[k] = LO * VDD - DV
+    assert verdict(t, v, 0).ok
 
 
 def test_hold_leaving_band_at_its_last_sample_fails():
     t, v = settling(0.0, VDD)
     v = v.copy()
     v[-1] = LO * VDD + DV
-    assert not verdict(t, v, 0).ok
+    assert_names(verdict(t, v, 0), f"Y not in its {band_text(0)} at the end of the hold: "
+                 f"{LO * VDD + DV:.7g} V")
 
 
 def test_reaching_band_one_sample_after_settle_fails_one_before_passes():
@@ -109,7 +135,8 @@ def test_reaching_band_one_sample_after_settle_fails_one_before_passes():
     late = np.where(np.arange(len(t)) >= k + 1, 0.0, VDD)
     on_time = np.where(np.arange(len(t)) >= k, 0.0, VDD)
     early = np.where(np.arange(len(t)) >= k - 1, 0.0, VDD)
-    assert not verdict(t, late, 0).ok
+    assert_names(verdict(t, late, 0), f"Y settles into its {band_text(0)} only ",
+                 f"past the settle time {SETTLE:g} s")
     assert verdict(t, on_time, 0).ok
     assert verdict(t, early, 0).ok
 
@@ -124,14 +151,14 @@ def test_glitch_inside_settle_time_passes():
 def test_window_shorter_than_settle_plus_hold_is_undecided():
     t, v = settling(0.0, VDD)
     step = J.Step("x", 0.0, TW - DT, {"Y": 0})
-    with pytest.raises(J.Undecided):
+    with pytest.raises(J.Undecided, match=r"^x: window .* s is shorter than settle \+ hold"):
         J.judge_step(t, {"Y": v}, VDD, step, SETTLE, HOLD, LO, HI)
 
 
 def test_window_without_samples_is_undecided():
     step = J.Step("x", 0.0, TW, {"Y": 0})
     t = np.array([0.0, 2 * TW])
-    with pytest.raises(J.Undecided):
+    with pytest.raises(J.Undecided, match=r"^x: 1 samples in its window$"):
         J.judge_step(t, {"Y": np.zeros(2)}, VDD, step, SETTLE, HOLD, LO, HI)
 
 
@@ -172,16 +199,17 @@ def test_stepped_vmin_is_not_the_least_passing_supply():
 
 
 def test_stepped_scan_in_the_wrong_order_is_undecided():
-    with pytest.raises(J.Undecided):
+    with pytest.raises(J.Undecided, match=r"supply points not descending: 0.3 then 0.31"):
         J.stepped_vmin([(0.30, None), (0.31, None), (0.32, "x")])
 
 
 def test_stepped_scan_failing_at_start_or_never_is_undecided():
-    with pytest.raises(J.Undecided):
+    with pytest.raises(J.Undecided, match=r"the first supply point 1.8 V already fails "
+                                          r"\(A rise\)"):
         J.stepped_vmin([(1.8, "A rise"), (1.79, None)])
-    with pytest.raises(J.Undecided):
+    with pytest.raises(J.Undecided, match=r"no failing supply down to 0.01 V"):
         J.stepped_vmin([(0.02, None), (0.01, None)])
-    with pytest.raises(J.Undecided):
+    with pytest.raises(J.Undecided, match=r"no supply point was run"):
         J.stepped_vmin([])
 
 
@@ -200,11 +228,11 @@ def test_bisection_finds_lowest_passing_grid_point(threshold):
 
 
 def test_bisection_without_bracket_is_undecided():
-    with pytest.raises(J.Undecided):
+    with pytest.raises(J.Undecided, match=r"the lower end \(grid 1\) passes"):
         J.bisect(1, 180, lambda k: True, 12)          # lower end passes
-    with pytest.raises(J.Undecided):
+    with pytest.raises(J.Undecided, match=r"the upper end \(grid 180\) fails"):
         J.bisect(1, 180, lambda k: False, 12)         # upper end fails
-    with pytest.raises(J.Undecided):
+    with pytest.raises(J.Undecided, match=r"bisection not closed after 4 runs"):
         J.bisect(1, 180, lambda k: k >= 90, 4)        # not closed within its count
 
 
@@ -213,15 +241,23 @@ def test_bisection_without_bracket_is_undecided():
 @pytest.mark.fault("vmin", "bisection_one_step_passes")
 @pytest.mark.parametrize("sign", [1, -1])
 def test_one_step_apart_agrees(sign):
-    apart, agree = J.agreement(0.21, 0.21 + sign * ALLOWED * STEP_V, STEP_V, ALLOWED)
+    b = 0.21 + sign * ALLOWED * STEP_V
+    apart, agree = J.agreement(0.21, b, STEP_V, ALLOWED)
     assert apart == ALLOWED and agree
+    assert J.agreement_verdict(0.21, b, STEP_V, ALLOWED) == (
+        f"stepped Vmin 0.21 V and bisection Vmin {b:.2f} V are {ALLOWED} step(s) of "
+        f"{STEP_V:g} V apart (allowed {ALLOWED}): agree")
 
 
 @pytest.mark.fault("vmin", "bisection_two_steps_fails")
 @pytest.mark.parametrize("sign", [1, -1])
 def test_two_steps_apart_fails(sign):
-    apart, agree = J.agreement(0.21, 0.21 + sign * (ALLOWED + 1) * STEP_V, STEP_V, ALLOWED)
+    b = 0.21 + sign * (ALLOWED + 1) * STEP_V
+    apart, agree = J.agreement(0.21, b, STEP_V, ALLOWED)
     assert apart == ALLOWED + 1 and not agree
+    assert J.agreement_verdict(0.21, b, STEP_V, ALLOWED) == (
+        f"stepped Vmin 0.21 V and bisection Vmin {b:.2f} V are {ALLOWED + 1} step(s) of "
+        f"{STEP_V:g} V apart (allowed {ALLOWED}): disagree")
 
 
 def test_supply_grid_is_exact():
@@ -537,7 +573,7 @@ def test_pwl_numbers_of_the_walk_sources():
     assert V.pwl_number("{3*0.003}") == 3 * 0.003
     assert V.pwl_number("{3*0.003+1e-09}") == 3 * 0.003 + 1e-09
     for bad in ("{w_tw*3}", "{3-1}", "{3*", "__import__('os')"):
-        with pytest.raises(ValueError):
+        with pytest.raises(ValueError, match="not a PWL number: " + re.escape(repr(bad))):
             V.pwl_number(bad)
 
 

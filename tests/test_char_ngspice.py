@@ -3,7 +3,7 @@ exits non-zero and writes no result. Few of these start the real ngspice
 (each costs a model load of a few seconds); the rest stop before it, or use
 a stand-in ngspice written into the test's tmp folder.
 
-Planted bugs live in copies of tests/fixtures/char/qc12t__inv_1.spice in
+Planted bugs live in copies of tests/cases/char/qc12t__inv_1.spice in
 tmp folders; each planting function says so in its first lines.
 """
 import json
@@ -19,9 +19,9 @@ from quorumcells.char import ngspice as S
 from quorumcells.char import vmin as V
 
 REPO = Path(__file__).resolve().parents[1]
-FIX = Path(__file__).parent / "fixtures" / "char"
+FIX = Path(__file__).parent / "cases" / "char"
 INV = FIX / "qc12t__inv_1.spice"
-EDGE = FIX / "edge_tt_025C_0v50.json"      # made by tests/fixtures/char/make_edge_fixture.py
+EDGE = FIX / "edge_tt_025C_0v50.json"      # made by tests/cases/char/make_edge_fixture.py
 CORNER = config.spec()["vmin"]["target_corner"]
 
 
@@ -71,11 +71,20 @@ def below_bin(dst: Path) -> Path:
     return dst
 
 
+GARBLED = "<<< garbled >>>"
+
+
 def garble(dst: Path) -> Path:
     """Deliberate test bug: a copy of the inv_1 netlist with its .ENDS line
     replaced by text that is no netlist line."""
-    dst.write_text(INV.read_text().replace(".ENDS", "<<< garbled >>>"))
+    dst.write_text(INV.read_text().replace(".ENDS", GARBLED))
     return dst
+
+
+def assert_garbled_line_named(cp, path: Path):
+    """The verdict names the file, the line number and the line's text."""
+    n = path.read_text().splitlines().index(GARBLED) + 1
+    assert f"{path}:{n}: not a netlist line: '{GARBLED}'" in cp.stderr, cp.stderr
 
 
 # -- no ngspice started ----------------------------------------------------------------
@@ -96,6 +105,7 @@ def test_characterise_without_ngspice_fails(tmp_path):
     cp = run_cli("quorumcells.char.characterise", char_args(INV, out, tmp_path), tmp_path,
                  {"NGSPICE": "/nonexistent/ngspice"})
     assert_named_failure(cp, "(session start)")
+    assert "tool not found: ngspice" in cp.stderr
     assert not (out / f"{CORNER}.json").exists()
 
 
@@ -104,7 +114,7 @@ def test_vmin_without_netlist_fails(tmp_path):
     cp = run_cli("quorumcells.char.vmin", vmin_args(tmp_path / "none.spice", tmp_path / "v"),
                  tmp_path)
     assert_named_failure(cp, "(netlist)")
-    assert "netlist missing" in cp.stderr
+    assert f"netlist missing: {tmp_path / 'none.spice'}" in cp.stderr
 
 
 def test_vmin_default_netlist_missing_fails(tmp_path):
@@ -120,6 +130,7 @@ def test_characterise_without_netlist_fails(tmp_path):
     cp = run_cli("quorumcells.char.characterise",
                  char_args(tmp_path / "none.spice", tmp_path / "c", tmp_path), tmp_path)
     assert_named_failure(cp, "(netlist)")
+    assert f"netlist missing: {tmp_path / 'none.spice'}" in cp.stderr
 
 
 @pytest.mark.fault("vmin", "input_garbled")
@@ -127,6 +138,7 @@ def test_vmin_garbled_netlist_fails(tmp_path):
     cp = run_cli("quorumcells.char.vmin",
                  vmin_args(garble(tmp_path / "g.spice"), tmp_path / "v"), tmp_path)
     assert_named_failure(cp, "(netlist)")
+    assert_garbled_line_named(cp, tmp_path / "g.spice")
 
 
 @pytest.mark.fault("char", "input_garbled")
@@ -134,6 +146,7 @@ def test_characterise_garbled_netlist_fails(tmp_path):
     cp = run_cli("quorumcells.char.characterise",
                  char_args(garble(tmp_path / "g.spice"), tmp_path / "c", tmp_path), tmp_path)
     assert_named_failure(cp, "(netlist)")
+    assert_garbled_line_named(cp, tmp_path / "g.spice")
 
 
 @pytest.mark.parametrize("how,text", [("missing", "edge shape missing"),
@@ -177,10 +190,16 @@ def test_vmin_exits_nonzero_when_searches_disagree(tmp_path, monkeypatch, capsys
                      "steps_apart": apart, "agree": agree, "target_v": 0.5,
                      "meets_target": True, "run": {"ngspice_sessions": 2}}, agree)
         return run
-    monkeypatch.setattr(V, "run", fake_run(2))
+    allowed = int(config.spec()["vmin"]["bisection_agreement_steps"])
+    monkeypatch.setattr(V, "run", fake_run(allowed + 1))
     assert V.main(vmin_args(INV, tmp_path / "v")) == 1
-    monkeypatch.setattr(V, "run", fake_run(1))
+    err = capsys.readouterr().err
+    assert (f"vmin: FAILED: inv_1 @ {CORNER}: stepped Vmin 0.21 V and bisection Vmin "
+            f"{0.21 + (allowed + 1) * step:.2f} V are {allowed + 1} step(s) of {step:g} V apart "
+            f"(allowed {allowed}): disagree") in err, err
+    monkeypatch.setattr(V, "run", fake_run(allowed))
     assert V.main(vmin_args(INV, tmp_path / "v")) == 0
+    assert "FAILED" not in capsys.readouterr().err
 
 
 # -- a stand-in ngspice (no models) -------------------------------------------------------
@@ -273,6 +292,30 @@ def test_edges_without_driver_netlist_fails(tmp_path):
                                             str(tmp_path / "none.spice"), "--out", str(out)],
                  tmp_path)
     assert cp.returncode != 0 and f"inv_1 @ {CORNER}, arc (netlist)" in cp.stderr, cp.stderr
+    assert f"netlist missing: {tmp_path / 'none.spice'}" in cp.stderr
+    assert not out.exists()
+
+
+@pytest.mark.fault("edges", "input_garbled")
+def test_edges_garbled_driver_netlist_fails_naming_the_line(tmp_path):
+    out = tmp_path / "e.json"
+    bad = garble(tmp_path / "g.spice")
+    cp = run_cli("quorumcells.char.edges", ["--corner", CORNER, "--driver", str(bad),
+                                            "--out", str(out)], tmp_path)
+    assert cp.returncode != 0 and f"inv_1 @ {CORNER}, arc (netlist)" in cp.stderr, cp.stderr
+    assert_garbled_line_named(cp, bad)
+    assert not out.exists()
+
+
+@pytest.mark.fault("edges", "tool_missing")
+def test_edges_without_ngspice_fails(tmp_path):
+    out = tmp_path / "e.json"
+    cp = run_cli("quorumcells.char.edges", ["--corner", CORNER, "--driver", str(INV),
+                                            "--out", str(out)], tmp_path,
+                 {"NGSPICE": "/nonexistent/ngspice"})
+    assert cp.returncode != 0 and f"inv_1 @ {CORNER}, arc (session start)" in cp.stderr, \
+        cp.stderr
+    assert "tool not found: ngspice" in cp.stderr
     assert not out.exists()
 
 
@@ -298,7 +341,7 @@ def test_cell_that_cannot_hold_a_state_fails_naming_it(tmp_path):
 
 def test_edge_shape_run_gives_the_fixture(tmp_path):
     """The edge chain of the fixture's inv_1 at the target corner, run now,
-    gives the fixture's shape (tests/fixtures/char/make_edge_fixture.py made
+    gives the fixture's shape (tests/cases/char/make_edge_fixture.py made
     it by the same command): levels, taus and 10-90 % times."""
     out = tmp_path / "e.json"
     cp = run_cli("quorumcells.char.edges", ["--corner", CORNER, "--driver", str(INV),

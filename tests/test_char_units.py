@@ -26,7 +26,7 @@ from quorumcells.char.rawfile import read_raw
 
 C2, INVERTER = FAMILIES["c2"], FAMILIES["inv"]
 
-FIX = Path(__file__).parent / "fixtures" / "char"
+FIX = Path(__file__).parent / "cases" / "char"
 INV = FIX / "qc12t__inv_1.spice"
 
 
@@ -65,7 +65,7 @@ def test_c2_timing_arcs_side_inputs():
 
 
 def test_unknown_cell_family_fails():
-    with pytest.raises(C.UnknownCell):
+    with pytest.raises(C.UnknownCell, match=r"nokit_cell_1/cell.yaml: no card"):
         C.function_of("nokit_cell_1")
 
 
@@ -117,9 +117,9 @@ def test_mean_is_not_an_extreme(xs):
 
 
 def test_mean_and_range_of_nothing_fail():
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="mean of nothing"):
         M.mean([])
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="range of nothing"):
         M.value_range([])
 
 
@@ -176,7 +176,7 @@ def test_datasheet_figures_are_means_over_switching_arcs(order):
 
 
 def test_datasheet_without_switching_arc_fails():
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="no arc moves an output"):
         CH.datasheet_figures([{"out": {}}])
 
 
@@ -429,24 +429,31 @@ def test_fixture_netlist_reads():
 
 
 def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(N.NetlistError, match="missing"):
+    with pytest.raises(N.NetlistError) as ei:
         N.read_subckt(tmp_path / "none.spice", "qc12t__inv_1")
+    assert str(ei.value) == f"netlist missing: {tmp_path / 'none.spice'}"
 
 
-@pytest.mark.parametrize("garble", [
-    lambda t: t.replace(".ENDS", ""),                              # block never ends
-    lambda t: t.replace("qc12t__inv_1 A Y", "qc12t__inv_2 A Y"),   # wrong name
-    lambda t: t.replace("xmn Y A", "%%% Y A"),                     # not a netlist line
-    lambda t: t.replace("sky130_fd_pr__pfet_01v8", "nokit_pfet"),  # calls nothing known
-    lambda t: t.replace("0.05f", "zero"),                          # value unreadable
-    lambda t: "\n".join(ln for ln in t.splitlines() if not ln.startswith("x")),  # no devices
-    lambda t: t[: len(t) // 2],                                    # cut in half
-])
-def test_garbled_netlist_fails(tmp_path, garble):
+@pytest.mark.parametrize("garble,msg", [
+    # Deliberate test bugs, each in a copy: the verdict names the file, and the
+    # line (by number and text) or the subcircuit at fault
+    (lambda t: t.replace(".ENDS", ""), ": .subckt qc12t__inv_1 has no .ends"),
+    (lambda t: t.replace("qc12t__inv_1 A Y", "qc12t__inv_2 A Y"),
+     ": no .subckt qc12t__inv_1 (found: qc12t__inv_2)"),
+    (lambda t: t.replace("xmn Y A", "%%% Y A"), ":7: not a netlist line: '%%% Y A VGND"),
+    (lambda t: t.replace("sky130_fd_pr__pfet_01v8", "nokit_pfet"),
+     ":8: calls 'nokit_pfet', neither a subcircuit of the file nor a kit device"),
+    (lambda t: t.replace("0.05f", "zero"), ":9: unreadable value in 'C0 Y VGND zero'"),
+    (lambda t: "\n".join(ln for ln in t.splitlines() if not ln.startswith("x")),
+     ": .subckt qc12t__inv_1 has no transistor"),
+    (lambda t: t[: t.index("xmp")], ": .subckt qc12t__inv_1 has no .ends"),   # cut short
+], ids=["no_ends", "wrong_name", "not_a_line", "unknown_call", "value", "no_devices", "cut"])
+def test_garbled_netlist_fails(tmp_path, garble, msg):
     p = tmp_path / "g.spice"
     p.write_text(garble(INV.read_text()))
-    with pytest.raises(N.NetlistError):
+    with pytest.raises(N.NetlistError) as ei:
         N.read_subckt(p, "qc12t__inv_1")
+    assert f"{p}{msg}" in str(ei.value), str(ei.value)
 
 
 def test_instance_needs_every_port():
@@ -561,7 +568,7 @@ def test_raw_file_reads(tmp_path):
 
 
 def test_truncated_raw_file_fails(tmp_path):
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="29 data bytes, 32 expected"):
         read_raw(_raw(tmp_path, ["time", "v(y)"], [(0.0, 0.5), (1e-9, 0.25)], cut=3))
 
 

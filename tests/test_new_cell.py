@@ -96,10 +96,10 @@ def test_a_copy_of_the_c2_goes_through_the_pipeline_from_its_three_files(tmp_pat
     for k in corners:
         ch = _verdict(build / NEW / "char" / f"{k}.json")
         assert ch["cell"] == NEW and ch["corner"] == k
-        lib = (repo / "lib" / f"qc12t__{k}.lib").read_text()
+        lib = (repo / "build" / "lib" / f"qc12t__{k}.lib").read_text()
         assert f'cell ("qc12t__{NEW}")' in lib
     for view in ("qc12t.lef", "qc12t.v", "qc12t.cdl"):
-        assert f"qc12t__{NEW}" in (repo / "lib" / view).read_text()
+        assert f"qc12t__{NEW}" in (repo / "build" / "lib" / view).read_text()
     # the independent bench at the target corner, from the card's point, against
     # the Liberty and the datasheet rows the datasheet writer makes of the
     # copy's results (the copy's build has no kit comparison, so no whole
@@ -111,7 +111,7 @@ def test_a_copy_of_the_c2_goes_through_the_pipeline_from_its_three_files(tmp_pat
     env = dict(os.environ, QC_SHARED=str(config.shared_dir()), PYTHONPATH=str(repo))
     env.pop("QC_BUILD", None)
     r = subprocess.run([str(config.REPO / ".venv" / "py" / "bin" / "python"), "-m", "bench",
-                        f"lib/qc12t__{target}.lib", "--corner", target, "--datasheet", str(ds),
+                        f"build/lib/qc12t__{target}.lib", "--corner", target, "--datasheet", str(ds),
                         "--report", str(tmp_path / "bench.txt"), "--jobs", "2"], cwd=repo,
                        env=env, capture_output=True, text=True, timeout=MAKE_GUARD_S)
     report = (tmp_path / "bench.txt").read_text() if (tmp_path / "bench.txt").is_file() else ""

@@ -1,11 +1,13 @@
 """DRC gate: planted faults (quorumcells library specification, §12), the
 gate's own failure modes, and the abutment contexts.
 
-The fault table is signoff_drc_faults.FAULTS (tests/fixtures/signoff/): one
+The fault table is signoff_drc_faults.FAULTS (tests/cases/signoff/): one
 row per planted fault with the rule each tool is meant to report, or None and
 the reason the tool has no such rule. All faults and their twins (the same
 shapes exactly at the rule) stand far apart in one GDS, which Magic and
-KLayout check once; each fault's own region must be flagged at the fault's
+KLayout check once through the gate's own check (drc.check, the body of
+`python -m quorumcells.signoff.drc`); each fault's own region must be
+flagged in the gate's verdict (drc.json, read back from disk) at the fault's
 location, with the rule named in the table, and each twin's region must be
 clean.
 """
@@ -14,17 +16,19 @@ from __future__ import annotations
 import sys
 from pathlib import Path
 
+import json
+
 import gdstk
 import pytest
 
 HERE = Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE / "fixtures" / "signoff"))
+sys.path.insert(0, str(HERE / "cases" / "signoff"))
 
 import signoff_drc_faults as DF    # noqa: E402
 import signoff_layouts as LY       # noqa: E402
 from quorumcells import config  # noqa: E402
 from quorumcells.signoff import contexts, drc  # noqa: E402
-from quorumcells.signoff.common import SignoffError  # noqa: E402
+from quorumcells.signoff.common import SignoffError, write_json  # noqa: E402
 
 TOOLS = ("magic", "klayout")
 
@@ -99,24 +103,37 @@ FAULTS: list[DF.Fault] = [
 
 # ------------------------------------------------------------ the run
 
+def verdict_errors(v: dict, tool: str) -> list[drc.Error]:
+    """The errors one tool's part of a DRC verdict lists (all of them: none
+    left off). Magic's count (`drc list count total`) is not its number of
+    error boxes; KLayout's and the boundary check's are."""
+    part = v[tool]
+    assert part["errors_left_off"] == 0, tool
+    if tool != "magic":
+        assert len(part["errors"]) == part["count"], tool
+    return [drc.Error(e["rule"], e["message"], e["cell"], tuple(e["box_um"]))
+            for e in part["errors"]]
+
+
 @pytest.fixture(scope="module")
 def faults(tmp_path_factory):
     d = tmp_path_factory.mktemp("drc_faults")
     gds = d / "faults.gds"
     regions, top = DF.build(gds, FAULTS)
-    mg = drc.run_magic_drc(gds, top, d)
-    kl = drc.run_klayout_drc(gds, top, d)
-    bd = {r.k: drc.boundary_check(gds, r.inv_name).errors + drc.boundary_check(gds, r.tap_name).errors
-          for r in regions}
-    return {"regions": regions, "magic": mg, "klayout": kl, "boundary": bd}
+    cells = {}
+    for r in regions:
+        cells[r.inv_name] = (gds, r.inv_name)
+        cells[r.tap_name] = (gds, r.tap_name)
+    v = json.loads(write_json(d / "drc.json", drc.check(gds, top, d, cells)).read_text())
+    assert v["pass"] is False
+    return {"regions": regions, "verdict": v,
+            **{t: verdict_errors(v, t) for t in TOOLS + ("boundary",)}}
 
 
 def region_errors(run, tool: str, r: DF.Region):
     if tool == "magic":
-        return [e for e in run["magic"].errors if DF.near(e.box, r.bbox, 0.0)]
-    if tool == "klayout":
-        return [e for e in run["klayout"].errors if e.cell.endswith(f"__r{r.k:02d}")]
-    return list(run["boundary"][r.k])
+        return [e for e in run["magic"] if DF.near(e.box, r.bbox, 0.0)]
+    return [e for e in run[tool] if e.cell.endswith(f"__r{r.k:02d}")]
 
 
 def at_marker(tool: str, e: drc.Error, r: DF.Region) -> bool:
@@ -199,9 +216,15 @@ UNCAUGHT = [(i, tool) for i, f in enumerate(FAULTS) for tool in TOOLS
     [pytest.param(i, t, id=f"{t}-{DF.fault_key(i, FAULTS[i])}",
                   marks=pytest.mark.fault(f"drc.{t}", FAULTS[i].fid)) for i, t in UNCAUGHT])
 def test_fault_flagged_by_tool_without_rule(faults, i, tool):
-    """The tool itself flags the planted fault (a tool without the rule cannot)."""
+    """The tool itself flags the planted fault by a rule of its layer, at the
+    planted shape (a tool without the rule cannot; another error in the
+    region is no catch)."""
+    f = FAULTS[i]
+    layer = f.fid.split(".")[0]
     bad, _ = pair(faults, i)
-    assert region_errors(faults, tool, bad), f"{tool}: {FAULTS[i].why_none}"
+    hits = [e for e in region_errors(faults, tool, bad)
+            if at_marker(tool, e, bad) and layer in (e.rule + " " + e.message).lower()]
+    assert hits, f"{tool}: {f.why_none}"
 
 
 @pytest.mark.parametrize("i", [i for i, f in enumerate(FAULTS) if f.boundary],
@@ -211,15 +234,28 @@ def test_boundary_fault_flagged_and_twin_clean(faults, i):
     bad, twin = pair(faults, i)
     errs = region_errors(faults, "boundary", bad)
     assert [e.rule for e in errs] == [f.boundary]
+    assert errs[0].message.startswith(f"shape on {f.boundary.split('.')[0]} 5.0 nm beyond "
+                                      f"the cell box")
     assert region_errors(faults, "boundary", twin) == []
 
 
 @pytest.mark.parametrize("i", range(len(FAULTS)), ids=lambda i: DF.fault_key(i, FAULTS[i]))
 def test_gate_fails_fault_passes_twin(faults, i):
     """The gate (Magic, KLayout and the boundary check together) fails on
-    every planted fault and passes its twin."""
+    every planted fault by the rule of the table, at the planted shape, and
+    passes its twin."""
+    f = FAULTS[i]
     bad, twin = pair(faults, i)
-    assert sum(len(region_errors(faults, t, bad)) for t in TOOLS + ("boundary",)) > 0
+    named = [(t, getattr(f, t)) for t in TOOLS if getattr(f, t)]
+    if f.boundary:
+        named.append(("boundary", f.boundary))
+    assert named, f"{f.fid}: no tool is meant to name it"
+    assert any(e.rule == rule and (tool == "boundary" or at_marker(tool, e, bad))
+               for tool, rule in named for e in region_errors(faults, tool, bad)), \
+        f"{f.fid}: none of {named} reported at the planted shape"
+    # and the verdict's problem lines name the rule
+    assert any(ln.startswith(f"{tool} {rule}: ") for tool, rule in named
+               for ln in faults["verdict"]["problems"])
     assert sum(len(region_errors(faults, t, twin)) for t in TOOLS + ("boundary",)) == 0
 
 
@@ -235,34 +271,70 @@ def build(tmp_path, monkeypatch):
 
 def test_gate_passes_clean_cell(build):
     assert drc.main(["tst_inv"]) == 0
-    v = __import__("json").loads((build / "cells/tst_inv/drc/drc.json").read_text())
+    v = drc_verdict(build, "tst_inv")
     assert v["pass"] is True and v["magic"]["count"] == 0 and v["klayout"]["count"] == 0
+    assert v["problems"] == [] and v["magic"]["errors"] == [] == v["klayout"]["errors"]
     assert v["context"]["row"] == ["tap_1:R0", "tst_inv:R0", "tst_inv:MY", "tap_1:R0"]
     assert v["magic"]["seconds"] > 0 and v["klayout"]["seconds"] > 0
 
 
-def test_gate_fails_planted_fault(build):
-    def narrow_li1(c):
-        # deliberate test bug: an li1 bar 5 nm narrower than li.1
-        LY.rect(c, "li1", 1.8, 2.4, 1.8 + config.rule("li1_width") - DF.STEP, 3.4)
-    LY.write_cell(build, "tst_bad", "inv", sites=5, mutate=narrow_li1)
-    assert drc.main(["tst_bad"]) == 1
-    v = __import__("json").loads((build / "cells/tst_bad/drc/drc.json").read_text())
+def drc_verdict(build: Path, cell: str) -> dict:
+    return json.loads((build / "cells" / cell / "drc" / "drc.json").read_text())
+
+
+def fails_cli(build: Path, cell: str = "tst_inv") -> dict:
+    """The gate as the build runs it: exit code 1 and the verdict it wrote."""
+    assert drc.main([cell]) == 1
+    v = drc_verdict(build, cell)
     assert v["pass"] is False
+    return v
+
+
+@pytest.mark.parametrize("past", [True, False], ids=["5nm-under-fails", "at-rule-passes"])
+def test_gate_fails_planted_fault(build, past):
+    """An li1 bar 5 nm under li.1 fails the gate, named by both tools at the
+    bar; the same bar at the rule passes."""
+    x0, y0, y1 = 1.8, 2.4, 3.4
+    w = config.rule("li1_width") - (DF.STEP if past else 0.0)
+
+    def narrow_li1(c):
+        # deliberate test bug when past: an li1 bar 5 nm narrower than li.1
+        LY.rect(c, "li1", x0, y0, x0 + w, y1)
+    LY.write_cell(build, "tst_bad", "inv", sites=5, mutate=narrow_li1)
+    if not past:
+        assert drc.main(["tst_bad"]) == 0, drc_verdict(build, "tst_bad")["summary"]
+        return
+    v = fails_cli(build, "tst_bad")
     assert v["magic"]["by_rule"].get("li.1", 0) > 0 and v["klayout"]["by_rule"].get("li.1", 0) > 0
+    assert set(v["magic"]["by_rule"]) == {"li.1"} and set(v["klayout"]["by_rule"]) == {"li.1"}
+    assert any(ln.startswith("magic li.1: ") for ln in v["problems"])
+    assert any(ln.startswith("klayout li.1: ") for ln in v["problems"])
+    bar = (x0, y0, x0 + w, y1)
+    # KLayout: in the cell's own coordinates; Magic: in the context's (the
+    # cell R0 right of the tap, then MY, and the MX row above)
+    assert any(e["rule"] == "li.1" and e["cell"] == "qc12t__tst_bad"
+               and DF.near(tuple(e["box_um"]), bar, 0.01) for e in v["klayout"]["errors"])
+    wt = 0.46
+    placed = [DF.transform(bar, wt, 2.3, o) for o in ("R0", "MX")] + \
+             [DF.transform(bar, wt + 2.3, 2.3, o) for o in ("MY", "R180")]
+    for b in placed:
+        assert any(e["rule"] == "li.1" and DF.near(tuple(e["box_um"]), b, 0.01)
+                   for e in v["magic"]["errors"]), b
 
 
 @pytest.mark.fault("drc", "input_missing")
 def test_input_missing(build):
-    (build / "cells/tst_inv/qc12t__tst_inv.gds").unlink()
-    assert drc.main(["tst_inv"]) == 1
-    (build / "cells/tst_inv/qc12t__tst_inv.gds").write_bytes(b"")
-    assert drc.main(["tst_inv"]) == 1
+    g = build / "cells/tst_inv/qc12t__tst_inv.gds"
+    g.unlink()
+    assert fails_cli(build)["error"] == f"SignoffError: GDS missing: {g}"
+    g.write_bytes(b"")
+    assert fails_cli(build)["error"] == f"SignoffError: GDS is empty: {g}"
 
 
 def test_tap_missing(build):
-    (build / "cells/tap_1/qc12t__tap_1.gds").unlink()
-    assert drc.main(["tst_inv"]) == 1
+    g = build / "cells/tap_1/qc12t__tap_1.gds"
+    g.unlink()
+    assert fails_cli(build)["error"] == f"SignoffError: GDS missing: {g}"
 
 
 @pytest.mark.fault("drc", "input_garbled")
@@ -270,16 +342,57 @@ def test_input_garbled(build):
     g = build / "cells/tst_inv/qc12t__tst_inv.gds"
     data = g.read_bytes()
     g.write_bytes(data[: len(data) // 2])          # deliberate test bug: GDS cut in half
-    assert drc.main(["tst_inv"]) == 1
+    assert fails_cli(build)["error"].startswith(f"SignoffError: cannot read GDS {g}: ")
 
 
 @pytest.mark.fault("drc", "tool_missing")
 @pytest.mark.parametrize("var", ["MAGIC", "KLAYOUT"])
 def test_tool_missing(build, monkeypatch, var):
     monkeypatch.setenv(var, str(build / "no" / "such" / "tool"))
-    assert drc.main(["tst_inv"]) == 1
-    v = __import__("json").loads((build / "cells/tst_inv/drc/drc.json").read_text())
-    assert v["pass"] is False and "ToolMissing" in v["error"]
+    v = fails_cli(build)
+    assert v["error"].startswith(f"ToolMissing: tool not found: {var.lower()} ")
+    assert str(build / "no" / "such" / "tool") in v["error"] and f"set {var}" in v["error"]
+
+
+# ------------------------------------------- the library row (--library)
+
+@pytest.fixture
+def library(build, monkeypatch):
+    """A two-cell library (tap_1 and the test inverter) for `drc --library`."""
+    from quorumcells import cards
+    monkeypatch.setattr(cards, "cells", lambda: ["tap_1", "tst_inv"])
+    return build
+
+
+def library_fails(build: Path) -> dict:
+    assert drc.main(["--library"]) == 1
+    v = json.loads((build / "library" / "drc" / "drc.json").read_text())
+    assert v["pass"] is False
+    return v
+
+
+@pytest.mark.fault("library_drc", "input_missing")
+def test_library_input_missing(library):
+    g = library / "cells/tst_inv/qc12t__tst_inv.gds"
+    g.unlink()
+    assert library_fails(library)["error"] == f"SignoffError: GDS missing: {g}"
+
+
+@pytest.mark.fault("library_drc", "input_garbled")
+def test_library_input_garbled(library):
+    g = library / "cells/tst_inv/qc12t__tst_inv.gds"
+    data = g.read_bytes()
+    g.write_bytes(data[: len(data) // 2])          # deliberate test bug: GDS cut in half
+    assert library_fails(library)["error"].startswith(f"SignoffError: cannot read GDS {g}: ")
+
+
+@pytest.mark.fault("library_drc", "tool_missing")
+@pytest.mark.parametrize("var", ["MAGIC", "KLAYOUT"])
+def test_library_tool_missing(library, monkeypatch, var):
+    monkeypatch.setenv(var, str(library / "no" / "such" / "tool"))
+    v = library_fails(library)
+    assert v["error"].startswith(f"ToolMissing: tool not found: {var.lower()} ")
+    assert f"set {var}" in v["error"]
 
 
 def _fake_tool(path: Path, body: str) -> Path:
@@ -297,13 +410,15 @@ def test_klayout_report_garbled(build, monkeypatch):
     fake = _fake_tool(build / "klayout", f'for a in "$@"; do case "$a" in report=*) '
                                          f'cp {src} "${{a#report=}}";; esac; done')
     monkeypatch.setenv("KLAYOUT", str(fake))
-    assert drc.main(["tst_inv"]) == 1
+    report = build / "cells/tst_inv/drc/klayout.lyrdb"
+    assert fails_cli(build)["error"].startswith(
+        f"SignoffError: KLayout report not readable: {report}: ")
 
 
 def test_magic_report_garbled(build, monkeypatch):
     fake = _fake_tool(build / "magic", 'echo "QC_STYLE drc(full)"; echo "QC_DONE"')
     monkeypatch.setenv("MAGIC", str(fake))
-    assert drc.main(["tst_inv"]) == 1
+    assert fails_cli(build)["error"] == "SignoffError: Magic DRC: no unit scale in the report"
 
 
 # ------------------------------------------------------------ parsers
@@ -324,17 +439,19 @@ def test_parse_magic():
     assert r.errors[0].box == (0.05, 0.1, 0.15, 0.2)
 
 
-@pytest.mark.parametrize("cut", [
-    lambda t: t.replace("QC_DONE\n", ""),                       # cut short
-    lambda t: t.replace("QC_COUNT 2\n", ""),                    # no count
-    lambda t: t.replace("QC_COUNT 2", "QC_COUNT 0"),            # count and list disagree
-    lambda t: t.replace("drc(full)", "drc(fast)"),              # wrong style
-    lambda t: t.replace("QC_ERR 10 20 30 40", "QC_ERR 10 20"),  # unparsed line
-    lambda t: "",
+@pytest.mark.parametrize("cut,named", [
+    (lambda t: t.replace("QC_DONE\n", ""), "report cut short (no QC_DONE)"),
+    (lambda t: t.replace("QC_COUNT 2\n", ""), "no count in the report"),
+    (lambda t: t.replace("QC_COUNT 2", "QC_COUNT 0"), "count 0 but 2 error boxes listed"),
+    (lambda t: t.replace("drc(full)", "drc(fast)"), "Magic DRC style is 'drc(fast)'"),
+    (lambda t: t.replace("QC_ERR 10 20 30 40", "QC_ERR 10 20"),
+     "unparsed error line 'QC_ERR 10 20 Metal1 width < 0.14um (met1.1)'"),
+    (lambda t: "", "Magic DRC style is 'unknown'"),
 ])
-def test_parse_magic_garbled(cut):
-    with pytest.raises(SignoffError):
+def test_parse_magic_garbled(cut, named):
+    with pytest.raises(SignoffError) as ei:
         drc.parse_magic(cut(MAGIC_OK), "t")
+    assert named in str(ei.value)
 
 
 def _lyrdb(tmp_path, items: str, cats=drc.KLAYOUT_NEEDS, top="t") -> Path:
@@ -368,13 +485,13 @@ def test_lyrdb_box_is_min_max(tmp_path, order):
 def test_parse_lyrdb_garbled(tmp_path):
     p = _lyrdb(tmp_path, ITEM)
     p.write_text(p.read_text()[:-40])                     # cut short
-    with pytest.raises(SignoffError):
+    with pytest.raises(SignoffError, match="KLayout report not readable: "):
         drc.parse_lyrdb(p, "t")
-    with pytest.raises(SignoffError):                     # feol/beol checks did not run
+    with pytest.raises(SignoffError, match=r"rule categories \['poly.1a'"):  # feol/beol did not run
         drc.parse_lyrdb(_lyrdb(tmp_path, "", cats=("m1.1",)), "t")
-    with pytest.raises(SignoffError):                     # another top cell
+    with pytest.raises(SignoffError, match="top cell 'other', not 't'"):      # another top cell
         drc.parse_lyrdb(_lyrdb(tmp_path, "", top="other"), "t")
-    with pytest.raises(SignoffError):
+    with pytest.raises(SignoffError, match="KLayout report missing: .*none.lyrdb"):
         drc.parse_lyrdb(tmp_path / "none.lyrdb", "t")
 
 
@@ -390,10 +507,11 @@ def test_cell_box_is_min_max():
 
 def test_cell_box_refuses_bad_boundary():
     c = gdstk.Cell("b")
-    with pytest.raises(SignoffError):
+    with pytest.raises(SignoffError, match=r"b: 0 shapes on 81/4 \(areaid.standardc\)"):
         contexts.cell_box(c)
     c.add(gdstk.rectangle((0.1, 0), (1, 4.08), **LY.L("areaid.standardc")))
-    with pytest.raises(SignoffError):
+    with pytest.raises(SignoffError,
+                       match=r"areaid.standardc starts at \(0.1, 0.0\), not \(0, 0\)"):
         contexts.cell_box(c)
 
 
@@ -422,7 +540,7 @@ def test_context_refuses_missing_subcell(build, recwarn):
         # deliberate test bug: a reference to a cell the GDS does not hold
         c.add(gdstk.Reference("no_such_cell", (0, 0)))
     LY.write_cell(build, "tst_d", "inv", mutate=dangling)
-    with pytest.raises(SignoffError):
+    with pytest.raises(SignoffError, match="references a cell not in the file: 'no_such_cell'"):
         contexts.read_cell(build / "cells/tst_d/qc12t__tst_d.gds", "qc12t__tst_d")
 
 
@@ -439,7 +557,7 @@ def test_context_refuses_two_cells_one_name(build):
     LY.rect(other, "li1", 0.5, 2.0, 0.9, 2.5)
     holder = gdstk.Cell("holder")
     holder.add(gdstk.Reference(other, (0, 0)))
-    with pytest.raises(SignoffError):
+    with pytest.raises(SignoffError, match="two different cells named shared_sub in the context"):
         contexts.merge_cells([cells["qc12t__tst_a"], holder])
 
 
@@ -464,30 +582,36 @@ def test_library_row():
     assert longest <= max(contexts.tap_spacing_um(), 2 * widths["big"]) + 1e-9
 
 
-def test_library_context_gate(build):
-    """--library on a two-cell library: clean, and every pair abutted."""
-    ctx = contexts.library_context(build / "lib.gds", ["tst_inv", "tap_1"])
-    assert ctx["cells"] == ["tap_1", "tst_inv"]
-    r = drc.check(build / "lib.gds", ctx["top"], build,
-                  {c: (build / f"cells/{c}/qc12t__{c}.gds", f"qc12t__{c}") for c in ctx["cells"]})
-    assert r["pass"] is True, r["summary"]
+def test_library_context_gate(library):
+    """--library on a two-cell library: clean, and every pair abutted (the
+    twin of the library row's failure cases)."""
+    assert drc.main(["--library"]) == 0
+    v = json.loads((library / "library" / "drc" / "drc.json").read_text())
+    assert v["pass"] is True and v["problems"] == [], v["summary"]
+    assert v["context"]["cells"] == ["tap_1", "tst_inv"]
+    nodes = [(c, o) for c in ("tap_1", "tst_inv") for o in ("R0", "MY")]
+    row = [tuple(x.split(":")) for x in v["context"]["row"]]
+    assert {(a, b) for a in nodes for b in nodes} <= contexts.pairs(row)
 
 
 def test_contexts_cli(build):
     from quorumcells.signoff import contexts as C
     assert C.main(["tst_inv"]) == 0
-    v = __import__("json").loads((build / "cells/tst_inv/contexts/contexts.json").read_text())
+    v = json.loads((build / "cells/tst_inv/contexts/contexts.json").read_text())
     assert v["pass"] is True and v["row"][1] == "tst_inv:R0"
     assert C.main(["no_such_cell"]) == 1
+    v = json.loads((build / "cells/no_such_cell/contexts/contexts.json").read_text())
+    assert v["error"] == ("SignoffError: GDS missing: "
+                          f"{build / 'cells/no_such_cell/qc12t__no_such_cell.gds'}")
 
 
 def test_no_errors_outside_the_regions(faults):
     """Every error lies in some region (none between regions or in the top
     cell), so that each is counted against its own fault."""
     rs = faults["regions"]
-    for e in faults["magic"].errors:
+    for e in faults["magic"]:
         assert any(DF.near(e.box, r.bbox, 0.0) for r in rs), e
-    for e in faults["klayout"].errors:
+    for e in faults["klayout"]:
         assert any(e.cell.endswith(f"__r{r.k:02d}") for r in rs), e
 
 

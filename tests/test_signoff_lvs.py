@@ -17,7 +17,7 @@ import gdstk
 import pytest
 
 HERE = Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE / "fixtures" / "signoff"))
+sys.path.insert(0, str(HERE / "cases" / "signoff"))
 
 import signoff_layouts as LY    # noqa: E402
 from quorumcells import config  # noqa: E402
@@ -76,6 +76,18 @@ def fails(cell=CELL, sch=None) -> dict:
     return ei.value.verdict
 
 
+def fails_cli(build: Path, cell=CELL) -> dict:
+    """The gate run as the build runs it: exit code 1 and the verdict it wrote."""
+    assert lvs.main([cell]) == 1
+    v = verdict(build, cell)
+    assert v["pass"] is False
+    return v
+
+
+NFET = "sky130_fd_pr__nfet_01v8_lvt"
+PFET = "sky130_fd_pr__pfet_01v8"
+
+
 # ---------------------------------------------------------------- clean
 
 def test_clean_cell_passes(build):
@@ -127,6 +139,14 @@ def test_tolerance_edge(build, prop, base, side):
         return schematic(build, text.replace(old, new), f"{prop}_{v}.cdl")
     v = fails(CELL, cdl(past))
     assert v["netgen"]["property_errors"] and v["netgen"]["unique_match"]
+    # the verdict names the property, the device and both values
+    (pm,) = v["faults"]["property_mismatches"]
+    assert (pm["property"], pm["model"]) == (prop, NFET)
+    assert pm["layout_device"].startswith(NFET + ":") and pm["schematic_device"] == f"{NFET}:mn"
+    assert float(pm["layout"]) == base and float(pm["schematic"]) == pytest.approx(past, abs=1e-9)
+    assert pm["delta_pct"] >= pm["cutoff_pct"]        # netgen prints both rounded
+    assert f"property {prop} of {NFET}" in v["summary"]
+    assert f"schematic {pm['schematic']}" in v["summary"]
     assert lvs.lvs(CELL, cdl(inside))["pass"] is True
 
 
@@ -139,7 +159,11 @@ def test_ports_swapped_in_subckt_line(build):
     text = p["cdl"].read_text().replace(f".SUBCKT {TOP} A Y ", f".SUBCKT {TOP} Y A ")
     v = fails(CELL, schematic(build, text))
     assert v["netgen"]["unique_match"] is True          # netgen matches pins by name
-    assert any("port order" in x for x in v["problems"])
+    assert v["faults"]["ports_out_of_order"] == [
+        {"position": 1, "layout": "A", "schematic": "Y"},
+        {"position": 2, "layout": "Y", "schematic": "A"}]
+    assert "port order at position 1: layout A, schematic Y" in v["summary"]
+    assert "port order at position 2: layout Y, schematic A" in v["summary"]
 
 
 def test_layout_port_order_follows_pins_not_cdl(build):
@@ -148,6 +172,7 @@ def test_layout_port_order_follows_pins_not_cdl(build):
     make(build, ports=["Y", "A", "VPWR", "VGND", "VPB", "VNB"])
     v = fails()
     assert v["ports"]["layout"][:2] == ["Y", "A"]
+    assert "port order at position 1: layout Y, schematic A" in v["summary"]
 
 
 # ------------------------------------------------------------ devices
@@ -169,8 +194,12 @@ def test_device_missing(build):
         assert _remove(c, "diff", (0.3, 2.7, 1.1, 3.8)) == 1
         assert _remove(c, "licon1", (0.3, 2.7, 1.1, 3.8)) == 4
     make(build, no_pfet)
-    v = fails()
+    v = fails_cli(build)
     assert not v["netgen"]["unique_match"]
+    assert v["faults"]["devices_missing"] == [
+        {"model": PFET, "count": 1, "schematic_devices": [f"{PFET}:mp"]}]
+    assert v["faults"]["devices_extra"] == [] and v["faults"]["model_mismatches"] == []
+    assert f"device missing from the layout: 1 x {PFET} (schematic {PFET}:mp)" in v["summary"]
 
 
 @pytest.mark.fault("lvs", "device_extra")
@@ -180,9 +209,14 @@ def test_device_extra(build):
         LY.rect(c, "diff", 1.75, 0.34, 2.47, 0.76)
         LY.rect(c, "poly", 2.035, 0.21, 2.185, 0.89)
     make(build, one_more, sites=6)
-    v = fails()
+    v = fails_cli(build)
     assert not v["netgen"]["unique_match"]
     assert v["netgen"]["json"]["devices"][0] != v["netgen"]["json"]["devices"][1]
+    (ex,) = v["faults"]["devices_extra"]
+    assert (ex["model"], ex["count"], len(ex["layout_devices"])) == (NFET, 1, 1)
+    assert v["faults"]["devices_missing"] == []
+    assert f"extra device in the layout: 1 x {NFET} (layout {ex['layout_devices'][0]})" \
+        in v["summary"]
 
 
 @pytest.mark.fault("lvs", "nets_shorted")
@@ -191,8 +225,12 @@ def test_nets_shorted(build):
         # deliberate test bug: li1 joining the A pad to the Y column
         LY.rect(c, "li1", 0.6, 1.2, 0.85, 1.37)
     make(build, bridge)
-    v = fails()
+    v = fails_cli(build)
     assert not v["netgen"]["unique_match"]
+    assert v["faults"]["shorted_ports"] == [["A", "Y"]]
+    assert v["faults"]["shorted_nets"] == [{"layout_net": "Y", "schematic_nets": ["A", "Y"]}]
+    assert "ports shorted in the layout: A and Y are one net" in v["summary"]
+    assert "layout net Y joins schematic nets A and Y" in v["summary"]
 
 
 @pytest.mark.fault("lvs", "wrong_vt_nfet")
@@ -201,9 +239,15 @@ def test_wrong_vt_in_layout(build):
         # deliberate test bug: the lvtn band left out, the nfet is an nfet_01v8
         assert _remove(c, "lvtn", (-1, -1, 9, 9)) == 1
     make(build, no_lvtn)
-    v = fails()
+    v = fails_cli(build)
     assert not v["netgen"]["unique_match"]
     assert "sky130_fd_pr__nfet_01v8 " in (build / "cells" / CELL / "lvs" / f"{TOP}.spice").read_text()
+    (mm,) = v["faults"]["model_mismatches"]
+    assert (mm["layout_model"], mm["schematic_model"]) == ("sky130_fd_pr__nfet_01v8", NFET)
+    assert mm["schematic_device"] == f"{NFET}:mn"
+    assert v["faults"]["devices_missing"] == v["faults"]["devices_extra"] == []
+    assert f"device model: layout sky130_fd_pr__nfet_01v8 ({mm['layout_device']}) where the " \
+           f"schematic has {NFET} ({NFET}:mn)" in v["summary"]
 
 
 @pytest.mark.fault("lvs", "wrong_vt_nfet")
@@ -213,6 +257,11 @@ def test_wrong_vt_in_schematic(build):
     text = p["cdl"].read_text().replace("nfet_01v8_lvt", "nfet_01v8")
     v = fails(CELL, schematic(build, text))
     assert not v["netgen"]["unique_match"]
+    (mm,) = v["faults"]["model_mismatches"]
+    assert (mm["layout_model"], mm["schematic_model"]) == (NFET, "sky130_fd_pr__nfet_01v8")
+    assert mm["schematic_device"] == "sky130_fd_pr__nfet_01v8:mn"
+    assert f"device model: layout {NFET} ({mm['layout_device']}) where the " \
+           f"schematic has sky130_fd_pr__nfet_01v8 (sky130_fd_pr__nfet_01v8:mn)" in v["summary"]
 
 
 # ------------------------------------------------- the device-less cell
@@ -237,7 +286,7 @@ def test_tap_without_ntap_fails(build):
         assert _remove(c, "licon1", (0, 3.0, 0.5, 3.9)) == 1
     make(build, no_ntap, cell=TAP, kind="tap")
     v = fails(TAP)
-    assert any("VPB and VPWR are not one net" in x for x in v["problems"])
+    assert "VPB and VPWR are not one net" in v["problems"]
 
 
 def test_tap_with_stray_net_fails(build):
@@ -246,7 +295,8 @@ def test_tap_with_stray_net_fails(build):
         LY.rect(c, "li1", 0.1, 1.5, 0.36, 2.0)
     make(build, stray, cell=TAP, kind="tap")
     v = fails(TAP)
-    assert any("no port" in x or "not one of" in x for x in v["problems"])
+    stray = [x for x in v["problems"] if "holds names that are no port" in x]
+    assert len(stray) == 1 and stray[0].startswith("net [")
 
 
 def test_tap_port_order_checked(build):
@@ -254,14 +304,15 @@ def test_tap_port_order_checked(build):
     # deliberate test bug: VPWR and VGND swapped in a CDL copy
     text = LY.cdl_text(config.full_name(TAP), "tap").replace("VPWR VGND", "VGND VPWR")
     v = fails(TAP, schematic(build, text))
-    assert any("port order" in x for x in v["problems"])
+    assert (f"port order {LY.PORTS['tap']} != schematic ['VGND', 'VPWR', 'VPB', 'VNB']"
+            in v["problems"])
 
 
 def test_devices_in_a_cell_without_devices_fail(build):
     make(build)
     # a schematic without devices for a layout with two
     v = fails(CELL, schematic(build, f"* no devices\n.SUBCKT {TOP} A Y VPWR VGND VPB VNB\n.ENDS\n"))
-    assert any("devices extracted" in x for x in v["problems"])
+    assert "2 devices extracted in a cell without devices" in v["problems"]
 
 
 # ------------------------------------------------------ every gate
@@ -270,27 +321,36 @@ def test_devices_in_a_cell_without_devices_fail(build):
 @pytest.mark.parametrize("what", ["mag", "cdl"])
 def test_input_missing(build, what):
     p = make(build)
-    (p["dir"] / f"{TOP}.{what}").unlink()
-    assert lvs.main([CELL]) == 1
-    assert verdict(build)["pass"] is False
+    f = p["dir"] / f"{TOP}.{what}"
+    f.unlink()
+    v = fails_cli(build)
+    # the verdict names the missing file
+    assert v["error"] == (f"SignoffError: {'.mag' if what == 'mag' else 'netlist'} missing: "
+                          f"{f.resolve()}")
 
 
 @pytest.mark.fault("lvs", "input_garbled")
 @pytest.mark.parametrize("what", ["mag", "cdl", "cdl-no-ends", "cdl-binary"])
 def test_input_garbled(build, what):
     p = make(build)
+    # deliberate test bugs in copies of the inputs
     if what == "mag":
         f = p["dir"] / f"{TOP}.mag"
         t = f.read_text()
-        f.write_text(t[: len(t) // 2])         # deliberate test bug: .mag cut in half
+        f.write_text(t[: len(t) // 2])         # .mag cut in half
+        want = f"{f.resolve()}: no '<< end >>' at its end: file cut short"
     elif what == "cdl":
         t = p["cdl"].read_text()
-        p["cdl"].write_text(t[: len(t) // 2])
+        p["cdl"].write_text(t[: len(t) // 2])  # CDL cut in half
+        want = f"{p['cdl'].resolve()}: .subckt {TOP} not closed by .ends"
     elif what == "cdl-no-ends":
         p["cdl"].write_text(p["cdl"].read_text().replace(".ENDS", ""))
+        want = f"{p['cdl'].resolve()}: .subckt {TOP} not closed by .ends"
     else:
         p["cdl"].write_bytes(bytes(range(256)) * 4)
-    assert lvs.main([CELL]) == 1
+        want = f"netlist not text: {p['cdl'].resolve()}"
+    v = fails_cli(build)
+    assert want in v["error"], v["error"]
 
 
 @pytest.mark.fault("lvs", "tool_missing")
@@ -298,8 +358,9 @@ def test_input_garbled(build, what):
 def test_tool_missing(build, monkeypatch, var):
     make(build)
     monkeypatch.setenv(var, str(build / "no" / "such" / "tool"))
-    assert lvs.main([CELL]) == 1
-    assert "ToolMissing" in verdict(build)["error"]
+    v = fails_cli(build)
+    assert v["error"].startswith(f"ToolMissing: tool not found: {var.lower()} ")
+    assert str(build / "no" / "such" / "tool") in v["error"] and f"set {var}" in v["error"]
 
 
 def test_netgen_report_garbled(build, monkeypatch):
@@ -310,7 +371,10 @@ def test_netgen_report_garbled(build, monkeypatch):
                     "printf '[{\"name\": ' > out.json\nexit 0\n")
     fake.chmod(0o755)
     monkeypatch.setenv("NETGEN", str(fake))
-    assert lvs.main([CELL]) == 1
+    v = fails_cli(build)
+    out = build / "cells" / CELL / "lvs" / "out.txt"
+    assert v["error"] == (f"SignoffError: {out}: no 'Final result:' line (report cut short "
+                          f"or netgen failed)")
 
 
 OUT_OK = "Subcircuit summary:\n...\nFinal result: Circuits match uniquely.\n.\n"
@@ -325,9 +389,12 @@ def test_parse_out_txt(tmp_path):
     assert r["unique_match"] and r["property_errors"]
     p.write_text("Final result: Netlists do not match.\n")
     assert lvs.parse_out_txt(p)["unique_match"] is False
-    for bad in ("", "Subcircuit summary:\n", OUT_OK[:20]):
+    p.write_text("")
+    with pytest.raises(SignoffError, match="netgen report is empty"):
+        lvs.parse_out_txt(p)
+    for bad in ("Subcircuit summary:\n", OUT_OK[:20]):
         p.write_text(bad)
-        with pytest.raises(SignoffError):
+        with pytest.raises(SignoffError, match="no 'Final result:' line"):
             lvs.parse_out_txt(p)
 
 
@@ -342,11 +409,48 @@ def test_parse_out_json(tmp_path):
         p.write_text(json.dumps([{**good[0], k: v}]))
         assert lvs.parse_out_json(p, TOP)["match"] is False, k
     p.write_text(json.dumps(good)[:30])
-    with pytest.raises(SignoffError):
+    with pytest.raises(SignoffError, match="not valid JSON"):
         lvs.parse_out_json(p, TOP)
     p.write_text(json.dumps([{**good[0], "name": ["x", "x"]}]))
-    with pytest.raises(SignoffError):
+    with pytest.raises(SignoffError, match=f"0 comparisons of {TOP}, expected one"):
         lvs.parse_out_json(p, TOP)
+
+
+def test_parse_property_lines(tmp_path):
+    p = tmp_path / "out.txt"
+    p.write_text("Netlists match uniquely with property errors.\n"
+                 f"{NFET}:1 vs. {NFET}:mn:\n"
+                 " w circuit1: 0.42   circuit2: 0.4   (delta=4.88%, cutoff=1%)\n"
+                 " l circuit1: 0.15   circuit2: 0.16   (delta=6.45%, cutoff=1%)\n"
+                 "Final result: Circuits match uniquely.\nProperty errors were found.\n")
+    r = lvs.parse_out_txt(p)
+    assert [(x["property"], x["layout"], x["schematic"], x["delta_pct"]) for x in
+            r["property_lines"]] == [("w", "0.42", "0.4", 4.88), ("l", "0.15", "0.16", 6.45)]
+
+
+def _net(name, *fan):
+    return [name, [list(f) for f in fan]]
+
+
+def test_diagnose_names_shorts_and_opens():
+    """A layout net with the fanout of two schematic nets is a short; a
+    schematic net with the fanout of two layout nets is an open."""
+    n, pf = (NFET, "1|3", 1), (PFET, "1|3", 1)
+    g_n, g_p = (NFET, "2", 1), (PFET, "2", 1)
+    short = {"nets": [5, 6], "badnets": [[[_net("Y", n, pf, g_n, g_p), _net("(no matching net)")],
+                                           [_net("Y", n, pf), _net("A", g_n, g_p)]]]}
+    js = {**short, "badnets_list": short["badnets"]}
+    f = lvs.diagnose(js, [])
+    assert f["shorted_nets"] == [{"layout_net": "Y", "schematic_nets": ["A", "Y"]}]
+    assert f["split_nets"] == [] and f["net_count"] == {"layout": 5, "schematic": 6}
+    opened = {"nets": [7, 6], "badnets_list": [[[_net("a_1_2#", n), _net("a_3_4#", pf)],
+                                                [_net("Y", n, pf), _net("(no matching net)")]]]}
+    f = lvs.diagnose(opened, [])
+    assert f["split_nets"] == [{"schematic_net": "Y", "layout_nets": ["a_1_2#", "a_3_4#"]}]
+    assert "net open in the layout: schematic net Y is layout nets a_1_2# and a_3_4#" \
+        in lvs.fault_texts(f)
+    with pytest.raises(SignoffError):
+        lvs.diagnose({"badnets_list": [["only one side"]]}, [])
 
 
 def test_read_ext_garbled(tmp_path):
@@ -355,13 +459,13 @@ def test_read_ext_garbled(tmp_path):
     e = netlist.read_ext(p)
     assert e.ports == {"A": 1} and e.nodes == ["A"]
     p.write_text('port "A" 1 0 0 1 1 li\n')                      # no header
-    with pytest.raises(SignoffError):
+    with pytest.raises(SignoffError, match="no 'tech' line"):
         netlist.read_ext(p)
     p.write_text('tech sky130A\nport "A"\n')                     # cut short
-    with pytest.raises(SignoffError):
+    with pytest.raises(SignoffError, match=r":2: unparsed port line 'port \"A\"'"):
         netlist.read_ext(p)
     p.write_text('tech sky130A\nwhatever "A"\n')                 # unknown line
-    with pytest.raises(SignoffError):
+    with pytest.raises(SignoffError, match=r":2: unknown .ext line 'whatever \"A\"'"):
         netlist.read_ext(p)
 
 
@@ -371,10 +475,10 @@ def test_read_subckt_continuation_and_errors(tmp_path):
     sc = netlist.read_subckt(p, "c")
     assert sc.ports == ["A", "B", "C", "D"] and len(sc.elements) == 1
     p.write_text("* x\n.subckt c A A\n.ends\n")
-    with pytest.raises(SignoffError):
+    with pytest.raises(SignoffError, match=r"\.subckt c names a port twice"):
         netlist.read_subckt(p, "c")
     p.write_text("* x\n.subckt c A\n.ends\n.subckt c A\n.ends\n")
-    with pytest.raises(SignoffError):
+    with pytest.raises(SignoffError, match=r"\.subckt c defined 2 times"):
         netlist.read_subckt(p, "c")
-    with pytest.raises(SignoffError):
+    with pytest.raises(SignoffError, match=r"no \.subckt other"):
         netlist.read_subckt(p, "other")

@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 HERE = Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE / "fixtures" / "signoff"))
+sys.path.insert(0, str(HERE / "cases" / "signoff"))
 
 import signoff_layouts as LY    # noqa: E402
 from quorumcells import config  # noqa: E402
@@ -37,6 +37,14 @@ def cell(build):
 
 def verdict(build: Path) -> dict:
     return json.loads((build / "cells" / CELL / "pex" / "pex.json").read_text())
+
+
+def fails(build: Path) -> dict:
+    """The gate as the build runs it: exit code 1 and the verdict it wrote."""
+    assert pex.main([CELL]) == 1
+    v = verdict(build)
+    assert v["pass"] is False
+    return v
 
 
 def test_pex_of_fixture(build, cell):
@@ -68,15 +76,42 @@ def test_port_order_must_follow_cdl(build, cell):
     cell["cdl"].write_text(t)
     with pytest.raises(CheckFailed) as ei:
         pex.pex(CELL)
-    assert any("port order" in x for x in ei.value.verdict["problems"])
+    v = ei.value.verdict
+    assert v["port_faults"]["ports_out_of_order"] == [
+        {"position": 1, "layout": "A", "schematic": "Y"},
+        {"position": 2, "layout": "Y", "schematic": "A"}]
+    assert v["problems"][:2] == ["port order at position 1: netlist A, CDL Y",
+                                 "port order at position 2: netlist Y, CDL A"]
+
+
+def test_no_capacitors_fails(build, cell, monkeypatch):
+    """An extraction that keeps no capacitor fails by name (test_pex_of_fixture
+    is its twin: the same cell with the kept script passes)."""
+    from quorumcells.signoff import common
+    tcl = build / "tcl"
+    tcl.mkdir()
+    for f in common.TCL_DIR.glob("*.tcl"):
+        (tcl / f.name).write_text(f.read_text())
+    src = (tcl / "extract.tcl").read_text()
+    assert src.count("ext2spice cthresh 0") == 1
+    (tcl / "extract.tcl").write_text(
+        "# deliberate test bug: a copy of extract.tcl whose pex mode drops every capacitor\n"
+        + src.replace("ext2spice cthresh 0", "ext2spice cthresh infinite"))
+    monkeypatch.setattr(common, "TCL_DIR", tcl)
+    v = fails(build)
+    assert v["capacitors"] == 0 and v["devices"] == 2
+    assert v["problems"] == ["no capacitors in the netlist: parasitics not extracted"]
 
 
 @pytest.mark.fault("pex", "input_missing")
 @pytest.mark.parametrize("what", ["mag", "cdl"])
 def test_input_missing(build, cell, what):
-    (cell["dir"] / f"{TOP}.{what}").unlink()
-    assert pex.main([CELL]) == 1
+    f = cell["dir"] / f"{TOP}.{what}"
+    f.unlink()
+    v = fails(build)
     assert not (build / "cells" / CELL / "pex" / f"{TOP}.pex.spice").exists()
+    # the verdict names the missing file
+    assert v["error"] == f"SignoffError: {'.mag' if what == 'mag' else 'netlist'} missing: {f}"
 
 
 @pytest.mark.fault("pex", "input_garbled")
@@ -85,15 +120,19 @@ def test_input_garbled(build, cell, what):
     f = cell["dir"] / f"{TOP}.{what}"
     t = f.read_text()
     f.write_text(t[: len(t) // 2])               # deliberate test bug: the file cut in half
-    assert pex.main([CELL]) == 1
+    v = fails(build)
+    want = (f"{f}: no '<< end >>' at its end: file cut short" if what == "mag"
+            else f"{f}: .subckt {TOP} not closed by .ends")
+    assert v["error"] == f"SignoffError: {want}"
 
 
 @pytest.mark.fault("pex", "tool_missing")
 @pytest.mark.parametrize("var", ["MAGIC", "NGSPICE"])
 def test_tool_missing(build, cell, monkeypatch, var):
     monkeypatch.setenv(var, str(build / "no" / "such" / "tool"))
-    assert pex.main([CELL]) == 1
-    assert "ToolMissing" in verdict(build)["error"]
+    v = fails(build)
+    assert v["error"].startswith(f"ToolMissing: tool not found: {var.lower()} ")
+    assert str(build / "no" / "such" / "tool") in v["error"] and f"set {var}" in v["error"]
 
 
 def _fake(build: Path, name: str, body: str) -> Path:
@@ -106,22 +145,46 @@ def _fake(build: Path, name: str, body: str) -> Path:
 
 def test_ngspice_report_garbled(build, cell, monkeypatch):
     monkeypatch.setenv("NGSPICE", str(_fake(build, "ngspice", "echo 'v(a) = 0.0'")))
-    assert pex.main([CELL]) == 1
-    assert "no operating point printed" in verdict(build)["summary"]
+    v = fails(build)
+    assert v["problems"] == [f"no operating point printed for {LY.PORTS['inv'][1:]}"]
 
 
 def test_ngspice_errors_fail(build, cell, monkeypatch):
     body = "echo 'Error: could not find a valid modelname'; " + " ".join(
         f"echo 'v({p.lower()}) = 0.0';" for p in LY.PORTS["inv"])
     monkeypatch.setenv("NGSPICE", str(_fake(build, "ngspice", body)))
-    assert pex.main([CELL]) == 1
+    v = fails(build)
+    assert v["problems"] == ["ngspice errors: ['Error: could not find a valid modelname']"]
 
 
 def test_ngspice_value_outside_rails_fails(build, cell, monkeypatch):
     body = " ".join(f"echo 'v({p.lower()}) = 7.0';" for p in LY.PORTS["inv"])
     monkeypatch.setenv("NGSPICE", str(_fake(build, "ngspice", body)))
-    assert pex.main([CELL]) == 1
-    assert "outside the rails" in verdict(build)["summary"]
+    v = fails(build)
+    vdd = v["ngspice_op"]["vdd_v"]
+    assert v["problems"] == [f"v({p}) = 7.0 outside the rails 0 .. {vdd} V"
+                             for p in LY.PORTS["inv"]]
+
+
+@pytest.mark.parametrize("side", ["high", "low"])
+@pytest.mark.parametrize("past", [True, False], ids=["1mV-past-fails", "at-slack-passes"])
+def test_ngspice_value_at_the_rail_slack(build, cell, monkeypatch, side, past):
+    """A port voltage 1 mV beyond a rail's slack (pex.RAIL_SLACK_V) fails,
+    naming the port and its value; one exactly at the slack passes."""
+    from quorumcells.signoff.pex import RAIL_SLACK_V, supply_v
+    _, vdd = supply_v()
+    step = 0.001 if past else 0.0
+    bad = vdd + RAIL_SLACK_V + step if side == "high" else -RAIL_SLACK_V - step
+    # deliberate test bug: the stand-in prints Y beyond (or at) the rail's slack
+    volts = {p: (vdd if p in ("VPWR", "VPB") else 0.0) for p in LY.PORTS["inv"]}
+    volts["Y"] = bad
+    body = " ".join(f"echo 'v({p.lower()}) = {v!r}';" for p, v in volts.items())
+    monkeypatch.setenv("NGSPICE", str(_fake(build, "ngspice", body)))
+    if not past:
+        assert pex.main([CELL]) == 0, verdict(build)["summary"]
+        return
+    v = fails(build)
+    assert v["problems"] == [f"v(Y) = {bad!r} outside the rails 0 .. {vdd} V"]
 
 
 # ------------------------------------------------------------- kit
@@ -162,11 +225,21 @@ def test_kit_cell_lvs_against_small_cdl(build):
     cdl.write_text(cdl.read_text().replace("w=1 l", "w=1.0102 l"))
     r = lvs.run_netgen(layout, cdl, KIT, d)
     assert r["property_errors"]
+    (pm,) = lvs.diagnose(r["json"], r["property_lines"])["property_mismatches"]
+    assert (pm["property"], pm["model"], pm["schematic"]) == (
+        "w", "sky130_fd_pr__pfet_01v8_hvt", "1.0102")
+    assert pm["schematic_device"] == "sky130_fd_pr__pfet_01v8_hvt:1"
 
 
 @pytest.mark.parametrize("name", ["sky130_fd_sc_hd__no_such_cell_1", "../etc", ""])
-def test_kit_cell_unknown(build, name):
+def test_kit_cell_unknown(build, name, capsys):
     assert pex.main(["--kit", name]) == 1
+    line = capsys.readouterr().out
+    if name.startswith("sky130_fd_sc_hd__"):
+        v = json.loads((build / "kit" / name / "pex.json").read_text())
+        assert v["pass"] is False and f"{name}.mag" in v["error"], v["error"]
+    else:
+        assert f"not a kit cell name: {name!r}" in line, line
 
 
 def test_canonical_order_is_one_order(tmp_path):

@@ -21,6 +21,8 @@ def test_cell_compiles(cell, tmp_path):
     assert gds.is_file() and gds.stat().st_size > 0
     assert side["width_um"] == pytest.approx(side["sites"] * config.template()["site"]["width_um"])
     assert set(side["ports"]) >= {"VPWR", "VGND", "VPB", "VNB"}
+    cont = json.loads((tmp_path / f"{config.full_name(cell)}.contacts.json").read_text())
+    assert cont["name"] == config.full_name(cell) and cont["rails"]
 
 
 def _copy(cell, tmp_path, edit):
@@ -38,7 +40,10 @@ def _line_of(text, needle):
     raise AssertionError(needle)
 
 
-def _fails(cell, tmp_path, edit, message, line_needle=None):
+def _fails(cell, tmp_path, edit, message, line_needle=None, col=None):
+    """The compile of the damaged copy fails with `message`, at the line
+    holding `line_needle` and (1-based text) column `col` where given, and
+    leaves no output behind."""
     bad = _copy(cell, tmp_path, edit)
     out = tmp_path / "out"
     out.mkdir()
@@ -53,6 +58,8 @@ def _fails(cell, tmp_path, edit, message, line_needle=None):
     assert err.line >= 1 and err.col >= 1
     if line_needle:
         assert err.line == _line_of(bad.read_text(), line_needle), str(err)
+    if col is not None:
+        assert err.col == col, str(err)
     assert list(out.iterdir()) == [], "a failed compile left output behind"
     return err
 
@@ -77,14 +84,16 @@ def test_unknown_symbol(tmp_path):
 def test_contact_on_no_diffusion(tmp_path):
     # deliberate test bug: a diffusion contact in a route row
     _fails("inv_1", tmp_path, lambda s: s.replace("t4     | ..o+...", "t4     | ..o+c..", 1),
-           r"contact on no diffusion or poly", "t4     | ..o+c..")
+           r"plane device, row t4, column 4 \('c'\): contact on no diffusion or poly",
+           "t4     | ..o+c..", col=len("t4     | ..o+") + 1)
 
 
 @pytest.mark.fault("stick", "floating_contact")
 def test_poly_contact_on_no_gate(tmp_path):
     # deliberate test bug: the poly contact cut off from the gate column
     _fails("inv_1", tmp_path, lambda s: s.replace("t4     | ..o+...", "t4     | o..|...", 1),
-           r"reaches no gate", "t4     | o..|...")
+           r"plane device, row t4, column 0 \('o'\): .*reaches no gate", "t4     | o..|...",
+           col=len("t4     | ") + 1)
 
 
 @pytest.mark.fault("stick", "floating_contact")
@@ -92,28 +101,32 @@ def test_mcon_on_no_li1(tmp_path):
     # deliberate test bug: an mcon where no li1 lies
     def edit(s):
         return s.replace("t5       | ....+-----------x....", "t5       | ....+----------x-....", 1)
-    _fails("c2_vanberkel_1", tmp_path, edit, r"contact on no li1", "t5       | ....+----------x-....")
+    _fails("c2_vanberkel_1", tmp_path, edit, r"plane met1, row t5, column 15 \('x'\): contact on no li1",
+           "t5       | ....+----------x-....", col=len("t5       | ....+----------") + 1)
 
 
 @pytest.mark.fault("stick", "empty_file")
 def test_empty_file(tmp_path):
     # deliberate test bug: the stick file emptied
-    _fails("inv_1", tmp_path, lambda s: "", r"empty stick file")
+    err = _fails("inv_1", tmp_path, lambda s: "", r"empty stick file")
+    assert (err.line, err.col) == (1, 1)
 
 
 @pytest.mark.fault("stick", "input_missing")
 def test_missing_file(tmp_path):
     out = tmp_path / "out"
     out.mkdir()
-    with pytest.raises(StickError, match="no such stick file"):
+    with pytest.raises(StickError, match="no such stick file") as ei:
         build("inv_1", stick_path=tmp_path / "inv_1.stick", out_dir=out)
+    assert str(tmp_path / "inv_1.stick") in str(ei.value)
     assert list(out.iterdir()) == []
 
 
 @pytest.mark.fault("stick", "input_garbled")
 def test_garbled_header(tmp_path):
     # deliberate test bug: a keyword the format does not have
-    _fails("inv_1", tmp_path, lambda s: s.replace("sites 3", "sitez 3", 1), r"unknown keyword 'sitez'", "sitez 3")
+    _fails("inv_1", tmp_path, lambda s: s.replace("sites 3", "sitez 3", 1), r"unknown keyword 'sitez'", "sitez 3",
+           col=1)
 
 
 def test_pin_off_li1(tmp_path):
@@ -122,8 +135,9 @@ def test_pin_off_li1(tmp_path):
            r"pin Y: no li1", "pin   Y t4 6 output")
 
 
-def test_error_is_not_output(tmp_path):
-    """The CLI exits non-zero on a bad stick file."""
+def test_error_is_not_output(tmp_path, capsys):
+    """The CLI exits non-zero on a bad stick file, naming file and fault."""
     from quorumcells.stick.__main__ import main
     bad = _copy("inv_1", tmp_path, lambda s: "")
     assert main(["inv_1", "--stick", str(bad), "--out", str(tmp_path / "o")]) == 1
+    assert f"{bad}:1:1: empty stick file" in capsys.readouterr().err

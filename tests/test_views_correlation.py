@@ -29,7 +29,7 @@ from quorumcells.views import libtables
 
 REPO = Path(__file__).resolve().parents[1]
 CORNER = "tt_025C_0v50"
-LIB = REPO / "lib" / f"qc12t__{CORNER}.lib"
+LIB = config.views_dir() / f"qc12t__{CORNER}.lib"   # this build's views
 LIMIT = config.spec()["correlation"]["max_error"]
 
 
@@ -246,8 +246,9 @@ def test_liberty_of_another_corner(tmp_path):
 def test_liberty_garbled_or_lacking_the_driver_table(tmp_path):
     bad = tmp_path / "bad.lib"
     bad.write_text(LIB.read_text()[:3000])        # deliberate test bug: cut short
-    with pytest.raises(libtables.LibertyError, match="bad.lib"):
+    with pytest.raises(libtables.LibertyError) as ei:
         C.correlate(CORNER, bad, pex_root(), tmp_path / "w")
+    assert str(bad) in str(ei.value), str(ei.value)
     t = LIB.read_text()
     a = t.index('cell ("qc12t__inv_1")')
     b = t.index("cell_rise (", a)
@@ -256,6 +257,8 @@ def test_liberty_garbled_or_lacking_the_driver_table(tmp_path):
         C.correlate(CORNER, bad, pex_root(), tmp_path / "w")
 
 
+@pytest.mark.fault("correlation", "input_missing")
+@pytest.mark.fault("correlation", "input_garbled")
 def test_netlist_missing_or_garbled(tmp_path):
     root = tmp_path / "cells"
     src = C.netlist_path(pex_root(), "inv_1")

@@ -1,10 +1,12 @@
-"""The library's own views under lib/ (written by `make`, i.e.
-`python -m quorumcells.views all`): they match what the writers make from
-build/ now, pass their gates and every read-back, and the faults of the
-quorumcells library specification, §12 planted in copies of them are caught.
+"""The library's views as the build wrote them into its run folder,
+build/lib/ (`make`, i.e. `python -m quorumcells.views all`; the committed
+lib/ is compared with them by tests/test_views_committed.py): they match
+what the writers make from build/ now, pass their gates and every
+read-back, and the faults of the quorumcells library specification, §12
+planted in copies of them are caught.
 
-These tests read lib/ and build/ as `make` left them; a view that is not
-there fails its tests (`make test` builds first).
+These tests read build/ as `make` left it; a view that is not there fails
+its tests (`make test` builds first).
 """
 import re
 import sys
@@ -12,7 +14,7 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent / "fixtures" / "views"))
+sys.path.insert(0, str(Path(__file__).resolve().parent / "cases" / "views"))
 import viewfix  # noqa: E402
 
 from quorumcells import cards, config, tools  # noqa: E402
@@ -22,10 +24,11 @@ from quorumcells.cards import family_of  # noqa: E402
 CORNER = "tt_025C_0v50"
 CELLS = cards.cells()
 NAMES = [config.full_name(c) for c in CELLS]
-LEF = config.LIB_DIR / "qc12t.lef"
-LIB = config.LIB_DIR / f"qc12t__{CORNER}.lib"
-V = config.LIB_DIR / "qc12t.v"
-CDL = config.LIB_DIR / "qc12t.cdl"
+VIEWS = config.views_dir()          # build/lib/: the views of this build
+LEF = VIEWS / "qc12t.lef"
+LIB = VIEWS / f"qc12t__{CORNER}.lib"
+V = VIEWS / "qc12t.v"
+CDL = VIEWS / "qc12t.cdl"
 SIGNAL_CELLS = [c for c in CELLS if family_of(c).kind != "tap"]
 
 
@@ -56,7 +59,7 @@ def test_lib_view_is_what_the_writer_makes_now(view, tmp_path):
     elif view == "liberty":
         p, src = liberty.write(CORNER, CELLS, out), LIB
     elif view == "verilog":
-        p, src = verilog.write(CELLS, out, lib_dir=config.LIB_DIR), V
+        p, src = verilog.write(CELLS, out, lib_dir=VIEWS), V
     else:
         p, src = cdllib.write(CELLS, out), CDL
     assert p.read_text() == text_of(src), f"{src} is stale: rerun python -m quorumcells.views all"
@@ -67,9 +70,60 @@ def test_lef_gate_passes():
     assert lefcheck.check(LEF, NAMES) == []
 
 
-def test_liberty_gate_passes():
-    text_of(LIB)
-    assert libcheck.check(LIB, NAMES) == []
+@pytest.mark.parametrize("corner", cards.liberty_corners())
+def test_liberty_gate_passes(corner):
+    """Every corner's Liberty as built passes the structural gate, every delay
+    and transition row increasing with load among its checks."""
+    p = VIEWS / f"qc12t__{corner}.lib"
+    text_of(p)
+    assert libcheck.check(p, NAMES) == []
+
+
+@pytest.mark.fault("liberty", "row_not_increasing_with_load")
+def test_one_row_of_one_corner_not_increasing_with_load(tmp_path):
+    """Deliberate test bug in copies of the four built Liberty files: in one
+    corner's file, one entry of one table (inv_1, A -> Y, cell_fall, row 4)
+    is set 1 % below its left neighbour. That file alone fails, with one
+    problem naming cell, pin, related pin, table, row and column; the other
+    corners, and the same entry 1 % above its left neighbour, pass."""
+    corners = cards.liberty_corners()
+    broken = corners[1]
+    name = config.full_name("inv_1")
+
+    def put(factor):
+        def edit(group):
+            m = re.search(r'values \(((?:"[^"]*",? *\\?\s*)+)\);', group)
+            rows = re.findall(r'"([^"]*)"', m[1])
+            r = [float(x) for x in rows[3].split(",")]
+            r[2] = r[1] * factor
+            rows[3] = ", ".join(f"{x:.7g}" for x in r)
+            body = ", \\\n".join(f'"{x}"' for x in rows)
+            return group[:m.start(1)] + body + group[m.end(1):]
+        return edit
+
+    for factor, ok in ((0.99, False), (1.01, True)):
+        results = {}
+        for k in corners:
+            src = VIEWS / f"qc12t__{k}.lib"
+            if k == broken:
+                t = text_of(src)
+                a = t.index(f'cell ("{name}")')
+                head = t[:a]
+                t2 = viewfix.edit_group(t[a:], "cell_fall (", put(factor), nth=0)
+                p = tmp_path / f"{factor}" / src.name
+                p.parent.mkdir(exist_ok=True)
+                p.write_text(head + t2)
+            else:
+                p = src
+            results[k] = libcheck.check(p, NAMES)
+        for k in corners:
+            if k != broken or ok:
+                assert results[k] == [], (k, factor, results[k])
+        if not ok:
+            probs = results[broken]
+            assert len(probs) == 1, probs
+            assert probs[0].startswith(f"{name} pin Y: arc A->Y cell_fall: row 4 ") and \
+                "does not increase with load: column 3" in probs[0], probs
 
 
 def test_opensta_reads_the_liberty(tmp_path):

@@ -1,6 +1,6 @@
 """Liberty writer (jinja2), Liberty structural gate (quorumcells library
 specification, §4, §12) and the read-backs by liberty-parser, OpenSTA and
-Yosys, on the synthetic characterisation JSONs of tests/fixtures/views/.
+Yosys, on the synthetic characterisation JSONs of tests/cases/views/.
 
 Every fault below is a deliberate test bug planted in a copy of a view or
 of its inputs inside the test's tmp folder.
@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent / "fixtures" / "views"))
+sys.path.insert(0, str(Path(__file__).resolve().parent / "cases" / "views"))
 import viewfix  # noqa: E402
 
 from quorumcells import config, tools  # noqa: E402
@@ -23,7 +23,7 @@ NAMES = [f"qc12t__{c}" for c in CELLS]
 CORNER = "tt_025C_0v50"
 
 
-build = viewfix.build   # the shared fixture of tests/fixtures/views/viewfix.py
+build = viewfix.build   # the shared fixture of tests/cases/views/viewfix.py
 
 
 @pytest.fixture
@@ -478,7 +478,7 @@ def test_header_states_the_edge_shape_and_the_runs(good_lib):
     assert ("Edge shape from: python -m quorumcells.char.edges --corner tt_025C_0v50 "
             "(corner tt_025C_0v50, commit 9b15220+uncommitted changes)") in flat
     for name in ("qc12t__c2_vanberkel_1", "qc12t__inv_1"):
-        assert (f"{name} figures from: tests/fixtures/views/make_char_fixture.py (synthetic "
+        assert (f"{name} figures from: tests/cases/views/make_char_fixture.py (synthetic "
                 f"numbers, no simulator) (corner tt_025C_0v50, commit none)") in flat
     # provenance in comments only: no attribute carries it
     assert "make_char_fixture" not in good_lib.read_text().replace(h, "").split("/*")[0]
@@ -547,14 +547,17 @@ def test_gate_transition_just_past_and_just_inside_index_1(good_lib, tmp_path, t
                                                           step, ok):
     """One entry of a transition table set a printed step (0.1 ps) past or
     inside the first or the last index_1 value of its table: past fails,
-    naming cell, arc and table; inside passes."""
+    naming cell, arc and table; inside passes. The entry is the first of
+    row 1 (first) or its last (last), so that the row still increases with
+    load."""
     got = {}
 
     def edit(group):
         m = re.search(r'index_1 \("([^"]*)"\)', group)
         idx = [float(v) for v in m[1].split(",")]
         got["v"] = (idx[-1] if end == "last" else idx[0]) + step
-        m = re.search(r'values \("([^,"]*),', group)
+        m = re.search(r'values \("(?:[^,"]*, ){6}([^,"]*)"' if end == "last"
+                      else r'values \("([^,"]*),', group)
         return group[:m.start(1)] + f"{got['v']:.7g}" + group[m.end(1):]
     t = viewfix.edit_group(good_lib.read_text(), table, edit, nth=1)    # c2's arc B->Q
     probs = gate_text(t, tmp_path)
@@ -563,5 +566,40 @@ def test_gate_transition_just_past_and_just_inside_index_1(good_lib, tmp_path, t
     else:
         assert len(probs) == 1, probs
         kind = table.split(" ")[0]
+        col = 7 if end == "last" else 1
         assert probs[0].startswith(f"qc12t__c2_vanberkel_1 pin Q: arc B->Q {kind}: entry "
-                                   f"{got['v']:g} (row 1, column 1) outside index_1"), probs
+                                   f"{got['v']:g} (row 1, column {col}) outside index_1"), probs
+
+
+# ------------------------------------------------------------- rows increase with load
+
+@pytest.mark.fault("liberty", "row_not_increasing_with_load")
+@pytest.mark.parametrize("factor,ok", [(0.99, False), (1.0, False), (1.01, True)])
+@pytest.mark.parametrize("table", ["cell_rise (", "cell_fall (", "rise_transition (",
+                                   "fall_transition ("])
+def test_gate_row_increases_with_load(good_lib, tmp_path, table, factor, ok):
+    """Deliberate test bug: one entry of one table (c2's arc B->Q, row 3,
+    column 4) set to 0.99, 1.00 or 1.01 times its left neighbour. Below or
+    equal fails, naming cell, pin, related pin, table, row and column; 1 %
+    above (the row still increasing) passes."""
+    got = {}
+
+    def edit(group):
+        m = re.search(r'values \(((?:"[^"]*",? *\\?\s*)+)\);', group)
+        rows = re.findall(r'"([^"]*)"', m[1])
+        r = [float(x) for x in rows[2].split(",")]
+        r[3] = r[2] * factor
+        got["v"], got["left"] = r[3], r[2]
+        rows[2] = ", ".join(f"{x:.7g}" for x in r)
+        return group[:m.start(1)] + ", \\\n".join(f'"{x}"' for x in rows) + group[m.end(1):]
+    t = viewfix.edit_group(good_lib.read_text(), table, edit, nth=1)    # c2's arc B->Q
+    probs = gate_text(t, tmp_path)
+    if ok:
+        assert probs == [], probs
+    else:
+        kind = table.split(" ")[0]
+        assert len(probs) == 1, probs
+        assert probs[0].startswith(f"qc12t__c2_vanberkel_1 pin Q: arc B->Q {kind}: row 3 "), probs
+        v, left = float(f"{got['v']:.7g}"), got["left"]
+        assert ("does not increase with load: column 4 (index_2 " in probs[0]
+                and f"{v:g} after column 3 {left:g}" in probs[0]), probs

@@ -7,7 +7,7 @@ this file's own (a regex reader, numpy interpolation along each index in
 turn, and the FO4 fixed point iterated as one composed map), not the
 writer's. The Liberty files are synthetic ones written by this file
 (synth_lib: unequal corners, rise and fall, arcs) and the committed
-lib/qc12t__tt_025C_0v50.lib.
+build/lib/qc12t__tt_025C_0v50.lib (the build's).
 
 Every fault below is a deliberate test bug planted in a copy of a view or
 of its inputs inside the test's tmp folder.
@@ -20,20 +20,22 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent / "fixtures" / "views"))
+sys.path.insert(0, str(Path(__file__).resolve().parent / "cases" / "views"))
 import viewfix  # noqa: E402
 
 from quorumcells import config, tools  # noqa: E402
 from quorumcells.views import ViewError, cdllib, readback, verilog  # noqa: E402
 
 REPO = Path(__file__).resolve().parents[1]
+# the build's Liberty (build/lib/), named before a test moves QC_BUILD
+BUILT_LIB = config.views_dir() / "qc12t__tt_025C_0v50.lib"
 CELLS = ["c2_vanberkel_1", "inv_1", "tap_1"]
 ROLES = ("min", "typ", "max")
 C2_BODY = re.compile(r"    reg IQ;\n    always @\(A or B\)\n        if \(A == B\)\n            IQ = A;\n")
 PATH = re.compile(r"^\s*\((\w+) ([+-]?)=> (\w+)\) = \((\d+):(\d+):(\d+), (\d+):(\d+):(\d+)\);\s*$", re.M)
 
 
-build = viewfix.build   # the shared fixture of tests/fixtures/views/viewfix.py
+build = viewfix.build   # the shared fixture of tests/cases/views/viewfix.py
 
 
 def corners():
@@ -364,14 +366,34 @@ def test_specify_delays_recomputed_from_the_liberty_files(good_v, libs):
 
 
 def test_specify_delays_from_the_committed_liberty(build, tmp_path):
-    """The committed Liberty of tt_025C_0v50 (real tables) under all three names."""
+    """The built Liberty of tt_025C_0v50 (real tables) under all three names."""
     d = tmp_path / "reallibs"
     d.mkdir()
     for corner in corners().values():
-        shutil.copy(REPO / "lib" / "qc12t__tt_025C_0v50.lib", d / f"qc12t__{corner}.lib")
+        shutil.copy(BUILT_LIB, d / f"qc12t__{corner}.lib")
     v = write_v(d, tmp_path)
     assert check_delays(v, d) == []
     assert len(PATH.findall(v.read_text())) == 3
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_check_catches_min_and_max_exchanged_in_a_path(good_v, libs, tmp_path, edge):
+    """One path's min and max written in each other's places (a deliberate
+    test bug in a copy): the check names the path, the edge, min and max;
+    the unchanged copy passes."""
+    assert check_delays(good_v, libs) == []
+    t = good_v.read_text()
+    m = re.search(r"\(A \+=> Q\) = \((\d+):(\d+):(\d+), (\d+):(\d+):(\d+)\);", t)
+    v = list(m.groups())
+    k = 0 if edge == "rise" else 3
+    assert int(v[k]) < int(v[k + 2])                       # unequal, min below max
+    v[k], v[k + 2] = v[k + 2], v[k]
+    bad = tmp_path / "bad.v"
+    bad.write_text(t.replace(m[0], f"(A +=> Q) = ({':'.join(v[:3])}, {':'.join(v[3:])});"))
+    probs = check_delays(bad, libs)
+    assert len(probs) == 2, probs
+    assert f"('qc12t__c2_vanberkel_1', 'A', 'Q') {edge} min: printed {v[k]} ps" in probs[0]
+    assert f"('qc12t__c2_vanberkel_1', 'A', 'Q') {edge} max: printed {v[k + 2]} ps" in probs[1]
 
 
 @pytest.mark.parametrize("step", [+1, -1])
@@ -459,17 +481,20 @@ def test_delay_never_zero(build, libs, tmp_path, value_ns, ok):
             write_v(libs, tmp_path)
 
 
+@pytest.mark.fault("verilog", "input_missing")
 def test_liberty_missing(build, libs, tmp_path):
     lib_file(libs, "max").unlink()
     with pytest.raises(ViewError, match=r"verilog_delays max: Liberty missing: .*qc12t__ss_n40C_0v50\.lib"):
         write_v(libs, tmp_path)
 
 
+@pytest.mark.fault("verilog", "input_garbled")
 def test_liberty_garbled(build, libs, tmp_path):
     p = lib_file(libs, "typ")
     p.write_text(p.read_text()[:2000])                   # deliberate test bug: cut short
-    with pytest.raises(ViewError, match=r"qc12t__tt_025C_0v50\.lib"):
+    with pytest.raises(ViewError) as ei:
         write_v(libs, tmp_path)
+    assert str(p) in str(ei.value), str(ei.value)
 
 
 @pytest.mark.parametrize("head, nth, msg", [
@@ -560,21 +585,30 @@ def test_icarus_catches_a_wrong_inverter(good_v, tmp_path):
         readback.icarus_verilog(bad, tmp_path / "iv")
 
 
+@pytest.mark.fault("verilog", "input_garbled")
 def test_icarus_syntax_error(good_v, tmp_path):
     bad = planted(good_v, tmp_path, "    output Y;\n", "    output Y\n")
-    with pytest.raises(readback.ReadbackError, match="iverilog"):
+    with pytest.raises(readback.ReadbackError) as ei:
         readback.icarus_verilog(bad, tmp_path / "iv")
+    # iverilog's own message names the file and the planted line (or the one
+    # where its parser stops, at most two lines on)
+    n = bad.read_text().splitlines().index("    output Y") + 1
+    lines = [int(x) for x in re.findall(r"bad\.v:(\d+):", str(ei.value))]
+    assert "iverilog" in str(ei.value) and any(n <= x <= n + 2 for x in lines), str(ei.value)
 
 
+@pytest.mark.fault("verilog", "input_missing")
 def test_icarus_missing_file(tmp_path):
-    with pytest.raises(readback.ReadbackError, match="missing"):
+    with pytest.raises(readback.ReadbackError) as ei:
         readback.icarus_verilog(tmp_path / "none.v", tmp_path / "iv")
+    assert str(ei.value) == f"Verilog missing: {tmp_path / 'none.v'}"
 
 
+@pytest.mark.fault("verilog", "tool_missing")
 @pytest.mark.parametrize("var", ["IVERILOG", "VVP"])
 def test_icarus_tool_missing(good_v, tmp_path, monkeypatch, var):
     monkeypatch.setenv(var, str(tmp_path / "no" / var.lower()))
-    with pytest.raises(tools.ToolMissing):
+    with pytest.raises(tools.ToolMissing, match=rf"tool not found: {var.lower()} .*set {var}\)"):
         readback.icarus_verilog(good_v, tmp_path / "iv")
 
 
@@ -591,10 +625,14 @@ def test_yosys_sees_no_held_state_in_a_combinational_c_element(good_v, tmp_path)
         readback.yosys_verilog(bad, tmp_path / "ys")
 
 
+@pytest.mark.fault("verilog", "input_garbled")
 def test_yosys_syntax_error(good_v, tmp_path):
     bad = planted(good_v, tmp_path, "endspecify\n", "endspecfy\n")
-    with pytest.raises(readback.ReadbackError, match="Yosys"):
+    with pytest.raises(readback.ReadbackError) as ei:
         readback.yosys_verilog(bad, tmp_path / "ys")
+    n = next(i for i, ln in enumerate(bad.read_text().splitlines(), 1) if "endspecfy" in ln)
+    lines = [int(x) for x in re.findall(r"bad\.v:(\d+):", str(ei.value))]
+    assert "Yosys" in str(ei.value) and any(n <= x <= n + 2 for x in lines), str(ei.value)
 
 
 def test_yosys_warns_on_a_decimal_delay(good_v, tmp_path):
@@ -607,16 +645,20 @@ def test_yosys_warns_on_a_decimal_delay(good_v, tmp_path):
 def test_yosys_other_warning_fails(good_v, tmp_path):
     # deliberate test bug: an output that nothing drives (Yosys warns on it in check)
     bad = planted(good_v, tmp_path, "    assign Y = ~A;\n", "")
-    with pytest.raises(readback.ReadbackError):
+    with pytest.raises(readback.ReadbackError) as ei:
         readback.yosys_verilog(bad, tmp_path / "ys")
+    assert "Yosys" in str(ei.value) and "qc12t__inv_1" in str(ei.value), str(ei.value)
 
 
+@pytest.mark.fault("verilog", "input_missing")
 def test_yosys_missing_file(tmp_path):
-    with pytest.raises(readback.ReadbackError, match="missing"):
+    with pytest.raises(readback.ReadbackError) as ei:
         readback.yosys_verilog(tmp_path / "none.v", tmp_path / "ys")
+    assert str(ei.value) == f"Verilog missing: {tmp_path / 'none.v'}"
 
 
+@pytest.mark.fault("verilog", "tool_missing")
 def test_yosys_verilog_tool_missing(good_v, tmp_path, monkeypatch):
     monkeypatch.setenv("YOSYS", str(tmp_path / "no" / "yosys"))
-    with pytest.raises(tools.ToolMissing):
+    with pytest.raises(tools.ToolMissing, match=r"tool not found: yosys .*set YOSYS\)"):
         readback.yosys_verilog(good_v, tmp_path / "ys")

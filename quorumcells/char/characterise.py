@@ -51,7 +51,7 @@ from pathlib import Path
 
 import numpy as np
 
-from quorumcells import config
+from quorumcells import config, tools
 
 from .. import stategraph as C
 from . import common
@@ -795,7 +795,7 @@ def main(argv=None) -> int:
         edge = load_edge(a.cell, a.corner, a.edge)
         out = a.out or common.cell_dir(a.cell) / "char"
         res = characterise(dut, driver, a.corner, out, area, edge=edge)
-    except SimError as e:
+    except (SimError, config.ConfigError, tools.ToolTimeout) as e:
         print(f"characterise: FAILED: {e}", file=sys.stderr)
         return 1
     ds = res["datasheet"]

@@ -51,7 +51,7 @@ from pathlib import Path
 
 import numpy as np
 
-from quorumcells import config
+from quorumcells import config, tools
 
 from . import common
 from . import decks
@@ -387,7 +387,7 @@ def main(argv=None) -> int:
             raise SimError(decks.DRIVER, a.corner, "(corner)", str(e)) from e
         driver = common.driver_subckt(decks.DRIVER, a.corner, a.driver)
         d = run(driver, a.corner, a.out or default_path(a.corner))
-    except SimError as e:
+    except (SimError, config.ConfigError, tools.ToolTimeout) as e:
         print(f"edges: FAILED: {e}", file=sys.stderr)
         return 1
     print(f"edges @ {a.corner}: stage {STAGES} rise {d['rise_10_90_s'] * 1e9:.4g} ns, fall "

@@ -130,27 +130,40 @@ def judge_step(t: np.ndarray, waves: dict, vdd: float, step: Step, settle_s: flo
         raise Undecided(f"{step.name}: {len(ts)} samples before the end of its hold")
     since = "the input pin's crossing" if step.pin is not None else "the window's start"
     latest = 0.0
+    t_settle = t_ref + settle_s
     for out, level in step.expect.items():
         vs = waves[out][sel]
         if tail:
             vs = np.append(vs, np.interp(t_hold, t, waves[out]))
-        band = "high" if level else "low"
+        frac = high_min_frac if level else low_max_frac
+        edge_v = frac * vdd
+        # the band by name and edge, e.g. "low band (at most 10 % of 0.5 V, 0.05 V)"
+        band = (f"{'high' if level else 'low'} band ({'at least' if level else 'at most'} "
+                f"{frac * 100:g} % of {vdd:.4g} V, {edge_v:.7g} V)")
         ok = in_band(vs, vdd, level, low_max_frac, high_min_frac)
         if not ok[-1]:
             return Verdict(step.name, False, out,
-                           f"{out} not in its {band} band at the end of the hold "
-                           f"({vs[-1]:.4g} V of {vdd:.4g} V, {t_hold - t_ref:.4g} s after "
-                           f"{since})")
+                           f"{out} not in its {band} at the end of the hold: {vs[-1]:.7g} V "
+                           f"at {t_hold - t_ref:.6g} s after {since}")
         bad = np.nonzero(~ok)[0]
         if len(bad):
             i = int(bad[-1])
-            edge_v = (high_min_frac if level else low_max_frac) * vdd
             t_reach = crossing(ts[i], vs[i], ts[i + 1], vs[i + 1], edge_v)
             if t_reach - t_ref > settle_s:
+                at_settle = np.interp(t_settle, t, waves[out])
+                late = np.nonzero(~ok & (ts > t_settle))[0]
+                if bool(in_band(np.array([at_settle]), vdd, level, low_max_frac,
+                                high_min_frac)[0]) and len(late):
+                    j = int(late[0])
+                    return Verdict(step.name, False, out,
+                                   f"{out} leaves its {band} during the hold: {vs[j]:.7g} V "
+                                   f"at the sample {ts[j] - t_ref:.6g} s after {since} (t = "
+                                   f"{ts[j]:.9g} s; in band from {settle_s:g} s to "
+                                   f"{span:g} s after it)", settle_s=t_reach - t_ref)
                 return Verdict(step.name, False, out,
-                               f"{out} in its {band} band only from {t_reach - t_ref:.6g} s "
-                               f"after {since} (settle {settle_s:g} s, then hold "
-                               f"{hold_s:g} s)", settle_s=t_reach - t_ref)
+                               f"{out} settles into its {band} only {t_reach - t_ref:.6g} s "
+                               f"after {since}, past the settle time {settle_s:g} s (then "
+                               f"hold {hold_s:g} s)", settle_s=t_reach - t_ref)
             latest = max(latest, t_reach - t_ref)
     return Verdict(step.name, True, None, "", settle_s=latest)
 
@@ -231,3 +244,13 @@ def agreement(stepped_v: float, bisect_v: float, step_v: float,
     """(steps apart, agree) of two Vmin values on the step_v grid."""
     apart = int(round(abs(stepped_v - bisect_v) / step_v))
     return apart, apart <= allowed_steps
+
+
+def agreement_verdict(stepped_v: float, bisect_v: float, step_v: float,
+                      allowed_steps: int) -> str:
+    """The agreement gate's verdict in words, naming both results, how many
+    steps lie between them and how many are allowed."""
+    apart, agree = agreement(stepped_v, bisect_v, step_v, allowed_steps)
+    return (f"stepped Vmin {stepped_v:.2f} V and bisection Vmin {bisect_v:.2f} V are {apart} "
+            f"step(s) of {step_v:g} V apart (allowed {allowed_steps}): "
+            f"{'agree' if agree else 'disagree'}")

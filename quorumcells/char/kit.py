@@ -23,22 +23,87 @@ import argparse
 import re
 import sys
 import time
+from collections.abc import Mapping
 from pathlib import Path
 
-from quorumcells import config
-from quorumcells.families import family
+import yaml
+
+from quorumcells import config, tools
+from quorumcells.families import FamilyError, family
 
 from . import common
+from . import judge as J
 from . import vmin as V
 from .characterise import characterise
 from .decks import Dut
 from .ngspice import SimError, processes_started
 
-KIT_CELLS = {
-    name: {"func": family(k["family"]), "pin_ports": k["pin_ports"],
-           "compare": k["compare"], "wiring": k["wiring"]}
-    for name, k in config.kit_compare().items()
-}
+KIT_FIELDS = ("family", "pin_ports", "compare", "wiring", "note")
+
+
+class KitListError(config.ConfigError):
+    """compare/kit_cells.yaml missing or garbled: the message names the file,
+    and the kit cell and field at fault."""
+
+
+def kit_list_path() -> Path:
+    return config.REPO / "compare" / "kit_cells.yaml"
+
+
+def load_kit_cells() -> dict:
+    """The compared kit cells of compare/kit_cells.yaml, each with its family
+    (function), pin_ports, compare and wiring; KitListError names the file,
+    the kit cell and the field at fault."""
+    p = kit_list_path()
+    try:
+        data = config.kit_compare()
+    except yaml.YAMLError as e:
+        raise KitListError(f"{p}: not YAML: {e}") from e
+    except config.ConfigError as e:
+        raise KitListError(f"{p}: {e}") from e
+    out = {}
+    for name, k in data.items():
+        if not isinstance(k, dict):
+            raise KitListError(f"{p}: {name}: a mapping of {', '.join(KIT_FIELDS)}, not {k!r}")
+        for f in KIT_FIELDS:
+            if f not in k:
+                raise KitListError(f"{p}: {name}: field {f!r} missing")
+        try:
+            func = family(k["family"])
+        except FamilyError as e:
+            raise KitListError(f"{p}: {name}: field 'family': {e}") from e
+        if not isinstance(k["pin_ports"], dict):
+            raise KitListError(f"{p}: {name}: field 'pin_ports': a mapping, not "
+                               f"{k['pin_ports']!r}")
+        out[name] = {"func": func, "pin_ports": k["pin_ports"], "compare": k["compare"],
+                     "wiring": k["wiring"]}
+    return out
+
+
+class _KitCells(Mapping):
+    """KIT_CELLS, read from compare/kit_cells.yaml when first used (so that a
+    missing or garbled file fails the kit's own gate by name, not every
+    import of this module)."""
+
+    def __init__(self):
+        self._data: dict | None = None
+
+    def _all(self) -> dict:
+        if self._data is None:
+            self._data = load_kit_cells()
+        return self._data
+
+    def __getitem__(self, k):
+        return self._all()[k]
+
+    def __iter__(self):
+        return iter(self._all())
+
+    def __len__(self):
+        return len(self._all())
+
+
+KIT_CELLS = _KitCells()
 
 
 def kit_netlist(kit_cell: str, corner: str) -> Path:
@@ -59,7 +124,11 @@ def kit_netlist(kit_cell: str, corner: str) -> Path:
 
 
 def kit_dut(kit_cell: str, corner: str, netlist: Path | None = None) -> Dut:
-    if kit_cell not in KIT_CELLS:
+    try:
+        known = kit_cell in KIT_CELLS
+    except KitListError as e:
+        raise SimError(kit_cell, corner, "(kit list)", str(e)) from e
+    if not known:
         raise SimError(kit_cell, corner, "(kit cell)",
                        f"not a compared kit cell (known: {', '.join(KIT_CELLS)})")
     k = KIT_CELLS[kit_cell]
@@ -74,6 +143,8 @@ def lef_area(kit_cell: str, corner: str, lef: Path | None = None) -> float:
         lef = lef or config.kit_sc_hd("lef", "sky130_fd_sc_hd.lef")
     except config.ConfigError as e:
         raise SimError(kit_cell, corner, "(area)", str(e)) from e
+    if not Path(lef).is_file():
+        raise SimError(kit_cell, corner, "(area)", f"the kit's LEF missing: {lef}")
     text = Path(lef).read_text()
     m = re.search(rf"^MACRO {re.escape(kit_cell)}\s*$(.*?)^END {re.escape(kit_cell)}\s*$",
                   text, re.S | re.M)
@@ -109,7 +180,12 @@ def main(argv=None) -> int:
     ap.add_argument("--driver", type=Path, help="inv_1 netlist (default: the extracted one)")
     a = ap.parse_args(argv)
     corner = a.corner or config.spec()["vmin"]["target_corner"]
-    todo = a.cell or list(KIT_CELLS)
+    try:
+        known = load_kit_cells()
+    except KitListError as e:
+        print(f"kit: FAILED: {e}", file=sys.stderr)
+        return 1
+    todo = a.cell or list(known)
     if a.netlist and len(todo) != 1:
         ap.error("--netlist needs exactly one --cell")
     rc = 0
@@ -117,7 +193,7 @@ def main(argv=None) -> int:
         t0, n0 = time.time(), processes_started()
         try:
             v, c, agree = run_kit_cell(kc, corner, a.netlist, a.driver)
-        except SimError as e:
+        except (SimError, config.ConfigError, tools.ToolTimeout) as e:
             print(f"kit: FAILED: {e}", file=sys.stderr)
             rc = 1
             continue
@@ -129,7 +205,11 @@ def main(argv=None) -> int:
               f"{time.time() - t0:.1f} s, {processes_started() - n0} ngspice processes "
               f"(and the extraction's own check)")
         if not agree:
-            print(f"kit: FAILED: {kc}: stepped and bisection {v['steps_apart']} steps apart",
+            vp = config.spec()["vmin"]
+            print(f"kit: FAILED: {kc} @ {corner}: "
+                  + J.agreement_verdict(v["stepped"]["vmin_v"], v["bisection"]["vmin_v"],
+                                        float(vp["step_v"]),
+                                        int(vp["bisection_agreement_steps"])),
                   file=sys.stderr)
             rc = 1
     return rc

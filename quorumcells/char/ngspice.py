@@ -11,13 +11,24 @@ Every answer is scanned for ngspice's error messages; any of them, a missing
 model bin, a "timestep too small", an analysis that writes no data, or an
 ngspice that dies raises SimError naming the cell, the corner and the arc
 being measured. Nothing is turned into a zero.
+
+Bound (quorumcells library specification, §8 "Bounds"): each command must
+answer within the bound of one ngspice command (quorumcells.tools.BOUNDS
+"ngspice_command", setting QC_BOUND_NGSPICE_COMMAND_S); a reader thread
+passes ngspice's lines to the waiting command, which stops waiting at the
+bound, kills ngspice's process group and raises SessionTimeout (a SimError)
+naming ngspice and the bound. Closing a session waits at most that bound
+too. The log records each command's time ("# 1.23 s").
 """
 from __future__ import annotations
 
 import itertools
 import os
+import queue
 import re
 import subprocess
+import threading
+import time
 from pathlib import Path
 
 from quorumcells import tools
@@ -115,6 +126,17 @@ class SimError(RuntimeError):
         super().__init__(f"{cell} @ {corner}, arc {arc}: {what}")
 
 
+class SessionTimeout(SimError):
+    """An ngspice command that did not answer within its bound."""
+
+    def __init__(self, cell: str, corner: str, arc: str, what: str, bound: float):
+        self.tool, self.bound = "ngspice", bound
+        super().__init__(cell, corner, arc, what)
+
+
+_EOF = None     # the reader thread's last item: ngspice closed its output
+
+
 class Session:
     """One ngspice process. Use as a context manager.
 
@@ -141,22 +163,53 @@ class Session:
             exe = tools.which("ngspice")
         except tools.ToolMissing as e:
             raise SimError(self.cell, self.corner, self.arc, str(e)) from e
+        try:
+            self._bound = tools.bound("ngspice_command")
+        except ValueError as e:
+            raise SimError(self.cell, self.corner, self.arc, str(e)) from e
         env = dict(os.environ, OMP_NUM_THREADS="1")
         self._log = open(self.log_path, "w")
         try:
+            # a process group of its own, so that a hung ngspice is killed
+            # with any child it started
             self._proc = subprocess.Popen(
                 [exe, "-p"], cwd=self.run_dir, stdin=subprocess.PIPE,
                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                bufsize=1, env=env)
+                bufsize=1, env=env, errors="replace", start_new_session=True)
         except OSError as e:
+            self._log.close()
+            self._log = None
             raise SimError(self.cell, self.corner, self.arc, f"ngspice did not start: {e}") from e
         _started += 1
+        self._lines: queue.Queue = queue.Queue()
+        self._eof_seen = False
+        self._reader = threading.Thread(target=self._read, args=(self._proc.stdout, self._lines),
+                                        name=f"ngspice-{self.cell}-{self.corner}", daemon=True)
+        self._reader.start()
         return self
+
+    @staticmethod
+    def _read(stream, q: queue.Queue) -> None:
+        try:
+            for ln in stream:
+                q.put(ln)
+        except (OSError, ValueError):
+            pass
+        finally:
+            q.put(_EOF)
 
     def __exit__(self, *exc) -> None:
         self.close()
 
+    def _kill(self) -> None:
+        p = self._proc
+        if p is not None:
+            tools.kill_group(p)
+            p.wait()
+
     def close(self) -> None:
+        """Quit ngspice; one that has not left within the bound of one command
+        is killed with its process group."""
         p, self._proc = self._proc, None
         if p is not None:
             try:
@@ -164,12 +217,29 @@ class Session:
                     p.stdin.write("quit\n")
                     p.stdin.flush()
                     p.stdin.close()
-            except (BrokenPipeError, OSError):
+            except (BrokenPipeError, OSError, ValueError):
                 pass
-            rest = p.stdout.read() if p.stdout else ""
-            p.wait()
+            deadline = time.monotonic() + self._bound
+            rest = []
+            while not getattr(self, "_eof_seen", False):
+                try:
+                    ln = self._lines.get(timeout=max(0.0, deadline - time.monotonic()))
+                except queue.Empty:
+                    rest.append(f"# ngspice had not quit within its bound of {self._bound:g} s: "
+                                f"killed\n")
+                    tools.kill_group(p)
+                    break
+                if ln is _EOF:
+                    break
+                rest.append(ln)
+            try:
+                p.wait(timeout=max(1.0, deadline - time.monotonic()))
+            except subprocess.TimeoutExpired:
+                tools.kill_group(p)
+                p.wait()
+            tools.kill_group(p)         # any child left in its group
             if self._log:
-                self._log.write(rest)
+                self._log.write("".join(rest))
         if self._log:
             self._log.close()
             self._log = None
@@ -179,12 +249,15 @@ class Session:
         return SimError(self.cell, self.corner, self.arc, what)
 
     def cmd(self, line: str) -> str:
-        """Send one command; return its answer. Raise on any error line."""
+        """Send one command; return its answer. Raise on any error line, and
+        SessionTimeout when no answer came within the bound of one command."""
         if self._proc is None:
             raise self.fail("ngspice session not open")
         self._n += 1
         marker = f"@@qc_done_{next(_COUNTER)}@@"
         self._log.write(f"### {line}\n")
+        t0 = time.monotonic()
+        deadline = t0 + self._bound
         try:
             self._proc.stdin.write(f"{line}\necho {marker}\n")
             self._proc.stdin.flush()
@@ -192,8 +265,21 @@ class Session:
             raise self.fail(f"ngspice died before {line!r}: {e}") from e
         out = []
         while True:
-            ln = self._proc.stdout.readline()
-            if not ln:
+            try:
+                ln = self._lines.get(timeout=max(0.0, deadline - time.monotonic()))
+            except queue.Empty:
+                self._log.write("".join(out))
+                self._log.write(f"# stopped at the bound of {self._bound:g} s\n")
+                self._log.flush()
+                self._kill()
+                self._proc = None
+                short = line if len(line) <= 120 else line[:117] + "..."
+                raise SessionTimeout(
+                    self.cell, self.corner, self.arc,
+                    f"ngspice run stopped at its bound of {self._bound:g} s for one command "
+                    f"({short!r}); killed; see {self.log_path}", self._bound) from None
+            if ln is _EOF:
+                self._eof_seen = True       # close() then waits for no more output
                 self._log.write("".join(out))
                 raise self.fail(f"ngspice ended while running {line!r}; see {self.log_path}")
             if ln.strip() == marker:
@@ -201,6 +287,7 @@ class Session:
             out.append(ln)
         text = "".join(out)
         self._log.write(text)
+        self._log.write(f"# {time.monotonic() - t0:.2f} s\n")
         self._log.flush()
         # paths (the run folder's name may hold any word) are not messages
         lines = text.replace(str(self.run_dir.resolve()), "<run>")

@@ -30,7 +30,7 @@ import sys
 import time
 from pathlib import Path
 
-from quorumcells import config
+from quorumcells import config, tools
 
 from .. import stategraph as C
 from . import common
@@ -318,7 +318,7 @@ def _one(a, vp, corner) -> int:
         driver = common.driver_subckt(label, corner, a.driver)
         t0 = time.time()
         res, agree = run(dut, driver, corner, out, str(dut.sub.path))
-    except SimError as e:
+    except (SimError, config.ConfigError, tools.ToolTimeout) as e:
         print(f"vmin: FAILED: {e}", file=sys.stderr)
         return 1
     st, bi = res["stepped"], res["bisection"]
@@ -329,8 +329,9 @@ def _one(a, vp, corner) -> int:
           f"target {res['target_v']:.2f} V {'met' if res['meets_target'] else 'NOT met'}; "
           f"{time.time() - t0:.1f} s, {res['run']['ngspice_sessions']} ngspice processes")
     if not agree:
-        print(f"vmin: FAILED: stepped and bisection {res['steps_apart']} steps apart "
-              f"(allowed {vp['bisection_agreement_steps']})", file=sys.stderr)
+        print(f"vmin: FAILED: {label} @ {corner}: "
+              + J.agreement_verdict(st["vmin_v"], bi["vmin_v"], float(vp["step_v"]),
+                                    int(vp["bisection_agreement_steps"])), file=sys.stderr)
         return 1
     return 0
 

@@ -25,6 +25,12 @@ from .. import config
 from .shapes import PCellError, Shapes
 
 
+# cuts each PCell here draws: poly_contact one licon1 (its pad is one licon
+# wide, licon.8/licon.8a), mcon_stack one mcon
+POLY_CONTACT_LICONS = 1
+MCON_STACK_MCONS = 1
+
+
 def poly_contact(x: float = 0.0, y: float = 0.0, orient: str = "h", npc: bool = True) -> Shapes:
     """Poly contact centred at (x, y), long along `orient` ("h": x, "v": y)."""
     if orient not in ("h", "v"):

@@ -89,6 +89,12 @@ def licon_rows(w: float) -> list[float]:
     return [snap(y0 + k * (size + space)) for k in range(n)]
 
 
+def licons_per_contact(w: float) -> int:
+    """How many licons mos_strip draws in each contacted column ('c') of a
+    strip of width w."""
+    return len(licon_rows(w))
+
+
 def mos_strip(kind: str, w: float, l: float, pattern: str, x0: float = 0.0,
               y0: float = 0.0, pitch: float = 0.23, implants: bool = False) -> Shapes:
     """Draw a strip; see the module docstring. With implants=True the device

@@ -16,6 +16,14 @@ from .. import config
 from .shapes import PCellError, Shapes, snap
 
 
+def tap_licons(y1: float, y2: float) -> int:
+    """How many licons tap() draws along a tap from y1 to y2: as many as fit
+    at licon.2 spacing inside licon.7's enclosure (at least one)."""
+    r = config.rule
+    size, space, encl = r("licon_size"), r("licon_spacing"), r("tap_encl_licon_one")
+    return max(1, int(math.floor((y2 - y1 - 2 * encl - size) / (size + space) + 1e-9)) + 1)
+
+
 def tap(kind: str = "ptap", x: float = 0.0, y1: float = 0.0, y2: float = 0.41,
         implants: bool = False) -> Shapes:
     if kind not in ("ptap", "ntap"):
@@ -27,7 +35,7 @@ def tap(kind: str = "ptap", x: float = 0.0, y1: float = 0.0, y2: float = 0.41,
         raise PCellError(f"tap height {h:.3f} < {size + 2 * encl:.3f} (licon.7)")
     if size * h < r("tap_min_area") - 1e-9:
         raise PCellError(f"tap area {size * h:.5f} < {r('tap_min_area')} um^2 (nsd.10b, psd.10b)")
-    n = int(math.floor((h - 2 * encl - size) / (size + space) + 1e-9)) + 1
+    n = tap_licons(y1, y2)
     span = (n - 1) * (size + space)
     c0 = y1 + h / 2 - span / 2
     s = Shapes()

@@ -59,23 +59,24 @@ class ToolRun:
         return self.stdout + "\n" + self.stderr
 
 
-def run_tool(cmd: list[str], cwd: Path, log: Path, env: dict | None = None) -> ToolRun:
+def run_tool(cmd: list[str], cwd: Path, log: Path, env: dict | None = None,
+             timeout: float | None = None) -> ToolRun:
     """Run a tool to its end with stdin closed (an interactive tool that hits
     an error then sees end-of-file and leaves instead of waiting). The exit
-    code is kept but is no verdict. Runs are not limited by wall-clock time."""
+    code is kept but is no verdict. The run is bounded by its tool's bound
+    (quorumcells.tools.BOUNDS; `timeout` in seconds overrides it): at the
+    bound its process group is killed and tools.ToolTimeout is raised, naming
+    the tool and the bound (the log keeps the output so far)."""
     e = dict(os.environ)
     e["OMP_NUM_THREADS"] = "1"
     if env:
         e.update(env)
-    t0 = time.monotonic()
+    log = Path(log)
     try:
-        cp = subprocess.run([str(c) for c in cmd], cwd=str(cwd), capture_output=True,
-                            text=True, env=e, stdin=subprocess.DEVNULL,
-                            errors="replace")
+        cp, dt = tools.run_bounded([str(c) for c in cmd], cwd=cwd, env=e,
+                                   stdin=subprocess.DEVNULL, timeout=timeout, log=log)
     except OSError as exc:  # not executable, vanished between which() and here
         raise tools.ToolMissing(f"cannot run {cmd[0]}: {exc}") from exc
-    dt = time.monotonic() - t0
-    log = Path(log)
     log.write_text(f"$ cd {cwd} && {' '.join(map(str, cmd))}\n"
                    f"# exit code {cp.returncode}, {dt:.2f} s\n"
                    f"--- stdout\n{cp.stdout}\n--- stderr\n{cp.stderr}\n")
@@ -245,6 +246,9 @@ def cli(step: str, verdict_path: Callable[[], Path], body: Callable[[], dict],
             raise SignoffError(f"verdict without pass: {verdict}")
     except CheckFailed as exc:
         verdict = exc.verdict
+    except tools.ToolTimeout as exc:    # a run stopped at its bound: named, never a pass
+        verdict = {"pass": False, "error": f"ToolTimeout: {exc}", "bound": {
+            "tool": exc.tool, "seconds": exc.bound}}
     except (SignoffError, tools.ToolMissing, config.ConfigError, OSError, ValueError) as exc:
         verdict = {"pass": False, "error": f"{type(exc).__name__}: {exc}"}
     except Exception as exc:  # a crash is a failure too, never a pass
@@ -253,7 +257,11 @@ def cli(step: str, verdict_path: Callable[[], Path], body: Callable[[], dict],
                    "traceback": traceback.format_exc(limit=6)}
     verdict.setdefault("step", step)
     verdict["seconds_total"] = round(time.monotonic() - t0, 2)
-    verdict["run"] = run_record(argv)
+    try:
+        verdict["run"] = run_record(argv)
+    except tools.ToolTimeout as exc:    # git (the run record) stopped at its bound
+        verdict = {"pass": False, "step": step, "error": f"ToolTimeout: {exc}",
+                   "bound": {"tool": exc.tool, "seconds": exc.bound}}
     ok = verdict.get("pass") is True
     try:
         out = verdict_path()

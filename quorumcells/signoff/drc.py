@@ -12,7 +12,12 @@ be zero (quorumcells library specification, §8):
   deck runs hierarchically: an error inside a cell is one item in that
   cell's coordinates however often the cell is placed.
 Verdict: build/cells/<cell>/drc/drc.json (library: build/library/drc/drc.json)
-  {magic: {count, by_rule, seconds}, klayout: {count, by_rule, seconds}, pass}.
+  {magic: {count, by_rule, seconds, report, errors, errors_left_off},
+   klayout: {...}, boundary: {...}, problems, pass, summary}.
+Each error names its rule (Magic's rule in the parentheses of its message,
+KLayout's lyrdb category, <layer>.boundary), the tool's message, the cell
+whose coordinates its box is in and the box in um; `problems` has one line
+per tool and rule with its count and its first error's place.
 The raw reports stay beside it: magic.magic.log (with the error list),
 klayout.lyrdb, klayout.log.
 
@@ -41,6 +46,7 @@ STEP = "drc"
 MAGIC_STYLE = "drc(full)"
 # a report from a deck run with feol, beol and offgrid on has these categories
 KLAYOUT_NEEDS = ("poly.1a", "difftap.1", "m1.1", "li.1", "poly_OFFGRID")
+MAX_LISTED = 5000            # errors listed in the verdict per tool (all are counted)
 
 
 @dataclass
@@ -62,11 +68,26 @@ class DrcResult:
     def by_rule(self) -> dict[str, int]:
         return dict(sorted(Counter(e.rule for e in self.errors).items()))
 
-    def summary(self, first: int = 20) -> dict:
+    def summary(self, most: int = MAX_LISTED) -> dict:
+        """The tool's count, its errors by rule, and each error (rule, the
+        tool's message, the cell whose coordinates the box is in, the box in
+        um); beyond `most` errors the rest are counted in errors_left_off."""
         return {"count": self.count, "by_rule": self.by_rule(),
                 "seconds": round(self.seconds, 2), "report": self.report,
-                "first_errors": [{"rule": e.rule, "cell": e.cell, "box_um": list(e.box)}
-                                 for e in self.errors[:first]]}
+                "errors": [{"rule": e.rule, "message": e.message, "cell": e.cell,
+                            "box_um": list(e.box)} for e in self.errors[:most]],
+                "errors_left_off": max(0, len(self.errors) - most)}
+
+    def lines(self) -> list[str]:
+        """One line per rule: the tool, the rule, its count, its message and
+        where its first error lies."""
+        out = []
+        for rule, n in self.by_rule().items():
+            e = next(x for x in self.errors if x.rule == rule)
+            x1, y1, x2, y2 = e.box
+            out.append(f"{self.tool} {rule}: {n} error(s), first at ({x1:g}, {y1:g}) .. "
+                       f"({x2:g}, {y2:g}) um in {e.cell}: {e.message}")
+        return out
 
 
 def _rule_of(message: str) -> str:
@@ -253,7 +274,7 @@ def check(gds: Path, top: str, rundir: Path, cell_gds: dict[str, tuple[Path, str
     ok = (mg.count == 0 and kl.count == 0 and bd.count == 0
           and not mg.errors and not kl.errors and not bd.errors)
     return {"magic": mg.summary(), "klayout": kl.summary(), "boundary": bd.summary(),
-            "pass": ok,
+            "pass": ok, "problems": mg.lines() + kl.lines() + bd.lines(),
             "summary": (f"magic {mg.count} {mg.by_rule()}, klayout {kl.count} {kl.by_rule()}, "
                         f"boundary {bd.count} {bd.by_rule()}")}
 

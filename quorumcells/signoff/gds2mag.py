@@ -12,7 +12,11 @@ port <name> index <i>; save`), then checks the result twice:
   shorted to another, as in the tap cell, is left out of the `.subckt` line by
   ext2spice and is accepted only if the .ext joins it to a declared port).
 The port order is never taken from the CDL (`readspice` would copy the CDL's
-order and hide a swap in its `.subckt` line).
+order and hide a swap in its `.subckt` line). Before Magic runs, the GDS is
+read whole (gdstk: a file cut short fails here, where Magic would convert
+what it got) and each declared port must have a label on the top cell.
+The verdict names each port that is wrong: ports_missing (declared, not in
+the layout), ports_not_declared (in the layout, not in the sidecar).
 Verdict: build/cells/<cell>/gds2mag/gds2mag.json.
 """
 from __future__ import annotations
@@ -22,7 +26,7 @@ import sys
 from pathlib import Path
 
 from quorumcells import config
-from quorumcells.signoff import netlist
+from quorumcells.signoff import contexts, netlist
 from quorumcells.signoff.common import (CheckFailed, SignoffError, cell_gds, cell_mag, cell_pins,
                                         check_mag, clear, cli, read_pins, require_file,
                                         run_magic)
@@ -84,11 +88,27 @@ def convert(cell: str, gds: Path | None = None, pins: Path | None = None,
     declared = list(sidecar["ports"])
     if sidecar.get("name", top) != top:
         raise SignoffError(f"pins sidecar names {sidecar.get('name')!r}, not {top}")
+    # the GDS read whole first: Magic reads a file cut short without complaint
+    # and converts what it got
+    _, top_cell = contexts.read_cell(gds, top)
+    labels = {lb.text for lb in top_cell.get_labels()}
+    unlabelled = [p for p in declared if p not in labels]
+    if unlabelled:
+        v = {"cell": cell, "gds": str(gds), "declared_ports": declared,
+             "ports_missing": unlabelled, "problems": [
+                 f"declared port {p} has no label in the GDS" for p in unlabelled],
+             "pass": False}
+        v["summary"] = "; ".join(v["problems"])
+        raise CheckFailed(v)
 
     r1 = run_magic(STEP, {"gds": gds, "top": top, "mag": mag, "ports": declared},
                    rundir, "gds2mag")
     got = mag_ports(mag)
     problems = []
+    undeclared = [p for p in sorted(got) if p not in declared]
+    absent = [p for p in declared if p not in got]
+    problems += [f"layout port {p} is not declared in the pins sidecar" for p in undeclared]
+    problems += [f"declared port {p} is not a port of the .mag" for p in absent]
     if set(got) != set(declared):
         problems.append(f".mag ports {sorted(got)} != declared {sorted(declared)}")
     for i, p in enumerate(declared, 1):
@@ -105,6 +125,7 @@ def convert(cell: str, gds: Path | None = None, pins: Path | None = None,
         "declared_ports": declared, "ext_port_order": ext.port_order(),
         "subckt_ports": sub.ports,
         "seconds": {"magic_gds2mag": round(r1.seconds, 2), "magic_extract": round(r2.seconds, 2)},
+        "ports_not_declared": undeclared, "ports_missing": absent,
         "problems": problems, "pass": not problems,
         "report": str(r1.log),
     }

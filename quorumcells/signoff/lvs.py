@@ -18,12 +18,27 @@ devices; every CDL port present, with the .ext port order equal to the CDL's;
 VPWR joined to VPB and VGND to VNB; no other net.
 
 Verdict: build/cells/<cell>/lvs/lvs.json; raw reports out.txt, out.json,
-netgen.log and the extracted netlist beside it.
+netgen.log and the extracted netlist beside it. Its `faults` name what
+differs (circuit 1 of netgen's reports is the layout, circuit 2 the
+schematic), and its summary has one line for each:
+- property_mismatches: property, model, both devices, both values, and
+  netgen's delta and cutoff from out.txt;
+- model_mismatches: a layout device of one model where the schematic has
+  another (an nfet_01v8 for an nfet_01v8_lvt);
+- devices_missing / devices_extra: by model, count and instance;
+- shorted_ports (schematic ports that are one net in the .ext),
+  shorted_nets (a layout net whose device-pin fanout is that of two or more
+  schematic nets), split_nets (the reverse: an open);
+- ports_out_of_order (position, layout port, schematic port),
+  ports_missing / ports_extra of the layout's .subckt line.
 """
 from __future__ import annotations
 
 import json
+import re
 import sys
+from collections import Counter
+from itertools import combinations
 from pathlib import Path
 
 from quorumcells import config, tools
@@ -67,7 +82,35 @@ def parse_out_txt(path: Path) -> dict:
     prop = bool(rest) and rest[0].startswith(PROPERTY_ERRORS)
     return {"final": final, "property_errors": prop,
             "unique_match": final == MATCH,
-            "not_checked": "Not checked" in final or "has no elements" in final}
+            "not_checked": "Not checked" in final or "has no elements" in final,
+            "property_lines": property_lines(lines)}
+
+
+_PAIR = re.compile(r"^(\S+) vs\. (\S+):$")
+_PROP = re.compile(r"^(\w+) circuit1: (\S+)\s+circuit2: (\S+)\s+"
+                   r"\(delta=([-\d.eE+]+)%, cutoff=([-\d.eE+]+)%\)$")
+
+
+def property_lines(lines: list[str]) -> list[dict]:
+    """netgen's text lines for each property error:
+        <model>:<layout instance> vs. <model>:<schematic instance>:
+         w circuit1: 0.42   circuit2: 0.4   (delta=4.88%, cutoff=1%)
+    one dict per property line (circuit 1 is the layout, circuit 2 the
+    schematic)."""
+    out = []
+    pair = None
+    for ln in lines:
+        m = _PAIR.match(ln)
+        if m:
+            pair = m.groups()
+            continue
+        m = _PROP.match(ln)
+        if m and pair:
+            out.append({"layout_device": pair[0], "schematic_device": pair[1],
+                        "property": m.group(1), "layout": m.group(2),
+                        "schematic": m.group(3), "delta_pct": float(m.group(4)),
+                        "cutoff_pct": float(m.group(5))})
+    return out
 
 
 def parse_out_json(path: Path, top: str) -> dict:
@@ -98,7 +141,8 @@ def parse_out_json(path: Path, top: str) -> dict:
           and not d["badnets"] and not d["badelements"] and not props and same_pins)
     return {"devices": dev, "nets": nets, "badnets": len(d["badnets"]),
             "badelements": len(d["badelements"]), "property_errors": props,
-            "pins": pins, "match": ok}
+            "pins": pins, "match": ok,
+            "badnets_list": d["badnets"], "badelements_list": d["badelements"]}
 
 
 def run_netgen(layout: Path, schematic: Path, top: str, rundir: Path) -> dict:
@@ -117,6 +161,180 @@ def run_netgen(layout: Path, schematic: Path, top: str, rundir: Path) -> dict:
     js = parse_out_json(out_json, top)
     res["json"] = js
     return res
+
+
+# ------------------------------------------------------------ diagnosis
+
+NO_MATCH = ("(no matching element)", "(no matching instance)", "(no matching net)",
+            "(no matching pin)")
+
+
+def _inst(name: str) -> tuple[str, str]:
+    """'sky130_fd_pr__nfet_01v8_lvt:mn' -> (model, instance)."""
+    model, _, inst = str(name).rpartition(":")
+    return (model, inst) if model else (str(name), "")
+
+
+def _fanout(entries) -> Counter:
+    """A netgen net's fanout [[model, pin, count], ...] as a Counter."""
+    c: Counter = Counter()
+    for e in entries or []:
+        if not isinstance(e, (list, tuple)) or len(e) != 3:
+            raise SignoffError(f"netgen JSON: unparsed net fanout entry {e!r}")
+        if e[0]:
+            c[(str(e[0]), str(e[1]))] += int(e[2])
+    return c
+
+
+def _sides(group, what: str) -> tuple[list, list]:
+    if not isinstance(group, (list, tuple)) or len(group) != 2:
+        raise SignoffError(f"netgen JSON: unparsed {what} group {group!r}")
+    return list(group[0] or []), list(group[1] or [])
+
+
+def _joins(one: Counter, parts: list[tuple[str, Counter]]) -> list[str] | None:
+    """Names of 2..4 of `parts` whose fanouts add up to `one`, or None."""
+    parts = [(n, f) for n, f in parts if n not in NO_MATCH and f]
+    for k in range(2, min(4, len(parts)) + 1):
+        for combo in combinations(parts, k):
+            if sum((f for _, f in combo), Counter()) == one:
+                return sorted(n for n, _ in combo)
+    return None
+
+
+def diagnose(js: dict, prop_lines: list[dict]) -> dict:
+    """Name what netgen found (circuit 1 is the layout, circuit 2 the
+    schematic): each property that differs, with its device and both values;
+    each device whose model differs; the devices missing from the layout or
+    extra in it, by model and instance; a layout net that joins two or more
+    schematic nets (a short) and a schematic net split over two or more
+    layout nets (an open), found by their device-pin fanouts."""
+    out: dict = {"property_mismatches": [], "model_mismatches": [], "devices_missing": [],
+                 "devices_extra": [], "shorted_nets": [], "split_nets": []}
+    # --- properties
+    for entry in js.get("property_errors") or []:
+        try:
+            (ldev, lprops), (sdev, sprops) = entry
+            lp = {str(k): str(v) for k, v in lprops}
+            sp = {str(k): str(v) for k, v in sprops}
+        except (TypeError, ValueError) as exc:
+            raise SignoffError(f"netgen JSON: unparsed property entry {entry!r}") from exc
+        for prop in sorted(set(lp) | set(sp)):
+            row = {"model": _inst(ldev)[0], "layout_device": ldev, "schematic_device": sdev,
+                   "property": prop, "layout": lp.get(prop), "schematic": sp.get(prop)}
+            for t in prop_lines:
+                if (t["layout_device"], t["schematic_device"], t["property"]) == (ldev, sdev, prop):
+                    row["delta_pct"], row["cutoff_pct"] = t["delta_pct"], t["cutoff_pct"]
+            out["property_mismatches"].append(row)
+    # --- device counts by model
+    dev = js.get("devices") or [[], []]
+    counts = []
+    for side in dev:
+        c: Counter = Counter()
+        for e in side:
+            if not isinstance(e, (list, tuple)) or len(e) != 2:
+                raise SignoffError(f"netgen JSON: unparsed device count {e!r}")
+            if e[0] not in NO_MATCH:
+                c[str(e[0])] += int(e[1])
+        counts.append(c)
+    lay_c, sch_c = counts if len(counts) == 2 else (Counter(), Counter())
+    extra = {m: lay_c[m] - sch_c[m] for m in lay_c if lay_c[m] > sch_c[m]}
+    missing = {m: sch_c[m] - lay_c[m] for m in sch_c if sch_c[m] > lay_c[m]}
+    # --- unmatched instances: a layout device of one model in the place of a
+    # schematic device of another is a model mismatch
+    lay_un: list[str] = []
+    sch_un: list[str] = []
+    for group in js.get("badelements_list") or []:
+        ls, ss = _sides(group, "element")
+        lnames = [str(x[0]) for x in ls if x and str(x[0]) not in NO_MATCH]
+        snames = [str(x[0]) for x in ss if x and str(x[0]) not in NO_MATCH]
+        for ln, sn in zip(list(lnames), list(snames)):
+            lm, sm = _inst(ln)[0], _inst(sn)[0]
+            if lm != sm and extra.get(lm, 0) > 0 and missing.get(sm, 0) > 0:
+                out["model_mismatches"].append({"layout_device": ln, "schematic_device": sn,
+                                                "layout_model": lm, "schematic_model": sm})
+                extra[lm] -= 1
+                missing[sm] -= 1
+                lnames.remove(ln)
+                snames.remove(sn)
+        lay_un += lnames
+        sch_un += snames
+    for m, n in sorted(missing.items()):
+        if n > 0:
+            out["devices_missing"].append({"model": m, "count": n, "schematic_devices":
+                                           sorted(x for x in sch_un if _inst(x)[0] == m)})
+    for m, n in sorted(extra.items()):
+        if n > 0:
+            out["devices_extra"].append({"model": m, "count": n, "layout_devices":
+                                         sorted(x for x in lay_un if _inst(x)[0] == m)})
+    # --- shorts and opens from the nets netgen could not match
+    for group in js.get("badnets_list") or []:
+        ls, ss = _sides(group, "net")
+        lnets = [(str(x[0]), _fanout(x[1])) for x in ls if x]
+        snets = [(str(x[0]), _fanout(x[1])) for x in ss if x]
+        for name, f in lnets:
+            if name in NO_MATCH:
+                continue
+            j = _joins(f, snets)
+            if j:
+                out["shorted_nets"].append({"layout_net": name, "schematic_nets": j})
+        for name, f in snets:
+            if name in NO_MATCH:
+                continue
+            j = _joins(f, lnets)
+            if j:
+                out["split_nets"].append({"schematic_net": name, "layout_nets": j})
+    nets = js.get("nets") or []
+    if len(nets) == 2 and nets[0] != nets[1]:
+        out["net_count"] = {"layout": nets[0], "schematic": nets[1]}
+    return out
+
+
+def fault_texts(f: dict) -> list[str]:
+    """One line per named fault of `diagnose` (and of the port checks)."""
+    t = []
+    for r in f.get("property_mismatches", []):
+        d = (f", delta {r['delta_pct']:g} % > cutoff {r['cutoff_pct']:g} %"
+             if "delta_pct" in r else "")
+        t.append(f"property {r['property']} of {r['model']} (layout {r['layout_device']}, "
+                 f"schematic {r['schematic_device']}): layout {r['layout']}, "
+                 f"schematic {r['schematic']}{d}")
+    for r in f.get("model_mismatches", []):
+        t.append(f"device model: layout {r['layout_model']} ({r['layout_device']}) where the "
+                 f"schematic has {r['schematic_model']} ({r['schematic_device']})")
+    for r in f.get("devices_missing", []):
+        t.append(f"device missing from the layout: {r['count']} x {r['model']} (schematic "
+                 f"{', '.join(r['schematic_devices']) or '?'})")
+    for r in f.get("devices_extra", []):
+        t.append(f"extra device in the layout: {r['count']} x {r['model']} (layout "
+                 f"{', '.join(r['layout_devices']) or '?'})")
+    for r in f.get("shorted_ports", []):
+        t.append(f"ports shorted in the layout: {' and '.join(r)} are one net")
+    for r in f.get("shorted_nets", []):
+        t.append(f"nets shorted in the layout: layout net {r['layout_net']} joins schematic "
+                 f"nets {' and '.join(r['schematic_nets'])}")
+    for r in f.get("split_nets", []):
+        t.append(f"net open in the layout: schematic net {r['schematic_net']} is layout nets "
+                 f"{' and '.join(r['layout_nets'])}")
+    if "net_count" in f:
+        t.append(f"net count: layout {f['net_count']['layout']}, schematic "
+                 f"{f['net_count']['schematic']}")
+    for r in f.get("ports_out_of_order", []):
+        t.append(f"port order at position {r['position']}: layout {r['layout']}, "
+                 f"schematic {r['schematic']}")
+    if f.get("ports_missing"):
+        t.append(f"schematic ports missing from the layout's .subckt line: "
+                 f"{' '.join(f['ports_missing'])}")
+    if f.get("ports_extra"):
+        t.append(f"layout ports not in the schematic: {' '.join(f['ports_extra'])}")
+    return t
+
+
+def shorted_ports(ext: netlist.Ext, ports: list[str]) -> list[list[str]]:
+    """Groups of two or more schematic ports that are one net in the layout's
+    .ext (a cell with devices has no two ports on one net)."""
+    return [sorted(p for p in s if p in ports) for s in ext.nets()
+            if len([p for p in s if p in ports]) > 1]
 
 
 # ------------------------------------------------------- device-less cell
@@ -185,6 +403,14 @@ def lvs(cell: str, schematic: Path | None = None, mag: Path | None = None,
             problems.append(f"netgen: {ng['final']}")
     else:
         v["mode"] = "netgen"
+        # the faults by name first: properties, models, devices, nets, ports
+        faults = diagnose(ng["json"], ng.get("property_lines", [])) if "json" in ng else {}
+        sp = shorted_ports(ext, sch.ports)
+        if sp:
+            faults["shorted_ports"] = sp
+        faults.update(netlist.port_faults(lay.ports, sch.ports))
+        v["faults"] = faults
+        problems += fault_texts(faults)
         if ng["not_checked"]:
             problems.append(f"netgen did not check the cell: {ng['final']}")
         else:

@@ -85,6 +85,25 @@ def read_subckt(path: Path, name: str) -> Subckt:
     return sc
 
 
+def port_faults(layout: list[str], schematic: list[str]) -> dict:
+    """Where one .subckt port list (`layout`) differs from the reference
+    (`schematic`): ports_missing, ports_extra, and, for the same ports in
+    another order, ports_out_of_order (position from 1, both names)."""
+    out: dict = {}
+    missing = [p for p in schematic if p not in layout]
+    extra = [p for p in layout if p not in schematic]
+    if missing:
+        out["ports_missing"] = missing
+    if extra:
+        out["ports_extra"] = extra
+    if not missing and not extra and layout != schematic:
+        out["ports_out_of_order"] = [{"position": i, "layout": a, "schematic": b}
+                                     for i, (a, b) in enumerate(zip(layout, schematic), 1)
+                                     if a != b]
+    return out
+
+
+
 # ----------------------------------------------------------------- .ext
 
 @dataclass

@@ -169,6 +169,17 @@ def _verdict(top: str, out: Path, ref_ports: list[str], ref_from: str, t_magic: 
              rundir: Path, extra: dict) -> dict:
     facts = netlist_facts(out, top)
     problems = []
+    pf = netlist.port_faults(facts["ports"], ref_ports)
+    kind = ref_from.rsplit(" ", 1)[0]          # "CDL" or "kit CDL"
+    for r in pf.get("ports_out_of_order", []):
+        problems.append(f"port order at position {r['position']}: netlist {r['layout']}, "
+                        f"{kind} {r['schematic']}")
+    if pf.get("ports_missing"):
+        problems.append(f"ports of the {kind} missing from the netlist's "
+                        f".subckt line: {' '.join(pf['ports_missing'])}")
+    if pf.get("ports_extra"):
+        problems.append(f"netlist ports not in the {kind}: "
+                        f"{' '.join(pf['ports_extra'])}")
     if facts["ports"] != ref_ports:
         problems.append(f"port order {' '.join(facts['ports'])} != {ref_from} "
                         f"{' '.join(ref_ports)}")
@@ -178,7 +189,7 @@ def _verdict(top: str, out: Path, ref_ports: list[str], ref_from: str, t_magic: 
     problems += sim["problems"]
     v = {**extra, "netlist": str(out), "ports": facts["ports"], "reference_ports": ref_ports,
          "reference": ref_from, "devices": facts["devices"], "capacitors": facts["capacitors"],
-         "joined_ports": facts["joined_ports"], "ngspice_op": sim,
+         "joined_ports": facts["joined_ports"], "port_faults": pf, "ngspice_op": sim,
          "seconds": {"magic_extract": round(t_magic, 2), "ngspice": sim["seconds"]},
          "problems": problems, "pass": not problems}
     v["summary"] = ("; ".join(problems) if problems else

@@ -20,6 +20,15 @@ o) has li1 but joins li1 wires only through the li1 plane's symbol at its
 node; a poly contact o faces all four ways on poly, a gate up and down.
 The template (rails, wells, implants, lvtn, areaid.standardc, labels) is
 drawn around the PCells from tech/template.yaml.
+
+Beside the GDS and the pins sidecar the compiler writes the contacts sidecar
+(qc12t__<cell>.contacts.json): the cuts it meant, taken from the stick file's
+symbols and the PCells' counts for their sizes, not from the drawn shapes.
+Each diffusion, tap and poly contact and each li1-met1 via ('x' on a wire):
+its row and column, centre, node, the region its cuts stand in, and how many
+licon1 and mcon cuts its PCell draws there; each rail (VPWR, VGND): one mcon
+at every site (quorumcells library specification, §8, contacts).
+quorumcells.signoff.contacts counts the cuts of the GDS against it.
 """
 from __future__ import annotations
 
@@ -30,7 +39,8 @@ from pathlib import Path
 import gdstk
 
 from .. import config
-from ..pcells import PCellError, Shapes, mcon_stack, mos_strip, poly_contact, tap, to_cell
+from ..pcells import (MCON_STACK_MCONS, POLY_CONTACT_LICONS, PCellError, Shapes, licons_per_contact,
+                      mcon_stack, mos_strip, poly_contact, tap, tap_licons, to_cell)
 from ..pcells.shapes import snap
 from .parser import Row, Stick, StickError, parse
 
@@ -87,8 +97,14 @@ class Grid:
 
 
 def _err(st: Stick, row: Row, plane: str, col: int | None, msg: str) -> StickError:
+    """An error at a row (and grid column) of a plane; the message names the
+    plane, the row, and the grid column and its symbol."""
     c = (row.col0.get(plane, 1) + col) if col is not None else 1
-    return StickError(st.path, row.lines.get(plane, row.line), c, msg)
+    where = f"plane {plane}, row {row.name}"
+    if col is not None:
+        syms = row.cols.get(plane, "")
+        where += f", column {col}" + (f" ({syms[col]!r})" if col < len(syms) else "")
+    return StickError(st.path, row.lines.get(plane, row.line), c, f"{where}: {msg}")
 
 
 def compile_stick(st: Stick) -> tuple[Shapes, dict]:
@@ -335,11 +351,135 @@ def compile_stick(st: Stick) -> tuple[Shapes, dict]:
     extra = [p for p in pins if p not in st.ports]
     if missing or extra:
         raise StickError(st.path, 1, 1, f"ports line and pins disagree: missing {missing}, not in ports {extra}")
+    s.meta["contacts"] = _contact_plan(st, g, s, rail_y)
     side = {"cell": st.cell, "name": config.full_name(st.cell), "width_um": W, "height_um": H,
             "sites": st.sites, "ports": st.ports, "pins": {p: pins[p] for p in st.ports},
             "devices": devices, "stick": str(st.path.relative_to(config.REPO))
             if st.path.is_relative_to(config.REPO) else str(st.path)}
     return s, side
+
+
+CONTACTS_FORMAT = "quorumcells contacts sidecar 1"
+
+
+def _contact_plan(st: Stick, g: Grid, s: Shapes, rail_y: dict[str, float]) -> dict:
+    """The cuts the compiler means, per contact and per rail site (see the
+    module docstring). Counts come from the stick symbols and the PCells'
+    count functions; only the node names are read from the drawn li1/met1."""
+    t = g.t
+    rows = st.rows
+    node_at = _node_namer(st, g, s, rail_y)
+    hx = g.pitch / 2                      # regions of neighbouring columns tile
+    hy_route = t["stick"]["track_pitch_um"] / 4
+    contacts = []
+    for ri, row in enumerate(rows):
+        dev, met = row.cols["device"], row.cols["met1"]
+        if row.kind == "diff":
+            ylo, yhi = g.diff_span(row)
+        elif row.kind == "tap":
+            ylo, yhi = g.tap_span(row)
+        else:
+            ylo, yhi = snap(g.y(row) - hy_route), snap(g.y(row) + hy_route)
+        for c in range(st.ncols):
+            mcons = MCON_STACK_MCONS if met[c] == "x" else 0
+            if row.kind == "diff" and dev[c] == "c":
+                kind, licons = "diffusion", licons_per_contact(row.w)
+                pcell = f"mos_strip {'nfet' if row.name == 'N' else 'pfet'} w={row.w}"
+            elif row.kind == "tap" and dev[c] == "c":
+                lo, hi = g.tap_span(row)
+                kind, licons = "tap", tap_licons(lo, hi)
+                pcell = f"tap {'ptap' if row.name == 'PTAP' else 'ntap'} {lo}..{hi}"
+            elif row.kind == "route" and dev[c] == "o":
+                kind, licons, pcell = "poly", POLY_CONTACT_LICONS, "poly_contact"
+            elif mcons:
+                kind, licons, pcell = "via", 0, "mcon_stack"
+            else:
+                continue
+            if mcons and pcell != "mcon_stack":
+                pcell += " + mcon_stack"
+            x, y = g.x(c), g.y(row)
+            contacts.append({
+                "id": f"{row.name}:c{c}", "kind": kind, "row": row.name, "column": c,
+                "stick_line": row.lines.get("met1" if kind == "via" else "device", row.line),
+                "x_um": x, "y_um": y, "node": node_at(x, y),
+                "region_um": [snap(x - hx), ylo, snap(x + hx), yhi],
+                "licons": licons, "mcons": mcons, "pcell": pcell})
+    # unnamed nodes: named after their first contact
+    nodes: dict[str, list[str]] = {}
+    inner: dict[int, str] = {}
+    for ct in contacts:
+        key = ct["node"]
+        if isinstance(key, int):
+            key = inner.setdefault(key, f"inner@{ct['id']}")
+        elif key is None:
+            key = f"no li1@{ct['id']}"
+        ct["node"] = key
+        nodes.setdefault(key, []).append(ct["id"])
+    for ct in contacts:
+        ct["contacts_on_node"] = len(nodes[ct["node"]])
+    rails = []
+    sw = t["site"]["width_um"]
+    rw = t["rail"]["width_um"] / 2
+    for name, yr in rail_y.items():
+        for i in range(st.sites):
+            rails.append({"id": f"{name}:site{i}", "rail": name, "site": i,
+                          "x_um": snap(t["rail_mcon_x0_um"] + i * sw), "y_um": yr,
+                          "region_um": [snap(i * sw), snap(yr - rw), snap((i + 1) * sw), snap(yr + rw)],
+                          "licons": 0, "mcons": 1})
+    return {"format": CONTACTS_FORMAT, "cell": st.cell, "name": config.full_name(st.cell),
+            "stick": str(st.path.relative_to(config.REPO)) if st.path.is_relative_to(config.REPO)
+            else str(st.path),
+            "width_um": g.width, "height_um": g.height,
+            "layers": {k: list(config.layer(k)) for k in ("licon1", "mcon")},
+            "meant": {"licon1": sum(c["licons"] for c in contacts),
+                      "mcon": sum(c["mcons"] for c in contacts) + len(rails)},
+            "contacts": contacts, "rails": rails, "nodes": nodes}
+
+
+def _node_namer(st: Stick, g: Grid, s: Shapes, rail_y: dict[str, float]):
+    """(x, y) -> the name of the net whose li1 lies there: a pin or rail name
+    (names joined by '+' where the drawn li1/met1 join two), the index of an
+    unnamed net, or None where no li1 lies. Nets: li1 and met1 pieces joined
+    through the drawn mcons."""
+    li = s.rects.get("li1", [])
+    m1 = s.rects.get("met1", [])
+    li_c, m1_c = _components(li), _components(m1)
+    parent = list(range(len(li_c) + len(m1_c)))
+
+    def find(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+
+    def comp_at(comps, x, y, base):
+        for k, cp in enumerate(comps):
+            if any(_inside(x, y, rc) for rc in cp):
+                return base + k
+        return None
+    for (a, b, c, d) in s.rects.get("mcon", []):
+        x, y = (a + c) / 2, (b + d) / 2
+        i, j = comp_at(li_c, x, y, 0), comp_at(m1_c, x, y, len(li_c))
+        if i is not None and j is not None:
+            parent[find(i)] = find(j)
+    names: dict[int, set] = {}
+    for pname, (rname, c, _d, _ln) in st.pins.items():
+        row = st.row(rname)
+        k = comp_at(li_c, g.x(c), g.y(row), 0)
+        if k is not None:
+            names.setdefault(find(k), set()).add(pname)
+    for rname, yr in rail_y.items():
+        k = comp_at(m1_c, g.width / 2, yr, len(li_c))
+        if k is not None:
+            names.setdefault(find(k), set()).add(rname)
+
+    def node_at(x, y):
+        k = comp_at(li_c, x, y, 0)
+        if k is None:
+            return None
+        root = find(k)
+        return "+".join(sorted(names[root])) if root in names else root
+    return node_at
 
 
 def _joins(s: Shapes, layer: str, ports: dict, g: Grid, rows: list[Row], half: float,
@@ -392,13 +532,15 @@ def _components(rects):
 
 
 def build(cell: str, stick_path: Path | None = None, out_dir: Path | None = None) -> Path:
-    """stick file -> <out_dir>/qc12t__<cell>.gds and .pins.json, written whole
-    or not at all: on any error the old outputs are removed too."""
+    """stick file -> <out_dir>/qc12t__<cell>.gds, .pins.json and
+    .contacts.json, written whole or not at all: on any error the old outputs
+    are removed too."""
     stick_path = Path(stick_path or config.cell_src(cell) / f"{cell}.stick")
     out_dir = Path(out_dir or config.run_dir(cell))
     name = config.full_name(cell)
     gds, side_p = out_dir / f"{name}.gds", out_dir / f"{name}.pins.json"
-    for p in (gds, side_p):
+    cont_p = out_dir / f"{name}.contacts.json"
+    for p in (gds, side_p, cont_p):
         if p.exists():
             p.unlink()
     st = parse(stick_path)
@@ -409,8 +551,11 @@ def build(cell: str, stick_path: Path | None = None, out_dir: Path | None = None
     lib.add(to_cell(shapes, name))
     out_dir.mkdir(parents=True, exist_ok=True)
     tmp_g, tmp_s = gds.with_suffix(".gds.tmp"), side_p.with_suffix(".json.tmp")
+    tmp_c = cont_p.with_suffix(".json.tmp")
     lib.write_gds(str(tmp_g))
     tmp_s.write_text(json.dumps(side, indent=1) + "\n")
+    tmp_c.write_text(json.dumps(shapes.meta["contacts"], indent=1) + "\n")
     os.replace(tmp_g, gds)
     os.replace(tmp_s, side_p)
+    os.replace(tmp_c, cont_p)
     return gds

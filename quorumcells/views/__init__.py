@@ -1,6 +1,6 @@
 """The library's views: LEF, Liberty, Verilog and CDL, their gates and read-backs.
 
-    python -m quorumcells.views all           # write lib/, then run every gate and read-back
+    python -m quorumcells.views all           # write build/lib/, then run every gate and read-back
     python -m quorumcells.views lef | liberty --corner C | verilog | cdl
     python -m quorumcells.views check-lef FILE | check-liberty FILE | readback
 

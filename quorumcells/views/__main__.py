@@ -1,14 +1,19 @@
 """python -m quorumcells.views <command>
 
-  all [--corner C]          write lib/ (LEF, the Liberty of every Liberty corner of the
-                            spec, or of C alone, Verilog, CDL), then run the LEF and
+  all [--corner C]          write build/lib/ (LEF, the Liberty of every Liberty corner of
+                            the spec, or of C alone, Verilog, CDL), then run the LEF and
                             Liberty gates and every read-back
-  lef | verilog | cdl       write one view
-  liberty --corner C        write the Liberty of corner C
-  check-lef [FILE]          the LEF gate (default lib/qc12t.lef, cells of the registry)
-  check-liberty [FILE]      the Liberty structural gate (default lib/qc12t__<corner>.lib)
-  readback [--corner C]     OpenSTA, Yosys, OpenROAD and Icarus read lib/ back
+  lef | verilog | cdl       write one view (into build/lib/)
+  liberty --corner C        write the Liberty of corner C (into build/lib/)
+  check-lef [FILE]          the LEF gate (default build/lib/qc12t.lef, cells of the registry)
+  check-liberty [FILE]      the Liberty structural gate (default build/lib/qc12t__<corner>.lib)
+  readback [--corner C]     OpenSTA, Yosys, OpenROAD and Icarus read build/lib/ back
+  committed [...]           the committed views lib/ against build/lib/
+                            (python -m quorumcells.views.committed --help)
 
+The build writes its views into its run folder, build/lib/ (QC_BUILD/lib), never
+over lib/: lib/ holds the committed views, copied from build/lib/ by `make lib`
+alone (quorumcells library specification, §8, committed views).
 --cells a,b,c picks cells (default: the registry, cells/<cell>/cell.yaml);
 --out names the output file (one view) or folder (all). Exit status 0: written
 and every check passed; 1: a gate or read-back found a problem; 2: an input,
@@ -21,7 +26,8 @@ import sys
 from pathlib import Path
 
 from .. import cards, config, tools
-from . import ViewError, cdllib, lef, lefcheck, libcheck, liberty, readback, verilog
+from . import (ViewError, antenna, cdllib, committed, lef, lefcheck, libcheck, liberty, pinnames,
+               readback, verilog)
 
 DEFAULT_CORNER = "tt_025C_0v50"
 
@@ -80,49 +86,62 @@ def run_readbacks(lib_dir: Path, corners: list[str], work: Path) -> bool:
     return ok
 
 
+def _view(name: str) -> Path:
+    """A view in the build's views folder, build/lib/."""
+    return config.views_dir() / name
+
+
 def main(argv: list[str] | None = None) -> int:
+    if argv is None:
+        argv = sys.argv[1:]
+    if argv and argv[0] == "committed":
+        return committed.main(argv[1:])
     ap = argparse.ArgumentParser(prog="python -m quorumcells.views", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("command", choices=["all", "lef", "liberty", "verilog", "cdl",
-                                        "check-lef", "check-liberty", "readback"])
+                                        "check-lef", "check-liberty", "readback", "committed"])
     ap.add_argument("file", nargs="?", help="file to check (check-lef, check-liberty)")
     ap.add_argument("--corner", default=None,
                     help=f"a Liberty corner (default: all of them for `all`, {DEFAULT_CORNER} else)")
     ap.add_argument("--cells", default=None)
     ap.add_argument("--out", default=None)
     a = ap.parse_args(argv)
+    if a.command == "committed":
+        return committed.main([])
     try:
+        site = config.template()["site"]["name"]
         if a.command == "lef":
-            p, notes = lef.write(_cells(a.cells), Path(a.out) if a.out else None)
+            p, notes = lef.write(_cells(a.cells), Path(a.out) if a.out else _view(f"{site}.lef"))
             for n in notes:
                 print(f"note: {n}")
             print(f"wrote {p}")
             return 0
         corner = a.corner or DEFAULT_CORNER
         if a.command == "liberty":
-            print(f"wrote {liberty.write(corner, _cells(a.cells), Path(a.out) if a.out else None)}")
+            out = Path(a.out) if a.out else _view(f"{site}__{corner}.lib")
+            print(f"wrote {liberty.write(corner, _cells(a.cells), out)}")
             return 0
         if a.command == "verilog":
-            print(f"wrote {verilog.write(_cells(a.cells), Path(a.out) if a.out else None, config.LIB_DIR)}")
+            out = Path(a.out) if a.out else _view(f"{site}.v")
+            print(f"wrote {verilog.write(_cells(a.cells), out, config.views_dir())}")
             return 0
         if a.command == "cdl":
-            print(f"wrote {cdllib.write(_cells(a.cells), Path(a.out) if a.out else None)}")
+            print(f"wrote {cdllib.write(_cells(a.cells), Path(a.out) if a.out else _view(f'{site}.cdl'))}")
             return 0
         if a.command == "check-lef":
-            path = Path(a.file) if a.file else lef.default_path()
+            path = Path(a.file) if a.file else _view(f"{site}.lef")
             expect = None if a.file else [config.full_name(c) for c in _cells(a.cells)]
             return 0 if _gate(f"LEF gate {path}", lefcheck.check(path, expect)) else 1
         if a.command == "check-liberty":
-            path = Path(a.file) if a.file else liberty.default_path(corner)
+            path = Path(a.file) if a.file else _view(f"{site}__{corner}.lib")
             expect = None if a.file else [config.full_name(c) for c in _cells(a.cells)]
             return 0 if _gate(f"Liberty gate {path}", libcheck.check(path, expect)) else 1
         if a.command == "readback":
             work = config.build_dir() / "views" / "readback"
-            return 0 if run_readbacks(config.LIB_DIR, [corner], work) else 1
+            return 0 if run_readbacks(config.views_dir(), [corner], work) else 1
         # all
         cells = _cells(a.cells)
-        out = Path(a.out) if a.out else config.LIB_DIR
-        site = config.template()["site"]["name"]
+        out = Path(a.out) if a.out else config.views_dir()
         p, notes = lef.write(cells, out / f"{site}.lef")
         for n in notes:
             print(f"note: {n}")
@@ -134,11 +153,19 @@ def main(argv: list[str] | None = None) -> int:
         print(f"wrote {cdllib.write(cells, out / f'{site}.cdl')}")
         names = [config.full_name(c) for c in cells]
         ok = _gate("LEF gate", lefcheck.check(out / f"{site}.lef", names))
+        # each pin's LEF shapes against its GDS shapes, the antenna areas against
+        # KLayout's measure, and the pin names across every view (§4)
+        gds = lefcheck.gds_paths(cells)
+        ok &= _gate("LEF against layout", lefcheck.check_against_layout(out / f"{site}.lef", gds))
+        ok &= _gate("LEF antenna against layout", antenna.check(out / f"{site}.lef", gds))
+        ok &= _gate("Pin names across views", pinnames.check(
+            out / f"{site}.lef", [out / f"{site}__{k}.lib" for k in corners],
+            out / f"{site}.v", out / f"{site}.cdl", gds, names))
         for k in corners:
             ok &= _gate(f"Liberty gate ({k})", libcheck.check(out / f"{site}__{k}.lib", names))
         ok &= run_readbacks(out, corners, config.build_dir() / "views" / "readback")
         return 0 if ok else 1
-    except (ViewError, config.ConfigError, tools.ToolMissing) as e:
+    except (ViewError, config.ConfigError, tools.ToolMissing, tools.ToolTimeout) as e:
         print(f"views {a.command}: {e}", file=sys.stderr)
         return 2
 

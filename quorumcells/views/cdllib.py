@@ -1,4 +1,4 @@
-"""The library CDL, lib/qc12t.cdl: each cell's CDL (build/cells/<cell>/qc12t__<cell>.cdl,
+"""The library CDL, build/lib/qc12t.cdl: each cell's CDL (build/cells/<cell>/qc12t__<cell>.cdl,
 written from its Hdl21 module) in one file, and the .SUBCKT port order reader."""
 from __future__ import annotations
 
@@ -15,7 +15,7 @@ def cdl_path(cell: str) -> Path:
 
 
 def default_path() -> Path:
-    return config.LIB_DIR / f"{config.template()['site']['name']}.cdl"
+    return config.views_dir() / f"{config.template()['site']['name']}.cdl"
 
 
 def _subckts(text: str) -> dict[str, list[str]]:

@@ -182,7 +182,8 @@ def edges_along(st: dict, drv_edge: str) -> list[str]:
 # ------------------------------------------------------------------ inputs
 
 def liberty_path(corner: str) -> Path:
-    return config.LIB_DIR / f"{config.template()['site']['name']}__{corner}.lib"
+    """The corner's Liberty as this build wrote it (build/lib/, not the committed lib/)."""
+    return config.views_dir() / f"{config.template()['site']['name']}__{corner}.lib"
 
 
 def netlist_path(pex_root: Path, cell: str) -> Path:
@@ -310,8 +311,11 @@ def run_sta(lib: libtables.Library, st: dict, slew: float, work: Path) -> dict:
     script, order = sta_script(lib.path.resolve(), st, slew, in_delay)
     (work / "correlation.tcl").write_text(script)
     exe = tools.which("sta")
-    cp = tools.run([exe, "-no_init", "-no_splash", "-exit", "correlation.tcl"], cwd=work,
-                   log=work / "sta.log")
+    try:    # bounded by OpenSTA's bound (quorumcells.tools.BOUNDS): a failure by name
+        cp = tools.run([exe, "-no_init", "-no_splash", "-exit", "correlation.tcl"], cwd=work,
+                       log=work / "sta.log", tool="sta")
+    except tools.ToolTimeout as e:
+        raise CorrelationError(f"OpenSTA on {lib.path}: {e}") from e
     text = cp.stdout + "\n" + cp.stderr
     bad = [ln.strip() for ln in text.splitlines() if _BAD_STA.search(ln)]
     if bad or DONE not in text or cp.returncode != 0:
@@ -460,8 +464,11 @@ def run_spice(st: dict, corner: dict, slew_s: float, tstop_hint_s: float, netlis
                   data=data_file.name, vectors=" ".join(f"v({n})" for n in nodes))
     (work / "correlation.sp").write_text(deck)
     exe = tools.which("ngspice")
-    cp = tools.run([exe, "-b", "correlation.sp"], cwd=work, log=work / "ngspice.log",
-                   env={"OMP_NUM_THREADS": "1"})
+    try:    # bounded by ngspice's bound (quorumcells.tools.BOUNDS): a failure by name
+        cp = tools.run([exe, "-b", "correlation.sp"], cwd=work, log=work / "ngspice.log",
+                       env={"OMP_NUM_THREADS": "1"}, tool="ngspice")
+    except tools.ToolTimeout as e:
+        raise CorrelationError(f"ngspice on {work / 'correlation.sp'}: {e}") from e
     text = (cp.stdout + "\n" + cp.stderr).replace(str(work.resolve()), "<run>")
     bad = [ln.strip() for ln in text.splitlines() if _FATAL.search(ln)]
     if bad or DONE not in text or cp.returncode != 0:
@@ -621,7 +628,7 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m quorumcells.views.correlation", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--corner", required=True)
-    ap.add_argument("--lib", default=None, help="the Liberty (default lib/qc12t__<corner>.lib)")
+    ap.add_argument("--lib", default=None, help="the Liberty (default build/lib/qc12t__<corner>.lib)")
     ap.add_argument("--pex-root", default=None, help="folder of <cell>/pex/ (default build/cells)")
     ap.add_argument("--out", default=None, help="the JSON (default build/correlation/<corner>.json)")
     a = ap.parse_args(argv)

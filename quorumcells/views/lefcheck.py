@@ -13,9 +13,20 @@ Checked from the LEF itself:
   to the SIZE width), with no other met1 of that pin touching it;
 - every signal pin is on li1, and each of its shapes (connected rectangles)
   contains an mcon-sized square (ct.1, 0.17 um; li1 enclosure 0) centred
-  on an access point x = 0.23 + 0.46 i, y = 0.17 + 0.34 j of the cell.
+  on an access point x = 0.23 + 0.46 i, y = 0.17 + 0.34 j of the cell;
+- every INPUT signal pin carries ANTENNAGATEAREA and every OUTPUT signal pin
+  ANTENNADIFFAREA, above 0 (§4; the values themselves are checked against
+  the layout by quorumcells.views.antenna.check).
 
-    python -m quorumcells.views check-lef lib/qc12t.lef
+Checked against the cells' GDS (check_against_layout, §4: "each pin's shapes
+are the GDS's shapes of that pin on the same layer"; GDS read with KLayout,
+apart from the LEF writer): each pin's LEF shapes, as a region on their
+layer, equal the GDS shapes of that pin on that layer, and OBS on li1 and
+met1 equal the drawing less the pin shapes; the verdict names the macro, the
+pin, the layer and the rectangles that differ.
+
+    python -m quorumcells.views check-lef build/lib/qc12t.lef
+    check_against_layout(lef, gds_paths(cells))
 """
 from __future__ import annotations
 
@@ -30,6 +41,12 @@ class LefParseError(ValueError):
     pass
 
 
+# the antenna statements a cell LEF carries (LEF 5.7 PIN: ANTENNAGATEAREA value ;
+# ANTENNADIFFAREA value ;); the LAYER form and the other ANTENNA statements are
+# not written by quorumcells.views.lef and are parse errors here.
+ANTENNA_KEYS = ("ANTENNAGATEAREA", "ANTENNADIFFAREA")
+
+
 @dataclass
 class LefPin:
     name: str
@@ -37,6 +54,7 @@ class LefPin:
     use: str = ""
     shape: str = ""
     ports: list[tuple[str, tuple[int, int, int, int]]] = field(default_factory=list)
+    antenna: dict[str, float] = field(default_factory=dict)     # ANTENNAGATEAREA etc., um^2
 
 
 @dataclass
@@ -151,8 +169,20 @@ def _pin(tk: _Tokens, name: str, macro: str) -> LefPin:
             if len(st) != 1:
                 raise LefParseError(f"line {ln}: {t} takes one word in pin {name}")
             setattr(p, t.lower(), st[0])
-        elif t.startswith("ANTENNA"):
-            tk.statement()
+        elif t in ANTENNA_KEYS:
+            st, _ = tk.statement()
+            if len(st) != 1:
+                raise LefParseError(f"line {ln}: {t} takes one area (um^2) in pin {name}, "
+                                    f"found {' '.join(st)!r}")
+            if t in p.antenna:
+                raise LefParseError(f"line {ln}: {t} twice in pin {name}")
+            try:
+                v = float(st[0])
+            except ValueError:
+                raise LefParseError(f"line {ln}: {t} {st[0]!r} is not a number") from None
+            if not v >= 0 or v == float("inf"):
+                raise LefParseError(f"line {ln}: {t} {st[0]} is not an area")
+            p.antenna[t] = v
         elif t == "PORT":
             p.ports += _geometry(tk, "END", f"{macro} pin {name}")
         else:
@@ -329,6 +359,15 @@ def check_lef(lef: Lef, expect_cells: list[str] | None = None) -> list[str]:
         ny = (hh - y0) // dy + 1 if hh > y0 else 0
         points = [(x0 + i * dx, y0 + j * dy) for i in range(nx) for j in range(ny)]
         for pn, p in m.pins.items():
+            if p.use in ("SIGNAL", "CLOCK"):
+                key = {"INPUT": "ANTENNAGATEAREA", "OUTPUT": "ANTENNADIFFAREA"}.get(p.direction)
+                if key is None:
+                    problems.append(f"{name}: signal pin {pn}: DIRECTION {p.direction!r}, not INPUT or OUTPUT")
+                elif key not in p.antenna:
+                    problems.append(f"{name}: {p.direction.lower()} pin {pn}: no {key}")
+                elif not p.antenna[key] > 0:
+                    problems.append(f"{name}: {p.direction.lower()} pin {pn}: {key} {p.antenna[key]:.6f}, "
+                                    f"not above 0")
             if p.use != "SIGNAL":
                 continue
             if not p.ports:
@@ -353,15 +392,184 @@ def check_lef(lef: Lef, expect_cells: list[str] | None = None) -> list[str]:
     return problems
 
 
-def check(path: Path | str, expect_cells: list[str] | None = None) -> list[str]:
-    """Every problem of the LEF file; [] is a pass."""
+def read(path: Path | str) -> tuple[Lef | None, list[str]]:
+    """The parsed LEF, or None and the problem (missing, not text, does not parse)."""
     path = Path(path)
     if not path.is_file():
-        return [f"LEF missing: {path}"]
+        return None, [f"LEF missing: {path}"]
     try:
-        lef = parse(path.read_text())
+        return parse(path.read_text()), []
     except UnicodeDecodeError as e:
-        return [f"LEF not text: {path}: {e}"]
+        return None, [f"LEF not text: {path}: {e}"]
     except LefParseError as e:
-        return [f"LEF does not parse: {path}: {e}"]
+        return None, [f"LEF does not parse: {path}: {e}"]
+
+
+def check(path: Path | str, expect_cells: list[str] | None = None) -> list[str]:
+    """Every problem of the LEF file; [] is a pass."""
+    lef, problems = read(path)
+    if lef is None:
+        return problems
     return check_lef(lef, expect_cells)
+
+
+# ------------------------------------------------------------- LEF against layout (KLayout)
+
+class GdsError(ValueError):
+    pass
+
+
+def kl_read(path: Path, name: str):
+    """klayout.db, the Layout read from `path` and its cell `name`; GdsError names
+    the file when it is missing or KLayout cannot read it."""
+    try:
+        import klayout.db as db
+    except Exception as e:          # KLayout is this check's tool
+        raise GdsError(f"KLayout (klayout.db) cannot be loaded: {e}") from e
+    path = Path(path)
+    if not path.is_file():
+        raise GdsError(f"GDS missing: {path}")
+    ly = db.Layout()
+    try:
+        ly.read(str(path))
+    except Exception as e:          # KLayout raises RuntimeError on a bad stream
+        raise GdsError(f"GDS not readable: {path}: {e}") from e
+    if not ly.has_cell(name):
+        raise GdsError(f"GDS {path} has no cell {name}")
+    if abs(ly.dbu - 0.001) > 1e-12:
+        raise GdsError(f"GDS {path}: database unit {ly.dbu} um, the LEF's grid is 0.001 um")
+    return db, ly, ly.cell(name)
+
+
+def gds_paths(cells: list[str], build: Path | None = None) -> list[Path]:
+    """build/cells/<cell>/qc12t__<cell>.gds of each cell (the build folder by default)."""
+    b = Path(build) if build else config.build_dir()
+    return [b / "cells" / c / f"{config.full_name(c)}.gds" for c in cells]
+
+
+def _kl_pins(db, ly, top):
+    """Pin -> (LEF layer, KLayout Region) and layer -> OBS Region, from the GDS alone:
+    signal pins the li1 pin shapes (li1.pin) that a li1 label names; VPWR/VGND the
+    met1 pin shapes a met1 label names; VPB the n-well drawing that holds its
+    nwell label or a nwell pin shape of that name; VNB the boundary
+    (areaid.standardc) less the n-well, with the pwell pin shapes its pwell label
+    names. OBS: li1 and met1 drawing less the named pin shapes of that layer."""
+
+    def region(lname):
+        lay, dt = config.layer(lname)
+        return db.Region(top.begin_shapes_rec(ly.layer(lay, dt))).merged()
+
+    def texts(lname):
+        lay, tt = config.layer(lname)
+        return db.Texts(top.begin_shapes_rec(ly.layer(lay, tt)))
+
+    def names(tx):
+        return sorted({t.string for t in tx.each()})
+
+    pins: dict[str, tuple[str, object]] = {}
+    problems: list[str] = []
+
+    def put(pn, layer, reg):
+        if pn in pins:
+            problems.append(f"{top.name}: label {pn} on both {pins[pn][0]} and {layer}")
+            return
+        pins[pn] = (layer, reg)
+
+    named = {}
+    for layer in ("li1", "met1"):
+        pin_r, tx = region(f"{layer}.pin"), texts(f"{layer}.label")
+        named[layer] = db.Region()
+        for pn in names(tx):
+            reg = pin_r.interacting(tx.with_text(pn, False))
+            put(pn, layer, reg)
+            named[layer] += reg
+    nw, nw_pin, tx = region("nwell"), region("nwell.pin"), texts("nwell.label")
+    for pn in names(tx):
+        t1 = tx.with_text(pn, False)
+        put(pn, "nwell", (nw.interacting(t1) + nw.overlapping(nw_pin.interacting(t1))).merged())
+    bnd_l = config.template()["boundary_layer"]["name"]
+    sub = region(bnd_l) - nw
+    pw_pin, tx = region("pwell.pin"), texts("pwell.label")
+    for pn in names(tx):
+        put(pn, "pwell", (sub + pw_pin.interacting(tx.with_text(pn, False))).merged())
+    obs = {layer: (region(layer) - named[layer]).merged() for layer in ("li1", "met1")}
+    return pins, obs, region(bnd_l).bbox(), problems
+
+
+def _rects_um(reg, limit: int = 6) -> str:
+    rs = [p.bbox() for p in reg.merged().decompose_trapezoids_to_region(1).each()]
+    rs.sort(key=lambda b: (b.bottom, b.left))
+    s = ", ".join(f"({_um(b.left)} {_um(b.bottom)} {_um(b.right)} {_um(b.top)})" for b in rs[:limit])
+    return s + (f" and {len(rs) - limit} more" if len(rs) > limit else "")
+
+
+def _differ(db, lef_rects, gds_reg, what: str) -> str | None:
+    lreg = db.Region()
+    for r in lef_rects:
+        lreg.insert(db.Box(*r))
+    lreg.merge()
+    only_lef, only_gds = lreg - gds_reg, gds_reg - lreg
+    if only_lef.is_empty() and only_gds.is_empty():
+        return None
+    parts = []
+    if not only_lef.is_empty():
+        parts.append(f"in the LEF only {_rects_um(only_lef)}")
+    if not only_gds.is_empty():
+        parts.append(f"in the GDS only {_rects_um(only_gds)}")
+    return f"{what}: the LEF and GDS shapes differ: " + "; ".join(parts) + " um"
+
+
+def check_against_layout(lef_path: Path | str, gds: list[Path | str]) -> list[str]:
+    """Each MACRO's pins and OBS against its cell's GDS (quorumcells library
+    specification, §4: each pin's shapes are the GDS's shapes of that pin on the
+    same layer), as regions: the LEF shapes of a pin on a layer must cover
+    exactly the GDS shapes of that pin on that layer (see _kl_pins for what the
+    GDS shapes of a pin are; read with KLayout, apart from the LEF writer).
+    `gds`: the cells' GDS files, each named <macro>.gds; [] is a pass."""
+    lef, problems = read(lef_path)
+    if lef is None:
+        return problems
+    by_name = {}
+    for gp in gds:
+        gp = Path(gp)
+        by_name[gp.name[:-4] if gp.name.endswith(".gds") else gp.name] = gp
+    for name in sorted(set(lef.macros) - set(by_name)):
+        problems.append(f"{name}: MACRO in the LEF, no GDS given for it")
+    for name, gp in by_name.items():
+        m = lef.macros.get(name)
+        if m is None:
+            problems.append(f"{name}: GDS {gp}, no MACRO {name} in the LEF")
+            continue
+        try:
+            db, ly, top = kl_read(gp, name)
+            gpins, gobs, bbox, probs = _kl_pins(db, ly, top)
+        except GdsError as e:
+            problems.append(str(e))
+            continue
+        except Exception as e:      # a KLayout error on a readable file is a failure, not a pass
+            problems.append(f"{name}: GDS {gp}: KLayout region ops failed: {type(e).__name__}: {e}")
+            continue
+        problems += probs
+        if m.size is not None and (bbox.left, bbox.bottom, bbox.right, bbox.top) != (0, 0) + m.size:
+            problems.append(f"{name}: SIZE {_um(m.size[0])} BY {_um(m.size[1])}, the GDS boundary "
+                            f"({_um(bbox.left)} {_um(bbox.bottom)} {_um(bbox.right)} {_um(bbox.top)})")
+        for pn in sorted(set(gpins) - set(m.pins)):
+            problems.append(f"{name}: pin {pn}: labelled on {gpins[pn][0]} in the GDS, not in the LEF")
+        for pn, p in m.pins.items():
+            if pn not in gpins:
+                problems.append(f"{name}: pin {pn}: in the LEF, no label {pn} in the GDS ({gp})")
+                continue
+            glayer, greg = gpins[pn]
+            layers = {lay for lay, _ in p.ports}
+            for lay in sorted(layers - {glayer}):
+                problems.append(f"{name}: pin {pn}: LEF shapes on {lay}, the GDS has pin {pn} on {glayer}")
+            d = _differ(db, [r for lay, r in p.ports if lay == glayer], greg, f"{name}: pin {pn} on {glayer}")
+            if d:
+                problems.append(d)
+        for lay in sorted({lay for lay, _ in m.obs} - set(gobs)):
+            problems.append(f"{name}: OBS on {lay}, the layout's obstructions are li1 and met1 only")
+        for lay, greg in gobs.items():
+            d = _differ(db, [r for ll, r in m.obs if ll == lay], greg, f"{name}: OBS on {lay}")
+            if d:
+                problems.append(d)
+    return problems

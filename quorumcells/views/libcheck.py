@@ -17,9 +17,14 @@ Checked, per the quorumcells library specification, §4 and §12:
   its range;
 - every entry of a rise_transition or fall_transition table lies within
   [first, last] of that table's index_1 (the transitions a cell makes are
-  transitions its tables cover; the verdict names cell, arc, table, entry).
+  transitions its tables cover; the verdict names cell, arc, table, entry);
+- every row of a delay or transition table (cell_rise, cell_fall,
+  rise_transition, fall_transition: one input transition, index_1, with the
+  load, index_2, rising along it) strictly increases with load (§8,
+  re-simulation); each entry not above its left neighbour is named by cell,
+  pin, related pin, table, row and column (1-based, with their index values).
 
-    python -m quorumcells.views check-liberty lib/qc12t__tt_025C_0v50.lib
+    python -m quorumcells.views check-liberty build/lib/qc12t__tt_025C_0v50.lib
 """
 from __future__ import annotations
 
@@ -112,22 +117,22 @@ def _check_table(tab, templates: dict, rows: int, cols: int, what: str, problems
     args = [str(a).strip('"') for a in tab.args]
     if len(args) != 1 or args[0] not in templates:
         problems.append(f"{what}: template {args} is not one of the library's {sorted(templates)}")
-        return None, []
+        return None, None, []
     tmpl = templates[args[0]]
     if tmpl["size"] != (rows, cols):
         problems.append(f"{what}: template {args[0]} is {tmpl['size']}, the spec's table is {rows}x{cols}")
-        return None, []
+        return None, None, []
     idx1 = _index(tab, "index_1", tmpl, rows, what, problems)
-    _index(tab, "index_2", tmpl, cols, what, problems)
+    idx2 = _index(tab, "index_2", tmpl, cols, what, problems)
     vals = tab.get_attributes("values")
     if len(vals) != 1:
         problems.append(f"{what}: {len(vals)} values attributes")
-        return None, []
+        return None, None, []
     v = vals[0]
     raw_rows = v if isinstance(v, list) else [v]
     if len(raw_rows) != rows:
         problems.append(f"{what}: {len(raw_rows)} rows, expected {rows}")
-        return None, []
+        return None, None, []
     table = []
     for i, r in enumerate(raw_rows):
         parsed = _row(r, f"{what} row {i}", problems)
@@ -135,7 +140,7 @@ def _check_table(tab, templates: dict, rows: int, cols: int, what: str, problems
             problems.append(f"{what}: row {i} has {len(parsed)} values, expected {cols}")
             parsed = None
         table.append(parsed)
-    return idx1, table
+    return idx1, idx2, table
 
 
 def _check_within_index_1(idx1, table, what: str, problems: list[str]) -> None:
@@ -148,6 +153,19 @@ def _check_within_index_1(idx1, table, what: str, problems: list[str]) -> None:
             if not lo <= v <= hi:
                 problems.append(f"{what}: entry {v:g} (row {i + 1}, column {j + 1}) outside "
                                 f"index_1 [{lo:g}, {hi:g}]")
+
+
+def _check_rows_increase(idx1, idx2, table, what: str, problems: list[str]) -> None:
+    """Every row (one index_1 value, load rising along index_2) strictly increasing."""
+    for i, r in enumerate(table):
+        if r is None:
+            continue                    # already a problem of its own
+        for j in range(1, len(r)):
+            if not r[j] > r[j - 1]:
+                at1 = f" (index_1 {idx1[i]:g})" if idx1 and i < len(idx1) else ""
+                at2 = (f" (index_2 {idx2[j]:g})" if idx2 and j < len(idx2) else "")
+                problems.append(f"{what}: row {i + 1}{at1} does not increase with load: column "
+                                f"{j + 1}{at2} {r[j]:g} after column {j} {r[j - 1]:g}")
 
 
 def _templates(lib, problems: list[str]) -> dict:
@@ -280,9 +298,10 @@ def _check_cell(cell, templates, rows, cols, problems: list[str]):
                     problems.append(f"{w}: arc {rp}->{n}: {len(groups)} {tk} tables, expected one")
                     continue
                 what = f"{w}: arc {rp}->{n} {tk}"
-                idx1, table = _check_table(groups[0], templates, rows, cols, what, problems)
+                idx1, idx2, table = _check_table(groups[0], templates, rows, cols, what, problems)
                 if tk in ("rise_transition", "fall_transition"):
                     _check_within_index_1(idx1, table, what, problems)
+                _check_rows_increase(idx1, idx2, table, what, problems)
         powered = set()
         for ip in p.get_groups("internal_power"):
             rp = ip.get("related_pin")

@@ -1,4 +1,4 @@
-"""Write the Liberty of one corner, lib/qc12t__<corner>.lib, with jinja2.
+"""Write the Liberty of one corner, build/lib/qc12t__<corner>.lib, with jinja2.
 
 Input: build/cells/<cell>/char/<corner>.json of each cell (the shared
 characterisation format, SI units); the tap cell has no characterisation and
@@ -47,7 +47,7 @@ def lib_name(corner: str) -> str:
 
 
 def default_path(corner: str) -> Path:
-    return config.LIB_DIR / f"{lib_name(corner)}.lib"
+    return config.views_dir() / f"{lib_name(corner)}.lib"
 
 
 def char_path(cell: str, corner: str, char_dir: Path | None = None) -> Path:

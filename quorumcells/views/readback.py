@@ -41,7 +41,10 @@ class ReadbackError(ViewError):
 def _run(tool: str, args: list[str], workdir: Path, logname: str):
     exe = tools.which(tool)
     workdir.mkdir(parents=True, exist_ok=True)
-    cp = tools.run([exe] + args, cwd=workdir, log=workdir / logname)
+    try:    # bounded by the tool's bound (quorumcells.tools.BOUNDS): a failure by name
+        cp = tools.run([exe] + args, cwd=workdir, log=workdir / logname, tool=tool)
+    except tools.ToolTimeout as e:
+        raise ReadbackError(str(e)) from e
     return cp, cp.stdout + "\n" + cp.stderr
 
 

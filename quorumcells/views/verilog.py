@@ -1,4 +1,4 @@
-"""Write lib/qc12t.v: a functional model with a specify block per cell, from
+"""Write build/lib/qc12t.v: a functional model with a specify block per cell, from
 the cell's family (quorumcells.families: its Verilog form and timing arcs),
 the port order of its CDL and the Liberty files named by `verilog_delays`
 (quorumcells library specification, §4).
@@ -64,7 +64,7 @@ PS = 1e-12                       # the Verilog's time unit (`timescale 1ps / 1ps
 
 
 def default_path() -> Path:
-    return config.LIB_DIR / f"{config.template()['site']['name']}.v"
+    return config.views_dir() / f"{config.template()['site']['name']}.v"
 
 
 def delay_corners() -> dict[str, str]:
@@ -216,9 +216,10 @@ def verilog_text(cells: list[str], lib_dir: Path) -> str:
 
 
 def write(cells: list[str] | None = None, out: Path | None = None, lib_dir: Path | None = None) -> Path:
-    """Write the Verilog to `out` (default lib/qc12t.v), its delays from the
+    """Write the Verilog to `out` (default build/lib/qc12t.v), its delays from the
     Liberty files lib_dir/qc12t__<corner>.lib of `verilog_delays` (default:
-    the folder the Verilog is written into)."""
+    the folder the Verilog is written into when `out` is given, else the
+    build's views folder, build/lib/)."""
+    lib_dir = Path(lib_dir) if lib_dir else (Path(out).parent if out else config.views_dir())
     out = Path(out) if out else default_path()
-    lib_dir = Path(lib_dir) if lib_dir else out.parent
     return write_whole(out, verilog_text(cards.cells() if cells is None else cells, lib_dir))

@@ -1,0 +1,90 @@
+"""The list of unmet figures (quorumcells.unmet): every fault key of the
+spec's fault list is on it until a test marked with it passes; every gate of
+the project carries the every-gate faults; no row leaves because a folder or a
+cell exists, only when its figures or verdicts do."""
+import copy
+import json
+
+import pytest
+
+from quorumcells import config, unmet
+
+
+def test_every_fault_key_of_the_spec_is_expected():
+    spec = config.spec()
+    want = unmet.expected_faults(spec)
+    for key, ids in spec["faults"].items():
+        if not isinstance(ids, list):
+            continue
+        if key == "every_gate":
+            for gate in unmet.GATES:
+                for x in ids:
+                    if x in unmet.TOOL_FAULTS and unmet.GATES[gate] not in unmet.TOOL_FAULTS[x]:
+                        continue
+                    assert (gate, x) in want, (gate, x)
+        else:
+            for x in ids:
+                assert (key, x) in want, (key, x)
+
+
+def test_a_new_fault_key_in_the_spec_shows_up():
+    spec = copy.deepcopy(config.spec())
+    spec["faults"]["nokit_row"] = ["made_up_fault"]
+    assert ("nokit_row", "made_up_fault") in unmet.expected_faults(spec)
+
+
+def test_every_gate_is_listed():
+    for gate in ("cdl", "datasheet", "kit", "library_drc", "contacts", "function",
+                 "kit_xor", "committed_views"):
+        assert gate in unmet.GATES
+        assert (gate, "input_missing") in unmet.expected_faults(config.spec())
+        assert (gate, "test_skipped") in unmet.expected_faults(config.spec())
+
+
+def _rows(tmp_path, monkeypatch):
+    monkeypatch.setenv("QC_BUILD", str(tmp_path / "build"))
+    return [f"[{r['section']}] {r['item']}: {r['reason']}" for r in unmet.collect()]
+
+
+def test_rows_stay_when_only_folders_exist(tmp_path, monkeypatch):
+    """§7, §9 and §11 rows leave only when their figures exist: empty folders
+    where the figures would be leave every row in place."""
+    b = tmp_path / "build"
+    for d in ("cells/dff_tspc_1/retention", "blocks/pipeline4", "report", "kitxor",
+              "committed"):
+        (b / d).mkdir(parents=True)
+    rows = "\n".join(_rows(tmp_path, monkeypatch))
+    assert "[§7] TSPC flip-flop retention" in rows
+    assert "[§9] block pipeline4" in rows
+    assert "[§11] three 2-input C-element topologies" in rows
+    assert "[§8] not a kit cell" in rows
+    assert "[§8] committed views" in rows
+
+
+def test_a_failing_verdict_keeps_its_row(tmp_path, monkeypatch):
+    b = tmp_path / "build"
+    (b / "kitxor").mkdir(parents=True)
+    (b / "kitxor" / "kitxor.json").write_text(json.dumps({"pass": False}))
+    assert any(r.startswith("[§8] not a kit cell") for r in _rows(tmp_path, monkeypatch))
+    (b / "kitxor" / "kitxor.json").write_text(json.dumps({"pass": True}))
+    assert not any(r.startswith("[§8] not a kit cell") for r in _rows(tmp_path, monkeypatch))
+
+
+def test_no_results_file_is_a_row(tmp_path, monkeypatch):
+    rows = _rows(tmp_path, monkeypatch)
+    assert any("no build/test-results.json" in r for r in rows)
+
+
+def test_a_skipped_or_failed_test_does_not_catch_its_fault(tmp_path, monkeypatch):
+    b = tmp_path / "build"
+    b.mkdir()
+    res = {"t::a": {"outcome": "failed", "faults": [["contacts", "rail_mcon_removed"]]},
+           "t::b": {"outcome": "skipped", "faults": [["contacts", "one_licon_removed"]]},
+           "t::c": {"outcome": "passed", "faults": [["contacts", "only_contact_removed"]]}}
+    (b / "test-results.json").write_text(json.dumps(res))
+    rows = "\n".join(_rows(tmp_path, monkeypatch))
+    assert "fault contacts: rail_mcon_removed" in rows
+    assert "fault contacts: one_licon_removed" in rows
+    assert "fault contacts: only_contact_removed" not in rows
+    assert "[failed] t::a" in rows
+    assert "[failed] t::b: test skipped" in rows

@@ -10,24 +10,40 @@ specification (`../shared/spec/`).
 On a fresh machine with `../shared` beside the clone and the kit under
 `$PDK_ROOT` (default `/opt/pdk`):
 
-    make          # venvs, every cell through every step, lib/ views, docs/datasheet.md
+    make          # venvs, every cell through every step, the views in build/lib/, docs/datasheet.md
     make test     # the tests (builds first), then the list of unmet figures
+
+`lib/` holds the committed views and is written by one command alone:
+
+    make lib      # copy the views of build/lib/ into lib/ (to be committed)
+
+`make` never writes `lib/`: it compares the committed views with the ones it
+has just regenerated (LEF, Verilog and CDL equal, comments aside; each Liberty
+number within 1 %, or 0.5 ps for a time, whichever is larger) and fails,
+naming each difference, when they part (`make committed`; the quorumcells
+library specification, §8, committed views).
 
 `make` makes two venvs: `.venv/hdl` (hdl21 7.0.0, sky130-hdl21 7.0.0) for the
 cells' Hdl21 modules and `.venv/py` (gdstk, jinja2, liberty-parser, pytest,
-PyYAML, numpy) for the rest. CI runs `bash .ci/run`, which calls `make test`.
+PyYAML, numpy, klayout) for the rest. CI runs `bash .ci/run`, which calls `make test`.
 
 ## The pipeline (the Makefile)
 
     cells/<cell>/cell.yaml    --quorumcells.cards-->       build/cells.mk (the cell lists)
     cells/<cell>/<cell>.stick --stick compiler + PCells--> GDS --Magic--> .mag
+                                                           (+ the contacts it meant)
     cells/<cell>/<cell>.py    --Hdl21-->                   CDL
     -> DRC (Magic drc(full), KLayout sky130A_mr.drc, on abutment contexts with tap_1)
+    -> contacts (licon1 and mcon cuts on the GDS against the compiler's count)
+    -> not a kit cell (KLayout XOR of diff, poly, met1 against the kit's sky130_fd_sc_* cells)
     -> LVS (Magic extraction, netgen, port order) -> extraction with parasitic C
+    -> function (the extracted netlist against the Verilog model, every arc, at the
+       functional corners; the tap cell's DC test)
     -> Vmin (stepped + bisection) at the spec's Vmin corners
     -> input edge shape (inv_1) and characterisation (ngspice 45) at every Liberty corner
-    -> views (LEF, a Liberty per corner, Verilog, CDL in lib/) -> docs/datasheet.md
+    -> views (LEF, a Liberty per corner, Verilog, CDL in build/lib/) -> docs/datasheet.md
     -> the independent bench and the timing correlation at every Liberty corner
+    -> the committed views (lib/) against build/lib/
 
 Every step runs at every corner of the spec that it serves (`corners` in the
 spec's numbers: Liberty at tt_025C_0v50, ss_n40C_0v50, ff_125C_0v50 and
@@ -37,6 +53,13 @@ one step: `make drc CELL=c2_vanberkel_1`, `make lvs CELL=inv_1
 `make char CELL=... [CORNER=k]`; `make help` lists them. Run folders are under
 `build/` (never committed). `make benchmark` prints wall time, ngspice
 processes and transients per cell and corner (a benchmark, not a test).
+
+Every tool run has a bound far above its usual time (`quorumcells/tools.py`,
+`BOUNDS`, with the times they came from; the CDL writer's is `CDL_BOUND_S` in
+`mk/paths.mk`; CI's whole run is bounded by the spec's `ci.max_minutes`). A run
+that reaches its bound fails its gate, naming the tool and the bound.
+`QC_BOUND_<TOOL>_S` sets one tool's bound and `QC_BOUND_SCALE` scales them all
+(the tests shrink them to plant a hung tool). A skipped test fails its gate.
 
 ## A new cell
 
@@ -69,9 +92,15 @@ the independent bench) set the kit's compatibility mode (`set ngbehavior=hsa`,
   datasheet figures (a gate of `make`: `make bench`).
 - `compare/kit_cells.yaml`: the kit's cells the datasheet sets beside the
   library's, read where they lie in the kit.
-- `lib/`: the committed views; `docs/datasheet.md`: written by `make`.
-- `tests/`: the tests; `tests/listed_misses.yaml`: test cases that fail today,
-  each with its reason (printed on the list of unmet figures).
+- `lib/`: the committed views, written by `make lib` alone (a copy of
+  `build/lib/`); `docs/datasheet.md`: written by `make`.
+- `tests/`: the tests; `tests/cases/`: test inputs the project writes itself
+  (synthetic characterisations, small netlists, the planted-bug patches under
+  `tests/cases/patches/`, each saying in its first lines that it is a
+  deliberate test bug); `tests/fixtures/`: files taken from elsewhere (none
+  yet: the kit's cells a test needs are read where they lie);
+  `tests/listed_misses.yaml`: test cases that fail today, each with its
+  reason (printed on the list of unmet figures).
 
 ## The stick format
 

@@ -61,15 +61,15 @@ Kit rows: sky130_fd_sc_hd__inv_1: the kit's inv_1; sky130_fd_sc_hd__maj3_1: the 
 
 ## Runs
 
-- R1: c2_vanberkel_1 figures: `python -m quorumcells.char.characterise c2_vanberkel_1 --corner tt_025C_0v50` at tt_025C_0v50, commit 6ac47ed22e80; Vmin: `python -m quorumcells.char.vmin c2_vanberkel_1 --corner tt_025C_0v50` at tt_025C_0v50, commit 6ac47ed22e80
-- R2: inv_1 figures: `python -m quorumcells.char.characterise inv_1 --corner tt_025C_0v50` at tt_025C_0v50, commit 6ac47ed22e80; Vmin: `python -m quorumcells.char.vmin inv_1 --corner tt_025C_0v50` at tt_025C_0v50, commit 6ac47ed22e80
-- R3: c2_vanberkel_1 figures: `python -m quorumcells.char.characterise c2_vanberkel_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit 6ac47ed22e80; Vmin: `python -m quorumcells.char.vmin c2_vanberkel_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit 6ac47ed22e80
-- R4: inv_1 figures: `python -m quorumcells.char.characterise inv_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit 6ac47ed22e80; Vmin: `python -m quorumcells.char.vmin inv_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit 6ac47ed22e80
-- R5: c2_vanberkel_1 figures: `python -m quorumcells.char.characterise c2_vanberkel_1 --corner ff_125C_0v50` at ff_125C_0v50, commit 6ac47ed22e80
-- R6: inv_1 figures: `python -m quorumcells.char.characterise inv_1 --corner ff_125C_0v50` at ff_125C_0v50, commit 6ac47ed22e80
-- R7: c2_vanberkel_1 figures: `python -m quorumcells.char.characterise c2_vanberkel_1 --corner tt_025C_1v80` at tt_025C_1v80, commit 6ac47ed22e80
-- R8: inv_1 figures: `python -m quorumcells.char.characterise inv_1 --corner tt_025C_1v80` at tt_025C_1v80, commit 6ac47ed22e80
-- R9: c2_vanberkel_1 Vmin: `python -m quorumcells.char.vmin c2_vanberkel_1 --corner tt_025C_0v50` at tt_025C_0v50, commit 6ac47ed22e80; `python -m quorumcells.char.vmin c2_vanberkel_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit 6ac47ed22e80; `python -m quorumcells.char.vmin c2_vanberkel_1 --corner ss_125C_0v50` at ss_125C_0v50, commit 6ac47ed22e80
-- R10: inv_1 Vmin: `python -m quorumcells.char.vmin inv_1 --corner tt_025C_0v50` at tt_025C_0v50, commit 6ac47ed22e80; `python -m quorumcells.char.vmin inv_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit 6ac47ed22e80; `python -m quorumcells.char.vmin inv_1 --corner ss_125C_0v50` at ss_125C_0v50, commit 6ac47ed22e80
-- R11: sky130_fd_sc_hd__inv_1 figures: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 6ac47ed22e80; Vmin: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 6ac47ed22e80
-- R12: sky130_fd_sc_hd__maj3_1 figures: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 6ac47ed22e80; Vmin: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 6ac47ed22e80
+- R1: c2_vanberkel_1 figures: `python -m quorumcells.char.characterise c2_vanberkel_1 --corner tt_025C_0v50` at tt_025C_0v50, commit 003285b8a3f8+uncommitted changes; Vmin: `python -m quorumcells.char.vmin c2_vanberkel_1 --corner tt_025C_0v50` at tt_025C_0v50, commit 003285b8a3f8+uncommitted changes
+- R2: inv_1 figures: `python -m quorumcells.char.characterise inv_1 --corner tt_025C_0v50` at tt_025C_0v50, commit 003285b8a3f8+uncommitted changes; Vmin: `python -m quorumcells.char.vmin inv_1 --corner tt_025C_0v50` at tt_025C_0v50, commit 003285b8a3f8+uncommitted changes
+- R3: c2_vanberkel_1 figures: `python -m quorumcells.char.characterise c2_vanberkel_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit 003285b8a3f8+uncommitted changes; Vmin: `python -m quorumcells.char.vmin c2_vanberkel_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit 003285b8a3f8+uncommitted changes
+- R4: inv_1 figures: `python -m quorumcells.char.characterise inv_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit 003285b8a3f8+uncommitted changes; Vmin: `python -m quorumcells.char.vmin inv_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit 003285b8a3f8+uncommitted changes
+- R5: c2_vanberkel_1 figures: `python -m quorumcells.char.characterise c2_vanberkel_1 --corner ff_125C_0v50` at ff_125C_0v50, commit 003285b8a3f8+uncommitted changes
+- R6: inv_1 figures: `python -m quorumcells.char.characterise inv_1 --corner ff_125C_0v50` at ff_125C_0v50, commit 003285b8a3f8+uncommitted changes
+- R7: c2_vanberkel_1 figures: `python -m quorumcells.char.characterise c2_vanberkel_1 --corner tt_025C_1v80` at tt_025C_1v80, commit 003285b8a3f8+uncommitted changes
+- R8: inv_1 figures: `python -m quorumcells.char.characterise inv_1 --corner tt_025C_1v80` at tt_025C_1v80, commit 003285b8a3f8+uncommitted changes
+- R9: c2_vanberkel_1 Vmin: `python -m quorumcells.char.vmin c2_vanberkel_1 --corner tt_025C_0v50` at tt_025C_0v50, commit 003285b8a3f8+uncommitted changes; `python -m quorumcells.char.vmin c2_vanberkel_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit 003285b8a3f8+uncommitted changes; `python -m quorumcells.char.vmin c2_vanberkel_1 --corner ss_125C_0v50` at ss_125C_0v50, commit 003285b8a3f8+uncommitted changes
+- R10: inv_1 Vmin: `python -m quorumcells.char.vmin inv_1 --corner tt_025C_0v50` at tt_025C_0v50, commit 003285b8a3f8+uncommitted changes; `python -m quorumcells.char.vmin inv_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit 003285b8a3f8+uncommitted changes; `python -m quorumcells.char.vmin inv_1 --corner ss_125C_0v50` at ss_125C_0v50, commit 003285b8a3f8+uncommitted changes
+- R11: sky130_fd_sc_hd__inv_1 figures: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 003285b8a3f8+uncommitted changes; Vmin: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 003285b8a3f8+uncommitted changes
+- R12: sky130_fd_sc_hd__maj3_1 figures: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 003285b8a3f8+uncommitted changes; Vmin: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 003285b8a3f8+uncommitted changes
