@@ -65,6 +65,13 @@ VMIN_FAULTS = ("settle_low_plus_step", "settle_high_minus_step", "settle_low_min
                "interpolated_crossing_one_step_inside_passes", "pin_crossing_not_found")
 
 
+# the cell a fault of the fault list is planted in, where that is one cell (§12:
+# the asymmetric C2 of §10 and the pulse generator)
+FAULT_NEEDS = {
+    ("cells", "asymmetric_plus_common_swapped"): "c2p_vanberkel_1",
+    ("cells", "pulsegen_chain_one_stage"): "pulsegen_1",
+}
+
 # faults of §8's wording that the fault list's rows do not spell out
 EXTRA_FAULTS = (
     ("liberty", "row_not_increasing_with_load"),   # §8 re-simulation: rows increase with load
@@ -256,7 +263,14 @@ def collect() -> list[dict]:
             if (gate, fid) in missed:
                 add("§12", f"fault {gate}: {fid}", "planted, not caught: " + "; ".join(missed[(gate, fid)]))
             else:
-                add("§12", f"fault {gate}: {fid}", "not planted, or not caught, in this run")
+                needs = FAULT_NEEDS.get((gate, fid))
+                if needs and needs not in built:
+                    why = f"not planted: {needs} is not built"
+                elif gate == "block":
+                    why = "not planted: the block and its flow are not built"
+                else:
+                    why = "not planted, or not caught, in this run"
+                add("§12", f"fault {gate}: {fid}", why)
     return rows
 
 

@@ -20,6 +20,9 @@ from pathlib import Path
 
 import pytest
 
+sys.path.insert(0, str(Path(__file__).resolve().parent / "cases" / "views"))
+import viewfix  # noqa: E402
+
 from quorumcells import cards, config
 from quorumcells.views import committed
 
@@ -61,15 +64,7 @@ def span(text: str, head: str, start: int = 0, end: int | None = None) -> tuple[
     begins with `head` in text[start:end]."""
     end = len(text) if end is None else end
     pos = text.index(head, start, end)
-    depth, i = 0, text.index("{", pos)
-    while True:
-        if text[i] == "{":
-            depth += 1
-        elif text[i] == "}":
-            depth -= 1
-            if depth == 0:
-                return pos, i + 1
-        i += 1
+    return pos, viewfix.brace_end(text, pos)
 
 
 def table_span(text: str, cell: str, pin: str, related: str, table: str) -> tuple[int, int]:

@@ -184,7 +184,8 @@ def test_fault_size_not_sites(cell, tmp_path):
         p = copy_with(tmp_path, LEF, lambda t: viewfix.lef_edit_macro(
             t, name, lambda mm: mm.replace(f"SIZE {w:.3f} BY", f"SIZE {w + dw:.3f} BY")))
         probs = lefcheck.check(p, NAMES)
-        assert (not any("whole number" in x for x in probs)) == ok, (dw, probs)
+        assert (not any(x.startswith(f"{name}: SIZE width") and "whole number" in x
+                        for x in probs)) == ok, (dw, probs)
 
 
 @pytest.mark.fault("lef", "wrong_site")
@@ -223,7 +224,7 @@ def test_fault_lef_missing(tmp_path):
 def test_fault_lef_garbled(tmp_path):
     p = copy_with(tmp_path, LEF, lambda t: t[: len(t) // 2])
     assert "does not parse" in lefcheck.check(p, NAMES)[0]
-    with pytest.raises(readback.ReadbackError):
+    with pytest.raises(readback.ReadbackError, match="LEF does not parse: unexpected end of file"):
         readback.openroad_lef(p, tmp_path / "or")
     q = copy_with(tmp_path, LEF, lambda t: t.replace("LAYER li1 ;", "LAYER li9 ;", 1), "q.lef")
     with pytest.raises(readback.ReadbackError, match="OpenROAD"):
@@ -233,7 +234,7 @@ def test_fault_lef_garbled(tmp_path):
 @pytest.mark.fault("lef", "tool_missing")
 def test_fault_lef_tool_missing(tmp_path, monkeypatch):
     monkeypatch.setenv("OPENROAD", str(tmp_path / "no" / "openroad"))
-    with pytest.raises(tools.ToolMissing):
+    with pytest.raises(tools.ToolMissing, match="tool not found: openroad"):
         readback.openroad_lef(LEF, tmp_path / "or")
 
 
@@ -245,7 +246,11 @@ def test_fault_lef_tool_missing(tmp_path, monkeypatch):
 def test_fault_table_missing(table, tmp_path):
     p = copy_with(tmp_path, LIB, lambda t: viewfix.drop_group(t, table, nth=0))
     probs = libcheck.check(p, NAMES)
-    assert len(probs) == 1 and table.split(" (")[0] in probs[0], probs
+    # the first cell of the file is the C-element: its first arc is A->Q
+    kind = table.split(" (")[0]
+    group = "internal_power A->Q" if kind.endswith("_power") else "arc A->Q"
+    want = f"{config.full_name('c2_vanberkel_1')} pin Q: {group}: 0 {kind} tables"
+    assert len(probs) == 1 and want in probs[0], probs
 
 
 @pytest.mark.fault("liberty", "index_not_increasing")
@@ -268,7 +273,8 @@ def test_fault_nan(tmp_path):
         return group[:m.start(1)] + "nan" + group[m.end(1):]
     p = copy_with(tmp_path, LIB, lambda t: viewfix.edit_group(t, "fall_transition (", edit, nth=0))
     probs = libcheck.check(p, NAMES)
-    assert len(probs) == 1 and "NaN" in probs[0], probs
+    want = f"{config.full_name('c2_vanberkel_1')} pin Q: arc A->Q fall_transition row 0: NaN"
+    assert len(probs) == 1 and want in probs[0], probs
 
 
 @pytest.mark.fault("liberty", "input_missing")
@@ -282,17 +288,16 @@ def test_fault_liberty_missing(tmp_path):
 def test_fault_liberty_garbled(tmp_path):
     p = copy_with(tmp_path, LIB, lambda t: t[: len(t) // 2])
     assert "does not parse" in libcheck.check(p, NAMES)[0]
-    with pytest.raises(readback.ReadbackError):
-        readback.sta_liberty(p, tmp_path / "sta")
-    with pytest.raises(readback.ReadbackError):
-        readback.yosys_liberty(p, tmp_path / "ys")
+    for fn in (readback.sta_liberty, readback.yosys_liberty):
+        with pytest.raises(readback.ReadbackError, match=rf"{re.escape(str(p))}: .*UnexpectedEndOfFile"):
+            fn(p, tmp_path / fn.__name__)
 
 
 @pytest.mark.fault("liberty", "tool_missing")
 @pytest.mark.parametrize("var", ["STA", "YOSYS"])
 def test_fault_liberty_tool_missing(var, tmp_path, monkeypatch):
     monkeypatch.setenv(var, str(tmp_path / "no" / var.lower()))
-    with pytest.raises(tools.ToolMissing):
+    with pytest.raises(tools.ToolMissing, match=f"tool not found: {var.lower()}"):
         (readback.sta_liberty if var == "STA" else readback.yosys_liberty)(LIB, tmp_path / "rb")
 
 
@@ -314,7 +319,7 @@ def test_fault_verilog_missing(tmp_path):
 def test_fault_verilog_garbled(tmp_path):
     p = copy_with(tmp_path, V, lambda t: t.replace("endmodule", "endmodle", 1))
     for fn in (readback.icarus_verilog, readback.yosys_verilog):
-        with pytest.raises(readback.ReadbackError):
+        with pytest.raises(readback.ReadbackError, match=rf"{re.escape(str(p))}:\d+: (syntax error|ERROR: syntax error)"):
             fn(p, tmp_path / "rb")
 
 
@@ -322,5 +327,5 @@ def test_fault_verilog_garbled(tmp_path):
 @pytest.mark.parametrize("var", ["IVERILOG", "VVP", "YOSYS"])
 def test_fault_verilog_tool_missing(var, tmp_path, monkeypatch):
     monkeypatch.setenv(var, str(tmp_path / "no" / var.lower()))
-    with pytest.raises(tools.ToolMissing):
+    with pytest.raises(tools.ToolMissing, match=f"tool not found: {var.lower()}"):
         (readback.yosys_verilog if var == "YOSYS" else readback.icarus_verilog)(V, tmp_path / "rb")

@@ -64,6 +64,7 @@ from .. import stategraph as C
 from ..signoff import netlist as SN
 from ..signoff.common import SignoffError
 from . import common, decks
+from . import netlist as CN
 from . import vmin as V
 from .ngspice import Session, SimError, processes_started
 
@@ -503,7 +504,7 @@ def dc_test(cell: str, corner_name: str, netlist: Path | None, out: Path) -> dic
             if len(w) < 4:
                 raise CannotRun(f"{path}: unreadable element line {e!r}")
             try:
-                _spice_value(w[3])
+                CN.spice_value(w[3])
             except ValueError:
                 raise CannotRun(f"{path}: unreadable value in {e!r}") from None
     fails, nets, devices = dc_structure(sc, cell)
@@ -552,19 +553,6 @@ def dc_test(cell: str, corner_name: str, netlist: Path | None, out: Path) -> dic
     v["summary"] = ("; ".join(fails) if fails else
                     f"no device; {pb} at {pw} and {nb} at {gnd} in the extraction and at DC")
     return v
-
-
-_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
-           "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-
-
-def _spice_value(tok: str) -> float:
-    """A SPICE value with its suffix (0.37784f, 0.000000); ValueError if none."""
-    m = re.match(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$",
-                 tok.lower())
-    if not m:
-        raise ValueError(tok)
-    return float(m.group(1)) * _SUFFIX.get(m.group(2) or "", 1.0)
 
 
 # --------------------------------------------------------------------- CLI

@@ -98,7 +98,7 @@ def read_subckt(path: Path, name: str) -> Subckt:
             if len(f) < 4:
                 raise NetlistError(f"{path}:{i}: unreadable element line {s[:80]!r}")
             try:
-                _value(f[3])
+                spice_value(f[3])
             except ValueError:
                 raise NetlistError(f"{path}:{i}: unreadable value in {s[:80]!r}") from None
         elif kind in "md":
@@ -138,7 +138,8 @@ _SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
            "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 
-def _value(tok: str) -> float:
+def spice_value(tok: str) -> float:
+    """A SPICE value with its suffix (0.37784f, 1meg); ValueError if none."""
     m = re.match(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$",
                  tok.lower())
     if not m:
