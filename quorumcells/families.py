@@ -15,7 +15,7 @@ through that present value. Liberty form: `function` per output
 `state_function` per output (a C-element). Verilog form: the body of the
 model, between the port declarations and the specify block, in the text the
 library's Verilog carries.
-A test (tests/test_families.py) checks that the Liberty form and the
+A test (tests/test_cards.py) checks that the Liberty form and the
 next-state function agree on every state.
 """
 from __future__ import annotations

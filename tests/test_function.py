@@ -154,6 +154,29 @@ def test_hold_leaving_its_band_for_one_sample_fails():
     assert "0.4499999 V" in why and rec["left_band_at_s"] == pytest.approx(1.5)
 
 
+def test_held_low_leaving_its_band_for_one_sample_fails():
+    st = _step(index=2, expect=0, held=("Q",))
+    t = np.linspace(2.0, 3.0, 11)
+    v = np.zeros_like(t)
+    v[4] = 0.05
+    assert F.judge_hold("c", "k", st, "Q", t, v, N)[0] is None
+    v[4] = 0.05 + ONE
+    why, rec = F.judge_hold("c", "k", st, "Q", t, v, N)
+    assert why and "step 2" in why and "pin Q held at 0" in why and "0.0500001 V" in why
+
+
+@pytest.mark.parametrize("want,samples,worst", [
+    (1, (0.5, 0.47, 0.49), 0.47), (1, (0.49, 0.47, 0.5), 0.47),
+    (0, (0.0, 0.03, 0.01), 0.03), (0, (0.01, 0.03, 0.0), 0.03)])
+def test_the_worst_held_value_is_the_one_nearest_the_band_edge(want, samples, worst):
+    """The record's worst value is the least sample of a held 1 and the
+    greatest of a held 0, whatever their order."""
+    st = _step(index=1, expect=want, held=("Q",))
+    t = np.array([1.0, 1.05, 1.1])
+    why, rec = F.judge_hold("c", "k", st, "Q", t, np.array(samples), N)
+    assert why is None and rec["worst_v"] == pytest.approx(worst)
+
+
 def test_one_disagreeing_step_of_several_fails_by_name():
     """Five steps; SPICE and the model agree on all but step 3."""
     lv = [0, 1, 1, 0, 1]

@@ -482,3 +482,74 @@ def test_read_subckt_continuation_and_errors(tmp_path):
         netlist.read_subckt(p, "c")
     with pytest.raises(SignoffError, match=r"no \.subckt other"):
         netlist.read_subckt(p, "other")
+
+
+# ---------------------------------------- copies of the library's own cells
+
+def _device_cells() -> list[str]:
+    from quorumcells import cards
+    return [c.cell for c in cards.cards() if c.functional]
+
+
+def _copy_cell(cell: str, build: Path) -> Path:
+    """The built layout (GDS, .mag, pins sidecar) and CDL of a library cell,
+    copied into a tmp build folder; LVS then runs on the copy alone."""
+    import shutil
+    src = config.REPO / "build" / "cells" / cell
+    dst = build / "cells" / cell
+    dst.mkdir(parents=True)
+    name = config.full_name(cell)
+    for suffix in (".gds", ".mag", ".pins.json", ".cdl"):
+        f = src / f"{name}{suffix}"
+        assert f.is_file(), f"{f} not built (run make)"
+        shutil.copy(f, dst / f.name)
+    return dst / f"{name}.cdl"
+
+
+@pytest.mark.parametrize("cell", _device_cells())
+@pytest.mark.fault("lvs", "w_past_tolerance")
+def test_library_cell_copy_w_just_past_tolerance(build, cell):
+    """CI damages a copy of each library cell with devices: the output's nfet
+    W one CDL step past netgen's tolerance fails LVS naming W, the device and
+    both values; one step inside passes."""
+    cdl = _copy_cell(cell, build)
+    text = cdl.read_text()
+    from quorumcells import cards
+    out = cards.family_of(cell).outputs[0]
+    line = next(ln for ln in text.splitlines()
+                if ln.lower().startswith("x") and ln.split()[1] == out and NFET in ln)
+    w = float(re.search(r"\bw=([\d.]+)", line)[1])
+    tol = setup_tolerance()[0]
+    _, hi = edges(w, tol)
+    past, inside = grid(hi, up=True), grid(hi, up=False)
+
+    def copy(v):
+        # deliberate test bug: one device's W moved to v in a copy of the cell's CDL
+        return schematic(build, text.replace(line, line.replace(f"w={w:g}", f"w={v}")),
+                         f"w_{v}.cdl")
+    v = fails(cell, copy(past))
+    pms = [pm for pm in v["faults"]["property_mismatches"] if pm["property"] == "w"]
+    assert pms and pms[0]["model"] == NFET, v["faults"]
+    assert float(pms[0]["schematic"]) == pytest.approx(past, abs=1e-9)
+    assert f"property w of {NFET}" in v["summary"]
+    assert lvs.lvs(cell, copy(inside))["pass"] is True
+
+
+@pytest.mark.parametrize("cell", _device_cells())
+@pytest.mark.fault("lvs", "ports_swapped")
+def test_library_cell_copy_ports_swapped(build, cell):
+    """CI damages a copy of each library cell with devices: its first two
+    ports swapped in the .SUBCKT line fails LVS naming both positions."""
+    cdl = _copy_cell(cell, build)
+    text = cdl.read_text()
+    head = next(ln for ln in text.splitlines() if ln.upper().startswith(".SUBCKT"))
+    w = head.split()
+    a, b = w[2], w[3]
+    # deliberate test bug: the first two ports swapped in a copy of the .SUBCKT line
+    sw = " ".join(w[:2] + [b, a] + w[4:])
+    v = fails(cell, schematic(build, text.replace(head, sw)))
+    assert v["faults"]["ports_out_of_order"][:2] == [
+        {"position": 1, "layout": a, "schematic": b},
+        {"position": 2, "layout": b, "schematic": a}]
+    assert f"port order at position 1: layout {a}, schematic {b}" in v["summary"]
+    assert lvs.lvs(cell, schematic(build, text, "same.cdl"))["pass"] is True
