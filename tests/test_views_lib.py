@@ -289,7 +289,7 @@ def test_fault_liberty_garbled(tmp_path):
     p = copy_with(tmp_path, LIB, lambda t: t[: len(t) // 2])
     assert "does not parse" in libcheck.check(p, NAMES)[0]
     for fn in (readback.sta_liberty, readback.yosys_liberty):
-        with pytest.raises(readback.ReadbackError, match=rf"{re.escape(str(p))}: .*UnexpectedEndOfFile"):
+        with pytest.raises(readback.ReadbackError, match=rf"{re.escape(str(p))}: .*Error on line \d+"):
             fn(p, tmp_path / fn.__name__)
 
 
