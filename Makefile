@@ -66,6 +66,8 @@ help:
 	@echo "make committed       the committed lib/ against build/lib/ (LEF, Verilog, CDL equal"
 	@echo "                     comments aside; each Liberty number within 1 % or 0.5 ps)"
 	@echo "make datasheet       docs/datasheet.md"
+	@echo "make report          docs/c2-report.md and build/report/c2_trio.json: the three"
+	@echo "                     2-input C-elements side by side, and the kit's maj3_1 (§11)"
 	@echo "make bench           the independent SPICE bench against every Liberty and the datasheet"
 	@echo "make correlation     OpenSTA against ngspice on a chain of extracted cells, every Liberty corner"
 	@echo "make benchmark       wall and CPU time, ngspice processes and transients per cell and"
@@ -229,6 +231,15 @@ docs/datasheet.md: $(B)/views.done $(VMIN_DONE) $(B)/kit.done quorumcells/datash
 	$(PY) -m quorumcells.datasheet
 
 datasheet: docs/datasheet.md
+
+# the three 2-input C-element topologies side by side (§11, reported, not gated), and the
+# kit's maj3_1 in its two environments: docs/c2-report.md and build/report/c2_trio.json
+# from the results the datasheet read
+docs/c2-report.md: docs/datasheet.md $(B)/kit.done quorumcells/report.py
+	$(PY) -m quorumcells.report
+.PHONY: report
+report: docs/c2-report.md
+all: docs/c2-report.md
 
 # the independent SPICE bench re-measures each Liberty entry type and each
 # datasheet figure (bench/) at every Liberty corner: a gate of the build

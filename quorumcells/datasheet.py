@@ -4,7 +4,11 @@ specification, §4): per characterised cell (its card) and Liberty corner of
 transition averaged over arcs, leakage averaged over static states; and the
 same figures of the kit's cells listed in compare/kit_cells.yaml (its inv_1,
 and its maj3_1 wired as a C-element) at the Vmin target corner, extracted by
-the same extraction and simulated by the same benches.
+the same extraction and simulated by the same benches, each in two labelled
+rows: at equal load (the library's inv_1 drives and loads it) and in the
+kit's own environment (the kit's inverter does; quorumcells.char.kit). Each
+cell's sites (its LEF width over the site width) and its number of met1 OBS
+rectangles, read from the build's LEF (build/lib/qc12t.lef).
 
 Every figure names the run that made it (command, corner, commit). A missing
 result is an error: nothing is written as a blank or a zero.
@@ -13,12 +17,16 @@ from __future__ import annotations
 
 import json
 import sys
+import textwrap
 from pathlib import Path
 
 import numpy as np
 import yaml
 
 from . import cards, config
+from .char import judge as J
+from .char.kit import ENVIRONMENTS as KIT_ENVS, EQUAL_LOAD as KIT_EQUAL, OWN_ENV as KIT_OWN
+from .char.kit import env_dir as kit_env_dir
 
 SIG_DIGITS = 4
 HEADER = "| cell | corner | area (um^2) | Vmin (V) | delay (ns) | energy (fJ) | leakage (pW) | run |"
@@ -48,6 +56,92 @@ def vmin_path(folder: Path, corner: str) -> Path:
     """The Vmin result of a cell at a corner (quorumcells.char.vmin's names)."""
     target = config.spec()["vmin"]["target_corner"]
     return folder / "vmin" / ("vmin.json" if corner == target else f"vmin.{corner}.json")
+
+
+def _scan_arc(p: dict) -> str | None:
+    """A point of the stepped scan: None where every arc passed, else its failing arc."""
+    if not isinstance(p["pass"], bool):
+        raise ValueError(f"'pass' is {p['pass']!r}, not true or false")
+    return None if p["pass"] else str(p["failed_arc"])
+
+
+def windows(v: dict, where: Path) -> tuple[str, str, str]:
+    """The supply windows of a Vmin result (issue 7 item 2): (scanned range,
+    windows in which every arc passes, windows in which some arc fails) as
+    text. The windows recorded must be those of the recorded scan."""
+    st = v.get("stepped") if isinstance(v.get("stepped"), dict) else {}
+    pts, wins = st.get("points"), st.get("windows")
+    try:
+        scan = [(float(p["vdd_v"]), _scan_arc(p)) for p in pts]
+        got = [(float(w["lo_v"]), float(w["hi_v"])) for w in wins]
+        want = J.windows(scan, float(config.spec()["vmin"]["step_v"]))
+    except (TypeError, KeyError, ValueError, J.Undecided) as exc:
+        raise DatasheetError(f"{where}: no supply windows and scan in 'stepped' ('windows', "
+                             f"'points'): {exc!r}") from exc
+    if not scan or got != want:
+        raise DatasheetError(f"{where}: 'stepped.windows' {J.window_text(got)} are not the "
+                             f"windows of its scan ({J.window_text(want)})")
+    fails = J.failing_windows(scan, float(config.spec()["vmin"]["step_v"]))
+    vs = [p[0] for p in scan]
+    return f"{min(vs):.2f}-{max(vs):.2f}", J.window_text(want), J.window_text(fails)
+
+
+SITES_HEADER = ("| cell | SITE | width (um) | height (um) | sites | met1 OBS rectangles |",
+                "|---|---|---|---|---|---|")
+
+
+def lef_sites(cells: list[str], lef_path: Path | None = None) -> dict[str, dict]:
+    """Per cell, from the build's LEF (build/lib/qc12t.lef): its MACRO's SITE,
+    width and height (um), sites (the width over the spec's site width,
+    quorumcells library specification, §3) and the number of OBS rectangles
+    on met1. A missing or unparsed LEF, a missing MACRO or SIZE, or a width
+    that is not a whole number of sites is a DatasheetError naming the file
+    and the macro."""
+    from .views import lefcheck
+    p = Path(lef_path or config.views_dir() / f"{config.spec()['template']['site']['name']}.lef")
+    lef, problems = lefcheck.read(p)
+    if lef is None:
+        raise DatasheetError(f"{p}: " + "; ".join(problems))
+    site_nm = round(float(config.spec()["template"]["site"]["width_um"]) * 1000)
+    out = {}
+    for c in cells:
+        name = config.full_name(c)
+        m = lef.macros.get(name)
+        if m is None:
+            raise DatasheetError(f"{p}: no MACRO {name}")
+        if m.size is None:
+            raise DatasheetError(f"{p}: MACRO {name} has no SIZE")
+        w, h = m.size
+        if w <= 0 or w % site_nm:
+            raise DatasheetError(f"{p}: MACRO {name}: width {w / 1000:.3f} um is not a whole "
+                                 f"number of {site_nm / 1000:.2f} um sites")
+        out[c] = {"site": m.site, "width_um": w / 1000, "height_um": h / 1000,
+                  "sites": w // site_nm,
+                  "met1_obs": sum(1 for layer, _ in m.obs if layer == "met1")}
+    return out
+
+
+def sites_table(cells: list[str], lef_path: Path | None = None) -> list[str]:
+    """The datasheet's table of sites and met1 OBS rectangles (lef_sites)."""
+    p = Path(lef_path or config.views_dir() / f"{config.spec()['template']['site']['name']}.lef")
+    site_w = float(config.spec()["template"]["site"]["width_um"])
+    rows = [f"| {c} | {s['site']} | {s['width_um']:.3f} | {s['height_um']:.3f} | {s['sites']} | "
+            f"{s['met1_obs']} |" for c, s in lef_sites(cells, p).items()]
+    return ["", "## Sites and met1 obstructions (LEF)", "",
+            *textwrap.wrap(f"From the build's LEF, {_rel(p)}, written by `python -m "
+                           f"quorumcells.views all`: each MACRO's SIZE width over the library "
+                           f"SITE's width ({site_w:.2f} um), and the number of OBS rectangles "
+                           f"on met1.", width=80, break_long_words=False,
+                           break_on_hyphens=False), "",
+            *SITES_HEADER] + rows
+
+
+def _rel(p: Path) -> str:
+    """build/... for a file of the build folder, else the path as it is."""
+    try:
+        return "build/" + str(Path(p).relative_to(config.build_dir()))
+    except ValueError:
+        return str(p)
 
 
 def row(name: str, folder: Path, corner: str, vmin_cells: set[str], runs: list[str]) -> str:
@@ -118,10 +212,11 @@ def write(out: Path | None = None) -> Path:
               f"{vm['target_v']:.2f} V goes on the list of unmet figures.", "",
               "| cell | " + " | ".join(f"{k} (V)" for k in vcorners) + " | run |",
               "|---|" + "---|" * len(vcorners) + "---|"]
+    wrows: list[str] = []     # the supply windows, per cell and Vmin corner
     for c in cells:
         if c not in vmin_cells:
             continue
-        vals, texts = [], []
+        vals, texts, wins = [], [], []
         for k in vcorners:
             vp = vmin_path(B / "cells" / c, k)
             v = _load(vp)
@@ -129,20 +224,46 @@ def write(out: Path | None = None) -> Path:
                 raise DatasheetError(f"{vp}: not an agreed Vmin at {k}")
             vals.append(f"{v['stepped']['vmin_v']:.2f}")
             texts.append(_run_text(v.get("run", {}), k))
+            wins.append((k, vals[-1]) + windows(v, vp))
         runs.append(f"- R{len(runs) + 1}: {c} Vmin: " + "; ".join(texts))
         lines.append(f"| {c} | " + " | ".join(vals) + f" | R{len(runs)} |")
-    lines += ["", f"## The kit's cells, for comparison, at {target}", "",
-              "Read where they lie in the kit, extracted by the same Magic extraction and",
-              "simulated by the same benches at the same corner.", "",
-              HEADER, "|---|---|---|---|---|---|---|---|"]
-    kit = {}
+        wrows += [f"| {c} | {k} | {vv} | {sc} | {ok} | {bad} | R{len(runs)} |"
+                  for k, vv, sc, ok, bad in wins]
+    lines += ["", "## Supply windows (§5.1)", "",
+              f"The stepped scan goes on past its first failure down to {J.SCAN_FLOOR_V:.2f} V "
+              "(further down",
+              "where nothing failed by then): Vmin by §5.1 item 4 is the last supply before the",
+              "first failure going down; the windows are the supplies of the scan at which every",
+              "arc passes, or some arc fails. A window's end at an end of the scan is that end,",
+              "not a failure.", "",
+              "| cell | corner | Vmin (V) | scanned (V) | every arc passes | some arc fails | run |",
+              "|---|---|---|---|---|---|---|"] + wrows
+    lines += sites_table(cards.cells())
+    kit, own = {}, {}
     for k, v in config.kit_compare().items():
-        if not isinstance(v, dict) or not isinstance(v.get("note"), str):
-            raise DatasheetError(f"{config.REPO / 'compare' / 'kit_cells.yaml'}: {k}: field "
-                                 f"'note' missing or not text")
-        kit[k] = v["note"]
+        for f in ("note", "own_inv"):
+            if not isinstance(v, dict) or not isinstance(v.get(f), str):
+                raise DatasheetError(f"{config.REPO / 'compare' / 'kit_cells.yaml'}: {k}: field "
+                                     f"{f!r} missing or not text")
+        kit[k], own[k] = v["note"], v["own_inv"]
+    owns = ", ".join(sorted(set(own.values())))
+    lines += ["", f"## The kit's cells, for comparison, at {target}", ""] + textwrap.wrap(
+        "Read where they lie in the kit, extracted by the same Magic extraction and "
+        "simulated by the same benches at the same corner, each in two rows: "
+        f"\"{KIT_ENVS[KIT_EQUAL][0]}\" (the library's inv_1 drives each input and four inv_1 "
+        "inputs load the output, as for the library's cells above) and "
+        f"\"{KIT_ENVS[KIT_OWN][0]}\" (the kit's {owns} drives each input and four of its "
+        "inputs load the output, extracted from the kit's layout as the cell is). The ideal "
+        "sources before the drivers are the same in both: the two rows differ in the edges "
+        "the drivers make at the cell's inputs and in the load, so the row at equal load "
+        "alone shows the kit cell as the library's inv_1 drives it, not as the kit's own "
+        "cells do. Leakage is measured on the cell alone. The independent bench (bench/) "
+        "does not re-measure the kit's rows.", width=80, break_long_words=False,
+        break_on_hyphens=False) + ["", HEADER, "|---|---|---|---|---|---|---|---|"]
     for k in kit:
-        lines.append(row(k, B / "kit" / k, target, set(kit), runs))
+        for env, (label, _) in KIT_ENVS.items():
+            name = f"{k}, {label}"
+            lines.append(row(name, kit_env_dir(k, env, B / "kit" / k), target, {name}, runs))
     lines += ["", "Kit rows: " + "; ".join(f"{k}: {v}" for k, v in kit.items()) + ".",
               "", "## Runs", ""] + runs + [""]
     out = Path(out or config.DOCS_DIR / "datasheet.md")

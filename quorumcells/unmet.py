@@ -46,6 +46,7 @@ GATES = {
     "pin_names": "module",     # pin names across LEF, Liberty, Verilog, CDL, GDS labels (KLayout)
     "committed_views": "",     # committed lib/ against the regenerated views
     "datasheet": "",
+    "report": "",              # the §11 report (python -m quorumcells.report)
     "kit": "run",              # the kit's cells through the same extraction and benches
     "bench": "run",            # the independent bench (ngspice)
     "correlation": "run",      # OpenSTA against ngspice
@@ -180,6 +181,32 @@ def collect() -> list[dict]:
             elif v["stepped"]["vmin_v"] > vm["target_v"] + 1e-9:
                 add("§5.2", f"Vmin {c} at {corner}",
                     f"Vmin {v['stepped']['vmin_v']:.2f} V > {vm['target_v']:.2f} V")
+    # a central cell failing in a window of supplies above the target (issue 7 item
+    # 2: "a central cell with a failing window above 0.50 V"), from the stepped
+    # scan's points (quorumcells.char.vmin), at every Vmin corner
+    from .char import judge as J
+    for c in (c for c in vm["central_cells"] if c in built):
+        for corner in [vm["target_corner"]] + list(vm["listed_corners"]):
+            v = _json(B / c / "vmin" / ("vmin.json" if corner == vm["target_corner"]
+                                        else f"vmin.{corner}.json"))
+            if not v or "stepped" not in v:
+                continue                    # listed above as not measured
+            try:
+                pts = v["stepped"]["points"]
+                scan = [(float(q["vdd_v"]), None if q["pass"] is True else str(q["failed_arc"]))
+                        for q in pts]
+                bands = J.bands(scan, float(vm["step_v"]))
+                if not scan or min(x for x, _ in scan) > J.SCAN_FLOOR_V + 1e-9:
+                    raise ValueError(f"scan ends at {min(x for x, _ in scan):.2f} V")
+            except (TypeError, KeyError, ValueError, J.Undecided) as e:
+                add("§5.2", f"supply windows of {c} at {corner}", "no scan down to "
+                    f"{J.SCAN_FLOOR_V:.2f} V in this build ({e!r})")
+                continue
+            for b in bands:
+                if not b["pass"] and b["hi_v"] > vm["target_v"] + 1e-9:
+                    add("§5.2", f"Vmin {c} at {corner}: failing window {J.window_text([b])}",
+                        J.failing_text(b) + "; every arc passes at "
+                        + J.window_text([w for w in bands if w["pass"]]))
     # --- corners, Liberty, datasheet, correlation, re-simulation (§4, §6, §8)
     ds = config.DOCS_DIR / "datasheet.md"
     ds_text = ds.read_text() if ds.is_file() else ""

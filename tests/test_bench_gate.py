@@ -27,14 +27,14 @@ import libpatch  # noqa: E402
 from bench import compare, deck as bench_deck, run as bench_run, shape, spice  # noqa: E402
 from bench.cells import read_card  # noqa: E402
 from bench.families import family  # noqa: E402
-from quorumcells import config  # noqa: E402
+from quorumcells import cards, config  # noqa: E402
 
 REPO = Path(__file__).resolve().parents[1]
 PY = sys.executable
 CORNERS = ["tt_025C_0v50", "ss_n40C_0v50"]
 LIB_DIR = Path(os.environ.get("QC_BENCH_LIBS") or config.views_dir())
 DATASHEET = config.DOCS_DIR / "datasheet.md"
-CELLS = ["c2_vanberkel_1", "inv_1"]
+CELLS = sorted(c.cell for c in cards.cards() if c.characterise)   # the characterised cells
 ARCS = [("inv_1", "Y", "A"), ("c2_vanberkel_1", "Q", "A"), ("c2_vanberkel_1", "Q", "B")]
 
 
@@ -120,18 +120,20 @@ def bench_row(res, cell, what_prefix):
 
 # ---------------------------------------------------------------- the real ones
 @pytest.mark.parametrize("corner", CORNERS + ["ff_125C_0v50", "tt_025C_1v80"])
-def test_real_liberty_passes_command_line(tmp_path, corner):
-    """python -m bench <liberty> --corner K --datasheet docs/datasheet.md:
-    exit 0, report PASS (what the Makefile runs at each Liberty corner)."""
-    assert lib_path(corner).is_file(), f"{lib_path(corner)} missing"
-    rep = tmp_path / f"report.{corner}.txt"
-    cp = subprocess.run([PY, "-m", "bench", str(lib_path(corner)), "--corner", corner,
-                         "--datasheet", str(DATASHEET), "--report", str(rep),
-                         "--run-dir", str(tmp_path / "runs")],
-                        cwd=REPO, capture_output=True, text=True)
-    assert rep.is_file()
-    assert cp.returncode == 0, cp.stdout[-4000:] + cp.stderr[-2000:]
-    assert "RESULT: PASS" in cp.stdout
+def test_real_liberty_passed_in_this_build(corner):
+    """The build ran `python -m bench <build/lib Liberty> --corner K --datasheet
+    docs/datasheet.md --report build/bench/report.K.txt` at each Liberty corner
+    (the Makefile's bench rule, which fails the build on a non-zero exit): its
+    report is there, names this build's Liberty and says PASS with entries
+    compared. Not run again here: the command and its exit are the build's."""
+    rep = config.build_dir() / "bench" / f"report.{corner}.txt"
+    assert rep.is_file(), f"{rep} missing: the build's bench did not run at {corner}"
+    text = rep.read_text()
+    m = re.search(r"^RESULT: PASS \((\d+) entries compared, 0 misses\) at corner (\S+), (\S+)$",
+                  text, re.M)
+    assert m, f"{rep}: no passing RESULT line"
+    assert int(m[1]) > 0 and m[2] == corner
+    assert Path(m[3]).name == lib_path(corner).name
 
 
 def test_script_form_runs(tmp_path):

@@ -35,15 +35,22 @@ def check_vmin(d, name):
                       "agree", "target_v", "meets_target", "arcs", "run"}
     assert d["cell"] == name and d["corner"] == CORNER
     st, bi = d["stepped"], d["bisection"]
-    assert set(st) >= {"vmin_v", "first_fail_v", "failed_arc", "points"}
+    assert set(st) >= {"vmin_v", "first_fail_v", "failed_arc", "points", "floor_v", "windows"}
     assert set(bi) >= {"vmin_v", "iterations", "lo_v", "hi_v"}
     step = float(VP["step_v"])
     assert st["first_fail_v"] == pytest.approx(st["vmin_v"] - step)
     pts = st["points"]
     assert pts[0]["vdd_v"] == pytest.approx(float(VP["start_v"]))
-    assert all(p["pass"] for p in pts[:-1]) and not pts[-1]["pass"]
-    assert pts[-1]["failed_arc"] == st["failed_arc"] and st["failed_arc"] in d["arcs"]
+    # the scan runs on past the first failure down to its floor (§5.1 item 4;
+    # the windows of issue 7): Vmin is the last supply before the first failure
+    first = next(i for i, p in enumerate(pts) if not p["pass"])
+    assert all(p["pass"] for p in pts[:first])
+    assert pts[first]["vdd_v"] == pytest.approx(st["first_fail_v"])
+    assert pts[first]["failed_arc"] == st["failed_arc"] and st["failed_arc"] in d["arcs"]
+    assert pts[-1]["vdd_v"] == pytest.approx(st["floor_v"])
     assert [p["vdd_v"] for p in pts] == sorted((p["vdd_v"] for p in pts), reverse=True)
+    assert st["windows"][0]["hi_v"] == pytest.approx(float(VP["start_v"]))
+    assert st["windows"][0]["lo_v"] == pytest.approx(st["vmin_v"])
     assert bi["hi_v"] == bi["vmin_v"] and bi["lo_v"] == pytest.approx(bi["hi_v"] - step)
     apart = round(abs(st["vmin_v"] - bi["vmin_v"]) / step)
     assert d["steps_apart"] == apart

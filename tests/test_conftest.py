@@ -25,7 +25,7 @@ CONFTEST = Path(__file__).resolve().parent / "conftest.py"
 # list), and any other the list of unmet figures knows
 GATES = ["stick", "template", "gds2mag", "drc", "library_drc", "lvs", "pex", "cdl", "contacts",
          "function", "vmin", "edges", "char", "liberty", "lef", "verilog", "committed_views",
-         "bench", "correlation", "cards", "datasheet", "kit", "kit_xor"]
+         "bench", "correlation", "cards", "datasheet", "kit", "kit_xor", "report"]
 GATES += sorted(set(getattr(unmet, "GATES", {})) - set(GATES))
 
 # the ways a test can be skipped; each planted test carries the gate's marker

@@ -16,6 +16,7 @@ from pathlib import Path
 import pytest
 
 from quorumcells import cards, config, datasheet
+from quorumcells.char import judge as J
 
 SPEC = config.spec()
 VP = SPEC["vmin"]
@@ -32,8 +33,18 @@ def _char(corner, k):
                           "energy_j": 1.0931e-15 * k, "leakage_w": 2.1612e-12 * n}}
 
 
-def _vmin(corner, stepped=0.31, bisection=0.31, agree=True):
-    return {"corner": corner, "agree": agree, "stepped": {"vmin_v": stepped},
+def _vmin(corner, stepped=0.31, bisection=0.31, agree=True, fail=None):
+    """A Vmin result with its stepped scan from 1.80 V down to 0.10 V by
+    0.01 V: fail(v) names the failing arc at supply v (default: every
+    supply below `stepped` fails), and the windows of that scan."""
+    fail = fail or (lambda v: "A rise, AY 01->10" if v < stepped - 1e-9 else None)
+    pts = [(round(k * 0.01, 6), fail(round(k * 0.01, 6))) for k in range(180, 9, -1)]
+    return {"corner": corner, "agree": agree,
+            "stepped": {"vmin_v": stepped,
+                        "points": [{"vdd_v": v, "pass": a is None,
+                                    **({"failed_arc": a} if a else {})} for v, a in pts],
+                        "windows": [{"lo_v": lo, "hi_v": hi}
+                                    for lo, hi in J.windows(pts, VP["step_v"])]},
             "bisection": {"vmin_v": bisection}, "run": {"command": f"vmin {corner}",
                                                         "commit": "c0ffee"}}
 
@@ -64,7 +75,27 @@ def build(tmp_path, monkeypatch):
     for kc in config.kit_compare():
         _put(b / "kit" / kc / "char" / f"{TARGET}.json", _char(TARGET, 3))
         _put(datasheet.vmin_path(b / "kit" / kc, TARGET), _vmin(TARGET))
+        _put(b / "kit" / kc / "own_env" / "char" / f"{TARGET}.json", _char(TARGET, 4))
+        _put(datasheet.vmin_path(b / "kit" / kc / "own_env", TARGET), _vmin(TARGET, 0.33, 0.33))
+    _put(b / "lib" / "qc12t.lef", _lef(cards.cells()))
     return b
+
+
+def _lef(cells, width_nm=None, obs=None):
+    """A cell LEF of the cells (the subset quorumcells.views.lefcheck
+    parses): cell k (1-based) is k + 1 sites wide (or width_nm[cell]) and
+    has k met1 OBS rectangles (or obs[cell]) beside two on li1."""
+    out = ["VERSION 5.7 ;", "SITE qc12t", "  CLASS CORE ;", "  SYMMETRY Y ;",
+           "  SIZE 0.460 BY 4.080 ;", "END qc12t"]
+    for k, c in enumerate(cells, 1):
+        w = (width_nm or {}).get(c, 460 * (k + 1))
+        n = (obs or {}).get(c, k)
+        out += [f"MACRO qc12t__{c}", "  CLASS CORE ;", f"  SIZE {w / 1000:.3f} BY 4.080 ;",
+                "  SITE qc12t ;", "  OBS", "    LAYER li1 ;", "      RECT 0.000 0.000 0.170 0.170 ;",
+                "      RECT 0.000 1.000 0.170 1.170 ;", "    LAYER met1 ;"]
+        out += [f"      RECT 0.000 {j * 0.5:.3f} 0.140 {j * 0.5 + 0.3:.3f} ;" for j in range(n)]
+        out += ["  END", f"END qc12t__{c}"]
+    return "\n".join(out + ["END LIBRARY", ""])
 
 
 def run_gate(capsys):
@@ -201,4 +232,219 @@ def test_kit_list_without_a_note_fails_naming_the_field(build, capsys, tmp_path,
         config._load_yaml.cache_clear()
     assert rc == 1
     assert f"datasheet: {p}: sky130_fd_sc_hd__inv_1: field 'note' missing" in msg, msg
+    assert text == "old datasheet\n"
+
+
+# ---------------------------------------------------------------- supply windows (issue 7 item 2)
+
+def _middle(v):
+    """A cell failing from 0.58 to 1.04 V, passing above and below."""
+    return "A rise, ABQ 001->101" if 0.575 < v < 1.045 else None
+
+
+def _window_row(text, cell, corner):
+    return next(ln for ln in text.splitlines() if ln.startswith(f"| {cell} | {corner} | ")
+                and ln.count("|") == 8)
+
+
+@pytest.mark.parametrize("order", ["scan", "reversed"])
+def test_windows_printed_per_cell_and_corner_with_their_run(build, capsys, order):
+    """Vmin by the rule (1.05 V) and the windows, each edge the least or
+    greatest supply of its window whichever order the scan's points are
+    stored in, with the run of the Vmin row."""
+    for corner in VMIN_CORNERS:
+        d = _vmin(corner, 1.05, 1.05, fail=_middle)
+        if order == "reversed":
+            d["stepped"]["points"].reverse()
+        _put(datasheet.vmin_path(build / "cells" / "c2_vanberkel_1", corner), d)
+    rc, msg, text = run_gate(capsys)
+    assert rc == 0, msg
+    assert "## Supply windows (§5.1)" in text
+    vrow = next(ln for ln in text.splitlines()
+                if ln.startswith("| c2_vanberkel_1 | ") and ln.count("|") == len(VMIN_CORNERS) + 3)
+    r = vrow.split(" | ")[-1].rstrip(" |")
+    for corner in VMIN_CORNERS:
+        assert _window_row(text, "c2_vanberkel_1", corner) == (
+            f"| c2_vanberkel_1 | {corner} | 1.05 | 0.10-1.80 | 0.10-0.57 V, 1.05-1.80 V | "
+            f"0.58-1.04 V | {r} |")
+        assert _window_row(text, "inv_1", corner).startswith(
+            f"| inv_1 | {corner} | 0.31 | 0.10-1.80 | 0.31-1.80 V | 0.10-0.30 V | R")
+    runs = next(ln for ln in text.splitlines() if ln.startswith(f"- {r}: "))
+    assert runs.startswith(f"- {r}: c2_vanberkel_1 Vmin: `vmin {TARGET}` at {TARGET}, "
+                           "commit c0ffee"), runs
+
+
+@pytest.mark.fault("datasheet", "input_garbled")
+@pytest.mark.parametrize("lo,hi", [(1.06, 1.80), (1.04, 1.80), (1.05, 1.79)])
+def test_windows_not_those_of_the_scan_fail_naming_both(build, capsys, lo, hi):
+    """A recorded window one step off its scan's (either edge, either way)
+    fails, naming the file, the field and both windows."""
+    p = datasheet.vmin_path(build / "cells" / "c2_vanberkel_1", "ss_125C_0v50")
+    d = _vmin("ss_125C_0v50", 1.05, 1.05, fail=_middle)
+    d["stepped"]["windows"][1] = {"lo_v": lo, "hi_v": hi}
+    _put(p, d)
+    rc, msg, text = run_gate(capsys)
+    assert rc == 1
+    assert (f"datasheet: {p}: 'stepped.windows' 0.10-0.57 V, {lo:.2f}-{hi:.2f} V are not the "
+            f"windows of its scan (0.10-0.57 V, 1.05-1.80 V)") in msg, msg
+    assert text == "old datasheet\n"
+
+
+@pytest.mark.fault("datasheet", "input_garbled")
+@pytest.mark.parametrize("field", ["windows", "points"])
+def test_windows_or_scan_missing_fails_naming_the_field(build, capsys, field):
+    """A Vmin result without its scan or windows (the scan that stopped at
+    its first failure wrote neither) fails by file and field."""
+    p = datasheet.vmin_path(build / "cells" / "inv_1", TARGET)
+    d = _vmin(TARGET)
+    del d["stepped"][field]
+    _put(p, d)
+    rc, msg, text = run_gate(capsys)
+    assert rc == 1
+    assert f"datasheet: {p}: no supply windows and scan in 'stepped' ('windows', 'points')" \
+        in msg, msg
+    assert text == "old datasheet\n"
+
+
+# ------------------------------------------- sites and met1 OBS; the kit's two rows (issue 7)
+
+REAL_BUILD = config.build_dir()        # read before any test points QC_BUILD elsewhere
+
+
+def _sites_rows(text):
+    i = text.splitlines().index("| cell | SITE | width (um) | height (um) | sites | "
+                                "met1 OBS rectangles |")
+    out = {}
+    for ln in text.splitlines()[i + 2:]:
+        if not ln.startswith("| "):
+            break
+        c = [x.strip() for x in ln.strip().strip("|").split("|")]
+        out[c[0]] = c[1:]
+    return out
+
+
+def test_sites_and_met1_obs_of_every_cell(build, capsys):
+    """Sites = width / 0.46 um and the met1 OBS rectangles (not the li1 ones)
+    of each cell's MACRO in the build's LEF."""
+    rc, msg, text = run_gate(capsys)
+    assert rc == 0, msg
+    rows = _sites_rows(text)
+    assert list(rows) == cards.cells()
+    for k, c in enumerate(cards.cells(), 1):
+        assert rows[c] == ["qc12t", f"{0.46 * (k + 1):.3f}", "4.080", str(k + 1), str(k)], c
+    assert "From the build's LEF, build/lib/qc12t.lef" in text
+
+
+def test_sites_read_from_the_real_lef():
+    """The build's own LEF, as make left it: c2_vanberkel_1 is 10 sites
+    wide with 17 met1 OBS rectangles, inv_1 3 sites and none."""
+    lef = REAL_BUILD / "lib" / "qc12t.lef"
+    assert lef.is_file(), f"{lef} not built (make views)"
+    s = datasheet.lef_sites(["c2_vanberkel_1", "inv_1", "tap_1"], lef)
+    assert (s["c2_vanberkel_1"]["sites"], s["c2_vanberkel_1"]["met1_obs"]) == (10, 17)
+    assert (s["inv_1"]["sites"], s["inv_1"]["met1_obs"]) == (3, 0)
+    assert (s["tap_1"]["sites"], s["tap_1"]["met1_obs"]) == (1, 0)
+
+
+@pytest.mark.fault("datasheet", "input_garbled")
+@pytest.mark.parametrize("step_nm", [5, -5, 0], ids=["past", "short", "whole"])
+def test_width_one_grid_step_off_whole_sites_fails(build, capsys, step_nm):
+    """A width one 5 nm grid step more or less than a whole number of sites
+    fails naming the LEF and the macro; the whole number passes."""
+    w = 460 * 4 + step_nm
+    lef = _put(build / "lib" / "qc12t.lef", _lef(cards.cells(), width_nm={"inv_1": w}))
+    rc, msg, text = run_gate(capsys)
+    if step_nm == 0:
+        assert rc == 0, msg
+        assert _sites_rows(text)["inv_1"][3] == "4"
+    else:
+        assert rc == 1
+        assert (f"datasheet: {lef}: MACRO qc12t__inv_1: width {w / 1000:.3f} um is not a "
+                f"whole number of 0.46 um sites") in msg, msg
+        assert text == "old datasheet\n"
+
+
+@pytest.mark.parametrize("n", [0, 1, 7])
+def test_met1_obs_count_is_the_number_of_met1_rectangles(build, capsys, n):
+    _put(build / "lib" / "qc12t.lef", _lef(cards.cells(), obs={"c2_vanberkel_1": n}))
+    rc, msg, text = run_gate(capsys)
+    assert rc == 0, msg
+    assert _sites_rows(text)["c2_vanberkel_1"][4] == str(n)
+
+
+@pytest.mark.fault("datasheet", "input_missing")
+def test_lef_missing_fails_naming_it(build, capsys):
+    lef = build / "lib" / "qc12t.lef"
+    lef.unlink()
+    rc, msg, text = run_gate(capsys)
+    assert rc == 1
+    assert f"datasheet: {lef}: LEF missing: {lef}" in msg, msg
+    assert text == "old datasheet\n"
+
+
+@pytest.mark.fault("datasheet", "input_garbled")
+@pytest.mark.parametrize("garble,why", [
+    (lambda t: t[:len(t) // 2], "LEF does not parse: "),
+    (lambda t: t.replace("MACRO qc12t__inv_1\n", "MACRO qc12t__nokit_inv_1\n").replace(
+        "END qc12t__inv_1\n", "END qc12t__nokit_inv_1\n"), "no MACRO qc12t__inv_1"),
+    (lambda t: t.replace("  SIZE 0.920 BY 4.080 ;\n", "", 1),
+     f"MACRO qc12t__{cards.cells()[0]} has no SIZE"),
+], ids=["cut_short", "macro_missing", "size_missing"])
+def test_lef_garbled_fails_naming_it(build, capsys, garble, why):
+    lef = build / "lib" / "qc12t.lef"
+    t = lef.read_text()
+    assert garble(t) != t
+    lef.write_text(garble(t))
+    rc, msg, text = run_gate(capsys)
+    assert rc == 1
+    assert f"datasheet: {lef}: {why}" in msg, msg
+    assert text == "old datasheet\n"
+
+
+def test_kit_cells_in_two_labelled_rows(build, capsys):
+    """Each kit cell at equal load and in the kit's own environment, each
+    row its own folder's figures and run; the independent bench's reader
+    reads the datasheet with them."""
+    from bench import dsread
+    rc, msg, text = run_gate(capsys)
+    assert rc == 0, msg
+    for kc in config.kit_compare():
+        eq = f"| {kc}, at equal load | {TARGET} | "
+        own = f"| {kc}, in the kit's own environment | {TARGET} | "
+        (e,) = [ln for ln in text.splitlines() if ln.startswith(eq)]
+        (o,) = [ln for ln in text.splitlines() if ln.startswith(own)]
+        assert e.split(" | ")[3] == "0.31" and o.split(" | ")[3] == "0.33"
+        assert e.split(" | ")[2] == f"{5.6304 * 3:.3f}" and o.split(" | ")[2] == f"{5.6304 * 4:.3f}"
+    rows = dsread.parse_markdown(config.DOCS_DIR / "datasheet.md")
+    assert ("sky130_fd_sc_hd__maj3_1, in the kit's own environment", TARGET) in rows
+
+
+@pytest.mark.fault("datasheet", "input_missing")
+@pytest.mark.parametrize("rel", ["char/tt_025C_0v50.json", "vmin/vmin.json"])
+def test_kit_own_environment_result_missing_fails_naming_it(build, capsys, rel):
+    p = build / "kit" / "sky130_fd_sc_hd__maj3_1" / "own_env" / rel
+    p.unlink()
+    rc, msg, text = run_gate(capsys)
+    assert rc == 1
+    assert f"datasheet: missing result {p}" in msg, msg
+    assert text == "old datasheet\n"
+
+
+@pytest.mark.fault("datasheet", "input_garbled")
+def test_kit_list_without_own_inv_fails_naming_the_field(build, capsys, tmp_path, monkeypatch):
+    monkeypatch.setenv("QC_SHARED", str(config.shared_dir()))
+    src = (config.REPO / "compare" / "kit_cells.yaml").read_text()
+    p = tmp_path / "compare" / "kit_cells.yaml"
+    p.parent.mkdir()
+    # deliberate test bug: the maj3_1's own_inv line removed
+    i = src.rindex("  own_inv: ")
+    p.write_text(src[:i] + src[i:].split("\n", 1)[1])
+    monkeypatch.setattr(config, "REPO", tmp_path)
+    config._load_yaml.cache_clear()
+    try:
+        rc, msg, text = run_gate(capsys)
+    finally:
+        config._load_yaml.cache_clear()
+    assert rc == 1
+    assert f"datasheet: {p}: sky130_fd_sc_hd__maj3_1: field 'own_inv' missing" in msg, msg
     assert text == "old datasheet\n"

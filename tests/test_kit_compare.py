@@ -8,6 +8,7 @@ Every fault is a deliberate test bug planted in a copy in the test's tmp
 folder; the run folders go to a tmp build folder (QC_BUILD). No simulator
 runs here: each case stops before ngspice would start, or at its start.
 """
+import json
 from pathlib import Path
 
 import pytest
@@ -53,6 +54,7 @@ def test_the_kit_list_reads():
     assert list(cells) == [KIT_INV, KIT_MAJ]
     assert cells[KIT_MAJ]["func"].name == "c2" and cells[KIT_MAJ]["pin_ports"] == {"Q": ["X", "C"]}
     assert cells[KIT_INV]["compare"] == "inv_1"
+    assert cells[KIT_MAJ]["own_inv"] == KIT_INV and cells[KIT_INV]["own_inv"] == KIT_INV
 
 
 def test_an_unchanged_copy_of_the_list_reads(tmp_repo):
@@ -117,8 +119,15 @@ def test_kit_layout_missing_fails_naming_the_kit(tmp_repo, monkeypatch, capsys):
     (lambda t: t.replace("  note: \"the kit's inv_1\"\n", ""),
      f": {KIT_INV}: field 'note' missing"),
     (lambda t: "- " + KIT_INV + "\n", ": not a YAML mapping"),
+    (lambda t: t[:t.rindex("  own_inv: ")] + t[t.rindex("  own_inv: "):].split("\n", 1)[1],
+     f": {KIT_MAJ}: field 'own_inv' missing"),
+    (lambda t: t[:t.rindex("  own_inv: ")] + f"  own_inv: {KIT_MAJ}\n",
+     f": {KIT_MAJ}: field 'own_inv': '{KIT_MAJ}' is not an inverter (family inv) of this list"),
+    (lambda t: t[:t.rindex("  own_inv: ")] + "  own_inv: nokit_inv_1\n",
+     f": {KIT_MAJ}: field 'own_inv': 'nokit_inv_1' is not an inverter (family inv) of this "
+     f"list"),
 ], ids=["not_yaml", "family_missing", "family_unknown", "pin_ports", "note_missing",
-        "a_list"])
+        "a_list", "own_inv_missing", "own_inv_not_an_inverter", "own_inv_unknown"])
 def test_kit_list_garbled_fails_naming_file_cell_and_field(tmp_repo, capsys, garble, msg):
     t = tmp_repo.read_text()
     bad = garble(t)
@@ -184,7 +193,7 @@ def test_kit_vmin_searches_one_step_apart_pass_two_fail(monkeypatch, capsys, apa
     vp = config.spec()["vmin"]
     step, allowed = float(vp["step_v"]), int(vp["bisection_agreement_steps"])
 
-    def fake(kc, corner, netlist, driver, out=None):
+    def fake(kc, corner, netlist, driver, out=None, env=K.EQUAL_LOAD, extracted=None):
         v = {"stepped": {"vmin_v": 0.30}, "bisection": {"vmin_v": 0.30 + apart * step},
              "steps_apart": apart}
         c = {"datasheet": {"delay_s": 1e-8, "energy_j": 1e-15, "leakage_w": 1e-12,
@@ -206,3 +215,129 @@ def test_yaml_of_the_list_is_the_one_read():
     """The list the gate reads is the project's compare/kit_cells.yaml."""
     data = yaml.safe_load((config.REPO / "compare" / "kit_cells.yaml").read_text())
     assert set(data) == set(K.load_kit_cells())
+
+
+# ------------------------------------------- the two environments (issue 7 item 4)
+
+def _fake_benches(monkeypatch, seen):
+    """The Vmin and characterisation benches replaced by stand-ins that
+    record the inverter they were given and write what the real ones write,
+    with the records of the library's inv_1 (which the kit's own environment
+    must rewrite)."""
+    from quorumcells.char import common
+
+    def vmin_run(dut, driver, corner, out_dir, note):
+        seen.append(("vmin", dut.cell, driver.name, out_dir))
+        res = {"cell": dut.cell, "bench": {"driver": "inv_1", "load": "FO4 inv_1"},
+               "stepped": {"vmin_v": 0.28}, "bisection": {"vmin_v": 0.28}, "steps_apart": 0}
+        common.write_json(out_dir / "vmin.json", res)
+        return res, True
+
+    def char(dut, driver, corner, out_dir, area, extra=None, edge=None):
+        seen.append(("char", dut.cell, driver.name, out_dir))
+        res = {"cell": dut.cell, "corner": corner,
+               "datasheet": {"delay_s": 1e-6, "energy_j": 1e-15, "leakage_w": 1e-14,
+                             "area_um2": area, "bench": "inv_1 driver, FO4 inv_1 load"},
+               **{k: v for k, v in (extra or {}).items() if k != "tables"}}
+        common.write_json(out_dir / f"{corner}.json", res)
+        return res
+    monkeypatch.setattr(K.V, "run", vmin_run)
+    monkeypatch.setattr(K, "characterise", char)
+    monkeypatch.setattr(K, "lef_area", lambda kc, corner, lef=None: 3.7536)
+
+
+def test_each_environment_runs_its_own_inverter(tmp_repo, tmp_path, monkeypatch, capsys):
+    """At equal load the library's inv_1 drives and loads the kit cell; in
+    the kit's own environment the kit's inverter does; each writes its own
+    folder, and the records name the inverter that ran."""
+    seen = []
+    _fake_benches(monkeypatch, seen)
+    kit = kit_inv_netlist(tmp_path / "kit_inv.spice")
+    assert K.main(["--cell", KIT_INV, "--netlist", str(kit), "--driver", str(INV),
+                   "--own-driver", str(kit)]) == 0, capsys.readouterr().err
+    b = tmp_path / "build" / "kit" / KIT_INV
+    assert [(s[0], s[2], s[3]) for s in seen] == [
+        ("vmin", "qc12t__inv_1", b / "vmin"), ("char", "qc12t__inv_1", b / "char"),
+        ("vmin", KIT_INV, b / "own_env" / "vmin"), ("char", KIT_INV, b / "own_env" / "char")]
+    own_c = json.loads((b / "own_env" / "char" / f"{CORNER}.json").read_text())
+    own_v = json.loads((b / "own_env" / "vmin" / "vmin.json").read_text())
+    eq_c = json.loads((b / "char" / f"{CORNER}.json").read_text())
+    assert own_c["datasheet"]["bench"] == f"{KIT_INV} driver, FO4 {KIT_INV} load"
+    assert own_v["bench"] == {"driver": KIT_INV, "load": f"FO4 {KIT_INV}"}
+    assert own_c["kit"]["environment"] == own_v["kit"]["environment"] == "own_env"
+    assert own_c["kit"]["environment_label"] == "in the kit's own environment"
+    assert eq_c["kit"]["environment"] == "equal_load"
+    assert eq_c["datasheet"]["bench"] == "inv_1 driver, FO4 inv_1 load"
+    out = capsys.readouterr().out
+    assert f"kit {KIT_INV} @ {CORNER}, at equal load: " in out
+    assert f"kit {KIT_INV} @ {CORNER}, in the kit's own environment: " in out
+
+
+def test_own_environment_deck_drives_and_loads_with_the_kits_inverter(tmp_path):
+    """The datasheet bench's deck in the kit's own environment: one kit
+    inverter on each input, four of them on the output, none of the
+    library's."""
+    from quorumcells.char import decks
+    kit = kit_inv_netlist(tmp_path / "kit_inv.spice")
+    maj = tmp_path / "maj.spice"                       # a stand-in C-element under maj3's name
+    maj.write_text(kit.read_text().replace(f".SUBCKT {KIT_INV} A VGND VNB VPB VPWR Y",
+                                           f".SUBCKT {KIT_MAJ} A B C VGND VNB VPB VPWR X")
+                   .replace(" Y ", " X "))
+    dut = K.kit_dut(KIT_MAJ, CORNER, maj)
+    drv = K.own_driver(KIT_MAJ, CORNER, kit)
+    deck = decks.render(tmp_path / "run", dut, drv, config.corner(CORNER), ["ds"], [], 0.5)
+    lines = deck.read_text().splitlines()
+    drivers = [ln for ln in lines if ln.startswith("xd_drv_")]
+    loads = [ln for ln in lines if ln.startswith("xd_ld_")]
+    assert len(drivers) == 2 and len(loads) == 4
+    assert all(ln.split()[-1] == KIT_INV for ln in drivers + loads), drivers + loads
+    assert "qc12t__inv_1" not in deck.read_text()
+    (x,) = [ln for ln in lines if ln.startswith("xd_dut")]
+    assert x.split()[-1] == f"dut__{KIT_MAJ}"
+
+
+@pytest.mark.fault("kit", "input_missing")
+def test_own_inverter_netlist_missing_fails_naming_it(tmp_repo, tmp_path, capsys):
+    kit = kit_inv_netlist(tmp_path / "kit_inv.spice")
+    none = tmp_path / "none.spice"
+    assert K.main(["--cell", KIT_INV, "--env", "own_env", "--netlist", str(kit),
+                   "--own-driver", str(none)]) == 1
+    err = capsys.readouterr().err
+    assert (f"kit: FAILED: {KIT_INV} @ {CORNER}, arc (netlist): netlist missing: {none} "
+            f"(in the kit's own environment)") in err, err
+
+
+@pytest.mark.fault("kit", "input_garbled")
+def test_own_inverter_without_a_port_fails_naming_it(tmp_repo, tmp_path, capsys):
+    kit = kit_inv_netlist(tmp_path / "kit_inv.spice")
+    bad = tmp_path / "bad_inv.spice"
+    # deliberate test bug: the inverter's VPB port renamed
+    bad.write_text(kit.read_text().replace(f"{KIT_INV} A VGND VNB VPB VPWR Y",
+                                           f"{KIT_INV} A VGND VNB NOPB VPWR Y")
+                   .replace(" VPB ", " NOPB "))
+    assert K.main(["--cell", KIT_INV, "--env", "own_env", "--netlist", str(kit),
+                   "--own-driver", str(bad)]) == 1
+    err = capsys.readouterr().err
+    assert (f"kit: FAILED: {KIT_INV} @ {CORNER}, arc (driver netlist): {bad}: {KIT_INV} has "
+            f"no port VPB") in err, err
+
+
+def test_environments_in_order_and_a_failure_stops_that_cells_next(monkeypatch, capsys):
+    calls = []
+    v = {"stepped": {"vmin_v": 0.30}, "bisection": {"vmin_v": 0.30}, "steps_apart": 0}
+    c = {"datasheet": {"delay_s": 1e-8, "energy_j": 1e-15, "leakage_w": 1e-12,
+                       "area_um2": 3.75}}
+
+    def fake(kc, corner, netlist, driver, out=None, env=K.EQUAL_LOAD, extracted=None):
+        calls.append((kc, env))
+        if kc == KIT_INV and env == K.EQUAL_LOAD:      # deliberate test bug: a planted failure
+            raise K.SimError(kc, corner, "(netlist)", "planted")
+        return v, c, True
+    monkeypatch.setattr(K, "run_kit_cell", fake)
+    assert K.main([]) == 1
+    assert calls == [(KIT_INV, "equal_load"), (KIT_MAJ, "equal_load"), (KIT_MAJ, "own_env")]
+    err = capsys.readouterr().err
+    assert f"kit: FAILED: {KIT_INV} @ {CORNER}, arc (netlist): planted (at equal load)" in err
+    calls.clear()
+    assert K.main(["--env", "own_env"]) == 0
+    assert calls == [(KIT_INV, "own_env"), (KIT_MAJ, "own_env")]

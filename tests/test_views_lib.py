@@ -37,6 +37,15 @@ def text_of(p: Path) -> str:
     return p.read_text()
 
 
+def first_cell(lib: Path) -> str:
+    """The name of the first cell group of a Liberty file (the cells are
+    written in name order: a C-element comes first)."""
+    m = re.search(r'^\s*cell \("([^"]+)"\)', text_of(lib), re.M)
+    assert m, f"{lib}: no cell group"
+    assert family_of(m[1].split("__", 1)[1]).kind == "celement", m[1]
+    return m[1]
+
+
 def copy_with(tmp_path, src: Path, fn, name=None) -> Path:
     """Deliberate test bug: `fn` changes a copy of the view in the tmp folder."""
     dst = tmp_path / (name or src.name)
@@ -246,10 +255,10 @@ def test_fault_lef_tool_missing(tmp_path, monkeypatch):
 def test_fault_table_missing(table, tmp_path):
     p = copy_with(tmp_path, LIB, lambda t: viewfix.drop_group(t, table, nth=0))
     probs = libcheck.check(p, NAMES)
-    # the first cell of the file is the C-element: its first arc is A->Q
+    # the first cell of the file is a C-element: its first arc is A->Q
     kind = table.split(" (")[0]
     group = "internal_power A->Q" if kind.endswith("_power") else "arc A->Q"
-    want = f"{config.full_name('c2_vanberkel_1')} pin Q: {group}: 0 {kind} tables"
+    want = f"{first_cell(LIB)} pin Q: {group}: 0 {kind} tables"
     assert len(probs) == 1 and want in probs[0], probs
 
 
@@ -273,7 +282,7 @@ def test_fault_nan(tmp_path):
         return group[:m.start(1)] + "nan" + group[m.end(1):]
     p = copy_with(tmp_path, LIB, lambda t: viewfix.edit_group(t, "fall_transition (", edit, nth=0))
     probs = libcheck.check(p, NAMES)
-    want = f"{config.full_name('c2_vanberkel_1')} pin Q: arc A->Q fall_transition row 0: NaN"
+    want = f"{first_cell(LIB)} pin Q: arc A->Q fall_transition row 0: NaN"
     assert len(probs) == 1 and want in probs[0], probs
 
 

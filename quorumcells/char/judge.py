@@ -34,6 +34,13 @@ import numpy as np
 
 PIN_THRESHOLD_FRAC = 0.5      # §5.1 item 2: the input pin crossing 50 % of the supply
 
+# Issue 7 item 2: "the stepped scan for every cell continues past the first
+# failure down to 0.10 V" (a cell may fail in a band of supplies and pass
+# below it, e.g. a weak-feedback C-element whose lvt keeper is above
+# threshold while its pull-up stack is below); the datasheet prints the
+# windows in which every arc passes. scan() takes it as a grid point.
+SCAN_FLOOR_V = 0.10
+
 
 class Undecided(RuntimeError):
     """The verdict cannot be given (too few samples, window too short,
@@ -214,6 +221,93 @@ def stepped_vmin(points: list[tuple[float, str | None]]) -> tuple[float, float, 
         if arc is not None:
             return v_prev, v, arc
     raise Undecided(f"no failing supply down to {points[-1][0]} V")
+
+
+def scan(start_k: int, floor_k: int, step_v: float, fails) -> list[tuple[float, str | None]]:
+    """The stepped scan on the supply grid: grid points start_k, start_k - 1,
+    ... fails(k) -> the failing arc's name at supply(k), or None when every
+    arc passes. Returns (supply, failing arc or None) in the order run.
+
+    It goes on past the first failure down to floor_k (the supply windows,
+    issue 7 item 2); where nothing has failed by floor_k it goes on down to
+    the first failure or to grid 1 (the rule's scan, §5.1 item 4, which needs
+    a failure to decide). A first point that fails ends it there: Vmin is then
+    undecided by the rule (stepped_vmin), and no window is measured. At most
+    start_k runs."""
+    if start_k < 1:
+        raise Undecided(f"scan start at grid {start_k}, not above 0 V")
+    points: list[tuple[float, str | None]] = []
+    failed = False
+    k = start_k
+    while k >= 1 and (k >= floor_k or not failed):
+        arc = fails(k)
+        points.append((supply(k, step_v), arc))
+        if arc is not None:
+            if k == start_k:
+                break
+            failed = True
+        k -= 1
+    return points
+
+
+def bands(points: list[tuple[float, str | None]], step_v: float) -> list[dict]:
+    """The scan cut into maximal runs of neighbouring grid points (one step_v
+    apart) that all pass or all fail, lowest supply first: each
+    {"lo_v", "hi_v", "pass"} and, for a failing run, "arcs": the failing arc
+    at each of its supplies, highest supply first ({"vdd_v", "arc"}). The
+    points may come in any order; a gap of more than one step between two
+    scanned supplies ends a run (an unscanned supply is claimed by none)."""
+    pts = sorted(points, key=lambda p: p[0])
+    for (a, _), (b, _) in zip(pts, pts[1:]):
+        if round((b - a) / step_v) < 1:
+            raise Undecided(f"supply {a} V scanned twice, or points closer than one step "
+                            f"of {step_v:g} V ({a} V and {b} V)")
+    out: list[dict] = []
+    prev = None
+    for v, arc in pts:
+        ok = arc is None
+        if (out and out[-1]["pass"] == ok and prev is not None
+                and round((v - prev) / step_v) == 1):
+            out[-1]["hi_v"] = v
+        else:
+            out.append({"lo_v": v, "hi_v": v, "pass": ok, **({} if ok else {"arcs": []})})
+        if not ok:
+            out[-1]["arcs"].insert(0, {"vdd_v": v, "arc": arc})
+        prev = v
+    return out
+
+
+def windows(points: list[tuple[float, str | None]], step_v: float) -> list[tuple[float, float]]:
+    """The maximal supply intervals (lo, hi) in which every arc passes at every
+    scanned supply, lowest first (empty: no supply passes)."""
+    return [(b["lo_v"], b["hi_v"]) for b in bands(points, step_v) if b["pass"]]
+
+
+def failing_windows(points: list[tuple[float, str | None]], step_v: float) -> list[dict]:
+    """The maximal supply intervals in which some arc fails at every scanned
+    supply, lowest first, each with its failing arcs (bands())."""
+    return [b for b in bands(points, step_v) if not b["pass"]]
+
+
+def window_text(wins) -> str:
+    """Windows as the datasheet prints them: "0.10-0.57 V, 1.05-1.80 V" (a
+    window of one supply: "0.30 V"; none: "none"). wins: (lo, hi) pairs or
+    bands() entries."""
+    parts = []
+    for w in wins:
+        lo, hi = (w["lo_v"], w["hi_v"]) if isinstance(w, dict) else w
+        parts.append(f"{lo:.2f} V" if lo == hi else f"{lo:.2f}-{hi:.2f} V")
+    return ", ".join(parts) if parts else "none"
+
+
+def failing_text(band: dict) -> str:
+    """A failing window in words, naming its supplies and the failing arc at
+    its top and bottom supply, e.g. "fails at 0.58-1.04 V (1.04 V: A rise,
+    ...; 0.58 V: B fall, ...)"."""
+    arcs = band["arcs"]
+    ends = [arcs[0]] if len(arcs) == 1 else [arcs[0], arcs[-1]]
+    return (f"fails at {window_text([band])} ("
+            + "; ".join(f"{a['vdd_v']:.2f} V: {a['arc']}" for a in ends) + ")")
 
 
 def bisect(lo_k: int, hi_k: int, passes, max_iter: int) -> tuple[int, int, int]:

@@ -11,10 +11,20 @@ long: the settle time runs from the cell's input pin crossing 50 % of the
 supply (judge.py gives the verdict), and the driver may take up to its
 allowance to get it there before the step is undecided (which fails it).
 
-Stepped: from vmin.start_v down by vmin.step_v, in one ngspice session,
-until one arc fails; Vmin is the last passing supply. Bisection: in a
-separate session, on the same grid, between one step above 0 V (which
-must fail) and vmin.start_v (which must pass). The two must agree within
+Stepped: from vmin.start_v down by vmin.step_v, in one ngspice session;
+Vmin is the last supply at which every arc passed before the first
+failure (§5.1 item 4). The scan goes on past the first failure down to
+judge.SCAN_FLOOR_V (0.10 V, issue 7 item 2), recording pass or fail and
+the failing arc at each supply, and the result lists the supply windows:
+the maximal intervals of the scan in which every arc passes (judge.scan,
+judge.bands). Where nothing
+has failed by 0.10 V it goes on down to the first failure (or one step
+above 0 V); a first supply that fails ends it (Vmin undecided). At most
+start_v / step_v supplies (180). Bisection: in a separate session, on the
+same grid, between the stepped scan's first failing supply (which must
+fail there too) and vmin.start_v (which must pass): the bracket in which
+the scan saw one edge, so that a cell with more than one window is
+bisected on the edge the rule names. The two must agree within
 vmin.bisection_agreement_steps steps; a disagreement or a search that
 cannot decide exits non-zero. Writes <cell run folder>/vmin/vmin.json
 (vmin.<corner>.json for a corner other than vmin.target_corner); the
@@ -197,37 +207,42 @@ def open_walk(run_dir: Path, dut: decks.Dut, driver, corner: dict, log_name: str
 
 def stepped(run_dir: Path, dut: decks.Dut, driver, corner: dict, vp: dict) -> dict:
     step_v = float(vp["step_v"])
-    k = int(round(float(vp["start_v"]) / step_v))
-    points: list[tuple[float, str | None]] = []
+    start_k = int(round(float(vp["start_v"]) / step_v))
+    floor_k = int(round(J.SCAN_FLOOR_V / step_v))
     record = []
     s, deck, walk = open_walk(run_dir / "stepped", dut, driver, corner, "ngspice.log")
     with s:
         s.source(deck)
         bench = WalkBench(s, dut, walk)
-        while k >= 1:
+
+        def fails(k: int) -> str | None:
             v = J.supply(k, step_v)
             bad, slow = judge_supply(bench, v, vp)
-            points.append((v, bad.name if bad else None))
             record.append({"vdd_v": v, "pass": bad is None,
                            **({"failed_arc": bad.name, "why": bad.why,
                                "undecided": bad.undecided} if bad else {}), **slow})
-            if bad is not None:
-                break
-            k -= 1
+            return bad.name if bad else None
+        points = J.scan(start_k, floor_k, step_v, fails)
     try:
         vmin_v, fail_v, arc = J.stepped_vmin(points)
     except J.Undecided as e:
         raise SimError(dut.cell, corner["name"], "(stepped scan)", str(e)) from e
     why = next(r["why"] for r in record if not r["pass"])
     return {"vmin_v": vmin_v, "first_fail_v": fail_v, "failed_arc": arc, "why": why,
+            "floor_v": J.supply(floor_k, step_v), "runs": len(points), "max_runs": start_k,
+            "windows": [{"lo_v": lo, "hi_v": hi} for lo, hi in J.windows(points, step_v)],
+            "failing_windows": J.failing_windows(points, step_v),
             "points": record,
             "arcs": [st.name for st in walk_steps(dut, walk, 1.0)]}
 
 
-def bisection(run_dir: Path, dut: decks.Dut, driver, corner: dict, vp: dict) -> dict:
+def bisection(run_dir: Path, dut: decks.Dut, driver, corner: dict, vp: dict,
+              fail_v: float) -> dict:
+    """Bisection between fail_v (the stepped scan's first failing supply) and
+    vmin.start_v; both ends are run in this session."""
     step_v = float(vp["step_v"])
     hi_k = int(round(float(vp["start_v"]) / step_v))
-    lo_k = 1
+    lo_k = int(round(fail_v / step_v))
     max_iter = int(math.ceil(math.log2(hi_k - lo_k))) + 3
     s, deck, walk = open_walk(run_dir / "bisection", dut, driver, corner, "ngspice.log")
     tried = []
@@ -259,7 +274,7 @@ def run(dut: decks.Dut, driver, corner_name: str, out_dir: Path,
     n0 = processes_started()
     st = stepped(out_dir / corner_name, dut, driver, corner, vp)
     t1 = time.time()
-    bi = bisection(out_dir / corner_name, dut, driver, corner, vp)
+    bi = bisection(out_dir / corner_name, dut, driver, corner, vp, st["first_fail_v"])
     t2 = time.time()
     apart, agree = J.agreement(st["vmin_v"], bi["vmin_v"], float(vp["step_v"]),
                                int(vp["bisection_agreement_steps"]))
@@ -267,7 +282,8 @@ def run(dut: decks.Dut, driver, corner_name: str, out_dir: Path,
     result = {
         "cell": dut.cell, "corner": corner_name, "netlist": netlist_note,
         "stepped": {k: st[k] for k in ("vmin_v", "first_fail_v", "failed_arc", "why",
-                                       "points")},
+                                       "floor_v", "runs", "max_runs", "windows",
+                                       "failing_windows", "points")},
         "bisection": bi, "steps_apart": apart, "agree": agree,
         "target_v": target, "meets_target": st["vmin_v"] <= target + 1e-9,
         "arcs": st["arcs"],
@@ -328,6 +344,12 @@ def _one(a, vp, corner) -> int:
           f"in {bi['iterations']} runs, {res['steps_apart']} step(s) apart, "
           f"target {res['target_v']:.2f} V {'met' if res['meets_target'] else 'NOT met'}; "
           f"{time.time() - t0:.1f} s, {res['run']['ngspice_sessions']} ngspice processes")
+    if "windows" in st:      # a result of run() always has them (a test's stand-in may not)
+        print(f"vmin {label} @ {corner}: every arc passes at "
+              f"{J.window_text([(w['lo_v'], w['hi_v']) for w in st['windows']])} (scanned "
+              f"{st['points'][-1]['vdd_v']:.2f}-{st['points'][0]['vdd_v']:.2f} V, "
+              f"{st['runs']} supplies)"
+              + "".join(f"; {J.failing_text(b)}" for b in st["failing_windows"]))
     if not agree:
         print(f"vmin: FAILED: {label} @ {corner}: "
               + J.agreement_verdict(st["vmin_v"], bi["vmin_v"], float(vp["step_v"]),

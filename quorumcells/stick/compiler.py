@@ -21,6 +21,27 @@ node; a poly contact o faces all four ways on poly, a gate up and down.
 The template (rails, wells, implants, lvtn, areaid.standardc, labels) is
 drawn around the PCells from tech/template.yaml.
 
+Devices: a diffusion row's gates are the row's device (N: nfet_01v8_lvt, P:
+pfet_01v8) at the spec's L, unless a `fet` line names them:
+
+  fet <row> <column>[,<column>...] <kind> <L> [<W>]   the gates at those columns
+  fet <row> * <kind> <L> [<W>]                        every gate of the row
+
+kind is a kind of quorumcells.pcells.mos (nfet, pfet, pfet_lvt) of the row's
+polarity; L and W in um (W: the row's W where it is not given). A file
+without `fet` lines compiles as before. Gates of other kinds may share a
+diffusion run (the PCell checks licon.11, poly.2 and lvtn.3b between them);
+gates between the same two contacts share one W, and where the W of a run
+changes at a contact, the contact takes the narrower W (mos_strip). A P
+run's stretches all hang from the run's top edge, an N run's stand on its
+bottom edge; a route row keeps clear of the widest stretch of its
+neighbouring diffusion row. A run holding a pfet_lvt gate gets lvtn over its lvt
+gates (the PCell, lvtn.4b 0.18 each side) and has its diffusion's top edge
+lowered, where it must be, to lvtn.2 / 2 + lvtn.4b below the cell's top
+edge, so that a row flipped MX sharing the rail keeps lvtn.2 between the two
+cells' lvtn; every lvtn shape stays lvtn.2 / 2 from the left and right
+edges, and two lvtn shapes of the cell either touch or keep lvtn.2.
+
 Beside the GDS and the pins sidecar the compiler writes the contacts sidecar
 (qc12t__<cell>.contacts.json): the cuts it meant, taken from the stick file's
 symbols and the PCells' counts for their sizes, not from the drawn shapes.
@@ -41,6 +62,7 @@ import gdstk
 from .. import config
 from ..pcells import (MCON_STACK_MCONS, POLY_CONTACT_LICONS, PCellError, Shapes, licons_per_contact,
                       mcon_stack, mos_strip, poly_contact, tap, tap_licons, to_cell)
+from ..pcells.mos import KINDS as MOS_KINDS, LVT_GATE, POLARITY
 from ..pcells.shapes import snap
 from .parser import Row, Stick, StickError, parse
 
@@ -57,17 +79,27 @@ class Grid:
         self.pitch = self.t["stick"]["column_pitch_um"]
         self.width = snap(st.sites * self.t["site"]["width_um"])
         self.height = self.t["height_um"]
+        # the widest stretch of each diffusion row (its W, or a `fet` line's)
+        self.wmax = {row.name: max([row.w] + [f.w for f in st.fets if f.row == row.name and f.w])
+                     for row in st.rows if row.kind == "diff"}
+        # a P row with an lvt gate hangs from lvtn.2 / 2 + lvtn.4b below the top edge
+        r = config.rule
+        self.ptop = self.t["diffusion"]["pdiff_top_y_um"]
+        if any(f.row == "P" and f.kind in LVT_GATE for f in st.fets):
+            self.ptop = min(self.ptop, snap(self.height - r("lvtn_spacing") / 2
+                                            - r("lvtn_encl_gate")))
 
     def x(self, c: int) -> float:
         return snap(c * self.pitch)
 
     def diff_span(self, row: Row) -> tuple[float, float]:
         d = self.t["diffusion"]
+        w = self.wmax.get(row.name, row.w)
         if row.name == "N":
             y0 = d["ndiff_bottom_y_um"]
-            return y0, snap(y0 + row.w)
-        y1 = d["pdiff_top_y_um"]
-        return snap(y1 - row.w), y1
+            return y0, snap(y0 + w)
+        y1 = self.ptop
+        return snap(y1 - w), y1
 
     def tap_span(self, row: Row) -> tuple[float, float]:
         tc = self.t["tap_cell"]["ptap" if row.name == "PTAP" else "ntap"]
@@ -131,6 +163,9 @@ def compile_stick(st: Stick) -> tuple[Shapes, dict]:
         raise StickError(st.path, 1, 1, "one N row and one P row at most")
 
     # ---- device plane ----------------------------------------------------
+    fet_of = _fet_lines(st)
+    strip_span: dict[tuple[int, int], tuple[float, float]] = {}   # diffusion y span per column
+    contact_licons: dict[tuple[int, int], int] = {}               # licons the PCell drew per contact
     poly_ports: dict[tuple[int, int], set] = {}
     li_ports: dict[tuple[int, int], set] = {}
     contact_li: dict[tuple[int, int], tuple] = {}   # li1 strap of a diffusion/tap contact
@@ -140,7 +175,9 @@ def compile_stick(st: Stick) -> tuple[Shapes, dict]:
         syms = row.cols["device"]
         if row.kind == "diff":
             kind = "nfet" if row.name == "N" else "pfet"
-            y0, _ = g.diff_span(row)
+            d = t["diffusion"]
+            top0 = d["pdiff_top_y_um"]
+            y0 = d["ndiff_bottom_y_um"] if row.name == "N" else snap(top0 - row.w)
             c = 0
             while c < n:
                 if syms[c] == ".":
@@ -150,19 +187,39 @@ def compile_stick(st: Stick) -> tuple[Shapes, dict]:
                 while e < n and syms[e] != ".":
                     e += 1
                 pattern = syms[c:e]
+                l0 = config.spec()["devices"][kind]["l_um"]
+                named = [fet_of.get((row.name, c + i)) or fet_of.get((row.name, None))
+                         for i, ch in enumerate(pattern) if ch == "|"]
+                gates = ([(f.kind, f.l, f.w or row.w) if f else (kind, l0, row.w) for f in named]
+                         if any(named) else None)
+                y0s = y0
+                if row.name == "P" and gates and any(gt[0] in LVT_GATE for gt in gates):
+                    top = min(top0, snap(g.height - r("lvtn_spacing") / 2 - r("lvtn_encl_gate")))
+                    y0s = snap(top - row.w)
                 try:
-                    strip = mos_strip(kind, row.w, config.spec()["devices"][kind]["l_um"], pattern,
-                                      x0=g.x(c), y0=y0, pitch=g.pitch)
+                    strip = mos_strip(kind, row.w, l0, pattern, x0=g.x(c), y0=y0s, pitch=g.pitch,
+                                      gates=gates, anchor="bottom" if row.name == "N" else "top")
                 except PCellError as exc:
                     raise _err(st, row, "device", c, f"diffusion run {pattern!r}: {exc}") from None
+                sb = strip.meta["diff"]
+                for i in range(len(pattern)):
+                    strip_span[(ri, c + i)] = strip.meta["contact_diff"].get(i, (sb[1], sb[3]))
+                for i, n_li in strip.meta["licons"].items():
+                    contact_licons[(ri, c + i)] = n_li
                 s.merge(strip)
                 for i, rect in strip.meta["contact_li"].items():
                     contact_li[(ri, c + i)] = rect
                 for i, rect in strip.meta["gate_poly"].items():
                     gate_poly[(ri, c + i)] = rect
                     poly_ports[(ri, c + i)] = set(VERT)
-                devices.append({"model": strip.meta["model"], "w": row.w, "nf": strip.meta["nf"],
-                                "row": row.name, "columns": [c, e - 1]})
+                dev = {"model": strip.meta["model"], "w": row.w, "nf": strip.meta["nf"],
+                       "row": row.name, "columns": [c, e - 1]}
+                if gates:
+                    dev["gates"] = [{"column": c + i, "model": v["model"], "l": v["l"], "w": v["w"]}
+                                    for i, v in sorted(strip.meta["gates"].items())]
+                    models = sorted({x["model"] for x in dev["gates"]})
+                    dev["model"] = models[0] if len(models) == 1 else "mixed: " + ", ".join(models)
+                devices.append(dev)
                 c = e
         elif row.kind == "tap":
             lo, hi = g.tap_span(row)
@@ -186,10 +243,26 @@ def compile_stick(st: Stick) -> tuple[Shapes, dict]:
                     s.add("poly", g.x(c) - hw, g.y(row) - hw, g.x(c) + hw, g.y(row) + hw)
 
     # poly wires; beside a poly contact a wire takes the pad's height: no notch (poly.2)
+    # a horizontal run of joined poly nodes that holds a poly contact takes the
+    # pad's height over its whole length: a step from the pad's height to the
+    # wire's between two columns would leave a notch beside a neighbouring
+    # vertical (poly.2)
     pad_h = r("licon_size") / 2 + r("poly_encl_licon")
+    pad_seg: set[tuple[int, int]] = set()
+    for ri, row in enumerate(rows):
+        syms = row.cols["device"]
+        run: list[int] = []
+        for c in range(n):
+            run.append(c)
+            joined = (c + 1 < n and RIGHT in poly_ports.get((ri, c), ())
+                      and LEFT in poly_ports.get((ri, c + 1), ()))
+            if not joined:
+                if any(syms[k] == "o" for k in run):
+                    pad_seg.update((ri, k) for k in run[:-1])
+                run = []
 
     def poly_half(ri, c):
-        return pad_h if "o" in rows[ri].cols["device"][c:c + 2] else r("poly_width") / 2
+        return pad_h if (ri, c) in pad_seg else r("poly_width") / 2
     _joins(s, "poly", poly_ports, g, rows, r("poly_width") / 2, ends=gate_poly, hhalf=poly_half)
 
     # poly contacts must reach a gate through poly
@@ -306,6 +379,7 @@ def compile_stick(st: Stick) -> tuple[Shapes, dict]:
         lv = t["lvtn"]
         s.add("lvtn", 0, lv["bottom_y_um"], W, lv["top_y_um"])
     s.add("areaid.standardc", 0, 0, W, H)
+    _check_lvtn(st, g, s)
     # npc: one rectangle per row of poly contacts, over all its contacts
     pc_rows: dict[float, list] = {}
     for ri, row in enumerate(rows):
@@ -351,7 +425,7 @@ def compile_stick(st: Stick) -> tuple[Shapes, dict]:
     extra = [p for p in pins if p not in st.ports]
     if missing or extra:
         raise StickError(st.path, 1, 1, f"ports line and pins disagree: missing {missing}, not in ports {extra}")
-    s.meta["contacts"] = _contact_plan(st, g, s, rail_y)
+    s.meta["contacts"] = _contact_plan(st, g, s, rail_y, strip_span, contact_licons)
     side = {"cell": st.cell, "name": config.full_name(st.cell), "width_um": W, "height_um": H,
             "sites": st.sites, "ports": st.ports, "pins": {p: pins[p] for p in st.ports},
             "devices": devices, "stick": str(st.path.relative_to(config.REPO))
@@ -362,7 +436,64 @@ def compile_stick(st: Stick) -> tuple[Shapes, dict]:
 CONTACTS_FORMAT = "quorumcells contacts sidecar 1"
 
 
-def _contact_plan(st: Stick, g: Grid, s: Shapes, rail_y: dict[str, float]) -> dict:
+def _fet_lines(st: Stick) -> dict:
+    """(row, column) -> its `fet` line, (row, None) for a `*` line; every
+    line checked against the grid: its columns gates of its row, its kind a
+    device kind of the row's polarity."""
+    out = {}
+    for f in st.fets:
+        row = st.row(f.row)
+        syms = row.cols["device"]
+        if f.kind not in MOS_KINDS:
+            raise StickError(st.path, f.line, 1, f"fet: unknown device kind {f.kind!r}; one of "
+                                                 f"{', '.join(MOS_KINDS)}")
+        want = "n" if f.row == "N" else "p"
+        if POLARITY[f.kind] != want:
+            raise StickError(st.path, f.line, 1, f"fet: {f.kind} is not a device of row {f.row}")
+        if f.columns is None:
+            if "|" not in syms:
+                raise StickError(st.path, f.line, 1, f"fet: row {f.row} has no gate")
+            out[(f.row, None)] = f
+            continue
+        for c in f.columns:
+            if syms[c] != "|":
+                raise StickError(st.path, f.line, 1, f"fet: row {f.row}, column {c} "
+                                                     f"({syms[c]!r}) is not a gate '|'")
+            out[(f.row, c)] = f
+    return out
+
+
+def _rect_gap(a, b) -> float:
+    dx = max(a[0] - b[2], b[0] - a[2], 0.0)
+    dy = max(a[1] - b[3], b[1] - a[3], 0.0)
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def _check_lvtn(st: Stick, g: Grid, s: Shapes) -> None:
+    """Every lvtn shape lvtn.2 / 2 inside the left, right and top edges
+    (the template's band over the nfet rows runs edge to edge and is left
+    out of the edge check); two lvtn shapes that do not touch keep lvtn.2."""
+    r = config.rule
+    rects = s.rects.get("lvtn", [])
+    half = r("lvtn_spacing") / 2
+    for rc in rects:
+        full = rc[0] <= 1e-9 and rc[2] >= g.width - 1e-9
+        if not full and (rc[0] < half - 1e-9 or rc[2] > g.width - half + 1e-9
+                         or rc[3] > g.height - half + 1e-9):
+            raise StickError(st.path, 1, 1, f"lvtn {rc} stands closer than {half} um to the "
+                                            f"cell's edge (lvtn.2 / 2)")
+    comps = _components(rects)
+    for i in range(len(comps)):
+        for j in range(i + 1, len(comps)):
+            gap = min(_rect_gap(a, b) for a in comps[i] for b in comps[j])
+            if gap < r("lvtn_spacing") - 1e-9:
+                raise StickError(st.path, 1, 1, f"lvtn shapes {comps[i][0]} and {comps[j][0]} "
+                                                f"{gap:.3f} um apart (lvtn.2, "
+                                                f"{r('lvtn_spacing')})")
+
+
+def _contact_plan(st: Stick, g: Grid, s: Shapes, rail_y: dict[str, float],
+                  strip_span: dict | None = None, contact_licons: dict | None = None) -> dict:
     """The cuts the compiler means, per contact and per rail site (see the
     module docstring). Counts come from the stick symbols and the PCells'
     count functions; only the node names are read from the drawn li1/met1."""
@@ -382,8 +513,10 @@ def _contact_plan(st: Stick, g: Grid, s: Shapes, rail_y: dict[str, float]) -> di
             ylo, yhi = snap(g.y(row) - hy_route), snap(g.y(row) + hy_route)
         for c in range(st.ncols):
             mcons = MCON_STACK_MCONS if met[c] == "x" else 0
+            ylo_c, yhi_c = (strip_span or {}).get((ri, c), (ylo, yhi))
             if row.kind == "diff" and dev[c] == "c":
-                kind, licons = "diffusion", licons_per_contact(row.w)
+                kind, licons = "diffusion", (contact_licons or {}).get((ri, c),
+                                                                       licons_per_contact(row.w))
                 pcell = f"mos_strip {'nfet' if row.name == 'N' else 'pfet'} w={row.w}"
             elif row.kind == "tap" and dev[c] == "c":
                 lo, hi = g.tap_span(row)
@@ -402,7 +535,7 @@ def _contact_plan(st: Stick, g: Grid, s: Shapes, rail_y: dict[str, float]) -> di
                 "id": f"{row.name}:c{c}", "kind": kind, "row": row.name, "column": c,
                 "stick_line": row.lines.get("met1" if kind == "via" else "device", row.line),
                 "x_um": x, "y_um": y, "node": node_at(x, y),
-                "region_um": [snap(x - hx), ylo, snap(x + hx), yhi],
+                "region_um": [snap(x - hx), ylo_c, snap(x + hx), yhi_c],
                 "licons": licons, "mcons": mcons, "pcell": pcell})
     # unnamed nodes: named after their first contact
     nodes: dict[str, list[str]] = {}

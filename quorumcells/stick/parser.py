@@ -1,5 +1,6 @@
 """Read a stick file: a text grid of diffusion rows, poly columns, contacts
-and li1/met1 straps. See quorumcells/stick/README for the format.
+and li1/met1 straps. quorumcells/stick/compiler.py's docstring gives the
+format.
 
 Every error names file, line and column (1-based) of what it objects to.
 """
@@ -20,6 +21,19 @@ WIRE = set(".|-+',")               # li1 and met1 wires; ' faces up only, , down
 MET1 = WIRE | {"x"}                # x: mcon (li1 to met1)
 
 ROW_RE = re.compile(r"^(VPWR|VGND|N|P|PTAP|NTAP|t(?:[0-9]|1[01]))$")
+
+
+@dataclass(frozen=True)
+class Fet:
+    """A `fet` line: the gates of a diffusion row at `columns` (None: every
+    gate of the row) are devices of `kind` at gate length `l` (um), and of
+    width `w` (um; None: the row's W)."""
+    row: str
+    columns: tuple[int, ...] | None
+    kind: str
+    l: float
+    line: int
+    w: float | None = None
 
 
 class StickError(ValueError):
@@ -56,6 +70,7 @@ class Stick:
     ports: list[str]
     pins: dict[str, tuple[str, int, str, int]]   # name -> (row, column, direction, line)
     rows: list[Row]
+    fets: list["Fet"] = field(default_factory=list)   # `fet` lines, in file order
 
     @property
     def ncols(self) -> int:
@@ -86,6 +101,7 @@ def parse(path: str | Path) -> Stick:
         raise StickError(path, 1, 1, "empty stick file")
     head: dict[str, tuple[list[str], int]] = {}
     pins: dict[str, tuple[str, int, str, int]] = {}
+    fets: list[Fet] = []
     planes: dict[str, list[Row]] = {}
     plane = None
     for ln, raw in enumerate(text.splitlines(), 1):
@@ -109,6 +125,9 @@ def parse(path: str | Path) -> Stick:
                 if toks[1] in pins:
                     raise StickError(path, ln, 5, f"pin {toks[1]} given twice")
                 pins[toks[1]] = (toks[2], int(toks[3]), toks[4], ln)
+                continue
+            if key == "fet":
+                fets.append(_fet_line(path, ln, raw, toks))
                 continue
             if key in ("cell", "sites", "ports"):
                 if key in head:
@@ -201,4 +220,49 @@ def parse(path: str | Path) -> Stick:
             raise StickError(path, ln, 5, f"pin {pname}: no row {rname}")
         if not 0 <= col < ncols:
             raise StickError(path, ln, 5, f"pin {pname}: column {col} outside 0..{ncols - 1}")
-    return Stick(path, cell_toks[0], sites, ports, pins, rows)
+    seen: dict[tuple[str, int | None], int] = {}     # (row, column or None for *) -> line
+    for f in fets:
+        if not any(r.name == f.row and r.kind == "diff" for r in rows):
+            raise StickError(path, f.line, 5, f"fet: no diffusion row {f.row}")
+        clash = [ln for (rw, c), ln in seen.items()
+                 if rw == f.row and (c is None or f.columns is None or c in f.columns)]
+        if clash:
+            raise StickError(path, f.line, 5, f"fet: a gate of row {f.row} is also given on "
+                                              f"line {clash[0]}")
+        for c in f.columns or ():
+            if not 0 <= c < ncols:
+                raise StickError(path, f.line, 5, f"fet: column {c} outside 0..{ncols - 1}")
+        for c in f.columns or (None,):
+            seen[(f.row, c)] = f.line
+    return Stick(path, cell_toks[0], sites, ports, pins, rows, fets)
+
+
+def _fet_line(path, ln: int, raw: str, toks: list[str]) -> Fet:
+    """fet <row> <column>[,<column>...]|* <kind> <L> [<W>]"""
+    usage = "fet takes: fet <row> <column>[,<column>...]|* <kind> <L in um> [<W in um>]"
+    if len(toks) not in (5, 6):
+        raise StickError(path, ln, 1, usage)
+    _, row, cols, kind, l_txt = toks[:5]
+    w = None
+    if len(toks) == 6:
+        try:
+            w = float(toks[5])
+        except ValueError:
+            raise StickError(path, ln, raw.rindex(toks[5]) + 1,
+                             f"fet: W {toks[5]!r} is not a number") from None
+    if row not in ("N", "P"):
+        raise StickError(path, ln, raw.index(row) + 1, f"fet: row {row!r} is not a diffusion row (N, P)")
+    if cols == "*":
+        columns = None
+    else:
+        parts = cols.split(",")
+        if not all(x.isdigit() for x in parts):
+            raise StickError(path, ln, raw.index(cols) + 1, f"fet: columns {cols!r}: " + usage)
+        columns = tuple(int(x) for x in parts)
+        if len(set(columns)) != len(columns):
+            raise StickError(path, ln, raw.index(cols) + 1, f"fet: column given twice in {cols!r}")
+    try:
+        l = float(l_txt)
+    except ValueError:
+        raise StickError(path, ln, raw.rindex(l_txt) + 1, f"fet: L {l_txt!r} is not a number") from None
+    return Fet(row, columns, kind, l, ln, w)

@@ -42,6 +42,8 @@ PyYAML, numpy, klayout) for the rest. CI runs `bash .ci/run`, which calls `make 
     -> Vmin (stepped + bisection) at the spec's Vmin corners
     -> input edge shape (inv_1) and characterisation (ngspice 45) at every Liberty corner
     -> views (LEF, a Liberty per corner, Verilog, CDL in build/lib/) -> docs/datasheet.md
+    -> docs/c2-report.md: the 2-input C-element topologies side by side with the kit's
+       maj3_1 at equal load and in the kit's own environment (§11; quorumcells/report.py)
     -> the independent bench and the timing correlation at every Liberty corner
     -> the committed views (lib/) against build/lib/
 
@@ -108,3 +110,7 @@ See `quorumcells/stick/compiler.py` (docstring) and the three cells'
 stick files: a text grid, columns 0.23 um apart, rows named after the
 template's tracks (`t<j>`), the diffusion rows (`N`, `P` with their W) and
 the rails; three planes (device, li1, met1).
+A `fet` line gives chosen gates of a diffusion row another device, L or W
+(`fet P 5,7 pfet_lvt 0.45 1.26`: the pfet_01v8_lvt of quorumcells library
+specification, §2, used only where a committed sweep beside the cell shows a
+gain); without one every gate is the row's default device at L 0.15.
