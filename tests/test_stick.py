@@ -25,9 +25,20 @@ def test_cell_compiles(cell, tmp_path):
     assert cont["name"] == config.full_name(cell) and cont["rails"]
 
 
+# stick files of tests/cases/: the Martin C2's, whose P row holds pfet_01v8_lvt
+# gates of its own L and W (a copy of cells/c2_martin_1's stick file as built
+# in issue 7, a test input of the `fet` line while that cell is not landed)
+CASE_STICKS = {"c2_martin_1": Path(__file__).resolve().parent / "cases" / "pfet_lvt"
+               / "c2_martin_1.stick"}
+
+
+def _src(cell) -> Path:
+    return CASE_STICKS.get(cell) or config.cell_src(cell) / f"{cell}.stick"
+
+
 def _copy(cell, tmp_path, edit):
     """Deliberate test bug: `edit` damages a copy of the cell's stick file."""
-    src = config.cell_src(cell) / f"{cell}.stick"
+    src = _src(cell)
     dst = tmp_path / f"{cell}.stick"
     dst.write_text(edit(src.read_text()))
     return dst
@@ -48,7 +59,7 @@ def _fails(cell, tmp_path, edit, message, line_needle=None, col=None):
     out = tmp_path / "out"
     out.mkdir()
     # outputs of an earlier good run stand in the folder: they must go too
-    build(cell, out_dir=out)
+    build(cell, stick_path=_src(cell), out_dir=out)
     assert list(out.iterdir())
     with pytest.raises(StickError) as ei:
         build(cell, stick_path=bad, out_dir=out)
@@ -185,7 +196,7 @@ def test_fet_line_lvt_gate_and_run_widths(tmp_path):
     keeper's pfets at W 0.42 and the output pfet at the row's W 0.84; the
     run hangs lvtn.2 / 2 + lvtn.4b below the top edge; each contact means
     the licons its own W gives."""
-    build("c2_martin_1", out_dir=tmp_path)
+    build("c2_martin_1", stick_path=_src("c2_martin_1"), out_dir=tmp_path)
     name = config.full_name("c2_martin_1")
     side = json.loads((tmp_path / f"{name}.pins.json").read_text())
     (p,) = [d for d in side["devices"] if d["row"] == "P"]

@@ -47,29 +47,71 @@ Target 0.50 V at tt_025C_0v50; at the other corners a Vmin above
 | c2_vanberkel_1 | 0.21 | 0.38 | 0.38 | R9 |
 | inv_1 | 0.17 | 0.36 | 0.32 | R10 |
 
+## Supply windows (§5.1)
+
+The stepped scan goes on past its first failure down to 0.10 V (further down
+where nothing failed by then): Vmin by §5.1 item 4 is the last supply before the
+first failure going down; the windows are the supplies of the scan at which every
+arc passes, or some arc fails. A window's end at an end of the scan is that end,
+not a failure.
+
+| cell | corner | Vmin (V) | scanned (V) | every arc passes | some arc fails | run |
+|---|---|---|---|---|---|---|
+| c2_vanberkel_1 | tt_025C_0v50 | 0.21 | 0.10-1.80 | 0.21-1.80 V | 0.10-0.20 V | R9 |
+| c2_vanberkel_1 | ss_n40C_0v50 | 0.38 | 0.10-1.80 | 0.38-1.80 V | 0.10-0.37 V | R9 |
+| c2_vanberkel_1 | ss_125C_0v50 | 0.38 | 0.10-1.80 | 0.38-1.80 V | 0.10-0.37 V | R9 |
+| inv_1 | tt_025C_0v50 | 0.17 | 0.10-1.80 | 0.17-1.80 V | 0.10-0.16 V | R10 |
+| inv_1 | ss_n40C_0v50 | 0.36 | 0.10-1.80 | 0.36-1.80 V | 0.10-0.35 V | R10 |
+| inv_1 | ss_125C_0v50 | 0.32 | 0.10-1.80 | 0.32-1.80 V | 0.10-0.31 V | R10 |
+
+## Sites and met1 obstructions (LEF)
+
+From the build's LEF, build/lib/qc12t.lef, written by `python -m
+quorumcells.views all`: each MACRO's SIZE width over the library SITE's width
+(0.46 um), and the number of OBS rectangles on met1.
+
+| cell | SITE | width (um) | height (um) | sites | met1 OBS rectangles |
+|---|---|---|---|---|---|
+| c2_vanberkel_1 | qc12t | 4.600 | 4.080 | 10 | 17 |
+| inv_1 | qc12t | 1.380 | 4.080 | 3 | 0 |
+| tap_1 | qc12t | 0.460 | 4.080 | 1 | 0 |
+
 ## The kit's cells, for comparison, at tt_025C_0v50
 
 Read where they lie in the kit, extracted by the same Magic extraction and
-simulated by the same benches at the same corner.
+simulated by the same benches at the same corner, each in two rows: "at equal
+load" (the library's inv_1 drives each input and four inv_1 inputs load the
+output, as for the library's cells above) and "in the kit's own environment"
+(the kit's sky130_fd_sc_hd__inv_1 drives each input and four of its inputs load
+the output, extracted from the kit's layout as the cell is). The ideal sources
+before the drivers are the same in both: the two rows differ in the edges the
+drivers make at the cell's inputs and in the load, so the row at equal load
+alone shows the kit cell as the library's inv_1 drives it, not as the kit's own
+cells do. Leakage is measured on the cell alone. The independent bench (bench/)
+does not re-measure the kit's rows.
 
 | cell | corner | area (um^2) | Vmin (V) | delay (ns) | energy (fJ) | leakage (pW) | run |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | tt_025C_0v50 | 3.754 | 0.28 | 797.8 | 1.121 | 0.006724 | R11 |
-| sky130_fd_sc_hd__maj3_1 | tt_025C_0v50 | 10.010 | 0.31 | 4397 | 2.191 | 0.01025 | R12 |
+| sky130_fd_sc_hd__inv_1, at equal load | tt_025C_0v50 | 3.754 | 0.28 | 797.8 | 1.121 | 0.006724 | R11 |
+| sky130_fd_sc_hd__inv_1, in the kit's own environment | tt_025C_0v50 | 3.754 | 0.28 | 1136 | 1.118 | 0.006724 | R12 |
+| sky130_fd_sc_hd__maj3_1, at equal load | tt_025C_0v50 | 10.010 | 0.31 | 4397 | 2.191 | 0.01025 | R13 |
+| sky130_fd_sc_hd__maj3_1, in the kit's own environment | tt_025C_0v50 | 10.010 | 0.31 | 4793 | 2.184 | 0.01025 | R14 |
 
 Kit rows: sky130_fd_sc_hd__inv_1: the kit's inv_1; sky130_fd_sc_hd__maj3_1: the kit's maj3_1, X wired to C (a C-element).
 
 ## Runs
 
-- R1: c2_vanberkel_1 figures: `python -m quorumcells.char.characterise c2_vanberkel_1 --corner tt_025C_0v50` at tt_025C_0v50, commit 003285b8a3f8+uncommitted changes; Vmin: `python -m quorumcells.char.vmin c2_vanberkel_1 --corner tt_025C_0v50` at tt_025C_0v50, commit 003285b8a3f8+uncommitted changes
-- R2: inv_1 figures: `python -m quorumcells.char.characterise inv_1 --corner tt_025C_0v50` at tt_025C_0v50, commit 003285b8a3f8+uncommitted changes; Vmin: `python -m quorumcells.char.vmin inv_1 --corner tt_025C_0v50` at tt_025C_0v50, commit 003285b8a3f8+uncommitted changes
-- R3: c2_vanberkel_1 figures: `python -m quorumcells.char.characterise c2_vanberkel_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit 003285b8a3f8+uncommitted changes; Vmin: `python -m quorumcells.char.vmin c2_vanberkel_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit 003285b8a3f8+uncommitted changes
-- R4: inv_1 figures: `python -m quorumcells.char.characterise inv_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit 003285b8a3f8+uncommitted changes; Vmin: `python -m quorumcells.char.vmin inv_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit 003285b8a3f8+uncommitted changes
-- R5: c2_vanberkel_1 figures: `python -m quorumcells.char.characterise c2_vanberkel_1 --corner ff_125C_0v50` at ff_125C_0v50, commit 003285b8a3f8+uncommitted changes
-- R6: inv_1 figures: `python -m quorumcells.char.characterise inv_1 --corner ff_125C_0v50` at ff_125C_0v50, commit 003285b8a3f8+uncommitted changes
-- R7: c2_vanberkel_1 figures: `python -m quorumcells.char.characterise c2_vanberkel_1 --corner tt_025C_1v80` at tt_025C_1v80, commit 003285b8a3f8+uncommitted changes
-- R8: inv_1 figures: `python -m quorumcells.char.characterise inv_1 --corner tt_025C_1v80` at tt_025C_1v80, commit 003285b8a3f8+uncommitted changes
-- R9: c2_vanberkel_1 Vmin: `python -m quorumcells.char.vmin c2_vanberkel_1 --corner tt_025C_0v50` at tt_025C_0v50, commit 003285b8a3f8+uncommitted changes; `python -m quorumcells.char.vmin c2_vanberkel_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit 003285b8a3f8+uncommitted changes; `python -m quorumcells.char.vmin c2_vanberkel_1 --corner ss_125C_0v50` at ss_125C_0v50, commit 003285b8a3f8+uncommitted changes
-- R10: inv_1 Vmin: `python -m quorumcells.char.vmin inv_1 --corner tt_025C_0v50` at tt_025C_0v50, commit 003285b8a3f8+uncommitted changes; `python -m quorumcells.char.vmin inv_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit 003285b8a3f8+uncommitted changes; `python -m quorumcells.char.vmin inv_1 --corner ss_125C_0v50` at ss_125C_0v50, commit 003285b8a3f8+uncommitted changes
-- R11: sky130_fd_sc_hd__inv_1 figures: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 003285b8a3f8+uncommitted changes; Vmin: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 003285b8a3f8+uncommitted changes
-- R12: sky130_fd_sc_hd__maj3_1 figures: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 003285b8a3f8+uncommitted changes; Vmin: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 003285b8a3f8+uncommitted changes
+- R1: c2_vanberkel_1 figures: `python -m quorumcells.char.characterise c2_vanberkel_1 --corner tt_025C_0v50` at tt_025C_0v50, commit 75c44f185b40; Vmin: `python -m quorumcells.char.vmin c2_vanberkel_1 --corner tt_025C_0v50` at tt_025C_0v50, commit 75c44f185b40
+- R2: inv_1 figures: `python -m quorumcells.char.characterise inv_1 --corner tt_025C_0v50` at tt_025C_0v50, commit 75c44f185b40; Vmin: `python -m quorumcells.char.vmin inv_1 --corner tt_025C_0v50` at tt_025C_0v50, commit 75c44f185b40
+- R3: c2_vanberkel_1 figures: `python -m quorumcells.char.characterise c2_vanberkel_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit 75c44f185b40; Vmin: `python -m quorumcells.char.vmin c2_vanberkel_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit 75c44f185b40
+- R4: inv_1 figures: `python -m quorumcells.char.characterise inv_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit 75c44f185b40; Vmin: `python -m quorumcells.char.vmin inv_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit 75c44f185b40
+- R5: c2_vanberkel_1 figures: `python -m quorumcells.char.characterise c2_vanberkel_1 --corner ff_125C_0v50` at ff_125C_0v50, commit 75c44f185b40
+- R6: inv_1 figures: `python -m quorumcells.char.characterise inv_1 --corner ff_125C_0v50` at ff_125C_0v50, commit 75c44f185b40
+- R7: c2_vanberkel_1 figures: `python -m quorumcells.char.characterise c2_vanberkel_1 --corner tt_025C_1v80` at tt_025C_1v80, commit 75c44f185b40
+- R8: inv_1 figures: `python -m quorumcells.char.characterise inv_1 --corner tt_025C_1v80` at tt_025C_1v80, commit 75c44f185b40
+- R9: c2_vanberkel_1 Vmin: `python -m quorumcells.char.vmin c2_vanberkel_1 --corner tt_025C_0v50` at tt_025C_0v50, commit 75c44f185b40; `python -m quorumcells.char.vmin c2_vanberkel_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit 75c44f185b40; `python -m quorumcells.char.vmin c2_vanberkel_1 --corner ss_125C_0v50` at ss_125C_0v50, commit 75c44f185b40
+- R10: inv_1 Vmin: `python -m quorumcells.char.vmin inv_1 --corner tt_025C_0v50` at tt_025C_0v50, commit 75c44f185b40; `python -m quorumcells.char.vmin inv_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit 75c44f185b40; `python -m quorumcells.char.vmin inv_1 --corner ss_125C_0v50` at ss_125C_0v50, commit 75c44f185b40
+- R11: sky130_fd_sc_hd__inv_1, at equal load figures: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 75c44f185b40; Vmin: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 75c44f185b40
+- R12: sky130_fd_sc_hd__inv_1, in the kit's own environment figures: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 75c44f185b40; Vmin: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 75c44f185b40
+- R13: sky130_fd_sc_hd__maj3_1, at equal load figures: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 75c44f185b40; Vmin: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 75c44f185b40
+- R14: sky130_fd_sc_hd__maj3_1, in the kit's own environment figures: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 75c44f185b40; Vmin: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 75c44f185b40
