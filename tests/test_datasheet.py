@@ -217,19 +217,27 @@ def test_card_garbled_fails_naming_file_and_field(build, capsys, tmp_path, monke
     assert text == "old datasheet\n"
 
 
-@pytest.mark.fault("datasheet", "input_garbled")
-def test_kit_list_without_a_note_fails_naming_the_field(build, capsys, tmp_path, monkeypatch):
+def _gate_on_kit_list(capsys, tmp_path, monkeypatch, edit):
+    """The datasheet gate with a copy of compare/kit_cells.yaml changed by
+    `edit` (a deliberate test bug); returns (rc, message, datasheet text, path)."""
     monkeypatch.setenv("QC_SHARED", str(config.shared_dir()))
     src = (config.REPO / "compare" / "kit_cells.yaml").read_text()
     p = tmp_path / "compare" / "kit_cells.yaml"
     p.parent.mkdir()
-    p.write_text(src.replace("  note: \"the kit's inv_1\"\n", ""))
+    p.write_text(edit(src))
     monkeypatch.setattr(config, "REPO", tmp_path)
     config._load_yaml.cache_clear()
     try:
         rc, msg, text = run_gate(capsys)
     finally:
         config._load_yaml.cache_clear()
+    return rc, msg, text, p
+
+
+@pytest.mark.fault("datasheet", "input_garbled")
+def test_kit_list_without_a_note_fails_naming_the_field(build, capsys, tmp_path, monkeypatch):
+    rc, msg, text, p = _gate_on_kit_list(
+        capsys, tmp_path, monkeypatch, lambda src: src.replace("  note: \"the kit's inv_1\"\n", ""))
     assert rc == 1
     assert f"datasheet: {p}: sky130_fd_sc_hd__inv_1: field 'note' missing" in msg, msg
     assert text == "old datasheet\n"
@@ -432,19 +440,11 @@ def test_kit_own_environment_result_missing_fails_naming_it(build, capsys, rel):
 
 @pytest.mark.fault("datasheet", "input_garbled")
 def test_kit_list_without_own_inv_fails_naming_the_field(build, capsys, tmp_path, monkeypatch):
-    monkeypatch.setenv("QC_SHARED", str(config.shared_dir()))
-    src = (config.REPO / "compare" / "kit_cells.yaml").read_text()
-    p = tmp_path / "compare" / "kit_cells.yaml"
-    p.parent.mkdir()
-    # deliberate test bug: the maj3_1's own_inv line removed
-    i = src.rindex("  own_inv: ")
-    p.write_text(src[:i] + src[i:].split("\n", 1)[1])
-    monkeypatch.setattr(config, "REPO", tmp_path)
-    config._load_yaml.cache_clear()
-    try:
-        rc, msg, text = run_gate(capsys)
-    finally:
-        config._load_yaml.cache_clear()
+    def edit(src):
+        # deliberate test bug: the maj3_1's own_inv line removed
+        i = src.rindex("  own_inv: ")
+        return src[:i] + src[i:].split("\n", 1)[1]
+    rc, msg, text, p = _gate_on_kit_list(capsys, tmp_path, monkeypatch, edit)
     assert rc == 1
     assert f"datasheet: {p}: sky130_fd_sc_hd__maj3_1: field 'own_inv' missing" in msg, msg
     assert text == "old datasheet\n"

@@ -451,32 +451,20 @@ def dc_structure(sc: SN.Subckt, cell: str) -> tuple[list[str], list[list[str]], 
     devices = [e for e in sc.elements if e[:1].upper() not in NOT_DEVICE]
     for e in devices:
         fails.append(f"{cell}: device {e.split()[0]} found: {e if len(e) <= 120 else e[:117] + '...'}")
-    parent: dict[str, str] = {}
-
-    def find(a: str) -> str:
-        parent.setdefault(a, a)
-        while parent[a] != a:
-            parent[a] = parent[parent[a]]
-            a = parent[a]
-        return a
-    for p in sc.ports:
-        find(p)
+    pairs = []
     for e in sc.elements:
         w = e.split()
         if w[0][:1].upper() == "R":
             if len(w) < 4:
                 raise CannotRun(f"unreadable resistor line {e!r}")
-            ra, rb = find(w[1]), find(w[2])
-            if ra != rb:
-                parent[ra] = rb
-    groups: dict[str, set] = {}
-    for x in list(parent):
-        groups.setdefault(find(x), set()).add(x)
-    nets = sorted(sorted(g) for g in groups.values())
+            pairs.append((w[1], w[2]))
+    groups = SN.join_nets(sc.ports, pairs)
+    net_of = {n: i for i, g in enumerate(groups) for n in g}
+    nets = sorted(sorted(g) for g in groups)
     for a, b in ((pb, pw), (nb, gnd)):
-        if a in sc.ports and b in sc.ports and find(a) != find(b):
+        if a in sc.ports and b in sc.ports and net_of[a] != net_of[b]:
             fails.append(f"{cell}: {a} not joined to {b} in the extraction")
-    if pw in sc.ports and gnd in sc.ports and find(pw) == find(gnd):
+    if pw in sc.ports and gnd in sc.ports and net_of[pw] == net_of[gnd]:
         fails.append(f"{cell}: {pw} joined to {gnd} in the extraction (a short)")
     return fails, nets, devices
 

@@ -106,6 +106,30 @@ def port_faults(layout: list[str], schematic: list[str]) -> dict:
 
 # ----------------------------------------------------------------- .ext
 
+def join_nets(names, pairs) -> list[set[str]]:
+    """The nets of `names` joined pairwise by `pairs` (union-find): each a set
+    of names, in the order of their sorted members."""
+    parent: dict[str, str] = {}
+
+    def find(a: str) -> str:
+        parent.setdefault(a, a)
+        while parent[a] != a:
+            parent[a] = parent[parent[a]]
+            a = parent[a]
+        return a
+
+    for n in names:
+        find(n)
+    for a, b in pairs:
+        ra, rb = find(a), find(b)
+        if ra != rb:
+            parent[ra] = rb
+    groups: dict[str, set[str]] = {}
+    for n in list(parent):
+        groups.setdefault(find(n), set()).add(n)
+    return sorted(groups.values(), key=lambda s: sorted(s))
+
+
 @dataclass
 class Ext:
     """The electrical content of one flat cell's .ext file."""
@@ -120,27 +144,7 @@ class Ext:
     def nets(self) -> list[set[str]]:
         """Nodes with their aliases joined (union-find over equiv lines);
         port names that name no node and no alias are nets of their own."""
-        parent: dict[str, str] = {}
-
-        def find(a: str) -> str:
-            parent.setdefault(a, a)
-            while parent[a] != a:
-                parent[a] = parent[parent[a]]
-                a = parent[a]
-            return a
-
-        for n in self.nodes:
-            find(n)
-        for a, b in self.equiv:
-            ra, rb = find(a), find(b)
-            if ra != rb:
-                parent[ra] = rb
-        for pn in self.ports:
-            find(pn)
-        groups: dict[str, set[str]] = {}
-        for n in list(parent):
-            groups.setdefault(find(n), set()).add(n)
-        return sorted(groups.values(), key=lambda s: sorted(s))
+        return join_nets([*self.nodes, *self.ports], self.equiv)
 
     def port_order(self) -> list[str]:
         return [n for n, _ in sorted(self.ports.items(), key=lambda kv: kv[1])]
