@@ -68,7 +68,8 @@ help:
 	@echo "make datasheet       docs/datasheet.md"
 	@echo "make report          docs/c2-report.md and build/report/c2_trio.json: the three"
 	@echo "                     2-input C-elements side by side, and the kit's maj3_1 (§11)"
-	@echo "make bench           the independent SPICE bench against every Liberty and the datasheet"
+	@echo "make bench           the independent SPICE bench against every Liberty and the datasheet,"
+	@echo "                     and its own Vmin check of the datasheet's Vmin at every Vmin corner"
 	@echo "make correlation     OpenSTA against ngspice on a chain of extracted cells, every Liberty corner"
 	@echo "make benchmark       wall and CPU time, ngspice processes and transients per cell and"
 	@echo "                     corner, and a projection of CI time for 30 cells x 4 corners"
@@ -247,13 +248,27 @@ BENCHSRC := $(wildcard bench/*.py bench/decks/*)
 # (one ngspice session at a time per corner: make runs the corners side by side)
 define bench_corner
 $$(B)/bench.$(1).done: docs/datasheet.md $$(BENCHSRC) $$(wildcard cells/*/cell.yaml) \
+                       compare/kit_cells.yaml $$(B)/kit.done \
                        $$(foreach c,$$(CHARCELLS),$$(B)/$$(c)/pex.done)
 	$$(PY) -m bench $$(VIEWS_DIR)/qc12t__$(1).lib --corner $(1) --datasheet docs/datasheet.md \
 	  --report build/bench/report.$(1).txt --jobs 1
 	touch $$@
 endef
 $(foreach k,$(LIBERTY_CORNERS),$(eval $(call bench_corner,$(k))))
-BENCH_DONE := $(foreach k,$(LIBERTY_CORNERS),$(B)/bench.$(k).done)
+# and, at each Vmin corner, its own Vmin deck and judge (bench/vmin.py) against
+# the datasheet's Vmin and supply windows of every cell whose card asks for
+# Vmin, and against the Vmin of the kit's rows where the datasheet has them
+define bench_vmin_corner
+$$(B)/bench-vmin.$(1).done: docs/datasheet.md $$(BENCHSRC) $$(wildcard cells/*/cell.yaml) \
+                            compare/kit_cells.yaml $$(B)/kit.done \
+                            $$(foreach c,$$(VMINCELLS),$$(B)/$$(c)/pex.done)
+	$$(PY) -m bench.vmin --corner $(1) --datasheet docs/datasheet.md \
+	  --report build/bench/vmin.$(1).txt --jobs 1
+	touch $$@
+endef
+$(foreach k,$(VMIN_CORNERS),$(eval $(call bench_vmin_corner,$(k))))
+BENCH_DONE := $(foreach k,$(LIBERTY_CORNERS),$(B)/bench.$(k).done) \
+              $(foreach k,$(VMIN_CORNERS),$(B)/bench-vmin.$(k).done)
 
 # OpenSTA with each corner's Liberty against ngspice on a chain of extracted
 # cells (§4, `correlation` in the spec's numbers). The measurement is a gate

@@ -89,3 +89,15 @@ def read_card(cell: str, path: Path | None = None) -> Cell:
                              f"(integers from 0), not {v!r}")
         pts[str(k)] = (v[0], v[1])
     return Cell(cell, p, fam, pts)
+
+
+def read_vmin_flag(cell: str, path: Path | None = None) -> bool:
+    """The card's field `vmin`: whether the datasheet must give the cell's
+    Vmin at every Vmin corner (the bench's Vmin check, bench/vmin.py)."""
+    p = Path(path) if path else card_path(cell)
+    read_card(cell, p)                # the card's other fields, checked as the bench reads them
+    data = yaml.safe_load(p.read_text())
+    v = data.get("vmin")
+    if not isinstance(v, bool):
+        raise BenchError(f"{p}: field 'vmin': true or false, not {v!r}")
+    return v

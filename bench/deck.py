@@ -5,9 +5,15 @@ when that file exists, else from bench/decks/K.sp.j2, the kind's one
 template for every family whose pins and function the family table gives
 (bench/families.py): one template per family and kind, none per cell.
 Kinds: `cell` (timing, capacitance, energy and the datasheet's figures of
-one cell at one corner: one transient), `leak` (its leakage: one operating
-point per static state), `shape` (the input edge shape of a corner: the
-inv_1 chain) and `sweep` (the table points of a corner, bench/sweep.py).
+one cell at one corner: one transient), `datasheet` (the datasheet's delay
+and energy alone, for a kit cell's row: one transient), `leak` (its
+leakage: one operating point per static state), `shape` (the input edge
+shape of a corner: the inv_1 chain) and `sweep` (the table points of a
+corner, bench/sweep.py).
+
+The parts `cell` and `datasheet` share (the rest twins, the datasheet
+instances and their measures) are macros of bench/decks/datasheet_parts.sp.j2,
+which both import.
 
 Every deck carries `* bench: ...` and `* ports: ...` lines; the runner checks
 the ports against the `.subckt` line of each netlist it includes, and the
@@ -39,7 +45,9 @@ def template_path(family: str, kind: str) -> Path:
 
 def render(family: str, kind: str, ctx: dict) -> str:
     p = template_path(family, kind)
-    env = jinja2.Environment(undefined=jinja2.StrictUndefined, trim_blocks=True,
+    # the loader finds the parts a template imports (bench/decks/datasheet_parts.sp.j2)
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(DECKS)),
+                             undefined=jinja2.StrictUndefined, trim_blocks=True,
                              lstrip_blocks=True, keep_trailing_newline=True,
                              autoescape=False)
     env.filters["num"] = spice_num
@@ -71,15 +79,56 @@ def _levels(st: dict, pins) -> str:
     return " ".join(f"{p}={st[p]}" for p in pins)
 
 
+def rest_states(fam: Family) -> list[dict]:
+    """The rest twins: one per static state, its inputs' DC levels and its
+    outputs' levels."""
+    rest = []
+    for st in fam.static_states():
+        name = fam.state_name(st)
+        nodes = {p: f"{p.lower()}_r{name}" for p in fam.pins}
+        nodes.update(VPWR=f"s_r{name}", VPB=f"s_r{name}", VGND="0", VNB="0")
+        rest.append({"name": name, "nodes": nodes,
+                     "ins": [(p, st[p]) for p in fam.inputs],
+                     "outs": [(o, st[o]) for o in fam.outputs]})
+    return rest
+
+
+def ds_edges(fam: Family, vdd: float, ramp_pwl) -> list[dict]:
+    """The datasheet instances: per timing arc, its output's rising and
+    falling edge, each input behind a driver inverter; the moving input's
+    driver fed ramp_pwl(rise) (after the level it holds from 0 s)."""
+    ds = []
+    for a in fam.arcs():
+        for e, up in ((a.rise, True), (a.fall, False)):
+            dname = f"{e.name}_{a.pin.lower()}"
+            nodes = {p: f"{p.lower()}_d{dname}" for p in fam.pins}
+            nodes.update(VPWR=f"s_d{dname}", VPB=f"s_d{dname}", VGND="0", VNB="0")
+            drivers = []
+            for p in fam.inputs:
+                if p == e.pin:
+                    # the driver inverts: its input moves the other way
+                    pts = [(0.0, vdd if e.rise else 0.0)] + ramp_pwl(not e.rise)
+                    drivers.append((p, f"PWL({pwl(pts)})"))
+                else:
+                    drivers.append((p, "0" if e.before[p] else "{vdd}"))
+            ds.append({"name": dname, "pin": e.pin, "rise": e.rise,
+                       "final": fam.state_name(e.after), "nodes": nodes, "drivers": drivers,
+                       "outs": [(o, e.before[o]) for o in fam.outputs],
+                       "out": a.pin, "in_dir": "rise" if e.rise else "fall",
+                       "out_dir": "rise" if up else "fall", "arc": (a.pin, a.related_pin)})
+    return ds
+
+
 def cell_context(cell: str, full: str, fam: Family, inv_fam: Family, inv_full: str,
                  corner: dict, models: str, netlists: list[str], vdd: float, slew: float,
                  load: float, thresholds: tuple, t0: float, tw: float, tr: float,
                  edge_pwl, ramp_pwl, ds_slew: float, tstep: float, tmax: float,
-                 numerics: dict, mid: tuple) -> dict:
+                 numerics: dict, mid: tuple, driver: str = "inv_1") -> dict:
     """The `cell` deck's context. edge_pwl(rise, slew) -> [(t, v)] of the
     shaped input edge of that 10-90 % time starting at t0; ramp_pwl(rise)
     -> [(t, v)] of the ideal ramp into a datasheet driver; mid: (slew, load,
-    tw) of the tables' middle point."""
+    tw) of the tables' middle point; driver: the drivers' inverter as the
+    deck's comments name it."""
     dth, slo, shi = thresholds
     states = {fam.state_name(s): s for s in fam.static_states()}
     arcs = fam.arcs()
@@ -114,32 +163,8 @@ def cell_context(cell: str, full: str, fam: Family, inv_fam: Family, inv_full: s
                 "timing": [dict(t, in_dir="rise" if e.rise else "fall")
                            for t in (timing_of.get(e.name, []) if not prefix else [])],
             })
-    rest = []
-    for name, st in states.items():
-        nodes = {p: f"{p.lower()}_r{name}" for p in fam.pins}
-        nodes.update(VPWR=f"s_r{name}", VPB=f"s_r{name}", VGND="0", VNB="0")
-        rest.append({"name": name, "nodes": nodes,
-                     "ins": [(p, st[p]) for p in fam.inputs],
-                     "outs": [(o, st[o]) for o in fam.outputs]})
-    ds = []
-    for a in arcs:
-        for e, up in ((a.rise, True), (a.fall, False)):
-            dname = f"{e.name}_{a.pin.lower()}"
-            nodes = {p: f"{p.lower()}_d{dname}" for p in fam.pins}
-            nodes.update(VPWR=f"s_d{dname}", VPB=f"s_d{dname}", VGND="0", VNB="0")
-            drivers = []
-            for p in fam.inputs:
-                if p == e.pin:
-                    # the driver inverts: its input moves the other way
-                    pts = [(0.0, vdd if e.rise else 0.0)] + ramp_pwl(not e.rise)
-                    drivers.append((p, f"PWL({pwl(pts)})"))
-                else:
-                    drivers.append((p, "0" if e.before[p] else "{vdd}"))
-            ds.append({"name": dname, "pin": e.pin, "rise": e.rise,
-                       "final": fam.state_name(e.after), "nodes": nodes, "drivers": drivers,
-                       "outs": [(o, e.before[o]) for o in fam.outputs],
-                       "out": a.pin, "in_dir": "rise" if e.rise else "fall",
-                       "out_dir": "rise" if up else "fall", "arc": (a.pin, a.related_pin)})
+    rest = rest_states(fam)
+    ds = ds_edges(fam, vdd, ramp_pwl)
     return {"cell": cell, "full": full, "family": fam.name, "corner": corner,
             "models": models, "netlists": netlists, "ports": list(fam.ports),
             "inv_full": inv_full, "inv_ports": list(inv_fam.ports),
@@ -149,21 +174,49 @@ def cell_context(cell: str, full: str, fam: Family, inv_fam: Family, inv_full: s
             "mid": {"slew": spice_num(mid[0]), "load": spice_num(mid[1]),
                     "tw": spice_num(mid[2])},
             "edges": edges, "states": rest, "ds_edges": ds, "ds_slew": ds_slew,
+            "driver": driver,
             "tstep": spice_num(tstep), "tstop": spice_num(t0 + 1.01 * tr),
             "tmax": spice_num(tmax), "abstol": spice_num(numerics["abstol"]),
             "gmin": spice_num(numerics["gmin"]),
             "chgtol": spice_num(numerics["chgtol"]), "reltol": spice_num(numerics["reltol"])}
 
 
+def datasheet_context(cell: str, full: str, fam: Family, inv_fam: Family, inv_full: str,
+                      driver: str, corner: dict, models: str, netlists: list[str],
+                      wrappers: list[str], vdd: float, thresholds: tuple, t0: float, tr: float,
+                      ramp_pwl, ds_slew: float, tstep: float, tmax: float, numerics: dict,
+                      cl: float) -> dict:
+    """The `datasheet` deck's context (bench/decks/datasheet.sp.j2): the
+    datasheet instances and rest twins of the `cell` deck alone, for a cell
+    with no Liberty tables (a kit cell's row). wrappers: subcircuits written
+    into the deck after the includes (a kit cell's and its inverter's
+    wrappers, bench/kitcells.py); ramp_pwl(rise) -> [(t, v)] of the ideal
+    ramp into a driver; driver: the drivers' inverter as the deck's comments
+    name it; cl: the rest twins' load capacitor."""
+    dth, slo, shi = thresholds
+    return {"cell": cell, "full": full, "family": fam.name, "corner": corner,
+            "models": models, "netlists": netlists, "wrappers": list(wrappers),
+            "ports": list(fam.ports), "inv_full": inv_full, "inv_ports": list(inv_fam.ports),
+            "driver": driver,
+            "vdd": spice_num(vdd), "load": spice_num(cl), "dth": dth, "slo": slo, "shi": shi,
+            "t0": spice_num(t0), "tr": spice_num(tr),
+            "states": rest_states(fam), "ds_edges": ds_edges(fam, vdd, ramp_pwl),
+            "ds_slew": ds_slew, "tstep": spice_num(tstep), "tstop": spice_num(t0 + 1.01 * tr),
+            "tmax": spice_num(tmax), "abstol": spice_num(numerics["abstol"]),
+            "gmin": spice_num(numerics["gmin"]),
+            "chgtol": spice_num(numerics["chgtol"]), "reltol": spice_num(numerics["reltol"])}
+
+
 def leak_context(cell: str, full: str, fam: Family, corner: dict, models: str, netlist: str,
-                 vdd: float) -> dict:
+                 vdd: float, wrappers: tuple = ()) -> dict:
     """The `leak` deck's context: one instance, one operating point per static
-    state."""
+    state. wrappers: subcircuits written into the deck after the netlist's
+    include (a kit cell's wrapper, bench/kitcells.py)."""
     nodes = {p: f"l_{p.lower()}" for p in fam.pins}
     nodes.update(VPWR="l_s", VPB="l_s", VGND="0", VNB="0")
     states = [{"name": fam.state_name(st), "levels": [(p, st[p]) for p in fam.pins]}
               for st in fam.static_states()]
     return {"cell": cell, "full": full, "family": fam.name, "corner": corner, "models": models,
-            "netlist": netlist, "ports": list(fam.ports), "pins": list(fam.pins),
-            "inputs": list(fam.inputs), "outputs": list(fam.outputs), "nodes": nodes,
+            "netlists": [netlist], "wrappers": list(wrappers), "ports": list(fam.ports),
+            "pins": list(fam.pins), "inputs": list(fam.inputs), "outputs": list(fam.outputs), "nodes": nodes,
             "vdd": spice_num(vdd), "states": states}

@@ -96,3 +96,139 @@ def parse_markdown(path: Path) -> dict[tuple[str, str], dict]:
     if tables == 0:
         raise BenchError(f"{path}: no table with the header {' | '.join(HEADER)}")
     return rows
+
+
+# ----------------------------------------------------------------- Vmin
+VMIN_WINDOWS_HEADER = ["cell", "corner", "Vmin (V)", "scanned (V)", "every arc passes",
+                       "some arc fails", "run"]
+_RANGE = re.compile(r"^(\d+\.\d+)(?:-(\d+\.\d+))?(?: V)?$")
+
+
+def _tables(lines: list[str], header: list[str], path: Path) -> list[list[tuple[int, list[str]]]]:
+    """Every table under `header`: its rows as (line number, cells)."""
+    out = []
+    i = 0
+    while i < len(lines):
+        if _cells(lines[i]) != header:
+            i += 1
+            continue
+        sep = _cells(lines[i + 1]) if i + 1 < len(lines) else None
+        if sep is None or len(sep) != len(header) or not all(re.fullmatch(r":?-{3,}:?", x)
+                                                              for x in sep):
+            raise BenchError(f"{path}:{i + 2}: separator row missing or malformed")
+        i += 2
+        rows = []
+        while i < len(lines) and lines[i].strip():
+            r = _cells(lines[i])
+            if r is None or len(r) != len(header):
+                raise BenchError(f"{path}:{i + 1}: not a row of {len(header)} columns: "
+                                 f"{lines[i]!r}")
+            rows.append((i + 1, r))
+            i += 1
+        if not rows:
+            raise BenchError(f"{path}: a table with no rows before line {i + 1}")
+        out.append(rows)
+    return out
+
+
+def _ranges(text: str, where: str) -> list[tuple[float, float]]:
+    """"0.21-1.80 V, 0.30 V" -> [(0.21, 1.8), (0.3, 0.3)]; "none" -> []."""
+    if text == "none":
+        return []
+    out = []
+    for part in text.split(","):
+        m = _RANGE.match(part.strip())
+        if not m:
+            raise BenchError(f"{where}: not a supply range: {part.strip()!r}")
+        lo = float(m.group(1))
+        hi = float(m.group(2)) if m.group(2) else lo
+        if hi < lo:
+            raise BenchError(f"{where}: range {part.strip()!r} runs downwards")
+        out.append((lo, hi))
+    return out
+
+
+def _vmin_cell(text: str, where: str) -> float | None:
+    return None if text == "not measured" else _num(text, where)
+
+
+def parse_vmin(path: Path, corners: list[str], start_v: float) -> dict:
+    """The datasheet's Vmin claims:
+    {"vmin": {(cell, corner): V}, "windows": {(cell, corner): {"scanned": (lo, hi),
+    "pass": [(lo, hi)], "fail": [(lo, hi)]}}, "kit": {(row label, corner): V or None}}.
+    A library cell's Vmin stands in three places (the table "Vmin by corner",
+    its figure row at a Liberty corner that is a Vmin corner, the supply
+    windows' table); they must agree. A kit row is a figure row whose cell
+    column reads "<kit cell>, <environment>"."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"datasheet missing: {path}")
+    try:
+        lines = path.read_text().splitlines()
+    except UnicodeDecodeError as e:
+        raise BenchError(f"datasheet not text: {path}: {e}") from e
+    vmin: dict[tuple[str, str], float] = {}
+    where_of: dict[tuple[str, str], str] = {}
+
+    def put(key, v, where):
+        if key in vmin and abs(vmin[key] - v) > 1e-9:
+            raise BenchError(f"{where}: Vmin of {key[0]} at {key[1]} is {v:.2f} V, but "
+                             f"{where_of[key]} says {vmin[key]:.2f} V")
+        vmin.setdefault(key, v)
+        where_of.setdefault(key, where)
+
+    by = ["cell"] + [f"{k} (V)" for k in corners] + ["run"]
+    tabs = _tables(lines, by, path)
+    if len(tabs) != 1:
+        raise BenchError(f"{path}: {len(tabs)} tables with the header {' | '.join(by)}, "
+                         f"expected one (Vmin by corner)")
+    for ln, r in tabs[0]:
+        for k, text in zip(corners, r[1:-1]):
+            where = f"{path}:{ln} Vmin of {r[0]} at {k}"
+            v = _vmin_cell(text, where)
+            if v is not None:
+                put((r[0], k), v, f"{path}:{ln}")
+    kit: dict[tuple[str, str], float | None] = {}
+    for rows in _tables(lines, HEADER, path):
+        for ln, r in rows:
+            where = f"{path}:{ln} Vmin"
+            v = _vmin_cell(r[3], where)
+            if re.fullmatch(r"\S+, .+", r[0]):
+                if (r[0], r[1]) in kit:
+                    raise BenchError(f"{path}:{ln}: second row for {r[0]} at {r[1]}")
+                kit[(r[0], r[1])] = v
+            elif r[1] in corners:
+                if v is None:
+                    if (r[0], r[1]) in vmin:
+                        raise BenchError(f"{path}:{ln}: {r[0]} at {r[1]}: Vmin not measured, "
+                                         f"but {where_of[(r[0], r[1])]} gives one")
+                else:
+                    put((r[0], r[1]), v, f"{path}:{ln}")
+    wins: dict[tuple[str, str], dict] = {}
+    wt = _tables(lines, VMIN_WINDOWS_HEADER, path)
+    if len(wt) != 1:
+        raise BenchError(f"{path}: {len(wt)} tables with the header "
+                         f"{' | '.join(VMIN_WINDOWS_HEADER)}, expected one (supply windows)")
+    for ln, r in wt[0]:
+        where = f"{path}:{ln}"
+        key = (r[0], r[1])
+        if key in wins:
+            raise BenchError(f"{where}: second supply-window row for {r[0]} at {r[1]}")
+        v = _num(r[2], f"{where} Vmin")
+        put(key, v, where)
+        sc = _ranges(r[3], f"{where} scanned")
+        if len(sc) != 1:
+            raise BenchError(f"{where}: scanned {r[3]!r}: one range expected")
+        ok, bad = _ranges(r[4], f"{where} passes"), _ranges(r[5], f"{where} fails")
+        # the rule: Vmin is the lower end of the passing window that reaches the
+        # scan's start (every supply from there down to Vmin passes)
+        top = [w for w in ok if abs(w[1] - start_v) < 1e-9]
+        if len(top) != 1 or abs(top[0][0] - v) > 1e-9:
+            raise BenchError(f"{where}: Vmin {v:.2f} V is not the lower end of a passing window "
+                             f"reaching the scan's start {start_v:.2f} V ({r[4]!r})")
+        wins[key] = {"scanned": sc[0], "pass": ok, "fail": bad}
+    for key in vmin:
+        if key not in wins:
+            raise BenchError(f"{path}: {key[0]} has a Vmin at {key[1]} but no row in the "
+                             f"supply windows' table")
+    return {"vmin": vmin, "windows": wins, "kit": kit}

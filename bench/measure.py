@@ -1,5 +1,6 @@
-"""Turn the results of a cell's deck (bench/decks/cell.sp.j2) into the bench's
-values (SI units).
+"""Turn the results of a cell's deck (bench/decks/cell.sp.j2; a kit row's
+datasheet deck, bench/decks/datasheet.sp.j2) into the bench's values (SI
+units).
 
 - timing, at the cell's table point: per arc, cell_rise, cell_fall,
   rise_transition, fall_transition, and the timing sense seen (the output's
@@ -98,12 +99,24 @@ def names(fam: Family) -> list[str]:
                 out += [f"v{k}_{n}_{o.lower()}" for k in ("0", "w", "h", "1")]
             for o in (timing.get(e.name, []) if not prefix else []):
                 out += [f"dly_{n}_{o.lower()}", f"tran_{n}_{o.lower()}"]
+    return out + ds_names(fam)
+
+
+def ds_names(fam: Family) -> list[str]:
+    """The result names of the datasheet instances (in the cell deck and the
+    datasheet deck)."""
+    out = []
     for a in fam.arcs():
         for e in (a.rise, a.fall):
             d = f"{e.name}_{a.pin.lower()}"
             out += [f"dsd_{d}", f"dse_{d}", f"dseh_{d}"]
             out += [f"ds{k}_{d}_{o.lower()}" for o in fam.outputs for k in ("0", "1")]
     return out
+
+
+def datasheet_names(fam: Family) -> list[str]:
+    """Every result name the datasheet deck prints."""
+    return ["p_vdd", "p_tr"] + ds_names(fam)
 
 
 def leak_names(fam: Family) -> list[str]:
@@ -223,6 +236,19 @@ def cell(fam: Family, r: dict, vdd: float, slew: float, load: float, tw: float, 
         mid_energies[e.name] = r[f"e_mid_{e.name}"]
         for n, c in ((e.name, load), (f"mid_{e.name}", mid[1])):
             check_rest(r[f"e_{n}"], r[f"eh_{n}"], c * vdd * vdd, f"{where} energy of {n}")
+    en = energy_figures(fam, energies, switched)
+    en["pins"] = energy_figures(fam, mid_energies, switched)["pins"]
+    return {"arcs": timing(fam, r, where),
+            "pins": pin_figures(fam, caps),
+            "energy": en,
+            "datasheet": datasheet(fam, r, vdd, where),
+            "edges": {"cap": caps, "energy": energies}, "raw": r}
+
+
+def datasheet(fam: Family, r: dict, vdd: float, where: str) -> dict:
+    """The datasheet instances' delay and energy per transition, the means
+    over the arcs' edges; each edge's outputs checked before and after it,
+    each energy checked to have come to rest."""
     ds_d, ds_e = [], []
     ds_scale = C_FO4_F * vdd * vdd
     for a in fam.arcs():
@@ -240,13 +266,7 @@ def cell(fam: Family, r: dict, vdd: float, slew: float, load: float, tw: float, 
             check_rest(r[f"dse_{d}"], r[f"dseh_{d}"], ds_scale, f"{where} datasheet energy of {d}")
             ds_d.append(r[f"dsd_{d}"])
             ds_e.append(r[f"dse_{d}"])
-    en = energy_figures(fam, energies, switched)
-    en["pins"] = energy_figures(fam, mid_energies, switched)["pins"]
-    return {"arcs": timing(fam, r, where),
-            "pins": pin_figures(fam, caps),
-            "energy": en,
-            "datasheet": {"delay_s": mean(ds_d), "energy_j": mean(ds_e), "arcs": len(ds_d)},
-            "edges": {"cap": caps, "energy": energies}, "raw": r}
+    return {"delay_s": mean(ds_d), "energy_j": mean(ds_e), "arcs": len(ds_d)}
 
 
 def leakage(fam: Family, r: dict, vdd: float, where: str) -> dict:

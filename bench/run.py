@@ -18,13 +18,19 @@ within the tolerances of bench/compare.py. First it derives the corner's
 input edge shape (bench/shape.py) and compares it with the Liberty header's
 edge lines; every table point is driven with that shape.
 The datasheet is docs/datasheet.md unless --datasheet names another file;
-its row of each cell at the corner is read.
+its row of each cell at the corner is read. Last, where the datasheet has
+kit rows at the corner (bench/kitrows.py): each kit cell of
+compare/kit_cells.yaml in both environments must have its row, and each
+row's area (the kit's LEF), delay, energy and leakage (re-measured on the
+kit's extraction) are compared within the same tolerances.
 
 Writes the report (default build/bench/report.<corner>.txt) and prints it;
 each deck runs in its own folder build/bench/runs/<corner>/<cell>/<kind>/
 (deck.sp, .spiceinit, ngspice.log): per cell a `cell` deck (timing,
 capacitance, energy, datasheet: one transient) and a `leak` deck (one
-operating point per static state), and per corner the `shape` deck.
+operating point per static state), and per corner the `shape` deck; per kit
+row build/bench/runs/<corner>/kit/<row>/datasheet/ and per kit cell
+kit/<kit cell>/leak/.
 Exit status 0 only when every entry was measured,
 read and within its tolerance; 1 on any miss, on anything not measured or not
 parsed; 2 on a usage error.
@@ -45,7 +51,7 @@ if __package__ in (None, ""):                      # python bench/run.py
 
 from quorumcells import config, tools  # noqa: E402
 
-from . import compare, corners, deck, dsread, libread, measure, shape, spice  # noqa: E402
+from . import compare, corners, deck, dsread, kitrows, libread, measure, shape, spice  # noqa: E402
 from .cells import Cell, read_card  # noqa: E402
 from .families import family  # noqa: E402
 from .spice import BenchError  # noqa: E402
@@ -108,19 +114,6 @@ def _check_netlist_ports(path: Path, full: str, ports: tuple) -> None:
     if tuple(got) != tuple(ports):
         raise BenchError(f"{path}: .subckt ports {got}, the bench's decks connect "
                          f"{list(ports)}")
-
-
-def _check_deck(text: str, where: str, full: str, ports: tuple, inv_full: str,
-                inv_ports: tuple, corner: dict, thresholds: tuple | None) -> None:
-    """A written deck's '* ports' lines against the family table, and its
-    corner lines and thresholds against the spec."""
-    if full is not None and tuple(spice.deck_ports(text)) != tuple(ports):
-        raise BenchError(f"{where}: '* ports:' {spice.deck_ports(text)}, expected {list(ports)}")
-    if inv_full is not None and tuple(spice.deck_ports(text, inv_full)) != tuple(inv_ports):
-        raise BenchError(f"{where}: ports of {inv_full} {spice.deck_ports(text, inv_full)}, "
-                         f"expected {list(inv_ports)}")
-    spice.check_corner_lines(text, where, corner["section"], corner["temp_c"],
-                             thresholds or (0.5, 0.1, 0.9))
 
 
 def _library_checks(res: compare.Result, lib: libread.Library, corner: dict, spec: dict) -> None:
@@ -241,8 +234,9 @@ def _compare_datasheet(res: compare.Result, cell: str, fig: dict | None, m: dict
 
 
 def _datasheet_figures(res: compare.Result, datasheet, corner: str,
-                       cells: list[str]) -> tuple[dict, str]:
-    """{cell: its row's figures at `corner`, or None}, and the source's name.
+                       cells: list[str]) -> tuple[dict, str, dict | None]:
+    """{cell: its row's figures at `corner`, or None}, the source's name, and
+    every row read (None when the datasheet was not read).
     datasheet: a markdown path, or None for docs/datasheet.md."""
     out: dict = {}
     if datasheet is None:
@@ -251,7 +245,7 @@ def _datasheet_figures(res: compare.Result, datasheet, corner: str,
         rows = dsread.parse_markdown(datasheet)
     except BenchError as e:
         res.miss("datasheet", str(e))
-        return {c: None for c in cells}, str(datasheet)
+        return {c: None for c in cells}, str(datasheet), None
     for c in cells:
         hits = [rows[k] for k in ((c, corner), (config.full_name(c), corner)) if k in rows]
         if len(hits) != 1:
@@ -259,7 +253,7 @@ def _datasheet_figures(res: compare.Result, datasheet, corner: str,
             out[c] = None
         else:
             out[c] = hits[0]
-    return out, Path(datasheet).name
+    return out, Path(datasheet).name, rows
 
 
 def _card_cells() -> list[str]:
@@ -341,7 +335,7 @@ def evaluate(liberty: Path, datasheet=None, corner_name: str = "tt_025C_0v50",
         _check_netlist_ports(inv_net, inv_full, inv_fam.ports)
         ctx = shape.context(corner, models, str(inv_net), inv_fam, inv_full, vdd)
         text = deck.render("inv", "shape", ctx)
-        _check_deck(text, "shape deck", None, (), inv_full, inv_fam.ports, corner, None)
+        spice.check_deck(text, "shape deck", None, inv_full, inv_fam.ports, corner, None)
         shp = shape.derive(corner_name, text, run_root / "shape", vdd, runner)
     except tools.ToolMissing as e:
         res.miss("edge shape", str(e))
@@ -384,12 +378,12 @@ def evaluate(liberty: Path, datasheet=None, corner_name: str = "tt_025C_0v50",
                                                           (t + r, vdd if rise else 0.0)],
                 w["ds_slew"], w["tstep"], w["tmax"], sets, w["mid"])
             text = deck.render(cell.family.name, "cell", ctx)
-            _check_deck(text, f"deck of {c}", cell.full_name, cell.family.ports, inv_full,
-                        inv_fam.ports, corner, thresholds)
+            spice.check_deck(text, f"deck of {c}", cell.family.ports, inv_full,
+                             inv_fam.ports, corner, thresholds)
             ltext = deck.render(cell.family.name, "leak", deck.leak_context(
                 c, cell.full_name, cell.family, corner, models, str(nets[0]), vdd))
-            _check_deck(ltext, f"leak deck of {c}", cell.full_name, cell.family.ports, None,
-                        (), corner, None)
+            spice.check_deck(ltext, f"leak deck of {c}", cell.family.ports, None, (),
+                             corner, None)
         except BenchError as e:
             res.miss(c, str(e))
             continue
@@ -424,7 +418,7 @@ def evaluate(liberty: Path, datasheet=None, corner_name: str = "tt_025C_0v50",
                     errors.setdefault(key[0], []).append(
                         f"{key[1]} deck crashed: {type(e).__name__}: {e}")
 
-    figs, src = _datasheet_figures(res, datasheet, corner_name, sorted(plans))
+    figs, src, ds_rows = _datasheet_figures(res, datasheet, corner_name, sorted(plans))
     layer = tuple(spec["template"]["boundary_layer"]["gds"])
     for c in sorted(cells):
         cell = cells[c]
@@ -455,8 +449,10 @@ def evaluate(liberty: Path, datasheet=None, corner_name: str = "tt_025C_0v50",
         res.figures[c] = {"area_um2": area, "delay_s": m["datasheet"]["delay_s"],
                           "energy_j": m["datasheet"]["energy_j"], "leakage_w": m["leak"]["mean_w"]}
         _compare_datasheet(res, c, figs.get(c), m, area, src)
-    res.notes.append("Vmin is not judged here (the Vmin gate does); the kit's rows of the "
-                     "datasheet are not re-measured by this bench")
+    res.notes.append("Vmin is not judged here (the Vmin gate and `python -m bench.vmin` do)")
+    # the kit's rows of the datasheet at this corner (bench/kitrows.py)
+    kitrows.check(res, header, ds_rows, src, corner_name, shp, sets, thresholds, run_root,
+                  runner, jobs)
     return res, compare.report(res, header, where)
 
 

@@ -96,6 +96,20 @@ def check_corner_lines(text: str, where: str, section: str, temp_c: float,
         raise BenchError(f"{where}: threshold parameters not on one '.param dth= slo= shi=' line")
 
 
+def check_deck(text: str, where: str, ports: tuple | None, inv_full: str | None,
+               inv_ports: tuple, corner: dict, thresholds: tuple | None) -> None:
+    """A written deck's '* ports' lines against the family table (ports None:
+    the deck instances no cell of a family), those of its inverter, and its
+    corner lines and thresholds against the spec."""
+    if ports is not None and tuple(deck_ports(text)) != tuple(ports):
+        raise BenchError(f"{where}: '* ports:' {deck_ports(text)}, expected {list(ports)}")
+    if inv_full is not None and tuple(deck_ports(text, inv_full)) != tuple(inv_ports):
+        raise BenchError(f"{where}: ports of {inv_full} {deck_ports(text, inv_full)}, "
+                         f"expected {list(inv_ports)}")
+    check_corner_lines(text, where, corner["section"], corner["temp_c"],
+                       thresholds or (0.5, 0.1, 0.9))
+
+
 def spice_num(x: float) -> str:
     """A number as ngspice reads it exactly (no unit suffix)."""
     if not math.isfinite(x):

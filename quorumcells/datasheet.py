@@ -198,7 +198,11 @@ def write(out: Path | None = None) -> Path:
              "by §5.1 (stepped from 1.80 V by 0.01 V, confirmed by bisection), at the corners",
              "§6 lists for Vmin (elsewhere: not measured). All on Magic's extracted netlists",
              "with parasitic capacitance, ngspice 45, the kit's models; one table per Liberty",
-             "corner of §6.", ""]
+             "corner of §6. The independent bench (bench/, decks and judge of its own) re-measures",
+             "the figures of every row of the cells and of the kit: area, delay, energy and",
+             "leakage at each Liberty corner (`python -m bench`); each Vmin and each end of a",
+             "supply window, passing there and failing one step beyond, at each Vmin corner",
+             "(`python -m bench.vmin`). The sites table is read from the LEF alone.", ""]
     for k in cards.liberty_corners():
         crn = config.corner(k)
         lines += [f"## qc12t cells at {k} ({crn['section']}, {crn['temp_c']} C, "
@@ -258,7 +262,9 @@ def write(out: Path | None = None) -> Path:
         "the drivers make at the cell's inputs and in the load, so the row at equal load "
         "alone shows the kit cell as the library's inv_1 drives it, not as the kit's own "
         "cells do. Leakage is measured on the cell alone. The independent bench (bench/) "
-        "does not re-measure the kit's rows.", width=80, break_long_words=False,
+        "re-measures the kit's rows on decks of its own: `python -m bench` their area, "
+        "delay, energy and leakage at the rows' corner, `python -m bench.vmin` their Vmin.",
+        width=80, break_long_words=False,
         break_on_hyphens=False) + ["", HEADER, "|---|---|---|---|---|---|---|---|"]
     for k in kit:
         for env, (label, _) in KIT_ENVS.items():

@@ -77,6 +77,13 @@ FAULT_NEEDS = {
 EXTRA_FAULTS = (
     ("liberty", "row_not_increasing_with_load"),   # §8 re-simulation: rows increase with load
     ("config", "wrong_kit_name"),                  # a kit not on this machine (nokit)
+    # the independent bench's Vmin check (bench/vmin.py): a reported Vmin one step
+    # off either way, a kit row's Vmin one step low, the Vmin gate's judge reading
+    # the band wrong (a patch to a copy)
+    ("bench", "vmin_one_step_low"),
+    ("bench", "vmin_one_step_high"),
+    ("bench", "kit_vmin_one_step_low"),
+    ("bench", "vmin_judge_band_wide"),
 )
 
 
@@ -233,6 +240,12 @@ def collect() -> list[dict]:
         if not rep.is_file() or "RESULT: PASS" not in rep.read_text():
             add("§8", f"re-simulation at {name}", "no passing report of the independent bench "
                 "in this build")
+    for name in [vm["target_corner"]] + list(vm["listed_corners"]):
+        rep = config.build_dir() / "bench" / f"vmin.{name}.txt"
+        if not rep.is_file() or not any(ln.startswith("RESULT: PASS")
+                                        for ln in rep.read_text().splitlines()):
+            add("§5.2", f"Vmin re-simulated at {name}", "no passing report of the independent "
+                "bench's Vmin check (bench/vmin.py) in this build")
     if not _passed(config.build_dir() / "committed" / "committed.json"):
         add("§8", "committed views", "no passing verdict of lib/ against the views this "
             "build regenerated")

@@ -49,12 +49,12 @@ def lib_text(corner: str) -> str:
 
 
 def _deck_key(text: str) -> str:
-    h = hashlib.sha256(text.encode())
+    """The deck's text with its include paths taken out (they differ between
+    build copies), and the contents of every file it includes."""
+    h = hashlib.sha256(re.sub(r"^\.include\s+\S+", ".include", text, flags=re.M).encode())
     for inc in re.findall(r"^\.include\s+(\S+)", text, re.M):
         h.update(bench_run.file_key(Path(inc)).encode())
-    # the paths differ between build copies; their contents decide
-    return hashlib.sha256(re.sub(r"^\.include\s+\S+", ".include", text, flags=re.M).encode()
-                          + h.hexdigest().encode()).hexdigest()
+    return h.hexdigest()
 
 
 @pytest.fixture(scope="session")

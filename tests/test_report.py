@@ -388,3 +388,56 @@ def test_unmet_reads_the_json_the_report_writes(build, capsys, missing):
                        f"this build ({missing} not built)"], s11
     else:
         assert s11 == [], s11
+
+
+def _md_rows(text: str, header_start: str) -> list[list[str]]:
+    lines = text.splitlines()
+    i = next(k for k, ln in enumerate(lines) if ln.startswith(header_start))
+    out = [[c.strip() for c in lines[i].strip()[1:-1].split("|")]]
+    for ln in lines[i + 2:]:
+        if not ln.startswith("|"):
+            break
+        out.append([c.strip() for c in ln.strip()[1:-1].split("|")])
+    return out
+
+
+def test_real_report_figures_are_the_datasheets():
+    """docs/c2-report.md prints the datasheet's own figures (its kit rows
+    and its built topologies), so the independent bench's checks of the
+    datasheet (bench/run.py, bench/vmin.py) hold for the report too: every
+    figure the report reads from the results equals the datasheet's, as
+    printed."""
+    rep = (config.DOCS_DIR / "c2-report.md").read_text()
+    ds = (config.DOCS_DIR / "datasheet.md").read_text()
+    fig = {}
+    # every figure table of the datasheet (one per corner, and the kit's)
+    for block in ds.split("\n\n"):
+        if block.startswith("| cell | corner | area (um^2) |"):
+            for r in _md_rows(block, "| cell | corner | area (um^2) |")[1:]:
+                fig[(r[0], r[1])] = r
+    by = {r[0]: r for r in _md_rows(ds, "| cell | " + VCORNERS[0] + " (V) |")[1:]}
+    top = _md_rows(rep, "| figure | ")
+    cols = top[0]
+    checked = 0
+    for j, cell in enumerate(cols[1:-1], start=1):
+        vals = {r[0]: r[j] for r in top[1:]}
+        if vals["delay per transition (ns)"] == "not built":
+            continue
+        r = fig[(cell, TARGET)]
+        assert vals["delay per transition (ns)"] == r[4]
+        assert vals["energy per transition, EPT (fJ)"] == r[5]
+        assert vals["leakage, LKP (pW)"] == r[6]
+        assert vals["area (um^2)"] == r[2]
+        for k, v in zip(VCORNERS, by[cell][1:-1]):
+            row = next(x for x in vals if x.startswith(f"Vmin at {k} "))
+            assert vals[row] == v, (cell, k)
+        checked += 1
+    kit = _md_rows(rep, "| kit cell | environment |")
+    h = kit[0]
+    for r in kit[1:]:
+        d = dict(zip(h, r))
+        ds_row = fig[(f"{d['kit cell']}, {d['environment']}", TARGET)]
+        assert (d["Vmin (V)"], d["delay (ns)"], d["EPT (fJ)"], d["LKP (pW)"],
+                d["area (um^2)"]) == (ds_row[3], ds_row[4], ds_row[5], ds_row[6], ds_row[2])
+        checked += 1
+    assert checked >= 3, checked

@@ -88,3 +88,21 @@ def test_a_skipped_or_failed_test_does_not_catch_its_fault(tmp_path, monkeypatch
     assert "fault contacts: only_contact_removed" not in rows
     assert "[failed] t::a" in rows
     assert "[failed] t::b: test skipped" in rows
+
+
+def test_vmin_resimulation_row_leaves_only_with_a_passing_report(tmp_path, monkeypatch):
+    """The independent bench's Vmin check at each Vmin corner: a row until its
+    report says PASS (a failing or missing report keeps it)."""
+    vm = config.spec()["vmin"]
+    corners = [vm["target_corner"]] + list(vm["listed_corners"])
+    b = tmp_path / "build" / "bench"
+    b.mkdir(parents=True)
+    rows = "\n".join(_rows(tmp_path, monkeypatch))
+    for k in corners:
+        assert f"[§5.2] Vmin re-simulated at {k}" in rows
+    (b / f"vmin.{corners[0]}.txt").write_text("RESULT: FAIL (1 misses) at x\n  MISS y\n")
+    (b / f"vmin.{corners[1]}.txt").write_text("RESULT: PASS (6 claims at 2 cells and rows agree)\n")
+    rows = "\n".join(_rows(tmp_path, monkeypatch))
+    assert f"[§5.2] Vmin re-simulated at {corners[0]}" in rows
+    assert f"[§5.2] Vmin re-simulated at {corners[1]}" not in rows
+    assert f"[§5.2] Vmin re-simulated at {corners[2]}" in rows

@@ -44,7 +44,12 @@ PyYAML, numpy, klayout) for the rest. CI runs `bash .ci/run`, which calls `make 
     -> views (LEF, a Liberty per corner, Verilog, CDL in build/lib/) -> docs/datasheet.md
     -> docs/c2-report.md: the 2-input C-element topologies side by side with the kit's
        maj3_1 at equal load and in the kit's own environment (§11; quorumcells/report.py)
-    -> the independent bench and the timing correlation at every Liberty corner
+    -> the independent bench (bench/: its own decks and judge, nothing of the
+       characteriser): each Liberty entry type and each datasheet figure, the kit's
+       rows among them, at every Liberty corner; each Vmin and supply window the
+       datasheet prints, the kit's rows' Vmin among them, at every Vmin corner
+       (`python -m bench.vmin`)
+    -> the timing correlation at every Liberty corner
     -> the committed views (lib/) against build/lib/
 
 Every step runs at every corner of the spec that it serves (`corners` in the
@@ -90,8 +95,8 @@ the independent bench) set the kit's compatibility mode (`set ngbehavior=hsa`,
   timing correlation), `families.py` (the family table), `cards.py` (the
   cards), `stategraph.py` (state graphs from the families), `unmet.py` (the
   list of unmet figures), `datasheet.py`.
-- `bench/`: the independent SPICE benches that re-measure the Liberty and
-  datasheet figures (a gate of `make`: `make bench`).
+- `bench/`: the independent SPICE benches that re-measure the Liberty entries,
+  the datasheet's figures and its Vmin (a gate of `make`: `make bench`).
 - `compare/kit_cells.yaml`: the kit's cells the datasheet sets beside the
   library's, read where they lie in the kit.
 - `lib/`: the committed views, written by `make lib` alone (a copy of
@@ -99,8 +104,9 @@ the independent bench) set the kit's compatibility mode (`set ngbehavior=hsa`,
 - `tests/`: the tests; `tests/cases/`: test inputs the project writes itself
   (synthetic characterisations, small netlists, the planted-bug patches under
   `tests/cases/patches/`, each saying in its first lines that it is a
-  deliberate test bug); `tests/fixtures/`: files taken from elsewhere (none
-  yet: the kit's cells a test needs are read where they lie);
+  deliberate test bug); `tests/fixtures/`: files taken from elsewhere (the
+  shared cases c-1 and c-2, `tests/fixtures/README.md`; the kit's cells a
+  test needs are read where they lie);
   `tests/listed_misses.yaml`: test cases that fail today, each with its
   reason (printed on the list of unmet figures).
 

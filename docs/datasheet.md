@@ -7,7 +7,11 @@ load of four inv_1 inputs (FO4); leakage averaged over the static states; Vmin
 by §5.1 (stepped from 1.80 V by 0.01 V, confirmed by bisection), at the corners
 §6 lists for Vmin (elsewhere: not measured). All on Magic's extracted netlists
 with parasitic capacitance, ngspice 45, the kit's models; one table per Liberty
-corner of §6.
+corner of §6. The independent bench (bench/, decks and judge of its own) re-measures
+the figures of every row of the cells and of the kit: area, delay, energy and
+leakage at each Liberty corner (`python -m bench`); each Vmin and each end of a
+supply window, passing there and failing one step beyond, at each Vmin corner
+(`python -m bench.vmin`). The sites table is read from the LEF alone.
 
 ## qc12t cells at tt_025C_0v50 (tt, 25 C, 0.50 V)
 
@@ -88,7 +92,9 @@ before the drivers are the same in both: the two rows differ in the edges the
 drivers make at the cell's inputs and in the load, so the row at equal load
 alone shows the kit cell as the library's inv_1 drives it, not as the kit's own
 cells do. Leakage is measured on the cell alone. The independent bench (bench/)
-does not re-measure the kit's rows.
+re-measures the kit's rows on decks of its own: `python -m bench` their area,
+delay, energy and leakage at the rows' corner, `python -m bench.vmin` their
+Vmin.
 
 | cell | corner | area (um^2) | Vmin (V) | delay (ns) | energy (fJ) | leakage (pW) | run |
 |---|---|---|---|---|---|---|---|
@@ -101,17 +107,17 @@ Kit rows: sky130_fd_sc_hd__inv_1: the kit's inv_1; sky130_fd_sc_hd__maj3_1: the 
 
 ## Runs
 
-- R1: c2_vanberkel_1 figures: `python -m quorumcells.char.characterise c2_vanberkel_1 --corner tt_025C_0v50` at tt_025C_0v50, commit 75c44f185b40; Vmin: `python -m quorumcells.char.vmin c2_vanberkel_1 --corner tt_025C_0v50` at tt_025C_0v50, commit 75c44f185b40
-- R2: inv_1 figures: `python -m quorumcells.char.characterise inv_1 --corner tt_025C_0v50` at tt_025C_0v50, commit 75c44f185b40; Vmin: `python -m quorumcells.char.vmin inv_1 --corner tt_025C_0v50` at tt_025C_0v50, commit 75c44f185b40
-- R3: c2_vanberkel_1 figures: `python -m quorumcells.char.characterise c2_vanberkel_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit 75c44f185b40; Vmin: `python -m quorumcells.char.vmin c2_vanberkel_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit 75c44f185b40
-- R4: inv_1 figures: `python -m quorumcells.char.characterise inv_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit 75c44f185b40; Vmin: `python -m quorumcells.char.vmin inv_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit 75c44f185b40
-- R5: c2_vanberkel_1 figures: `python -m quorumcells.char.characterise c2_vanberkel_1 --corner ff_125C_0v50` at ff_125C_0v50, commit 75c44f185b40
-- R6: inv_1 figures: `python -m quorumcells.char.characterise inv_1 --corner ff_125C_0v50` at ff_125C_0v50, commit 75c44f185b40
-- R7: c2_vanberkel_1 figures: `python -m quorumcells.char.characterise c2_vanberkel_1 --corner tt_025C_1v80` at tt_025C_1v80, commit 75c44f185b40
-- R8: inv_1 figures: `python -m quorumcells.char.characterise inv_1 --corner tt_025C_1v80` at tt_025C_1v80, commit 75c44f185b40
-- R9: c2_vanberkel_1 Vmin: `python -m quorumcells.char.vmin c2_vanberkel_1 --corner tt_025C_0v50` at tt_025C_0v50, commit 75c44f185b40; `python -m quorumcells.char.vmin c2_vanberkel_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit 75c44f185b40; `python -m quorumcells.char.vmin c2_vanberkel_1 --corner ss_125C_0v50` at ss_125C_0v50, commit 75c44f185b40
-- R10: inv_1 Vmin: `python -m quorumcells.char.vmin inv_1 --corner tt_025C_0v50` at tt_025C_0v50, commit 75c44f185b40; `python -m quorumcells.char.vmin inv_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit 75c44f185b40; `python -m quorumcells.char.vmin inv_1 --corner ss_125C_0v50` at ss_125C_0v50, commit 75c44f185b40
-- R11: sky130_fd_sc_hd__inv_1, at equal load figures: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 75c44f185b40; Vmin: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 75c44f185b40
-- R12: sky130_fd_sc_hd__inv_1, in the kit's own environment figures: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 75c44f185b40; Vmin: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 75c44f185b40
-- R13: sky130_fd_sc_hd__maj3_1, at equal load figures: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 75c44f185b40; Vmin: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 75c44f185b40
-- R14: sky130_fd_sc_hd__maj3_1, in the kit's own environment figures: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 75c44f185b40; Vmin: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 75c44f185b40
+- R1: c2_vanberkel_1 figures: `python -m quorumcells.char.characterise c2_vanberkel_1 --corner tt_025C_0v50` at tt_025C_0v50, commit c7033cd953b9; Vmin: `python -m quorumcells.char.vmin c2_vanberkel_1 --corner tt_025C_0v50` at tt_025C_0v50, commit c7033cd953b9
+- R2: inv_1 figures: `python -m quorumcells.char.characterise inv_1 --corner tt_025C_0v50` at tt_025C_0v50, commit c7033cd953b9; Vmin: `python -m quorumcells.char.vmin inv_1 --corner tt_025C_0v50` at tt_025C_0v50, commit c7033cd953b9
+- R3: c2_vanberkel_1 figures: `python -m quorumcells.char.characterise c2_vanberkel_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit c7033cd953b9; Vmin: `python -m quorumcells.char.vmin c2_vanberkel_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit c7033cd953b9
+- R4: inv_1 figures: `python -m quorumcells.char.characterise inv_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit c7033cd953b9; Vmin: `python -m quorumcells.char.vmin inv_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit c7033cd953b9
+- R5: c2_vanberkel_1 figures: `python -m quorumcells.char.characterise c2_vanberkel_1 --corner ff_125C_0v50` at ff_125C_0v50, commit c7033cd953b9
+- R6: inv_1 figures: `python -m quorumcells.char.characterise inv_1 --corner ff_125C_0v50` at ff_125C_0v50, commit c7033cd953b9
+- R7: c2_vanberkel_1 figures: `python -m quorumcells.char.characterise c2_vanberkel_1 --corner tt_025C_1v80` at tt_025C_1v80, commit c7033cd953b9
+- R8: inv_1 figures: `python -m quorumcells.char.characterise inv_1 --corner tt_025C_1v80` at tt_025C_1v80, commit c7033cd953b9
+- R9: c2_vanberkel_1 Vmin: `python -m quorumcells.char.vmin c2_vanberkel_1 --corner tt_025C_0v50` at tt_025C_0v50, commit c7033cd953b9; `python -m quorumcells.char.vmin c2_vanberkel_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit c7033cd953b9; `python -m quorumcells.char.vmin c2_vanberkel_1 --corner ss_125C_0v50` at ss_125C_0v50, commit c7033cd953b9
+- R10: inv_1 Vmin: `python -m quorumcells.char.vmin inv_1 --corner tt_025C_0v50` at tt_025C_0v50, commit c7033cd953b9; `python -m quorumcells.char.vmin inv_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit c7033cd953b9; `python -m quorumcells.char.vmin inv_1 --corner ss_125C_0v50` at ss_125C_0v50, commit c7033cd953b9
+- R11: sky130_fd_sc_hd__inv_1, at equal load figures: `python -m quorumcells.char.kit` at tt_025C_0v50, commit c7033cd953b9; Vmin: `python -m quorumcells.char.kit` at tt_025C_0v50, commit c7033cd953b9
+- R12: sky130_fd_sc_hd__inv_1, in the kit's own environment figures: `python -m quorumcells.char.kit` at tt_025C_0v50, commit c7033cd953b9; Vmin: `python -m quorumcells.char.kit` at tt_025C_0v50, commit c7033cd953b9
+- R13: sky130_fd_sc_hd__maj3_1, at equal load figures: `python -m quorumcells.char.kit` at tt_025C_0v50, commit c7033cd953b9; Vmin: `python -m quorumcells.char.kit` at tt_025C_0v50, commit c7033cd953b9
+- R14: sky130_fd_sc_hd__maj3_1, in the kit's own environment figures: `python -m quorumcells.char.kit` at tt_025C_0v50, commit c7033cd953b9; Vmin: `python -m quorumcells.char.kit` at tt_025C_0v50, commit c7033cd953b9
