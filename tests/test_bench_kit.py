@@ -19,7 +19,7 @@ import pytest
 
 from bench import deck as bench_deck, kitcells, kitrows, measure, run as bench_run, spice
 from bench.families import family
-from quorumcells import config
+from quorumcells import cards, config
 
 CORNER = "tt_025C_0v50"
 DATASHEET = config.DOCS_DIR / "datasheet.md"
@@ -284,7 +284,7 @@ def test_kit_netlist_missing_fails(baseline, runner, tmp_path, monkeypatch):
     """A copy of the build without maj3_1's extraction: both of its rows
     miss, naming the netlist's path; inv_1's rows are still compared."""
     b = tmp_path / "build"
-    for c in ("inv_1", "c2_vanberkel_1", "tap_1"):
+    for c in cards.cells():
         src = config.build_dir() / "cells" / c
         for rel in (f"pex/qc12t__{c}.pex.spice", f"qc12t__{c}.gds"):
             if (src / rel).is_file():

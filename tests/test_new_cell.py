@@ -20,6 +20,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import yaml
+
 from quorumcells import cards, config, datasheet
 
 NEW = "c2_copy_1"
@@ -50,6 +52,17 @@ def _copy_repo(dst: Path) -> None:
                                ("cell.yaml", "cell.yaml")):
         text = (config.CELLS_DIR / SRC / src_name).read_text()
         (d / dst_name).write_text(text.replace(SRC, NEW))
+
+
+def _characterised(repo: Path) -> list[str]:
+    """The cells of the copy whose card asks for characterisation (every
+    cell the copy's Liberty holds, the new one among them)."""
+    out = []
+    for card in sorted((repo / "cells").glob("*/cell.yaml")):
+        if yaml.safe_load(card.read_text()).get("characterise") is True:
+            out.append(card.parent.name)
+    assert NEW in out, out
+    return out
 
 
 def _make(repo: Path, targets: list[str], log: Path) -> None:
@@ -83,7 +96,7 @@ def test_a_copy_of_the_c2_goes_through_the_pipeline_from_its_three_files(tmp_pat
     target = config.spec()["vmin"]["target_corner"]
     _make(repo, [f"{B}/{NEW}/lvs.done", f"{B}/{NEW}/drc.done", f"{B}/library-drc.done",
                  f"{B}/{NEW}/vmin.{target}.done"]
-          + [f"{B}/{c}/char.{k}.done" for c in ("inv_1", NEW) for k in corners]
+          + [f"{B}/{c}/char.{k}.done" for c in _characterised(repo) for k in corners]
           + [f"{B}/views.done"], tmp_path / "make.log")
     build = repo / B
     # the generated include lists the new cell from its card
@@ -105,7 +118,7 @@ def test_a_copy_of_the_c2_goes_through_the_pipeline_from_its_three_files(tmp_pat
     # copy's results (the copy's build has no kit comparison, so no whole
     # docs/datasheet.md)
     runs: list[str] = []
-    rows = [datasheet.row(c, build / c, target, {NEW}, runs) for c in ("inv_1", NEW)]
+    rows = [datasheet.row(c, build / c, target, {NEW}, runs) for c in _characterised(repo)]
     ds = tmp_path / "datasheet.md"
     ds.write_text("\n".join([datasheet.HEADER, "|---|---|---|---|---|---|---|---|"] + rows) + "\n")
     env = dict(os.environ, QC_SHARED=str(config.shared_dir()), PYTHONPATH=str(repo))

@@ -500,14 +500,18 @@ def test_make_copies_the_views_the_gate_compares():
 
 def test_the_views_command_writes_build_lib_not_lib(tmp_path):
     """python -m quorumcells.views lef | cdl with QC_BUILD on a tmp build folder
-    (the views tests' drawn cells) writes QC_BUILD/lib/ and leaves lib/ alone."""
+    (the views tests' drawn cells, named with --cells: the folder holds those
+    alone, whatever cells the library has) writes QC_BUILD/lib/ and leaves
+    lib/ alone."""
     sys.path.insert(0, str(Path(__file__).resolve().parent / "cases" / "views"))
     import viewfix
-    b = viewfix.full_build(tmp_path / "build")
+    drawn = sorted(viewfix.CELLS)
+    b = viewfix.full_build(tmp_path / "build", drawn)
     before = {p.name: p.stat().st_mtime_ns for p in config.LIB_DIR.iterdir()}
     env = dict(os.environ, QC_BUILD=str(b))
     for cmd in ("lef", "cdl"):
-        cp = subprocess.run([sys.executable, "-m", "quorumcells.views", cmd], cwd=config.REPO, env=env,
+        cp = subprocess.run([sys.executable, "-m", "quorumcells.views", cmd, "--cells",
+                             ",".join(drawn)], cwd=config.REPO, env=env,
                             capture_output=True, text=True, timeout=300)
         assert cp.returncode == 0, cp.stdout + cp.stderr
     assert (b / "lib" / f"{SITE}.lef").is_file() and (b / "lib" / f"{SITE}.cdl").is_file()

@@ -23,7 +23,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases" / "views"))
 import viewfix  # noqa: E402
 
-from quorumcells import config, tools  # noqa: E402
+from quorumcells import cards, config, tools  # noqa: E402
 from quorumcells.views import ViewError, cdllib, readback, verilog  # noqa: E402
 
 REPO = Path(__file__).resolve().parents[1]
@@ -365,15 +365,19 @@ def test_specify_delays_recomputed_from_the_liberty_files(good_v, libs):
         assert re.search(rf"^//   {role}: qc12t__{corner}\.lib: load ", t, re.M)
 
 
-def test_specify_delays_from_the_committed_liberty(build, tmp_path):
-    """The built Liberty of tt_025C_0v50 (real tables) under all three names."""
+def test_specify_delays_from_the_committed_liberty(tmp_path):
+    """The built Liberty of tt_025C_0v50 (real tables) under all three names,
+    with every cell that has a card and the build's own CDLs (the library as
+    it stands, whatever its cells): a specify path for each timing arc of
+    that Liberty."""
     d = tmp_path / "reallibs"
     d.mkdir()
     for corner in corners().values():
         shutil.copy(BUILT_LIB, d / f"qc12t__{corner}.lib")
-    v = write_v(d, tmp_path)
+    v = verilog.write(cards.cells(), tmp_path / "views" / "qc12t.v", lib_dir=d)
     assert check_delays(v, d) == []
-    assert len(PATH.findall(v.read_text())) == 3
+    arcs = expected_delays(BUILT_LIB)
+    assert arcs and len(PATH.findall(v.read_text())) == len(arcs)
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
