@@ -25,6 +25,7 @@ from quorumcells.signoff.common import CheckFailed, SignoffError
 CELL = "inv_1"                              # the library name the copies go under
 TOP = config.full_name(CELL)
 KIT_CELL = "sky130_fd_sc_hd__inv_1"
+FIXTURES = Path(__file__).resolve().parent / "fixtures"
 STEP_NM = round(config.spec()["faults"]["grid_step_um"] * 1000)    # 5 nm
 
 
@@ -281,3 +282,82 @@ def test_klayout_module_missing_fails(build, tmp_path):
     v = json.loads((build / "cells" / CELL / "kitxor" / "kitxor.json").read_text())
     assert v["pass"] is False
     assert "ToolMissing" in v["error"] and "klayout" in v["error"], v
+
+
+# ------------------------------------------------ libraries beside and below
+
+@pytest.mark.fault("kit_xor", "kit_cell_under_library_name")
+def test_case_c1_a_copy_of_an_hdll_cell_fails_naming_it(build, tmp_path):
+    """Case c-1 (tests/fixtures/c-1-kit-hdll): make_case.py writes a cell
+    qc12t__inv_1 whose diff, poly and met1 are the kit's
+    sky130_fd_sc_hdll__inv_1, read from the hdll library beside the kit; put
+    in place of inv_1's GDS, the gate fails naming that kit cell."""
+    out = build / "cells" / CELL / f"{TOP}.gds"
+    out.parent.mkdir(parents=True)
+    cp = tools.run([sys.executable, str(FIXTURES / "c-1-kit-hdll" / "make_case.py"), str(out)],
+                   cwd=tmp_path, log=tmp_path / "make_case.log", timeout=120)
+    assert cp.returncode == 0, (tmp_path / "make_case.log").read_text()
+    v = verdict_of(build)
+    assert v["pass"] is False
+    eq = {(e["kit_cell"], e["library"]) for e in v["cells"][CELL]["equal"]}
+    assert ("sky130_fd_sc_hdll__inv_1", "sky130_fd_sc_hdll") in eq, v["cells"][CELL]
+    assert "qc12t__inv_1 equals kit cell sky130_fd_sc_hdll__inv_1" in v["summary"], v["summary"]
+    assert "sky130_fd_sc_hdll" in {x["library"] for x in v["kit"]["libraries"]}
+
+
+def _one_cell_gds(path: Path, name: str, box=(0, 0, 460, 480)) -> Path:
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    c = ly.create_cell(name)
+    c.shapes(ly.layer(*config.layer("met1"))).insert(kdb.Box(*box))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("where", ["beside", "below", "below_gz"])
+def test_a_kit_library_beside_or_below_the_kit_is_read(build, tmp_path, monkeypatch, where):
+    """A sky130_fd_sc_* library found beside the kit under PDK_ROOT, or deeper
+    (a source tree's per-cell GDS, also gzipped), is read: the planted copy of
+    a kit cell is found in it, by its library's name; the kit's own libs.ref
+    holds an unrelated cell only."""
+    plant(build)
+    real = kit_gds_with(KIT_CELL)
+    kit = _kit_copy(tmp_path, monkeypatch)
+    _one_cell_gds(kit / "libs.ref" / "sky130_fd_sc_hd" / "gds" / "sky130_fd_sc_hd.gds",
+                  "sky130_fd_sc_hd__other")
+    root = kit.parent
+    lib = "sky130_fd_sc_zz"
+    if where == "beside":
+        dst = root / lib / "gds" / f"{lib}.gds"
+    else:
+        dst = root / "src-tree" / "libraries" / lib / "latest" / "cells" / "inv" / "x.gds"
+    dst.parent.mkdir(parents=True)
+    src = kdb.Layout()
+    src.read(str(real))
+    keep = kdb.Layout()
+    keep.dbu = src.dbu
+    top = keep.create_cell(KIT_CELL)
+    for li in src.layer_indexes():
+        info = src.get_info(li)
+        top.shapes(keep.layer(info.layer, info.datatype)).insert(
+            kdb.Region(src.cell(KIT_CELL).begin_shapes_rec(li)))
+    if where == "below_gz":
+        dst = dst.with_name("x.gds.gz")
+    keep.write(str(dst))
+    v = verdict_of(build)
+    libs = {x["library"]: x["cells"] for x in v["kit"]["libraries"]}
+    assert libs == {"sky130_fd_sc_hd": 1, lib: 1}, libs
+    assert v["pass"] is False
+    assert {(e["kit_cell"], e["library"]) for e in v["cells"][CELL]["equal"]} == {
+        (KIT_CELL, lib)}, v["cells"][CELL]
+
+
+def test_a_kit_library_folder_without_gds_is_named(build, tmp_path, monkeypatch):
+    plant(build)
+    kit = _kit_copy(tmp_path, monkeypatch)
+    _one_cell_gds(kit / "libs.ref" / "sky130_fd_sc_hd" / "gds" / "sky130_fd_sc_hd.gds",
+                  "sky130_fd_sc_hd__other")
+    (kit.parent / "sky130_fd_sc_yy" / "lef").mkdir(parents=True)
+    v = verdict_of(build)
+    assert v["kit"]["libraries_without_gds"] == ["sky130_fd_sc_yy"], v["kit"]

@@ -5,8 +5,11 @@
 For each library cell's GDS (build/cells/<cell>/qc12t__<cell>.gds) the layers
 diff (65/20), poly (66/20) and met1 (68/20), flattened and merged, are
 XORed (klayout.db Region `^`) with the same layers of every cell of every
-`sky130_fd_sc_*` library of the kit, read where the kit keeps them
-(<kit>/libs.ref/sky130_fd_sc_*/gds/*.gds), in two alignments:
+`sky130_fd_sc_*` library of the kit, read where they lie under the folder
+that holds the kit (PDK_ROOT): every *.gds and *.gds.gz below a folder named
+sky130_fd_sc_* there, in the kit's libs.ref (sky130_fd_sc_hd on this
+machine), beside the kit (sky130_fd_sc_hdll) or deeper (kit_gds_files), in
+two alignments:
 - origin: both cells as drawn;
 - bbox: each layer of each cell moved so that the lower-left corner of that
   layer's bounding box is at (0, 0).
@@ -27,11 +30,16 @@ the three layers, the smaller of the two alignments), with that area in um^2.
 
 It runs no external tool (klayout.db in this process; a missing klayout
 module is tools.ToolMissing). Its work is bounded by a count: kit cells x
-library cells x 3 layers x 2 alignments XORs (446 x 3 x 6 for the hd library
-and three cells, about 2 s in all).
+library cells x 3 layers x 2 alignments XORs (on this machine 781 kit cells:
+446 of sky130_fd_sc_hd in the kit's libs.ref, 334 of sky130_fd_sc_hdll beside
+the kit, 1 of sky130_fd_sc_hd in the kit's source tree; with three library
+cells about 1.3 s in all, `python -m quorumcells.signoff.kitxor`).
 """
 from __future__ import annotations
 
+import fnmatch
+import gzip
+import os
 import sys
 import time
 from pathlib import Path
@@ -64,8 +72,12 @@ def read_gds(path: Path, what: str):
     file when it is missing, empty or not a whole GDS stream."""
     kdb = _kdb()
     p = require_file(Path(path), what)
-    with open(p, "rb") as f:
-        head = f.read(4)
+    opener = gzip.open if p.name.endswith(".gz") else open
+    try:
+        with opener(p, "rb") as f:
+            head = f.read(4)
+    except OSError as exc:                  # a .gz that is not gzip
+        raise SignoffError(f"{what} not readable: {p}: {exc}") from exc
     if head != GDS_HEADER:
         raise SignoffError(f"{what} not readable: {p}: not a GDSII stream (first bytes "
                            f"{head.hex()})")
@@ -112,17 +124,42 @@ class KitCell:
 
 def kit_gds_files(kit: Path | None = None) -> tuple[list[Path], list[str]]:
     """The GDS files of the kit's sky130_fd_sc_* libraries, and the libraries
-    the kit holds without a GDS. No GDS at all is an error."""
+    found without a GDS. A library is a folder named sky130_fd_sc_* wherever
+    it lies under the kits' folder (PDK_ROOT, the folder that holds the kit):
+    in the kit's libs.ref, beside the kit (sky130_fd_sc_hdll on this
+    machine), or deeper (a source tree's per-cell GDS); every *.gds and
+    *.gds.gz below such a folder is read, its library being that folder's
+    name. No GDS at all is an error naming where it looked."""
     kit = config.pdk_dir() if kit is None else Path(kit)
-    ref = kit / "libs.ref"
-    pattern = f"{KIT_LIBS}/gds/*.gds"
-    files = sorted(p for p in ref.glob(pattern) if p.is_file())
+    root = kit.parent
+    libs: dict[Path, str] = {}
+    for d, subdirs, _ in os.walk(root):
+        for name in list(subdirs):
+            if fnmatch.fnmatch(name, KIT_LIBS):
+                libs[Path(d) / name] = name
+                subdirs.remove(name)            # its GDS are found below, once
+    files: dict[Path, Path] = {}
+    for d in sorted(libs):
+        for f in sorted(d.rglob("*")):
+            if f.is_file() and (f.name.endswith(".gds") or f.name.endswith(".gds.gz")):
+                files.setdefault(f.resolve(), f)
     if not files:
-        raise SignoffError(f"no {KIT_LIBS} GDS under the kit: nothing matches "
-                           f"{ref}/{pattern}")
-    libs = sorted(p.name for p in ref.glob(KIT_LIBS) if p.is_dir())
-    without = [lib for lib in libs if not any(f.parent.parent.name == lib for f in files)]
-    return files, without
+        raise SignoffError(f"no {KIT_LIBS} GDS under the kit: no *.gds or *.gds.gz below a "
+                           f"folder named {KIT_LIBS} under {root} (the folder holding the kit "
+                           f"{kit})")
+    out = sorted(files.values())
+    without = sorted({libs[d] for d in libs
+                      if d.parent in (root, kit / "libs.ref")
+                      and not any(d in f.parents for f in out)})
+    return out, without
+
+
+def library_of(f: Path) -> str:
+    """The sky130_fd_sc_* folder a kit GDS lies below (its nearest)."""
+    for p in Path(f).parents:
+        if fnmatch.fnmatch(p.name, KIT_LIBS):
+            return p.name
+    raise SignoffError(f"kit GDS {f} lies below no {KIT_LIBS} folder")
 
 
 def kit_cells(files: list[Path]) -> tuple[list[KitCell], list[dict]]:
@@ -133,11 +170,11 @@ def kit_cells(files: list[Path]) -> tuple[list[KitCell], list[dict]]:
         ly = read_gds(f, "kit GDS")
         n = 0
         for c in ly.each_cell():
-            cells.append(KitCell(c.name, f.parent.parent.name, f, layer_regions(ly, c)))
+            cells.append(KitCell(c.name, library_of(f), f, layer_regions(ly, c)))
             n += 1
         if n == 0:
             raise SignoffError(f"kit GDS holds no cell: {f}")
-        per_file.append({"library": f.parent.parent.name, "gds": str(f), "cells": n})
+        per_file.append({"library": library_of(f), "gds": str(f), "cells": n})
     return cells, per_file
 
 

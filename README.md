@@ -35,7 +35,8 @@ PyYAML, numpy, klayout) for the rest. CI runs `bash .ci/run`, which calls `make 
     cells/<cell>/<cell>.py    --Hdl21-->                   CDL
     -> DRC (Magic drc(full), KLayout sky130A_mr.drc, on abutment contexts with tap_1)
     -> contacts (licon1 and mcon cuts on the GDS against the compiler's count)
-    -> not a kit cell (KLayout XOR of diff, poly, met1 against the kit's sky130_fd_sc_* cells)
+    -> not a kit cell (KLayout XOR of diff, poly, met1 against every cell of every
+       sky130_fd_sc_* library under $PDK_ROOT: the kit's hd, hdll beside it)
     -> LVS (Magic extraction, netgen, port order) -> extraction with parasitic C
     -> function (the extracted netlist against the Verilog model, every arc, at the
        functional corners; the tap cell's DC test)
