@@ -73,6 +73,19 @@ FAULT_NEEDS = {
     ("cells", "pulsegen_chain_one_stage"): "pulsegen_1",
 }
 
+# the PCells of the parts list (quorumcells.pcells.PARTS; §9, first release):
+# each built part's own Magic DRC test and extraction test, by test name (a
+# node id, or its prefix before the parameters). A part leaves the list only
+# when it has a PCell and each of its tests passed in this run.
+PCELL_TESTS = {
+    "mos": {"Magic DRC": "tests/test_pcells.py::test_mos_drc_and_extraction",
+            "extraction": "tests/test_pcells.py::test_mos_drc_and_extraction"},
+    "tap": {"Magic DRC": "tests/test_pcells.py::test_tap_drc",
+            "extraction": "tests/test_pcells.py::test_tap_extraction"},
+    "poly_contact": {"Magic DRC": "tests/test_pcells.py::test_poly_contact_drc_and_extraction",
+                     "extraction": "tests/test_pcells.py::test_poly_contact_drc_and_extraction"},
+}
+
 # faults of §8's wording that the fault list's rows do not spell out
 EXTRA_FAULTS = (
     ("liberty", "row_not_increasing_with_load"),   # §8 re-simulation: rows increase with load
@@ -279,8 +292,11 @@ def collect() -> list[dict]:
         missing = [t for t in trio if t not in built]
         add("§11", "three 2-input C-element topologies side by side", "no figures in this build"
             + (f" ({', '.join(missing)} not built)" if missing else ""))
-    # --- faults (§12) and listed misses
+    # --- the PCells of the parts list (§9): built, and each one's own Magic DRC
+    # and extraction test passed in this run
     res = _json(config.build_dir() / "test-results.json")
+    pcell_rows(res, add)
+    # --- faults (§12) and listed misses
     caught: set[tuple[str, str]] = set()
     missed: dict[tuple[str, str], list[str]] = {}
     if res is None:
@@ -312,6 +328,32 @@ def collect() -> list[dict]:
                     why = "not planted, or not caught, in this run"
                 add("§12", f"fault {gate}: {fid}", why)
     return rows
+
+
+def pcell_rows(res, add) -> None:
+    """A row for each part of the parts list without a PCell (with its Magic
+    DRC and extraction tests, not built either), and for each test of a built
+    part that did not pass in this run (res: build/test-results.json, or None)."""
+    from . import pcells
+    for key, (words, names) in pcells.PARTS.items():
+        missing = [n for n in names if not callable(getattr(pcells, n, None))]
+        if not names or missing:
+            add("§9", f"PCell {words}", "not built: no PCell in quorumcells/pcells/ draws it"
+                + (f" ({', '.join(missing)} missing)" if missing else "")
+                + ", and its own Magic DRC and extraction tests are not built")
+            continue
+        tests = PCELL_TESTS.get(key, {})
+        for what in ("Magic DRC", "extraction"):
+            tid = tests.get(what)
+            if tid is None:
+                add("§9", f"PCell {words}: {what} test", "no test of it is named "
+                    "(quorumcells/unmet.py, PCELL_TESTS)")
+                continue
+            runs = {} if res is None else {k: v for k, v in res.items()
+                                           if k == tid or k.startswith(tid + "[")}
+            if not runs or any(v.get("outcome") != "passed" for v in runs.values()):
+                add("§9", f"PCell {words}: {what} test", f"{tid} did not pass in this run"
+                    + ("" if runs else " (not run)"))
 
 
 def main(argv=None) -> int:

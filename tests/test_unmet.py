@@ -106,3 +106,51 @@ def test_vmin_resimulation_row_leaves_only_with_a_passing_report(tmp_path, monke
     assert f"[§5.2] Vmin re-simulated at {corners[0]}" in rows
     assert f"[§5.2] Vmin re-simulated at {corners[1]}" not in rows
     assert f"[§5.2] Vmin re-simulated at {corners[2]}" in rows
+
+
+def _pcell_rows(res):
+    rows = []
+    unmet.pcell_rows(res, lambda sec, item, why: rows.append(f"[{sec}] {item}: {why}"))
+    return rows
+
+
+def test_parts_without_a_pcell_are_rows_whatever_the_tests_say():
+    """The guard ring and the li1-met1-met2 via stack have no PCell: each is a
+    row with its Magic DRC and extraction tests, even when every named test
+    passed."""
+    res = {tid: {"outcome": "passed"} for t in unmet.PCELL_TESTS.values() for tid in t.values()}
+    rows = "\n".join(_pcell_rows(res))
+    assert "[§9] PCell guard ring: not built" in rows
+    assert "[§9] PCell li1-met1-met2 via stack: not built" in rows
+    assert "Magic DRC and extraction tests are not built" in rows
+    assert rows.count("[§9] PCell") == 2, rows
+
+
+def test_a_built_part_leaves_only_when_its_tests_passed():
+    ok = {"tests/test_pcells.py::test_tap_drc[ptap]": {"outcome": "passed"},
+          "tests/test_pcells.py::test_tap_drc[ntap]": {"outcome": "passed"},
+          "tests/test_pcells.py::test_tap_extraction[ptap]": {"outcome": "passed"},
+          "tests/test_pcells.py::test_tap_extraction[ntap]": {"outcome": "failed"}}
+    rows = "\n".join(_pcell_rows(ok))
+    assert "PCell well and substrate tap: Magic DRC test" not in rows
+    assert "PCell well and substrate tap: extraction test: tests/test_pcells.py::" \
+           "test_tap_extraction did not pass in this run" in rows
+    rows = "\n".join(_pcell_rows(None))
+    assert "PCell poly contact: Magic DRC test" in rows and "(not run)" in rows
+
+
+def test_a_part_whose_pcell_is_gone_is_a_row(monkeypatch):
+    from quorumcells import pcells
+    monkeypatch.setitem(pcells.PARTS, "poly_contact", ("poly contact", ("no_such_pcell",)))
+    rows = "\n".join(_pcell_rows({}))
+    assert "[§9] PCell poly contact: not built: no PCell in quorumcells/pcells/ draws it " \
+           "(no_such_pcell missing)" in rows
+
+
+def test_every_part_of_the_parts_list_is_listed():
+    from quorumcells import pcells
+    assert [w for w, _ in pcells.PARTS.values()] == [
+        "fingered nfet/pfet with shared diffusion", "well and substrate tap", "guard ring",
+        "li1-met1-met2 via stack", "poly contact"]
+    for key, (_, names) in pcells.PARTS.items():
+        assert not names or key in unmet.PCELL_TESTS, key

@@ -90,7 +90,10 @@ the independent bench) set the kit's compatibility mode (`set ngbehavior=hsa`,
 - `tech/template.yaml`: the template (spec §3 values, and the y values the
   project fixes); `tech/sky130a.yaml`: layers and rule values with the kit's
   rule names.
-- `quorumcells/pcells/` (gdstk PCells), `stick/` (the stick compiler and its
+- `quorumcells/pcells/` (gdstk PCells: fingered nfet/pfet with shared diffusion,
+  well and substrate taps, poly contact, li1-met1 mcon stack; of the parts list
+  `PARTS` there, the guard ring and the li1-met1-met2 via stack are not built,
+  and the list of unmet figures names each), `stick/` (the stick compiler and its
   file format), `signoff/` (Magic, KLayout, netgen runs and verdicts), `char/`
   (ngspice benches), `views/` (LEF, Liberty via jinja2, Verilog, CDL, the
   timing correlation), `families.py` (the family table), `cards.py` (the
