@@ -25,10 +25,6 @@ T0_UNITS = 1.0            # the edges start at t0 = tc
 # more; the outputs must have reached their rails by then (checked)
 TW_UNITS = 20.0
 C_FO4_F = 7e-15           # four inv_1 A pins (1.7-1.8 fF each in the Liberty at tt_025C_0v50)
-# the datasheet drivers' ideal input ramp, 10-90 %: short against the
-# driver's own edge (tc); at tt_025C_0v50 the datasheet delay moved by
-# 0.03 % between 0.8 ns and 4 ns (the bench's decks before this one)
-DS_SLEW_UNITS = 0.05
 # first step of the transient per input transition, and its greatest step per
 # rest window (the steps between are set by the local truncation error: the
 # timing of both cells at their tt_025C_0v50 points moved by under 0.06 %
@@ -83,9 +79,9 @@ def settings(corner: str) -> dict:
 
 
 def windows(tc: float, slew: float, load: float, edge_span: float, rest_s: float) -> dict:
-    """t0, tw, tr, tstep, tmax and the datasheet ramp for one table point."""
+    """t0, tw, tr, tstep and tmax for one table point."""
     t0 = T0_UNITS * tc
     tw = slew * edge_span + TW_UNITS * tc * (1.0 + load / C_FO4_F)
     tr = max(rest_s, 10.0 * tw)
     return {"t0": t0, "tw": tw, "tr": tr, "tstep": STEP_PER_SLEW * slew,
-            "tmax": TMAX_PER_REST * tr, "ds_slew": DS_SLEW_UNITS * tc}
+            "tmax": TMAX_PER_REST * tr}

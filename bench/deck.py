@@ -93,10 +93,10 @@ def rest_states(fam: Family) -> list[dict]:
     return rest
 
 
-def ds_edges(fam: Family, vdd: float, ramp_pwl) -> list[dict]:
+def ds_edges(fam: Family, vdd: float, source_pwl) -> list[dict]:
     """The datasheet instances: per timing arc, its output's rising and
     falling edge, each input behind a driver inverter; the moving input's
-    driver fed ramp_pwl(rise) (after the level it holds from 0 s)."""
+    driver fed source_pwl(rise) (after the level it holds from 0 s)."""
     ds = []
     for a in fam.arcs():
         for e, up in ((a.rise, True), (a.fall, False)):
@@ -107,7 +107,7 @@ def ds_edges(fam: Family, vdd: float, ramp_pwl) -> list[dict]:
             for p in fam.inputs:
                 if p == e.pin:
                     # the driver inverts: its input moves the other way
-                    pts = [(0.0, vdd if e.rise else 0.0)] + ramp_pwl(not e.rise)
+                    pts = [(0.0, vdd if e.rise else 0.0)] + source_pwl(not e.rise)
                     drivers.append((p, f"PWL({pwl(pts)})"))
                 else:
                     drivers.append((p, "0" if e.before[p] else "{vdd}"))
@@ -122,11 +122,12 @@ def ds_edges(fam: Family, vdd: float, ramp_pwl) -> list[dict]:
 def cell_context(cell: str, full: str, fam: Family, inv_fam: Family, inv_full: str,
                  corner: dict, models: str, netlists: list[str], vdd: float, slew: float,
                  load: float, thresholds: tuple, t0: float, tw: float, tr: float,
-                 edge_pwl, ramp_pwl, ds_slew: float, tstep: float, tmax: float,
+                 edge_pwl, source_pwl, ds_source: str, tstep: float, tmax: float,
                  numerics: dict, mid: tuple, driver: str = "inv_1") -> dict:
     """The `cell` deck's context. edge_pwl(rise, slew) -> [(t, v)] of the
-    shaped input edge of that 10-90 % time starting at t0; ramp_pwl(rise)
-    -> [(t, v)] of the ideal ramp into a datasheet driver; mid: (slew, load,
+    shaped input edge of that 10-90 % time starting at t0; source_pwl(rise)
+    -> [(t, v)] of the source edge into a datasheet driver (the source rising
+    or falling), ds_source its words for the deck's comments; mid: (slew, load,
     tw) of the tables' middle point; driver: the drivers' inverter as the
     deck's comments name it."""
     dth, slo, shi = thresholds
@@ -164,7 +165,7 @@ def cell_context(cell: str, full: str, fam: Family, inv_fam: Family, inv_full: s
                            for t in (timing_of.get(e.name, []) if not prefix else [])],
             })
     rest = rest_states(fam)
-    ds = ds_edges(fam, vdd, ramp_pwl)
+    ds = ds_edges(fam, vdd, source_pwl)
     return {"cell": cell, "full": full, "family": fam.name, "corner": corner,
             "models": models, "netlists": netlists, "ports": list(fam.ports),
             "inv_full": inv_full, "inv_ports": list(inv_fam.ports),
@@ -173,7 +174,7 @@ def cell_context(cell: str, full: str, fam: Family, inv_fam: Family, inv_full: s
             "t0": spice_num(t0), "tw": spice_num(tw), "tr": spice_num(tr),
             "mid": {"slew": spice_num(mid[0]), "load": spice_num(mid[1]),
                     "tw": spice_num(mid[2])},
-            "edges": edges, "states": rest, "ds_edges": ds, "ds_slew": ds_slew,
+            "edges": edges, "states": rest, "ds_edges": ds, "ds_source": ds_source,
             "driver": driver,
             "tstep": spice_num(tstep), "tstop": spice_num(t0 + 1.01 * tr),
             "tmax": spice_num(tmax), "abstol": spice_num(numerics["abstol"]),
@@ -184,14 +185,14 @@ def cell_context(cell: str, full: str, fam: Family, inv_fam: Family, inv_full: s
 def datasheet_context(cell: str, full: str, fam: Family, inv_fam: Family, inv_full: str,
                       driver: str, corner: dict, models: str, netlists: list[str],
                       wrappers: list[str], vdd: float, thresholds: tuple, t0: float, tr: float,
-                      ramp_pwl, ds_slew: float, tstep: float, tmax: float, numerics: dict,
+                      source_pwl, ds_source: str, tstep: float, tmax: float, numerics: dict,
                       cl: float) -> dict:
     """The `datasheet` deck's context (bench/decks/datasheet.sp.j2): the
     datasheet instances and rest twins of the `cell` deck alone, for a cell
     with no Liberty tables (a kit cell's row). wrappers: subcircuits written
     into the deck after the includes (a kit cell's and its inverter's
-    wrappers, bench/kitcells.py); ramp_pwl(rise) -> [(t, v)] of the ideal
-    ramp into a driver; driver: the drivers' inverter as the deck's comments
+    wrappers, bench/kitcells.py); source_pwl(rise) -> [(t, v)] of the source
+    edge into a driver, ds_source its words; driver: the drivers' inverter as the deck's comments
     name it; cl: the rest twins' load capacitor."""
     dth, slo, shi = thresholds
     return {"cell": cell, "full": full, "family": fam.name, "corner": corner,
@@ -200,8 +201,8 @@ def datasheet_context(cell: str, full: str, fam: Family, inv_fam: Family, inv_fu
             "driver": driver,
             "vdd": spice_num(vdd), "load": spice_num(cl), "dth": dth, "slo": slo, "shi": shi,
             "t0": spice_num(t0), "tr": spice_num(tr),
-            "states": rest_states(fam), "ds_edges": ds_edges(fam, vdd, ramp_pwl),
-            "ds_slew": ds_slew, "tstep": spice_num(tstep), "tstop": spice_num(t0 + 1.01 * tr),
+            "states": rest_states(fam), "ds_edges": ds_edges(fam, vdd, source_pwl),
+            "ds_source": ds_source, "tstep": spice_num(tstep), "tstop": spice_num(t0 + 1.01 * tr),
             "tmax": spice_num(tmax), "abstol": spice_num(numerics["abstol"]),
             "gmin": spice_num(numerics["gmin"]),
             "chgtol": spice_num(numerics["chgtol"]), "reltol": spice_num(numerics["reltol"])}

@@ -232,3 +232,35 @@ def parse_vmin(path: Path, corners: list[str], start_v: float) -> dict:
             raise BenchError(f"{path}: {key[0]} has a Vmin at {key[1]} but no row in the "
                              f"supply windows' table")
     return {"vmin": vmin, "windows": wins, "kit": kit}
+
+
+# -------------------------------------------------- the drivers' source edges
+_SOURCE = re.compile(
+    r"Source edges before the drivers( of the kit's rows)? at (\S+): the library's "
+    r"input-edge shape \(the edge_rise_tau and edge_fall_tau lines in the header of (\S+)\), "
+    r"10-90 % ([0-9.]+) (ps|ns|us|ms|s) rising and ([0-9.]+) (ps|ns|us|ms|s) falling")
+_UNIT = {"ps": 1e-12, "ns": 1e-9, "us": 1e-6, "ms": 1e-3, "s": 1.0}
+
+
+def parse_sources(path: Path) -> dict[tuple[str, str], tuple[float, float]]:
+    """The source edges the datasheet states before its drivers:
+    {("cells" or "kit", corner): (rising 10-90 % time, falling), in s}. The
+    statement is the sentence "Source edges before the drivers [of the kit's
+    rows] at <corner>: the library's input-edge shape (...), 10-90 % <t>
+    rising and <t> falling" under each table (line breaks anywhere); a
+    corner stated twice is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"datasheet missing: {path}")
+    text = " ".join(path.read_text().split())
+    out: dict[tuple[str, str], tuple[float, float]] = {}
+    for m in _SOURCE.finditer(text):
+        key = ("kit" if m[1] else "cells", m[2])
+        if key in out:
+            raise BenchError(f"{path}: source edges before the drivers{m[1] or ''} at {m[2]} "
+                             f"stated twice")
+        r, f = float(m[4]) * _UNIT[m[5]], float(m[6]) * _UNIT[m[7]]
+        if not (r > 0 and f > 0):
+            raise BenchError(f"{path}: source edges at {m[2]}: {m[0]!r}: not positive times")
+        out[key] = (r, f)
+    return out

@@ -19,17 +19,17 @@ here and compared within the tolerances of bench/compare.py:
   cell's extraction (build/kit/<kit cell>/<kit cell>.pex.spice) through its
   wrapper with the family's port order (bench/kitcells.py; written into the
   deck), the environment's inverter as drivers and FO4 load, the moving
-  driver fed an ideal ramp of
-  corners.DS_SLEW_UNITS of the corner's time unit; the means over the
+  driver fed the source edges the datasheet states for the kit's rows (the
+  corner's edge shape at the stated 10-90 % times); the means over the
   arcs' edges (measure.datasheet; kinds "timing" and "ds_energy");
 - leakage: the `leak` deck on the kit cell alone (one operating point per
   static state at gmin 1e-18 S), the mean over the states; the same figure
   for both environments (kind "leakage").
 The time unit, windows and numerics are the corner's (bench/corners.py:
-windows() at the datasheet ramp and the FO4 load, settings()); the edge
-shape is the one the gate derived at the corner (its time unit only: the
-datasheet's drivers are fed an ideal ramp). At a corner where the datasheet
-has no kit row, nothing runs.
+windows() at the stated source edge and the FO4 load, settings()); the
+edge shape is the one the gate derived at the corner. At a corner where the
+datasheet has no kit row, nothing runs; a kit row without the datasheet's
+statement of its drivers' source edges is a miss.
 
 A kit row missing, a label that names no kit cell or environment of the
 list, a kit list missing or garbled, a netlist missing, a deck that did not
@@ -91,13 +91,15 @@ def _folder(label: str) -> str:
 
 def check(res: compare.Result, header: list[str], rows: dict | None, src: str,
           corner_name: str, shp, sets: dict, thresholds: tuple, run_root: Path, runner,
-          jobs: int = 2) -> int:
+          jobs: int = 2, source: tuple[float, float] | None = None) -> int:
     """Re-measure and compare the kit rows of the datasheet at the corner;
     misses and rows go to `res`, what was run to `header`. rows: the
     datasheet's rows (None: it was not read, its miss already given); src:
     its name in the entries; shp: the corner's edge shape (None: not
-    derived, its miss already given). Returns the number of kit rows
-    compared."""
+    derived, its miss already given); source: the (rising, falling) 10-90 %
+    times of the source edges the datasheet states before the kit rows'
+    drivers (None: not stated, a miss per row). Returns the number of kit
+    rows compared."""
     if rows is None:
         return 0
     claimed = kit_rows(rows, corner_name)
@@ -124,6 +126,12 @@ def check(res: compare.Result, header: list[str], rows: dict | None, src: str,
                                         f"{corner_name}")
     if not todo:
         return 0
+    if source is None:
+        for label in todo:
+            res.miss(label, f"datasheet {src}: no 'Source edges before the drivers of the kit's "
+                            f"rows at {corner_name}' statement: its delay and energy cannot be "
+                            f"re-measured")
+        return 0
     if shp is None:
         for label in todo:
             res.miss(label, "not measured: no input edge shape at this corner")
@@ -135,18 +143,19 @@ def check(res: compare.Result, header: list[str], rows: dict | None, src: str,
     inv_fam = family("inv")
     tc = shp.time_unit
     span = max(shp.span(True), shp.span(False))
-    # the windows of a cell at the datasheet's drive: its ramp, an FO4 load
-    w = corners.windows(tc, corners.DS_SLEW_UNITS * tc, corners.C_FO4_F, span, sets["rest_s"])
-    t0, tr, ds_slew = w["t0"], w["tr"], w["ds_slew"]
-    ramp = ds_slew / 0.8                   # 10-90 % of a linear ramp is 0.8 of it
+    # the windows of a cell at the datasheet's drive: the stated source edges
+    # (the slower of the two), an FO4 load
+    w = corners.windows(tc, max(source), corners.C_FO4_F, span, sets["rest_s"])
+    t0, tr = w["t0"], w["tr"]
 
-    def ramp_pwl(rise, t=t0, r=ramp):
-        return [(t, 0.0 if rise else vdd), (t + r, vdd if rise else 0.0)]
+    def source_pwl(rise, t=t0):
+        return shp.pwl(rise, source[0] if rise else source[1], t)
+    words = (f"the corner's edge shape (bench/shape.py) at 10-90 % {source[0]:.4g} s rising, "
+             f"{source[1]:.4g} s falling (the datasheet's stated source edges)")
 
     header.append(f"kit rows at {corner_name} (bench/kitrows.py): {len(todo)} of the datasheet; "
-                  f"datasheet deck per row (ideal ramp {ds_slew:.4g} s into the drivers, rest "
-                  f"window tr {tr:.4g} s, t0 {t0:.4g} s), leak deck per kit cell; area from "
-                  f"{lef_path()}")
+                  f"datasheet deck per row (drivers fed {words}; rest window tr {tr:.4g} s, "
+                  f"t0 {t0:.4g} s), leak deck per kit cell; area from {lef_path()}")
     root = run_root / "kit"
     tasks: dict[tuple[str, str], tuple[str, list[str], str]] = {}
     plans: dict[str, str] = {}             # label -> kit cell
@@ -166,7 +175,7 @@ def check(res: compare.Result, header: list[str], rows: dict | None, src: str,
             whose = "the library's" if env == kitcells.EQUAL_LOAD else "the kit's"
             ctx = deck.datasheet_context(label, kc.wrapper, kc.family, inv_fam, inv_full,
                                          driver, corner, models, [str(n) for n in nets], wraps,
-                                         vdd, thresholds, t0, tr, ramp_pwl, ds_slew, w["tstep"],
+                                         vdd, thresholds, t0, tr, source_pwl, words, w["tstep"],
                                          w["tmax"], sets, corners.C_FO4_F)
             text = deck.render(kc.family.name, "datasheet", ctx)
             where = f"datasheet deck of {label}"

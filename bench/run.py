@@ -233,6 +233,19 @@ def _compare_datasheet(res: compare.Result, cell: str, fig: dict | None, m: dict
               "leakage")
 
 
+def _datasheet_path(datasheet) -> Path:
+    return Path(datasheet) if datasheet is not None else config.DOCS_DIR / "datasheet.md"
+
+
+def source_words(src: tuple[float, float], stated: bool) -> str:
+    """The datasheet drivers' source edges in words (the decks' comments and
+    the report's header)."""
+    return (f"the corner's edge shape (bench/shape.py) at 10-90 % {src[0]:.4g} s rising, "
+            f"{src[1]:.4g} s falling" + (" (the datasheet's stated source edges)" if stated
+                                         else " (no source edges stated: a stand-in, the "
+                                              "datasheet's delay and energy not compared)"))
+
+
 def _datasheet_figures(res: compare.Result, datasheet, corner: str,
                        cells: list[str]) -> tuple[dict, str, dict | None]:
     """{cell: its row's figures at `corner`, or None}, the source's name, and
@@ -349,6 +362,25 @@ def evaluate(liberty: Path, datasheet=None, corner_name: str = "tt_025C_0v50",
         header.append("  fall tau: " + " ".join(f"{x:.4f}" for x in shp.fall))
         shape.compare(res, shp, Path(liberty))
 
+    # the source edges the datasheet states before its drivers at this corner: the
+    # bench's datasheet instances are fed them (the corner's edge shape at the
+    # stated 10-90 % times); not stated, the datasheet's delay and energy are not
+    # compared (a miss) and the instances are fed the shape at the corner's time
+    # unit so that the deck still runs for the Liberty's entries
+    ds_src, ds_sources = None, None
+    try:
+        ds_sources = dsread.parse_sources(_datasheet_path(datasheet))
+        ds_src = ds_sources.get(("cells", corner_name))
+        if ds_src is None:
+            res.miss("datasheet", f"{_datasheet_path(datasheet)}: no 'Source edges before the "
+                                  f"drivers at {corner_name}' statement: its delay and energy "
+                                  f"at this corner cannot be re-measured")
+    except BenchError as e:
+        res.miss("datasheet", str(e))
+    if shp is not None:
+        src_s = ds_src or (shp.time_unit, shp.time_unit)
+        header.append(f"datasheet drivers fed {source_words(src_s, ds_src is not None)}")
+
     # plan: one deck per measured cell
     tasks, plans = {}, {}
     for c, cell in sorted(cells.items()):
@@ -374,9 +406,8 @@ def evaluate(liberty: Path, datasheet=None, corner_name: str = "tt_025C_0v50",
                 c, cell.full_name, cell.family, inv_fam, inv_full, corner, models,
                 [str(n) for n in nets], vdd, slew, load, thresholds, t0, w["tw"], w["tr"],
                 lambda rise, s, t=t0: shp.pwl(rise, s, t),
-                lambda rise, t=t0, r=w["ds_slew"] / 0.8: [(t, 0.0 if rise else vdd),
-                                                          (t + r, vdd if rise else 0.0)],
-                w["ds_slew"], w["tstep"], w["tmax"], sets, w["mid"])
+                lambda rise, t=t0: shp.pwl(rise, src_s[0] if rise else src_s[1], t),
+                source_words(src_s, ds_src is not None), w["tstep"], w["tmax"], sets, w["mid"])
             text = deck.render(cell.family.name, "cell", ctx)
             spice.check_deck(text, f"deck of {c}", cell.family.ports, inv_full,
                              inv_fam.ports, corner, thresholds)
@@ -448,11 +479,12 @@ def evaluate(liberty: Path, datasheet=None, corner_name: str = "tt_025C_0v50",
         _compare_cell(res, cell, lc, ij[0], ij[1], m)
         res.figures[c] = {"area_um2": area, "delay_s": m["datasheet"]["delay_s"],
                           "energy_j": m["datasheet"]["energy_j"], "leakage_w": m["leak"]["mean_w"]}
-        _compare_datasheet(res, c, figs.get(c), m, area, src)
+        if ds_src is not None:
+            _compare_datasheet(res, c, figs.get(c), m, area, src)
     res.notes.append("Vmin is not judged here (the Vmin gate and `python -m bench.vmin` do)")
     # the kit's rows of the datasheet at this corner (bench/kitrows.py)
     kitrows.check(res, header, ds_rows, src, corner_name, shp, sets, thresholds, run_root,
-                  runner, jobs)
+                  runner, jobs, None if ds_sources is None else ds_sources.get(("kit", corner_name)))
     return res, compare.report(res, header, where)
 
 

@@ -168,6 +168,55 @@ def row(name: str, folder: Path, corner: str, vmin_cells: set[str], runs: list[s
             f"{sig(_num(ds, 'leakage_w', ch_p) * 1e12)} | R{len(runs)} |")
 
 
+# The source edges before the drivers of the datasheet's bench, stated under each
+# table so that its delays can be re-measured (the independent bench reads
+# this line and drives its own datasheet bench with it): the shape, its
+# 10-90 % times, and where the shape is written down.
+SOURCE_LINE = ("Source edges before the drivers{who} at {corner}: the library's input-edge "
+               "shape (the edge_rise_tau and edge_fall_tau lines in the header of "
+               "{lib}), 10-90 % {rise} rising and {fall} falling, a quarter of the "
+               "corner's inv_1 FO4 edge of that direction; each ideal source starts "
+               "from rest, and the delay runs from the cell's own input pin.")
+
+
+def time_text(t: float) -> str:
+    """A time with its unit, 4 significant digits: 35.67 ps, 31.93 ns, 7.884 us."""
+    for scale, unit in ((1e-12, "ps"), (1e-9, "ns"), (1e-6, "us"), (1e-3, "ms")):
+        if abs(t) < 1000 * scale:
+            return f"{sig(t / scale)} {unit}"
+    return f"{sig(t)} s"
+
+
+def source_edges(results: list[tuple[str, Path]], corner: str) -> tuple[float, float]:
+    """The (rising, falling) 10-90 % times of the sources before the drivers
+    that every result of `results` ((name, char JSON) at `corner`) ran with;
+    they must all be the same (within 1e-6 of each other)."""
+    got: list[tuple[str, Path, tuple[float, float]]] = []
+    for name, p in results:
+        ds = _load(p).get("datasheet") or {}
+        v = ds.get("source_10_90_s")
+        if (not isinstance(v, list) or len(v) != 2
+                or not all(isinstance(x, (int, float)) and x > 0 for x in v)):
+            raise DatasheetError(f"{p}: no source edge in 'datasheet' ('source_10_90_s': a "
+                                 f"rising and a falling 10-90 % time, got {v!r})")
+        got.append((name, p, (float(v[0]), float(v[1]))))
+    if not got:
+        raise DatasheetError(f"no result at {corner} to take the source edges from")
+    ref = got[0]
+    for name, p, v in got[1:]:
+        if any(abs(a - b) > 1e-6 * max(a, b) for a, b in zip(v, ref[2])):
+            raise DatasheetError(f"source edges at {corner} differ: {ref[1]} {ref[2]}, "
+                                 f"{p} {v}: one datasheet line cannot state them")
+    return ref[2]
+
+
+def source_line(corner: str, edges: tuple[float, float], who: str = "") -> list[str]:
+    site = config.template()["site"]["name"]
+    return textwrap.wrap(SOURCE_LINE.format(who=who, corner=corner, lib=f"{site}__{corner}.lib",
+                                            rise=time_text(edges[0]), fall=time_text(edges[1])),
+                         width=80, break_long_words=False, break_on_hyphens=False)
+
+
 def sig(x: float) -> str:
     """Four significant digits, never an exponent (the figures span 1e-4 pW
     at ss_n40C_0v50 to 1e4 ns there)."""
@@ -191,25 +240,30 @@ def write(out: Path | None = None) -> Path:
     vmin_cells = {c.cell for c in cs if c.vmin}
     runs: list[str] = []
     lines = ["# qc12t datasheet", "",
-             "Written by `make` (quorumcells/datasheet.py) from the run folders; do not edit.",
-             "Figures of the quorumcells library specification, §4: delay and energy per",
-             "transition averaged over the output-switching arcs, with an inv_1 driver and a",
-             "load of four inv_1 inputs (FO4); leakage averaged over the static states; Vmin",
-             "by §5.1 (stepped from 1.80 V by 0.01 V, confirmed by bisection), at the corners",
-             "§6 lists for Vmin (elsewhere: not measured). All on Magic's extracted netlists",
-             "with parasitic capacitance, ngspice 45, the kit's models; one table per Liberty",
-             "corner of §6. The independent bench (bench/, decks and judge of its own) re-measures",
-             "the figures of every row of the cells and of the kit: area, delay, energy and",
-             "leakage at each Liberty corner (`python -m bench`); each Vmin and each end of a",
-             "supply window, passing there and failing one step beyond, at each Vmin corner",
-             "(`python -m bench.vmin`). The sites table is read from the LEF alone.", ""]
+             "Written by `make` (quorumcells/datasheet.py) from the run folders; do not edit."]
+    lines += textwrap.wrap(
+        "Figures of the quorumcells library specification, §4: delay and energy per "
+        "transition averaged over the output-switching arcs, each input driven by an inv_1 "
+        "fed the source edges stated under each table, and a load of four inv_1 inputs "
+        "(FO4); leakage averaged over the static states; Vmin by §5.1 (stepped from "
+        "1.80 V by 0.01 V, confirmed by bisection), at the corners §6 lists for Vmin "
+        "(elsewhere: not measured). All on Magic's extracted netlists with parasitic "
+        "capacitance, ngspice 45, the kit's models; one table per Liberty corner of §6. "
+        "The independent bench (bench/, decks and judge of its own) re-measures the "
+        "figures of every row of the cells and of the kit: area, delay, energy and leakage "
+        "at each Liberty corner (`python -m bench`, its drivers fed the source edges "
+        "stated here); each Vmin and each end of a supply window, passing there and "
+        "failing one step beyond, at each Vmin corner (`python -m bench.vmin`). The sites "
+        "table is read from the LEF alone.", width=80, break_long_words=False,
+        break_on_hyphens=False) + [""]
     for k in cards.liberty_corners():
         crn = config.corner(k)
         lines += [f"## qc12t cells at {k} ({crn['section']}, {crn['temp_c']} C, "
                   f"{float(crn['vdd_v']):.2f} V)", "", HEADER, "|---|---|---|---|---|---|---|---|"]
         for c in cells:
             lines.append(row(c, B / "cells" / c, k, vmin_cells, runs))
-        lines.append("")
+        lines += [""] + source_line(k, source_edges(
+            [(c, B / "cells" / c / "char" / f"{k}.json") for c in cells], k)) + [""]
     vcorners = [target] + list(vm["listed_corners"])
     lines += ["## Vmin by corner (§5.2)", "",
               f"Target {vm['target_v']:.2f} V at {target}; at the other corners a Vmin above",
@@ -266,10 +320,14 @@ def write(out: Path | None = None) -> Path:
         "delay, energy and leakage at the rows' corner, `python -m bench.vmin` their Vmin.",
         width=80, break_long_words=False,
         break_on_hyphens=False) + ["", HEADER, "|---|---|---|---|---|---|---|---|"]
+    kit_results = []
     for k in kit:
         for env, (label, _) in KIT_ENVS.items():
             name = f"{k}, {label}"
-            lines.append(row(name, kit_env_dir(k, env, B / "kit" / k), target, {name}, runs))
+            folder = kit_env_dir(k, env, B / "kit" / k)
+            lines.append(row(name, folder, target, {name}, runs))
+            kit_results.append((name, folder / "char" / f"{target}.json"))
+    lines += [""] + source_line(target, source_edges(kit_results, target), " of the kit's rows")
     lines += ["", "Kit rows: " + "; ".join(f"{k}: {v}" for k, v in kit.items()) + ".",
               "", "## Runs", ""] + runs + [""]
     out = Path(out or config.DOCS_DIR / "datasheet.md")

@@ -356,13 +356,17 @@ def test_shape_line_missing_fails(bench_shapes, runner, tmp_path, key):
 def _datasheet_of(baselines, corner, tmp_path) -> Path:
     """A datasheet in docs/datasheet.md's layout whose rows at `corner` hold
     the bench's own figures (a test construct: the gate's datasheet rows are
-    then judged against themselves)."""
-    from bench.dsread import HEADER
+    then judged against themselves), with the real datasheet's statement of
+    the source edges before the drivers at that corner (the edges the
+    baseline ran with)."""
+    from bench.dsread import HEADER, parse_sources
+    from quorumcells.datasheet import source_line
     lines = ["# datasheet (test copy)", "", "| " + " | ".join(HEADER) + " |",
              "|" + "---|" * len(HEADER)]
     for c, f in sorted(baselines[corner].figures.items()):
         lines.append(f"| {c} | {corner} | {f['area_um2']:.6g} | 0.20 | {f['delay_s'] * 1e9:.6g}"
                      f" | {f['energy_j'] * 1e15:.6g} | {f['leakage_w'] * 1e12:.6g} | R1 |")
+    lines += [""] + source_line(corner, parse_sources(DATASHEET)[("cells", corner)])
     p = tmp_path / "datasheet.md"
     p.write_text("\n".join(lines) + "\n")
     return p

@@ -164,8 +164,9 @@ def _cell_ctx(fam_name: str, corner: str) -> dict:
         "/k/libs.tech/combined/sky130.lib.spice",
         ["/n/x.spice", "/n/inv.spice"], vdd, 1e-8, 1e-15, (0.5, 0.1, 0.9), w["t0"], w["tw"],
         w["tr"], lambda rise, s: shp.pwl(rise, s, w["t0"]),
-        lambda rise: [(w["t0"], 0.0 if rise else vdd), (w["t0"] + 1e-9, vdd if rise else 0.0)],
-        w["ds_slew"], w["tstep"], w["tmax"], corners.settings(corner), (4e-8, 8e-15, 2e-6))
+        lambda rise: shp.pwl(rise, 2e-8 if rise else 3e-8, w["t0"]),
+        "the made-up shape at 10-90 % 2e-08 s rising, 3e-08 s falling", w["tstep"],
+        w["tmax"], corners.settings(corner), (4e-8, 8e-15, 2e-6))
 
 
 @pytest.mark.parametrize("fam", ["inv", "buf", "c2"])

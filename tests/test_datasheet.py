@@ -30,7 +30,15 @@ def _char(corner, k):
     n = cards.liberty_corners().index(corner) + 1
     return {"corner": corner, "run": {"command": f"char {corner}", "commit": "c0ffee"},
             "datasheet": {"area_um2": 5.6304 * k, "delay_s": 7.6371e-8 * n * k,
-                          "energy_j": 1.0931e-15 * k, "leakage_w": 2.1612e-12 * n}}
+                          "energy_j": 1.0931e-15 * k, "leakage_w": 2.1612e-12 * n,
+                          "source_10_90_s": list(_source(corner))}}
+
+
+def _source(corner):
+    """The source edges before the drivers at a corner (rising, falling), the
+    same for every cell there; unequal, and unequal across corners."""
+    n = cards.liberty_corners().index(corner) + 1
+    return (3.1934e-8 * n, 2.9671e-8 * n)
 
 
 def _vmin(corner, stepped=0.31, bisection=0.31, agree=True, fail=None):
@@ -448,3 +456,56 @@ def test_kit_list_without_own_inv_fails_naming_the_field(build, capsys, tmp_path
     assert rc == 1
     assert f"datasheet: {p}: sky130_fd_sc_hd__maj3_1: field 'own_inv' missing" in msg, msg
     assert text == "old datasheet\n"
+
+
+# ------------------------------------------------ the drivers' source edges (issue 18)
+def _joined(text: str) -> str:
+    return " ".join(text.split())
+
+
+def test_source_edges_stated_under_each_table(build, capsys):
+    """Under each corner's table (and the kit's), the source edges before the
+    drivers: the library's shape and the 10-90 % times the results ran with,
+    rising and falling in their places (unequal, so a swap shows)."""
+    assert datasheet.main() == 0
+    text = _joined((config.DOCS_DIR / "datasheet.md").read_text())
+    for k in cards.liberty_corners():
+        r, f = _source(k)
+        want = (f"Source edges before the drivers at {k}: the library's input-edge shape (the "
+                f"edge_rise_tau and edge_fall_tau lines in the header of qc12t__{k}.lib), "
+                f"10-90 % {datasheet.time_text(r)} rising and {datasheet.time_text(f)} falling")
+        assert want in text, want
+    r, f = _source(TARGET)
+    assert (f"Source edges before the drivers of the kit's rows at {TARGET}: the library's "
+            f"input-edge shape") in text
+    assert datasheet.time_text(3.1934e-8) == "31.93 ns"
+    assert datasheet.time_text(3.5666e-11) == "35.67 ps"
+    assert datasheet.time_text(7.884e-6) == "7.884 us"
+
+
+@pytest.mark.fault("datasheet", "input_garbled")
+def test_cells_run_with_different_source_edges_fail_naming_both(build, capsys):
+    cs = [c.cell for c in cards.cards() if c.characterise]
+    p = build / "cells" / cs[-1] / "char" / "tt_025C_1v80.json"
+    d = json.loads(p.read_text())
+    d["datasheet"]["source_10_90_s"][1] *= 1.01
+    p.write_text(json.dumps(d))
+    assert datasheet.main() == 1
+    err = capsys.readouterr().err
+    assert "source edges at tt_025C_1v80 differ" in err and str(p) in err, err
+
+
+@pytest.mark.fault("datasheet", "input_garbled")
+@pytest.mark.parametrize("value", [None, [1e-9], [1e-9, -1e-9], "1 ns"])
+def test_source_edges_missing_or_garbled_fail_naming_the_file(build, capsys, value):
+    cs = [c.cell for c in cards.cards() if c.characterise]
+    p = build / "cells" / cs[0] / "char" / "ss_n40C_0v50.json"
+    d = json.loads(p.read_text())
+    if value is None:
+        del d["datasheet"]["source_10_90_s"]
+    else:
+        d["datasheet"]["source_10_90_s"] = value
+    p.write_text(json.dumps(d))
+    assert datasheet.main() == 1
+    err = capsys.readouterr().err
+    assert f"{p}: no source edge in 'datasheet'" in err, err

@@ -118,9 +118,13 @@ def test_a_copy_of_the_c2_goes_through_the_pipeline_from_its_three_files(tmp_pat
     # copy's results (the copy's build has no kit comparison, so no whole
     # docs/datasheet.md)
     runs: list[str] = []
-    rows = [datasheet.row(c, build / c, target, {NEW}, runs) for c in _characterised(repo)]
+    chars = _characterised(repo)
+    rows = [datasheet.row(c, build / c, target, {NEW}, runs) for c in chars]
+    src = datasheet.source_line(target, datasheet.source_edges(
+        [(c, build / c / "char" / f"{target}.json") for c in chars], target))
     ds = tmp_path / "datasheet.md"
-    ds.write_text("\n".join([datasheet.HEADER, "|---|---|---|---|---|---|---|---|"] + rows) + "\n")
+    ds.write_text("\n".join([datasheet.HEADER, "|---|---|---|---|---|---|---|---|"] + rows
+                            + [""] + src) + "\n")
     env = dict(os.environ, QC_SHARED=str(config.shared_dir()), PYTHONPATH=str(repo))
     env.pop("QC_BUILD", None)
     r = subprocess.run([str(config.REPO / ".venv" / "py" / "bin" / "python"), "-m", "bench",

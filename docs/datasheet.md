@@ -2,16 +2,18 @@
 
 Written by `make` (quorumcells/datasheet.py) from the run folders; do not edit.
 Figures of the quorumcells library specification, §4: delay and energy per
-transition averaged over the output-switching arcs, with an inv_1 driver and a
-load of four inv_1 inputs (FO4); leakage averaged over the static states; Vmin
-by §5.1 (stepped from 1.80 V by 0.01 V, confirmed by bisection), at the corners
-§6 lists for Vmin (elsewhere: not measured). All on Magic's extracted netlists
-with parasitic capacitance, ngspice 45, the kit's models; one table per Liberty
-corner of §6. The independent bench (bench/, decks and judge of its own) re-measures
-the figures of every row of the cells and of the kit: area, delay, energy and
-leakage at each Liberty corner (`python -m bench`); each Vmin and each end of a
-supply window, passing there and failing one step beyond, at each Vmin corner
-(`python -m bench.vmin`). The sites table is read from the LEF alone.
+transition averaged over the output-switching arcs, each input driven by an
+inv_1 fed the source edges stated under each table, and a load of four inv_1
+inputs (FO4); leakage averaged over the static states; Vmin by §5.1 (stepped
+from 1.80 V by 0.01 V, confirmed by bisection), at the corners §6 lists for Vmin
+(elsewhere: not measured). All on Magic's extracted netlists with parasitic
+capacitance, ngspice 45, the kit's models; one table per Liberty corner of §6.
+The independent bench (bench/, decks and judge of its own) re-measures the
+figures of every row of the cells and of the kit: area, delay, energy and
+leakage at each Liberty corner (`python -m bench`, its drivers fed the source
+edges stated here); each Vmin and each end of a supply window, passing there and
+failing one step beyond, at each Vmin corner (`python -m bench.vmin`). The sites
+table is read from the LEF alone.
 
 ## qc12t cells at tt_025C_0v50 (tt, 25 C, 0.50 V)
 
@@ -20,12 +22,24 @@ supply window, passing there and failing one step beyond, at each Vmin corner
 | c2_vanberkel_1 | tt_025C_0v50 | 18.768 | 0.21 | 174.2 | 1.889 | 5.709 | R1 |
 | inv_1 | tt_025C_0v50 | 5.630 | 0.17 | 76.34 | 1.092 | 2.161 | R2 |
 
+Source edges before the drivers at tt_025C_0v50: the library's input-edge shape
+(the edge_rise_tau and edge_fall_tau lines in the header of
+qc12t__tt_025C_0v50.lib), 10-90 % 31.93 ns rising and 29.67 ns falling, a
+quarter of the corner's inv_1 FO4 edge of that direction; each ideal source
+starts from rest, and the delay runs from the cell's own input pin.
+
 ## qc12t cells at ss_n40C_0v50 (ss, -40 C, 0.50 V)
 
 | cell | corner | area (um^2) | Vmin (V) | delay (ns) | energy (fJ) | leakage (pW) | run |
 |---|---|---|---|---|---|---|---|
 | c2_vanberkel_1 | ss_n40C_0v50 | 18.768 | 0.38 | 18180 | 1.782 | 0.000352 | R3 |
 | inv_1 | ss_n40C_0v50 | 5.630 | 0.36 | 7884 | 1.032 | 0.0001063 | R4 |
+
+Source edges before the drivers at ss_n40C_0v50: the library's input-edge shape
+(the edge_rise_tau and edge_fall_tau lines in the header of
+qc12t__ss_n40C_0v50.lib), 10-90 % 3.313 us rising and 2.751 us falling, a
+quarter of the corner's inv_1 FO4 edge of that direction; each ideal source
+starts from rest, and the delay runs from the cell's own input pin.
 
 ## qc12t cells at ff_125C_0v50 (ff, 125 C, 0.50 V)
 
@@ -34,12 +48,24 @@ supply window, passing there and failing one step beyond, at each Vmin corner
 | c2_vanberkel_1 | ff_125C_0v50 | 18.768 | not measured | 6.006 | 2.206 | 8388 | R5 |
 | inv_1 | ff_125C_0v50 | 5.630 | not measured | 2.771 | 1.235 | 3429 | R6 |
 
+Source edges before the drivers at ff_125C_0v50: the library's input-edge shape
+(the edge_rise_tau and edge_fall_tau lines in the header of
+qc12t__ff_125C_0v50.lib), 10-90 % 987.7 ps rising and 1.613 ns falling, a
+quarter of the corner's inv_1 FO4 edge of that direction; each ideal source
+starts from rest, and the delay runs from the cell's own input pin.
+
 ## qc12t cells at tt_025C_1v80 (tt, 25 C, 1.80 V)
 
 | cell | corner | area (um^2) | Vmin (V) | delay (ns) | energy (fJ) | leakage (pW) | run |
 |---|---|---|---|---|---|---|---|
 | c2_vanberkel_1 | tt_025C_1v80 | 18.768 | not measured | 0.1351 | 31.31 | 429.8 | R7 |
 | inv_1 | tt_025C_1v80 | 5.630 | not measured | 0.06489 | 17.69 | 253 | R8 |
+
+Source edges before the drivers at tt_025C_1v80: the library's input-edge shape
+(the edge_rise_tau and edge_fall_tau lines in the header of
+qc12t__tt_025C_1v80.lib), 10-90 % 35.67 ps rising and 28.95 ps falling, a
+quarter of the corner's inv_1 FO4 edge of that direction; each ideal source
+starts from rest, and the delay runs from the cell's own input pin.
 
 ## Vmin by corner (§5.2)
 
@@ -102,6 +128,12 @@ Vmin.
 | sky130_fd_sc_hd__inv_1, in the kit's own environment | tt_025C_0v50 | 3.754 | 0.28 | 1136 | 1.118 | 0.006724 | R12 |
 | sky130_fd_sc_hd__maj3_1, at equal load | tt_025C_0v50 | 10.010 | 0.31 | 4397 | 2.191 | 0.01025 | R13 |
 | sky130_fd_sc_hd__maj3_1, in the kit's own environment | tt_025C_0v50 | 10.010 | 0.31 | 4793 | 2.184 | 0.01025 | R14 |
+
+Source edges before the drivers of the kit's rows at tt_025C_0v50: the library's
+input-edge shape (the edge_rise_tau and edge_fall_tau lines in the header of
+qc12t__tt_025C_0v50.lib), 10-90 % 31.93 ns rising and 29.67 ns falling, a
+quarter of the corner's inv_1 FO4 edge of that direction; each ideal source
+starts from rest, and the delay runs from the cell's own input pin.
 
 Kit rows: sky130_fd_sc_hd__inv_1: the kit's inv_1; sky130_fd_sc_hd__maj3_1: the kit's maj3_1, X wired to C (a C-element).
 
