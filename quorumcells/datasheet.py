@@ -217,6 +217,35 @@ def source_line(corner: str, edges: tuple[float, float], who: str = "") -> list[
                          width=80, break_long_words=False, break_on_hyphens=False)
 
 
+def cells_section(spec: dict) -> list[str]:
+    """What this build holds, from the cards (cells/<cell>/cell.yaml), and the
+    cells and block of the quorumcells library specification, §9 and §10,
+    that it does not: the library as `make` builds it, whatever the README
+    says of its aims."""
+    cs = cards.cards()
+    built = {c.cell for c in cs}
+    fams: dict[str, list[str]] = {}
+    for c in cs:
+        fams.setdefault(c.family.name, []).append(c.cell)
+    out = ["## Cells of this build", "",
+           "From the cells' cards (cells/<cell>/cell.yaml): the cells `make` built, by family.",
+           "", "| family | cells |", "|---|---|"]
+    out += [f"| {f} | {', '.join(sorted(v))} |" for f, v in sorted(fams.items())]
+    missing = []
+    for sec, key in (("§9", "first_release"), ("§10", "phase2")):
+        names = [c for c in spec[key]["cells"] if c not in built]
+        if key == "first_release":
+            names.append(f"the block {spec['first_release']['block']['name']}")
+        if names:
+            missing.append(f"of {sec}, {', '.join(names)}")
+    out += [""] + textwrap.wrap(
+        ("Not built yet (each a row of the list of unmet figures, `make unmet`): "
+         + "; ".join(missing) + "." if missing else
+         "Every cell and the block of §9 and §10 are built."),
+        width=80, break_long_words=False, break_on_hyphens=False) + [""]
+    return out
+
+
 def sig(x: float) -> str:
     """Four significant digits, never an exponent (the figures span 1e-4 pW
     at ss_n40C_0v50 to 1e4 ns there)."""
@@ -256,6 +285,7 @@ def write(out: Path | None = None) -> Path:
         "failing one step beyond, at each Vmin corner (`python -m bench.vmin`). The sites "
         "table is read from the LEF alone.", width=80, break_long_words=False,
         break_on_hyphens=False) + [""]
+    lines += cells_section(spec)
     for k in cards.liberty_corners():
         crn = config.corner(k)
         lines += [f"## qc12t cells at {k} ({crn['section']}, {crn['temp_c']} C, "

@@ -509,3 +509,27 @@ def test_source_edges_missing_or_garbled_fail_naming_the_file(build, capsys, val
     assert datasheet.main() == 1
     err = capsys.readouterr().err
     assert f"{p}: no source edge in 'datasheet'" in err, err
+
+
+# ----------------------------------------------------------- cells of this build (issue 19)
+def test_cells_of_this_build_from_the_cards(build, capsys, monkeypatch):
+    """The datasheet says which cells the build holds (every card, under its
+    family) and names every cell and the block of §9 and §10 that it does
+    not hold; with a §9 cell's card in place, that cell moves from one to
+    the other."""
+    assert datasheet.main() == 0
+    text = (config.DOCS_DIR / "datasheet.md").read_text()
+    sec = text.split("## Cells of this build", 1)[1].split("\n## ", 1)[0]
+    for c in cards.cards():
+        assert f"| {c.family.name} | " in sec and c.cell in sec
+    flat = " ".join(sec.split())
+    for key in ("first_release", "phase2"):
+        for c in SPEC[key]["cells"]:
+            assert (c in cards.cells()) != (f" {c}," in flat or f" {c}." in flat or
+                                            f" {c};" in flat), c
+    assert "the block pipeline4" in flat
+    spec = dict(SPEC, first_release=dict(SPEC["first_release"],
+                                         cells=[c for c in SPEC["first_release"]["cells"]
+                                                if c != "c2_martin_1"]))
+    lines = "\n".join(datasheet.cells_section(spec))
+    assert "c2_martin_1" not in lines

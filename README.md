@@ -1,9 +1,21 @@
 # quorumcells
 
 Python device PCells, and **qc12t**, a 12-track SKY130 (sky130A) standard-cell
-library built from them, of C-elements and single-phase sequentials for
-supplies near 0.5 V. The numbers it answers to are in the quorumcells library
-specification (`../shared/spec/`).
+library built from them, for supplies near 0.5 V. The numbers it answers to
+are in the quorumcells library specification (`../shared/spec/`).
+
+The library is meant to hold C-elements and single-phase sequentials (the
+specification's §9 first release and §10 phase 2); it does not yet. At commit
+2b7c435 it holds three cells: an inverter (`inv_1`), the tap cell (`tap_1`)
+and one C-element, van Berkel's (`c2_vanberkel_1`). Not built: any sequential
+cell (the TSPC flip-flops, the latches, the pulse generator), the Martin and
+Sutherland C-elements, every other cell of phase 2, the routed block
+`pipeline4`, and of the PCells' parts list the guard ring and the
+li1-met1-met2 via stack. What a build holds is written by `make` into
+docs/datasheet.md ("Cells of this build", from the cells' cards), and the
+list of unmet figures (`make unmet`, printed at the end of `make test`) names
+every cell, PCell, figure and fault of the specification not built or not
+met yet.
 
 ## Two commands
 

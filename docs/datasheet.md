@@ -15,6 +15,22 @@ edges stated here); each Vmin and each end of a supply window, passing there and
 failing one step beyond, at each Vmin corner (`python -m bench.vmin`). The sites
 table is read from the LEF alone.
 
+## Cells of this build
+
+From the cells' cards (cells/<cell>/cell.yaml): the cells `make` built, by family.
+
+| family | cells |
+|---|---|
+| c2 | c2_vanberkel_1 |
+| inv | inv_1 |
+| tap | tap_1 |
+
+Not built yet (each a row of the list of unmet figures, `make unmet`): of §9,
+c2_martin_1, c2_sutherland_1, dff_tspc_1, the block pipeline4; of §10, inv_2,
+inv_4, buf_2, buf_4, tie_1, fill_1, fill_2, fill_4, c2_martin_2,
+c2_sutherland_2, c2_vanberkel_2, c2p_vanberkel_1, c2rn_vanberkel_1,
+c3_vanberkel_1, dff_tspc_rn_1, pulsegen_1, plat_1, plat_2, dff_static_1.
+
 ## qc12t cells at tt_025C_0v50 (tt, 25 C, 0.50 V)
 
 | cell | corner | area (um^2) | Vmin (V) | delay (ns) | energy (fJ) | leakage (pW) | run |
