@@ -52,14 +52,20 @@ def card_path(cell: str) -> Path:
     return config.CELLS_DIR / cell / "cell.yaml"
 
 
+def read_yaml(p: Path, missing: str, what: str):
+    """A YAML file the bench reads (a card, the kit list): missing or not
+    YAML is a BenchError naming the file."""
+    if not p.is_file():
+        raise BenchError(missing)
+    try:
+        return yaml.safe_load(p.read_text())
+    except (yaml.YAMLError, UnicodeDecodeError) as e:
+        raise BenchError(f"{p}: {what} not read: {type(e).__name__}: {str(e)[:200]}") from None
+
+
 def read_card(cell: str, path: Path | None = None) -> Cell:
     p = Path(path) if path else card_path(cell)
-    if not p.is_file():
-        raise BenchError(f"{p}: no card for cell {cell}")
-    try:
-        data = yaml.safe_load(p.read_text())
-    except (yaml.YAMLError, UnicodeDecodeError) as e:
-        raise BenchError(f"{p}: card not read: {type(e).__name__}: {str(e)[:200]}") from None
+    data = read_yaml(p, f"{p}: no card for cell {cell}", "card")
     if not isinstance(data, dict):
         raise BenchError(f"{p}: card is not a mapping of fields")
     if "family" not in data:

@@ -39,15 +39,20 @@ def _num(text: str, where: str) -> float:
     return x
 
 
-def parse_markdown(path: Path) -> dict[tuple[str, str], dict]:
-    """{(cell, corner): {"area_um2", "delay_s", "energy_j", "leakage_w", "line"}}"""
-    path = Path(path)
+def read_lines(path: Path) -> list[str]:
+    """The datasheet's lines; missing or not text is a BenchError naming it."""
     if not path.is_file():
         raise BenchError(f"datasheet missing: {path}")
     try:
-        lines = path.read_text().splitlines()
+        return path.read_text().splitlines()
     except UnicodeDecodeError as e:
         raise BenchError(f"datasheet not text: {path}: {e}") from e
+
+
+def parse_markdown(path: Path) -> dict[tuple[str, str], dict]:
+    """{(cell, corner): {"area_um2", "delay_s", "energy_j", "leakage_w", "line"}}"""
+    path = Path(path)
+    lines = read_lines(path)
     rows: dict[tuple[str, str], dict] = {}
     tables = 0
     i = 0
@@ -161,12 +166,7 @@ def parse_vmin(path: Path, corners: list[str], start_v: float) -> dict:
     windows' table); they must agree. A kit row is a figure row whose cell
     column reads "<kit cell>, <environment>"."""
     path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"datasheet missing: {path}")
-    try:
-        lines = path.read_text().splitlines()
-    except UnicodeDecodeError as e:
-        raise BenchError(f"datasheet not text: {path}: {e}") from e
+    lines = read_lines(path)
     vmin: dict[tuple[str, str], float] = {}
     where_of: dict[tuple[str, str], str] = {}
 
@@ -250,9 +250,7 @@ def parse_sources(path: Path) -> dict[tuple[str, str], tuple[float, float]]:
     rising and <t> falling" under each table (line breaks anywhere); a
     corner stated twice is an error."""
     path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"datasheet missing: {path}")
-    text = " ".join(path.read_text().split())
+    text = " ".join(" ".join(read_lines(path)).split())
     out: dict[tuple[str, str], tuple[float, float]] = {}
     for m in _SOURCE.finditer(text):
         key = ("kit" if m[1] else "cells", m[2])

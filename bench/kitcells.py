@@ -22,10 +22,10 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-import yaml
 
 from quorumcells import config
 
+from .cells import read_yaml
 from .families import Family, family as family_named
 from .spice import BenchError, subckt_ports
 
@@ -56,12 +56,7 @@ def read_list(path: Path | None = None) -> dict[str, KitCell]:
     """The kit cells of compare/kit_cells.yaml (fields family, pin_ports,
     own_inv; the others are the datasheet's words)."""
     p = Path(path or list_path())
-    if not p.is_file():
-        raise BenchError(f"kit list missing: {p}")
-    try:
-        data = yaml.safe_load(p.read_text())
-    except (yaml.YAMLError, UnicodeDecodeError) as e:
-        raise BenchError(f"{p}: not read: {type(e).__name__}: {str(e)[:200]}") from None
+    data = read_yaml(p, f"kit list missing: {p}", "kit list")
     if not isinstance(data, dict) or not data:
         raise BenchError(f"{p}: not a mapping of kit cells")
     out = {}

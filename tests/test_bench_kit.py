@@ -261,7 +261,7 @@ def test_kit_list_missing_fails(baseline, runner, tmp_path, monkeypatch):
 @pytest.mark.fault("bench", "input_garbled")
 @pytest.mark.parametrize("garble,expect", [
     # Deliberate test bugs: a copy of compare/kit_cells.yaml garbled
-    (lambda s: s.replace("  family: c2", "  family: [c2"), ": not read: "),
+    (lambda s: s.replace("  family: c2", "  family: [c2"), ": kit list not read: "),
     (lambda s: s.replace("  family: c2", "  family: c7"), "sky130_fd_sc_hd__maj3_1: field "
                                                          "'family'"),
     (lambda s: s.replace("  own_inv: sky130_fd_sc_hd__inv_1\n", "", 1),

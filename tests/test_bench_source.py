@@ -90,24 +90,25 @@ class _NoRun:
         return ""
 
 
+def _without_statement(tmp_path, who: str, corner: str):
+    """The bench at `corner` on a copy of the datasheet whose statement of the
+    source edges before the drivers{who} there is gone; nothing simulated."""
+    p = _copy_with(tmp_path, rf"Source edges before the drivers{who} at {corner}: .*?10-90 % "
+                             r"[0-9.]+ \w+ rising and [0-9.]+ \w+ falling", "Sources not stated")
+    return bench_run.evaluate(config.views_dir() / f"qc12t__{corner}.lib", p, corner,
+                              run_root=tmp_path / "runs", runner=_NoRun())
+
+
 @pytest.mark.fault("bench", "input_missing")
 def test_the_statement_missing_fails_naming_it(tmp_path):
-    p = _copy_with(tmp_path, rf"Source edges before the drivers at {FAST}: .*?10-90 % "
-                             r"[0-9.]+ \w+ rising and [0-9.]+ \w+ falling",
-                   "Sources not stated")
-    res, report = bench_run.evaluate(config.views_dir() / f"qc12t__{FAST}.lib", p, FAST,
-                                     run_root=tmp_path / "runs", runner=_NoRun())
+    res, report = _without_statement(tmp_path, "", FAST)
     assert any(f"no 'Source edges before the drivers at {FAST}' statement" in m
                for m in res.misses), report[-2000:]
 
 
 @pytest.mark.fault("bench", "input_missing")
 def test_the_kit_rows_statement_missing_fails_naming_each_row(tmp_path):
-    p = _copy_with(tmp_path, rf"Source edges before the drivers of the kit's rows at {TARGET}: "
-                             r".*?10-90 % [0-9.]+ \w+ rising and [0-9.]+ \w+ falling",
-                   "Sources not stated")
-    res, report = bench_run.evaluate(config.views_dir() / f"qc12t__{TARGET}.lib", p, TARGET,
-                                     run_root=tmp_path / "runs", runner=_NoRun())
+    res, report = _without_statement(tmp_path, " of the kit's rows", TARGET)
     for kc in yaml_kit():
         for env in ("at equal load", "in the kit's own environment"):
             assert any(m.startswith(f"{kc}, {env}: ") and "no 'Source edges before the drivers "

@@ -234,33 +234,27 @@ def _line_of(text: str, start: str) -> str:
 
 def with_vmin(text: str, cell: str, corner: str, v: float) -> str:
     """A copy of the datasheet's text in which `cell`'s Vmin at `corner` is
-    v in every place it stands (its figure row, the Vmin by corner table,
-    the supply windows' row, whose windows move with it)."""
-    figure_rows = [ln for ln in text.splitlines()
-                   if ln.startswith(f"| {cell} | {corner} | ") and ln.count("|") == 9]
-    row = figure_rows[0] if figure_rows else None
-    k = VCORNERS.index(corner)
-    by = [ln for ln in text.splitlines()
-          if ln.startswith(f"| {cell} | ") and ln.count("|") == len(VCORNERS) + 3]
-    assert len(by) == 1, by
-    cells = by[0].split(" | ")
-    old = cells[1 + k]
-    cells[1 + k] = f"{v:.2f}"
-    text = _edit(text, by[0], " | ".join(cells))
-    win = [ln for ln in text.splitlines()
-           if ln.startswith(f"| {cell} | {corner} | ") and ln.count("|") == 8]
-    assert len(win) == 1, win
-    w = win[0].split(" | ")
-    w[2] = f"{v:.2f}"
-    w[4] = f"{v:.2f}-1.80 V"
-    w[5] = f"0.10-{v - STEP:.2f} V"
-    text = _edit(text, win[0], " | ".join(w))
-    if row is not None:
-        r = row.split(" | ")
-        assert r[3] == old, (r, old)
-        r[3] = f"{v:.2f}"
-        text = _edit(text, row, " | ".join(r))
+    v in every place it stands (its figure row, where the corner has a
+    table; the Vmin by corner table; the supply windows' row, whose windows
+    move with it)."""
+    vv = f"{v:.2f}"
+    text = _set_column(text, f"| {cell} | ", len(VCORNERS) + 3, 1 + VCORNERS.index(corner), vv)
+    for k, value in ((2, vv), (4, f"{vv}-1.80 V"), (5, f"0.10-{v - STEP:.2f} V")):
+        text = _set_column(text, f"| {cell} | {corner} | ", 8, k, value)
+    if any(ln.startswith(f"| {cell} | {corner} | ") and ln.count("|") == 9
+           for ln in text.splitlines()):
+        text = _set_column(text, f"| {cell} | {corner} | ", 9, 3, vv)
     return text
+
+
+def _set_column(text: str, start: str, pipes: int, k: int, value: str) -> str:
+    """The one row starting with `start` of the table whose rows have `pipes`
+    bars (9: the figure tables, 8: the supply windows), its column k set."""
+    rows = [ln for ln in text.splitlines() if ln.startswith(start) and ln.count("|") == pipes]
+    assert len(rows) == 1, (start, rows)
+    cols = rows[0].split(" | ")
+    cols[k] = value
+    return _edit(text, rows[0], " | ".join(cols))
 
 
 def with_kit_vmin(text: str, label: str, v: float) -> str:
@@ -285,24 +279,11 @@ def test_garbled_datasheet_fails_by_name(tmp_path, garble, expect):
     elif garble == "windows_header":
         text = _edit(text, "| every arc passes |", "| every arc pass |")
     elif garble == "two_vmins":
-        # the figure row alone says 0.18 V
-        row = [ln for ln in text.splitlines() if ln.startswith("| inv_1 | tt_025C_0v50 | ")
-               and ln.count("|") == 9][0]
-        r = row.split(" | ")
-        r[3] = "0.18"
-        text = _edit(text, row, " | ".join(r))
+        text = _set_column(text, "| inv_1 | tt_025C_0v50 | ", 9, 3, "0.18")  # the figure row
     elif garble == "window_not_vmin":
-        row = [ln for ln in text.splitlines() if ln.startswith("| inv_1 | tt_025C_0v50 | ")
-               and ln.count("|") == 8][0]
-        w = row.split(" | ")
-        w[4] = "0.18-1.80 V"
-        text = _edit(text, row, " | ".join(w))
+        text = _set_column(text, "| inv_1 | tt_025C_0v50 | ", 8, 4, "0.18-1.80 V")
     elif garble == "window_text":
-        row = [ln for ln in text.splitlines() if ln.startswith("| inv_1 | tt_025C_0v50 | ")
-               and ln.count("|") == 8][0]
-        w = row.split(" | ")
-        w[4] = "0.17 to 1.80 V"
-        text = _edit(text, row, " | ".join(w))
+        text = _set_column(text, "| inv_1 | tt_025C_0v50 | ", 8, 4, "0.17 to 1.80 V")
     p = tmp_path / "datasheet.md"
     p.write_text(text)
     ok, rep = BV.evaluate(TARGET, p, tmp_path / "runs", only=set())

@@ -51,6 +51,6 @@ alone, without driver or load: the same in both rows.
 
 ## Runs
 
-- R1: c2_vanberkel_1 figures: `python -m quorumcells.char.characterise c2_vanberkel_1 --corner tt_025C_0v50` at tt_025C_0v50, commit c7033cd953b9; Vmin: `python -m quorumcells.char.vmin c2_vanberkel_1 --corner tt_025C_0v50` at tt_025C_0v50, commit c7033cd953b9; `python -m quorumcells.char.vmin c2_vanberkel_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit c7033cd953b9; `python -m quorumcells.char.vmin c2_vanberkel_1 --corner ss_125C_0v50` at ss_125C_0v50, commit c7033cd953b9
-- R2: sky130_fd_sc_hd__maj3_1, at equal load figures: `python -m quorumcells.char.kit` at tt_025C_0v50, commit c7033cd953b9; Vmin: `python -m quorumcells.char.kit` at tt_025C_0v50, commit c7033cd953b9
-- R3: sky130_fd_sc_hd__maj3_1, in the kit's own environment figures: `python -m quorumcells.char.kit` at tt_025C_0v50, commit c7033cd953b9; Vmin: `python -m quorumcells.char.kit` at tt_025C_0v50, commit c7033cd953b9
+- R1: c2_vanberkel_1 figures: `python -m quorumcells.char.characterise c2_vanberkel_1 --corner tt_025C_0v50` at tt_025C_0v50, commit 6e2d0a471711; Vmin: `python -m quorumcells.char.vmin c2_vanberkel_1 --corner tt_025C_0v50` at tt_025C_0v50, commit 6e2d0a471711; `python -m quorumcells.char.vmin c2_vanberkel_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit 6e2d0a471711; `python -m quorumcells.char.vmin c2_vanberkel_1 --corner ss_125C_0v50` at ss_125C_0v50, commit 6e2d0a471711
+- R2: sky130_fd_sc_hd__maj3_1, at equal load figures: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 6e2d0a471711; Vmin: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 6e2d0a471711
+- R3: sky130_fd_sc_hd__maj3_1, in the kit's own environment figures: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 6e2d0a471711; Vmin: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 6e2d0a471711

@@ -155,17 +155,17 @@ Kit rows: sky130_fd_sc_hd__inv_1: the kit's inv_1; sky130_fd_sc_hd__maj3_1: the 
 
 ## Runs
 
-- R1: c2_vanberkel_1 figures: `python -m quorumcells.char.characterise c2_vanberkel_1 --corner tt_025C_0v50` at tt_025C_0v50, commit c7033cd953b9; Vmin: `python -m quorumcells.char.vmin c2_vanberkel_1 --corner tt_025C_0v50` at tt_025C_0v50, commit c7033cd953b9
-- R2: inv_1 figures: `python -m quorumcells.char.characterise inv_1 --corner tt_025C_0v50` at tt_025C_0v50, commit c7033cd953b9; Vmin: `python -m quorumcells.char.vmin inv_1 --corner tt_025C_0v50` at tt_025C_0v50, commit c7033cd953b9
-- R3: c2_vanberkel_1 figures: `python -m quorumcells.char.characterise c2_vanberkel_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit c7033cd953b9; Vmin: `python -m quorumcells.char.vmin c2_vanberkel_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit c7033cd953b9
-- R4: inv_1 figures: `python -m quorumcells.char.characterise inv_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit c7033cd953b9; Vmin: `python -m quorumcells.char.vmin inv_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit c7033cd953b9
-- R5: c2_vanberkel_1 figures: `python -m quorumcells.char.characterise c2_vanberkel_1 --corner ff_125C_0v50` at ff_125C_0v50, commit c7033cd953b9
-- R6: inv_1 figures: `python -m quorumcells.char.characterise inv_1 --corner ff_125C_0v50` at ff_125C_0v50, commit c7033cd953b9
-- R7: c2_vanberkel_1 figures: `python -m quorumcells.char.characterise c2_vanberkel_1 --corner tt_025C_1v80` at tt_025C_1v80, commit c7033cd953b9
-- R8: inv_1 figures: `python -m quorumcells.char.characterise inv_1 --corner tt_025C_1v80` at tt_025C_1v80, commit c7033cd953b9
-- R9: c2_vanberkel_1 Vmin: `python -m quorumcells.char.vmin c2_vanberkel_1 --corner tt_025C_0v50` at tt_025C_0v50, commit c7033cd953b9; `python -m quorumcells.char.vmin c2_vanberkel_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit c7033cd953b9; `python -m quorumcells.char.vmin c2_vanberkel_1 --corner ss_125C_0v50` at ss_125C_0v50, commit c7033cd953b9
-- R10: inv_1 Vmin: `python -m quorumcells.char.vmin inv_1 --corner tt_025C_0v50` at tt_025C_0v50, commit c7033cd953b9; `python -m quorumcells.char.vmin inv_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit c7033cd953b9; `python -m quorumcells.char.vmin inv_1 --corner ss_125C_0v50` at ss_125C_0v50, commit c7033cd953b9
-- R11: sky130_fd_sc_hd__inv_1, at equal load figures: `python -m quorumcells.char.kit` at tt_025C_0v50, commit c7033cd953b9; Vmin: `python -m quorumcells.char.kit` at tt_025C_0v50, commit c7033cd953b9
-- R12: sky130_fd_sc_hd__inv_1, in the kit's own environment figures: `python -m quorumcells.char.kit` at tt_025C_0v50, commit c7033cd953b9; Vmin: `python -m quorumcells.char.kit` at tt_025C_0v50, commit c7033cd953b9
-- R13: sky130_fd_sc_hd__maj3_1, at equal load figures: `python -m quorumcells.char.kit` at tt_025C_0v50, commit c7033cd953b9; Vmin: `python -m quorumcells.char.kit` at tt_025C_0v50, commit c7033cd953b9
-- R14: sky130_fd_sc_hd__maj3_1, in the kit's own environment figures: `python -m quorumcells.char.kit` at tt_025C_0v50, commit c7033cd953b9; Vmin: `python -m quorumcells.char.kit` at tt_025C_0v50, commit c7033cd953b9
+- R1: c2_vanberkel_1 figures: `python -m quorumcells.char.characterise c2_vanberkel_1 --corner tt_025C_0v50` at tt_025C_0v50, commit 6e2d0a471711; Vmin: `python -m quorumcells.char.vmin c2_vanberkel_1 --corner tt_025C_0v50` at tt_025C_0v50, commit 6e2d0a471711
+- R2: inv_1 figures: `python -m quorumcells.char.characterise inv_1 --corner tt_025C_0v50` at tt_025C_0v50, commit 6e2d0a471711; Vmin: `python -m quorumcells.char.vmin inv_1 --corner tt_025C_0v50` at tt_025C_0v50, commit 6e2d0a471711
+- R3: c2_vanberkel_1 figures: `python -m quorumcells.char.characterise c2_vanberkel_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit 6e2d0a471711; Vmin: `python -m quorumcells.char.vmin c2_vanberkel_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit 6e2d0a471711
+- R4: inv_1 figures: `python -m quorumcells.char.characterise inv_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit 6e2d0a471711; Vmin: `python -m quorumcells.char.vmin inv_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit 6e2d0a471711
+- R5: c2_vanberkel_1 figures: `python -m quorumcells.char.characterise c2_vanberkel_1 --corner ff_125C_0v50` at ff_125C_0v50, commit 6e2d0a471711
+- R6: inv_1 figures: `python -m quorumcells.char.characterise inv_1 --corner ff_125C_0v50` at ff_125C_0v50, commit 6e2d0a471711
+- R7: c2_vanberkel_1 figures: `python -m quorumcells.char.characterise c2_vanberkel_1 --corner tt_025C_1v80` at tt_025C_1v80, commit 6e2d0a471711
+- R8: inv_1 figures: `python -m quorumcells.char.characterise inv_1 --corner tt_025C_1v80` at tt_025C_1v80, commit 6e2d0a471711
+- R9: c2_vanberkel_1 Vmin: `python -m quorumcells.char.vmin c2_vanberkel_1 --corner tt_025C_0v50` at tt_025C_0v50, commit 6e2d0a471711; `python -m quorumcells.char.vmin c2_vanberkel_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit 6e2d0a471711; `python -m quorumcells.char.vmin c2_vanberkel_1 --corner ss_125C_0v50` at ss_125C_0v50, commit 6e2d0a471711
+- R10: inv_1 Vmin: `python -m quorumcells.char.vmin inv_1 --corner tt_025C_0v50` at tt_025C_0v50, commit 6e2d0a471711; `python -m quorumcells.char.vmin inv_1 --corner ss_n40C_0v50` at ss_n40C_0v50, commit 6e2d0a471711; `python -m quorumcells.char.vmin inv_1 --corner ss_125C_0v50` at ss_125C_0v50, commit 6e2d0a471711
+- R11: sky130_fd_sc_hd__inv_1, at equal load figures: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 6e2d0a471711; Vmin: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 6e2d0a471711
+- R12: sky130_fd_sc_hd__inv_1, in the kit's own environment figures: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 6e2d0a471711; Vmin: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 6e2d0a471711
+- R13: sky130_fd_sc_hd__maj3_1, at equal load figures: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 6e2d0a471711; Vmin: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 6e2d0a471711
+- R14: sky130_fd_sc_hd__maj3_1, in the kit's own environment figures: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 6e2d0a471711; Vmin: `python -m quorumcells.char.kit` at tt_025C_0v50, commit 6e2d0a471711
