@@ -1,7 +1,8 @@
 """The cells the bench measures: each cell's card, cells/<cell>/cell.yaml,
-read by the bench itself (fields `family` and `bench` only).
+read by the bench itself (fields `family`, `bench` and `vmin` only).
 
     family: c2                 # a family of the bench's table (bench/families.py)
+    vmin: true                 # the datasheet gives its Vmin (bench/vmin.py checks it)
     bench:                     # the table point per Liberty corner:
       tt_025C_0v50: [0, 0]     #   [index_1 position, index_2 position], 0-based
       ...                      # null for a cell without timing tables (tap)
@@ -34,6 +35,7 @@ class Cell:
     card: Path
     family: Family
     points: dict | None           # corner -> (index_1 position, index_2 position)
+    vmin: bool | None = None      # the card's `vmin` (None: no such field; the Vmin check needs it)
 
     @property
     def full_name(self) -> str:
@@ -74,6 +76,9 @@ def read_card(cell: str, path: Path | None = None) -> Cell:
         fam = family_named(data["family"])
     except BenchError as e:
         raise BenchError(f"{p}: field 'family': {e}") from None
+    vmin = data.get("vmin")
+    if vmin is not None and not isinstance(vmin, bool):
+        raise BenchError(f"{p}: field 'vmin': true or false, not {vmin!r}")
     if "bench" not in data:
         raise BenchError(f"{p}: field 'bench' missing")
     b = data["bench"]
@@ -81,7 +86,7 @@ def read_card(cell: str, path: Path | None = None) -> Cell:
         if not fam.area_only:
             raise BenchError(f"{p}: field 'bench' is null, but family {fam.name} has timing "
                              f"tables to re-measure")
-        return Cell(cell, p, fam, None)
+        return Cell(cell, p, fam, None, vmin)
     if fam.area_only:
         raise BenchError(f"{p}: field 'bench': family {fam.name} has no tables; expected null")
     if not isinstance(b, dict):
@@ -94,16 +99,21 @@ def read_card(cell: str, path: Path | None = None) -> Cell:
             raise BenchError(f"{p}: field 'bench' at {k}: [index_1 position, index_2 position] "
                              f"(integers from 0), not {v!r}")
         pts[str(k)] = (v[0], v[1])
-    return Cell(cell, p, fam, pts)
+    return Cell(cell, p, fam, pts, vmin)
 
 
-def read_vmin_flag(cell: str, path: Path | None = None) -> bool:
-    """The card's field `vmin`: whether the datasheet must give the cell's
-    Vmin at every Vmin corner (the bench's Vmin check, bench/vmin.py)."""
-    p = Path(path) if path else card_path(cell)
-    read_card(cell, p)                # the card's other fields, checked as the bench reads them
-    data = yaml.safe_load(p.read_text())
-    v = data.get("vmin")
-    if not isinstance(v, bool):
-        raise BenchError(f"{p}: field 'vmin': true or false, not {v!r}")
-    return v
+def netlist_path(cell: str) -> Path:
+    """A library cell's extracted netlist with parasitic C (the build's pex step)."""
+    return config.build_dir() / "cells" / cell / "pex" / f"{config.full_name(cell)}.pex.spice"
+
+
+def checked_netlist(cell: str, fam: Family) -> Path:
+    """netlist_path(cell), whose .subckt line must have the family's port
+    order (the order the bench's decks connect)."""
+    from .spice import subckt_ports
+    p = netlist_path(cell)
+    got = subckt_ports(p, config.full_name(cell))
+    if tuple(got) != tuple(fam.ports):
+        raise BenchError(f"{p}: .subckt ports {got}, the bench's decks connect "
+                         f"{list(fam.ports)}")
+    return p

@@ -22,10 +22,9 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-
 from quorumcells import config
 
-from .cells import read_yaml
+from .cells import checked_netlist, read_yaml
 from .families import Family, family as family_named
 from .spice import BenchError, subckt_ports
 
@@ -130,13 +129,7 @@ def library_inverter() -> tuple[str, Path]:
     """The library's inv_1 as drivers and load at equal load: its subcircuit
     name and extracted netlist, whose .subckt line must have the inv
     family's port order."""
-    full = config.full_name(INV)
-    net = config.build_dir() / "cells" / INV / "pex" / f"{full}.pex.spice"
-    got = subckt_ports(net, full)
-    if tuple(got) != tuple(family_named("inv").ports):
-        raise BenchError(f"{net}: .subckt ports {got}, the bench's decks connect "
-                         f"{list(family_named('inv').ports)}")
-    return full, net
+    return config.full_name(INV), checked_netlist(INV, family_named("inv"))
 
 
 def environment(kits: dict, k: str, env: str) -> tuple[list[Path], list[str], str]:

@@ -45,7 +45,7 @@ from pathlib import Path
 
 from quorumcells import config, tools
 
-from . import compare, corners, deck, kitcells, measure, spice
+from . import compare, corners, deck, kitcells, measure, shape, spice
 from .families import family
 from .spice import BenchError
 
@@ -149,9 +149,8 @@ def check(res: compare.Result, header: list[str], rows: dict | None, src: str,
     t0, tr = w["t0"], w["tr"]
 
     def source_pwl(rise, t=t0):
-        return shp.pwl(rise, source[0] if rise else source[1], t)
-    words = (f"the corner's edge shape (bench/shape.py) at 10-90 % {source[0]:.4g} s rising, "
-             f"{source[1]:.4g} s falling (the datasheet's stated source edges)")
+        return shp.source_pwl(rise, source, t)
+    words = shape.source_words(source)
 
     header.append(f"kit rows at {corner_name} (bench/kitrows.py): {len(todo)} of the datasheet; "
                   f"datasheet deck per row (drivers fed {words}; rest window tr {tr:.4g} s, "

@@ -52,7 +52,7 @@ if __package__ in (None, ""):                      # python bench/run.py
 from quorumcells import config, tools  # noqa: E402
 
 from . import compare, corners, deck, dsread, kitrows, libread, measure, shape, spice  # noqa: E402
-from .cells import Cell, read_card  # noqa: E402
+from .cells import Cell, checked_netlist, netlist_path, read_card  # noqa: E402
 from .families import family  # noqa: E402
 from .spice import BenchError  # noqa: E402
 
@@ -63,10 +63,6 @@ _TWIN = {"cell_rise": "cell_fall", "cell_fall": "cell_rise",
          "rise_transition": "fall_transition", "fall_transition": "rise_transition",
          "rise_power": "fall_power", "fall_power": "rise_power",
          "rise_capacitance": "fall_capacitance", "fall_capacitance": "rise_capacitance"}
-
-
-def netlist_path(cell: str) -> Path:
-    return config.build_dir() / "cells" / cell / "pex" / f"{config.full_name(cell)}.pex.spice"
 
 
 def gds_path(cell: str) -> Path:
@@ -107,13 +103,6 @@ def _middle(lc: libread.LibCell) -> tuple[float, float]:
     pins' capacitances and internal_power scalars are measured."""
     t = next(iter(lc.timing.values()))["cell_rise"]
     return t.index_1[len(t.index_1) // 2], t.index_2[len(t.index_2) // 2]
-
-
-def _check_netlist_ports(path: Path, full: str, ports: tuple) -> None:
-    got = spice.subckt_ports(path, full)
-    if tuple(got) != tuple(ports):
-        raise BenchError(f"{path}: .subckt ports {got}, the bench's decks connect "
-                         f"{list(ports)}")
 
 
 def _library_checks(res: compare.Result, lib: libread.Library, corner: dict, spec: dict) -> None:
@@ -237,15 +226,6 @@ def _datasheet_path(datasheet) -> Path:
     return Path(datasheet) if datasheet is not None else config.DOCS_DIR / "datasheet.md"
 
 
-def source_words(src: tuple[float, float], stated: bool) -> str:
-    """The datasheet drivers' source edges in words (the decks' comments and
-    the report's header)."""
-    return (f"the corner's edge shape (bench/shape.py) at 10-90 % {src[0]:.4g} s rising, "
-            f"{src[1]:.4g} s falling" + (" (the datasheet's stated source edges)" if stated
-                                         else " (no source edges stated: a stand-in, the "
-                                              "datasheet's delay and energy not compared)"))
-
-
 def _datasheet_figures(res: compare.Result, datasheet, corner: str,
                        cells: list[str]) -> tuple[dict, str, dict | None]:
     """{cell: its row's figures at `corner`, or None}, the source's name, and
@@ -345,7 +325,7 @@ def evaluate(liberty: Path, datasheet=None, corner_name: str = "tt_025C_0v50",
     inv_net = netlist_path(INV)
     shp = None
     try:
-        _check_netlist_ports(inv_net, inv_full, inv_fam.ports)
+        checked_netlist(INV, inv_fam)
         ctx = shape.context(corner, models, str(inv_net), inv_fam, inv_full, vdd)
         text = deck.render("inv", "shape", ctx)
         spice.check_deck(text, "shape deck", None, inv_full, inv_fam.ports, corner, None)
@@ -379,7 +359,7 @@ def evaluate(liberty: Path, datasheet=None, corner_name: str = "tt_025C_0v50",
         res.miss("datasheet", str(e))
     if shp is not None:
         src_s = ds_src or (shp.time_unit, shp.time_unit)
-        header.append(f"datasheet drivers fed {source_words(src_s, ds_src is not None)}")
+        header.append(f"datasheet drivers fed {shape.source_words(src_s, ds_src is not None)}")
 
     # plan: one deck per measured cell
     tasks, plans = {}, {}
@@ -389,9 +369,8 @@ def evaluate(liberty: Path, datasheet=None, corner_name: str = "tt_025C_0v50",
         lc = lib.cells[cell.full_name]
         try:
             slew, load, ij = _point(cell, lc, corner_name)
-            nets = [netlist_path(c)] + ([] if c == INV else [inv_net])
-            _check_netlist_ports(nets[0], cell.full_name, cell.family.ports)
-            _check_netlist_ports(inv_net, inv_full, inv_fam.ports)
+            nets = [checked_netlist(c, cell.family)] + ([] if c == INV else
+                                                        [checked_netlist(INV, inv_fam)])
             if shp is None:
                 raise BenchError("not measured: no input edge shape at this corner")
             span = max(shp.span(True), shp.span(False))
@@ -406,8 +385,8 @@ def evaluate(liberty: Path, datasheet=None, corner_name: str = "tt_025C_0v50",
                 c, cell.full_name, cell.family, inv_fam, inv_full, corner, models,
                 [str(n) for n in nets], vdd, slew, load, thresholds, t0, w["tw"], w["tr"],
                 lambda rise, s, t=t0: shp.pwl(rise, s, t),
-                lambda rise, t=t0: shp.pwl(rise, src_s[0] if rise else src_s[1], t),
-                source_words(src_s, ds_src is not None), w["tstep"], w["tmax"], sets, w["mid"])
+                lambda rise, t=t0: shp.source_pwl(rise, src_s, t),
+                shape.source_words(src_s, ds_src is not None), w["tstep"], w["tmax"], sets, w["mid"])
             text = deck.render(cell.family.name, "cell", ctx)
             spice.check_deck(text, f"deck of {c}", cell.family.ports, inv_full,
                              inv_fam.ports, corner, thresholds)

@@ -107,6 +107,21 @@ class Shape:
         return [(t0 + slew * (x - t[0]), (L if rise else 1.0 - L) * self.vdd)
                 for L, x in zip(LEVELS, t)]
 
+    def source_pwl(self, rise: bool, src: tuple[float, float], t0: float
+                   ) -> list[tuple[float, float]]:
+        """A datasheet driver's source edge from t0: this shape at the 10-90 %
+        time src[0] rising, src[1] falling."""
+        return self.pwl(rise, src[0] if rise else src[1], t0)
+
+
+def source_words(src: tuple[float, float], stated: bool = True) -> str:
+    """The datasheet drivers' source edges in words (the decks' comments and
+    the reports' headers)."""
+    return (f"the corner's edge shape (bench/shape.py) at 10-90 % {src[0]:.4g} s rising, "
+            f"{src[1]:.4g} s falling" + (" (the datasheet's stated source edges)" if stated
+                                         else " (no source edges stated: a stand-in, the "
+                                              "datasheet's delay and energy not compared)"))
+
 
 def taus_from_times(times: list[float], where: str) -> tuple[float, ...]:
     if len(times) != len(LEVELS):

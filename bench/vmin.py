@@ -50,7 +50,7 @@ import numpy as np  # noqa: E402
 from quorumcells import config, tools  # noqa: E402
 
 from . import deck, dsread, kitcells, spice  # noqa: E402
-from .cells import read_vmin_flag  # noqa: E402
+from .cells import checked_netlist, read_card  # noqa: E402
 from .families import Edge, Family, family  # noqa: E402
 from .spice import BenchError, spice_num  # noqa: E402
 
@@ -270,16 +270,10 @@ def simulate(d: Dut, corner: dict, supplies: list[float], run_dir: Path, vp: dic
 
 # -------------------------------------------------------------- the DUTs
 def library_dut(cell: str) -> Dut:
-    from .cells import read_card
     c = read_card(cell)
-    full = config.full_name(cell)
     inv_full, inv_net = kitcells.library_inverter()
-    net = config.build_dir() / "cells" / cell / "pex" / f"{full}.pex.spice"
-    got = spice.subckt_ports(net, full)
-    if tuple(got) != tuple(c.family.ports):
-        raise BenchError(f"{net}: .subckt ports {got}, the bench's decks connect "
-                         f"{list(c.family.ports)}")
-    return Dut(cell, c.family, full, inv_full, [net] + ([] if cell == INV else [inv_net]))
+    net = checked_netlist(cell, c.family)
+    return Dut(cell, c.family, c.full_name, inv_full, [net] + ([] if cell == INV else [inv_net]))
 
 
 def kit_dut(k: kitcells.KitCell, env: str, kits: dict) -> Dut:
@@ -398,7 +392,9 @@ def evaluate(corner_name: str, datasheet: Path | None = None, run_root: Path | N
     # the library's cells whose card asks for Vmin
     for c in _card_cells():
         try:
-            wants = read_vmin_flag(c)
+            wants = read_card(c).vmin
+            if wants is None:
+                raise BenchError(f"{config.CELLS_DIR / c / 'cell.yaml'}: field 'vmin' missing")
         except BenchError as e:
             misses.append(f"{c}: {e}")
             continue

@@ -176,7 +176,9 @@ SOURCE_LINE = ("Source edges before the drivers{who} at {corner}: the library's 
                "shape (the edge_rise_tau and edge_fall_tau lines in the header of "
                "{lib}), 10-90 % {rise} rising and {fall} falling, a quarter of the "
                "corner's inv_1 FO4 edge of that direction; each ideal source starts "
-               "from rest, and the delay runs from the cell's own input pin.")
+               "from rest, and the delay runs from the cell's own input pin. Read from "
+               "the characterisation results of the rows above (their runs are listed "
+               "under Runs).")
 
 
 def time_text(t: float) -> str:

@@ -586,3 +586,18 @@ def test_bench_imports_nothing_of_the_characteriser():
             mods = ({m[1]} if m[1] else {x.strip() for x in m[2].split(",")}) if m[2] else {m[3]}
             assert mods <= {"config", "tools"}, f"{p.name}: {m[0].strip()}"
     assert family("c2").inputs == ("A", "B")
+
+
+@pytest.mark.fault("bench", "input_garbled")
+@pytest.mark.parametrize("edit, expect", [
+    (lambda t: t.replace("vmin: true", "vmin: yes please"), "field 'vmin': true or false"),
+    (lambda t: t.replace("vmin: true\n", ""), "field 'vmin' missing"),
+])
+def test_card_vmin_field_garbled_fails_by_name(tmp_path, monkeypatch, edit, expect):
+    cells_dir = tmp_path / "cells"
+    shutil.copytree(config.CELLS_DIR, cells_dir)
+    card = cells_dir / "inv_1" / "cell.yaml"
+    card.write_text(edit(card.read_text()))
+    monkeypatch.setattr(config, "CELLS_DIR", cells_dir)
+    ok, rep = BV.evaluate(TARGET, DATASHEET, tmp_path / "runs", only=set())
+    assert not ok and "MISS inv_1:" in rep and expect in rep, rep

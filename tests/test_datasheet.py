@@ -484,15 +484,21 @@ def test_source_edges_stated_under_each_table(build, capsys):
 
 
 @pytest.mark.fault("datasheet", "input_garbled")
-def test_cells_run_with_different_source_edges_fail_naming_both(build, capsys):
+@pytest.mark.parametrize("k, fails", [(1.01, True), (1 + 2e-6, True), (1 + 0.5e-6, False)],
+                         ids=["1_percent", "just_past", "just_inside"])
+def test_cells_run_with_different_source_edges_fail_naming_both(build, capsys, k, fails):
+    """One datasheet line states the source edges of a corner: results that
+    ran with falling edges apart by more than 1e-6 (relative) fail, naming
+    both files; just inside, one line stands for both."""
     cs = [c.cell for c in cards.cards() if c.characterise]
     p = build / "cells" / cs[-1] / "char" / "tt_025C_1v80.json"
     d = json.loads(p.read_text())
-    d["datasheet"]["source_10_90_s"][1] *= 1.01
+    d["datasheet"]["source_10_90_s"][1] *= k
     p.write_text(json.dumps(d))
-    assert datasheet.main() == 1
+    assert datasheet.main() == (1 if fails else 0)
     err = capsys.readouterr().err
-    assert "source edges at tt_025C_1v80 differ" in err and str(p) in err, err
+    if fails:
+        assert "source edges at tt_025C_1v80 differ" in err and str(p) in err, err
 
 
 @pytest.mark.fault("datasheet", "input_garbled")

@@ -33,7 +33,8 @@ module is tools.ToolMissing). Its work is bounded by a count: kit cells x
 library cells x 3 layers x 2 alignments XORs (on this machine 781 kit cells:
 446 of sky130_fd_sc_hd in the kit's libs.ref, 334 of sky130_fd_sc_hdll beside
 the kit, 1 of sky130_fd_sc_hd in the kit's source tree; with three library
-cells about 1.3 s in all, `python -m quorumcells.signoff.kitxor`).
+cells about 1.3 s in all, `python -m quorumcells.signoff.kitxor` at commit
+f389cd1).
 """
 from __future__ import annotations
 

@@ -42,7 +42,9 @@ Source edges before the drivers at tt_025C_0v50: the library's input-edge shape
 (the edge_rise_tau and edge_fall_tau lines in the header of
 qc12t__tt_025C_0v50.lib), 10-90 % 31.93 ns rising and 29.67 ns falling, a
 quarter of the corner's inv_1 FO4 edge of that direction; each ideal source
-starts from rest, and the delay runs from the cell's own input pin.
+starts from rest, and the delay runs from the cell's own input pin. Read from
+the characterisation results of the rows above (their runs are listed under
+Runs).
 
 ## qc12t cells at ss_n40C_0v50 (ss, -40 C, 0.50 V)
 
@@ -55,7 +57,9 @@ Source edges before the drivers at ss_n40C_0v50: the library's input-edge shape
 (the edge_rise_tau and edge_fall_tau lines in the header of
 qc12t__ss_n40C_0v50.lib), 10-90 % 3.313 us rising and 2.751 us falling, a
 quarter of the corner's inv_1 FO4 edge of that direction; each ideal source
-starts from rest, and the delay runs from the cell's own input pin.
+starts from rest, and the delay runs from the cell's own input pin. Read from
+the characterisation results of the rows above (their runs are listed under
+Runs).
 
 ## qc12t cells at ff_125C_0v50 (ff, 125 C, 0.50 V)
 
@@ -68,7 +72,9 @@ Source edges before the drivers at ff_125C_0v50: the library's input-edge shape
 (the edge_rise_tau and edge_fall_tau lines in the header of
 qc12t__ff_125C_0v50.lib), 10-90 % 987.7 ps rising and 1.613 ns falling, a
 quarter of the corner's inv_1 FO4 edge of that direction; each ideal source
-starts from rest, and the delay runs from the cell's own input pin.
+starts from rest, and the delay runs from the cell's own input pin. Read from
+the characterisation results of the rows above (their runs are listed under
+Runs).
 
 ## qc12t cells at tt_025C_1v80 (tt, 25 C, 1.80 V)
 
@@ -81,7 +87,9 @@ Source edges before the drivers at tt_025C_1v80: the library's input-edge shape
 (the edge_rise_tau and edge_fall_tau lines in the header of
 qc12t__tt_025C_1v80.lib), 10-90 % 35.67 ps rising and 28.95 ps falling, a
 quarter of the corner's inv_1 FO4 edge of that direction; each ideal source
-starts from rest, and the delay runs from the cell's own input pin.
+starts from rest, and the delay runs from the cell's own input pin. Read from
+the characterisation results of the rows above (their runs are listed under
+Runs).
 
 ## Vmin by corner (§5.2)
 
@@ -149,7 +157,9 @@ Source edges before the drivers of the kit's rows at tt_025C_0v50: the library's
 input-edge shape (the edge_rise_tau and edge_fall_tau lines in the header of
 qc12t__tt_025C_0v50.lib), 10-90 % 31.93 ns rising and 29.67 ns falling, a
 quarter of the corner's inv_1 FO4 edge of that direction; each ideal source
-starts from rest, and the delay runs from the cell's own input pin.
+starts from rest, and the delay runs from the cell's own input pin. Read from
+the characterisation results of the rows above (their runs are listed under
+Runs).
 
 Kit rows: sky130_fd_sc_hd__inv_1: the kit's inv_1; sky130_fd_sc_hd__maj3_1: the kit's maj3_1, X wired to C (a C-element).
 
