@@ -518,24 +518,101 @@ def test_source_edges_missing_or_garbled_fail_naming_the_file(build, capsys, val
 
 
 # ----------------------------------------------------------- cells of this build (issue 19)
+def _read_cells_section(text: str) -> tuple[dict, dict]:
+    """The "Cells of this build" section read back by its parts, never by a
+    substring of the whole: the table's rows (family -> its cells) and the
+    not-built sentence (§9 or §10 -> the names it gives). A line of the
+    section that is neither fails by name."""
+    sec = text.split("## Cells of this build", 1)[1].split("\n## ", 1)[0]
+    table: dict[str, list[str]] = {}
+    prose: list[str] = []
+    for ln in sec.splitlines():
+        if not ln.strip():
+            continue
+        if ln.startswith("|"):
+            cols = [x.strip() for x in ln.strip().strip("|").split("|")]
+            assert len(cols) == 2, f"a table row of two columns, got {ln!r}"
+            if cols == ["family", "cells"] or set(cols[0]) == {"-"}:
+                continue
+            assert cols[0] not in table, f"family {cols[0]} has two rows"
+            table[cols[0]] = cols[1].split(", ")
+        else:
+            prose.append(ln)
+    flat = " ".join(" ".join(prose).split())
+    head = "From the cells' cards (cells/<cell>/cell.yaml): the cells `make` built, by family."
+    assert flat.startswith(head), flat
+    rest = flat[len(head):].strip()
+    missing: dict[str, list[str]] = {}
+    if rest == "Every cell and the block of §9 and §10 are built.":
+        return table, missing
+    lead = "Not built yet (each a row of the list of unmet figures, `make unmet`): "
+    assert rest.startswith(lead) and rest.endswith("."), rest
+    for part in rest[len(lead):-1].split("; "):
+        sec_name, _, names = part.partition(", ")
+        assert sec_name in ("of §9", "of §10") and names, part
+        missing[sec_name[3:]] = names.split(", ")
+    return table, missing
+
+
 def test_cells_of_this_build_from_the_cards(build, capsys, monkeypatch):
     """The datasheet says which cells the build holds (every card, under its
     family) and names every cell and the block of §9 and §10 that it does
     not hold; with a §9 cell's card in place, that cell moves from one to
-    the other."""
+    the other. The section is read back by its table rows and its sentence,
+    so any set of cells of the known families (a name that holds another's,
+    a cell of §10's list) reads right."""
     assert datasheet.main() == 0
     text = (config.DOCS_DIR / "datasheet.md").read_text()
-    sec = text.split("## Cells of this build", 1)[1].split("\n## ", 1)[0]
+    table, missing = _read_cells_section(text)
+    want: dict[str, list[str]] = {}
     for c in cards.cards():
-        assert f"| {c.family.name} | " in sec and c.cell in sec
-    flat = " ".join(sec.split())
-    for key in ("first_release", "phase2"):
-        for c in SPEC[key]["cells"]:
-            assert (c in cards.cells()) != (f" {c}," in flat or f" {c}." in flat or
-                                            f" {c};" in flat), c
-    assert "the block pipeline4" in flat
+        want.setdefault(c.family.name, []).append(c.cell)
+    assert table == {f: sorted(v) for f, v in want.items()}
+    built = set(cards.cells())
+    want_missing = {}
+    for sec, key in (("§9", "first_release"), ("§10", "phase2")):
+        names = [c for c in SPEC[key]["cells"] if c not in built]
+        if key == "first_release":
+            names.append(f"the block {SPEC['first_release']['block']['name']}")
+        if names:
+            want_missing[sec] = names
+    assert missing == want_missing
+    assert "the block pipeline4" in missing["§9"]
     spec = dict(SPEC, first_release=dict(SPEC["first_release"],
                                          cells=[c for c in SPEC["first_release"]["cells"]
                                                 if c != "c2_martin_1"]))
-    lines = "\n".join(datasheet.cells_section(spec))
-    assert "c2_martin_1" not in lines
+    table, missing = _read_cells_section("\n".join(datasheet.cells_section(spec)))
+    assert "c2_martin_1" not in missing.get("§9", []) + missing.get("§10", [])
+
+
+@pytest.mark.parametrize("extra", [
+    {"inv_1w": "inv_1", "c2_vbk_1": "c2_vanberkel_1"},     # names that hold a built one's
+    {"inv_2": "inv_1", "c2_martin_1": "c2_vanberkel_1"},   # names of §10's and §9's lists
+    {"inv_10": "inv_1", "c2_vanberkel_12": "c2_vanberkel_1", "inv_2": "inv_1"},
+])
+def test_cells_of_this_build_any_set_of_cells(tmp_path, monkeypatch, extra):
+    """The section holds for any set of cells of the known families: a copy
+    of cells/ with new cells, each a built cell's three files under a new
+    name, reads back with every card under its family and every §9 and §10
+    name not built, and no other."""
+    d = tmp_path / "cells"
+    shutil.copytree(config.CELLS_DIR, d, ignore=shutil.ignore_patterns("__pycache__"))
+    for new, old in extra.items():
+        (d / new).mkdir()
+        for f in (config.CELLS_DIR / old).iterdir():
+            if f.is_file():
+                (d / new / f.name.replace(old, new)).write_text(f.read_text().replace(old, new))
+    monkeypatch.setattr(config, "CELLS_DIR", d)
+    assert set(extra) <= set(cards.cells())
+    table, missing = _read_cells_section("\n".join(datasheet.cells_section(SPEC)))
+    want: dict[str, list[str]] = {}
+    for c in cards.cards():
+        want.setdefault(c.family.name, []).append(c.cell)
+    assert table == {f: sorted(v) for f, v in want.items()}
+    named = missing.get("§9", []) + missing.get("§10", [])
+    for key in ("first_release", "phase2"):
+        for c in SPEC[key]["cells"]:
+            assert (c in cards.cells()) != (c in named), c
+    assert sorted(named) == sorted(
+        [c for k in ("first_release", "phase2") for c in SPEC[k]["cells"] if c not in cards.cells()]
+        + [f"the block {SPEC['first_release']['block']['name']}"])

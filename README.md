@@ -89,8 +89,14 @@ file `<cell>.stick` and the card `cell.yaml`. The card names the cell's family
 forms) and what the cell gets: Vmin, characterisation, the functional test,
 the DC test, and the independent bench's table point at each Liberty corner
 (`quorumcells/cards.py` says each field). A new cell of a known family is
-those three files and nothing else; a new family is one entry in
-`quorumcells/families.py` and one in the bench's own table (`bench/`).
+those three files and nothing else, with `lib/` rewritten by `make lib` and
+committed beside them; a new family is one entry in `quorumcells/families.py`
+and one in the bench's own table (`bench/`). The tests that read the build
+take its cells from the cards, and read the datasheet's tables by row and
+column, never by a cell's name as a substring: tests/test_datasheet.py builds
+the section "Cells of this build" on copies of `cells/` with new cells whose
+names hold a built one's (inv_1w, c2_vbk_1, inv_10, c2_vanberkel_12) or are
+names of the specification's §9 and §10 lists (inv_2, c2_martin_1).
 
 All ngspice runs (characterisation, the extraction's operating-point check,
 the independent bench) set the kit's compatibility mode (`set ngbehavior=hsa`,
