@@ -48,6 +48,16 @@ def lib_text(corner: str) -> str:
     return p.read_text()
 
 
+def _in_cell(text: str, cell: str, fn) -> str:
+    """`fn` applied to one cell's group of a Liberty text alone (from its
+    cell ("qc12t__<cell>") line to the next cell's), whatever cells lie
+    before it."""
+    a = text.index(f'cell ("{config.full_name(cell)}")')
+    b = text.find("\n    cell (", a + 1)
+    b = len(text) if b < 0 else b
+    return text[:a] + fn(text[a:b]) + text[b:]
+
+
 def _deck_key(text: str) -> str:
     """The deck's text with its include paths taken out (they differ between
     build copies), and the contents of every file it includes."""
@@ -536,7 +546,9 @@ def test_liberty_missing_fails(tmp_path):
     (lambda s: s[: len(s) // 3], "Liberty not parsed by liberty-parser: {p}: "),
     (lambda s: s.replace("cell_rise (", "cell_rise ((", 1),
      "Liberty not parsed by liberty-parser: {p}: "),
-    (lambda s: s.replace("values (\"", "values (\"x", 1), "garbled.lib cell qc12t__c2_vanberkel_1 pin A rise_power: not a number: 'x"),
+    (lambda s: _in_cell(s, "c2_vanberkel_1",
+                        lambda t: t.replace("values (\"", "values (\"x", 1)),
+     "garbled.lib cell qc12t__c2_vanberkel_1 pin A rise_power: not a number: 'x"),
 ], ids=["truncated", "syntax", "word_in_table"])
 def test_liberty_garbled_fails(tmp_path, garble, expect):
     p = tmp_path / "garbled.lib"

@@ -1,6 +1,6 @@
 """The built results against the shared formats (briefs' schema: Vmin result
 and characterisation result): every characterised cell at every Liberty
-corner, every central cell with a Vmin, and the kit's two cells. `make test`
+corner, every cell whose card asks for a Vmin, and the kit's two cells. `make test`
 builds them first; a missing result fails here."""
 import json
 import math
@@ -16,8 +16,8 @@ SPEC = config.spec()
 VP = SPEC["vmin"]
 CORNER = VP["target_corner"]
 ROWS, COLS = SPEC["liberty"]["table_size"]
-BUILT = [c for c in cards.cells() if c != "tap_1"]
-VMIN_CELLS = [c for c in VP["central_cells"] if c in BUILT]
+BUILT = [c.cell for c in cards.cards() if c.characterise]     # the cards say which, by cell
+VMIN_CELLS = [c.cell for c in cards.cards() if c.vmin]
 KIT = list(K.KIT_CELLS)
 
 

@@ -598,6 +598,8 @@ def test_cells_of_this_build_any_set_of_cells(tmp_path, monkeypatch, extra):
     d = tmp_path / "cells"
     shutil.copytree(config.CELLS_DIR, d, ignore=shutil.ignore_patterns("__pycache__"))
     for new, old in extra.items():
+        if (d / new).exists():                          # already a cell of this build
+            continue
         (d / new).mkdir()
         for f in (config.CELLS_DIR / old).iterdir():
             if f.is_file():

@@ -419,7 +419,9 @@ def test_verilog_code_line_changed_fails(pair):
     name = config.full_name("c2_vanberkel_1")
 
     def edit(t):
-        m = re.search(r"\(B \+=> Q\) = \((\d+):", t)
+        a = t.index(f"module {name} (")             # this cell's module, whatever precedes it
+        b = t.index("endmodule", a)
+        m = re.compile(r"\(B \+=> Q\) = \((\d+):").search(t, a, b)
         return t[:m.start(1)] + str(int(m[1]) + 1) + t[m.end(1):]
     plant(c / f"{SITE}.v", edit)
     v = verdict(c, r)
@@ -473,7 +475,13 @@ def test_cli_exit_codes_and_verdict(pair, tmp_path):
     assert committed.main(args) == 0
     d = json.loads(out.read_text())
     assert d["verdict"] == "pass" and d["pass"] is True
-    plant(c / f"{SITE}.cdl", lambda t: t.replace(" w=1 ", " w=1.01 ", 1))
+    name = config.full_name("inv_1")
+
+    def edit(t):                                    # inv_1's pfet, whatever cells precede it
+        a = t.index(f".SUBCKT {name} ")
+        b = t.index(".ENDS", a)
+        return t[:a] + t[a:b].replace(" w=1 ", " w=1.01 ", 1) + t[b:]
+    plant(c / f"{SITE}.cdl", edit)
     assert committed.main(args) == 1
     d = json.loads(out.read_text())
     assert d["verdict"] == "miss" and d["pass"] is False and len(d["misses"]) == 1 and "subckt qc12t__inv_1" in d["misses"][0]

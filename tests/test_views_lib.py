@@ -37,13 +37,21 @@ def text_of(p: Path) -> str:
     return p.read_text()
 
 
-def first_cell(lib: Path) -> str:
-    """The name of the first cell group of a Liberty file (the cells are
-    written in name order: a C-element comes first)."""
-    m = re.search(r'^\s*cell \("([^"]+)"\)', text_of(lib), re.M)
-    assert m, f"{lib}: no cell group"
-    assert family_of(m[1].split("__", 1)[1]).kind == "celement", m[1]
-    return m[1]
+def first_celement(lib: Path) -> tuple[str, int]:
+    """The name of the first C-element's cell group of a Liberty file and
+    where that group starts, whatever cells come before it."""
+    text = text_of(lib)
+    for m in re.finditer(r'^\s*cell \("([^"]+)"\)', text, re.M):
+        if family_of(m[1].split("__", 1)[1]).kind == "celement":
+            return m[1], m.start()
+    raise AssertionError(f"{lib}: no C-element's cell group")
+
+
+def nth_in_first_celement(lib: Path, head: str) -> int:
+    """The index (nth) of the first group headed `head` inside the first
+    C-element's cell group, counted over the whole file."""
+    text = text_of(lib)
+    return text[:first_celement(lib)[1]].count(head)
 
 
 def copy_with(tmp_path, src: Path, fn, name=None) -> Path:
@@ -253,12 +261,13 @@ def test_fault_lef_tool_missing(tmp_path, monkeypatch):
 @pytest.mark.parametrize("table", ["cell_rise (", "cell_fall (", "rise_transition (", "fall_transition (",
                                    'rise_power ("qc12t_pwr_7x7")', 'fall_power ("qc12t_pwr_7x7")'])
 def test_fault_table_missing(table, tmp_path):
-    p = copy_with(tmp_path, LIB, lambda t: viewfix.drop_group(t, table, nth=0))
+    nth = nth_in_first_celement(LIB, table)
+    p = copy_with(tmp_path, LIB, lambda t: viewfix.drop_group(t, table, nth=nth))
     probs = libcheck.check(p, NAMES)
-    # the first cell of the file is a C-element: its first arc is A->Q
+    # the first C-element's first arc is A->Q
     kind = table.split(" (")[0]
     group = "internal_power A->Q" if kind.endswith("_power") else "arc A->Q"
-    want = f"{first_cell(LIB)} pin Q: {group}: 0 {kind} tables"
+    want = f"{first_celement(LIB)[0]} pin Q: {group}: 0 {kind} tables"
     assert len(probs) == 1 and want in probs[0], probs
 
 
@@ -280,9 +289,10 @@ def test_fault_nan(tmp_path):
     def edit(group):
         m = re.search(r'values \("([^,"]*),', group)
         return group[:m.start(1)] + "nan" + group[m.end(1):]
-    p = copy_with(tmp_path, LIB, lambda t: viewfix.edit_group(t, "fall_transition (", edit, nth=0))
+    nth = nth_in_first_celement(LIB, "fall_transition (")
+    p = copy_with(tmp_path, LIB, lambda t: viewfix.edit_group(t, "fall_transition (", edit, nth=nth))
     probs = libcheck.check(p, NAMES)
-    want = f"{first_cell(LIB)} pin Q: arc A->Q fall_transition row 0: NaN"
+    want = f"{first_celement(LIB)[0]} pin Q: arc A->Q fall_transition row 0: NaN"
     assert len(probs) == 1 and want in probs[0], probs
 
 

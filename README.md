@@ -92,11 +92,22 @@ the DC test, and the independent bench's table point at each Liberty corner
 those three files and nothing else, with `lib/` rewritten by `make lib` and
 committed beside them; a new family is one entry in `quorumcells/families.py`
 and one in the bench's own table (`bench/`). The tests that read the build
-take its cells from the cards, and read the datasheet's tables by row and
-column, never by a cell's name as a substring: tests/test_datasheet.py builds
-the section "Cells of this build" on copies of `cells/` with new cells whose
-names hold a built one's (inv_1w, c2_vbk_1, inv_10, c2_vanberkel_12) or are
-names of the specification's §9 and §10 lists (inv_2, c2_martin_1).
+take its cells from the cards, read the datasheet's tables by row and column,
+never by a cell's name as a substring, and plant a fault in a named cell's own
+group of a view, never in the first one of the file: tests/test_datasheet.py
+builds the section "Cells of this build" on copies of `cells/` with new cells
+whose names hold a built one's (inv_1w, c2_vbk_1, inv_10, c2_vanberkel_12) or
+are names of the specification's §9 and §10 lists (inv_2, c2_martin_1). Two
+trial clones, each with new cells of their three files alone, then `make lib`
+and `make test` (8 cores): inv_1w (inv_1 with its nfet at W 0.50 um), c2_vbk_1,
+inv_2 and c2_martin_1 (copies of inv_1 and c2_vanberkel_1); and inv_0, c2_a_1
+and tap_0, which sort before the landed cells. Besides the section's test,
+they failed four: two planted a fault in the first cell of a view (the
+Liberty, the Verilog), one in the first device line of the CDL, and one took
+the characterised cells to be all cells but tap_1. Each now reads the named
+cell's own group, or the cards, as does a Liberty test that took the first cell
+of the file to be a C-element; with them the whole `make test` passed on the
+second trial's clone.
 
 All ngspice runs (characterisation, the extraction's operating-point check,
 the independent bench) set the kit's compatibility mode (`set ngbehavior=hsa`,
