@@ -4,12 +4,18 @@
 
 For each library cell's GDS (build/cells/<cell>/qc12t__<cell>.gds) the layers
 diff (65/20), poly (66/20) and met1 (68/20), flattened and merged, are
-XORed (klayout.db Region `^`) with the same layers of every cell of every
-`sky130_fd_sc_*` library of the kit, read where they lie under the folder
-that holds the kit (PDK_ROOT): every *.gds and *.gds.gz below a folder named
-sky130_fd_sc_* there, in the kit's libs.ref (sky130_fd_sc_hd on this
-machine), beside the kit (sky130_fd_sc_hdll) or deeper (kit_gds_files), in
-two alignments:
+XORed (klayout.db Region `^`) with the same layers of every kit cell whose
+layout is on this machine: every cell named sky130_fd_sc_*__* or
+sky130_ef_sc_*__* (SkyWater's standard-cell libraries and the kit's own
+additions to hd) in any GDS file (*.gds, *.gds2, *.gdsii, each also
+gzipped) or OASIS file (*.oas, *.oasis) below either folder where the
+machine keeps kit files: the folder that holds the kit (PDK_ROOT: the kit's
+libs.ref, libraries beside it, the kit's source tree) and the OpenROAD
+flow's home (FLOW_HOME: its platforms carry their own copies of kit
+libraries, sky130_fd_sc_hs among them). Every cell of a file below a folder
+named sky130_fd_sc_* is a kit cell too, whatever its name; any other file
+is found by what it holds, not by its name (kit_layout_files). The XOR is
+taken in two alignments:
 - origin: both cells as drawn;
 - bbox: each layer of each cell moved so that the lower-left corner of that
   layer's bounding box is at (0, 0).
@@ -18,8 +24,9 @@ alignment is equal to that kit cell and fails the check, naming both cells
 (quorumcells library specification, §8, not a kit cell). Every pair is
 XORed: equality is never decided from a summary of the shapes.
 
-Fails also when no sky130_fd_sc_* GDS is found under the kit, when a cell's
-GDS is missing or not readable as GDS, when it lacks the cell qc12t__<cell>,
+Fails also when FLOW_HOME is not set or not a folder, when no kit cell is
+found below the two folders, when a kit layout file is not readable, when a
+cell's GDS is missing or not readable as GDS, when it lacks the cell qc12t__<cell>,
 and when that cell has none of the three layers (nothing to compare).
 
 Verdict: build/cells/<cell>/kitxor/kitxor.json for one cell, else
@@ -29,12 +36,13 @@ equals, and the nearest kit cell: the one with the smallest XOR area (sum of
 the three layers, the smaller of the two alignments), with that area in um^2.
 
 It runs no external tool (klayout.db in this process; a missing klayout
-module is tools.ToolMissing). Its work is bounded by a count: kit cells x
-library cells x 3 layers x 2 alignments XORs (on this machine 781 kit cells:
-446 of sky130_fd_sc_hd in the kit's libs.ref, 334 of sky130_fd_sc_hdll beside
-the kit, 1 of sky130_fd_sc_hd in the kit's source tree; with three library
-cells about 1.3 s in all, `python -m quorumcells.signoff.kitxor` at commit
-f389cd1).
+module is tools.ToolMissing). Its work is bounded by a count: the files
+below the two folders, each read once, and kit cells x library cells x 3
+layers x 2 alignments XORs (on this machine 1,608 kit cells in five files:
+446 in the kit's sky130_fd_sc_hd, 334 in sky130_fd_sc_hdll beside the kit, 1
+of sky130_fd_sc_hd in the kit's source tree, and the flow's platform copies,
+437 of sky130_fd_sc_hd, four of them drawn otherwise than the kit's, and 390
+of sky130_fd_sc_hs; the numbers and time of a run are in its verdict).
 """
 from __future__ import annotations
 
@@ -52,7 +60,12 @@ from quorumcells.signoff.common import cell_gds as cell_gds_path
 STEP = "kitxor"
 LAYERS = ("diff", "poly", "met1")          # tech/sky130a.yaml names: 65/20, 66/20, 68/20
 ALIGNMENTS = ("origin", "bbox")
-KIT_LIBS = "sky130_fd_sc_*"
+KIT_LIBS = "sky130_fd_sc_*"                 # a kit library's folder
+KIT_CELLS = ("sky130_fd_sc_*__*", "sky130_ef_sc_*__*")     # a kit cell's name, wherever it lies
+KIT_MARKS = (b"sky130_fd_sc_", b"sky130_ef_sc_")            # those names as a GDS stream holds them
+GDS_SUFFIXES = (".gds", ".gds2", ".gdsii")
+OAS_SUFFIXES = (".oas", ".oasis")           # names may lie in compressed blocks: always read
+CHUNK = 1 << 22                             # bytes read at a time when looking for a kit name
 DBU_UM = 0.001                              # the grid every region is brought to (1 nm)
 GDS_HEADER = b"\x00\x06\x00\x02"            # a GDSII stream opens with its HEADER record
 
@@ -73,7 +86,7 @@ def read_gds(path: Path, what: str):
     file when it is missing, empty or not a whole GDS stream."""
     kdb = _kdb()
     p = require_file(Path(path), what)
-    opener = gzip.open if p.name.endswith(".gz") else open
+    opener = gzip.open if p.name.lower().endswith(".gz") else open
     try:
         with opener(p, "rb") as f:
             head = f.read(4)
@@ -123,59 +136,162 @@ class KitCell:
         self.by_alignment = {"origin": regions, "bbox": aligned(regions)}
 
 
-def kit_gds_files(kit: Path | None = None) -> tuple[list[Path], list[str]]:
-    """The GDS files of the kit's sky130_fd_sc_* libraries, and the libraries
-    found without a GDS. A library is a folder named sky130_fd_sc_* wherever
-    it lies under the kits' folder (PDK_ROOT, the folder that holds the kit):
-    in the kit's libs.ref, beside the kit (sky130_fd_sc_hdll on this
-    machine), or deeper (a source tree's per-cell GDS); every *.gds and
-    *.gds.gz below such a folder is read, its library being that folder's
-    name. No GDS at all is an error naming where it looked."""
+def flow_home() -> Path:
+    """The OpenROAD flow's home (env FLOW_HOME), whose platforms carry copies of
+    kit libraries; not set or not a folder is an error naming it."""
+    home = os.environ.get("FLOW_HOME")
+    if not home:
+        raise SignoffError("FLOW_HOME is not set: the OpenROAD flow's platforms, which carry "
+                           "kit libraries (sky130_fd_sc_hs), cannot be read")
+    p = Path(home)
+    if not p.is_dir():
+        raise SignoffError(f"FLOW_HOME={home} is not a folder: the OpenROAD flow's platforms, "
+                           f"which carry kit libraries, cannot be read")
+    return p
+
+
+def kit_roots(kit: Path | None = None) -> list[Path]:
+    """The folders the kit's layouts are looked for below: the one that holds
+    the kit (PDK_ROOT) and the flow's home (FLOW_HOME)."""
     kit = config.pdk_dir() if kit is None else Path(kit)
-    root = kit.parent
-    libs: dict[Path, str] = {}
-    for d, subdirs, _ in os.walk(root):
-        for name in list(subdirs):
-            if fnmatch.fnmatch(name, KIT_LIBS):
-                libs[Path(d) / name] = name
-                subdirs.remove(name)            # its GDS are found below, once
+    return [kit.parent, flow_home()]
+
+
+def _layout_kind(f: Path) -> str | None:
+    n = f.name.lower()
+    if n.endswith(".gz"):
+        n = n[:-3]
+        if any(n.endswith(x) for x in GDS_SUFFIXES):
+            return "gds.gz"
+        return None
+    if any(n.endswith(x) for x in GDS_SUFFIXES):
+        return "gds"
+    if any(n.endswith(x) for x in OAS_SUFFIXES):
+        return "oas"
+    return None
+
+
+def _holds_kit_name(f: Path, kind: str) -> bool:
+    """Whether a GDS stream holds a kit cell's name (read in chunks, with the
+    longest mark's length kept across a chunk's end); an unreadable file is
+    an error naming it."""
+    keep = max(len(m) for m in KIT_MARKS) - 1
+    try:
+        with (gzip.open(f, "rb") if kind == "gds.gz" else open(f, "rb")) as fh:
+            tail = b""
+            while True:
+                block = fh.read(CHUNK)
+                if not block:
+                    return False
+                buf = tail + block
+                if any(m in buf for m in KIT_MARKS):
+                    return True
+                tail = buf[-keep:]
+    except (OSError, EOFError) as exc:
+        raise SignoffError(f"kit layout not readable: {f}: {exc}") from exc
+
+
+def under_kit_library(f: Path) -> str | None:
+    """The nearest folder named sky130_fd_sc_* that a file lies below, or None."""
+    for p in Path(f).parents:
+        if fnmatch.fnmatch(p.name, KIT_LIBS):
+            return p.name
+    return None
+
+
+def kit_layout_files(roots: list[Path]) -> tuple[list[Path], list[str]]:
+    """The layout files that hold kit cells below `roots`, and the folders
+    named sky130_fd_sc_* where a library lies (directly below a root or in a
+    kit's libs.ref) without any layout file. A file is one
+    when it lies below a folder named sky130_fd_sc_*, when its stream holds
+    a kit cell's name (a GDS, gzipped or not), or when it is OASIS (read
+    whole, since OASIS may compress its names). Links to folders are not
+    followed; a file reached twice (a link) is read once. No such file at
+    all is an error naming where it looked."""
     files: dict[Path, Path] = {}
-    for d in sorted(libs):
-        for f in sorted(d.rglob("*")):
-            if f.is_file() and (f.name.endswith(".gds") or f.name.endswith(".gds.gz")):
-                files.setdefault(f.resolve(), f)
-    if not files:
-        raise SignoffError(f"no {KIT_LIBS} GDS under the kit: no *.gds or *.gds.gz below a "
-                           f"folder named {KIT_LIBS} under {root} (the folder holding the kit "
-                           f"{kit})")
+    libs: set[Path] = set()
+    def unreadable(exc: OSError):
+        raise SignoffError(f"kit folder not readable: {exc.filename}: {exc.strerror}") from exc
+
+    for root in roots:
+        for d, subdirs, names in os.walk(root, onerror=unreadable):
+            subdirs.sort()
+            for name in subdirs:
+                if fnmatch.fnmatch(name, KIT_LIBS):
+                    libs.add(Path(d) / name)
+            for name in sorted(names):
+                f = Path(d) / name
+                kind = _layout_kind(f)
+                if kind is None or not f.is_file():
+                    continue
+                if (under_kit_library(f) or kind == "oas" or _holds_kit_name(f, kind)):
+                    files.setdefault(f.resolve(), f)
     out = sorted(files.values())
-    without = sorted({libs[d] for d in libs
-                      if d.parent in (root, kit / "libs.ref")
+    if not out:
+        raise SignoffError(f"no kit cell's layout found: no GDS or OASIS file holding a cell "
+                           f"named {' or '.join(KIT_CELLS)}, and none below a folder named "
+                           f"{KIT_LIBS}, under {' or '.join(str(r) for r in roots)}")
+    without = sorted({d.name for d in libs
+                      if (d.parent in roots or d.parent.name == "libs.ref")
                       and not any(d in f.parents for f in out)})
     return out, without
 
 
-def library_of(f: Path) -> str:
-    """The sky130_fd_sc_* folder a kit GDS lies below (its nearest)."""
-    for p in Path(f).parents:
-        if fnmatch.fnmatch(p.name, KIT_LIBS):
-            return p.name
-    raise SignoffError(f"kit GDS {f} lies below no {KIT_LIBS} folder")
+def kit_gds_files(kit: Path | None = None) -> tuple[list[Path], list[str]]:
+    """kit_layout_files below the kit's folders (kit_roots)."""
+    return kit_layout_files(kit_roots(kit))
+
+
+def library_of(name: str, f: Path) -> str:
+    """A kit cell's library: the part of its name before '__' when that names
+    one (sky130_fd_sc_hs for sky130_fd_sc_hs__inv_1), else the sky130_fd_sc_*
+    folder its file lies below."""
+    head = name.split("__", 1)[0]
+    if any(fnmatch.fnmatch(name, p) for p in KIT_CELLS):
+        return head
+    lib = under_kit_library(f)
+    if lib is None:
+        raise SignoffError(f"kit layout {f}: cell {name} is no kit cell")
+    return lib
+
+
+def read_layout(path: Path, what: str):
+    """A klayout.db Layout of a kit layout file (GDS, gzipped GDS or OASIS)."""
+    if _layout_kind(Path(path)) == "oas":
+        kdb = _kdb()
+        ly = kdb.Layout()
+        try:
+            ly.read(str(path))
+        except RuntimeError as exc:
+            raise SignoffError(f"{what} not readable: {path}: {exc}") from exc
+        return ly
+    return read_gds(path, what)
 
 
 def kit_cells(files: list[Path]) -> tuple[list[KitCell], list[dict]]:
-    """Every cell of every kit GDS, flattened (each cell with all it places)."""
+    """Every kit cell of every kit layout file, flattened (each cell with all
+    it places): in a file below a sky130_fd_sc_* folder every cell, elsewhere
+    the cells named as kit cells."""
     cells: list[KitCell] = []
     per_file = []
     for f in files:
-        ly = read_gds(f, "kit GDS")
+        ly = read_layout(f, "kit layout")
+        whole = under_kit_library(f) is not None
         n = 0
+        libs: dict[str, int] = {}
         for c in ly.each_cell():
-            cells.append(KitCell(c.name, library_of(f), f, layer_regions(ly, c)))
+            if not whole and not any(fnmatch.fnmatch(c.name, p) for p in KIT_CELLS):
+                continue
+            lib = library_of(c.name, f)
+            cells.append(KitCell(c.name, lib, f, layer_regions(ly, c)))
+            libs[lib] = libs.get(lib, 0) + 1
             n += 1
-        if n == 0:
-            raise SignoffError(f"kit GDS holds no cell: {f}")
-        per_file.append({"library": library_of(f), "gds": str(f), "cells": n})
+        if n == 0 and whole:
+            raise SignoffError(f"kit layout holds no cell: {f}")
+        if n:
+            per_file.append({"gds": str(f), "cells": n, "libraries": libs})
+    if not cells:
+        raise SignoffError(f"no kit cell in the kit layout files: {', '.join(map(str, files))}")
     return cells, per_file
 
 
@@ -218,7 +334,8 @@ def compare(regions: dict, kit: list[KitCell]) -> dict:
                 areas[name] = 0 if x.is_empty() else x.area()
             total = sum(areas.values())
             if all(areas[n] == 0 for n in LAYERS):
-                equal.append({"kit_cell": k.name, "library": k.library, "alignment": al})
+                equal.append({"kit_cell": k.name, "library": k.library, "alignment": al,
+                              "gds": str(k.gds)})
             if best is None or total < best[0]:
                 best = (total, k, al, areas)
     total, k, al, areas = best
@@ -238,8 +355,15 @@ def check(cells: list[str] | None = None, kit: Path | None = None,
     cell to a GDS path read in place of its build folder's."""
     t0 = time.monotonic()
     kit_dir = config.pdk_dir() if kit is None else Path(kit)
-    files, without = kit_gds_files(kit_dir)
+    roots = kit_roots(kit_dir)
+    files, without = kit_layout_files(roots)
     kcells, per_file = kit_cells(files)
+    by_lib: dict[str, dict] = {}
+    for k in kcells:
+        e = by_lib.setdefault(k.library, {"library": k.library, "cells": 0, "files": []})
+        e["cells"] += 1
+        if str(k.gds) not in e["files"]:
+            e["files"].append(str(k.gds))
     t_kit = time.monotonic() - t0
     cells = list(cards.cells() if cells is None else cells)
     if not cells:
@@ -256,15 +380,16 @@ def check(cells: list[str] | None = None, kit: Path | None = None,
         for e in r["equal"]:
             failures.append(f"{config.full_name(cell)} equals kit cell {e['kit_cell']} on "
                             f"diff, poly and met1 (XOR empty on all three, alignment "
-                            f"{e['alignment']})")
+                            f"{e['alignment']}; {e['gds']})")
     ok = not failures
     nearest = "; ".join(f"{c}: {v['compared']} kit cells, nearest {v['nearest']['kit_cell']} "
                         f"{v['nearest']['xor_area_um2']} um2 ({v['nearest']['alignment']})"
                         for c, v in result.items())
     verdict = {
         "cells": result,
-        "kit": {"dir": str(kit_dir), "libraries": per_file,
-                "libraries_without_gds": without, "cells": len(kcells),
+        "kit": {"dir": str(kit_dir), "roots": [str(r) for r in roots],
+                "libraries": sorted(by_lib.values(), key=lambda e: e["library"]),
+                "files": per_file, "libraries_without_gds": without, "cells": len(kcells),
                 "seconds_reading": round(t_kit, 2)},
         "layers": {n: list(config.layer(n)) for n in LAYERS},
         "alignments": list(ALIGNMENTS),

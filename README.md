@@ -47,8 +47,9 @@ PyYAML, numpy, klayout) for the rest. CI runs `bash .ci/run`, which calls `make 
     cells/<cell>/<cell>.py    --Hdl21-->                   CDL
     -> DRC (Magic drc(full), KLayout sky130A_mr.drc, on abutment contexts with tap_1)
     -> contacts (licon1 and mcon cuts on the GDS against the compiler's count)
-    -> not a kit cell (KLayout XOR of diff, poly, met1 against every cell of every
-       sky130_fd_sc_* library under $PDK_ROOT: the kit's hd, hdll beside it)
+    -> not a kit cell (KLayout XOR of diff, poly, met1 against every kit cell laid
+       out under $PDK_ROOT or $FLOW_HOME: the kit's hd, hdll beside it, the flow
+       platforms' copies of hd and hs; see "Not a kit cell" below)
     -> LVS (Magic extraction, netgen, port order) -> extraction with parasitic C
     -> function (the extracted netlist against the Verilog model, every arc, at the
        functional corners; the tap cell's DC test)
@@ -80,6 +81,21 @@ Every tool run has a bound far above its usual time (`quorumcells/tools.py`,
 that reaches its bound fails its gate, naming the tool and the bound.
 `QC_BOUND_<TOOL>_S` sets one tool's bound and `QC_BOUND_SCALE` scales them all
 (the tests shrink them to plant a hung tool). A skipped test fails its gate.
+
+Not a kit cell (`python -m quorumcells.signoff.kitxor`): each cell's diff, poly
+and met1 are XORed with those of every kit cell laid out below `$PDK_ROOT` or
+`$FLOW_HOME`: every cell named `sky130_fd_sc_*__*` or `sky130_ef_sc_*__*` in any
+GDS file there (also gzipped, `*.gds2`, `*.gdsii`) or OASIS file, found by what
+the file holds, not by its name or folder, and every cell of a file below a
+folder named `sky130_fd_sc_*`. On this machine that is 1,608 kit cells in five
+files: the kit's hd (446, the 9 `sky130_ef_sc_hd` cells among them), hdll
+beside the kit (334), one hd cell of the kit's source tree, and the copies the
+flow's platforms carry of hd (437, four of them drawn otherwise than the kit's)
+and of hs (390). Without `FLOW_HOME` the check fails. Not done: a kit cell laid
+out anywhere else on the machine is not read (the one such copy found here,
+OpenRAM's `sky130_fd_sc_hd__dlxtn_1` under /opt/openram, was XORed on
+2026-12-18 with the kit's own on the three layers and is equal to it); Magic
+`.mag` files are not read; a mirrored or rotated copy is not tried.
 
 ## A new cell
 
@@ -138,7 +154,7 @@ the independent bench) set the kit's compatibility mode (`set ngbehavior=hsa`,
   (synthetic characterisations, small netlists, the planted-bug patches under
   `tests/cases/patches/`, each saying in its first lines that it is a
   deliberate test bug); `tests/fixtures/`: files taken from elsewhere (the
-  shared cases c-1 and c-2, `tests/fixtures/README.md`; the kit's cells a
+  shared cases c-1, c-2 and c-3, `tests/fixtures/README.md`; the kit's cells a
   test needs are read where they lie);
   `tests/listed_misses.yaml`: test cases that fail today, each with its
   reason (printed on the list of unmet figures).
