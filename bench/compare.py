@@ -43,6 +43,8 @@ for the printed digits:
   leakage (per state, cell_leakage_power, datasheet)            2 %
   datasheet energy per transition                               7 %
   area (the datasheet prints 3 decimals; the Liberty 7 digits) 0.1 %
+  limits (max_transition, max_capacitance: the tables' greatest
+  index, written with the index's own digits)                   0.0001 %
 Every one is far inside a factor of 2 (100 %). Timing is held to 3 % at every
 entry, tighter than the quorumcells library specification's §8 (one arc
 within 5 % or 2 ps); at tt_025C_1v80 the smallest entries measured (inv_1 at
@@ -64,7 +66,7 @@ import re
 from dataclasses import dataclass, field
 
 TOL = {"timing": 0.03, "capacitance": 0.003, "energy": 0.26, "leakage": 0.02,
-       "ds_energy": 0.07, "area": 0.001}
+       "ds_energy": 0.07, "area": 0.001, "limit": 1e-6}
 SEPARATION_FACTOR = 2.0
 # display units
 UNIT = {"s": (1e-9, "ns"), "F": (1e-15, "fF"), "J": (1e-15, "fJ"), "W": (1e-12, "pW"),
@@ -215,7 +217,8 @@ def report(res: Result, header: list[str], where: str = "") -> str:
             continue
         rel = r.rel()
         out.append(f"  {r.what:52s} {fmt(r.lib, r.unit):>14s} {fmt(r.bench, r.unit):>14s} "
-                   f"{'' if rel is None else f'{rel * 100:+.2f}%':>8s} {r.tol * 100:5.1f}% "
+                   f"{'' if rel is None else f'{rel * 100:+.2f}%':>8s} "
+                   f"{f'{r.tol * 100:5.1f}%' if r.tol >= 1e-3 else f'{r.tol * 100:.0e}%'} "
                    f"{'ok' if r.ok else 'MISS'}" + (f"  ({r.note})" if r.note else ""))
     if res.separations:
         out.append("")

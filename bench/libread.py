@@ -37,6 +37,7 @@ class LibCell:
     cell_leakage_power: float | None = None
     leakage: list[tuple[str, float]] = field(default_factory=list)   # (when, W)
     pins: dict = field(default_factory=dict)       # input pin -> dict
+    outputs: dict = field(default_factory=dict)    # output pin -> {max_capacitance}
     timing: dict = field(default_factory=dict)     # (pin, related) -> {sense, tables}
     power: dict = field(default_factory=dict)      # (pin, related) -> {rise_power, fall_power}
 
@@ -216,6 +217,8 @@ def _cell(cg, w: str, name: str, templates: dict, u: dict) -> LibCell:
             p = {}
             for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
                 p[key] = _num(_one_attr(pg, key, pw), f"{pw} {key}") * u["cap_f"]
+            p["max_transition"] = _num(_one_attr(pg, "max_transition", pw),
+                                       f"{pw} max_transition") * u["time_s"]
             for key in ("rise_capacitance_range", "fall_capacitance_range"):
                 v = _one_attr(pg, key, pw)
                 if not isinstance(v, list) or len(v) != 2:
@@ -237,6 +240,8 @@ def _cell(cg, w: str, name: str, templates: dict, u: dict) -> LibCell:
                         p[key] = vals[0] * u["energy_j"]
             c.pins[pn] = p
         elif d == "output":
+            c.outputs[pn] = {"max_capacitance": _num(_one_attr(pg, "max_capacitance", pw),
+                                                     f"{pw} max_capacitance") * u["cap_f"]}
             for tg in pg.get_groups("timing"):
                 rel = _s(_one_attr(tg, "related_pin", f"{pw} timing"))
                 tw = f"{pw} timing({rel})"

@@ -14,7 +14,13 @@ fall_transition, timing_sense, internal_power rise/fall, pin capacitance rise/fa
 ranges, the pin's internal_power, leakage_power per state,
 cell_leakage_power, area) and each datasheet figure of the corner's row
 (area, delay, energy, leakage; Vmin is the Vmin gate's), and compares them
-within the tolerances of bench/compare.py. First it derives the corner's
+within the tolerances of bench/compare.py. The two limits, each input pin's
+max_transition and each output's max_capacitance, are no measured quantity:
+each is compared with the greatest index of its arcs' tables as this bench
+reads them (a least index in its place is named min for max), and held
+against what the bench simulated: every output transition it simulated at
+the corner within every max_transition, the datasheet's FO4 load (four inv_1
+inputs, measured) within every max_capacitance. First it derives the corner's
 input edge shape (bench/shape.py) and compares it with the Liberty header's
 edge lines; every table point is driven with that shape.
 The datasheet is docs/datasheet.md unless --datasheet names another file;
@@ -174,6 +180,14 @@ def _compare_cell(res: compare.Result, cell: Cell, lc: libread.LibCell, i: int, 
             res.separation(n, f"pin {p} {k} min / max", lo_, hi_, "capacitance", False)
         res.separation(n, f"pin {p} rise / fall_capacitance", b["rise_capacitance"],
                        b["fall_capacitance"], "capacitance", False)
+        # the pin's limit: the greatest input transition of the tables of the arcs it
+        # starts, as this bench reads them (bench/libread.py)
+        idx = [v for (o, r), e in lc.timing.items() if r == p
+               for t in e.values() if isinstance(t, libread.Table) for v in t.index_1]
+        res.value(n, f"pin {p} max_transition", None if lpn is None else lpn["max_transition"],
+                  max(idx) if idx else None, "s", "limit",
+                  ((f"least index_1", min(idx) if idx else None,
+                    "the least index_1 written where the greatest belongs (min for max)"),))
         for k in ("rise_power", "fall_power"):
             lv = None if lpn is None else lpn[k]
             bv = en["pins"][p][k]
@@ -207,6 +221,62 @@ def _compare_cell(res: compare.Result, cell: Cell, lc: libread.LibCell, i: int, 
         if s not in matched:
             res.miss(n, f"no leakage_power for static state {s}")
     res.value(n, "cell_leakage_power", lc.cell_leakage_power, lk["mean_w"], "W", "leakage")
+    # each output's limit: the greatest load of its arcs' tables, as this bench reads them
+    for o in sorted({o for (o, _) in arcs}):
+        idx = [v for (oo, r), e in lc.timing.items() if oo == o
+               for t in e.values() if isinstance(t, libread.Table) for v in t.index_2]
+        lo_ = lc.outputs.get(o)
+        res.value(n, f"pin {o} max_capacitance", None if lo_ is None else lo_["max_capacitance"],
+                  max(idx) if idx else None, "F", "limit",
+                  ((f"least index_2", min(idx) if idx else None,
+                    "the least index_2 written where the greatest belongs (min for max)"),))
+
+
+def _limits_hold(res: compare.Result, lib: libread.Library, cells: dict, measured: dict) -> None:
+    """The library's own simulated edges and loads within its limits: every
+    output transition this bench simulated (any cell, any arc, at its card's
+    point) no greater than any input pin's max_transition, and the
+    datasheet's FO4 load (four inv_1 inputs, pin A's capacitance as this
+    bench measured it) no greater than any output's max_capacitance. A least
+    index written for a greatest one fails here as well as in its row."""
+    slow = [(b[k], f"{c} {o_r[1]}->{o_r[0]} {k}") for c, m in measured.items()
+            for o_r, b in m["arcs"].items() for k in ("rise_transition", "fall_transition")]
+    fo4 = (4 * measured[INV]["pins"]["A"]["capacitance"]) if INV in measured else None
+    if not slow:
+        res.miss("limits", "no output transition simulated at this corner: the limits "
+                           "cannot be held against the library's own edges")
+    if fo4 is None:
+        res.miss("limits", f"{INV} not measured at this corner: the FO4 load cannot be held "
+                           f"against max_capacitance")
+    for c in sorted(cells):
+        lc = lib.cells.get(cells[c].full_name)
+        if lc is None or cells[c].family.area_only:
+            continue
+        for p, d in sorted(lc.pins.items()):
+            if slow:
+                t, what = max(slow)
+                ok = d["max_transition"] >= t
+                res.rows.append(compare.Row(
+                    c, f"pin {p} max_transition >= slowest simulated edge", d["max_transition"],
+                    t, "s", None, ok, f"{compare.fmt(d['max_transition'], 's')} >= "
+                                      f"{compare.fmt(t, 's')}"))
+                if not ok:
+                    res.miss(c, f"pin {p} max_transition {compare.fmt(d['max_transition'], 's')}"
+                                f" is below the {compare.fmt(t, 's')} output transition the "
+                                f"bench simulated ({what}): an edge of the library's own cells "
+                                f"breaks the limit")
+        for o, d in sorted(lc.outputs.items()):
+            if fo4 is not None:
+                ok = d["max_capacitance"] >= fo4
+                res.rows.append(compare.Row(
+                    c, f"pin {o} max_capacitance >= FO4 load", d["max_capacitance"], fo4, "F",
+                    None, ok, f"{compare.fmt(d['max_capacitance'], 'F')} >= "
+                              f"{compare.fmt(fo4, 'F')}"))
+                if not ok:
+                    res.miss(c, f"pin {o} max_capacitance {compare.fmt(d['max_capacitance'], 'F')}"
+                                f" is below the datasheet's FO4 load, "
+                                f"{compare.fmt(fo4, 'F')} (four {INV} inputs as the bench "
+                                f"measured them)")
 
 
 def _compare_datasheet(res: compare.Result, cell: str, fig: dict | None, m: dict,
@@ -429,6 +499,7 @@ def evaluate(liberty: Path, datasheet=None, corner_name: str = "tt_025C_0v50",
                         f"{key[1]} deck crashed: {type(e).__name__}: {e}")
 
     figs, src, ds_rows = _datasheet_figures(res, datasheet, corner_name, sorted(plans))
+    measured: dict[str, dict] = {}
     layer = tuple(spec["template"]["boundary_layer"]["gds"])
     for c in sorted(cells):
         cell = cells[c]
@@ -456,10 +527,12 @@ def evaluate(liberty: Path, datasheet=None, corner_name: str = "tt_025C_0v50",
             res.miss(c, str(e))
             continue
         _compare_cell(res, cell, lc, ij[0], ij[1], m)
+        measured[c] = m
         res.figures[c] = {"area_um2": area, "delay_s": m["datasheet"]["delay_s"],
                           "energy_j": m["datasheet"]["energy_j"], "leakage_w": m["leak"]["mean_w"]}
         if ds_src is not None:
             _compare_datasheet(res, c, figs.get(c), m, area, src)
+    _limits_hold(res, lib, cells, measured)
     res.notes.append("Vmin is not judged here (the Vmin gate and `python -m bench.vmin` do)")
     # the kit's rows of the datasheet at this corner (bench/kitrows.py)
     kitrows.check(res, header, ds_rows, src, corner_name, shp, sets, thresholds, run_root,

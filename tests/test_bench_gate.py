@@ -27,7 +27,7 @@ import libpatch  # noqa: E402
 from bench import compare, deck as bench_deck, run as bench_run, shape, spice  # noqa: E402
 from bench.cells import read_card  # noqa: E402
 from bench.families import family  # noqa: E402
-from quorumcells import cards, config  # noqa: E402
+from quorumcells import cards, config, tools  # noqa: E402
 
 REPO = Path(__file__).resolve().parents[1]
 PY = sys.executable
@@ -241,6 +241,157 @@ def test_least_for_greatest_fails(baselines, runner, tmp_path, corner, pin, key,
     meaning = "(max for min)" if slots == "max_in_min" else "(min for max)"
     assert any(m.startswith(f"c2_vanberkel_1: pin {pin} {key} {slot}") and meaning in m
                for m in new_misses(res, baselines[corner])), report
+
+
+# the pins' limits: max_transition (an input) and max_capacitance (an output)
+LIMITS = [("c2_vanberkel_1", "B", "max_transition", ("Q", "B", "index_1"), 1e-9, "s"),
+          ("inv_1", "Y", "max_capacitance", ("Y", "A", "index_2"), 1e-12, "F")]
+
+
+@pytest.mark.fault("liberty", "max_for_min")
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell,pin,key,tab,unit,_u", LIMITS)
+def test_limit_least_for_greatest_fails(baselines, runner, tmp_path, corner, cell, pin, key,
+                                        tab, unit, _u):
+    """One pin's limit written as the least index of its tables (the
+    writer's first index for its last): the bench names it min for max in
+    the limit's row, and finds the library's own simulated edge (or the
+    datasheet's FO4 load) beyond it."""
+    text = lib_text(corner)
+    idx = libpatch.table_index(text, f"qc12t__{cell}", tab[0], tab[1], "cell_rise", tab[2])
+    assert libpatch.get_pin_attr(text, f"qc12t__{cell}", pin, key) == idx[-1] > idx[0]
+    text = libpatch.set_pin_attr(text, f"qc12t__{cell}", pin, key, idx[0])
+    res, report = evaluate(tmp_path, corner, text, runner=runner)
+    assert not res.passed
+    new = new_misses(res, baselines[corner])
+    assert any(m.startswith(f"{cell}: pin {pin} {key}: ") and "(min for max)" in m
+               for m in new), report
+    bound = ("output transition the bench simulated" if key == "max_transition"
+             else "below the datasheet's FO4 load")
+    assert any(m.startswith(f"{cell}: pin {pin} {key} ") and bound in m for m in new), report
+    assert all(m.startswith(f"{cell}: pin {pin} {key}") for m in new), new
+
+
+@pytest.mark.fault("liberty", "table_times_two")
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell,pin,key,tab,unit,_u", LIMITS)
+@pytest.mark.parametrize("factor,words", [(2.0, "a factor of 2"), (0.5, "a factor of 1/2")])
+def test_limit_times_two_fails(baselines, runner, tmp_path, corner, cell, pin, key, tab, unit,
+                               _u, factor, words):
+    text = lib_text(corner)
+    v = libpatch.get_pin_attr(text, f"qc12t__{cell}", pin, key)
+    text = libpatch.set_pin_attr(text, f"qc12t__{cell}", pin, key, v * factor)
+    res, report = evaluate(tmp_path, corner, text, runner=runner)
+    assert any(m.startswith(f"{cell}: pin {pin} {key}: ") and words in m
+               for m in new_misses(res, baselines[corner])), report
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell,pin,key,tab,unit,_u", LIMITS)
+@pytest.mark.parametrize("frac,ok", [(2e-6, False), (-2e-6, False), (5e-7, True), (-5e-7, True)])
+def test_limit_at_its_tolerance(baselines, runner, tmp_path, corner, cell, pin, key, tab, unit,
+                                _u, frac, ok):
+    """The limit's row at 1e-6: 2e-6 either way misses it, 5e-7 passes."""
+    text = lib_text(corner)
+    v = libpatch.get_pin_attr(text, f"qc12t__{cell}", pin, key)
+    text = libpatch.set_pin_attr(text, f"qc12t__{cell}", pin, key, v * (1 + frac))
+    res, report = evaluate(tmp_path, corner, text, runner=runner)
+    rows = [r for r in res.rows if r.cell == cell and r.what == f"pin {pin} {key}"]
+    assert len(rows) == 1 and rows[0].ok is ok, report
+    assert any(m.startswith(f"{cell}: pin {pin} {key}: ") for m in res.misses) is not ok
+
+
+MT_PATCH = REPO / "tests" / "cases" / "patches" / "max_transition_least_index.patch"
+
+
+@pytest.mark.fault("liberty", "max_for_min")
+def test_a_writer_taking_the_least_index_is_caught(baselines, runner, tmp_path):
+    """The issue's input: a copy of the project whose Liberty writer takes the
+    least index_1 as each input pin's max_transition (the deliberate test
+    bug of tests/cases/patches/max_transition_least_index.patch). The copy
+    writes each corner's Liberty from this build's characterisation; the
+    project's Liberty gate fails every one, naming the file and each cell,
+    pin and value, and the bench fails it at its corners, naming min for max."""
+    work = tmp_path / "copy"
+    shutil.copytree(REPO / "quorumcells", work / "quorumcells",
+                    ignore=shutil.ignore_patterns("__pycache__"))
+    for d in ("cells", "tech"):
+        shutil.copytree(REPO / d, work / d)
+    target = work / "quorumcells" / "views" / "liberty.py"
+    cp = tools.run([tools.which("patch"), "--no-backup-if-mismatch", "-i", str(MT_PATCH),
+                    str(target)], cwd=work, log=work / "patch.log", timeout=60)
+    assert cp.returncode == 0, (work / "patch.log").read_text()
+    env = dict(os.environ, PYTHONPATH=str(work), QC_BUILD=str(config.build_dir()),
+               QC_SHARED=str(config.shared_dir()))
+    pins = [(c.cell, n) for c in cards.cards() if c.characterise for n in c.family.inputs]
+    assert pins
+    for corner in cards.liberty_corners():
+        out = tmp_path / f"qc12t__{corner}.lib"
+        cp = subprocess.run([PY, "-m", "quorumcells.views", "liberty", "--corner", corner,
+                             "--out", str(out)], cwd=work, env=env, capture_output=True,
+                            text=True, timeout=300)
+        assert cp.returncode == 0, cp.stdout + cp.stderr
+        idx = libpatch.table_index(lib_text(corner), "qc12t__inv_1", "Y", "A", "cell_rise",
+                                   "index_1")
+        cp = subprocess.run([PY, "-m", "quorumcells.views", "check-liberty", str(out)],
+                            cwd=REPO, capture_output=True, text=True, timeout=300)
+        assert cp.returncode == 1, cp.stdout + cp.stderr
+        assert f"Liberty gate {out}: FAIL, {len(pins)} problem(s)" in cp.stdout, cp.stdout
+        for cell, pin in pins:
+            assert (f"qc12t__{cell} pin {pin}: max_transition {idx[0]:g} is not the greatest "
+                    f"index_1 of its arcs' tables, {idx[-1]:g}: the least index_1 written "
+                    f"where the greatest belongs (min for max)") in cp.stdout, cp.stdout
+        if corner in CORNERS:
+            res, report = bench_run.evaluate(out, None, corner, run_root=tmp_path / "runs",
+                                             runner=runner)
+            new = new_misses(res, baselines[corner])
+            for cell, pin in pins:
+                assert any(m.startswith(f"{cell}: pin {pin} max_transition: ")
+                           and "(min for max)" in m for m in new), report
+
+
+def _limits_case(slow_order, max_tr, max_cap, fo4_cap):
+    """Synthetic inputs of bench.run._limits_hold: two cells' simulated output
+    transitions (1 ns and 5 ns, in slow_order), inv_1's pin A capacitance,
+    and one library cell whose pin A and output Y carry the given limits."""
+    from bench import libread
+    t1, t2 = slow_order
+    measured = {"inv_1": {"arcs": {("Y", "A"): {"rise_transition": t1, "fall_transition": t1}},
+                          "pins": {"A": {"capacitance": fo4_cap / 4}}},
+                "c2_vanberkel_1": {"arcs": {("Q", "A"): {"rise_transition": t2,
+                                                         "fall_transition": t2}},
+                                   "pins": {}}}
+    lc = libread.LibCell(name="qc12t__inv_1", area=1.0,
+                         pins={"A": {"max_transition": max_tr}},
+                         outputs={"Y": {"max_capacitance": max_cap}})
+    lib = libread.Library(path=Path("x.lib"), name="x", units={}, thresholds={},
+                          nom_voltage=0.5, nom_temperature=25.0, cells={"qc12t__inv_1": lc})
+    res = compare.Result()
+    bench_run._limits_hold(res, lib, {"inv_1": read_card("inv_1")}, measured)
+    return res
+
+
+@pytest.mark.parametrize("slow_order", [(1e-9, 5e-9), (5e-9, 1e-9)])
+@pytest.mark.parametrize("max_tr,ok", [(3e-9, False), (6e-9, True)])
+def test_limits_hold_against_the_slowest_edge_in_either_order(slow_order, max_tr, ok):
+    """Unequal simulated edges in both orders: a max_transition between them
+    fails (the slowest, not the fastest, is held against it); one above
+    both passes."""
+    res = _limits_case(slow_order, max_tr, 1e-13, 8e-15)
+    assert res.passed is ok, res.misses
+    if not ok:
+        slow = "c2_vanberkel_1 A->Q" if slow_order[1] > slow_order[0] else "inv_1 A->Y"
+        assert any("pin A max_transition 3 ns is below the 5 ns output transition the bench "
+                   f"simulated ({slow} " in m for m in res.misses), res.misses
+
+
+@pytest.mark.parametrize("max_cap,ok", [(7.9e-15, False), (8.1e-15, True)])
+def test_limits_hold_against_the_fo4_load(max_cap, ok):
+    res = _limits_case((1e-9, 5e-9), 6e-9, max_cap, 8e-15)
+    assert res.passed is ok, res.misses
+    if not ok:
+        assert any("pin Y max_capacitance 7.9 fF is below the datasheet's FO4 load, 8 fF"
+                   in m for m in res.misses), res.misses
 
 
 @pytest.mark.fault("liberty", "timing_sense_flipped")

@@ -348,3 +348,113 @@ def test_fault_verilog_tool_missing(var, tmp_path, monkeypatch):
     monkeypatch.setenv(var, str(tmp_path / "no" / var.lower()))
     with pytest.raises(tools.ToolMissing, match=f"tool not found: {var.lower()}"):
         (readback.yosys_verilog if var == "YOSYS" else readback.icarus_verilog)(V, tmp_path / "rb")
+
+
+# ------------------------------------------------------------- the pins' limits
+LIMIT_CASES = [("c2_vanberkel_1", "B", "max_transition", "index_1"),
+               ("inv_1", "Y", "max_capacitance", "index_2")]
+
+
+def _cell_span(text: str, cell: str) -> tuple[int, int]:
+    a = text.index(f'cell ("{config.full_name(cell)}")')
+    b = text.find("\n    cell (", a + 1)
+    return a, len(text) if b < 0 else b
+
+
+def _limit_and_index(text: str, cell: str, pin: str, key: str, index: str):
+    """(the pin's limit as written, the first table index of that kind in the
+    cell) read from a Liberty's text."""
+    a, b = _cell_span(text, cell)
+    p = text.index(f'pin ("{pin}")', a, b)
+    m = re.compile(rf"{key} : ([^;]*);").search(text, p, b)
+    ix = re.compile(rf'{index} \("([^"]*)"\)').search(text, a, b)
+    return float(m[1]), [float(x) for x in ix[1].split(",")]
+
+
+def _set_limit(text: str, cell: str, pin: str, key: str, value: str | None) -> str:
+    """Deliberate test bug: one pin's limit rewritten (None: its line taken
+    out) in a copy of the Liberty; every other pin keeps its own."""
+    a, b = _cell_span(text, cell)
+    p = text.index(f'pin ("{pin}")', a, b)
+    m = re.compile(rf"\n\s*{key} : [^;]*;").search(text, p, b)
+    line = "" if value is None else m[0].split(":")[0] + f": {value};"
+    return text[:m.start()] + line + text[m.end():]
+
+
+@pytest.mark.fault("liberty", "max_for_min")
+@pytest.mark.parametrize("corner", cards.liberty_corners())
+@pytest.mark.parametrize("cell,pin,key,index", LIMIT_CASES)
+@pytest.mark.parametrize("case", ["least", "next_down", "just_above", "just_below",
+                                  "inside_above", "inside_below", "as_written", "missing"])
+def test_pin_limit_is_the_greatest_index(tmp_path, corner, cell, pin, key, index, case):
+    """One pin's max_transition (an input of the C-element) or max_capacitance
+    (the inverter's output) in a copy of the build's Liberty at each corner:
+    the least index (min for max), the next index down, and the greatest
+    2e-6 above or below it fail, naming that cell, pin and value alone
+    while every other pin passes; 5e-7 either way, and the value as
+    written, pass; the line taken out fails."""
+    src = VIEWS / f"qc12t__{corner}.lib"
+    text = text_of(src)
+    have, idx = _limit_and_index(text, cell, pin, key, index)
+    hi, lo = idx[-1], idx[0]
+    assert have == hi and lo < idx[-2] < hi
+    value = {"least": lo, "next_down": idx[-2], "just_above": hi * (1 + 2e-6),
+             "just_below": hi * (1 - 2e-6), "inside_above": hi * (1 + 5e-7),
+             "inside_below": hi * (1 - 5e-7), "as_written": hi, "missing": None}[case]
+    p = copy_with(tmp_path, src, lambda t: _set_limit(
+        t, cell, pin, key, None if value is None else f"{value:.12g}"))
+    probs = libcheck.check(p, NAMES)
+    who = f"{config.full_name(cell)} pin {pin}"
+    if case in ("inside_above", "inside_below", "as_written"):
+        assert probs == [], probs
+    elif case == "missing":
+        assert probs == [f"{who}: 0 '{key}' attributes, expected one"], probs
+    else:
+        assert len(probs) == 1 and probs[0].startswith(
+            f"{who}: {key} {value:g} is not the greatest {index} of its arcs' tables, "
+            f"{hi:g}"), probs
+        assert ("(min for max)" in probs[0]) == (case == "least"), probs
+
+
+@pytest.mark.fault("liberty", "max_for_min")
+@pytest.mark.parametrize("corner", cards.liberty_corners())
+def test_max_transition_least_index_fails_the_gate_naming_file_cell_pin_value(tmp_path, corner):
+    """Every input pin's max_transition set to the least index_1 (what the
+    writer gave when it took the first index): `python -m quorumcells.views
+    check-liberty FILE` exits 1 naming the file and, for each cell and pin,
+    the value written and the greatest index_1."""
+    src = VIEWS / f"qc12t__{corner}.lib"
+    text = text_of(src)
+    pins = [(c, n) for c in cards.cells() if family_of(c).kind != "tap"
+            for n in family_of(c).inputs]
+    _, idx = _limit_and_index(text, pins[0][0], pins[0][1], "max_transition", "index_1")
+    t = text
+    for c, n in pins:
+        t = _set_limit(t, c, n, "max_transition", f"{idx[0]:.12g}")
+    p = copy_with(tmp_path, src, lambda _: t)
+    cp = tools.run([sys.executable, "-m", "quorumcells.views", "check-liberty", str(p)],
+                   cwd=config.REPO, log=tmp_path / "gate.log", timeout=120)
+    out = (tmp_path / "gate.log").read_text()
+    assert cp.returncode == 1, out
+    assert f"Liberty gate {p}: FAIL, {len(pins)} problem(s)" in out, out
+    for c, n in pins:
+        assert (f"{config.full_name(c)} pin {n}: max_transition {idx[0]:g} is not the greatest "
+                f"index_1 of its arcs' tables, {idx[-1]:g}: the least index_1 written where "
+                f"the greatest belongs (min for max)") in out, out
+
+
+@pytest.mark.parametrize("tables", [[[1.0, 2.0, 3.0], [1.0, 2.0, 5.0]],
+                                    [[1.0, 2.0, 5.0], [1.0, 2.0, 3.0]]])
+@pytest.mark.parametrize("value,ok,min_for_max", [(5.0, True, False), (3.0, False, False),
+                                                  (1.0, False, True)])
+def test_limit_against_tables_of_unequal_indices_in_either_order(tables, value, ok, min_for_max):
+    """Two tables of a pin whose greatest indices differ, in both orders: the
+    limit must be the greater of the two; the lesser fails, the least of
+    all is named min for max."""
+    probs: list[str] = []
+    libcheck._check_limit(value, tables, "max_transition", "index_1", "c pin A", probs)
+    assert (probs == []) is ok, probs
+    if not ok:
+        assert probs[0].startswith(f"c pin A: max_transition {value:g} is not the greatest "
+                                   f"index_1 of its arcs' tables, 5"), probs
+        assert ("(min for max)" in probs[0]) is min_for_max, probs

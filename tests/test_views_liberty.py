@@ -104,6 +104,51 @@ def test_writer_capacitance_range_slots(build, tmp_path, pair, ok):
             liberty.write(CORNER, CELLS, out)
 
 
+@pytest.mark.parametrize("order", ["increasing", "decreasing"])
+def test_writer_max_transition_is_the_greatest_index_1(build, tmp_path, order):
+    """Each input pin's max_transition is the greatest index_1: with the
+    characterisation's index_1 increasing it is written, in ns, for every
+    input pin; with the same unequal values in the other order the writer
+    refuses (it never writes the first value as the greatest)."""
+    d0 = viewfix.char_fixture("c2_vanberkel_1")
+    idx = list(d0["index_1_s"])
+    assert idx == sorted(idx) and idx[0] < idx[-1]
+
+    def fn(d):
+        d["index_1_s"] = idx if order == "increasing" else idx[::-1]
+    with_char(build, "c2_vanberkel_1", fn)
+    out = tmp_path / "x.lib"
+    if order == "increasing":
+        liberty.write(CORNER, CELLS, out)
+        c = parsed(out).get_groups("cell", "qc12t__c2_vanberkel_1")[0]
+        for pin in ("A", "B"):
+            got = float(c.get_groups("pin", pin)[0]["max_transition"])
+            assert got == pytest.approx(idx[-1] * 1e9, rel=1e-6), (pin, got)   # 7 digits
+        assert libcheck.check(out, NAMES) == []
+    else:
+        with pytest.raises(ViewError, match="index_1_s"):
+            liberty.write(CORNER, CELLS, out)
+
+
+@pytest.mark.parametrize("which,ok", [("greatest", True), ("least", False), ("next", False)])
+def test_writer_max_capacitance_is_the_greatest_index_2(build, tmp_path, which, ok):
+    """An output's max_capacitance from the characterisation is written only
+    when it is the greatest index_2: the least (named min for max) and the
+    next one down are refused."""
+    idx2 = list(viewfix.char_fixture("inv_1")["index_2_f"])
+    v = {"greatest": idx2[-1], "least": idx2[0], "next": idx2[-2]}[which]
+    with_char(build, "inv_1", lambda d: d["outputs"]["Y"].update(max_capacitance_f=v))
+    out = tmp_path / "x.lib"
+    if ok:
+        liberty.write(CORNER, CELLS, out)
+        y = parsed(out).get_groups("cell", "qc12t__inv_1")[0].get_groups("pin", "Y")[0]
+        assert float(y["max_capacitance"]) == pytest.approx(idx2[-1] * 1e12, rel=1e-6)
+    else:
+        with pytest.raises(ViewError, match="is not the greatest index_2") as ei:
+            liberty.write(CORNER, CELLS, out)
+        assert ("min for max" in str(ei.value)) == (which == "least"), str(ei.value)
+
+
 @pytest.mark.parametrize("order", [(100e-12, 300e-12), (300e-12, 100e-12)])
 def test_writer_cell_leakage_is_the_mean(build, tmp_path, order):
     def fn(d):

@@ -18,6 +18,13 @@ Checked, per the quorumcells library specification, §4 and §12:
 - every entry of a rise_transition or fall_transition table lies within
   [first, last] of that table's index_1 (the transitions a cell makes are
   transitions its tables cover; the verdict names cell, arc, table, entry);
+- each input pin has one max_transition, equal to the greatest index_1 of the
+  tables of the arcs it starts, and each output pin one max_capacitance,
+  equal to the greatest index_2 of its arcs' tables (the quorumcells library
+  specification's block limits take them as the largest index and the pin's
+  limit): within LIMIT_REL of it, so a least index written for the greatest
+  (named min for max), a factor, or the next index down fails, naming cell,
+  pin and value;
 - every row of a delay or transition table (cell_rise, cell_fall,
   rise_transition, fall_transition: one input transition, index_1, with the
   load, index_2, rising along it) strictly increases with load (§8,
@@ -37,6 +44,8 @@ from .. import logic
 PG = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWERS = ("rise_power", "fall_power")
+LIMIT_REL = 1e-6    # max_transition, max_capacitance against the greatest index (both are
+                    # written with the index's own digits: they differ only when wrong)
 
 
 def _s(v) -> str:
@@ -168,6 +177,23 @@ def _check_rows_increase(idx1, idx2, table, what: str, problems: list[str]) -> N
                                 f"{j + 1}{at2} {r[j]:g} after column {j} {r[j - 1]:g}")
 
 
+def _check_limit(value, indices: list[list[float]], key: str, index: str, what: str,
+                 problems: list[str]) -> None:
+    """A pin's limit (max_transition, max_capacitance) against the greatest
+    value of `index` over its arcs' tables; a value at their least is named
+    min for max."""
+    if value is None or not indices:
+        return                          # already a problem of its own
+    hi = max(max(ix) for ix in indices)
+    lo = min(min(ix) for ix in indices)
+    if abs(value - hi) <= LIMIT_REL * abs(hi):
+        return
+    why = (f": the least {index} written where the greatest belongs (min for max)"
+           if abs(value - lo) <= LIMIT_REL * abs(lo) else "")
+    problems.append(f"{what}: {key} {value:g} is not the greatest {index} of its arcs' "
+                    f"tables, {hi:g}{why}")
+
+
 def _templates(lib, problems: list[str]) -> dict:
     out = {}
     for kind in ("lu_table_template", "power_lut_template"):
@@ -242,11 +268,14 @@ def _check_cell(cell, templates, rows, cols, problems: list[str]):
         return
     inputs, outputs, states = got
 
+    max_tr: dict[str, float | None] = {}
     for p in cell.get_groups("pin"):
         n = str(p.args[0]).strip('"')
         if n not in inputs:
             continue
         w = f"{cname} pin {n}"
+        v = _one(p, "max_transition", w, problems)
+        max_tr[n] = None if v is None else _num(v, f"{w} max_transition", problems)
         caps = {}
         for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
             v = _one(p, key, w, problems)
@@ -275,11 +304,15 @@ def _check_cell(cell, templates, rows, cols, problems: list[str]):
                 problems.append(f"{w}: {single} {c} outside {key} ({lo}, {hi})")
 
     related = set()
+    idx1_of: dict[str, list[list[float]]] = {}        # input pin -> index_1 of its arcs' tables
     for p in cell.get_groups("pin"):
         n = str(p.args[0]).strip('"')
         if n not in outputs:
             continue
         w = f"{cname} pin {n}"
+        v = _one(p, "max_capacitance", w, problems)
+        max_cap = None if v is None else _num(v, f"{w} max_capacitance", problems)
+        idx2_here: list[list[float]] = []
         timings = p.get_groups("timing")
         if not timings:
             problems.append(f"{w}: no timing arc")
@@ -299,6 +332,10 @@ def _check_cell(cell, templates, rows, cols, problems: list[str]):
                     continue
                 what = f"{w}: arc {rp}->{n} {tk}"
                 idx1, idx2, table = _check_table(groups[0], templates, rows, cols, what, problems)
+                if idx1:
+                    idx1_of.setdefault(rp, []).append(idx1)
+                if idx2:
+                    idx2_here.append(idx2)
                 if tk in ("rise_transition", "fall_transition"):
                     _check_within_index_1(idx1, table, what, problems)
                 _check_rows_increase(idx1, idx2, table, what, problems)
@@ -318,9 +355,13 @@ def _check_cell(cell, templates, rows, cols, problems: list[str]):
                 _check_table(groups[0], templates, rows, cols, f"{w}: power {rp}->{n} {pk}", problems)
         for rp in sorted(arcs - powered):
             problems.append(f"{w}: arc {rp}->{n} has no internal_power")
+        _check_limit(max_cap, idx2_here, "max_capacitance", "index_2", w, problems)
     for n in inputs:
         if n not in related:
             problems.append(f"{cname}: input {n} starts no timing arc")
+        elif n in max_tr:
+            _check_limit(max_tr[n], idx1_of.get(n, []), "max_transition", "index_1",
+                         f"{cname} pin {n}", problems)
 
     leak = cell.get_groups("leakage_power")
     sig = inputs + outputs

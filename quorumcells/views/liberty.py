@@ -9,8 +9,10 @@ leakage 1 pW; internal energy in pJ (capacitance unit x voltage unit^2).
 The writer checks what it reads and raises ViewError rather than write a
 value it cannot stand behind: a missing or non-finite number, a table not
 of the spec's size, an index not increasing, a capacitance range whose min
-slot exceeds its max slot (it is not reordered), arcs or static states that
-differ from the cell's functional model.
+slot exceeds its max slot (it is not reordered), an output's max_capacitance
+other than the greatest index_2, arcs or static states that differ from the
+cell's functional model. Each input pin's max_transition is the greatest
+index_1 (the last of an index checked to increase).
 
 The header states the input edge shape of the tables (quorumcells.char.edges
 gives the definition: three lines edge_levels, edge_rise_tau, edge_fall_tau, each
@@ -190,6 +192,11 @@ def cell_entry(cell: str, corner: str, data: dict) -> dict:
             maxc = _finite(data["outputs"][on]["max_capacitance_f"], f"{w}: {on} max_capacitance")
             if maxc <= 0:
                 raise ViewError(f"{w}: {on} max_capacitance {maxc} not positive")
+            if abs(maxc - idx2[-1]) > 1e-9 * idx2[-1]:
+                raise ViewError(f"{w}: {on} max_capacitance {maxc:g} F is not the greatest "
+                                f"index_2 {idx2[-1]:g} F" + (
+                                    " (it is the least: min for max)"
+                                    if abs(maxc - idx2[0]) <= 1e-9 * idx2[0] else ""))
             timings, powers = [], []
             for (o, r), sense in want_arcs.items():
                 if o != on:

@@ -97,6 +97,27 @@ OpenRAM's `sky130_fd_sc_hd__dlxtn_1` under /opt/openram, was XORed on
 2026-12-18 with the kit's own on the three layers and is equal to it); Magic
 `.mag` files are not read; a mirrored or rotated copy is not tried.
 
+Least and greatest values of the Liberty: each input pin's `max_transition` is
+the greatest index_1 of the tables of the arcs it starts and each output's
+`max_capacitance` the greatest index_2 (the specification's block limits read
+them so: the largest index, the pin's limit); each capacitance range is (least,
+greatest) over the pin's measured edges. The Liberty gate (`python -m
+quorumcells.views check-liberty FILE`, run by `make` on every corner's file)
+holds each limit to its greatest index within 1e-6, naming the file, cell, pin
+and value, and a least index in its place as min for max; the writer refuses a
+characterisation whose index runs the other way or whose `max_capacitance` is
+not its greatest index_2. The independent bench compares each limit with the
+greatest index as its own reader reads it and bounds it by what it simulated:
+every output transition it simulated at the corner within every
+`max_transition`, the datasheet's FO4 load (four inv_1 inputs, measured) within
+every `max_capacitance`. The limits are no simulated quantity: the simulation
+bounds them from one side only, so a limit written too large passes that bound
+and fails its row and the gate. Each of these has tests on unequal values in
+both orders and just past its limit, and a copy of the writer patched to take
+the least index (tests/cases/patches/max_transition_least_index.patch) fails
+both at every corner. OpenSTA's slew and capacitance checks on a routed block
+are not run: the block is not built.
+
 ## A new cell
 
 A cell is its folder, `cells/<cell>/`: the Hdl21 module `<cell>.py`, the stick
