@@ -15,6 +15,9 @@
   fault markers, else its module) and the test, it is recorded as failed,
   never passed, the run exits non-zero and the terminal summary lists it. A
   listed miss that is skipped is such a failure too, not a listed miss.
+- The fixture `patched_copy` makes a copy of the project's package, cells
+  and tech with one deliberate test bug of tests/cases/patches/ applied to
+  one file of the copy (never to the product).
 - The outcome of every test goes to build/test-results.json (QC_BUILD
   respected), which `python -m quorumcells.unmet` reads; a test that did not
   run (deselected) has no entry, so its faults do not count as caught.
@@ -23,6 +26,7 @@ from __future__ import annotations
 
 import json
 import os
+import shutil
 from pathlib import Path
 
 import pytest
@@ -43,6 +47,27 @@ def _misses() -> dict[str, str]:
         if not isinstance(v, str) or not v.strip():
             raise pytest.UsageError(f"{MISSES_FILE}: {k} has no reason")
     return data
+
+
+@pytest.fixture
+def patched_copy(tmp_path):
+    """make(target, patch): a copy of quorumcells/, cells/ and tech/ in
+    tmp_path/copy with the deliberate test bug `patch` (a file of
+    tests/cases/patches/) applied to the copy's `target` (a path below the
+    copy); returns the copy's root, to run with PYTHONPATH set to it."""
+    from quorumcells import tools
+
+    def make(target: str, patch: Path) -> Path:
+        work = tmp_path / "copy"
+        shutil.copytree(REPO / "quorumcells", work / "quorumcells",
+                        ignore=shutil.ignore_patterns("__pycache__"))
+        for d in ("cells", "tech"):
+            shutil.copytree(REPO / d, work / d)
+        cp = tools.run([tools.which("patch"), "--no-backup-if-mismatch", "-i", str(patch),
+                        str(work / target)], cwd=work, log=work / "patch.log", timeout=60)
+        assert cp.returncode == 0, (work / "patch.log").read_text()
+        return work
+    return make
 
 
 def pytest_configure(config):

@@ -27,7 +27,7 @@ import libpatch  # noqa: E402
 from bench import compare, deck as bench_deck, run as bench_run, shape, spice  # noqa: E402
 from bench.cells import read_card  # noqa: E402
 from bench.families import family  # noqa: E402
-from quorumcells import cards, config, tools  # noqa: E402
+from quorumcells import cards, config  # noqa: E402
 
 REPO = Path(__file__).resolve().parents[1]
 PY = sys.executable
@@ -305,22 +305,14 @@ MT_PATCH = REPO / "tests" / "cases" / "patches" / "max_transition_least_index.pa
 
 
 @pytest.mark.fault("liberty", "max_for_min")
-def test_a_writer_taking_the_least_index_is_caught(baselines, runner, tmp_path):
+def test_a_writer_taking_the_least_index_is_caught(baselines, runner, tmp_path, patched_copy):
     """The issue's input: a copy of the project whose Liberty writer takes the
     least index_1 as each input pin's max_transition (the deliberate test
     bug of tests/cases/patches/max_transition_least_index.patch). The copy
     writes each corner's Liberty from this build's characterisation; the
     project's Liberty gate fails every one, naming the file and each cell,
     pin and value, and the bench fails it at its corners, naming min for max."""
-    work = tmp_path / "copy"
-    shutil.copytree(REPO / "quorumcells", work / "quorumcells",
-                    ignore=shutil.ignore_patterns("__pycache__"))
-    for d in ("cells", "tech"):
-        shutil.copytree(REPO / d, work / d)
-    target = work / "quorumcells" / "views" / "liberty.py"
-    cp = tools.run([tools.which("patch"), "--no-backup-if-mismatch", "-i", str(MT_PATCH),
-                    str(target)], cwd=work, log=work / "patch.log", timeout=60)
-    assert cp.returncode == 0, (work / "patch.log").read_text()
+    work = patched_copy("quorumcells/views/liberty.py", MT_PATCH)
     env = dict(os.environ, PYTHONPATH=str(work), QC_BUILD=str(config.build_dir()),
                QC_SHARED=str(config.shared_dir()))
     pins = [(c.cell, n) for c in cards.cards() if c.characterise for n in c.family.inputs]

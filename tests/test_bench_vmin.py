@@ -25,7 +25,7 @@ import yaml
 from bench import dsread, spice
 from bench import vmin as BV
 from bench.families import family
-from quorumcells import cards, config, tools
+from quorumcells import cards, config
 
 HERE = Path(__file__).resolve().parent
 REPO = HERE.parent
@@ -533,22 +533,14 @@ def test_ngspice_hanging_fails_at_its_bound(tmp_path, monkeypatch):
 
 # ------------------------------------------- the Vmin gate's judge read wrong
 @pytest.mark.fault("bench", "vmin_judge_band_wide")
-def test_vmin_gate_with_a_wide_low_band_is_caught(tmp_path):
+def test_vmin_gate_with_a_wide_low_band_is_caught(tmp_path, patched_copy):
     """The issue's input: a copy of the project whose Vmin gate judges with the
     low band 0.02 wide (the deliberate test bug of
     tests/cases/patches/vmin_low_band_wide.patch). The copy's Vmin gate gives
     inv_1 0.16 V at tt_025C_0v50, its stepped scan and bisection agreeing;
     the datasheet that prints it fails the independent bench, naming inv_1,
     the corner, the supply and the arc, and contradicts case c-2."""
-    work = tmp_path / "copy"
-    shutil.copytree(REPO / "quorumcells", work / "quorumcells",
-                    ignore=shutil.ignore_patterns("__pycache__"))
-    for d in ("cells", "tech"):
-        shutil.copytree(REPO / d, work / d)
-    target = work / "quorumcells" / "char" / "vmin.py"
-    cp = tools.run([tools.which("patch"), "--no-backup-if-mismatch", "-i", str(PATCH),
-                    str(target)], cwd=work, log=work / "patch.log", timeout=60)
-    assert cp.returncode == 0, (work / "patch.log").read_text()
+    work = patched_copy("quorumcells/char/vmin.py", PATCH)
     env = dict(os.environ, PYTHONPATH=str(work), QC_BUILD=str(REAL_BUILD),
                QC_SHARED=str(config.shared_dir()))
     out = tmp_path / "vmin_out"

@@ -306,22 +306,29 @@ def test_klayout_module_missing_fails(build, tmp_path):
 # ------------------------------------------------ libraries beside and below
 
 @pytest.mark.fault("kit_xor", "kit_cell_under_library_name")
-def test_case_c1_a_copy_of_an_hdll_cell_fails_naming_it(build, tmp_path):
-    """Case c-1 (tests/fixtures/c-1-kit-hdll): make_case.py writes a cell
-    qc12t__inv_1 whose diff, poly and met1 are the kit's
-    sky130_fd_sc_hdll__inv_1, read from the hdll library beside the kit; put
-    in place of inv_1's GDS, the gate fails naming that kit cell."""
+@pytest.mark.parametrize("case,kit_cell,where", [
+    ("c-1-kit-hdll", "sky130_fd_sc_hdll__inv_1", "PDK_ROOT"),
+    ("c-3-kit-hs", "sky130_fd_sc_hs__inv_1", "FLOW_HOME")])
+def test_shared_case_a_copy_of_a_kit_cell_fails_naming_it(build, tmp_path, case, kit_cell,
+                                                         where):
+    """Cases c-1 and c-3 (tests/fixtures/<case>): make_case.py writes a cell
+    qc12t__inv_1 whose diff, poly and met1 are the kit cell's, read from the
+    hdll library beside the kit (c-1) or from the copy of the hs library that
+    the flow's sky130hs platform carries (c-3); put in place of inv_1's GDS,
+    the gate fails naming that kit cell and a file below where it lies."""
     out = build / "cells" / CELL / f"{TOP}.gds"
     out.parent.mkdir(parents=True)
-    cp = tools.run([sys.executable, str(FIXTURES / "c-1-kit-hdll" / "make_case.py"), str(out)],
+    cp = tools.run([sys.executable, str(FIXTURES / case / "make_case.py"), str(out)],
                    cwd=tmp_path, log=tmp_path / "make_case.log", timeout=120)
     assert cp.returncode == 0, (tmp_path / "make_case.log").read_text()
     v = verdict_of(build)
     assert v["pass"] is False
+    lib = kit_cell.split("__")[0]
     eq = {(e["kit_cell"], e["library"]) for e in v["cells"][CELL]["equal"]}
-    assert ("sky130_fd_sc_hdll__inv_1", "sky130_fd_sc_hdll") in eq, v["cells"][CELL]
-    assert "qc12t__inv_1 equals kit cell sky130_fd_sc_hdll__inv_1" in v["summary"], v["summary"]
-    assert "sky130_fd_sc_hdll" in {x["library"] for x in v["kit"]["libraries"]}
+    assert (kit_cell, lib) in eq, v["cells"][CELL]
+    assert f"qc12t__inv_1 equals kit cell {kit_cell}" in v["summary"], v["summary"]
+    assert lib in {x["library"] for x in v["kit"]["libraries"]}
+    assert any(e["gds"].startswith(os.environ[where]) for e in v["cells"][CELL]["equal"])
 
 
 def _one_cell_gds(path: Path, name: str, box=(0, 0, 460, 480)) -> Path:
@@ -384,26 +391,6 @@ def test_a_kit_library_folder_without_gds_is_named(build, tmp_path, monkeypatch)
 
 
 # ------------------------------------------------ kit copies found by what they hold
-
-@pytest.mark.fault("kit_xor", "kit_cell_under_library_name")
-def test_case_c3_a_copy_of_an_hs_cell_fails_naming_it(build, tmp_path):
-    """Case c-3 (tests/fixtures/c-3-kit-hs): make_case.py writes a cell
-    qc12t__inv_1 whose diff, poly and met1 are the kit's
-    sky130_fd_sc_hs__inv_1, read from the copy of the hs library that the
-    flow's sky130hs platform carries (FLOW_HOME); put in place of inv_1's
-    GDS, the gate fails naming that kit cell and the file it lies in."""
-    out = build / "cells" / CELL / f"{TOP}.gds"
-    out.parent.mkdir(parents=True)
-    cp = tools.run([sys.executable, str(FIXTURES / "c-3-kit-hs" / "make_case.py"), str(out)],
-                   cwd=tmp_path, log=tmp_path / "make_case.log", timeout=120)
-    assert cp.returncode == 0, (tmp_path / "make_case.log").read_text()
-    v = verdict_of(build)
-    assert v["pass"] is False
-    eq = {(e["kit_cell"], e["library"]) for e in v["cells"][CELL]["equal"]}
-    assert ("sky130_fd_sc_hs__inv_1", "sky130_fd_sc_hs") in eq, v["cells"][CELL]
-    assert "qc12t__inv_1 equals kit cell sky130_fd_sc_hs__inv_1" in v["summary"], v["summary"]
-    assert any(e["gds"].startswith(os.environ["FLOW_HOME"]) for e in v["cells"][CELL]["equal"])
-
 
 @pytest.mark.fault("kit_xor", "kit_cell_under_library_name")
 @pytest.mark.parametrize("kit_cell", ["sky130_fd_sc_hs__nand2_1", "sky130_fd_sc_hs__dfxtp_1"])

@@ -82,8 +82,9 @@ def _kdb():
 # ---------------------------------------------------------------- reading
 
 def read_gds(path: Path, what: str):
-    """A klayout.db Layout of the GDS file at `path`; SignoffError naming the
-    file when it is missing, empty or not a whole GDS stream."""
+    """A klayout.db Layout of the GDS file at `path` (gzipped or not; an OASIS
+    file of the kit's is read the same way, without the GDS header test);
+    SignoffError naming the file when it is missing, empty or not whole."""
     kdb = _kdb()
     p = require_file(Path(path), what)
     opener = gzip.open if p.name.lower().endswith(".gz") else open
@@ -92,7 +93,7 @@ def read_gds(path: Path, what: str):
             head = f.read(4)
     except OSError as exc:                  # a .gz that is not gzip
         raise SignoffError(f"{what} not readable: {p}: {exc}") from exc
-    if head != GDS_HEADER:
+    if head != GDS_HEADER and _layout_kind(p) != "oas":
         raise SignoffError(f"{what} not readable: {p}: not a GDSII stream (first bytes "
                            f"{head.hex()})")
     ly = kdb.Layout()
@@ -255,19 +256,6 @@ def library_of(name: str, f: Path) -> str:
     return lib
 
 
-def read_layout(path: Path, what: str):
-    """A klayout.db Layout of a kit layout file (GDS, gzipped GDS or OASIS)."""
-    if _layout_kind(Path(path)) == "oas":
-        kdb = _kdb()
-        ly = kdb.Layout()
-        try:
-            ly.read(str(path))
-        except RuntimeError as exc:
-            raise SignoffError(f"{what} not readable: {path}: {exc}") from exc
-        return ly
-    return read_gds(path, what)
-
-
 def kit_cells(files: list[Path]) -> tuple[list[KitCell], list[dict]]:
     """Every kit cell of every kit layout file, flattened (each cell with all
     it places): in a file below a sky130_fd_sc_* folder every cell, elsewhere
@@ -275,7 +263,7 @@ def kit_cells(files: list[Path]) -> tuple[list[KitCell], list[dict]]:
     cells: list[KitCell] = []
     per_file = []
     for f in files:
-        ly = read_layout(f, "kit layout")
+        ly = read_gds(f, "kit layout")
         whole = under_kit_library(f) is not None
         n = 0
         libs: dict[str, int] = {}
