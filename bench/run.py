@@ -182,12 +182,10 @@ def _compare_cell(res: compare.Result, cell: Cell, lc: libread.LibCell, i: int, 
                        b["fall_capacitance"], "capacitance", False)
         # the pin's limit: the greatest input transition of the tables of the arcs it
         # starts, as this bench reads them (bench/libread.py)
-        idx = [v for (o, r), e in lc.timing.items() if r == p
-               for t in e.values() if isinstance(t, libread.Table) for v in t.index_1]
-        res.value(n, f"pin {p} max_transition", None if lpn is None else lpn["max_transition"],
-                  max(idx) if idx else None, "s", "limit",
-                  ((f"least index_1", min(idx) if idx else None,
-                    "the least index_1 written where the greatest belongs (min for max)"),))
+        _limit_row(res, n, f"pin {p} max_transition",
+                   None if lpn is None else lpn["max_transition"],
+                   [t.index_1 for (_, r), e in lc.timing.items() if r == p for t in e.values()
+                    if isinstance(t, libread.Table)], "index_1", "s")
         for k in ("rise_power", "fall_power"):
             lv = None if lpn is None else lpn[k]
             bv = en["pins"][p][k]
@@ -223,13 +221,21 @@ def _compare_cell(res: compare.Result, cell: Cell, lc: libread.LibCell, i: int, 
     res.value(n, "cell_leakage_power", lc.cell_leakage_power, lk["mean_w"], "W", "leakage")
     # each output's limit: the greatest load of its arcs' tables, as this bench reads them
     for o in sorted({o for (o, _) in arcs}):
-        idx = [v for (oo, r), e in lc.timing.items() if oo == o
-               for t in e.values() if isinstance(t, libread.Table) for v in t.index_2]
         lo_ = lc.outputs.get(o)
-        res.value(n, f"pin {o} max_capacitance", None if lo_ is None else lo_["max_capacitance"],
-                  max(idx) if idx else None, "F", "limit",
-                  ((f"least index_2", min(idx) if idx else None,
-                    "the least index_2 written where the greatest belongs (min for max)"),))
+        _limit_row(res, n, f"pin {o} max_capacitance",
+                   None if lo_ is None else lo_["max_capacitance"],
+                   [t.index_2 for (oo, _), e in lc.timing.items() if oo == o for t in e.values()
+                    if isinstance(t, libread.Table)], "index_2", "F")
+
+
+def _limit_row(res: compare.Result, cell: str, what: str, lib, indices: list, index: str,
+               unit: str) -> None:
+    """A pin's limit against the greatest value of `index` over its arcs'
+    tables as this bench reads them; the least one is its likeliest stand-in."""
+    vals = [v for ix in indices for v in ix]
+    res.value(cell, what, lib, measure.greatest(vals) if vals else None, unit, "limit",
+              ((f"least {index}", measure.least(vals) if vals else None,
+                f"the least {index} written where the greatest belongs (min for max)"),))
 
 
 def _limits_hold(res: compare.Result, lib: libread.Library, cells: dict, measured: dict) -> None:
@@ -248,13 +254,15 @@ def _limits_hold(res: compare.Result, lib: libread.Library, cells: dict, measure
     if fo4 is None:
         res.miss("limits", f"{INV} not measured at this corner: the FO4 load cannot be held "
                            f"against max_capacitance")
+    if slow:
+        t = measure.greatest([x for x, _ in slow])
+        what = next(w for x, w in slow if x == t)
     for c in sorted(cells):
         lc = lib.cells.get(cells[c].full_name)
         if lc is None or cells[c].family.area_only:
             continue
         for p, d in sorted(lc.pins.items()):
             if slow:
-                t, what = max(slow)
                 ok = d["max_transition"] >= t
                 res.rows.append(compare.Row(
                     c, f"pin {p} max_transition >= slowest simulated edge", d["max_transition"],

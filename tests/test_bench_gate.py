@@ -301,6 +301,23 @@ def test_limit_at_its_tolerance(baselines, runner, tmp_path, corner, cell, pin, 
     assert any(m.startswith(f"{cell}: pin {pin} {key}: ") for m in res.misses) is not ok
 
 
+@pytest.mark.fault("bench", "input_garbled")
+@pytest.mark.parametrize("cell,pin,key,tab,unit,_u", LIMITS)
+def test_limit_missing_fails_by_name(runner, tmp_path, cell, pin, key, tab, unit, _u):
+    """A copy of the Liberty with one pin's limit line taken out (a
+    deliberate test bug): the bench cannot read it and fails, naming the
+    cell, pin and attribute."""
+    text = lib_text("tt_025C_0v50")
+    a = text.index(f'cell ("qc12t__{cell}")')
+    p = text.index(f'pin ("{pin}")', a)
+    m = re.compile(rf"\n\s*{key} : [^;]*;").search(text, p)
+    res, report = evaluate(tmp_path, "tt_025C_0v50", text[:m.start()] + text[m.end():],
+                           runner=runner)
+    assert not res.passed
+    assert any(m.startswith(f"Liberty: copy.lib cell qc12t__{cell} pin {pin}: attribute {key} "
+                            f"missing") for m in res.misses), report
+
+
 MT_PATCH = REPO / "tests" / "cases" / "patches" / "max_transition_least_index.patch"
 
 

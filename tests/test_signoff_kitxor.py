@@ -34,7 +34,7 @@ STEP_NM = round(config.spec()["faults"]["grid_step_um"] * 1000)    # 5 nm
 
 def kit_gds_with(cell: str) -> Path:
     """The kit GDS holding `cell`, found as the check finds the kit's GDS."""
-    files, _ = kitxor.kit_gds_files()
+    files, _ = kitxor.kit_layout_files(kitxor.kit_roots())
     for f in files:
         ly = kdb.Layout()
         ly.read(str(f))
@@ -523,9 +523,9 @@ def test_a_kit_name_across_a_read_block_is_found(tmp_path, monkeypatch, cut):
     mark = kitxor.KIT_MARKS[0]
     f = tmp_path / "x.gds"
     f.write_bytes(b"\x00" * (16 - cut) + mark + b"hs__inv_1" + b"\x00" * 40)
-    assert kitxor._holds_kit_name(f, "gds")
+    assert kitxor._holds_kit_name(f)
     f.write_bytes(b"\x00" * (16 - cut) + mark[:-1] + b"Xhs__inv_1" + b"\x00" * 40)
-    assert not kitxor._holds_kit_name(f, "gds")
+    assert not kitxor._holds_kit_name(f)
 
 
 def test_an_unreadable_folder_under_the_roots_fails(build, tmp_path, monkeypatch):

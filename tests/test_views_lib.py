@@ -385,14 +385,16 @@ def _set_limit(text: str, cell: str, pin: str, key: str, value: str | None) -> s
 @pytest.mark.parametrize("corner", cards.liberty_corners())
 @pytest.mark.parametrize("cell,pin,key,index", LIMIT_CASES)
 @pytest.mark.parametrize("case", ["least", "next_down", "just_above", "just_below",
-                                  "inside_above", "inside_below", "as_written", "missing"])
+                                  "inside_above", "inside_below", "as_written", "missing",
+                                  "garbled"])
 def test_pin_limit_is_the_greatest_index(tmp_path, corner, cell, pin, key, index, case):
     """One pin's max_transition (an input of the C-element) or max_capacitance
     (the inverter's output) in a copy of the build's Liberty at each corner:
     the least index (min for max), the next index down, and the greatest
     2e-6 above or below it fail, naming that cell, pin and value alone
     while every other pin passes; 5e-7 either way, and the value as
-    written, pass; the line taken out fails."""
+    written, pass; the line taken out, or a word in place of the number,
+    fails naming the pin."""
     src = VIEWS / f"qc12t__{corner}.lib"
     text = text_of(src)
     have, idx = _limit_and_index(text, cell, pin, key, index)
@@ -400,15 +402,18 @@ def test_pin_limit_is_the_greatest_index(tmp_path, corner, cell, pin, key, index
     assert have == hi and lo < idx[-2] < hi
     value = {"least": lo, "next_down": idx[-2], "just_above": hi * (1 + 2e-6),
              "just_below": hi * (1 - 2e-6), "inside_above": hi * (1 + 5e-7),
-             "inside_below": hi * (1 - 5e-7), "as_written": hi, "missing": None}[case]
+             "inside_below": hi * (1 - 5e-7), "as_written": hi, "missing": None,
+             "garbled": "fast"}[case]
     p = copy_with(tmp_path, src, lambda t: _set_limit(
-        t, cell, pin, key, None if value is None else f"{value:.12g}"))
+        t, cell, pin, key, value if value is None or isinstance(value, str) else f"{value:.12g}"))
     probs = libcheck.check(p, NAMES)
     who = f"{config.full_name(cell)} pin {pin}"
     if case in ("inside_above", "inside_below", "as_written"):
         assert probs == [], probs
     elif case == "missing":
         assert probs == [f"{who}: 0 '{key}' attributes, expected one"], probs
+    elif case == "garbled":
+        assert len(probs) == 1 and probs[0].startswith(f"{who} {key}: not a number: "), probs
     else:
         assert len(probs) == 1 and probs[0].startswith(
             f"{who}: {key} {value:g} is not the greatest {index} of its arcs' tables, "

@@ -81,15 +81,19 @@ def _kdb():
 
 # ---------------------------------------------------------------- reading
 
+def _open_stream(p: Path):
+    """A layout file's bytes, through gzip when its name ends in .gz."""
+    return gzip.open(p, "rb") if p.name.lower().endswith(".gz") else open(p, "rb")
+
+
 def read_gds(path: Path, what: str):
     """A klayout.db Layout of the GDS file at `path` (gzipped or not; an OASIS
     file of the kit's is read the same way, without the GDS header test);
     SignoffError naming the file when it is missing, empty or not whole."""
     kdb = _kdb()
     p = require_file(Path(path), what)
-    opener = gzip.open if p.name.lower().endswith(".gz") else open
     try:
-        with opener(p, "rb") as f:
+        with _open_stream(p) as f:
             head = f.read(4)
     except OSError as exc:                  # a .gz that is not gzip
         raise SignoffError(f"{what} not readable: {p}: {exc}") from exc
@@ -172,13 +176,13 @@ def _layout_kind(f: Path) -> str | None:
     return None
 
 
-def _holds_kit_name(f: Path, kind: str) -> bool:
+def _holds_kit_name(f: Path) -> bool:
     """Whether a GDS stream holds a kit cell's name (read in chunks, with the
     longest mark's length kept across a chunk's end); an unreadable file is
     an error naming it."""
     keep = max(len(m) for m in KIT_MARKS) - 1
     try:
-        with (gzip.open(f, "rb") if kind == "gds.gz" else open(f, "rb")) as fh:
+        with _open_stream(f) as fh:
             tail = b""
             while True:
                 block = fh.read(CHUNK)
@@ -225,7 +229,7 @@ def kit_layout_files(roots: list[Path]) -> tuple[list[Path], list[str]]:
                 kind = _layout_kind(f)
                 if kind is None or not f.is_file():
                     continue
-                if (under_kit_library(f) or kind == "oas" or _holds_kit_name(f, kind)):
+                if (under_kit_library(f) or kind == "oas" or _holds_kit_name(f)):
                     files.setdefault(f.resolve(), f)
     out = sorted(files.values())
     if not out:
@@ -236,11 +240,6 @@ def kit_layout_files(roots: list[Path]) -> tuple[list[Path], list[str]]:
                       if (d.parent in roots or d.parent.name == "libs.ref")
                       and not any(d in f.parents for f in out)})
     return out, without
-
-
-def kit_gds_files(kit: Path | None = None) -> tuple[list[Path], list[str]]:
-    """kit_layout_files below the kit's folders (kit_roots)."""
-    return kit_layout_files(kit_roots(kit))
 
 
 def library_of(name: str, f: Path) -> str:
