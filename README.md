@@ -88,13 +88,15 @@ and met1 are XORed with those of every kit cell laid out below `$PDK_ROOT` or
 GDS file there (also gzipped, `*.gds2`, `*.gdsii`) or OASIS file, found by what
 the file holds, not by its name or folder, and every cell of a file below a
 folder named `sky130_fd_sc_*`. On this machine that is 1,608 kit cells in five
-files: the kit's hd (446, the 9 `sky130_ef_sc_hd` cells among them), hdll
+files (the verdict of `python -m quorumcells.signoff.kitxor` at commit e8d3165): the kit's hd (446, the 9 `sky130_ef_sc_hd` cells among them), hdll
 beside the kit (334), one hd cell of the kit's source tree, and the copies the
 flow's platforms carry of hd (437, four of them drawn otherwise than the kit's)
 and of hs (390). Without `FLOW_HOME` the check fails. Not done: a kit cell laid
 out anywhere else on the machine is not read (the one such copy found here,
 OpenRAM's `sky130_fd_sc_hd__dlxtn_1` under /opt/openram, was XORed on
-2026-12-18 with the kit's own on the three layers and is equal to it); Magic
+2026-12-18 with the kit's own on the three layers by a one-off klayout.db
+script at commit 36fdc0f, not kept and not among the tests, and is equal to
+it); Magic
 `.mag` files are not read; a mirrored or rotated copy is not tried.
 
 Least and greatest values of the Liberty: each input pin's `max_transition` is
@@ -136,7 +138,7 @@ builds the section "Cells of this build" on copies of `cells/` with new cells
 whose names hold a built one's (inv_1w, c2_vbk_1, inv_10, c2_vanberkel_12) or
 are names of the specification's §9 and §10 lists (inv_2, c2_martin_1). Two
 trial clones, each with new cells of their three files alone, then `make lib`
-and `make test` (8 cores): inv_1w (inv_1 with its nfet at W 0.50 um), c2_vbk_1,
+and `make test` (8 cores, from commit d84bc56): inv_1w (inv_1 with its nfet at W 0.50 um), c2_vbk_1,
 inv_2 and c2_martin_1 (copies of inv_1 and c2_vanberkel_1); and inv_0, c2_a_1
 and tap_0, which sort before the landed cells. Besides the section's test,
 they failed four: two planted a fault in the first cell of a view (the
